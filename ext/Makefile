@@ -1,0 +1,27 @@
+# Plain make build of the wovelkern Tcl extension (stubs-linked so the same
+# .so loads in tclsh and in sta).  Never add -march=native (gcc 12 miscompiles
+# on some hosts).  Use `make -j2` at most on the shared machine.
+CXX      ?= g++
+CXXFLAGS ?= -O2
+CXXFLAGS += -std=c++17 -fPIC -Wall -Wextra -DUSE_TCL_STUBS \
+            -I/usr/include/tcl8.6 -I/usr/include/eigen3
+LDLIBS   = -ltclstub8.6
+
+OBJS = kernels.o glue.o
+LIB  = libwovelkern.so
+
+all: $(LIB)
+
+$(LIB): $(OBJS)
+	$(CXX) -shared -o $@ $(OBJS) $(LDLIBS)
+
+kernels.o: kernels.cpp kernels.hpp wovel_eigen.hpp
+glue.o: glue.cpp kernels.hpp wovel_eigen.hpp
+
+%.o: %.cpp
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+clean:
+	rm -f $(OBJS) $(LIB)
+
+.PHONY: all clean

@@ -1,0 +1,653 @@
+#include "kernels.hpp"
+
+#include <Eigen/Eigenvalues>
+#include <Eigen/SVD>
+#include <Eigen/SparseLU>
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <functional>
+#include <limits>
+#include <sstream>
+#include <utility>
+
+namespace wovel {
+
+using Eigen::MatrixXcd;
+using Eigen::MatrixXd;
+using Eigen::VectorXd;
+using SpMat = Eigen::SparseMatrix<double>;
+using Complex = std::complex<double>;
+
+void throwEigenAssert(const char* expression, const char* file, int line) {
+    std::ostringstream msg;
+    msg << "Eigen assertion failed: " << expression << " (" << file << ":" << line << ")";
+    throw KernelError("EIGEN", msg.str());
+}
+
+namespace {
+
+template <typename... Parts>
+std::string concat(const Parts&... parts) {
+    std::ostringstream out;
+    out.precision(17);
+    (out << ... << parts);
+    return out.str();
+}
+
+SpMat assemble(const Network& net, const std::vector<Element>& elements, bool asConductance) {
+    std::vector<Eigen::Triplet<double>> stamps;
+    stamps.reserve(4 * elements.size());
+    for (const Element& e : elements) {
+        const double v = asConductance ? 1.0 / e.value : e.value;
+        if (e.nodeA >= 0) stamps.emplace_back(e.nodeA, e.nodeA, v);
+        if (e.nodeB >= 0) stamps.emplace_back(e.nodeB, e.nodeB, v);
+        if (e.nodeA >= 0 && e.nodeB >= 0) {
+            stamps.emplace_back(e.nodeA, e.nodeB, -v);
+            stamps.emplace_back(e.nodeB, e.nodeA, -v);
+        }
+    }
+    SpMat m(net.nnodes, net.nnodes);
+    m.setFromTriplets(stamps.begin(), stamps.end());
+    m.makeCompressed();
+    return m;
+}
+
+// One sparse LU per matrix; info() is checked because solving after a failed
+// factorisation aborted or segfaulted (tcl-extension.md).
+class SparseFactor {
+public:
+    SparseFactor(const SpMat& a, const std::string& what) : what_(what) {
+        lu_.analyzePattern(a);
+        lu_.factorize(a);
+        if (lu_.info() != Eigen::Success)
+            throw KernelError("SINGULAR", concat(what, " is singular (floating node or "
+                                                       "subnet without a DC path?): ",
+                                                 lu_.lastErrorMessage()));
+    }
+    MatrixXd solve(const MatrixXd& rhs) {
+        MatrixXd x = lu_.solve(rhs);
+        if (lu_.info() != Eigen::Success || !x.allFinite())
+            throw KernelError("SINGULAR", concat(what_, " solve produced non-finite values"));
+        return x;
+    }
+
+private:
+    Eigen::SparseLU<SpMat> lu_;
+    std::string what_;
+};
+
+double maxAbs(const MatrixXd& m) { return m.size() ? m.cwiseAbs().maxCoeff() : 0.0; }
+
+Eigen::VectorXd symmetricEigenvalues(const MatrixXd& a) {
+    if (a.rows() == 0) return VectorXd();
+    Eigen::SelfAdjointEigenSolver<MatrixXd> es(a, Eigen::EigenvaluesOnly);
+    if (es.info() != Eigen::Success) throw KernelError("EIGEN", "symmetric eigensolver failed");
+    return es.eigenvalues();
+}
+
+// Orthonormal basis of range(a) by SVD, rank with relative tolerance.
+MatrixXd orthonormalRange(const MatrixXd& a, double relTol) {
+    if (a.rows() == 0 || a.cols() == 0) return MatrixXd(a.rows(), 0);
+    Eigen::JacobiSVD<MatrixXd> svd(a, Eigen::ComputeThinU);
+    const VectorXd& s = svd.singularValues();
+    if (s.size() == 0 || s(0) == 0.0) return MatrixXd(a.rows(), 0);
+    Eigen::Index rank = 0;
+    while (rank < s.size() && s(rank) > relTol * s(0)) ++rank;
+    return svd.matrixU().leftCols(rank);
+}
+
+MatrixXd portIncidence(int nnodes, const std::vector<int>& ports) {
+    MatrixXd b = MatrixXd::Zero(nnodes, static_cast<Eigen::Index>(ports.size()));
+    for (size_t k = 0; k < ports.size(); ++k) b(ports[k], static_cast<Eigen::Index>(k)) = 1.0;
+    return b;
+}
+
+}  // namespace
+
+SpMat conductanceMatrix(const Network& net) { return assemble(net, net.resistors, true); }
+SpMat capacitanceMatrix(const Network& net) { return assemble(net, net.capacitors, false); }
+
+void validateNetwork(const Network& net, bool requirePorts) {
+    if (net.nnodes < 1) throw KernelError("BADARG", concat("nnodes must be >= 1, got ", net.nnodes));
+    auto checkElements = [&](const std::vector<Element>& list, const char* kind, bool isResistor) {
+        for (size_t k = 0; k < list.size(); ++k) {
+            const Element& e = list[k];
+            const bool inRange = e.nodeA >= -1 && e.nodeA < net.nnodes && e.nodeB >= -1 &&
+                                 e.nodeB < net.nnodes;
+            if (!inRange || (e.nodeA == -1 && e.nodeB == -1) || e.nodeA == e.nodeB)
+                throw KernelError("BADARG", concat(kind, " ", k, " {", e.nodeA, " ", e.nodeB,
+                                                   "}: nodes must be distinct, in -1..",
+                                                   net.nnodes - 1));
+            if (!std::isfinite(e.value))
+                throw KernelError("BADARG", concat(kind, " ", k, ": value is not finite"));
+            if (isResistor && e.value == 0.0)
+                throw KernelError("ZERO_R", concat("resistor ", k, " {", e.nodeA, " ", e.nodeB,
+                                                   "} has value 0"));
+        }
+    };
+    checkElements(net.resistors, "resistor", true);
+    checkElements(net.capacitors, "capacitor", false);
+    if (requirePorts && net.ports.empty()) throw KernelError("NOPORTS", "port list is empty");
+    std::vector<char> seen(static_cast<size_t>(net.nnodes), 0);
+    for (int p : net.ports) {
+        if (p < 0 || p >= net.nnodes)
+            throw KernelError("BADARG", concat("port node ", p, " out of range 0..", net.nnodes - 1));
+        if (seen[static_cast<size_t>(p)]++)
+            throw KernelError("BADARG", concat("port node ", p, " listed twice"));
+    }
+}
+
+MnaCheck mnaCheck(const Network& net) {
+    validateNetwork(net, false);
+    if (net.nnodes > kMaxDenseNodes)
+        throw KernelError("TOOBIG", concat("mna_check uses dense eigenvalues; ", net.nnodes,
+                                           " nodes > ", kMaxDenseNodes));
+    const MatrixXd g = MatrixXd(conductanceMatrix(net));
+    const MatrixXd c = MatrixXd(capacitanceMatrix(net));
+    const VectorXd gEig = symmetricEigenvalues(g + g.transpose());
+    const VectorXd cEig = symmetricEigenvalues(0.5 * (c + c.transpose()));
+    MnaCheck r;
+    r.gSymMinEig = gEig.minCoeff();
+    r.gSymMaxEig = gEig.maxCoeff();
+    r.cMinEig = cEig.minCoeff();
+    r.cMaxEig = cEig.maxCoeff();
+    r.gAsym = maxAbs(g - g.transpose());
+    r.cAsym = maxAbs(c - c.transpose());
+    return r;
+}
+
+std::vector<std::vector<double>> portMoments(const Network& net, int driver, double rdrive,
+                                             int order) {
+    validateNetwork(net, true);
+    if (driver < 0 || driver >= net.nnodes)
+        throw KernelError("BADARG", concat("driver node ", driver, " out of range"));
+    if (!(rdrive >= 0.0) || !std::isfinite(rdrive))
+        throw KernelError("BADARG", concat("rdrive must be finite and >= 0, got ", rdrive));
+    if (order < 0 || order > 200) throw KernelError("ORDER", concat("K must be 0..200, got ", order));
+
+    const int n = net.nnodes;
+    const SpMat g = conductanceMatrix(net);
+    const SpMat c = capacitanceMatrix(net);
+    MatrixXd m = MatrixXd::Zero(n, order + 1);
+
+    if (rdrive > 0.0) {
+        // Thevenin source folded into G: G' = G + e_d e_d^T / R_d.
+        SpMat gd = g;
+        gd.coeffRef(driver, driver) += 1.0 / rdrive;
+        SparseFactor factor(gd, "G + e_d e_d^T/rdrive");
+        VectorXd rhs = VectorXd::Zero(n);
+        rhs(driver) = 1.0 / rdrive;
+        m.col(0) = factor.solve(rhs);
+        for (int j = 1; j <= order; ++j) m.col(j) = -factor.solve(c * m.col(j - 1));
+    } else {
+        // Dirichlet: node d is the source, v_d = 1 at DC and has no higher moments.
+        std::vector<int> reduced(static_cast<size_t>(n), -1);
+        int others = 0;
+        for (int i = 0; i < n; ++i)
+            if (i != driver) reduced[static_cast<size_t>(i)] = others++;
+        m(driver, 0) = 1.0;
+        if (others > 0) {
+            std::vector<Eigen::Triplet<double>> stamps;
+            VectorXd gOd = VectorXd::Zero(others);
+            for (int col = 0; col < g.outerSize(); ++col)
+                for (SpMat::InnerIterator it(g, col); it; ++it) {
+                    const int r = static_cast<int>(it.row());
+                    const int cc = static_cast<int>(it.col());
+                    if (r == driver) continue;
+                    if (cc == driver)
+                        gOd(reduced[static_cast<size_t>(r)]) += it.value();
+                    else
+                        stamps.emplace_back(reduced[static_cast<size_t>(r)],
+                                            reduced[static_cast<size_t>(cc)], it.value());
+                }
+            SpMat gOo(others, others);
+            gOo.setFromTriplets(stamps.begin(), stamps.end());
+            gOo.makeCompressed();
+            SparseFactor factor(gOo, "G restricted to non-driver nodes");
+            auto scatter = [&](const VectorXd& x, int j) {
+                for (int i = 0; i < n; ++i)
+                    if (i != driver) m(i, j) = x(reduced[static_cast<size_t>(i)]);
+            };
+            scatter(factor.solve(-gOd), 0);
+            for (int j = 1; j <= order; ++j) {
+                const VectorXd cm = c * m.col(j - 1);
+                VectorXd rhs(others);
+                for (int i = 0; i < n; ++i)
+                    if (i != driver) rhs(reduced[static_cast<size_t>(i)]) = -cm(i);
+                scatter(factor.solve(rhs), j);
+            }
+        }
+    }
+
+    std::vector<std::vector<double>> out;
+    for (int p : net.ports) {
+        std::vector<double> row(static_cast<size_t>(order + 1));
+        for (int j = 0; j <= order; ++j) row[static_cast<size_t>(j)] = m(p, j);
+        out.push_back(std::move(row));
+    }
+    return out;
+}
+
+ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
+    if (options.q < 1) throw KernelError("ORDER", concat("q must be >= 1, got ", options.q));
+    if (options.maxBlocks != -1 && options.maxBlocks < 1)
+        throw KernelError("BADARG", concat("-max_blocks must be >= 1, got ", options.maxBlocks));
+    Network net = netIn;
+    validateNetwork(net, true);
+    const int m = static_cast<int>(net.ports.size());
+    if (options.swapPorts) {
+        if (options.swapA < 0 || options.swapA >= m || options.swapB < 0 || options.swapB >= m)
+            throw KernelError("BADARG", concat("-swap_ports indices must be in 0..", m - 1));
+        // Planted fault: column swap of B, so reduced pin a is the node of port b.
+        std::swap(net.ports[static_cast<size_t>(options.swapA)],
+                  net.ports[static_cast<size_t>(options.swapB)]);
+    }
+    const int n = net.nnodes;
+    const SpMat g = conductanceMatrix(net);
+    const SpMat c = capacitanceMatrix(net);
+    const MatrixXd b = portIncidence(n, net.ports);
+
+    // Port termination (reduction-math.md): the Krylov space of (G + g BB^T)^-1 is the
+    // same for every g > 0, and G itself may be singular (net without ground path).
+    double termination = 0.0;
+    for (int i = 0; i < n; ++i) termination += std::abs(g.coeff(i, i));
+    termination /= n;
+    if (termination == 0.0) throw KernelError("SINGULAR", "G has no conductance at all");
+    SpMat gt = g;
+    for (int p : net.ports) gt.coeffRef(p, p) += termination;
+    gt.makeCompressed();
+    SparseFactor factor(gt, "port-terminated G");
+
+    // Block Arnoldi at s0 = 0 (PRIMA): R0 = Gt^-1 B, X_k = Gt^-1 C X_{k-1}, modified
+    // Gram-Schmidt run twice against every earlier vector, relative deflation.
+    ReducedModel out;
+    out.ports = m;
+    out.q = options.q;
+    const int blockLimit = options.maxBlocks > 0 ? std::min(options.q, options.maxBlocks) : options.q;
+    std::vector<VectorXd> basis;
+    MatrixXd block = factor.solve(b);
+    for (int k = 0; k < blockLimit; ++k) {
+        if (k > 0) {
+            // Previous orthonormal block, times Gt^-1 C.
+            block = factor.solve(c * block);
+        }
+        ++out.blocks;
+        std::vector<VectorXd> kept;
+        for (Eigen::Index col = 0; col < block.cols(); ++col) {
+            VectorXd v = block.col(col);
+            const double before = v.norm();
+            for (int pass = 0; pass < 2; ++pass)
+                for (const VectorXd& u : basis) v -= u.dot(v) * u;
+            const double after = v.norm();
+            if (!(after > 1e-12 * before) || before == 0.0) {
+                ++out.deflated;
+                continue;
+            }
+            v /= after;
+            basis.push_back(v);
+            kept.push_back(v);
+        }
+        if (kept.empty()) break;
+        block.resize(n, static_cast<Eigen::Index>(kept.size()));
+        for (size_t j = 0; j < kept.size(); ++j) block.col(static_cast<Eigen::Index>(j)) = kept[j];
+    }
+    const Eigen::Index kq = static_cast<Eigen::Index>(basis.size());
+    MatrixXd q(n, kq);
+    for (Eigen::Index j = 0; j < kq; ++j) q.col(j) = basis[static_cast<size_t>(j)];
+    out.orthError = kq ? maxAbs(q.transpose() * q - MatrixXd::Identity(kq, kq)) : 0.0;
+
+    // Port-preserving basis V = [[I_m, 0], [0, U]] with U = orth(interior rows of Q):
+    // the first m reduced nodes are the real pins (reduction-math.md, writing SPICE).
+    std::vector<char> isPort(static_cast<size_t>(n), 0);
+    for (int p : net.ports) isPort[static_cast<size_t>(p)] = 1;
+    std::vector<int> interior;
+    for (int i = 0; i < n; ++i)
+        if (!isPort[static_cast<size_t>(i)]) interior.push_back(i);
+    const Eigen::Index nInt = static_cast<Eigen::Index>(interior.size());
+    MatrixXd qInt(nInt, kq);
+    for (Eigen::Index i = 0; i < nInt; ++i) qInt.row(i) = q.row(interior[static_cast<size_t>(i)]);
+    MatrixXd u = orthonormalRange(qInt, 1e-12);
+    const Eigen::Index rankU = u.cols();
+
+    // Laplacian basis: with no conductance to ground, 1 = g Gt^-1 B 1_m lies in the
+    // Krylov space, so 1_int is in span(U); a basis with U 1 = 1_int makes every row
+    // of G^ sum to zero and the writer needs no ground resistors.
+    const VectorXd rowSums = g * VectorXd::Ones(n);
+    double absRowMax = 0.0;
+    for (int col = 0; col < g.outerSize(); ++col) {
+        double s = 0.0;
+        for (SpMat::InnerIterator it(g, col); it; ++it) s += std::abs(it.value());
+        absRowMax = std::max(absRowMax, s);  // G symmetric: column sums = row sums
+    }
+    const bool floating = rowSums.cwiseAbs().maxCoeff() <= 1e-12 * absRowMax;
+    if (floating && rankU > 0) {
+        const VectorXd onesInt = VectorXd::Ones(nInt);
+        const VectorXd unitOnes = onesInt / onesInt.norm();
+        const VectorXd outside = unitOnes - u * (u.transpose() * unitOnes);
+        if (outside.norm() > 1e-9)
+            throw KernelError("NOTLAPLACIAN",
+                              concat("all-ones interior vector is not in the Krylov basis: "
+                                     "residual ",
+                                     outside.norm()));
+        // Rest of the span, orthogonal to 1_int: top rank-1 directions of (I - nn^T)U.
+        const MatrixXd projected = u - unitOnes * (unitOnes.transpose() * u);
+        MatrixXd rest(nInt, 0);
+        if (rankU > 1) {
+            Eigen::JacobiSVD<MatrixXd> svd(projected, Eigen::ComputeThinU);
+            rest = svd.matrixU().leftCols(rankU - 1);
+        }
+        MatrixXd lap(nInt, rankU);
+        lap.col(0) = onesInt - (rankU > 1 ? VectorXd(rest.rowwise().sum()) : VectorXd::Zero(nInt));
+        lap.rightCols(rankU - 1) = rest;
+        u = lap;
+        out.laplacian = true;
+    } else if (floating) {
+        out.laplacian = true;  // no interior: the port block of a floating net is Laplacian
+    }
+
+    const Eigen::Index r = m + rankU;
+    MatrixXd v = MatrixXd::Zero(n, r);
+    for (int k = 0; k < m; ++k) v(net.ports[static_cast<size_t>(k)], k) = 1.0;
+    for (Eigen::Index i = 0; i < nInt; ++i) v.row(interior[static_cast<size_t>(i)]).tail(rankU) = u.row(i);
+
+    const MatrixXd gv = g * v;
+    const MatrixXd cv = c * v;
+    MatrixXd gRed = v.transpose() * gv;
+    MatrixXd cRed = v.transpose() * cv;
+    out.G = 0.5 * (gRed + gRed.transpose());
+    out.C = 0.5 * (cRed + cRed.transpose());
+    const double gScale = maxAbs(out.G);
+    out.maxRowSum = gScale > 0 ? out.G.rowwise().sum().cwiseAbs().maxCoeff() / gScale : 0.0;
+    return out;
+}
+
+// ---------------------------------------------------------------------------
+// Passivity: Re sweep of a Hermitian part plus even-pencil crossings
+// (reduction-math.md, "Passivity checks").
+
+namespace {
+
+struct PencilForm {
+    MatrixXd G, C, B, L, D;  // H(s) = L^T (G + sC)^-1 B + D
+};
+
+using HermitianPart = std::function<MatrixXcd(double)>;
+
+struct Extremes {
+    double lambdaMin, lambdaMax;
+};
+
+Extremes hermitianExtremes(const HermitianPart& herm, double omega) {
+    const MatrixXcd h = herm(omega);
+    Eigen::SelfAdjointEigenSolver<MatrixXcd> es(h, Eigen::EigenvaluesOnly);
+    if (es.info() != Eigen::Success)
+        throw KernelError("EIGEN", concat("Hermitian eigensolver failed at omega ", omega));
+    return {es.eigenvalues().minCoeff(), es.eigenvalues().maxCoeff()};
+}
+
+// Finite generalized eigenvalues of (a, b): a x = lambda b x.
+std::vector<Complex> finiteGeneralizedEigenvalues(const MatrixXd& a, const MatrixXd& b) {
+    std::vector<Complex> out;
+    if (a.rows() == 0) return out;
+    Eigen::GeneralizedEigenSolver<MatrixXd> ges(a, b, false);
+    if (ges.info() != Eigen::Success) throw KernelError("EIGEN", "QZ (generalized eigen) failed");
+    for (Eigen::Index i = 0; i < a.rows(); ++i) {
+        const Complex alpha = ges.alphas()(i);
+        const double beta = ges.betas()(i);
+        if (std::abs(beta) > 1e-12 * std::abs(alpha) && beta != 0.0) out.push_back(alpha / beta);
+    }
+    return out;
+}
+
+// Golden-section search of the minimum of f on [lo, hi].
+std::pair<double, double> goldenMinimum(const std::function<double(double)>& f, double lo, double hi) {
+    const double invPhi = (std::sqrt(5.0) - 1.0) / 2.0;
+    double a = lo, b = hi;
+    double x1 = b - invPhi * (b - a), x2 = a + invPhi * (b - a);
+    double f1 = f(x1), f2 = f(x2);
+    for (int it = 0; it < 200 && (b - a) > 1e-14 * std::max(std::abs(b), 1e-300); ++it) {
+        if (f1 <= f2) {
+            b = x2; x2 = x1; f2 = f1;
+            x1 = b - invPhi * (b - a); f1 = f(x1);
+        } else {
+            a = x1; x1 = x2; f1 = f2;
+            x2 = a + invPhi * (b - a); f2 = f(x2);
+        }
+    }
+    return f1 <= f2 ? std::make_pair(x1, f1) : std::make_pair(x2, f2);
+}
+
+PassivityReport analysePassivity(const PencilForm& form, const std::vector<Complex>& poles,
+                                 const HermitianPart& herm, int pointsPerDecade) {
+    if (pointsPerDecade < 1)
+        throw KernelError("BADARG", concat("-points_per_decade must be >= 1, got ", pointsPerDecade));
+    PassivityReport rep;
+    {
+        const VectorXd gEig = symmetricEigenvalues(form.G + form.G.transpose());
+        const VectorXd cEig = symmetricEigenvalues(0.5 * (form.C + form.C.transpose()));
+        rep.gSymMinEig = gEig.size() ? gEig.minCoeff() : 0.0;
+        rep.cMinEig = cEig.size() ? cEig.minCoeff() : 0.0;
+    }
+
+    double poleMin = std::numeric_limits<double>::infinity(), poleMax = 0.0;
+    for (const Complex& p : poles)
+        if (std::abs(p) > 0.0) {
+            poleMin = std::min(poleMin, std::abs(p));
+            poleMax = std::max(poleMax, std::abs(p));
+        }
+    if (poleMax == 0.0) {
+        // No finite nonzero pole: fall back to the G/C scale, else 1 rad/s.
+        const double cn = form.C.norm(), gn = form.G.norm();
+        poleMin = poleMax = (cn > 0 && gn > 0) ? gn / cn : 1.0;
+    }
+
+    std::vector<double> grid{0.0};
+    const double lo = 1e-2 * poleMin, hi = 1e2 * poleMax;
+    const int steps = std::max(1, static_cast<int>(std::ceil(std::log10(hi / lo) * pointsPerDecade)));
+    for (int k = 0; k <= steps; ++k) grid.push_back(lo * std::pow(hi / lo, static_cast<double>(k) / steps));
+    for (const Complex& p : poles) {
+        if (std::abs(p) > 0.0) grid.push_back(std::abs(p));
+        if (std::abs(p.imag()) > 0.0) grid.push_back(std::abs(p.imag()));
+    }
+
+    // Even pencil on the impedance form: det(A + sE) = 0 iff H(s) + H(-s)^T is singular.
+    const Eigen::Index n = form.G.rows(), p = form.B.cols();
+    MatrixXd pencilA = MatrixXd::Zero(2 * n + p, 2 * n + p);
+    MatrixXd pencilE = MatrixXd::Zero(2 * n + p, 2 * n + p);
+    pencilA.block(0, 0, n, n) = form.G;
+    pencilA.block(0, 2 * n, n, p) = -form.B;
+    pencilA.block(n, n, n, n) = form.G.transpose();
+    pencilA.block(n, 2 * n, n, p) = -form.L;
+    pencilA.block(2 * n, 0, p, n) = form.L.transpose();
+    pencilA.block(2 * n, n, p, n) = form.B.transpose();
+    pencilA.block(2 * n, 2 * n, p, p) = form.D + form.D.transpose();
+    pencilE.block(0, 0, n, n) = form.C;
+    pencilE.block(n, n, n, n) = -form.C.transpose();
+    std::vector<double> candidates;
+    for (const Complex& lambda : finiteGeneralizedEigenvalues(pencilA, -pencilE)) {
+        // Infinite eigenvalues come back as huge spurious values; keep the imaginary ones.
+        if (std::abs(lambda) > 1e3 * poleMax) continue;
+        if (std::abs(lambda.real()) > 1e-8 * std::abs(lambda)) continue;
+        const double omega = std::abs(lambda.imag());
+        if (!(omega > 0.0)) continue;
+        bool duplicate = false;
+        for (double w : candidates) duplicate |= std::abs(w - omega) <= 1e-9 * omega;
+        if (!duplicate) candidates.push_back(omega);
+    }
+    std::sort(candidates.begin(), candidates.end());
+    rep.candidates = static_cast<int>(candidates.size());
+    for (double w : candidates) {
+        grid.push_back(w * (1.0 - 1e-6));
+        grid.push_back(w * (1.0 + 1e-6));
+    }
+    std::sort(grid.begin(), grid.end());
+    grid.erase(std::unique(grid.begin(), grid.end()), grid.end());
+
+    std::vector<Extremes> values;
+    values.reserve(grid.size());
+    for (double w : grid) values.push_back(hermitianExtremes(herm, w));
+    size_t argMin = 0, argMax = 0;
+    double scale = 0.0;
+    for (size_t k = 0; k < grid.size(); ++k) {
+        if (values[k].lambdaMin < values[argMin].lambdaMin) argMin = k;
+        if (values[k].lambdaMax > values[argMax].lambdaMax) argMax = k;
+        scale = std::max({scale, std::abs(values[k].lambdaMin), std::abs(values[k].lambdaMax)});
+    }
+    rep.gridPoints = static_cast<int>(grid.size());
+
+    // Refine both extremes between their grid neighbours (the grid alone put the
+    // maximum of the oracle 6 % off in omega).
+    auto neighbours = [&](size_t k) {
+        return std::make_pair(grid[k > 0 ? k - 1 : 0], grid[std::min(k + 1, grid.size() - 1)]);
+    };
+    rep.reOmega = grid[argMin];
+    rep.reLambdaMin = values[argMin].lambdaMin;
+    {
+        auto [a, b] = neighbours(argMin);
+        if (b > a) {
+            auto best = goldenMinimum([&](double w) { return hermitianExtremes(herm, w).lambdaMin; }, a, b);
+            if (best.second < rep.reLambdaMin) {
+                rep.reOmega = best.first;
+                rep.reLambdaMin = best.second;
+            }
+        }
+    }
+    rep.reOmegaMax = grid[argMax];
+    rep.reLambdaMax = values[argMax].lambdaMax;
+    {
+        auto [a, b] = neighbours(argMax);
+        if (b > a) {
+            auto best = goldenMinimum([&](double w) { return -hermitianExtremes(herm, w).lambdaMax; }, a, b);
+            if (-best.second > rep.reLambdaMax) {
+                rep.reOmegaMax = best.first;
+                rep.reLambdaMax = -best.second;
+            }
+        }
+    }
+    scale = std::max({scale, std::abs(rep.reLambdaMin), std::abs(rep.reLambdaMax)});
+    // Denominator: max over omega of the spectral radius of Herm; equals max lambda_max
+    // for a passive model and keeps the sign meaningful for a non-passive one.
+    rep.reRatio = scale > 0 ? rep.reLambdaMin / scale : 0.0;
+
+    // A candidate counts only if lambda_min changes sign across it; values inside
+    // the round-off floor carry no sign (a Laplacian Y(0) has an exact zero).
+    const double noise = 1e-13 * scale;
+    auto sign = [&](double x) { return x > noise ? 1 : (x < -noise ? -1 : 0); };
+    for (double w : candidates) {
+        const int below = sign(hermitianExtremes(herm, w * (1.0 - 1e-4)).lambdaMin);
+        const int above = sign(hermitianExtremes(herm, w * (1.0 + 1e-4)).lambdaMin);
+        if (below * above < 0) rep.crossingOmegas.push_back(w);
+    }
+    rep.crossings = static_cast<int>(rep.crossingOmegas.size());
+
+    if (rep.crossingOmegas.empty()) {
+        rep.bandRatio = rep.reRatio;
+    } else {
+        const std::vector<double>& xs = rep.crossingOmegas;
+        std::vector<double> mids{xs.front() / std::sqrt(10.0)};
+        for (size_t k = 0; k + 1 < xs.size(); ++k) mids.push_back(std::sqrt(xs[k] * xs[k + 1]));
+        mids.push_back(xs.back() * std::sqrt(10.0));
+        double worst = std::numeric_limits<double>::infinity();
+        for (double w : mids) worst = std::min(worst, hermitianExtremes(herm, w).lambdaMin);
+        rep.bandRatio = scale > 0 ? worst / scale : 0.0;
+    }
+    return rep;
+}
+
+MatrixXcd hermitianOf(const MatrixXcd& h) { return 0.5 * (h + h.adjoint()); }
+
+}  // namespace
+
+PassivityReport netPassivity(const Network& net, int pointsPerDecade) {
+    validateNetwork(net, true);
+    if (net.nnodes > kMaxPassivityNodes)
+        throw KernelError("TOOBIG", concat("passivity is dense; ", net.nnodes, " nodes > ",
+                                           kMaxPassivityNodes, " (meant for reduced models)"));
+    const int n = net.nnodes;
+    const int m = static_cast<int>(net.ports.size());
+    PencilForm form;
+    form.G = MatrixXd(conductanceMatrix(net));
+    form.C = MatrixXd(capacitanceMatrix(net));
+    form.B = portIncidence(n, net.ports);
+    form.L = form.B;
+    form.D = MatrixXd::Zero(m, m);
+
+    // Permutation: ports first, interior after, for the nodal Schur complement.
+    std::vector<char> isPort(static_cast<size_t>(n), 0);
+    for (int p : net.ports) isPort[static_cast<size_t>(p)] = 1;
+    std::vector<int> order(net.ports.begin(), net.ports.end());
+    for (int i = 0; i < n; ++i)
+        if (!isPort[static_cast<size_t>(i)]) order.push_back(i);
+    MatrixXd gPerm(n, n), cPerm(n, n);
+    for (int i = 0; i < n; ++i)
+        for (int j = 0; j < n; ++j) {
+            gPerm(i, j) = form.G(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]);
+            cPerm(i, j) = form.C(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]);
+        }
+    const int ni = n - m;
+
+    std::vector<Complex> poles;
+    for (const Complex& lambda : finiteGeneralizedEigenvalues(gPerm.bottomRightCorner(ni, ni),
+                                                              cPerm.bottomRightCorner(ni, ni)))
+        poles.push_back(-lambda);
+    bool anyPole = false;
+    for (const Complex& p : poles) anyPole |= std::abs(p) > 0.0;
+    if (!anyPole) {
+        poles.clear();
+        for (const Complex& lambda : finiteGeneralizedEigenvalues(form.G, form.C)) poles.push_back(-lambda);
+    }
+
+    // Voltage-driven port admittance: Schur complement of G + jwC onto the ports.
+    HermitianPart herm = [gPerm, cPerm, m, ni](double omega) {
+        const MatrixXcd k = gPerm.cast<Complex>() + Complex(0.0, omega) * cPerm.cast<Complex>();
+        MatrixXcd y = k.topLeftCorner(m, m);
+        if (ni > 0) {
+            Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
+            const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
+            if (!x.allFinite() || !(lu.rcond() > 1e-15))
+                throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega));
+            y -= k.topRightCorner(m, ni) * x;
+        }
+        return hermitianOf(y);
+    };
+    return analysePassivity(form, poles, herm, pointsPerDecade);
+}
+
+PassivityReport descriptorPassivity(const MatrixXd& G, const MatrixXd& C, const MatrixXd& B,
+                                    const MatrixXd& L, const MatrixXd& D, int pointsPerDecade) {
+    const Eigen::Index n = G.rows(), p = B.cols();
+    if (n == 0 || G.cols() != n || C.rows() != n || C.cols() != n || B.rows() != n ||
+        L.rows() != n || L.cols() != p || D.rows() != p || D.cols() != p || p == 0)
+        throw KernelError("SIZE", concat("need G, C n x n, B and L n x p, D p x p with n, p >= 1; got G ",
+                                         G.rows(), "x", G.cols(), ", C ", C.rows(), "x", C.cols(),
+                                         ", B ", B.rows(), "x", B.cols(), ", L ", L.rows(), "x",
+                                         L.cols(), ", D ", D.rows(), "x", D.cols()));
+    if (n > kMaxPassivityNodes)
+        throw KernelError("TOOBIG", concat("descriptor order ", n, " > ", kMaxPassivityNodes));
+    for (const MatrixXd* m : {&G, &C, &B, &L, &D})
+        if (!m->allFinite()) throw KernelError("BADARG", "matrix entries must be finite");
+    PencilForm form{G, C, B, L, D};
+    std::vector<Complex> poles;
+    for (const Complex& lambda : finiteGeneralizedEigenvalues(G, C)) poles.push_back(-lambda);
+    HermitianPart herm = [form](double omega) {
+        const MatrixXcd k = form.G.cast<Complex>() + Complex(0.0, omega) * form.C.cast<Complex>();
+        Eigen::PartialPivLU<MatrixXcd> lu(k);
+        const MatrixXcd x = lu.solve(form.B.cast<Complex>());
+        if (!x.allFinite() || !(lu.rcond() > 1e-15))
+            throw KernelError("SINGULAR", concat("G + jwC is singular at omega ", omega));
+        const MatrixXcd h = form.L.transpose().cast<Complex>() * x + form.D.cast<Complex>();
+        return hermitianOf(h);
+    };
+    return analysePassivity(form, poles, herm, pointsPerDecade);
+}
+
+double selftestEigenSizeMismatch() {
+    const MatrixXd a = MatrixXd::Ones(2, 3);
+    const MatrixXd b = MatrixXd::Ones(3, 2);
+    const MatrixXd sum = a + b;  // 2x3 + 3x2: Eigen asserts on the sizes
+    return sum.sum();
+}
+
+}  // namespace wovel

@@ -1,0 +1,51 @@
+# The product's own sign-off configuration. Tests compare it with ../shared/spec/signoff.tcl;
+# the product never reads that file. Paths are relative to $PDK_ROOT. Times in ns, capacitance
+# in pF, voltage in V (the Liberty headers' units); kernels get SI values.
+namespace eval ::wovel::config {
+    variable corner [dict create \
+        name        ss_n40C_1v44 \
+        models      {sky130A/libs.tech/combined/sky130.lib.spice ss} \
+        temperature -40 \
+        vdd         1.44]
+
+    # Per driver family: Liberty of the corner and the transistor netlist the benches simulate.
+    # hd ships SPICE; hdll ships CDL only (M lines mapped to sky130_fd_pr X devices).
+    variable library [dict create \
+        hd   [dict create prefix sky130_fd_sc_hd__ \
+                  liberty sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v44.lib \
+                  netlist sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+                  netlist_kind spice] \
+        hdll [dict create prefix sky130_fd_sc_hdll__ \
+                  liberty sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz \
+                  netlist sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl \
+                  netlist_kind cdl]]
+    variable families {hd hdll}
+
+    # Device corner -> interconnect corner (tech LEF for R and C per layer, OpenRCX rules).
+    variable rc_pair [dict create \
+        ss_n40C_1v44 {techlef sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef rcx sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre} \
+        tt_025C_1v80 {techlef sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef rcx sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre} \
+        ff_100C_1v95 {techlef sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef rcx sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre}]
+
+    # SDC of every stage bench (library units).
+    variable sdc [dict create input_transitions {0.05 0.2 0.8} receiver inv_2 analysis max]
+    variable driver_cell inv_2
+
+    # Gate limits: relative fraction and absolute floor in ns, whichever is larger.
+    variable limit [dict create \
+        reduced_vs_full   {rel 0.05 abs 0.002} \
+        sta_wire_vs_spice {rel 0.10 abs 0.002} \
+        moments           {rel 0.01} \
+        passivity_ratio   -1e-9]
+}
+
+proc ::wovel::config::pdk_path {rel} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode {WOVEL NOKIT} "PDK_ROOT is not set: no process kit"
+    }
+    set p [file join $::env(PDK_ROOT) $rel]
+    if {![file exists $p]} {
+        return -code error -errorcode {WOVEL NOKIT} "kit file missing: $p"
+    }
+    return $p
+}

@@ -1,0 +1,148 @@
+# Sign-off gates. Each takes measured numbers and returns {checked worst violations}: how many
+# values it compared, the worst one as a dict, and one dict per value past its limit naming the
+# gate, net, sink, edge, kind and side. Limits come from the product's config.
+namespace eval ::wovel::gate {}
+
+proc ::wovel::gate::limit {name} {
+    return [dict get $::wovel::config::limit $name]
+}
+
+# |value - ref| <= max(rel * |ref|, abs). The margin (used/allowed) is what the reports rank by:
+# 1.0 is exactly at the limit.
+proc ::wovel::gate::compare {gate ref value lim context} {
+    set rel [dict get $lim rel]
+    set abs [expr {[dict exists $lim abs] ? [dict get $lim abs] * 1e-9 : 0.0}]
+    set allowed [expr {max($rel * abs($ref), $abs)}]
+    set diff [expr {$value - $ref}]
+    set margin [expr {$allowed > 0 ? abs($diff) / $allowed : Inf}]
+    return [dict merge $context [dict create gate $gate ref $ref value $value \
+        rel_err [expr {$ref == 0 ? Inf : $diff / abs($ref)}] abs_err $diff \
+        allowed $allowed margin $margin side [expr {$diff > 0 ? "over" : "under"}] \
+        pass [expr {abs($diff) <= $allowed}]]]
+}
+
+proc ::wovel::gate::collect {items} {
+    set worst {}
+    set bad {}
+    foreach it $items {
+        if {$worst eq "" || [dict get $it margin] > [dict get $worst margin]} { set worst $it }
+        if {![dict get $it pass]} { lappend bad $it }
+    }
+    return [dict create checked [llength $items] worst $worst violations $bad]
+}
+
+# Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink.
+proc ::wovel::gate::moments {rep} {
+    set lim [limit moments]
+    set items {}
+    foreach sk [dict get $rep sinks] {
+        set k 0
+        foreach a [dict get $sk moments original] b [dict get $sk moments reduced] {
+            incr k
+            lappend items [compare moments $a $b $lim [dict create net [dict get $rep net] \
+                sink [dict get $sk pin] kind m$k edge -]]
+        }
+    }
+    return [collect $items]
+}
+
+# Step 1b: the original's Elmore per sink against an independent value (tree walk, ngspice AC).
+# ref_by_sink: sink -> seconds, with the same sink names as the report.
+proc ::wovel::gate::elmore_reference {rep ref_by_sink source} {
+    set lim [limit moments]
+    set items {}
+    foreach sk [dict get $rep sinks] {
+        set pin [dict get $sk pin]
+        if {![dict exists $ref_by_sink $pin]} {
+            return -code error -errorcode {WOVEL GATE} "reference '$source' has no value for sink '$pin'"
+        }
+        lappend items [compare elmore_vs_$source [dict get $ref_by_sink $pin] \
+            [dict get $sk elmore original] $lim [dict create net [dict get $rep net] sink $pin kind elmore edge -]]
+    }
+    return [collect $items]
+}
+
+# Step 2: passivity of the written deck. ratio >= limit, no validated crossing.
+proc ::wovel::gate::passivity {net pas} {
+    set lim [limit passivity_ratio]
+    set ratio [dict get $pas re_y_ratio]
+    set nx [dict get $pas crossings]
+    set items [list \
+        [dict create gate passivity net $net sink - kind re_y_ratio edge - value $ratio ref $lim \
+            allowed $lim margin [expr {$ratio >= 0 ? 0.0 : $ratio / $lim}] side under pass [expr {$ratio >= $lim}]] \
+        [dict create gate passivity net $net sink - kind crossings edge - value $nx ref 0 \
+            allowed 0 margin [expr {$nx > 0 ? Inf : 0.0}] side over pass [expr {$nx == 0}]]]
+    return [collect $items]
+}
+
+# Step 3: reduced against full, per family, transition, sink, edge, for delay and slew.
+# full/reduced: sink -> {rise {delay s slew s} fall {delay s slew s}} (one bench run each).
+proc ::wovel::gate::delay {context full reduced} {
+    set lim [limit reduced_vs_full]
+    set items {}
+    dict for {sink edges} $full {
+        if {![dict exists $reduced $sink]} {
+            return -code error -errorcode {WOVEL GATE} "reduced run has no sink '$sink'"
+        }
+        foreach edge {rise fall} {
+            foreach kind {delay slew} {
+                lappend items [compare reduced_vs_full [dict get $edges $edge $kind] \
+                    [dict get $reduced $sink $edge $kind] $lim \
+                    [dict merge $context [dict create sink $sink edge $edge kind $kind]]]
+            }
+        }
+    }
+    return [collect $items]
+}
+
+# Step 4: OpenSTA's per-sink wire delay against the full ngspice run's wire delay.
+# sta/spice: sink -> {rise s fall s}.
+proc ::wovel::gate::sta_wire {context spice sta} {
+    set lim [limit sta_wire_vs_spice]
+    set items {}
+    dict for {sink edges} $spice {
+        if {![dict exists $sta $sink]} {
+            return -code error -errorcode {WOVEL GATE} "OpenSTA gave no wire delay for sink '$sink'"
+        }
+        foreach edge {rise fall} {
+            lappend items [compare sta_wire_vs_spice [dict get $edges $edge] [dict get $sta $sink $edge] \
+                $lim [dict merge $context [dict create sink $sink edge $edge kind wire_delay]]]
+        }
+    }
+    return [collect $items]
+}
+
+proc ::wovel::gate::describe {v} {
+    set s "[dict get $v gate]"
+    foreach k {net family transition sink edge kind} {
+        if {[dict exists $v $k] && [dict get $v $k] ne "-"} { append s " $k=[dict get $v $k]" }
+    }
+    if {[dict get $v gate] eq "passivity"} {
+        append s [format " value=%.3g limit=%s" [dict get $v value] [dict get $v allowed]]
+    } else {
+        append s [format " side=%s ref=%.6g value=%.6g err=%.3g%% allowed=%.3g" [dict get $v side] \
+            [dict get $v ref] [dict get $v value] [expr {100.0 * [dict get $v rel_err]}] [dict get $v allowed]]
+    }
+    return $s
+}
+
+# Text histogram of relative errors (percent) for the sign-off report.
+proc ::wovel::gate::histogram {items {edges {0.1 0.2 0.5 1 2 5 10}}} {
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach it $items {
+        set e [expr {abs([dict get $it rel_err]) * 100.0}]
+        set b 0
+        foreach x $edges { if {$e > $x} { incr b } }
+        lset counts $b [expr {[lindex $counts $b] + 1}]
+    }
+    set lines {}
+    set lo 0
+    set i 0
+    foreach x [concat $edges Inf] {
+        set n [lindex $counts $i]
+        lappend lines [format "  %5s..%-5s %% | %-40s %d" $lo $x [string repeat # [expr {min($n, 40)}]] $n]
+        set lo $x
+        incr i
+    }
+    return [join $lines \n]
+}

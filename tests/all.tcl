@@ -1,0 +1,47 @@
+# Test runner: runs every tests/*.test in its own tclsh (as tcltest's runAllTests would), adds up
+# tcltest's own counts and ends with the line CI reads: "N passed, N failed". Any failure, a file
+# that dies without its summary, or a skip that is not a missing kit ("nokit") fails the run.
+# usage: tclsh tests/all.tcl ?PATTERN ...?
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set ::env(TCLLIBPATH) [list [file join $root tcl] [file join $root ext]]
+set patterns [expr {[llength $argv] ? $argv : "*"}]
+set files {}
+foreach p $patterns { lappend files {*}[glob -nocomplain -directory $here $p.test] }
+set files [lsort -unique $files]
+set passed 0; set failed 0; set skipped 0; set nokit 0; set broken {}
+foreach f $files {
+    set name [file tail $f]
+    puts "==== $name"
+    flush stdout
+    set t0 [clock milliseconds]
+    set chan [open |[list [info nameofexecutable] $f 2>@1] r]
+    set out ""
+    while {[gets $chan line] >= 0} {
+        puts $line
+        flush stdout
+        append out $line \n
+    }
+    set died [catch {close $chan} msg]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {[regexp -line "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" $out -> t p s fl]} {
+        incr passed $p; incr failed $fl; incr skipped $s
+        set nk [regexp -all -line {^nokit:} $out]
+        incr nokit $nk
+        if {$s > 0 && $nk == 0} { lappend broken "$name: $s test(s) skipped without a nokit report" }
+        puts [format "---- %s: %d passed, %d failed, %d skipped (%.1f s)" $name $p $fl $s $dt]
+    } else {
+        incr failed
+        lappend broken "$name: no tcltest summary (exit: $msg)"
+        puts "---- $name: died without a summary ($dt s)"
+    }
+}
+foreach b $broken { puts "BROKEN: $b" }
+if {$nokit} { puts "nokit: $nokit file(s) reported a kit they do not know" }
+set bad [expr {$failed + [llength $broken]}]
+if {$skipped} {
+    puts "$passed passed, $bad failed, $skipped skipped"
+} else {
+    puts "$passed passed, $bad failed"
+}
+exit [expr {$bad > 0 ? 1 : 0}]

@@ -1,0 +1,6 @@
+* R2 is negative (line 4)
+.subckt n a b
+R1 a m 10
+R2 m b -5
+C1 b 0 1f
+.ends
