@@ -4,7 +4,7 @@
 CXX      ?= g++
 CXXFLAGS ?= -O2
 CXXFLAGS += -std=c++17 -fPIC -Wall -Wextra -DUSE_TCL_STUBS \
-            -I/usr/include/tcl8.6 -I/usr/include/eigen3
+            -I/usr/include/tcl8.6 -isystem /usr/include/eigen3
 LDLIBS   = -ltclstub8.6
 
 OBJS = kernels.o glue.o

@@ -64,6 +64,16 @@ std::vector<wovel::Element> toElements(Tcl_Interp* interp, Tcl_Obj* obj, const s
         return wovel::Element{toInt(interp, a, where + " node"), toInt(interp, b, where + " node"),
                               toDouble(interp, v, where + " value")};
     };
+    if (!nested) {
+        // A flat list holds only single words; a multi-word entry is a broken triple.
+        for (size_t k = 0; k < items.size(); ++k) {
+            Tcl_Size len = 0;
+            if (Tcl_ListObjLength(nullptr, items[k], &len) != TCL_OK || len != 1)
+                throw KernelError("BADARG", what + " entry " + std::to_string(k) +
+                                                ": expected a triple {i j value}, got \"" +
+                                                Tcl_GetString(items[k]) + "\"");
+        }
+    }
     if (nested) {
         for (size_t k = 0; k < items.size(); ++k) {
             const std::vector<Tcl_Obj*> t = listElements(interp, items[k], what);

@@ -2,7 +2,7 @@
 #
 # Run from the run folder:  sta -no_init -no_splash -exit <this file>
 # Parameters come from params.tcl in the current folder (written by ::wovel::sta::write_params):
-#   liberty verilog top sdc spef calculator driver sinks
+#   liberty verilog top sdc spef calculator driver sinks analysis (min|max: which _min/_max properties)
 # Pins are in sta form (inst/pin). Output, one line per sink, times in ns:
 #   wire <sink_pin> rise <ns> fall <ns> slew_rise <ns> slew_fall <ns>
 # rise/fall name the transition at the sink. Any failure is printed as a line with "Error" so the
@@ -19,7 +19,7 @@ proc ::wovel_sta::main {} {
     set pfile [file join [pwd] params.tcl]
     if {![file readable $pfile]} { fail "no params.tcl in [pwd]" }
     set p [source $pfile]
-    foreach k {liberty verilog top sdc spef calculator driver sinks} {
+    foreach k {liberty verilog top sdc spef calculator driver sinks analysis} {
         if {![dict exists $p $k]} { fail "params.tcl lacks $k" }
     }
 
@@ -45,16 +45,18 @@ proc ::wovel_sta::main {} {
 
     # Properties print six decimals in command units; ps keeps sub-ps wire delays precise.
     set_cmd_units -time ps
+    set an [dict get $p analysis]
+    if {$an ni {min max}} { fail "analysis must be min or max, got '$an'" }
     foreach sink [dict get $p sinks] {
         set edges [get_timing_edges -from $drv -to $sink]
         if {[llength $edges] != 1} { fail "no single wire edge $drv -> $sink" }
         set pin [get_pins $sink]
         set line [list wire $sink]
         foreach {key obj prop} [list \
-                rise      $edges delay_max_rise \
-                fall      $edges delay_max_fall \
-                slew_rise $pin   slew_max_rise \
-                slew_fall $pin   slew_max_fall] {
+                rise      $edges delay_${an}_rise \
+                fall      $edges delay_${an}_fall \
+                slew_rise $pin   slew_${an}_rise \
+                slew_fall $pin   slew_${an}_fall] {
             set v [get_property $obj $prop]
             if {![string is double -strict $v]} { fail "$prop of $sink is '$v'" }
             lappend line $key [format %.9g [expr {$v * 1e-3}]]

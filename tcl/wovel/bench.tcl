@@ -10,9 +10,12 @@ namespace eval ::wovel::bench {
     variable settle_tol 0.01
     # Time before the first ramp: the operating point is solved with the input at 0.
     variable lead_ns 0.1
-    # Time-step cap: min(tmax_abs_ns, fastest input ramp (0-100 %) / tmax_ramp_div). Measured on
-    # hd and hdll inv_2 + 0.2 pF/893 ohm line at 0.05 ns input (see tests/bench.test and the
-    # report): 2 ps vs 0.25 ps moves delay and slew by < 0.05 %.
+    # Time-step cap: min(tmax_abs_ns, fastest input ramp (0-100 %) / tmax_ramp_div). Accuracy is
+    # set by the cap, not by reltol. Measured on hd and hdll inv_2 -> 0.2 pF/893 ohm 50-segment
+    # line -> inv_2 at a 0.05 ns input, against a 0.25 ps cap: 2 ps moves sink delay and slew by
+    # <= 0.003 % and the wire delay (about 95 ps) by 0.02 %; 5 ps by 0.017 % and 0.05 %; 10 ps by
+    # 0.07 % and 0.1 %. Run time is proportional to stop time / cap (2 ps: 1.2 s for 30 ns).
+    # The ramp term keeps the cap near 1/40 of the input edge for inputs below 0.05 ns.
     variable tmax_abs_ns 0.002
     variable tmax_ramp_div 40.0
     variable cell_cache [dict create]
@@ -255,8 +258,9 @@ proc ::wovel::bench::Plan {job} {
         set rule "[dict get $job tmax] ns, set by the job"
     } else {
         set tmax [expr {min($tmax_abs_ns * 1e-9, min($ramp(rise), $ramp(fall)) / $tmax_ramp_div)}]
-        set rule "min($tmax_abs_ns ns, fastest input ramp 0-100 % / $tmax_ramp_div);\
-                  2 ps vs 0.25 ps moved delay and slew < 0.05 % at a 0.05 ns input."
+        set rule "min($tmax_abs_ns ns, fastest input ramp 0-100 % / $tmax_ramp_div).\
+                  At a 0.05 ns input, 2 ps vs 0.25 ps moved delay and slew <= 0.003 %,\
+                  wire delay 0.02 %; 10 ps moved them 0.07 % and 0.1 %."
     }
     # The last settle sample must lie inside the simulated interval: ngspice rejects AT=tstop.
     set stop [expr {$e3 + 10 * $tmax}]
@@ -469,10 +473,13 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
     } elseif {[regexp -line {^\s*WOVEL_END\s*$} $output] == 0} {
         lappend errs "ngspice stopped before the end of the deck: [ErrorLines $output]"
     }
-    # Netlist errors in ngspice batch mode do not always change the exit code.
+    # Netlist trouble in ngspice batch mode does not always change the exit code. Every warning
+    # counts (a clean deck prints none), except the one print gives for a failed meas, which is
+    # reported below with the measurement's name.
     foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
                  {^\s*Error: .*(no such|not found|cannot open|can't open)}
-                 {simulation\(s\) aborted} {Timestep too small}} {
+                 {simulation\(s\) aborted} {Timestep too small}
+                 {^\s*warning(?! from checkvalid)}} {
         foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] {
             lappend errs "ngspice: [string trim $l]"
         }
@@ -507,7 +514,9 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
             set v [dict get $val $name]
             switch -- $kind {
                 dly - slw {
-                    if {$v <= 0} {
+                    # An ideal driver's pin is the input node itself: its delay is 0 by design.
+                    set ideal [expr {$kind eq "dly" && $node eq "in"}]
+                    if {!$ideal && $v <= 0} {
                         lappend errs "measurement $name ($what, $edge $kind) is not positive: $v"
                     }
                     if {$kind eq "slw"} { set v [expr {$v / $derate}] }

@@ -98,9 +98,8 @@ proc ::wovel::liberty::read_header {path} {
 proc ::wovel::liberty::Value {v} {
     set v [string trim [string trim $v] \"]
     set v [string trim $v]
-    if {[string is double -strict $v]} {
-        set d [expr {double($v)}]
-        if {$d == floor($d) && abs($d) < 1e15} { return [expr {wide($d)}] }
+    if {[string is double -strict $v] && ![catch {expr {double($v)}} d]} {
+        if {abs($d) < 1e15 && $d == floor($d)} { return [expr {wide($d)}] }
         return $d
     }
     return $v

@@ -3,8 +3,13 @@
 # per process: sta gave 0 ps wire delays after switching calculators in-process).
 namespace eval ::wovel::sta {
     variable exe sta
-    # Chosen by measurement against transistor-level ngspice; see the lead's report for numbers.
-    variable calculator dmp_ceff_elmore
+    # Measured against transistor-level ngspice (inv_2 driver and receivers, ss, -40 C, 1.44 V) on
+    # 4 nets x 3 input transitions x 2 families, 144 sink delays: dmp_ceff_two_pole mean |error|
+    # 3.5 %, 2 outside max(10 %, 2 ps); dmp_ceff_elmore 4.0 %, 3 outside; arnoldi 10.7 %, 46
+    # outside. two_pole was the closer of the dmp pair on 94 of 108 values on the three larger
+    # nets (elmore wins on the 21 ps tree, inside the 2 ps floor). prima and ccs_ceff give
+    # dmp_ceff_elmore's numbers exactly: the libraries are NLDM only.
+    variable calculator dmp_ceff_two_pole
     variable script [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sta wire_delays.tcl]
     variable top wovel_stage
 }
@@ -122,7 +127,7 @@ proc ::wovel::sta::prepare {args} {
     foreach s [dict get $o -sinks] { lappend stapins [join [split_pin $s] /] }
     write_params [file join $dir params.tcl] [dict create \
         liberty $lib verilog [file join $dir stage.v] top $top sdc [file join $dir stage.sdc] \
-        spef $spef calculator [dict get $o -calculator] \
+        spef $spef calculator [dict get $o -calculator] analysis [dict get $::wovel::config::sdc analysis] \
         driver [join [split_pin [dict get $o -driver]] /] sinks $stapins]
     return [dict create rundir $dir spef $spef sinks [dict get $o -sinks] stapins $stapins]
 }
@@ -212,7 +217,7 @@ proc ::wovel::sta::parse {job out rc} {
     if {[llength $bad]} {
         set why "[llength $bad] warning/error line(s), first: [join [lrange $bad 0 2] { | }]"
     } elseif {$rc != 0} {
-        set why "sta exited with status $rc"
+        set why "sta exited with status $rc: [string trim [join [lrange [split [string trim $out] \n] end-2 end] { | }]]"
     } elseif {![regexp -line {^wovel wire_delays done$} $out]} {
         set why "sta stopped before the end of the script"
     }

@@ -1,0 +1,106 @@
+# Guards the sign-off gates themselves: for every gate, a value just inside its limit passes and
+# a value just past it fails, on each side (over, under), each kind (delay, slew, wire delay,
+# moment order, passivity ratio, crossings) and each edge (rise, fall), and the failure names the
+# sink, edge and kind it touches. A gate that lets a just-past value through, or blames another
+# arc, fails here.
+package require tcltest
+namespace import ::tcltest::*
+package require wovel
+
+# A full-net result with two sinks; delays large enough that the relative limit governs.
+set full [dict create \
+    s1 {rise {delay 200e-12 slew 150e-12} fall {delay 180e-12 slew 120e-12}} \
+    s2 {rise {delay 400e-12 slew 300e-12} fall {delay 350e-12 slew 260e-12}}]
+
+proc bump {d sink edge kind factor} {
+    dict set d $sink $edge $kind [expr {[dict get $d $sink $edge $kind] * $factor}]
+    return $d
+}
+proc summary {res} {
+    lmap v [dict get $res violations] {
+        list [dict get $v sink] [dict get $v edge] [dict get $v kind] [dict get $v side]
+    }
+}
+
+set n 0
+foreach edge {rise fall} {
+    foreach kind {delay slew} {
+        foreach {side factor} {over 1.0501 under 0.9499} {
+            test delay-gate-[incr n] "reduced_vs_full $kind $edge just past the limit, $side" -body {
+                summary [::wovel::gate::delay {net t family hd transition 0.2} $full [bump $full s2 $edge $kind $factor]]
+            } -result [list [list s2 $edge $kind $side]]
+        }
+        foreach factor {1.0499 0.9501} {
+            test delay-gate-[incr n] "reduced_vs_full $kind $edge just inside the limit" -body {
+                summary [::wovel::gate::delay {net t} $full [bump $full s2 $edge $kind $factor]]
+            } -result {}
+        }
+    }
+}
+
+# The 2 ps floor: 5 % of 20 ps is 1 ps, so 2 ps is allowed and just over 2 ps is not.
+set small {s1 {rise {delay 20e-12 slew 20e-12} fall {delay 20e-12 slew 20e-12}}}
+foreach {name val result} {floor-over 22.01e-12 {{s1 fall slew over}} floor-under 17.99e-12 {{s1 fall slew under}} floor-in 21.99e-12 {}} {
+    test delay-gate-$name "2 ps absolute floor" -body {
+        set r $small
+        dict set r s1 fall slew $val
+        summary [::wovel::gate::delay {net t} $small $r]
+    } -result $result
+}
+
+# OpenSTA wire delay against the full ngspice run: 10 % or 2 ps.
+set spice_wire {s1 {rise 60e-12 fall 55e-12} s3 {rise 170e-12 fall 160e-12}}
+set n 0
+foreach edge {rise fall} {
+    foreach {side factor pass} {over 1.1001 0 under 0.8999 0 over 1.0999 1 under 0.9001 1} {
+        test sta-gate-[incr n] "sta_wire_vs_spice $edge $side factor $factor" -body {
+            set s $spice_wire
+            dict set s s3 $edge [expr {[dict get $s s3 $edge] * $factor}]
+            summary [::wovel::gate::sta_wire {net t family hdll} $spice_wire $s]
+        } -result [expr {$pass ? {} : [list [list s3 $edge wire_delay $side]]}]
+    }
+}
+
+# Moments: 1 % on every claimed order, named by order and sink.
+set rep [dict create net t sinks [list \
+    [dict create pin a moments {original {-1e-11 2e-22 -4e-33} reduced {-1e-11 2e-22 -4e-33}}] \
+    [dict create pin b moments {original {-3e-11 9e-22 -2e-32} reduced {-3e-11 9e-22 -2e-32}}]]]
+set n 0
+foreach k {1 2 3} {
+    foreach {side factor pass} {over 1.0101 0 under 0.9899 0 over 1.0099 1 under 0.9901 1} {
+        test moment-gate-[incr n] "moment m$k $side factor $factor at sink b" -body {
+            set r $rep
+            set sinks [dict get $r sinks]
+            set sb [lindex $sinks 1]
+            set red [dict get $sb moments reduced]
+            lset red [expr {$k - 1}] [expr {[lindex $red [expr {$k - 1}]] * $factor}]
+            dict set sb moments reduced $red
+            lset sinks 1 $sb
+            dict set r sinks $sinks
+            lmap v [dict get [::wovel::gate::moments $r] violations] {list [dict get $v sink] [dict get $v kind]}
+        } -result [expr {$pass ? {} : [list [list b m$k]]}]
+    }
+}
+
+# Elmore against an independent reference, same 1 %.
+test elmore-ref-gate-1 {a reference 0.98 % away passes} -body {
+    set r [dict create net t sinks [list [dict create pin a elmore {original 1e-11}] [dict create pin b elmore {original 2e-11}]]]
+    lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 b 2.0198e-11} ngspice_ac] violations] {dict get $v sink}
+} -result {}
+test elmore-ref-gate-2 {a reference 1.01 % away fails on that sink only} -body {
+    set r [dict create net t sinks [list [dict create pin a elmore {original 1e-11}] [dict create pin b elmore {original 2e-11}]]]
+    lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 b 1.98e-11} ngspice_ac] violations] {dict get $v sink}
+} -result {b}
+
+# Passivity: ratio just below -1e-9 fails, just above passes; one crossing fails.
+foreach {name ratio nx result} {
+    ratio-under -1.01e-9 0 {re_y_ratio}
+    ratio-in    -0.99e-9 0 {}
+    crossing    1e-3     1 {crossings}
+} {
+    test passivity-gate-$name "passivity $name" -body {
+        lmap v [dict get [::wovel::gate::passivity t [dict create re_y_ratio $ratio crossings $nx]] violations] {dict get $v kind}
+    } -result $result
+}
+
+cleanupTests

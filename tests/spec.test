@@ -1,0 +1,118 @@
+# Guards the project's sign-off values against ../shared/spec/signoff.tcl (the only file that reads
+# it is this test): corner, library paths, the Liberty header values as the product reads them
+# from each library, the SDC the product writes, the stage netlist's receiver, gate limits and
+# the corner-RC pairs. A changed product value, a misread header or a drifted spec fails here.
+package require tcltest
+namespace import ::tcltest::*
+package require wovel
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set specfile [file join [file dirname $root] shared spec signoff.tcl]
+testConstraint spec [file readable $specfile]
+if {![testConstraint spec]} { puts "nokit: no spec file at $specfile" }
+set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
+    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
+testConstraint kit $kit
+if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
+if {[testConstraint spec]} { source $specfile }
+
+# Liberty values compare as numbers where both are numbers, else as words without case or spacing.
+proc same {a b} {
+    if {[llength $a] == [llength $b] && [llength $a] > 1} {
+        foreach x $a y $b { if {![same $x $y]} { return 0 } }
+        return 1
+    }
+    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {double($a) == double($b)}] }
+    return [string equal -nocase [string map {" " ""} $a] [string map {" " ""} $b]]
+}
+proc diffs {want have} {
+    set out {}
+    dict for {k v} $want {
+        if {![dict exists $have $k]} { lappend out "$k missing" } elseif {![same $v [dict get $have $k]]} {
+            lappend out "$k: spec '$v' product '[dict get $have $k]'"
+        }
+    }
+    return $out
+}
+
+test spec-corner {corner name, models, temperature, supply} -constraints spec -body {
+    diffs [dict get $spec corner] $::wovel::config::corner
+} -result {}
+
+test spec-libraries {Liberty paths and the netlists the benches simulate} -constraints spec -body {
+    set out {}
+    foreach fam {hd hdll} {
+        set lib [dict get $::wovel::config::library $fam]
+        if {[dict get $lib liberty] ne [dict get $spec library $fam liberty]} { lappend out "$fam liberty" }
+        if {[dict get $lib netlist] ni [dict get $spec library $fam netlists]} { lappend out "$fam netlist" }
+    }
+    list $out $::wovel::config::families
+} -result {{} {hd hdll}}
+
+foreach fam {hd hdll} {
+    test spec-header-$fam "header of the $fam Liberty as the product reads it" -constraints {spec kit} -body {
+        diffs [dict get $spec header $fam] [::wovel::liberty::family_header $fam]
+    } -result {}
+}
+
+test spec-header-negative {the header comparison sees a changed derate} -constraints {spec kit} -body {
+    set h [::wovel::liberty::family_header hdll]
+    dict set h slew_derate_from_library 1.0
+    diffs [dict get $spec header hdll] $h
+} -result {{slew_derate_from_library: spec '0.75' product '1.0'}}
+
+test spec-sdc-values {the product's SDC values} -constraints spec -body {
+    diffs [dict get $spec sdc] $::wovel::config::sdc
+} -result {}
+
+test spec-sdc-written {the SDC files the product writes carry the spec's input transitions} -constraints spec -body {
+    set dir [makeDirectory sdc_out]
+    set got {}
+    foreach t [dict get $::wovel::config::sdc input_transitions] {
+        ::wovel::sta::write_sdc [file join $dir s.sdc] $t
+        set f [open [file join $dir s.sdc]]
+        set text [read $f]
+        close $f
+        regexp -line {^set_input_transition (\S+) \[get_ports in\]$} $text -> v
+        lappend got $v
+    }
+    list [same $got [dict get $spec sdc input_transitions]] $got
+} -result {1 {0.05 0.2 0.8}}
+
+test spec-receiver-written {the stage netlist uses the spec's receiver in each family} -constraints spec -body {
+    set dir [makeDirectory v_out]
+    set out {}
+    foreach fam {hd hdll} {
+        ::wovel::sta::write_verilog [file join $dir s.v] $fam n drv:Y {s1:A s2:A}
+        set f [open [file join $dir s.v]]
+        set text [read $f]
+        close $f
+        lappend out [regexp -all "sky130_fd_sc_${fam}__[dict get $spec sdc receiver] s\[12\] " $text]
+    }
+    set out
+} -result {2 2}
+
+test spec-limits {gate limits} -constraints spec -body {
+    set out {}
+    foreach k {reduced_vs_full sta_wire_vs_spice moments passivity_ratio} {
+        set want [dict get $spec limit $k]
+        set have [dict get $::wovel::config::limit $k]
+        if {[llength $want] == 1} {
+            if {![same $want $have]} { lappend out "$k: spec '$want' product '$have'" }
+        } elseif {[llength [diffs $want $have]] || [llength [diffs $have $want]]} {
+            lappend out "$k: spec '$want' product '$have'"
+        }
+    }
+    set out
+} -result {}
+
+test spec-rc-pairs {corner to interconnect-corner pairs} -constraints spec -body {
+    set out {}
+    dict for {corner pair} [dict get $spec rc_pair] {
+        if {![dict exists $::wovel::config::rc_pair $corner]} { lappend out "$corner missing"; continue }
+        set out [concat $out [diffs $pair [dict get $::wovel::config::rc_pair $corner]]]
+    }
+    set out
+} -result {}
+
+cleanupTests
