@@ -1,18 +1,35 @@
-# make demo: build and run the main job on the default net; make check: every test.
-WORKERS ?= $(shell echo $$(( $$(nproc) / 2 > 0 ? $$(nproc) / 2 : 1 )))
+# make demo: set up, build, and run the main job on the default net (tests/cases/tree.spef).
+# make check: set up, build, and run every test (ends with "N passed, N failed").
+# Workers for ngspice/sta pools: nproc/2 unless WORKERS is given.
+WORKERS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 0 ? n / 2 : 1 )))
 export WOVEL_WORKERS := $(WORKERS)
+APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make
 
-.PHONY: all ext demo check clean cases
+.PHONY: all setup ext demo check signoff clean cases
 all: ext
 
-ext:
-	$(MAKE) -C ext
+# Debian packages the build and tests use; ngspice 45 and OpenSTA's sta come with the machine.
+setup:
+	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing:$$missing"; \
+	  SUDO=$$( [ "$$(id -u)" = 0 ] || echo sudo ); \
+	  $$SUDO apt-get update -qq && DEBIAN_FRONTEND=noninteractive $$SUDO apt-get install -y -qq --no-install-recommends $$missing; \
+	fi
+	@for t in ngspice sta tclsh; do command -v $$t >/dev/null || { echo "missing on PATH: $$t"; exit 1; }; done
+
+ext: setup
+	$(MAKE) -C ext -j2
 
 demo: ext
 	bin/wovel reduce tests/cases/tree.spef -order 8 -out out/tree_reduced.sp -report out/tree_report.json
 
 check: ext
 	tclsh tests/all.tcl
+
+# The whole sign-off on the test nets, report in out/spine-report.md.
+signoff: ext
+	bin/wovel signoff -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md
 
 cases:
 	bin/wovel gen-nets tests/cases

@@ -15,7 +15,8 @@
 *   by the derate (the Tcl side divides, giving Liberty transition units).
 *   end_<node>_<edge>: node voltage when the next edge starts (or at the stop time); the Tcl
 *   side requires it within 1 % of the rail, so an edge that has not settled is a failed run.
-* Time-step cap: @TMAX_RULE@
+* Time-step cap (the .tran max step): accuracy is set by the cap, not by reltol; with
+*   error control alone (1 ns cap) delay moved 1.6 % and slew up to 10 %. Rule: @TMAX_RULE@
 * Nodes: @NODE_MAP@
 @MODEL_INCLUDE@
 .temp @TEMP@

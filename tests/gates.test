@@ -103,4 +103,45 @@ foreach {name ratio nx result} {
     } -result $result
 }
 
+
+# The passivity gate on real decks through the kernel: a two-pin RC net with a small negative
+# conductance to ground sized so that the Re(Y) ratio lands just past / just inside -1e-9
+# (the ratio is linear in that conductance to first order; the scale is measured, not assumed),
+# and a net with one true crossing (1 kohm to ground, -500 ohm to a 10 fF node).
+proc leaky_deck {dir name g} {
+    set path [file join $dir $name.sp]
+    set f [open $path w]
+    puts $f "* two pins, a negative leak of [format %.6g $g] S at pin a"
+    puts $f ".subckt $name a b\nR1 a b 1k\nC1 a 0 10f\nC2 b 0 10f\nR2 a 0 [format %.17g [expr {-1.0 / $g}]]\n.ends"
+    close $f
+    return $path
+}
+proc deck_passivity {path} {
+    set net [::wovel::read_spice_net $path -allow_negative 1]
+    lassign [::wovel::kernel_net $net] n rl cl ports
+    ::wovelkern::passivity $n $rl $cl $ports
+}
+test passivity-deck-1 {a real deck just past -1e-9 fails, just inside passes} -body {
+    package require wovelkern
+    set dir [makeDirectory pdecks]
+    set r0 [dict get [deck_passivity [leaky_deck $dir probe 4e-12]] re_y_ratio]
+    set out {}
+    foreach {name target} {past 1.02e-9 inside 0.98e-9} {
+        set p [deck_passivity [leaky_deck $dir $name [expr {4e-12 * $target / abs($r0)}]]]
+        lappend out $name [format %.3g [dict get $p re_y_ratio]] \
+            [lmap v [dict get [::wovel::gate::passivity $name $p] violations] {dict get $v kind}]
+    }
+    set out
+} -result {past -1.02e-09 re_y_ratio inside -9.8e-10 {}}
+
+test passivity-deck-2 {a real deck with one imaginary-axis crossing fails on crossings} -body {
+    set dir [makeDirectory pdecks]
+    set path [file join $dir cross.sp]
+    set f [open $path w]
+    puts $f "* one crossing at |g|/C\n.subckt cross a\nR1 a 0 1k\nR2 a x -500\nC1 x 0 10f\n.ends"
+    close $f
+    set p [deck_passivity $path]
+    list [dict get $p crossings] [lmap v [dict get [::wovel::gate::passivity cross $p] violations] {dict get $v kind}]
+} -result {1 {re_y_ratio crossings}}
+
 cleanupTests

@@ -392,9 +392,8 @@ test error-1.6 {the interpreter survives every error above} -body {
     expr {[lindex [::wovelkern::moments 4 $treeR $treeC $treePorts 0 0 1] 1 0] == 1.0}
 } -result 1
 
+# tests/all.tcl reads the tcltest summary line; a standalone run also exits
+# non-zero on failure (cleanupTests resets the counters, so read them first).
 set failed $::tcltest::numTests(Failed)
-set passed $::tcltest::numTests(Passed)
-set skipped $::tcltest::numTests(Skipped)
 cleanupTests
-puts "$passed passed, $failed failed, $skipped skipped"
 if {$failed > 0} {exit 1}

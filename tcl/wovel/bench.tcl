@@ -615,6 +615,8 @@ proc ::wovel::bench::run_stages {jobs args} {
         write_spiceinit $w
         lappend wdirs $w
     }
+    # Fresh each call: a reused run folder may hold a model include from another kit.
+    write_model_include [file join $dir decks]
     set decks {}
     set cmds {}
     set i 0

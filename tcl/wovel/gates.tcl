@@ -28,7 +28,7 @@ proc ::wovel::gate::collect {items} {
         if {$worst eq "" || [dict get $it margin] > [dict get $worst margin]} { set worst $it }
         if {![dict get $it pass]} { lappend bad $it }
     }
-    return [dict create checked [llength $items] worst $worst violations $bad]
+    return [dict create checked [llength $items] worst $worst violations $bad all $items]
 }
 
 # Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink.

@@ -16,8 +16,13 @@ proc ::wovel::pool::nproc {} {
     return 1
 }
 
-# Default worker count: half the machine, since others share it.
+# Default worker count: WOVEL_WORKERS when set (make passes WORKERS through it), else half the
+# machine, since others share it.
 proc ::wovel::pool::default_workers {} {
+    if {[info exists ::env(WOVEL_WORKERS)] && [string is integer -strict $::env(WOVEL_WORKERS)]
+            && $::env(WOVEL_WORKERS) > 0} {
+        return $::env(WOVEL_WORKERS)
+    }
     expr {max(1, [nproc] / 2)}
 }
 

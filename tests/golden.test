@@ -1,0 +1,88 @@
+# The command line end to end against golden reports (tests/golden/*.ok, as OpenSTA's .ok files):
+# `wovel reduce` on SPICE and SPEF inputs, with -rdrive and -driver, prints the same formatted
+# report. Numbers match to 1e-6 relative (or 1e-9 absolute: errors and passivity values at
+# rounding level differ between builds); where the Re(Y) ratio sits at rounding level, the
+# frequency of its minimum is arbitrary and is not compared. Also checks the JSON report's keys
+# and units and that the written deck keeps the input's name and pins. A changed number, a lost
+# sink or a renamed key fails here.
+package require tcltest
+namespace import ::tcltest::*
+package require wovel
+package require json
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set wovel [file join $root bin wovel]
+set out [makeDirectory golden_out]
+
+proc numeric_match {expected actual} {
+    set el [split [string trimright $expected \n] \n]
+    set al [split [string trimright $actual \n] \n]
+    if {[llength $el] != [llength $al]} { return 0 }
+    foreach e $el a $al {
+        set et [regexp -all -inline {[^\s(),]+} $e]
+        set at [regexp -all -inline {[^\s(),]+} $a]
+        if {[llength $et] != [llength $at]} { return 0 }
+        set noise_ratio 0
+        if {[regexp {re_y_ratio (\S+) } $e -> r] && abs($r) < 1e-12} { set noise_ratio 1 }
+        set prev ""
+        foreach x $et y $at {
+            if {$noise_ratio && $prev in {at lambda_min}} { set prev $x; continue }
+            set prev $x
+            if {[string is double -strict $x] && [string is double -strict $y]} {
+                set d [expr {abs($x - $y)}]
+                if {$d > 1e-9 && $d > 1e-6 * max(abs($x), abs($y))} { return 0 }
+            } elseif {$x ne $y} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+customMatch numeric numeric_match
+
+foreach {name args} {
+    asym_tree_sp_order_6            {asym_tree.sp -order 6}
+    tree_spef_order_8_rdrive_200    {tree.spef -order 8 -rdrive 200}
+    line_sp_order_8                 {line.sp -order 8}
+    tree_sp_order_4_driver_s3_A     {tree.sp -order 4 -driver s3_A}
+} {
+    set f [open [file join $here golden $name.ok]]
+    set golden [read $f]
+    close $f
+    test golden-$name "wovel reduce [join $args]" -match numeric -body {
+        set in [file join $cases [lindex $args 0]]
+        exec $wovel reduce $in {*}[lrange $args 1 end] -out [file join $out $name.sp]
+    } -result $golden
+}
+
+test golden-matcher-1 {the matcher sees a changed digit} -body {
+    numeric_match "s1 103.821499 x" "s1 103.831499 x"
+} -result 0
+
+test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink} -body {
+    exec $wovel reduce [file join $cases tree.spef] -order 8 -out [file join $out j.sp] -report [file join $out j.json]
+    set f [open [file join $out j.json]]
+    set d [::json::json2dict [read $f]]
+    close $f
+    set sk [lindex [dict get $d sinks] 2]
+    list [lsort [dict keys $d]] [dict get $d net] [dict get $d driver] [dict get $d ports] [dict get $d q] \
+        [dict get $d claimed_moments] [llength [dict get $sk moments original]] [dict get $sk pin] \
+        [format %.4f [expr {[dict get $sk elmore original] * 1e12}]] [lsort [dict keys [dict get $d passivity]]]
+} -result {{claimed_moments driver net order passivity ports q rdrive reduced_size sinks} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio}}
+
+test deck-1 {the written deck keeps the subckt name and the pins in order (SPEF pins: ':' -> '_')} -body {
+    set n [::wovel::read_spice_net [file join $out j.sp] -allow_negative 1]
+    list [dict get $n name] [dict get $n pins]
+} -result {tree {drv_Y s1_A s2_A s3_A}}
+
+test deck-2 {values are printed with 17 significant digits} -body {
+    set f [open [file join $out j.sp]]
+    set text [read $f]
+    close $f
+    regexp -line {^R1 \S+ \S+ (\S+)$} $text -> v
+    expr {[string length [string map {- "" . "" e "" + ""} [regsub {e.*$} $v ""]]] >= 15}
+} -result 1
+
+cleanupTests
