@@ -9,7 +9,10 @@ package require wovel
 set root [file dirname [file dirname [file normalize [info script]]]]
 set specfile [file join [file dirname $root] shared spec signoff.tcl]
 testConstraint spec [file readable $specfile]
-if {![testConstraint spec]} { puts "nokit: no spec file at $specfile" }
+# The spec is not a kit: without it the comparison cannot be made, and that is a failure.
+test spec-file {the sign-off spec is beside the repository} -body {
+    file readable $specfile
+} -result 1
 set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
     && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
 testConstraint kit $kit
