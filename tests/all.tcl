@@ -9,13 +9,22 @@ set patterns [expr {[llength $argv] ? $argv : "*"}]
 set files {}
 foreach p $patterns { lappend files {*}[glob -nocomplain -directory $here $p.test] }
 set files [lsort -unique $files]
+# Each file runs in its own scratch folder outside the repository: tcltest's makeDirectory and
+# the benches' run folders (decks, logs, waveforms) land there, never in the work tree.
+set tmproot [expr {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $tmproot wovel_tests_[pid]]
+file delete -force $scratch
 set passed 0; set failed 0; set skipped 0; set nokit 0; set broken {}
 foreach f $files {
     set name [file tail $f]
     puts "==== $name"
     flush stdout
     set t0 [clock milliseconds]
+    set wd [file join $scratch [file rootname $name]]
+    file mkdir $wd
+    cd $wd
     set chan [open |[list [info nameofexecutable] $f 2>@1] r]
+    cd $root
     set out ""
     while {[gets $chan line] >= 0} {
         puts $line
@@ -36,6 +45,7 @@ foreach f $files {
         puts "---- $name: died without a summary ($dt s)"
     }
 }
+if {!$failed && ![llength $broken]} { file delete -force $scratch } else { puts "scratch folders kept: $scratch" }
 foreach b $broken { puts "BROKEN: $b" }
 if {$nokit} { puts "nokit: $nokit file(s) reported a kit they do not know" }
 set bad [expr {$failed + [llength $broken]}]

@@ -7,7 +7,7 @@
 # kept), a measurement off its analytic value, or a bad run that returns a result.
 # Kit tests need $PDK_ROOT with the sky130 files and ngspice on PATH; without them the file
 # prints "nokit: <reason>" and skips them (constraint kit).
-# Run: TCLLIBPATH="/work/main/tcl /work/main/ext" tclsh tests/bench.test  (about 30 s, 4 workers)
+# Run: tclsh tests/all.tcl bench  (about 30 s, 4 workers)
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -42,6 +42,9 @@ test bad-spef-3 {floating SPEF nodes} -body { read_error [file join $bad floatin
 test bad-spef-4 {R = 0 in SPEF} -body { read_error [file join $bad zero_r.spef] } \
     -result {INPUT {zero_r.spef:19: resistor 2 between 'n:1' and 's:A' must be > 0 (got 0.0)}}
 
+test bad-spef-5 {a *N reference missing from the name map} -body { read_error [file join $bad missing_map_entry.spef] } \
+    -result {INPUT {missing_map_entry.spef:27: name map has no entry *2 (in '*2:Y')}}
+
 test spice-net-1 {pins, continuation, inline comments, suffixes} -body {
     set n [::wovel::read_net [file join $cases asym_tree.sp]]
     list [dict get $n name] [dict get $n pins] [dict get $n driver] \

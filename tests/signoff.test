@@ -34,7 +34,7 @@ test signoff-2 {every gate ran on every case and family, and checked values} -co
     set want {}
     foreach c {tree line} {
         foreach f {spice spef} {
-            foreach gate {moments elmore_vs_tree_walk elmore_vs_ngspice_ac passivity} { lappend want "$gate $c ($f)" }
+            foreach gate {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac passivity} { lappend want "$gate $c ($f)" }
         }
         foreach fam {hd hdll} { lappend want "reduced_vs_full $c $fam" "sta_wire_vs_spice $c $fam" }
     }

@@ -3,17 +3,11 @@
 # ngspice parses the file itself: nothing of Wovel's reader or kernel is on this path.
 namespace eval ::wovel {}
 
-proc ::wovel::write_spiceinit {dir} {
-    file mkdir $dir
-    # One thread per run: ngspice 45 otherwise starts two OpenMP threads for no gain.
-    write_atomic [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-}
-
 # ngspice_ac_elmore SPICEFILE SUBCKT PINS DRIVER RDRIVE RUNDIR TSCALE -> dict pin -> seconds
 # TSCALE is an upper bound of every Elmore delay of the net (e.g. total R times total C); it
 # sets the frequency only.
 proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale} {
-    write_spiceinit $rundir
+    ::wovel::bench::write_spiceinit $rundir
     set freq [expr {1e-3 / (2 * acos(-1) * $tscale)}]
     set d "* Wovel: Elmore delay per sink from one AC point (independent reference)\n"
     append d ".include [file normalize $spfile]\n"

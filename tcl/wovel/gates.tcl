@@ -46,9 +46,9 @@ proc ::wovel::gate::moments {rep} {
     return [collect $items]
 }
 
-# Step 1b: the original's Elmore per sink against an independent value (tree walk, ngspice AC).
-# ref_by_sink: sink -> seconds, with the same sink names as the report.
-proc ::wovel::gate::elmore_reference {rep ref_by_sink source} {
+# Step 1b: the original's (or with WHICH = reduced, the written deck's) Elmore per sink against an
+# independent value (tree walk, ngspice AC). ref_by_sink: sink -> seconds, the report's names.
+proc ::wovel::gate::elmore_reference {rep ref_by_sink source {which original}} {
     set lim [limit moments]
     set items {}
     foreach sk [dict get $rep sinks] {
@@ -57,7 +57,7 @@ proc ::wovel::gate::elmore_reference {rep ref_by_sink source} {
             return -code error -errorcode {WOVEL GATE} "reference '$source' has no value for sink '$pin'"
         }
         lappend items [compare elmore_vs_$source [dict get $ref_by_sink $pin] \
-            [dict get $sk elmore original] $lim [dict create net [dict get $rep net] sink $pin kind elmore edge -]]
+            [dict get $sk elmore $which] $lim [dict create net [dict get $rep net] sink $pin kind elmore edge -]]
     }
     return [collect $items]
 }

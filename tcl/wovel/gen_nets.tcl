@@ -347,22 +347,6 @@ proc ::wovel::gen::Spef {m} {
     return [join $out \n]\n
 }
 
-proc ::wovel::gen::WriteAtomic {path text} {
-    set dir [file dirname $path]
-    set tmp [file join $dir .[file tail $path].tmp[pid]]
-    try {
-        set f [open $tmp w]
-        fconfigure $f -translation lf -encoding ascii
-        puts -nonewline $f $text
-        close $f
-        file rename -force $tmp $path
-    } on error {msg opts} {
-        catch {close $f}
-        file delete -force $tmp
-        return -options $opts $msg
-    }
-}
-
 # Builds every net from the tech LEF of CORNER's RC pair. Returns dict NAME -> model, each with
 # "delays" {pin seconds ...} nearest first and the header lines.
 proc ::wovel::gen::models {args} {
@@ -426,8 +410,8 @@ proc ::wovel::gen::write_cases {outdir args} {
     dict for {name m} [models {*}$args] {
         set sp [file join $outdir $name.sp]
         set spef [file join $outdir $name.spef]
-        WriteAtomic $sp [Spice $m [dict get $m header]]
-        WriteAtomic $spef [Spef $m]
+        ::wovel::write_atomic $sp [Spice $m [dict get $m header]]
+        ::wovel::write_atomic $spef [Spef $m]
         lappend written $sp $spef
     }
     return $written

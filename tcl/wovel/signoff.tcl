@@ -34,8 +34,15 @@ proc ::wovel::signoff::reduce_case {name order rundir} {
         dict for {p m} [::wovel::tree_moments $net 1] { dict set tw $p [expr {-[lindex $m 1]}] }
         set ac [dict create]
         foreach p [::wovel::sinks $net] { dict set ac $p [dict get $acref [::wovel::spice_pin_name $p]] }
+        # The written deck's Elmore, as reported, against ngspice AC on that deck itself.
+        set back [::wovel::read_spice_net $red -allow_negative 1]
+        set acred [::wovel::ngspice_ac_elmore $red [dict get $back name] [dict get $back pins] \
+            [lindex [dict get $back pins] 0] 0.0 [file join $rundir ac_${name}_$fmt] [::wovel::rc_bound $spicenet]]
+        set acr [dict create]
+        foreach p [::wovel::sinks $net] { dict set acr $p [dict get $acred [::wovel::spice_pin_name $p]] }
         set ctx "$name ($fmt)"
         dict lappend out gates \
+            [list reduced_elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $acr ngspice_ac reduced]] \
             [list moments $ctx [::wovel::gate::moments $rep]] \
             [list elmore_vs_tree_walk $ctx [::wovel::gate::elmore_reference $rep $tw tree_walk]] \
             [list elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $ac ngspice_ac]] \
@@ -138,7 +145,7 @@ proc ::wovel::signoff::report_text {gates info} {
             set where [dict get $w kind]
         } else {
             set worst [format "%+.3g %% (%.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
-            if {$gate in {moments elmore_vs_tree_walk elmore_vs_ngspice_ac}} {
+            if {$gate in {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac}} {
                 set worst [format "%+.3g %%" [expr {100 * [dict get $w rel_err]}]]
             }
             set lim [expr {$gate eq "sta_wire_vs_spice" ? [dict get $::wovel::config::limit sta_wire_vs_spice] :

@@ -56,7 +56,7 @@ proc ::wovel::read_spef_net {path args} {
                 if {$cscale eq "" || $rscale eq ""} {
                     input_error $path $num "*D_NET before *C_UNIT and *R_UNIT"
                 }
-                set name [spef_name $map [lindex $w 1] $delim]
+                set name [spef_node $path $num $map [lindex $w 1] $delim]
                 lappend found $name
                 set section dnet
                 if {$cur eq "" && $net eq "" && ($want eq "" || $name eq $want)} {
@@ -92,7 +92,7 @@ proc ::wovel::read_spef_net {path args} {
             conn {
                 if {$cur eq "" || $net ne ""} continue
                 if {$key ni {*P *I}} { input_error $path $num "bad *CONN entry '$line'" }
-                set pin [spef_name $map [lindex $w 1] $delim]
+                set pin [spef_node $path $num $map [lindex $w 1] $delim]
                 set dir [lindex $w 2]
                 if {$dir ni {I O B}} { input_error $path $num "bad direction '$dir' for pin '$pin'" }
                 dict lappend cur conn [list $pin $dir $num]
@@ -100,11 +100,11 @@ proc ::wovel::read_spef_net {path args} {
             cap {
                 if {$cur eq "" || $net ne ""} continue
                 if {[llength $w] == 3} {
-                    set a [spef_name $map [lindex $w 1] $delim]
+                    set a [spef_node $path $num $map [lindex $w 1] $delim]
                     dict lappend cur caps [list $a 0 [expr {[spef_value $path $num [lindex $w 2]] * $cscale}] $num]
                 } elseif {[llength $w] == 4} {
-                    set a [spef_name $map [lindex $w 1] $delim]
-                    set b [spef_name $map [lindex $w 2] $delim]
+                    set a [spef_node $path $num $map [lindex $w 1] $delim]
+                    set b [spef_node $path $num $map [lindex $w 2] $delim]
                     dict lappend cur caps [list $a $b [expr {[spef_value $path $num [lindex $w 3]] * $cscale}] $num]
                 } else {
                     input_error $path $num "bad *CAP entry '$line'"
@@ -113,8 +113,8 @@ proc ::wovel::read_spef_net {path args} {
             res {
                 if {$cur eq "" || $net ne ""} continue
                 if {[llength $w] != 4} { input_error $path $num "bad *RES entry '$line'" }
-                set a [spef_name $map [lindex $w 1] $delim]
-                set b [spef_name $map [lindex $w 2] $delim]
+                set a [spef_node $path $num $map [lindex $w 1] $delim]
+                set b [spef_node $path $num $map [lindex $w 2] $delim]
                 set r [expr {[spef_value $path $num [lindex $w 3]] * $rscale}]
                 if {$r <= 0} { input_error $path $num "resistor $key between '$a' and '$b' must be > 0 (got $r)" }
                 if {$a eq $b} { input_error $path $num "resistor $key connects '$a' to itself" }
@@ -193,6 +193,11 @@ proc ::wovel::spef_unit {path num words table} {
 }
 
 # "*12:5" -> "<name of 12>:5"; names without '*' stay as they are.
+proc ::wovel::spef_node {path num map token delim} {
+    if {[catch {spef_name $map $token $delim} name]} { input_error $path $num $name }
+    return $name
+}
+
 proc ::wovel::spef_name {map token delim} {
     if {[string index $token 0] ne "*"} { return $token }
     set rest [string range $token 1 end]
@@ -202,6 +207,9 @@ proc ::wovel::spef_name {map token delim} {
         set tail [string range $rest $i end]
     }
     if {[dict exists $map $id]} { return "[dict get $map $id]$tail" }
+    if {[string is digit -strict $id]} {
+        return -code error -errorcode {WOVEL INPUT} "name map has no entry *$id (in '$token')"
+    }
     return $token
 }
 
