@@ -42,10 +42,10 @@ proc ::wovel::signoff::reduce_case {name order rundir} {
         foreach p [::wovel::sinks $net] { dict set acr $p [dict get $acred [::wovel::spice_pin_name $p]] }
         set ctx "$name ($fmt)"
         dict lappend out gates \
-            [list reduced_elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $acr ngspice_ac reduced]] \
             [list moments $ctx [::wovel::gate::moments $rep]] \
             [list elmore_vs_tree_walk $ctx [::wovel::gate::elmore_reference $rep $tw tree_walk]] \
             [list elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $ac ngspice_ac]] \
+            [list reduced_elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $acr ngspice_ac reduced]] \
             [list passivity $ctx [::wovel::gate::passivity $name [dict get $rep passivity]]]
         dict set out reduced $fmt $red
         dict set out report $fmt $rep

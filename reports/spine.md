@@ -10,18 +10,22 @@ Measured by `bin/wovel signoff` (tests/signoff.test) on 2026-12-16 at ss_n40C_1v
 | moments | tree (spice) | 9 | -5.75e-11 % | s3_A m3 | 1.0 % | pass |
 | elmore_vs_tree_walk | tree (spice) | 3 | -1.58e-12 % | s1_A elmore | 1.0 % | pass |
 | elmore_vs_ngspice_ac | tree (spice) | 3 | +6.23e-06 % | s3_A elmore | 1.0 % | pass |
+| reduced_elmore_vs_ngspice_ac | tree (spice) | 3 | +6.23e-06 % | s3_A elmore | 1.0 % | pass |
 | passivity | tree (spice) | 2 | ratio -6.70e-16 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
 | moments | tree (spef) | 9 | +6.98e-11 % | s3:A m3 | 1.0 % | pass |
 | elmore_vs_tree_walk | tree (spef) | 3 | -1.58e-12 % | s1:A elmore | 1.0 % | pass |
 | elmore_vs_ngspice_ac | tree (spef) | 3 | +6.23e-06 % | s3:A elmore | 1.0 % | pass |
+| reduced_elmore_vs_ngspice_ac | tree (spef) | 3 | +6.23e-06 % | s3:A elmore | 1.0 % | pass |
 | passivity | tree (spef) | 2 | ratio -2.08e-16 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
 | moments | line (spice) | 7 | +9.41e-11 % | s1_A m7 | 1.0 % | pass |
 | elmore_vs_tree_walk | line (spice) | 1 | +1.31e-14 % | s1_A elmore | 1.0 % | pass |
 | elmore_vs_ngspice_ac | line (spice) | 1 | +1.69e-05 % | s1_A elmore | 1.0 % | pass |
+| reduced_elmore_vs_ngspice_ac | line (spice) | 1 | +1.69e-05 % | s1_A elmore | 1.0 % | pass |
 | passivity | line (spice) | 2 | ratio 9.38e-17 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
 | moments | line (spef) | 7 | -1.98e-11 % | s1:A m7 | 1.0 % | pass |
 | elmore_vs_tree_walk | line (spef) | 1 | +1.31e-14 % | s1:A elmore | 1.0 % | pass |
 | elmore_vs_ngspice_ac | line (spef) | 1 | +1.69e-05 % | s1:A elmore | 1.0 % | pass |
+| reduced_elmore_vs_ngspice_ac | line (spef) | 1 | +1.69e-05 % | s1:A elmore | 1.0 % | pass |
 | passivity | line (spef) | 2 | ratio -4.58e-16 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
 | reduced_vs_full | tree hd | 72 | +0.00166 % (0.0126 ps) | s3_A fall slew hd 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
 | reduced_vs_full | tree hdll | 72 | +0.000333 % (0.00333 ps) | s2_A fall slew hdll 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
