@@ -7,7 +7,13 @@ namespace import ::tcltest::*
 package require wovel
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+# The spec sits beside the repository (CI lays shared/ there); a scratch clone of a work tree
+# finds it beside the repository it was cloned from.
 set specfile [file join [file dirname $root] shared spec signoff.tcl]
+if {![file readable $specfile] && ![catch {exec git -C $root config --get remote.origin.url} origin]
+        && [file isdirectory $origin]} {
+    set specfile [file join [file dirname [file normalize $origin]] shared spec signoff.tcl]
+}
 testConstraint spec [file readable $specfile]
 # The spec is not a kit: without it the comparison cannot be made, and that is a failure.
 test spec-file {the sign-off spec is beside the repository} -body {
