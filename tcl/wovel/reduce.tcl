@@ -230,9 +230,20 @@ proc ::wovel::report_text {rep} {
     return "[join $out \n]\n"
 }
 
-# The whole job behind `wovel reduce`.
+# The whole job behind `wovel reduce`: read IN, then reduce_and_write.
 proc ::wovel::reduce_file {in args} {
-    set opts [dict merge {-order "" -out "" -net "" -driver "" -rdrive 0 -report ""} $args]
+    set opts [dict merge {-net "" -driver ""} $args]
+    set ropts {}
+    if {[dict get $opts -net] ne ""} { lappend ropts -net [dict get $opts -net] }
+    set net [read_net $in {*}$ropts]
+    if {[dict get $opts -driver] ne ""} { set net [set_driver $net [dict get $opts -driver]] }
+    return [dict get [reduce_and_write $net {*}[dict remove $opts -net -driver]] report]
+}
+
+# reduce_and_write NET -order N -out OUT.sp ?-rdrive OHMS? ?-report OUT.json?
+# Returns {report REP back NET}: the report and the written deck as read back.
+proc ::wovel::reduce_and_write {net args} {
+    set opts [dict merge {-order "" -out "" -rdrive 0 -report ""} $args]
     if {[dict get $opts -order] eq ""} { return -code error -errorcode {WOVEL USAGE} "-order is required" }
     if {[dict get $opts -out] eq ""} { return -code error -errorcode {WOVEL USAGE} "-out is required" }
     set rd [dict get $opts -rdrive]
@@ -241,13 +252,9 @@ proc ::wovel::reduce_file {in args} {
             return -code error -errorcode {WOVEL USAGE} "-rdrive must be a resistance >= 0 ohm, got '[dict get $opts -rdrive]'"
         }
     }
-    set ropts {}
-    if {[dict get $opts -net] ne ""} { lappend ropts -net [dict get $opts -net] }
-    set net [read_net $in {*}$ropts]
-    if {[dict get $opts -driver] ne ""} { set net [set_driver $net [dict get $opts -driver]] }
     set red [reduce_net $net [dict get $opts -order]]
     set back [write_reduced_spice $net $red [dict get $opts -out]]
     set rep [reduction_report $net $red $back [expr {double($rd)}]]
     if {[dict get $opts -report] ne ""} { write_atomic [dict get $opts -report] [report_json $rep] }
-    return $rep
+    return [dict create report $rep back $back]
 }

@@ -28,14 +28,15 @@ proc ::wovel::signoff::reduce_case {name order rundir} {
     foreach fmt {spice spef} {
         set in [file join [case_dir] $name.[expr {$fmt eq "spice" ? "sp" : "spef"}]]
         set red [file join $rundir ${name}_${fmt}_reduced.sp]
-        set rep [::wovel::reduce_file $in -order $order -out $red -report [file rootname $red].json]
         set net [::wovel::read_net $in]
+        set done [::wovel::reduce_and_write $net -order $order -out $red -report [file rootname $red].json]
+        set rep [dict get $done report]
+        set back [dict get $done back]
         set tw [dict create]
         dict for {p m} [::wovel::tree_moments $net 1] { dict set tw $p [expr {-[lindex $m 1]}] }
         set ac [dict create]
         foreach p [::wovel::sinks $net] { dict set ac $p [dict get $acref [::wovel::spice_pin_name $p]] }
         # The written deck's Elmore, as reported, against ngspice AC on that deck itself.
-        set back [::wovel::read_spice_net $red -allow_negative 1]
         set acred [::wovel::ngspice_ac_elmore $red [dict get $back name] [dict get $back pins] \
             [lindex [dict get $back pins] 0] 0.0 [file join $rundir ac_${name}_$fmt] [::wovel::rc_bound $spicenet]]
         set acr [dict create]
