@@ -3,9 +3,9 @@
 # Workers for ngspice/sta pools: nproc/2 unless WORKERS is given.
 WORKERS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 0 ? n / 2 : 1 )))
 export WOVEL_WORKERS := $(WORKERS)
-APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make
+APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make time
 
-.PHONY: all setup ext demo check signoff clean cases
+.PHONY: all setup ext demo check signoff bench clean cases
 all: ext
 
 # Debian packages the build and tests use; ngspice 45 and OpenSTA's sta come with the machine.
@@ -30,6 +30,12 @@ check: ext
 # The whole sign-off on the test nets, report in out/spine-report.md.
 signoff: ext
 	bin/wovel signoff -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md
+
+# Performance bench: large generated nets (SPEF in runs/bench), wovel reduce against OpenSTA arnoldi,
+# wall time and peak memory one process at a time; table in reports/bench.md. Options of
+# bench/run.tcl through BENCH_ARGS, e.g. make bench BENCH_ARGS="-sizes '1e4 1e5'".
+bench: ext
+	TCLLIBPATH="$(CURDIR)/tcl $(CURDIR)/ext" tclsh bench/run.tcl -workdir runs/bench -report reports/bench.md $(BENCH_ARGS)
 
 cases:
 	bin/wovel gen-nets tests/cases

@@ -1,12 +1,15 @@
 // Tcl glue for wovelkern: converts Tcl_Obj <-> Network / Eigen, registers the
 // ::wovelkern:: commands.  The only translation unit that includes tcl.h.
 #include "kernels.hpp"
+#include "net.hpp"
 
 #include <tcl.h>
 
 #include <cmath>
+#include <memory>
 #include <new>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 #if TCL_MAJOR_VERSION < 9
@@ -114,6 +117,32 @@ Eigen::MatrixXd toMatrix(Tcl_Interp* interp, Tcl_Obj* obj, const std::string& wh
     return m;
 }
 
+// --- net handles ---------------------------------------------------------------
+// A net read by the C++ readers stays in C++; Tcl holds its name ("wovelnet<N>").
+
+std::unordered_map<std::string, std::unique_ptr<wovel::Net>>& netStore() {
+    static std::unordered_map<std::string, std::unique_ptr<wovel::Net>> store;
+    return store;
+}
+
+wovel::Net* findNet(Tcl_Obj* obj) {
+    auto it = netStore().find(Tcl_GetString(obj));
+    return it == netStore().end() ? nullptr : it->second.get();
+}
+
+wovel::Net& netArg(Tcl_Obj* obj) {
+    wovel::Net* net = findNet(obj);
+    if (!net) throw KernelError("BADARG", std::string("no net handle \"") + Tcl_GetString(obj) + "\"");
+    return *net;
+}
+
+std::string storeNet(wovel::Net net) {
+    static long counter = 0;
+    const std::string name = "wovelnet" + std::to_string(++counter);
+    netStore()[name] = std::make_unique<wovel::Net>(std::move(net));
+    return name;
+}
+
 // --- C++ -> Tcl_Obj ----------------------------------------------------------
 
 Tcl_Obj* matrixObj(const Eigen::MatrixXd& m) {
@@ -144,6 +173,12 @@ int guarded(Tcl_Interp* interp, const char* command, Body&& body) {
         Tcl_SetObjResult(interp, body());
         return TCL_OK;
     } catch (const KernelError& e) {
+        if (e.plain()) {
+            // Input errors read "FILE:LINE: message" as they stand.
+            Tcl_SetObjResult(interp, Tcl_NewStringObj(e.what(), -1));
+            Tcl_SetErrorCode(interp, "WOVELKERN", e.id().c_str(), static_cast<char*>(nullptr));
+            return TCL_ERROR;
+        }
         id = e.id();
         message = e.what();
     } catch (const std::bad_alloc&) {
@@ -200,11 +235,43 @@ Tcl_Obj* passivityDict(const wovel::PassivityReport& r) {
 
 // --- commands ----------------------------------------------------------------
 
+// Net arguments: a handle from read_spice/read_spef, or the four lists "nnodes Rlist Clist
+// ports". Returns the number of arguments used (1 or 4); `owned` holds a list-built network.
+int netArgs(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[], int first, wovel::Network& owned,
+            const wovel::Network*& net, wovel::Net** handle = nullptr) {
+    if (objc > first) {
+        if (wovel::Net* h = findNet(objv[first])) {
+            net = &h->network;
+            if (handle) *handle = h;
+            return 1;
+        }
+    }
+    if (objc < first + 4) throw KernelError("BADARG", "expected a net handle or nnodes Rlist Clist ports");
+    owned = toNetwork(interp, objv + first);
+    net = &owned;
+    return 4;
+}
+
+Tcl_Obj* doubleList(const std::vector<double>& v) {
+    Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
+    for (double x : v) Tcl_ListObjAppendElement(nullptr, out, Tcl_NewDoubleObj(x));
+    return out;
+}
+
+Tcl_Obj* rowsList(const std::vector<std::vector<double>>& rows) {
+    Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
+    for (const auto& r : rows) Tcl_ListObjAppendElement(nullptr, out, doubleList(r));
+    return out;
+}
+
 int MnaCheckCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-    static const char* usage = "::wovelkern::mna_check nnodes Rlist Clist ports";
+    static const char* usage = "::wovelkern::mna_check NET|{nnodes Rlist Clist ports}";
     return guarded(interp, "mna_check", [&]() {
-        requireArgs(objc, 4, 4, usage);
-        const wovel::MnaCheck r = wovel::mnaCheck(toNetwork(interp, objv + 1));
+        wovel::Network owned;
+        const wovel::Network* net = nullptr;
+        const int used = netArgs(interp, objc, objv, 1, owned, net);
+        requireArgs(objc, used, used, usage);
+        const wovel::MnaCheck r = wovel::mnaCheck(*net);
         Tcl_Obj* d = Tcl_NewDictObj();
         put(d, "g_sym_min_eig", r.gSymMinEig);
         put(d, "g_sym_max_eig", r.gSymMaxEig);
@@ -216,34 +283,64 @@ int MnaCheckCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
     });
 }
 
+// moments NET rdrive K (driver: the net's) | moments nnodes Rlist Clist ports driver rdrive K
 int MomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-    static const char* usage = "::wovelkern::moments nnodes Rlist Clist ports driver rdrive K";
+    static const char* usage =
+        "::wovelkern::moments NET rdrive K | ::wovelkern::moments nnodes Rlist Clist ports driver rdrive K";
     return guarded(interp, "moments", [&]() {
-        requireArgs(objc, 7, 7, usage);
-        const wovel::Network net = toNetwork(interp, objv + 1);
-        const auto moments = wovel::portMoments(net, toInt(interp, objv[5], "driver"),
-                                                toDouble(interp, objv[6], "rdrive"),
-                                                toInt(interp, objv[7], "K"));
-        Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
-        for (const auto& port : moments) {
-            Tcl_Obj* row = Tcl_NewListObj(0, nullptr);
-            for (double v : port) Tcl_ListObjAppendElement(nullptr, row, Tcl_NewDoubleObj(v));
-            Tcl_ListObjAppendElement(nullptr, out, row);
+        wovel::Network owned;
+        const wovel::Network* net = nullptr;
+        wovel::Net* handle = nullptr;
+        const int used = netArgs(interp, objc, objv, 1, owned, net, &handle);
+        int k = 1 + used;
+        int driver = 0;
+        if (handle) {
+            requireArgs(objc, 3, 3, usage);
+            driver = handle->network.ports[static_cast<size_t>(handle->driver)];
+        } else {
+            requireArgs(objc, 7, 7, usage);
+            driver = toInt(interp, objv[k++], "driver");
         }
-        return out;
+        const double rdrive = toDouble(interp, objv[k], "rdrive");
+        const int order = toInt(interp, objv[k + 1], "K");
+        return rowsList(wovel::portMoments(*net, driver, rdrive, order));
     });
 }
 
+// reduce NET ?options? | reduce nnodes Rlist Clist ports q ?options?
 int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage =
-        "::wovelkern::reduce nnodes Rlist Clist ports q ?-max_blocks N? ?-swap_ports {a b}?";
+        "::wovelkern::reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-moments K? ?-max_blocks N? "
+        "?-swap_ports {a b}? | ::wovelkern::reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?";
     return guarded(interp, "reduce", [&]() {
-        requireArgs(objc, 5, -1, usage);
-        const wovel::Network net = toNetwork(interp, objv + 1);
+        wovel::Network owned;
+        const wovel::Network* net = nullptr;
+        wovel::Net* handle = nullptr;
+        const int used = netArgs(interp, objc, objv, 1, owned, net, &handle);
         wovel::ReduceOptions opt;
-        opt.q = toInt(interp, objv[5], "q");
-        parseOptions(interp, 6, objc, objv, usage, [&](const std::string& name, Tcl_Obj* value) {
-            if (name == "-max_blocks") {
+        int first = 1 + used;
+        if (handle) {
+            opt.driver = handle->driver;
+        } else {
+            if (objc <= first) throw KernelError("BADARG", std::string("wrong # args: should be \"") + usage + "\"");
+            opt.q = toInt(interp, objv[first++], "q");
+            if (opt.q < 1) throw KernelError("ORDER", "q must be >= 1, got " + std::to_string(opt.q));
+        }
+        parseOptions(interp, first, objc, objv, usage, [&](const std::string& name, Tcl_Obj* value) {
+            if (name == "-q") {
+                opt.q = toInt(interp, value, "-q");
+                if (opt.q < 0) throw KernelError("ORDER", "-q must be >= 0 (0: automatic)");
+            } else if (name == "-tol") {
+                opt.tol = toDouble(interp, value, "-tol");
+            } else if (name == "-max_q") {
+                opt.maxQ = toInt(interp, value, "-max_q");
+            } else if (name == "-rdrive") {
+                opt.rdrive = toDouble(interp, value, "-rdrive");
+            } else if (name == "-moments") {
+                opt.momentOrder = toInt(interp, value, "-moments");
+            } else if (name == "-driver" && !handle) {
+                opt.driver = toInt(interp, value, "-driver");
+            } else if (name == "-max_blocks") {
                 opt.maxBlocks = toInt(interp, value, "-max_blocks");
                 if (opt.maxBlocks < 1) throw KernelError("BADARG", "-max_blocks must be >= 1");
             } else if (name == "-swap_ports") {
@@ -257,7 +354,7 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
             }
             return true;
         });
-        const wovel::ReducedModel r = wovel::reducePrima(net, opt);
+        const wovel::ReducedModel r = wovel::reducePrima(*net, opt);
         Tcl_Obj* d = Tcl_NewDictObj();
         put(d, "G", matrixObj(r.G));
         put(d, "C", matrixObj(r.C));
@@ -268,23 +365,183 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
         putInt(d, "deflated", r.deflated);
         put(d, "orth_error", r.orthError);
         putInt(d, "laplacian", r.laplacian ? 1 : 0);
+        put(d, "basis", Tcl_NewStringObj(r.basis.c_str(), -1));
         put(d, "max_row_sum", r.maxRowSum);
+        putInt(d, "automatic", r.automatic ? 1 : 0);
+        Tcl_Obj* steps = Tcl_NewListObj(0, nullptr);
+        for (const wovel::OrderStep& st : r.steps) {
+            Tcl_Obj* e = Tcl_NewDictObj();
+            putInt(e, "q", st.q);
+            putInt(e, "size", st.size);
+            put(e, "delay_change", st.delayChange);
+            put(e, "slew_change", st.slewChange);
+            Tcl_ListObjAppendElement(nullptr, steps, e);
+        }
+        put(d, "steps", steps);
+        put(d, "last_change", r.lastChange);
+        put(d, "delay", doubleList(r.metrics.delay));
+        put(d, "slew", doubleList(r.metrics.slew));
+        put(d, "moments", rowsList(r.originalMoments));
+        return d;
+    });
+}
+
+// step_metrics G C ports driver rdrive: 50 % delay and 20-80 % slew per port of a dense model.
+int StepMetricsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::step_metrics G C ports driver rdrive";
+    return guarded(interp, "step_metrics", [&]() {
+        requireArgs(objc, 5, 5, usage);
+        const wovel::StepMetrics m =
+            wovel::stepMetrics(toMatrix(interp, objv[1], "G"), toMatrix(interp, objv[2], "C"),
+                               toInt(interp, objv[3], "ports"), toInt(interp, objv[4], "driver"),
+                               toDouble(interp, objv[5], "rdrive"));
+        Tcl_Obj* d = Tcl_NewDictObj();
+        put(d, "delay", doubleList(m.delay));
+        put(d, "slew", doubleList(m.slew));
         return d;
     });
 }
 
 int PassivityCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-    static const char* usage = "::wovelkern::passivity nnodes Rlist Clist ports ?-points_per_decade N?";
+    static const char* usage = "::wovelkern::passivity NET|{nnodes Rlist Clist ports} ?-points_per_decade N?";
     return guarded(interp, "passivity", [&]() {
-        requireArgs(objc, 4, 6, usage);
-        const wovel::Network net = toNetwork(interp, objv + 1);
+        wovel::Network owned;
+        const wovel::Network* net = nullptr;
+        const int used = netArgs(interp, objc, objv, 1, owned, net);
         int ppd = 20;
-        parseOptions(interp, 5, objc, objv, usage, [&](const std::string& name, Tcl_Obj* value) {
+        parseOptions(interp, 1 + used, objc, objv, usage, [&](const std::string& name, Tcl_Obj* value) {
             if (name != "-points_per_decade") return false;
             ppd = toInt(interp, value, name);
             return true;
         });
-        return passivityDict(wovel::netPassivity(net, ppd));
+        return passivityDict(wovel::netPassivity(*net, ppd));
+    });
+}
+
+// read_spice PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0|1? / read_spef PATH ?-net? ?-driver?
+template <bool Spice>
+int ReadNetCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = Spice ? "::wovelkern::read_spice PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0|1?"
+                                     : "::wovelkern::read_spef PATH ?-net NAME? ?-driver PIN?";
+    return guarded(interp, Spice ? "read_spice" : "read_spef", [&]() {
+        requireArgs(objc, 1, 7, usage);
+        wovel::ReadOptions opt;
+        parseOptions(interp, 2, objc, objv, usage, [&](const std::string& name, Tcl_Obj* value) {
+            if (name == "-net") opt.net = Tcl_GetString(value);
+            else if (name == "-driver") opt.driver = Tcl_GetString(value);
+            else if (Spice && name == "-allow_negative") opt.allowNegative = toInt(interp, value, name) != 0;
+            else return false;
+            return true;
+        });
+        const std::string path = Tcl_GetString(objv[1]);
+        wovel::Net net = Spice ? wovel::readSpiceNet(path, opt) : wovel::readSpefNet(path, opt);
+        return Tcl_NewStringObj(storeNet(std::move(net)).c_str(), -1);
+    });
+}
+
+Tcl_Obj* stringList(const std::vector<std::string>& v, size_t count) {
+    Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
+    for (size_t k = 0; k < count && k < v.size(); ++k)
+        Tcl_ListObjAppendElement(nullptr, out, Tcl_NewStringObj(v[k].c_str(), -1));
+    return out;
+}
+
+int NetInfoCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::net_info NET";
+    return guarded(interp, "net_info", [&]() {
+        requireArgs(objc, 1, 1, usage);
+        const wovel::Net& net = netArg(objv[1]);
+        Tcl_Obj* d = Tcl_NewDictObj();
+        put(d, "name", Tcl_NewStringObj(net.name.c_str(), -1));
+        put(d, "file", Tcl_NewStringObj(net.file.c_str(), -1));
+        put(d, "format", Tcl_NewStringObj(net.format.c_str(), -1));
+        putInt(d, "line", net.line);
+        const size_t pins = static_cast<size_t>(net.pins());
+        put(d, "pins", stringList(net.nodeNames, pins));
+        put(d, "driver", Tcl_NewStringObj(net.nodeNames[static_cast<size_t>(net.driver)].c_str(), -1));
+        put(d, "pin_directions", stringList(net.pinDirection, pins));
+        putInt(d, "nnodes", net.network.nnodes);
+        putInt(d, "nres", static_cast<int>(net.network.resistors.size()));
+        putInt(d, "ncap", static_cast<int>(net.network.capacitors.size()));
+        double rsum = 0, csum = 0;
+        for (const auto& e : net.network.resistors) rsum += std::abs(e.value);
+        for (const auto& e : net.network.capacitors) csum += std::abs(e.value);
+        put(d, "total_r", rsum);
+        put(d, "total_c", csum);
+        bool grounded = false;
+        for (const auto& e : net.network.resistors) grounded |= e.nodeA < 0 || e.nodeB < 0;
+        putInt(d, "resistor_to_ground", grounded ? 1 : 0);
+        Tcl_Obj* warnings = Tcl_NewListObj(0, nullptr);
+        for (const wovel::InputWarning& w : net.warnings) {
+            Tcl_Obj* e = Tcl_NewDictObj();
+            putInt(e, "line", w.line);
+            put(e, "kind", Tcl_NewStringObj(w.kind.c_str(), -1));
+            put(e, "message", Tcl_NewStringObj(w.message.c_str(), -1));
+            Tcl_ListObjAppendElement(nullptr, warnings, e);
+        }
+        put(d, "warnings", warnings);
+        return d;
+    });
+}
+
+// Elements by node name (ground "0"): {R|C nodeA nodeB value line} ... For small nets (tests,
+// and the writer of a net kept as it was).
+int NetElementsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::net_elements NET";
+    return guarded(interp, "net_elements", [&]() {
+        requireArgs(objc, 1, 1, usage);
+        const wovel::Net& net = netArg(objv[1]);
+        Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
+        auto name = [&](int node) {
+            return Tcl_NewStringObj(node < 0 ? "0" : net.nodeNames[static_cast<size_t>(node)].c_str(), -1);
+        };
+        auto add = [&](const char* kind, const std::vector<wovel::Element>& list, const std::vector<int>& lines) {
+            for (size_t k = 0; k < list.size(); ++k) {
+                Tcl_Obj* e[5] = {Tcl_NewStringObj(kind, -1), name(list[k].nodeA), name(list[k].nodeB),
+                                 Tcl_NewDoubleObj(list[k].value), Tcl_NewIntObj(k < lines.size() ? lines[k] : 0)};
+                Tcl_ListObjAppendElement(nullptr, out, Tcl_NewListObj(5, e));
+            }
+        };
+        add("R", net.network.resistors, net.resistorLine);
+        add("C", net.network.capacitors, net.capacitorLine);
+        return out;
+    });
+}
+
+int NetDeleteCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::net_delete NET";
+    return guarded(interp, "net_delete", [&]() {
+        requireArgs(objc, 1, 1, usage);
+        netArg(objv[1]);
+        netStore().erase(Tcl_GetString(objv[1]));
+        return Tcl_NewObj();
+    });
+}
+
+// tree_moments NET K rdrive: moments per pin by the O(n) tree walk (no MNA, no solver).
+int TreeMomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::tree_moments NET K rdrive";
+    return guarded(interp, "tree_moments", [&]() {
+        requireArgs(objc, 3, 3, usage);
+        const wovel::Net& net = netArg(objv[1]);
+        return rowsList(wovel::treeMoments(net, toInt(interp, objv[2], "K"), toDouble(interp, objv[3], "rdrive")));
+    });
+}
+
+// parse_number spice|spef TEXT: the readers' number rules (tests).
+int ParseNumberCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::parse_number spice|spef TEXT";
+    return guarded(interp, "parse_number", [&]() {
+        requireArgs(objc, 2, 2, usage);
+        const std::string kind = Tcl_GetString(objv[1]), text = Tcl_GetString(objv[2]);
+        double v = 0;
+        std::string why;
+        bool ok = false;
+        if (kind == "spice") ok = wovel::parseSpiceNumber(text, v, why);
+        else if (kind == "spef") ok = wovel::parseSpefNumber(text, v, why);
+        else throw KernelError("BADARG", std::string("wrong # args: should be \"") + usage + "\"");
+        if (!ok) throw KernelError("NUMBER", "'" + text + "': " + why);
+        return Tcl_NewDoubleObj(v);
     });
 }
 
@@ -330,5 +587,13 @@ extern "C" int Wovelkern_Init(Tcl_Interp* interp) {
     Tcl_CreateObjCommand(interp, "::wovelkern::passivity", PassivityCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::descriptor_passivity", DescriptorPassivityCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::selftest", SelftestCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::step_metrics", StepMetricsCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::read_spice", ReadNetCmd<true>, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::read_spef", ReadNetCmd<false>, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::net_info", NetInfoCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::net_elements", NetElementsCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::net_delete", NetDeleteCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::tree_moments", TreeMomentsCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::parse_number", ParseNumberCmd, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "wovelkern", "0.1");
 }

@@ -1,4 +1,4 @@
-#include "kernels.hpp"
+#include "kernel_util.hpp"
 
 #include <Eigen/Eigenvalues>
 #include <Eigen/SVD>
@@ -26,16 +26,6 @@ void throwEigenAssert(const char* expression, const char* file, int line) {
     throw KernelError("EIGEN", msg.str());
 }
 
-namespace {
-
-template <typename... Parts>
-std::string concat(const Parts&... parts) {
-    std::ostringstream out;
-    out.precision(17);
-    (out << ... << parts);
-    return out.str();
-}
-
 SpMat assemble(const Network& net, const std::vector<Element>& elements, bool asConductance) {
     std::vector<Eigen::Triplet<double>> stamps;
     stamps.reserve(4 * elements.size());
@@ -54,54 +44,13 @@ SpMat assemble(const Network& net, const std::vector<Element>& elements, bool as
     return m;
 }
 
-// One sparse LU per matrix; info() is checked because solving after a failed
-// factorisation aborted or segfaulted (tcl-extension.md).
-class SparseFactor {
-public:
-    SparseFactor(const SpMat& a, const std::string& what) : what_(what) {
-        lu_.analyzePattern(a);
-        lu_.factorize(a);
-        if (lu_.info() != Eigen::Success)
-            throw KernelError("SINGULAR", concat(what, " is singular (floating node or "
-                                                       "subnet without a DC path?): ",
-                                                 lu_.lastErrorMessage()));
-    }
-    MatrixXd solve(const MatrixXd& rhs) {
-        MatrixXd x = lu_.solve(rhs);
-        if (lu_.info() != Eigen::Success || !x.allFinite())
-            throw KernelError("SINGULAR", concat(what_, " solve produced non-finite values"));
-        return x;
-    }
-
-private:
-    Eigen::SparseLU<SpMat> lu_;
-    std::string what_;
-};
-
-double maxAbs(const MatrixXd& m) { return m.size() ? m.cwiseAbs().maxCoeff() : 0.0; }
+namespace {
 
 Eigen::VectorXd symmetricEigenvalues(const MatrixXd& a) {
     if (a.rows() == 0) return VectorXd();
     Eigen::SelfAdjointEigenSolver<MatrixXd> es(a, Eigen::EigenvaluesOnly);
     if (es.info() != Eigen::Success) throw KernelError("EIGEN", "symmetric eigensolver failed");
     return es.eigenvalues();
-}
-
-// Orthonormal basis of range(a) by SVD, rank with relative tolerance.
-MatrixXd orthonormalRange(const MatrixXd& a, double relTol) {
-    if (a.rows() == 0 || a.cols() == 0) return MatrixXd(a.rows(), 0);
-    Eigen::JacobiSVD<MatrixXd> svd(a, Eigen::ComputeThinU);
-    const VectorXd& s = svd.singularValues();
-    if (s.size() == 0 || s(0) == 0.0) return MatrixXd(a.rows(), 0);
-    Eigen::Index rank = 0;
-    while (rank < s.size() && s(rank) > relTol * s(0)) ++rank;
-    return svd.matrixU().leftCols(rank);
-}
-
-MatrixXd portIncidence(int nnodes, const std::vector<int>& ports) {
-    MatrixXd b = MatrixXd::Zero(nnodes, static_cast<Eigen::Index>(ports.size()));
-    for (size_t k = 0; k < ports.size(); ++k) b(ports[k], static_cast<Eigen::Index>(k)) = 1.0;
-    return b;
 }
 
 }  // namespace
@@ -156,211 +105,6 @@ MnaCheck mnaCheck(const Network& net) {
     r.gAsym = maxAbs(g - g.transpose());
     r.cAsym = maxAbs(c - c.transpose());
     return r;
-}
-
-std::vector<std::vector<double>> portMoments(const Network& net, int driver, double rdrive,
-                                             int order) {
-    validateNetwork(net, true);
-    if (driver < 0 || driver >= net.nnodes)
-        throw KernelError("BADARG", concat("driver node ", driver, " out of range"));
-    if (!(rdrive >= 0.0) || !std::isfinite(rdrive))
-        throw KernelError("BADARG", concat("rdrive must be finite and >= 0, got ", rdrive));
-    if (order < 0 || order > 200) throw KernelError("ORDER", concat("K must be 0..200, got ", order));
-
-    const int n = net.nnodes;
-    const SpMat g = conductanceMatrix(net);
-    const SpMat c = capacitanceMatrix(net);
-    MatrixXd m = MatrixXd::Zero(n, order + 1);
-
-    if (rdrive > 0.0) {
-        // Thevenin source folded into G: G' = G + e_d e_d^T / R_d.
-        SpMat gd = g;
-        gd.coeffRef(driver, driver) += 1.0 / rdrive;
-        SparseFactor factor(gd, "G + e_d e_d^T/rdrive");
-        VectorXd rhs = VectorXd::Zero(n);
-        rhs(driver) = 1.0 / rdrive;
-        m.col(0) = factor.solve(rhs);
-        for (int j = 1; j <= order; ++j) m.col(j) = -factor.solve(c * m.col(j - 1));
-    } else {
-        // Dirichlet: node d is the source, v_d = 1 at DC and has no higher moments.
-        std::vector<int> reduced(static_cast<size_t>(n), -1);
-        int others = 0;
-        for (int i = 0; i < n; ++i)
-            if (i != driver) reduced[static_cast<size_t>(i)] = others++;
-        m(driver, 0) = 1.0;
-        if (others > 0) {
-            std::vector<Eigen::Triplet<double>> stamps;
-            VectorXd gOd = VectorXd::Zero(others);
-            for (int col = 0; col < g.outerSize(); ++col)
-                for (SpMat::InnerIterator it(g, col); it; ++it) {
-                    const int r = static_cast<int>(it.row());
-                    const int cc = static_cast<int>(it.col());
-                    if (r == driver) continue;
-                    if (cc == driver)
-                        gOd(reduced[static_cast<size_t>(r)]) += it.value();
-                    else
-                        stamps.emplace_back(reduced[static_cast<size_t>(r)],
-                                            reduced[static_cast<size_t>(cc)], it.value());
-                }
-            SpMat gOo(others, others);
-            gOo.setFromTriplets(stamps.begin(), stamps.end());
-            gOo.makeCompressed();
-            SparseFactor factor(gOo, "G restricted to non-driver nodes");
-            auto scatter = [&](const VectorXd& x, int j) {
-                for (int i = 0; i < n; ++i)
-                    if (i != driver) m(i, j) = x(reduced[static_cast<size_t>(i)]);
-            };
-            scatter(factor.solve(-gOd), 0);
-            for (int j = 1; j <= order; ++j) {
-                const VectorXd cm = c * m.col(j - 1);
-                VectorXd rhs(others);
-                for (int i = 0; i < n; ++i)
-                    if (i != driver) rhs(reduced[static_cast<size_t>(i)]) = -cm(i);
-                scatter(factor.solve(rhs), j);
-            }
-        }
-    }
-
-    std::vector<std::vector<double>> out;
-    for (int p : net.ports) {
-        std::vector<double> row(static_cast<size_t>(order + 1));
-        for (int j = 0; j <= order; ++j) row[static_cast<size_t>(j)] = m(p, j);
-        out.push_back(std::move(row));
-    }
-    return out;
-}
-
-ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
-    if (options.q < 1) throw KernelError("ORDER", concat("q must be >= 1, got ", options.q));
-    if (options.maxBlocks != -1 && options.maxBlocks < 1)
-        throw KernelError("BADARG", concat("-max_blocks must be >= 1, got ", options.maxBlocks));
-    Network net = netIn;
-    validateNetwork(net, true);
-    const int m = static_cast<int>(net.ports.size());
-    if (options.swapPorts) {
-        if (options.swapA < 0 || options.swapA >= m || options.swapB < 0 || options.swapB >= m)
-            throw KernelError("BADARG", concat("-swap_ports indices must be in 0..", m - 1));
-        // Planted fault: column swap of B, so reduced pin a is the node of port b.
-        std::swap(net.ports[static_cast<size_t>(options.swapA)],
-                  net.ports[static_cast<size_t>(options.swapB)]);
-    }
-    const int n = net.nnodes;
-    const SpMat g = conductanceMatrix(net);
-    const SpMat c = capacitanceMatrix(net);
-    const MatrixXd b = portIncidence(n, net.ports);
-
-    // Port termination (reduction-math.md): the Krylov space of (G + g BB^T)^-1 is the
-    // same for every g > 0, and G itself may be singular (net without ground path).
-    double termination = 0.0;
-    for (int i = 0; i < n; ++i) termination += std::abs(g.coeff(i, i));
-    termination /= n;
-    if (termination == 0.0) throw KernelError("SINGULAR", "G has no conductance at all");
-    SpMat gt = g;
-    for (int p : net.ports) gt.coeffRef(p, p) += termination;
-    gt.makeCompressed();
-    SparseFactor factor(gt, "port-terminated G");
-
-    // Block Arnoldi at s0 = 0 (PRIMA): R0 = Gt^-1 B, X_k = Gt^-1 C X_{k-1}, modified
-    // Gram-Schmidt run twice against every earlier vector, relative deflation.
-    ReducedModel out;
-    out.ports = m;
-    out.q = options.q;
-    const int blockLimit = options.maxBlocks > 0 ? std::min(options.q, options.maxBlocks) : options.q;
-    std::vector<VectorXd> basis;
-    MatrixXd block = factor.solve(b);
-    for (int k = 0; k < blockLimit; ++k) {
-        if (k > 0) {
-            // Previous orthonormal block, times Gt^-1 C.
-            block = factor.solve(c * block);
-        }
-        ++out.blocks;
-        std::vector<VectorXd> kept;
-        for (Eigen::Index col = 0; col < block.cols(); ++col) {
-            VectorXd v = block.col(col);
-            const double before = v.norm();
-            for (int pass = 0; pass < 2; ++pass)
-                for (const VectorXd& u : basis) v -= u.dot(v) * u;
-            const double after = v.norm();
-            if (!(after > 1e-12 * before) || before == 0.0) {
-                ++out.deflated;
-                continue;
-            }
-            v /= after;
-            basis.push_back(v);
-            kept.push_back(v);
-        }
-        if (kept.empty()) break;
-        block.resize(n, static_cast<Eigen::Index>(kept.size()));
-        for (size_t j = 0; j < kept.size(); ++j) block.col(static_cast<Eigen::Index>(j)) = kept[j];
-    }
-    const Eigen::Index kq = static_cast<Eigen::Index>(basis.size());
-    MatrixXd q(n, kq);
-    for (Eigen::Index j = 0; j < kq; ++j) q.col(j) = basis[static_cast<size_t>(j)];
-    out.orthError = kq ? maxAbs(q.transpose() * q - MatrixXd::Identity(kq, kq)) : 0.0;
-
-    // Port-preserving basis V = [[I_m, 0], [0, U]] with U = orth(interior rows of Q):
-    // the first m reduced nodes are the real pins (reduction-math.md, writing SPICE).
-    std::vector<char> isPort(static_cast<size_t>(n), 0);
-    for (int p : net.ports) isPort[static_cast<size_t>(p)] = 1;
-    std::vector<int> interior;
-    for (int i = 0; i < n; ++i)
-        if (!isPort[static_cast<size_t>(i)]) interior.push_back(i);
-    const Eigen::Index nInt = static_cast<Eigen::Index>(interior.size());
-    MatrixXd qInt(nInt, kq);
-    for (Eigen::Index i = 0; i < nInt; ++i) qInt.row(i) = q.row(interior[static_cast<size_t>(i)]);
-    MatrixXd u = orthonormalRange(qInt, 1e-12);
-    const Eigen::Index rankU = u.cols();
-
-    // Laplacian basis: with no conductance to ground, 1 = g Gt^-1 B 1_m lies in the
-    // Krylov space, so 1_int is in span(U); a basis with U 1 = 1_int makes every row
-    // of G^ sum to zero and the writer needs no ground resistors.
-    const VectorXd rowSums = g * VectorXd::Ones(n);
-    double absRowMax = 0.0;
-    for (int col = 0; col < g.outerSize(); ++col) {
-        double s = 0.0;
-        for (SpMat::InnerIterator it(g, col); it; ++it) s += std::abs(it.value());
-        absRowMax = std::max(absRowMax, s);  // G symmetric: column sums = row sums
-    }
-    const bool floating = rowSums.cwiseAbs().maxCoeff() <= 1e-12 * absRowMax;
-    if (floating && rankU > 0) {
-        const VectorXd onesInt = VectorXd::Ones(nInt);
-        const VectorXd unitOnes = onesInt / onesInt.norm();
-        const VectorXd outside = unitOnes - u * (u.transpose() * unitOnes);
-        if (outside.norm() > 1e-9)
-            throw KernelError("NOTLAPLACIAN",
-                              concat("all-ones interior vector is not in the Krylov basis: "
-                                     "residual ",
-                                     outside.norm()));
-        // Rest of the span, orthogonal to 1_int: top rank-1 directions of (I - nn^T)U.
-        const MatrixXd projected = u - unitOnes * (unitOnes.transpose() * u);
-        MatrixXd rest(nInt, 0);
-        if (rankU > 1) {
-            Eigen::JacobiSVD<MatrixXd> svd(projected, Eigen::ComputeThinU);
-            rest = svd.matrixU().leftCols(rankU - 1);
-        }
-        MatrixXd lap(nInt, rankU);
-        lap.col(0) = onesInt - (rankU > 1 ? VectorXd(rest.rowwise().sum()) : VectorXd::Zero(nInt));
-        lap.rightCols(rankU - 1) = rest;
-        u = lap;
-        out.laplacian = true;
-    } else if (floating) {
-        out.laplacian = true;  // no interior: the port block of a floating net is Laplacian
-    }
-
-    const Eigen::Index r = m + rankU;
-    MatrixXd v = MatrixXd::Zero(n, r);
-    for (int k = 0; k < m; ++k) v(net.ports[static_cast<size_t>(k)], k) = 1.0;
-    for (Eigen::Index i = 0; i < nInt; ++i) v.row(interior[static_cast<size_t>(i)]).tail(rankU) = u.row(i);
-
-    const MatrixXd gv = g * v;
-    const MatrixXd cv = c * v;
-    MatrixXd gRed = v.transpose() * gv;
-    MatrixXd cRed = v.transpose() * cv;
-    out.G = 0.5 * (gRed + gRed.transpose());
-    out.C = 0.5 * (cRed + cRed.transpose());
-    const double gScale = maxAbs(out.G);
-    out.maxRowSum = gScale > 0 ? out.G.rowwise().sum().cwiseAbs().maxCoeff() / gScale : 0.0;
-    return out;
 }
 
 // ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 #include "wovel_eigen.hpp"
 
+#include <string>
 #include <vector>
 
 namespace wovel {
@@ -30,10 +31,28 @@ struct MnaCheck {
 };
 
 struct ReduceOptions {
-    int q = 0;
-    int maxBlocks = -1;  // planted-fault hook: -1 means no cap
+    int q = 0;             // block iterations; 0 = choose automatically
+    double tol = 1e-3;     // automatic order: largest relative change of a sink's 50 % delay
+                           // or 20-80 % slew between q and q+1
+    int maxQ = 40;         // automatic order: give up (error ORDER) past this q
+    int driver = 0;        // port index of the driver
+    double rdrive = 0.0;   // ohms behind the ideal step (0 = ideal source at the driver)
+    int momentOrder = -1;  // original's moments m0..mK at every port; -1 = 2q-1
+    int maxBlocks = -1;    // planted-fault hook: -1 means no cap
     bool swapPorts = false;  // planted-fault hook
     int swapA = 0, swapB = 0;
+};
+
+// Step response of a model at each port (ideal step at the driver behind rdrive): the 50 %
+// delay and the 20-80 % slew, in seconds, thresholds relative to the final value. The
+// driver's own entries are 0 when rdrive = 0.
+struct StepMetrics {
+    std::vector<double> delay, slew;
+};
+
+struct OrderStep {
+    int q = 0, size = 0;
+    double delayChange = 0, slewChange = 0;  // against q - 1 (0 for the first)
 };
 
 struct ReducedModel {
@@ -41,7 +60,13 @@ struct ReducedModel {
     int ports = 0, q = 0, blocks = 0, deflated = 0;
     double orthError = 0;
     bool laplacian = false;
+    std::string basis;     // how the internal basis was chosen, for the report
     double maxRowSum = 0;  // max_i |sum_j G_ij| / max |G_ij|
+    bool automatic = false;
+    std::vector<OrderStep> steps;  // automatic order: every q tried
+    double lastChange = 0;         // automatic order: change between q and q+1
+    StepMetrics metrics;           // of the returned model
+    std::vector<std::vector<double>> originalMoments;  // per port m0..mK of the input net
 };
 
 struct PassivityReport {
@@ -64,13 +89,22 @@ Eigen::SparseMatrix<double> capacitanceMatrix(const Network& net);
 
 void validateNetwork(const Network& net, bool requirePorts);
 
+// Every node has a resistor path to `driverNode` or to ground (else G is singular).
+void checkResistivePaths(const Network& net, int driverNode);
+
 MnaCheck mnaCheck(const Network& net);
 
 // Step-response moments m0..mOrder at every port (ports order).
 std::vector<std::vector<double>> portMoments(const Network& net, int driver,
                                              double rdrive, int order);
 
+// PRIMA block Arnoldi at s0 = 0 with a port-preserving (Laplacian where it can be) basis; one
+// sparse factorisation of the driven G serves the Krylov space and the original's moments.
 ReducedModel reducePrima(const Network& net, const ReduceOptions& options);
+
+// Step metrics of a dense model whose first `ports` nodes are the ports.
+StepMetrics stepMetrics(const Eigen::MatrixXd& G, const Eigen::MatrixXd& C, int ports, int driver,
+                        double rdrive);
 
 PassivityReport netPassivity(const Network& net, int pointsPerDecade);
 

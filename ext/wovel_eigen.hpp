@@ -14,12 +14,16 @@ namespace wovel {
 // -errorcode {WOVELKERN <id>}.
 class KernelError : public std::runtime_error {
 public:
-    KernelError(std::string id, const std::string& message)
-        : std::runtime_error(message), id_(std::move(id)) {}
+    // plain: the message is complete as it stands ("FILE:LINE: ..."), so the glue does not
+    // put the command's name in front of it.
+    KernelError(std::string id, const std::string& message, bool plain = false)
+        : std::runtime_error(message), id_(std::move(id)), plain_(plain) {}
     const std::string& id() const { return id_; }
+    bool plain() const { return plain_; }
 
 private:
     std::string id_;
+    bool plain_;
 };
 
 [[noreturn]] void throwEigenAssert(const char* expression, const char* file, int line);

@@ -52,9 +52,8 @@ test fault-spef-cap-3 {the unfaulted SPEF passes the same check} -body {
 } -result {}
 
 # --- sink_ports_swapped_in_B ------------------------------------------------------------------
-set swap_red [::wovel::reduce_net $tree_sp 8 -fault_swap_ports {1 2}]
-set swap_back [::wovel::write_reduced_spice $tree_sp $swap_red [file join $work tree_swapped.sp]]
-set swap_rep [::wovel::reduction_report $tree_sp $swap_red $swap_back 0.0]
+set swap_rep [dict get [::wovel::reduce_and_write $tree_sp -order 8 -out [file join $work tree_swapped.sp] \
+    -fault_swap_ports {1 2}] report]
 
 test fault-swap-1 {swapped ports: moments fail at s1 and s2, every claimed order, and not at s3} -body {
     kinds [::wovel::gate::moments $swap_rep]
@@ -94,9 +93,9 @@ test fault-swap-4 {swapped ports: transistor-level delay fails at s1 and s2 only
 
 # --- order_cut_to_one_block -------------------------------------------------------------------
 set line_sp [::wovel::read_net [file join $cases line.sp]]
-set cut_red [::wovel::reduce_net $line_sp 8 -fault_max_blocks 1]
-set cut_back [::wovel::write_reduced_spice $line_sp $cut_red [file join $work line_cut.sp]]
-set cut_rep [::wovel::reduction_report $line_sp $cut_red $cut_back 0.0]
+set cut [::wovel::reduce_and_write $line_sp -order 8 -out [file join $work line_cut.sp] -fault_max_blocks 1]
+set cut_red [dict get $cut red]
+set cut_rep [dict get $cut report]
 
 test fault-cut-1 {one block while q = 4 is claimed: the claim stays and m1 stays exact} -body {
     set sk [lindex [dict get $cut_rep sinks] 0]

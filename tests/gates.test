@@ -117,9 +117,8 @@ proc leaky_deck {dir name g} {
     return $path
 }
 proc deck_passivity {path} {
-    set net [::wovel::read_spice_net $path -allow_negative 1]
-    lassign [::wovel::kernel_net $net] n rl cl ports
-    ::wovelkern::passivity $n $rl $cl $ports
+    set net [::wovel::read_net $path -allow_negative 1]
+    ::wovelkern::passivity [dict get $net handle]
 }
 test passivity-deck-1 {a real deck just past -1e-9 fails, just inside passes} -body {
     package require wovelkern

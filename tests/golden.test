@@ -47,6 +47,8 @@ foreach {name args} {
     tree_spef_order_8_rdrive_200    {tree.spef -order 8 -rdrive 200}
     line_sp_order_8                 {line.sp -order 8}
     tree_sp_order_4_driver_s3_A     {tree.sp -order 4 -driver s3_A}
+    tree_spef_auto                  {tree.spef}
+    line_spef_auto_tol_1e-4         {line.spef -tol 1e-4}
 } {
     set f [open [file join $here golden $name.ok]]
     set golden [read $f]
@@ -61,19 +63,21 @@ test golden-matcher-1 {the matcher sees a changed digit} -body {
     numeric_match "s1 103.821499 x" "s1 103.831499 x"
 } -result 0
 
-test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink} -body {
+test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink, sizes, order choice} -body {
     exec $wovel reduce [file join $cases tree.spef] -order 8 -out [file join $out j.sp] -report [file join $out j.json]
     set f [open [file join $out j.json]]
     set d [::json::json2dict [read $f]]
     close $f
     set sk [lindex [dict get $d sinks] 2]
     list [lsort [dict keys $d]] [dict get $d net] [dict get $d driver] [dict get $d ports] [dict get $d q] \
-        [dict get $d claimed_moments] [llength [dict get $sk moments original]] [dict get $sk pin] \
-        [format %.4f [expr {[dict get $sk elmore original] * 1e12}]] [lsort [dict keys [dict get $d passivity]]]
-} -result {{claimed_moments driver net order passivity ports q rdrive reduced_size sinks} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio}}
+        [dict get $d order] [dict get $d claimed_moments] [llength [dict get $sk moments original]] [dict get $sk pin] \
+        [format %.4f [expr {[dict get $sk elmore original] * 1e12}]] [lsort [dict keys [dict get $d passivity]]] \
+        [dict get $d status] [dict get $d sizes] [dict get $d order_choice mode] [lsort [dict keys [dict get $sk step]]] \
+        [dict get $d warning_count]
+} -result {{basis claimed_moments driver net order order_choice passivity ports q rdrive reduced_size sinks sizes status warning_count warnings} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 8 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio} reduced {input_nodes 253 input_elements 505 output_nodes 12 output_elements 100} given {delay slew} 0}
 
 test deck-1 {the written deck keeps the subckt name and the pins in order (SPEF pins: ':' -> '_')} -body {
-    set n [::wovel::read_spice_net [file join $out j.sp] -allow_negative 1]
+    set n [::wovel::read_net [file join $out j.sp] -allow_negative 1]
     list [dict get $n name] [dict get $n pins]
 } -result {tree {drv_Y s1_A s2_A s3_A}}
 

@@ -12,8 +12,7 @@ foreach file [lsort [concat [glob -directory $cases *.sp] [glob -directory $case
     set name [file tail $file]
     test mna-form-$name "PRIMA form of $name" -body {
         set net [::wovel::read_net $file]
-        lassign [::wovel::kernel_net $net] n rl cl ports
-        set c [::wovelkern::mna_check $n $rl $cl $ports]
+        set c [::wovelkern::mna_check [dict get $net handle]]
         list [dict get $c g_asym] [dict get $c c_asym] \
             [expr {[dict get $c g_sym_min_eig] >= -1e-12 * [dict get $c g_sym_max_eig]}] \
             [expr {[dict get $c c_min_eig] >= -1e-12 * [dict get $c c_max_eig]}]

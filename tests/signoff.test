@@ -51,7 +51,7 @@ test signoff-3 {the delay gate saw every sink, edge, kind, transition and both r
 test signoff-4 {the reduced decks are much smaller than the nets they replace} -constraints kit -body {
     set out {}
     dict for {name r} [dict get $res info] {
-        lappend out $name [expr {[dict get $r report spice reduced_size] * 10 < [llength [dict get $r spicenet nodes]]}]
+        lappend out $name [expr {[dict get $r report spice reduced_size] * 10 < [dict get $r spicenet nnodes]}]
     }
     set out
 } -result {tree 1 line 1}

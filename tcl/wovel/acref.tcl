@@ -52,10 +52,5 @@ proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale}
 
 # Total R times total C: an upper bound of every Elmore delay of an RC net, for choosing w.
 proc ::wovel::rc_bound {net} {
-    set r 0.0
-    set c 0.0
-    foreach e [dict get $net elements] {
-        if {[lindex $e 0] eq "R"} { set r [expr {$r + abs([lindex $e 3])}] } else { set c [expr {$c + abs([lindex $e 3])}] }
-    }
-    return [expr {$r * $c}]
+    return [expr {[dict get $net total_r] * [dict get $net total_c]}]
 }

@@ -1,72 +1,42 @@
-# The net model shared by both readers, its checks, and its translation to the kernel's lists.
+# The net as Tcl sees it: the C++ readers (ext/spice_reader.cpp, ext/spef_reader.cpp) hold the
+# elements behind a handle; Tcl keeps a dict of what the command layer and the reports need:
+#   handle name file format line pins driver pin_directions nnodes nres ncap total_r total_c
+#   resistor_to_ground warnings
 namespace eval ::wovel {}
 
-# Common checks once a reader has its elements: node numbering with pins first (so kernel port
-# k is pin k), and no node without a resistive path to the pins (its DC voltage would be
-# undefined and G singular).
-proc ::wovel::finish_net {net} {
-    set file [dict get $net file]
-    set pins [dict get $net pins]
-    set seen {}
-    foreach p $pins {
-        if {$p eq "0"} { input_error $file [dict get $net line] "ground cannot be a pin of the net" }
-        if {[dict exists $seen $p]} { input_error $file [dict get $net line] "pin '$p' listed twice" }
-        dict set seen $p 1
+proc ::wovel::load_kernel {} {
+    if {[catch {package require wovelkern} msg]} {
+        return -code error -errorcode {WOVEL KERNEL} "cannot load the wovelkern extension (build it with 'make'): $msg"
     }
-    if {![llength [dict get $net elements]]} {
-        input_error $file [dict get $net line] "net '[dict get $net name]' has no R or C element"
-    }
-    set nodes $pins
-    set index {}
-    set i 0
-    foreach p $pins { dict set index $p $i; incr i }
-    foreach e [dict get $net elements] {
-        foreach n [lrange $e 1 2] {
-            if {$n ne "0" && ![dict exists $index $n]} {
-                dict set index $n $i
-                lappend nodes $n
-                incr i
-            }
-        }
-    }
-    # Union-find over resistors; ground takes part so that a resistor to ground is a DC path.
-    set parent [dict create 0 0]
-    foreach n $nodes { dict set parent $n $n }
-    foreach e [dict get $net elements] {
-        if {[lindex $e 0] ne "R"} continue
-        set a [uf_find parent [lindex $e 1]]
-        set b [uf_find parent [lindex $e 2]]
-        if {$a ne $b} { dict set parent $a $b }
-    }
-    set root [uf_find parent [lindex $pins 0]]
-    foreach n $nodes {
-        if {[uf_find parent $n] ne $root} {
-            set where [expr {[dict exists $net node_line $n] ? [dict get $net node_line $n] : [dict get $net line]}]
-            input_error $file $where "node '$n' is floating: no resistor path to pin '[lindex $pins 0]'" FLOATING
-        }
-    }
-    dict set net nodes $nodes
-    dict set net index $index
-    if {![dict exists $net driver]} { dict set net driver [lindex $pins 0] }
-    return $net
 }
 
-proc ::wovel::uf_find {parentVar n} {
-    upvar 1 $parentVar parent
-    while {[dict get $parent $n] ne $n} {
-        set up [dict get $parent [dict get $parent $n]]
-        dict set parent $n $up
-        set n $up
+# read_net PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0|1?
+# SPEF when the file says so in its first keyword (or is named *.spef), else SPICE.
+proc ::wovel::read_net {path args} {
+    load_kernel
+    set opts [dict merge {-net "" -driver "" -allow_negative 0} $args]
+    set kopts {}
+    foreach k {-net -driver} {
+        if {[dict get $opts $k] ne ""} { lappend kopts $k [dict get $opts $k] }
     }
-    return $n
+    if {[is_spef $path]} {
+        set h [::wovelkern::read_spef $path {*}$kopts]
+    } else {
+        set h [::wovelkern::read_spice $path {*}$kopts -allow_negative [dict get $opts -allow_negative]]
+    }
+    return [dict merge [dict create handle $h] [::wovelkern::net_info $h]]
 }
 
-proc ::wovel::set_driver {net pin} {
-    if {$pin ni [dict get $net pins]} {
-        return -code error -errorcode {WOVEL DRIVER} "[dict get $net file]: net '[dict get $net name]' has no pin '$pin' (pins: [join [dict get $net pins] {, }])"
-    }
-    dict set net driver $pin
-    return $net
+proc ::wovel::is_spef {path} {
+    if {[string match -nocase *.spef $path]} { return 1 }
+    if {![file isfile $path] || [catch {open $path r} f]} { return 0 }
+    set head [read $f 4096]
+    close $f
+    return [regexp {^\s*(//[^\n]*\n\s*)*\*SPEF} $head]
+}
+
+proc ::wovel::free_net {net} {
+    ::wovelkern::net_delete [dict get $net handle]
 }
 
 proc ::wovel::sinks {net} {
@@ -75,23 +45,36 @@ proc ::wovel::sinks {net} {
     return $out
 }
 
-# Kernel form: nnodes, {i j ohm}, {i j farad} with ground -1, port indices (all pins, pin order).
-proc ::wovel::kernel_net {net} {
-    set index [dict get $net index]
-    set rl {}
-    set cl {}
-    foreach e [dict get $net elements] {
-        lassign $e kind a b value
-        set i [expr {$a eq "0" ? -1 : [dict get $index $a]}]
-        set j [expr {$b eq "0" ? -1 : [dict get $index $b]}]
-        if {$i < 0} { lassign [list $j $i] i j }
-        if {$kind eq "R"} { lappend rl [list $i $j $value] } else { lappend cl [list $i $j $value] }
-    }
-    set ports {}
-    for {set k 0} {$k < [llength [dict get $net pins]]} {incr k} { lappend ports $k }
-    return [list [llength [dict get $net nodes]] $rl $cl $ports]
-}
-
 proc ::wovel::driver_index {net} {
     return [lsearch -exact [dict get $net pins] [dict get $net driver]]
+}
+
+# Elements by node name (ground "0"): {R|C a b value line} ... (small nets only).
+proc ::wovel::net_elements {net} {
+    return [::wovelkern::net_elements [dict get $net handle]]
+}
+
+# Moments m0..mK from an ideal step at the driver (behind rdrive) to every pin, by the MNA
+# kernel: dict pin -> {m0 .. mK}, in s^k.
+proc ::wovel::net_moments {net K rdrive} {
+    set out [dict create]
+    foreach p [dict get $net pins] m [::wovelkern::moments [dict get $net handle] $rdrive $K] { dict set out $p $m }
+    return $out
+}
+
+# The same moments by the O(n) tree walk (ext/treewalk.cpp), which shares no code with the MNA
+# kernel: dict pin -> {m0 .. mK}. Only grounded capacitors on a resistor tree.
+proc ::wovel::tree_moments {net K {rdrive 0.0}} {
+    set out [dict create]
+    foreach p [dict get $net pins] m [::wovelkern::tree_moments [dict get $net handle] $K $rdrive] { dict set out $p $m }
+    return $out
+}
+
+# SPICE number rules of the reader, for option values (-rdrive 1k).
+proc ::wovel::parse_spice_number {text} {
+    load_kernel
+    if {[catch {::wovelkern::parse_number spice $text} v]} {
+        return -code error -errorcode {WOVEL NUMBER} "not a SPICE number: '$text'"
+    }
+    return $v
 }

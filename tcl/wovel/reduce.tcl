@@ -1,12 +1,15 @@
-# reduce_net: the main job. Read an RC net, reduce it by block Arnoldi (PRIMA, s0 = 0 on the
-# port-terminated G) with congruence onto a port-preserving basis, write it back as SPICE, and
+# reduce_file: the main job. Read an RC net (ext/ readers), reduce it by block Arnoldi (PRIMA at
+# s0 = 0) with a port-preserving congruence, choosing q by the step response unless an order is
+# given, write it back as SPICE (or the input unchanged when reducing would not shrink it), and
 # report moments per sink and passivity numbers measured on the written deck.
-namespace eval ::wovel {}
-
-proc ::wovel::load_kernel {} {
-    if {[catch {package require wovelkern} msg]} {
-        return -code error -errorcode {WOVEL KERNEL} "cannot load the wovelkern extension (build it with 'make'): $msg"
-    }
+namespace eval ::wovel {
+    # Automatic order: largest relative change of a sink's 50 % delay or 20-80 % slew allowed
+    # between q and q + 1, and the q past which the choice gives up (a count, not a time).
+    variable default_tol 0.001
+    variable max_q 40
+    # The passivity check is dense (ext: kMaxPassivityNodes); a kept net above this size is
+    # reported as passive by construction (every R and C positive).
+    variable dense_passivity_limit 2000
 }
 
 # SPICE node name of a pin: SPEF's "inst:pin" becomes "inst_pin" (':' and '/' are not safe in
@@ -19,57 +22,136 @@ proc ::wovel::spice_safe_name {name} {
     return [regsub -all {[^A-Za-z0-9_.\-\[\]]} $name _]
 }
 
-# Moments m0..mK of the transfer from an ideal step at the driver (behind rdrive) to every pin,
-# as a dict pin -> {m0 .. mK} in s^k.
-proc ::wovel::net_moments {net K rdrive} {
+proc ::wovel::usage_error {msg} {
+    return -code error -errorcode {WOVEL USAGE} $msg
+}
+
+# Option values, checked before any file is read or written. Whole numbers are decimal (no
+# octal: "010" is ten), -rdrive takes SPICE suffixes (1k), -tol a plain decimal.
+proc ::wovel::parse_order {text} {
+    if {![regexp {^[0-9]{1,6}$} $text] || [scan $text %d] < 1} {
+        usage_error "-order must be a whole number from 1 to 999999, got '$text'"
+    }
+    return [scan $text %d]
+}
+
+proc ::wovel::parse_tol {text} {
     load_kernel
-    lassign [kernel_net $net] n rl cl ports
-    set ms [::wovelkern::moments $n $rl $cl $ports [driver_index $net] $rdrive $K]
-    set out [dict create]
-    foreach p [dict get $net pins] m $ms { dict set out $p $m }
+    if {[catch {::wovelkern::parse_number spef $text} v] || !($v > 0.0 && $v < 1.0)} {
+        usage_error "-tol must be a number between 0 and 1 (0.001 is 0.1 %), got '$text'"
+    }
+    return $v
+}
+
+proc ::wovel::parse_rdrive {text} {
+    if {[catch {parse_spice_number $text} v] || $v < 0} {
+        usage_error "-rdrive must be a resistance >= 0 ohm (SPICE suffixes allowed), got '$text'"
+    }
+    return [expr {double($v)}]
+}
+
+# Output places: not a folder, not the input or each other, and a folder that exists (or can be
+# made) and takes files. Checked before anything is read, so that nothing is left behind.
+proc ::wovel::check_paths {in out report} {
+    if {$in eq "" || ![file exists $in]} { usage_error "input '$in' does not exist" }
+    if {[file isdirectory $in]} { usage_error "input '$in' is a folder, not a file" }
+    if {![file readable $in]} { usage_error "input '$in' is not readable" }
+    if {$out eq ""} { usage_error "-out is required" }
+    set places [list -out $out]
+    if {$report ne ""} { lappend places -report $report }
+    foreach {opt p} $places {
+        if {[file isdirectory $p]} { usage_error "$opt '$p' is a folder: give a file name" }
+        if {[same_file $p $in]} { usage_error "$opt '$p' is the input file: it would be overwritten" }
+        # The nearest existing folder above p must be a folder that takes files.
+        set dir [file dirname [file normalize $p]]
+        while {![file exists $dir]} { set dir [file dirname $dir] }
+        if {![file isdirectory $dir]} { usage_error "$opt '$p': '$dir' is a file, not a folder" }
+        if {![file writable $dir]} { usage_error "$opt '$p': folder '$dir' is not writable" }
+        if {[file exists $p] && ![file writable $p]} { usage_error "$opt '$p' is not writable" }
+    }
+    if {$report ne "" && [same_file $out $report]} { usage_error "-out and -report name the same file '$out'" }
+}
+
+proc ::wovel::same_file {a b} {
+    if {[file normalize $a] eq [file normalize $b]} { return 1 }
+    if {[file exists $a] && [file exists $b]} {
+        file stat $a sa
+        file stat $b sb
+        return [expr {$sa(dev) == $sb(dev) && $sa(ino) == $sb(ino)}]
+    }
+    return 0
+}
+
+# reduce_net NET ?-order N? ?-tol T? ?-rdrive OHMS? ?-fault_max_blocks N? ?-fault_swap_ports {a b}?
+# Without -order, q grows until the reduced model's step response (its own poles and residues,
+# behind -rdrive) moves by less than -tol at every sink between q and q + 1. The -fault_*
+# options exist only so that the planted-fault tests can break one step of the method on
+# purpose (cut the Arnoldi loop, swap two ports in B); the command line has none.
+proc ::wovel::reduce_net {net args} {
+    variable default_tol
+    variable max_q
+    set opts [dict merge [dict create -order "" -tol $default_tol -rdrive 0.0 -fault_max_blocks 0 \
+        -fault_swap_ports {}] $args]
+    set m [llength [dict get $net pins]]
+    set kopts [list -rdrive [dict get $opts -rdrive] -max_q $max_q -tol [dict get $opts -tol]]
+    if {[dict get $opts -order] ne ""} {
+        set order [dict get $opts -order]
+        if {![string is integer -strict $order] || $order < 1} {
+            usage_error "order must be a positive integer, got '$order'"
+        }
+        set q [expr {$order / $m}]
+        if {$q < 1} {
+            return -code error -errorcode {WOVEL ORDER} "order $order is below the port count $m of net '[dict get $net name]': q = floor(order/ports) = 0 block iterations"
+        }
+        lappend kopts -q $q
+    }
+    if {[dict get $opts -fault_max_blocks] > 0} { lappend kopts -max_blocks [dict get $opts -fault_max_blocks] }
+    if {[llength [dict get $opts -fault_swap_ports]]} { lappend kopts -swap_ports [dict get $opts -fault_swap_ports] }
+    set red [::wovelkern::reduce [dict get $net handle] {*}$kopts]
+    dict set red order [expr {[dict get $red automatic] ? [dict get $red q] * $m : [dict get $opts -order]}]
+    dict set red tol [dict get $opts -tol]
+    dict set red claimed_moments [expr {2 * [dict get $red q]}]
+    return $red
+}
+
+# Pins as SPICE names; two pins that become one name (SPICE folds case, ':' and '/' become
+# '_') would short them, so that is an error.
+proc ::wovel::spice_pins {net} {
+    set seen [dict create]
+    set out {}
+    foreach p [dict get $net pins] {
+        set s [spice_pin_name $p]
+        set k [string tolower $s]
+        if {[dict exists $seen $k]} {
+            return -code error -errorcode {WOVEL NAMES} "[dict get $net file]:[dict get $net line]: pins '[dict get $seen $k]' and '$p' of net '[dict get $net name]' are the same SPICE node '$s' (SPICE folds case; ':' and '/' become '_')"
+        }
+        dict set seen $k $p
+        lappend out $s
+    }
     return $out
 }
 
-# reduce_net NET ORDER ?-fault_max_blocks N? ?-fault_swap_ports {a b}?
-# The -fault_* options exist only so that the planted-fault tests can break one step of the
-# method on purpose (cut the Arnoldi loop, swap two ports in B); the command line has none.
-proc ::wovel::reduce_net {net order args} {
-    set opts [dict merge {-fault_max_blocks 0 -fault_swap_ports {}} $args]
-    set m [llength [dict get $net pins]]
-    if {![string is integer -strict $order] || $order < 1} {
-        return -code error -errorcode {WOVEL ORDER} "order must be a positive integer, got '$order'"
+# Internal node names that no pin uses: <prefix>1, <prefix>2, ...
+proc ::wovel::internal_prefix {pins} {
+    set prefix w
+    while {1} {
+        set clash 0
+        foreach p $pins { if {[regexp "^${prefix}\[0-9\]+\$" [string tolower $p]]} { set clash 1 } }
+        if {!$clash} { return $prefix }
+        append prefix w
     }
-    set q [expr {$order / $m}]
-    if {$q < 1} {
-        return -code error -errorcode {WOVEL ORDER} "order $order is below the port count $m of net '[dict get $net name]': q = floor(order/ports) = 0 block iterations"
-    }
-    load_kernel
-    lassign [kernel_net $net] n rl cl ports
-    set kopts {}
-    if {[dict get $opts -fault_max_blocks] > 0} { lappend kopts -max_blocks [dict get $opts -fault_max_blocks] }
-    if {[llength [dict get $opts -fault_swap_ports]]} { lappend kopts -swap_ports [dict get $opts -fault_swap_ports] }
-    set red [::wovelkern::reduce $n $rl $cl $ports $q {*}$kopts]
-    dict set red order $order
-    dict set red claimed_moments [expr {2 * $q}]
-    return $red
 }
 
 # The reduced model as one .subckt with the input's name and pins in the input's order. Reduced
 # node k < ports is pin k; the others are internal states. Elements by stamp inversion: an
 # off-diagonal entry M_ij becomes an element of value -M_ij between i and j, the row sum an
-# element to ground. With the Laplacian internal basis every row of G sums to zero by
-# construction, so no resistor to ground is written (the printed rounding would only add noise).
+# element to ground. For a net without resistors to ground the pins' rows of G sum to zero by
+# construction (the port block is the net's DC admittance), so no resistor to ground is written
+# at a pin (the printed rounding would only add noise); each internal state has its own.
+# Returns {text elements}.
 proc ::wovel::reduced_spice_text {net red} {
-    set pins [lmap p [dict get $net pins] {spice_pin_name $p}]
-    set taken [dict create]
-    foreach p $pins { dict set taken [string tolower $p] 1 }
-    set prefix w
-    while {1} {
-        set clash 0
-        foreach p $pins { if {[regexp "^${prefix}\[0-9\]+\$" [string tolower $p]]} { set clash 1 } }
-        if {!$clash} break
-        append prefix w
-    }
+    set pins [spice_pins $net]
+    set prefix [internal_prefix $pins]
     set r [dict get $red size]
     set names $pins
     for {set k [llength $pins]} {$k < $r} {incr k} { lappend names "$prefix[expr {$k - [llength $pins] + 1}]" }
@@ -78,7 +160,7 @@ proc ::wovel::reduced_spice_text {net red} {
     set lines {}
     lappend lines "* Reduced by Wovel (block Arnoldi, PRIMA at s0 = 0, port-preserving congruence)."
     lappend lines "* source: [file tail [dict get $net file]] net [dict get $net name] ([dict get $net format]), driver [dict get $net driver]"
-    lappend lines "* order [dict get $red order], ports [dict get $red ports], q [dict get $red q], reduced nodes $r, claims m0..m[expr {[dict get $red claimed_moments] - 1}]"
+    lappend lines "* order [dict get $red order] ([expr {[dict get $red automatic] ? "chosen" : "given"}]), ports [dict get $red ports], q [dict get $red q], reduced nodes $r, claims m0..m[expr {[dict get $red claimed_moments] - 1}]"
     lappend lines "* Negative R and C are part of the model; it is passive as a whole (see the report)."
     lappend lines ".subckt [spice_safe_name [dict get $net name]] [join $pins]"
     set nr 0
@@ -98,7 +180,7 @@ proc ::wovel::reduced_spice_text {net red} {
         }
         set gsum 0.0
         foreach g $grow { set gsum [expr {$gsum + $g}] }
-        if {![dict get $red laplacian] && $gsum != 0.0} {
+        if {($i >= [dict get $red ports] || ![dict get $red laplacian]) && $gsum != 0.0} {
             lappend lines [format "R%d %s 0 %.17g" [incr nr] [lindex $names $i] [expr {1.0 / $gsum}]]
         }
         set csum 0.0
@@ -108,26 +190,31 @@ proc ::wovel::reduced_spice_text {net red} {
         }
     }
     lappend lines ".ends [spice_safe_name [dict get $net name]]"
-    return "[join $lines \n]\n"
+    return [list "[join $lines \n]\n" [expr {$nr + $nc}]]
 }
 
-# write_reduced_spice NET RED OUT: writes OUT only once the text reads back as a net with the
-# same name and pins; returns the re-read net (passivity and moments are measured on it).
-proc ::wovel::write_reduced_spice {net red out} {
-    set text [reduced_spice_text $net $red]
-    set dir [file dirname [file normalize $out]]
-    file mkdir $dir
-    set tmp [file join $dir .[file tail $out].check[pid].sp]
-    try {
-        write_atomic $tmp $text
-        set back [read_spice_net $tmp -allow_negative 1]
-        set back [set_driver $back [spice_pin_name [dict get $net driver]]]
-        file rename -force $tmp $out
-    } finally {
-        file delete -force $tmp
+# The input net unchanged, as a .subckt with the same name and pins (internal nodes renamed).
+proc ::wovel::kept_spice_text {net} {
+    set pins [spice_pins $net]
+    set prefix [internal_prefix $pins]
+    set map [dict create 0 0]
+    foreach p [dict get $net pins] s $pins { dict set map $p $s }
+    set k 0
+    set lines {}
+    lappend lines "* Kept by Wovel: a reduced model would not have fewer nodes and fewer elements."
+    lappend lines "* source: [file tail [dict get $net file]] net [dict get $net name] ([dict get $net format]), driver [dict get $net driver]"
+    lappend lines ".subckt [spice_safe_name [dict get $net name]] [join $pins]"
+    set count [dict create R 0 C 0]
+    foreach e [net_elements $net] {
+        lassign $e kind a b value
+        foreach n [list $a $b] {
+            if {![dict exists $map $n]} { dict set map $n $prefix[incr k] }
+        }
+        dict incr count $kind
+        lappend lines [format "%s%d %s %s %.17g" $kind [dict get $count $kind] [dict get $map $a] [dict get $map $b] $value]
     }
-    dict set back file $out
-    return $back
+    lappend lines ".ends [spice_safe_name [dict get $net name]]"
+    return "[join $lines \n]\n"
 }
 
 proc ::wovel::rel_err {ref val} {
@@ -135,73 +222,98 @@ proc ::wovel::rel_err {ref val} {
     return [expr {abs($val - $ref) / abs($ref)}]
 }
 
-# The report: per sink Elmore and m1..mK of original and reduced (written deck), relative
-# errors, and passivity numbers of the written deck.
-proc ::wovel::reduction_report {net red back rdrive} {
-    load_kernel
+# The report: per sink Elmore and m1..mK of the original (from the reduction's own
+# factorisation) and of the written deck, relative errors, the step metrics behind the order
+# choice, and passivity numbers of the written deck.
+proc ::wovel::reduction_report {net red back rdrive {status reduced} {sizes {}}} {
     set K [expr {[dict get $red claimed_moments] - 1}]
-    set mo [net_moments $net $K $rdrive]
+    set mo [dict create]
+    foreach p [dict get $net pins] m [dict get $red moments] { dict set mo $p $m }
     set mr [net_moments $back $K $rdrive]
     set sinks {}
-    foreach p [sinks $net] {
-        set a [lrange [dict get $mo $p] 1 end]
-        set b [lrange [dict get $mr [spice_pin_name $p]] 1 end]
+    set i 0
+    foreach p [dict get $net pins] delay [dict get $red delay] slew [dict get $red slew] {
+        if {$p eq [dict get $net driver]} continue
+        set a [lrange [dict get $mo $p] 1 $K]
+        set b [lrange [dict get $mr [lindex [dict get $back pins] [lsearch -exact [dict get $net pins] $p]]] 1 $K]
         set ea [expr {-[lindex $a 0]}]
         set eb [expr {-[lindex $b 0]}]
         lappend sinks [dict create pin $p \
             elmore [dict create original $ea reduced $eb rel_err [rel_err $ea $eb]] \
-            moments [dict create original $a reduced $b rel_err [lmap x $a y $b {rel_err $x $y}]]]
+            moments [dict create original $a reduced $b rel_err [lmap x $a y $b {rel_err $x $y}]] \
+            step [dict create delay $delay slew $slew]]
     }
-    lassign [kernel_net $back] n rl cl ports
-    set pas [::wovelkern::passivity $n $rl $cl $ports]
     set passivity [dict create]
-    foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} {
-        dict set passivity $k [dict get $pas $k]
+    if {$status eq "kept" && [dict get $back nnodes] > $::wovel::dense_passivity_limit} {
+        # The input net itself, every R and C positive: passive by construction.
+        foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} { dict set passivity $k "" }
+        dict set passivity by_construction 1
+    } else {
+        set pas [::wovelkern::passivity [dict get $back handle]]
+        foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} {
+            dict set passivity $k [dict get $pas $k]
+        }
     }
+    set warnings [lmap w [dict get $net warnings] {dict merge [dict create file [dict get $net file]] $w}]
     return [dict create net [dict get $net name] driver [dict get $net driver] \
-        ports [dict get $net pins] order [dict get $red order] q [dict get $red q] \
-        reduced_size [dict get $red size] rdrive $rdrive \
-        claimed_moments [dict get $red claimed_moments] sinks $sinks passivity $passivity]
+        ports [dict get $net pins] status $status sizes $sizes order [dict get $red order] q [dict get $red q] \
+        order_choice [dict create mode [expr {[dict get $red automatic] ? "automatic" : "given"}] \
+            tol [dict get $red tol] last_change [dict get $red last_change] steps [dict get $red steps]] \
+        basis [dict get $red basis] reduced_size [dict get $red size] rdrive $rdrive \
+        claimed_moments [dict get $red claimed_moments] sinks $sinks passivity $passivity warnings $warnings]
 }
 
 proc ::wovel::json_number {x} {
-    if {[string is integer -strict $x]} { return $x }
+    if {$x eq ""} { return null }
+    if {[string is integer -strict $x]} { return [expr {$x}] }
     if {$x eq "Inf" || $x eq "-Inf" || $x eq "NaN"} { return null }
     return [format %.12g $x]
 }
 
-proc ::wovel::json_string {s} {
-    return "\"[string map {\\ \\\\ \" \\\" \n \\n \t \\t} $s]\""
-}
-
 proc ::wovel::report_json {rep} {
-    set s "\{\n"
-    append s "  \"net\": [json_string [dict get $rep net]],\n"
-    append s "  \"driver\": [json_string [dict get $rep driver]],\n"
-    append s "  \"ports\": \[[join [lmap p [dict get $rep ports] {json_string $p}] {, }]\],\n"
-    foreach k {order q reduced_size claimed_moments} {
-        append s "  \"$k\": [json_number [dict get $rep $k]],\n"
-    }
-    append s "  \"rdrive\": [json_number [dict get $rep rdrive]],\n"
-    set items {}
+    package require json::write
+    ::json::write indented 1
+    ::json::write aligned 0
+    set S ::json::write::string
+    set N ::wovel::json_number
+    set sinks {}
     foreach sk [dict get $rep sinks] {
         set e [dict get $sk elmore]
         set mm [dict get $sk moments]
-        lappend items [format "    \{\"pin\": %s,\n     \"elmore\": \{\"original\": %s, \"reduced\": %s, \"rel_err\": %s\},\n     \"moments\": \{\"original\": \[%s\], \"reduced\": \[%s\], \"rel_err\": \[%s\]\}\}" \
-            [json_string [dict get $sk pin]] \
-            [json_number [dict get $e original]] [json_number [dict get $e reduced]] [json_number [dict get $e rel_err]] \
-            [join [lmap x [dict get $mm original] {json_number $x}] {, }] \
-            [join [lmap x [dict get $mm reduced] {json_number $x}] {, }] \
-            [join [lmap x [dict get $mm rel_err] {json_number $x}] {, }]]
+        lappend sinks [::json::write object pin [$S [dict get $sk pin]] \
+            elmore [::json::write object original [$N [dict get $e original]] reduced [$N [dict get $e reduced]] \
+                rel_err [$N [dict get $e rel_err]]] \
+            moments [::json::write object \
+                original [::json::write array {*}[lmap x [dict get $mm original] {$N $x}]] \
+                reduced [::json::write array {*}[lmap x [dict get $mm reduced] {$N $x}]] \
+                rel_err [::json::write array {*}[lmap x [dict get $mm rel_err] {$N $x}]]] \
+            step [::json::write object delay [$N [dict get $sk step delay]] slew [$N [dict get $sk step slew]]]]
     }
-    append s "  \"sinks\": \[\n[join $items ",\n"]\n  \],\n"
     set p [dict get $rep passivity]
-    set fields {}
-    foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} {
-        lappend fields "\"$k\": [json_number [dict get $p $k]]"
-    }
-    append s "  \"passivity\": \{[join $fields {, }]\}\n\}\n"
-    return $s
+    set pas {}
+    foreach k [dict keys $p] { lappend pas $k [$N [dict get $p $k]] }
+    set oc [dict get $rep order_choice]
+    set steps [lmap s [dict get $oc steps] {
+        ::json::write object q [$N [dict get $s q]] size [$N [dict get $s size]] \
+            delay_change [$N [dict get $s delay_change]] slew_change [$N [dict get $s slew_change]]
+    }]
+    set sizes {}
+    dict for {k v} [dict get $rep sizes] { lappend sizes $k [$N $v] }
+    set warnings [lmap w [dict get $rep warnings] {
+        ::json::write object file [$S [dict get $w file]] line [$N [dict get $w line]] kind [$S [dict get $w kind]] \
+            message [$S [dict get $w message]]
+    }]
+    return "[::json::write object \
+        net [$S [dict get $rep net]] driver [$S [dict get $rep driver]] \
+        ports [::json::write array {*}[lmap x [dict get $rep ports] {$S $x}]] \
+        status [$S [dict get $rep status]] sizes [::json::write object {*}$sizes] \
+        order [$N [dict get $rep order]] q [$N [dict get $rep q]] \
+        order_choice [::json::write object mode [$S [dict get $oc mode]] tol [$N [dict get $oc tol]] \
+            last_change [$N [dict get $oc last_change]] steps [::json::write array {*}$steps]] \
+        basis [$S [dict get $rep basis]] reduced_size [$N [dict get $rep reduced_size]] \
+        claimed_moments [$N [dict get $rep claimed_moments]] rdrive [$N [dict get $rep rdrive]] \
+        sinks [::json::write array {*}$sinks] passivity [::json::write object {*}$pas] \
+        warning_count [llength [dict get $rep warnings]] warnings [::json::write array {*}$warnings]]\n"
 }
 
 # The stdout summary: formatted numbers only, so that it can serve as a golden report.
@@ -210,7 +322,17 @@ proc ::wovel::report_text {rep} {
     lappend out [format "net %s  driver %s  ports %d  order %d  q %d  reduced nodes %d  claimed m0..m%d  rdrive %g ohm" \
         [dict get $rep net] [dict get $rep driver] [llength [dict get $rep ports]] [dict get $rep order] \
         [dict get $rep q] [dict get $rep reduced_size] [expr {[dict get $rep claimed_moments] - 1}] [dict get $rep rdrive]]
-    lappend out [format "%-14s %14s %14s %10s %14s" sink "elmore orig ps" "elmore red ps" "rel err" "worst m_k err"]
+    set sz [dict get $rep sizes]
+    lappend out [format "%s: input %d nodes %d elements, written %d nodes %d elements" [dict get $rep status] \
+        [dict get $sz input_nodes] [dict get $sz input_elements] [dict get $sz output_nodes] [dict get $sz output_elements]]
+    set oc [dict get $rep order_choice]
+    if {[dict get $oc mode] eq "automatic"} {
+        lappend out [format "order chosen: q %d, last change of delay or slew %.2e (tol %.2e), basis %s" \
+            [dict get $rep q] [dict get $oc last_change] [dict get $oc tol] [dict get $rep basis]]
+    } else {
+        lappend out "order given, basis [dict get $rep basis]"
+    }
+    lappend out [format "%-14s %14s %14s %10s %14s %12s %12s" sink "elmore orig ps" "elmore red ps" "rel err" "worst m_k err" "step 50% ps" "20-80% ps"]
     foreach sk [dict get $rep sinks] {
         set e [dict get $sk elmore]
         set worst 0.0
@@ -220,41 +342,112 @@ proc ::wovel::report_text {rep} {
             incr k
             if {$r > $worst} { set worst $r; set wk $k }
         }
-        lappend out [format "%-14s %14.6f %14.6f %10.2e %9.2e (m%d)" [dict get $sk pin] \
-            [expr {[dict get $e original] * 1e12}] [expr {[dict get $e reduced] * 1e12}] [dict get $e rel_err] $worst $wk]
+        lappend out [format "%-14s %14.6f %14.6f %10.2e %9.2e (m%d) %12.4f %12.4f" [dict get $sk pin] \
+            [expr {[dict get $e original] * 1e12}] [expr {[dict get $e reduced] * 1e12}] [dict get $e rel_err] $worst $wk \
+            [expr {[dict get $sk step delay] * 1e12}] [expr {[dict get $sk step slew] * 1e12}]]
     }
     set p [dict get $rep passivity]
-    lappend out [format "passivity: re_y_ratio %.2e at %.3e rad/s (lambda_min %.2e S), crossings %d, band_ratio %.2e, min eig(G+G') %.2e, min eig(C) %.2e" \
-        [dict get $p re_y_ratio] [dict get $p re_y_omega] [dict get $p re_y_lambda_min] [dict get $p crossings] \
-        [dict get $p band_ratio] [dict get $p g_sym_min_eig] [dict get $p c_min_eig]]
+    if {[dict exists $p by_construction]} {
+        lappend out "passivity: the input net unchanged, every R and C positive (passive by construction)"
+    } else {
+        lappend out [format "passivity: re_y_ratio %.2e at %.3e rad/s (lambda_min %.2e S), crossings %d, band_ratio %.2e, min eig(G+G') %.2e, min eig(C) %.2e" \
+            [dict get $p re_y_ratio] [dict get $p re_y_omega] [dict get $p re_y_lambda_min] [dict get $p crossings] \
+            [dict get $p band_ratio] [dict get $p g_sym_min_eig] [dict get $p c_min_eig]]
+    }
+    if {[llength [dict get $rep warnings]]} { lappend out "warnings: [llength [dict get $rep warnings]] (see stderr and the JSON report)" }
     return "[join $out \n]\n"
 }
 
-# The whole job behind `wovel reduce`: read IN, then reduce_and_write.
-proc ::wovel::reduce_file {in args} {
-    set opts [dict merge {-net "" -driver ""} $args]
-    set ropts {}
-    if {[dict get $opts -net] ne ""} { lappend ropts -net [dict get $opts -net] }
-    set net [read_net $in {*}$ropts]
-    if {[dict get $opts -driver] ne ""} { set net [set_driver $net [dict get $opts -driver]] }
-    return [dict get [reduce_and_write $net {*}[dict remove $opts -net -driver]] report]
+proc ::wovel::print_warnings {net} {
+    foreach w [dict get $net warnings] {
+        puts stderr "wovel: warning: [dict get $net file]:[dict get $w line]: [dict get $w message]"
+    }
 }
 
-# reduce_and_write NET -order N -out OUT.sp ?-rdrive OHMS? ?-report OUT.json?
-# Returns {report REP back NET}: the report and the written deck as read back.
-proc ::wovel::reduce_and_write {net args} {
-    set opts [dict merge {-order "" -out "" -rdrive 0 -report ""} $args]
-    if {[dict get $opts -order] eq ""} { return -code error -errorcode {WOVEL USAGE} "-order is required" }
-    if {[dict get $opts -out] eq ""} { return -code error -errorcode {WOVEL USAGE} "-out is required" }
-    set rd [dict get $opts -rdrive]
-    if {![string is double -strict $rd] || $rd < 0} {
-        if {[catch {parse_spice_number $rd} rd] || $rd < 0} {
-            return -code error -errorcode {WOVEL USAGE} "-rdrive must be a resistance >= 0 ohm, got '[dict get $opts -rdrive]'"
-        }
+# The whole job behind `wovel reduce`: check every option and path, read IN, reduce and write.
+# reduce_file IN -out OUT.sp ?-order N? ?-tol T? ?-net NAME? ?-driver PIN? ?-rdrive OHMS? ?-report F?
+proc ::wovel::reduce_file {in args} {
+    set opts [check_reduce_options $in $args]
+    set ropts {}
+    foreach k {-net -driver} { if {[dict get $opts $k] ne ""} { lappend ropts $k [dict get $opts $k] } }
+    set net [read_net $in {*}$ropts]
+    try {
+        print_warnings $net
+        set done [reduce_and_write $net {*}[dict remove $opts -net -driver]]
+        free_net [dict get $done back]
+    } finally {
+        free_net $net
     }
-    set red [reduce_net $net [dict get $opts -order]]
-    set back [write_reduced_spice $net $red [dict get $opts -out]]
-    set rep [reduction_report $net $red $back [expr {double($rd)}]]
-    if {[dict get $opts -report] ne ""} { write_atomic [dict get $opts -report] [report_json $rep] }
-    return [dict create report $rep back $back]
+    return [dict get $done report]
+}
+
+# Option values and output paths of reduce_file, all checked before anything is read.
+proc ::wovel::check_reduce_options {in argl} {
+    set opts [dict create -order "" -tol "" -net "" -driver "" -rdrive 0 -out "" -report ""]
+    if {[llength $argl] % 2} { usage_error "options come in pairs: '[join $argl]'" }
+    foreach {k v} $argl {
+        if {![dict exists $opts $k]} { usage_error "unknown option '$k' (known: [join [dict keys $opts] {, }])" }
+        dict set opts $k $v
+    }
+    if {[dict get $opts -order] ne ""} {
+        if {[dict get $opts -tol] ne ""} { usage_error "give -order (a fixed order) or -tol (the automatic order's tolerance), not both" }
+        dict set opts -order [parse_order [dict get $opts -order]]
+    }
+    if {[dict get $opts -tol] ne ""} { dict set opts -tol [parse_tol [dict get $opts -tol]] } else { dict unset opts -tol }
+    dict set opts -rdrive [parse_rdrive [dict get $opts -rdrive]]
+    check_paths $in [dict get $opts -out] [dict get $opts -report]
+    return $opts
+}
+
+# reduce_and_write NET -out OUT.sp ?-order N? ?-tol T? ?-rdrive OHMS? ?-report OUT.json?
+# Returns {report REP back NET red RED}: the report, the written deck as read back (a handle the
+# caller frees) and the reduction. -fault_max_blocks and -fault_swap_ports reach reduce_net
+# for the planted-fault tests only (the command line refuses them). OUT and the report are written through temporary files and renamed only once
+# everything has been computed and the deck reads back with the input's name and pins.
+proc ::wovel::reduce_and_write {net args} {
+    set opts [dict merge {-order "" -out "" -rdrive 0 -report "" -fault_max_blocks 0 -fault_swap_ports {}} $args]
+    if {[dict get $opts -out] eq ""} { usage_error "-out is required" }
+    set rd [expr {double([dict get $opts -rdrive])}]
+    set ropts [list -order [dict get $opts -order] -rdrive $rd -fault_max_blocks [dict get $opts -fault_max_blocks] \
+        -fault_swap_ports [dict get $opts -fault_swap_ports]]
+    if {[dict exists $opts -tol]} { lappend ropts -tol [dict get $opts -tol] }
+    set red [reduce_net $net {*}$ropts]
+    lassign [reduced_spice_text $net $red] text elements
+    set sizes [dict create input_nodes [dict get $net nnodes] \
+        input_elements [expr {[dict get $net nres] + [dict get $net ncap]}] \
+        output_nodes [dict get $red size] output_elements $elements]
+    set status reduced
+    if {[dict get $red size] >= [dict get $net nnodes] || $elements >= [dict get $sizes input_elements]} {
+        set status kept
+        set text [kept_spice_text $net]
+        dict set sizes output_nodes [dict get $net nnodes]
+        dict set sizes output_elements [dict get $sizes input_elements]
+    }
+    set out [dict get $opts -out]
+    set tmps {}
+    try {
+        set tmp [temp_beside $out]
+        lappend tmps $tmp $out
+        write_file $tmp $text $out
+        if {[catch {read_net $tmp -allow_negative 1 -driver [spice_pin_name [dict get $net driver]]} back]} {
+            return -code error -errorcode {WOVEL WRITER} "the deck written for $out does not read back: [string map [list $tmp $out] $back]"
+        }
+        if {[string tolower [dict get $back name]] ne [string tolower [spice_safe_name [dict get $net name]]] ||
+            [string tolower [dict get $back pins]] ne [string tolower [spice_pins $net]]} {
+            free_net $back
+            return -code error -errorcode {WOVEL WRITER} "the deck written for $out reads back as '[dict get $back name]' with pins [dict get $back pins]"
+        }
+        dict set back file $out
+        set rep [reduction_report $net $red $back $rd $status $sizes]
+        if {[dict get $opts -report] ne ""} {
+            set rtmp [temp_beside [dict get $opts -report]]
+            lappend tmps $rtmp [dict get $opts -report]
+            write_file $rtmp [report_json $rep] [dict get $opts -report]
+        }
+        foreach {t final} $tmps { file rename -force $t $final }
+        set tmps {}
+    } finally {
+        foreach {t final} $tmps { file delete -force $t }
+    }
+    return [dict create report $rep back $back red $red]
 }

@@ -168,7 +168,7 @@ proc ::wovel::signoff::report_text {gates info} {
         foreach fmt {spice spef} {
             set rep [dict get $r report $fmt]
             append out [format "- %s (%s): %d -> %d nodes, %d ports, order %d, q %d, claims m0..m%d\n" \
-                $name $fmt [llength [dict get $r spicenet nodes]] [dict get $rep reduced_size] \
+                $name $fmt [dict get $r spicenet nnodes] [dict get $rep reduced_size] \
                 [llength [dict get $rep ports]] [dict get $rep order] [dict get $rep q] \
                 [expr {[dict get $rep claimed_moments] - 1}]]
         }

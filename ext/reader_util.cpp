@@ -1,0 +1,279 @@
+#include "reader_util.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <charconv>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <numeric>
+
+#include <sys/stat.h>
+
+namespace wovel {
+
+void inputError(const std::string& file, int line, const std::string& message, const std::string& id) {
+    throw KernelError(id, file + ":" + std::to_string(line) + ": " + message, true);
+}
+
+void fileError(const std::string& file, const std::string& message) {
+    throw KernelError("INPUT", file + ": " + message, true);
+}
+
+std::string loadFile(const std::string& path) {
+    struct stat info;
+    if (::stat(path.c_str(), &info) == 0 && S_ISDIR(info.st_mode)) fileError(path, "is a folder, not a file");
+    FILE* f = std::fopen(path.c_str(), "rb");
+    if (!f) fileError(path, std::string("cannot read file: ") + std::strerror(errno));
+    std::string text;
+    char buffer[1 << 16];
+    size_t got;
+    if (std::fseek(f, 0, SEEK_END) == 0) {
+        const long size = std::ftell(f);
+        if (size > 0) text.reserve(static_cast<size_t>(size));
+        std::rewind(f);
+    }
+    while ((got = std::fread(buffer, 1, sizeof buffer, f)) > 0) text.append(buffer, got);
+    const bool failed = std::ferror(f);
+    std::fclose(f);
+    if (failed) fileError(path, "read error (is it a folder?)");
+    return text;
+}
+
+void splitWords(std::string_view line, std::vector<std::string_view>& words) {
+    words.clear();
+    size_t i = 0;
+    const size_t n = line.size();
+    while (i < n) {
+        while (i < n && (line[i] == ' ' || line[i] == '\t' || line[i] == '\r' || line[i] == '\f' ||
+                         line[i] == '\v'))
+            ++i;
+        if (i >= n) break;
+        size_t j = i;
+        while (j < n && !(line[j] == ' ' || line[j] == '\t' || line[j] == '\r' || line[j] == '\f' ||
+                          line[j] == '\v'))
+            ++j;
+        words.push_back(line.substr(i, j - i));
+        i = j;
+    }
+}
+
+std::string lower(std::string_view s) {
+    std::string out(s);
+    for (char& ch : out) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    return out;
+}
+
+namespace {
+
+// Decimal mantissa and optional exponent: [+-](digits[.digits]|.digits)[e[+-]digits].
+// Returns the length matched (0 if none).
+size_t matchDecimal(std::string_view t) {
+    size_t i = 0;
+    const size_t n = t.size();
+    if (i < n && (t[i] == '+' || t[i] == '-')) ++i;
+    size_t digits = 0;
+    while (i < n && t[i] >= '0' && t[i] <= '9') ++i, ++digits;
+    if (i < n && t[i] == '.') {
+        ++i;
+        while (i < n && t[i] >= '0' && t[i] <= '9') ++i, ++digits;
+    }
+    if (digits == 0) return 0;
+    if (i < n && (t[i] == 'e' || t[i] == 'E')) {
+        size_t j = i + 1;
+        if (j < n && (t[j] == '+' || t[j] == '-')) ++j;
+        size_t expDigits = 0;
+        while (j < n && t[j] >= '0' && t[j] <= '9') ++j, ++expDigits;
+        if (expDigits > 0) i = j;
+    }
+    return i;
+}
+
+// The value of a matched decimal with its exponent shifted by `shift`, so that "10f" is the
+// double nearest 1e-14 (exactly what "1e-14" or "10e-15" read as). Correctly rounded
+// (from_chars); overflow, and underflow of a nonzero mantissa, are errors.
+bool decimalValue(std::string_view mantissa, int shift, double& value, std::string& why) {
+    char buffer[128];
+    std::string_view text = mantissa;
+    if (!text.empty() && text[0] == '+') text.remove_prefix(1);
+    if (shift != 0) {
+        const size_t e = text.find_first_of("eE");
+        long exp = 0;
+        std::string_view digits = text;
+        if (e != std::string_view::npos) {
+            std::string_view ev = text.substr(e + 1);
+            bool neg = false;
+            if (!ev.empty() && (ev[0] == '+' || ev[0] == '-')) {
+                neg = ev[0] == '-';
+                ev.remove_prefix(1);
+            }
+            for (char ch : ev) exp = std::min(exp * 10 + (ch - '0'), 100000L);
+            if (neg) exp = -exp;
+            digits = text.substr(0, e);
+        }
+        if (digits.size() > 90) {
+            why = "too many digits";
+            return false;
+        }
+        const int len = std::snprintf(buffer, sizeof buffer, "%.*se%ld", static_cast<int>(digits.size()),
+                                      digits.data(), exp + shift);
+        text = std::string_view(buffer, static_cast<size_t>(len));
+    }
+    double v = 0;
+    const auto res = std::from_chars(text.data(), text.data() + text.size(), v);
+    if (res.ec == std::errc::result_out_of_range || !std::isfinite(v)) {
+        why = "out of the range of a double";
+        return false;
+    }
+    if (res.ec != std::errc() || res.ptr != text.data() + text.size()) {
+        why = "not a number";
+        return false;
+    }
+    if (v != 0.0 && std::fpclassify(v) == FP_SUBNORMAL) {
+        why = "out of the range of a double";
+        return false;
+    }
+    value = v;
+    return true;
+}
+
+}  // namespace
+
+bool parseSpiceNumber(std::string_view text, double& value, std::string& why) {
+    const size_t len = matchDecimal(text);
+    if (len == 0) {
+        why = "not a SPICE number";
+        return false;
+    }
+    char suffixBuffer[16];
+    const std::string_view rawSuffix = text.substr(len);
+    if (rawSuffix.size() >= sizeof suffixBuffer) {
+        why = "not a SPICE number";
+        return false;
+    }
+    for (size_t i = 0; i < rawSuffix.size(); ++i)
+        suffixBuffer[i] = static_cast<char>(std::tolower(static_cast<unsigned char>(rawSuffix[i])));
+    std::string_view suffix(suffixBuffer, rawSuffix.size());
+    // Scale suffixes, longest first ("meg" before "m", "mil" before "m"). What follows the
+    // scale may only be a unit name: anything else is a typo, not a value ("0x10", "10pz").
+    struct Scale {
+        std::string_view text;
+        int pow10;
+        bool mil;
+    };
+    static const Scale scales[] = {{"meg", 6, false}, {"mil", 0, true}, {"t", 12, false},
+                                   {"g", 9, false},   {"k", 3, false},  {"m", -3, false},
+                                   {"u", -6, false},  {"n", -9, false}, {"p", -12, false},
+                                   {"f", -15, false}, {"a", -18, false}};
+    int shift = 0;
+    bool mil = false;
+    for (const Scale& s : scales) {
+        if (suffix.substr(0, s.text.size()) == s.text) {
+            shift = s.pow10;
+            mil = s.mil;
+            suffix.remove_prefix(s.text.size());
+            break;
+        }
+    }
+    static const std::string_view units[] = {"", "ohm", "ohms", "f", "h", "v", "a", "s", "hz"};
+    bool unitOk = false;
+    for (std::string_view u : units) unitOk |= suffix == u;
+    if (!unitOk) {
+        why = "not a SPICE number";
+        return false;
+    }
+    if (!decimalValue(text.substr(0, len), shift, value, why)) return false;
+    if (mil) value *= 25.4e-6;
+    return true;
+}
+
+bool parseSpefNumber(std::string_view text, double& value, std::string& why) {
+    const size_t len = matchDecimal(text);
+    if (len == 0 || len != text.size()) {
+        why = "not a number (IEEE 1481: [sign]digits[.digits][e[sign]digits])";
+        return false;
+    }
+    return decimalValue(text, 0, value, why);
+}
+
+int NodeRegistry::find(std::string_view key) const {
+    const uint64_t h = hash(key);
+    const uint64_t tag = h & 0xffffffff00000000ull;
+    const size_t mask = slots_.size() - 1;
+    for (size_t i = h & mask;; i = (i + 1) & mask) {
+        const uint64_t slot = slots_[i];
+        if (slot == 0) return -1;
+        const int k = static_cast<int>(slot & 0xffffffffull) - 1;
+        if ((slot & 0xffffffff00000000ull) == tag && keyOf(k) == key) return k;
+    }
+}
+
+int NodeRegistry::add(std::string_view key, std::string_view display, int line) {
+    const uint64_t h = hash(key);
+    const uint64_t tag = h & 0xffffffff00000000ull;
+    const size_t mask = slots_.size() - 1;
+    size_t i = h & mask;
+    for (;; i = (i + 1) & mask) {
+        const uint64_t slot = slots_[i];
+        if (slot == 0) break;
+        const int k = static_cast<int>(slot & 0xffffffffull) - 1;
+        if ((slot & 0xffffffff00000000ull) == tag && keyOf(k) == key) return k;
+    }
+    const int k = static_cast<int>(names.size());
+    names.emplace_back(display);
+    lines.push_back(line);
+    if (fold_) keys_.emplace_back(key);
+    slots_[i] = tag | static_cast<uint64_t>(k + 1);
+    if (2 * ++used_ > slots_.size()) grow();
+    return k;
+}
+
+void NodeRegistry::grow() {
+    std::vector<uint64_t> old(slots_.size() * 4, 0);
+    old.swap(slots_);
+    const size_t mask = slots_.size() - 1;
+    for (uint64_t slot : old) {
+        if (slot == 0) continue;
+        const int k = static_cast<int>(slot & 0xffffffffull) - 1;
+        size_t i = hash(keyOf(k)) & mask;
+        while (slots_[i] != 0) i = (i + 1) & mask;
+        slots_[i] = slot;
+    }
+}
+
+void checkConnected(const Net& net) {
+    const int n = net.network.nnodes;
+    std::vector<int> parent(static_cast<size_t>(n) + 1);
+    std::iota(parent.begin(), parent.end(), 0);
+    auto find = [&](int x) {
+        while (parent[static_cast<size_t>(x)] != x) {
+            parent[static_cast<size_t>(x)] = parent[static_cast<size_t>(parent[static_cast<size_t>(x)])];
+            x = parent[static_cast<size_t>(x)];
+        }
+        return x;
+    };
+    for (const Element& e : net.network.resistors) {
+        const int a = find(e.nodeA < 0 ? n : e.nodeA);
+        const int b = find(e.nodeB < 0 ? n : e.nodeB);
+        if (a != b) parent[static_cast<size_t>(a)] = b;
+    }
+    // A node needs a resistor path to the driver or to ground (either makes G nonsingular;
+    // reduced decks hold states tied to ground and coupled to the pins by capacitors only).
+    const int root = find(net.driver), ground = find(n);
+    bool grounded = false;
+    for (const Element& e : net.network.resistors) grounded |= e.nodeA < 0 || e.nodeB < 0;
+    for (int i = 0; i < n; ++i) {
+        const int r = find(i);
+        if (r == root || r == ground) continue;
+        const bool pin = i < net.pins();
+        inputError(net.file, net.nodeLine[static_cast<size_t>(i)],
+                   std::string(pin ? "pin '" : "node '") + net.nodeNames[static_cast<size_t>(i)] +
+                       "' is floating: no resistor path to pin '" +
+                       net.nodeNames[static_cast<size_t>(net.driver)] + "'" + (grounded ? " or to ground" : ""),
+                   "FLOATING");
+    }
+}
+
+}  // namespace wovel

@@ -1,0 +1,256 @@
+// Reader of an RC net held in a SPICE .subckt, by ngspice's rules: names fold case, `0` and
+// `gnd` are ground, `*` starts a comment line, `;` and a word-initial `$` start an inline
+// comment, `+` continues the previous line, numbers take scale suffixes and unit names but no
+// octal or hex. Lines outside the subckt (a testbench around it) are not the net.
+#include "reader_util.hpp"
+
+#include <unordered_map>
+
+namespace wovel {
+
+namespace {
+
+// Cuts inline comments: ';' anywhere, '$' where it starts a word (ngspice).
+std::string_view stripInlineComment(std::string_view line) {
+    for (size_t i = 0; i < line.size(); ++i) {
+        if (line[i] == ';') return line.substr(0, i);
+        if (line[i] == '$' && (i == 0 || line[i - 1] == ' ' || line[i - 1] == '\t')) return line.substr(0, i);
+    }
+    return line;
+}
+
+struct PendingElement {
+    char kind;
+    int a, b;
+    double value;
+    int line;
+};
+
+class SpiceReader {
+public:
+    SpiceReader(const std::string& path, const ReadOptions& options) : path_(path), opt_(options) {
+        want_ = lower(options.net);
+    }
+
+    Net read() {
+        const std::string text = loadFile(path_);
+        std::string logical;
+        int logicalLine = 0;
+        bool havePending = false;
+        int num = 0;
+        size_t pos = 0;
+        while (pos <= text.size() && !stopped_) {
+            size_t end = text.find('\n', pos);
+            if (end == std::string::npos) end = text.size();
+            std::string_view raw(text.data() + pos, end - pos);
+            pos = end + 1;
+            ++num;
+            std::string_view line = stripInlineComment(raw);
+            size_t first = line.find_first_not_of(" \t\r\f\v");
+            if (first == std::string_view::npos) {
+                if (end == text.size()) break;
+                continue;
+            }
+            line = line.substr(first);
+            if (line[0] == '*') continue;
+            if (line[0] == '+') {
+                if (!havePending) inputError(path_, num, "continuation line '+' with nothing to continue");
+                logical += ' ';
+                logical.append(line.substr(1));
+                continue;
+            }
+            if (havePending) process(logical, logicalLine);
+            logical.assign(line);
+            logicalLine = num;
+            havePending = true;
+            if (end == text.size()) break;
+        }
+        if (havePending && !stopped_) process(logical, logicalLine);
+        lastLine_ = num;
+        return finish();
+    }
+
+private:
+    void process(const std::string& text, int num) {
+        splitWords(text, words_);
+        if (words_.empty()) return;
+        const std::string head = lower(words_[0]);
+        if (head == ".subckt") return openSubckt(num);
+        if (head == ".ends") {
+            if (!inSubckt_) inputError(path_, num, ".ends without .subckt");
+            inSubckt_ = false;
+            if (selecting_) {
+                selecting_ = false;
+                haveNet_ = true;
+            }
+            return;
+        }
+        if (head == ".end") {
+            stopped_ = true;
+            return;
+        }
+        if (!inSubckt_) return;  // testbench lines around the subckt are not the net
+        if (head[0] == '.') {
+            if (!selecting_) return;
+            inputError(path_, num, "'" + std::string(words_[0]) + "' inside subckt '" + subcktName_ +
+                                       "' is not supported: an RC net holds only R and C");
+        }
+        if (!selecting_) return;
+        const char kind = head[0];
+        if (kind != 'r' && kind != 'c')
+            inputError(path_, num, "unknown element '" + std::string(words_[0]) + "' in subckt '" +
+                                       subcktName_ + "': an RC net holds only R and C");
+        if (words_.size() < 4)
+            inputError(path_, num, "element '" + std::string(words_[0]) + "' needs two nodes and a value");
+        auto [seenElement, fresh] = elementLine_.emplace(head, num);
+        if (!fresh)
+            inputError(path_, num, "element '" + std::string(words_[0]) + "' is defined twice in subckt '" +
+                                       subcktName_ + "' (first at line " +
+                                       std::to_string(seenElement->second) + "); ngspice refuses that");
+        std::string valueText(words_[3]);
+        {
+            const std::string lv = lower(valueText);
+            if ((lv.size() > 2 && lv[1] == '=' && lv[0] == kind)) valueText = valueText.substr(2);
+        }
+        double value = 0;
+        std::string why;
+        if (!parseSpiceNumber(valueText, value, why))
+            inputError(path_, num, "element '" + std::string(words_[0]) + "': " + why + ": '" +
+                                       std::string(words_[3]) + "'");
+        for (size_t k = 4; k < words_.size(); ++k) {
+            const std::string p = lower(words_[k]);
+            if (p != "m=1" && p != "tc=0" && p != "tc1=0" && p != "tc2=0")
+                inputError(path_, num, "element '" + std::string(words_[0]) + "': unsupported parameter '" +
+                                           std::string(words_[k]) + "'");
+        }
+        if (kind == 'r' && value == 0.0)
+            inputError(path_, num, "resistor '" + std::string(words_[0]) +
+                                       "' has value 0: a short is not an RC element");
+        if (!opt_.allowNegative && value < 0.0)
+            inputError(path_, num, "element '" + std::string(words_[0]) + "' has negative value " +
+                                       std::string(words_[3]));
+        const int a = node(words_[1], num);
+        const int b = node(words_[2], num);
+        if (a == b)
+            inputError(path_, num, "element '" + std::string(words_[0]) + "' connects node '" +
+                                       std::string(words_[1]) + "' to itself");
+        elements_.push_back({kind, a, b, value, num});
+    }
+
+    void openSubckt(int num) {
+        if (inSubckt_)
+            inputError(path_, num, "nested .subckt inside '" + subcktName_ + "' (line " +
+                                       std::to_string(subcktLine_) + ")");
+        if (words_.size() < 3) inputError(path_, num, ".subckt needs a name and at least one pin");
+        inSubckt_ = true;
+        subcktName_ = std::string(words_[1]);
+        subcktLine_ = num;
+        const std::string key = lower(words_[1]);
+        auto seen = subcktLines_.find(key);
+        if (seen != subcktLines_.end()) {
+            if (seen->second.second)
+                warnings_.push_back({num, "DUP_SUBCKT",
+                                     "subckt '" + subcktName_ + "' is defined again (first at line " +
+                                         std::to_string(seen->second.first) + "); the first is read"});
+        } else {
+            subcktLines_[key] = {num, false};
+        }
+        names_.push_back(subcktName_);
+        if (haveNet_ || !(want_.empty() || want_ == key)) return;
+        subcktLines_[key].second = true;
+        selecting_ = true;
+        netName_ = subcktName_;
+        netLine_ = num;
+        for (size_t k = 2; k < words_.size(); ++k) {
+            const std::string w(words_[k]);
+            if (w.find('=') != std::string::npos || lower(w) == "params:")
+                inputError(path_, num, "subckt parameters are not supported: '" + w + "'");
+            const std::string key2 = lower(w);
+            if (key2 == "0" || key2 == "gnd") inputError(path_, num, "ground cannot be a pin of the net");
+            if (nodes_.find(key2) >= 0) inputError(path_, num, "pin '" + w + "' listed twice");
+            nodes_.add(key2, w, num);
+        }
+        pinCount_ = static_cast<int>(nodes_.names.size());
+    }
+
+    // Node index; ground (0, gnd) is -1. Pins keep the subckt line as their first line; an
+    // internal node takes the line of its first element.
+    int node(std::string_view word, int num) {
+        const std::string key = lower(word);
+        if (key == "0" || key == "gnd") return -1;
+        return nodes_.add(key, word, num);
+    }
+
+    Net finish() {
+        if (inSubckt_) inputError(path_, subcktLine_, "missing .ends for subckt '" + subcktName_ + "'");
+        if (!haveNet_) {
+            if (!want_.empty()) {
+                std::string found;
+                for (const std::string& n : names_) found += (found.empty() ? "" : ", ") + n;
+                inputError(path_, lastLine_, "end of file: no subckt named '" + opt_.net + "' (found: " +
+                                                 (found.empty() ? "none" : found) + ")");
+            }
+            inputError(path_, lastLine_, "end of file: no .subckt found");
+        }
+        Net net;
+        net.file = path_;
+        net.format = "spice";
+        net.name = netName_;
+        net.line = netLine_;
+        if (elements_.empty()) inputError(path_, netLine_, "net '" + netName_ + "' has no R or C element");
+        net.network.nnodes = static_cast<int>(nodes_.names.size());
+        net.nodeNames = std::move(nodes_.names);
+        net.nodeLine = std::move(nodes_.lines);
+        for (int k = 0; k < pinCount_; ++k) net.network.ports.push_back(k);
+        for (const PendingElement& e : elements_) {
+            if (e.kind == 'r') {
+                net.network.resistors.push_back({e.a, e.b, e.value});
+                net.resistorLine.push_back(e.line);
+            } else {
+                net.network.capacitors.push_back({e.a, e.b, e.value});
+                net.capacitorLine.push_back(e.line);
+            }
+        }
+        net.warnings = std::move(warnings_);
+        net.driver = 0;
+        if (!opt_.driver.empty()) {
+            const std::string want = lower(opt_.driver);
+            int found = -1;
+            for (int k = 0; k < net.pins(); ++k)
+                if (lower(net.nodeNames[static_cast<size_t>(k)]) == want) found = k;
+            if (found < 0) {
+                std::string list;
+                for (int k = 0; k < net.pins(); ++k) list += (k ? ", " : "") + net.nodeNames[static_cast<size_t>(k)];
+                inputError(path_, netLine_, "-driver '" + opt_.driver + "' is not a pin of subckt '" +
+                                                netName_ + "' (pins: " + list + ")", "DRIVER");
+            }
+            net.driver = found;
+        }
+        checkConnected(net);
+        return net;
+    }
+
+    const std::string& path_;
+    const ReadOptions& opt_;
+    std::string want_;
+    std::vector<std::string_view> words_;
+    bool inSubckt_ = false, selecting_ = false, haveNet_ = false, stopped_ = false;
+    std::string subcktName_, netName_;
+    int subcktLine_ = 0, netLine_ = 0, lastLine_ = 0;
+    int pinCount_ = 0;
+    std::unordered_map<std::string, std::pair<int, bool>> subcktLines_;
+    std::vector<std::string> names_;
+    NodeRegistry nodes_{true};
+    std::unordered_map<std::string, int> elementLine_;
+    std::vector<PendingElement> elements_;
+    std::vector<InputWarning> warnings_;
+};
+
+}  // namespace
+
+Net readSpiceNet(const std::string& path, const ReadOptions& options) {
+    SpiceReader reader(path, options);
+    return reader.read();
+}
+
+}  // namespace wovel
