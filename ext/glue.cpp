@@ -6,6 +6,7 @@
 #include <tcl.h>
 
 #include <cmath>
+#include <malloc.h>
 #include <memory>
 #include <new>
 #include <string>
@@ -460,6 +461,7 @@ int NetInfoCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
         put(d, "pins", stringList(net.nodeNames, pins));
         put(d, "driver", Tcl_NewStringObj(net.nodeNames[static_cast<size_t>(net.driver)].c_str(), -1));
         put(d, "pin_directions", stringList(net.pinDirection, pins));
+        put(d, "pin_kinds", stringList(net.pinKind, pins));
         putInt(d, "nnodes", net.network.nnodes);
         putInt(d, "nres", static_cast<int>(net.network.resistors.size()));
         putInt(d, "ncap", static_cast<int>(net.network.capacitors.size()));
@@ -528,6 +530,16 @@ int TreeMomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv
     });
 }
 
+// spef_nets PATH: the names of every *D_NET, in file order.
+int SpefNetsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::spef_nets PATH";
+    return guarded(interp, "spef_nets", [&]() {
+        requireArgs(objc, 1, 1, usage);
+        const std::vector<std::string> names = wovel::spefNetNames(Tcl_GetString(objv[1]));
+        return stringList(names, names.size());
+    });
+}
+
 // parse_number spice|spef TEXT: the readers' number rules (tests).
 int ParseNumberCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage = "::wovelkern::parse_number spice|spef TEXT";
@@ -578,6 +590,11 @@ int SelftestCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
 
 extern "C" int Wovelkern_Init(Tcl_Interp* interp) {
     if (Tcl_InitStubs(interp, "8.6", 0) == nullptr) return TCL_ERROR;
+    // Vectors of a large net (8 MB each at 1e6 nodes) are made and freed many times; from
+    // mmap each one cost its page faults again (18 % of a 1e6-node run). From the heap, and
+    // kept there, they are reused.
+    mallopt(M_MMAP_THRESHOLD, 256 * 1024 * 1024);
+    mallopt(M_TRIM_THRESHOLD, 512 * 1024 * 1024);
     if (Tcl_CreateNamespace(interp, "::wovelkern", nullptr, nullptr) == nullptr &&
         Tcl_FindNamespace(interp, "::wovelkern", nullptr, 0) == nullptr)
         return TCL_ERROR;
@@ -595,5 +612,6 @@ extern "C" int Wovelkern_Init(Tcl_Interp* interp) {
     Tcl_CreateObjCommand(interp, "::wovelkern::net_delete", NetDeleteCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::tree_moments", TreeMomentsCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::parse_number", ParseNumberCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::spef_nets", SpefNetsCmd, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "wovelkern", "0.1");
 }

@@ -40,11 +40,14 @@ struct ReadOptions {
     std::string net;     // subckt / *D_NET to read; empty = the first
     std::string driver;  // pin to drive; empty = the reader's rule
     bool allowNegative = false;  // SPICE only: reduced decks carry negative R and C
+    bool namesOnly = false;      // SPEF only: read no net, list them (spefNetNames)
 };
 
 // Both throw KernelError with id INPUT (plain "FILE:LINE: message") on bad input.
 Net readSpiceNet(const std::string& path, const ReadOptions& options);
 Net readSpefNet(const std::string& path, const ReadOptions& options);
+// The names of every *D_NET of a SPEF file, in file order (name-map references resolved).
+std::vector<std::string> spefNetNames(const std::string& path);
 
 // Number rules, exposed for tests: SPICE (scale suffixes and unit names, no octal or hex) and
 // IEEE 1481 (plain decimal floats). Both return false on anything else, including values that

@@ -18,6 +18,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cmath>
+#include <functional>
 #include <limits>
 #include <memory>
 #include <numeric>
@@ -55,12 +56,51 @@ void checkResistivePaths(const Network& net, int driverNode) {
 
 namespace {
 
-// One sparse factorisation. LDL^T with AMD ordering when every resistor is positive (G is then
+// Fill-reducing ordering for LDL^T: a net whose resistors form a forest (chains, trees: most
+// nets) is eliminated leaves first, in reverse breadth-first order, which makes no fill at
+// all; anything with a loop goes to AMD. On a 1e6-node chain AMD's analysis took 290 ms of a
+// 1.8 s run. Eigen's ordering functors return the inverse permutation: the elimination order.
+template <typename StorageIndex>
+struct ForestOrAmdOrdering {
+    using PermutationType = Eigen::PermutationMatrix<Eigen::Dynamic, Eigen::Dynamic, StorageIndex>;
+    template <typename MatrixType>
+    void operator()(const MatrixType& mat, PermutationType& perm) {
+        const Eigen::Index n = mat.rows();
+        Eigen::Index offDiagonal = 0;
+        for (Eigen::Index col = 0; col < mat.outerSize(); ++col)
+            for (typename MatrixType::InnerIterator it(mat, col); it; ++it) offDiagonal += it.row() != col;
+        std::vector<StorageIndex> order;
+        order.reserve(static_cast<size_t>(n));
+        std::vector<char> seen(static_cast<size_t>(n), 0);
+        Eigen::Index components = 0;
+        for (Eigen::Index root = 0; root < n; ++root) {
+            if (seen[static_cast<size_t>(root)]) continue;
+            ++components;
+            seen[static_cast<size_t>(root)] = 1;
+            size_t head = order.size();
+            order.push_back(static_cast<StorageIndex>(root));
+            for (; head < order.size(); ++head)
+                for (typename MatrixType::InnerIterator it(mat, order[head]); it; ++it)
+                    if (!seen[static_cast<size_t>(it.row())]) {
+                        seen[static_cast<size_t>(it.row())] = 1;
+                        order.push_back(static_cast<StorageIndex>(it.row()));
+                    }
+        }
+        if (offDiagonal / 2 != n - components) {
+            Eigen::AMDOrdering<StorageIndex>()(mat, perm);
+            return;
+        }
+        perm.resize(n);
+        for (Eigen::Index k = 0; k < n; ++k) perm.indices()(k) = order[static_cast<size_t>(n - 1 - k)];
+    }
+};
+
+// One sparse factorisation. LDL^T (ordering above) when every resistor is positive (G is then
 // a symmetric M-matrix); LU otherwise (reduced decks carry negative resistors). info() is
 // checked because solving after a failed factorisation aborted (tcl-extension.md).
 class SparseFactor {
 public:
-    SparseFactor(const SpMat& a, bool spd, const std::string& what) : a_(a), spd_(spd), what_(what) {
+    SparseFactor(const SpMat& a, bool spd, const std::string& what) : spd_(spd), what_(what) {
         if (a.rows() == 0) return;
         if (spd_) {
             ldlt_.compute(a);
@@ -74,76 +114,134 @@ public:
                                                            "DC path?): ", lu_.lastErrorMessage()));
         }
     }
-    // A solve with one step of iterative refinement on a residual summed in extended precision:
-    // a 1e6-node chain's G has cond ~ n^2 = 1e12, and the plain solve left 5e-7 relative error
-    // in its DC solution; the refined one is at rounding level.
+    // A solve with one step of iterative refinement: a 1e6-node chain's G has cond ~ n^2 = 1e12
+    // and the plain solve left 5e-7 relative error in its DC solution. The residual is summed
+    // along the elements (each current g (x_a - x_b) from an exact difference of neighbours),
+    // which keeps it at rounding of the currents instead of rounding of g x.
     VectorXd solve(const VectorXd& rhs) const {
         if (rhs.size() == 0) return rhs;
         VectorXd x = raw(rhs);
-        acc_.resize(static_cast<size_t>(rhs.size()));
-        for (Eigen::Index i = 0; i < rhs.size(); ++i) acc_[static_cast<size_t>(i)] = rhs(i);
-        for (int col = 0; col < a_.outerSize(); ++col) {
-            const long double xc = x(col);
-            for (SpMat::InnerIterator it(a_, col); it; ++it)
-                acc_[static_cast<size_t>(it.row())] -= static_cast<long double>(it.value()) * xc;
+        if (residual_) {
+            VectorXd r = rhs;
+            residual_(x, r);
+            x += raw(r);
         }
-        residual_.resize(rhs.size());
-        for (Eigen::Index i = 0; i < rhs.size(); ++i) residual_(i) = static_cast<double>(acc_[static_cast<size_t>(i)]);
-        x += raw(residual_);
         if (!x.allFinite()) throw KernelError("SINGULAR", concat(what_, " solve produced non-finite values"));
         return x;
     }
+    // r -= A x, computed the caller's way (set before the first solve).
+    std::function<void(const VectorXd&, VectorXd&)> residual_;
 
 private:
     VectorXd raw(const VectorXd& rhs) const { return spd_ ? VectorXd(ldlt_.solve(rhs)) : VectorXd(lu_.solve(rhs)); }
-    SpMat a_;
-    mutable std::vector<long double> acc_;
-    mutable VectorXd residual_;
     bool spd_;
     std::string what_;
-    Eigen::SimplicialLDLT<SpMat, Eigen::Lower, Eigen::AMDOrdering<int>> ldlt_;
+    Eigen::SimplicialLDLT<SpMat, Eigen::Lower, ForestOrAmdOrdering<int>> ldlt_;
     mutable Eigen::SparseLU<SpMat> lu_;
 };
+
+// The net driven at node d: an ideal step (Dirichlet) or a step behind R_d.
+// Symmetric stamps straight into compressed columns (no triplets, no second copy): each
+// element's conductance 1/value (or its value), the node `held` (if >= 0) replaced by an
+// identity row and column, `extra` added to the diagonal of node `extraNode`. Parallel
+// elements are merged. Returns the matrix; `heldColumn` (if given) receives column `held` of
+// the stamps (without the identity), which the Dirichlet right-hand side needs.
+SpMat assembleStamps(int n, const std::vector<Element>& elements, bool asConductance, int held,
+                     int extraNode, double extra, VectorXd* heldColumn) {
+    std::vector<int> count(static_cast<size_t>(n) + 1, 1);  // the diagonal of every column
+    for (const Element& e : elements) {
+        if (e.nodeA < 0 || e.nodeB < 0 || e.nodeA == held || e.nodeB == held) continue;
+        ++count[static_cast<size_t>(e.nodeA)];
+        ++count[static_cast<size_t>(e.nodeB)];
+    }
+    std::vector<int> start(static_cast<size_t>(n) + 1, 0);
+    for (int i = 0; i < n; ++i) start[static_cast<size_t>(i) + 1] = start[static_cast<size_t>(i)] + count[static_cast<size_t>(i)];
+    std::vector<int> rows(static_cast<size_t>(start.back()));
+    std::vector<double> vals(static_cast<size_t>(start.back()), 0.0);
+    std::vector<int> fill(start.begin(), start.end() - 1);
+    for (int i = 0; i < n; ++i) rows[static_cast<size_t>(fill[static_cast<size_t>(i)]++)] = i;  // diagonal first
+    if (heldColumn) *heldColumn = VectorXd::Zero(n);
+    for (const Element& e : elements) {
+        const double v = asConductance ? 1.0 / e.value : e.value;
+        const int a = e.nodeA, b = e.nodeB;
+        if (a >= 0 && a != held) vals[static_cast<size_t>(start[static_cast<size_t>(a)])] += v;
+        if (b >= 0 && b != held) vals[static_cast<size_t>(start[static_cast<size_t>(b)])] += v;
+        if (a < 0 || b < 0) continue;
+        if (a == held || b == held) {
+            if (heldColumn) (*heldColumn)(a == held ? b : a) -= v;
+            continue;
+        }
+        rows[static_cast<size_t>(fill[static_cast<size_t>(a)])] = b;
+        vals[static_cast<size_t>(fill[static_cast<size_t>(a)]++)] = -v;
+        rows[static_cast<size_t>(fill[static_cast<size_t>(b)])] = a;
+        vals[static_cast<size_t>(fill[static_cast<size_t>(b)]++)] = -v;
+    }
+    if (held >= 0) vals[static_cast<size_t>(start[static_cast<size_t>(held)])] = 1.0;
+    if (extraNode >= 0) vals[static_cast<size_t>(start[static_cast<size_t>(extraNode)])] += extra;
+    // Sort each column by row and merge parallel elements (columns are short).
+    SpMat m(n, n);
+    m.resizeNonZeros(start.back());
+    int out = 0;
+    std::vector<std::pair<int, double>> col;
+    for (int j = 0; j < n; ++j) {
+        m.outerIndexPtr()[j] = out;
+        col.assign({});
+        for (int k = start[static_cast<size_t>(j)]; k < start[static_cast<size_t>(j) + 1]; ++k)
+            col.emplace_back(rows[static_cast<size_t>(k)], vals[static_cast<size_t>(k)]);
+        std::sort(col.begin(), col.end(), [](const auto& x, const auto& y) { return x.first < y.first; });
+        for (size_t k = 0; k < col.size(); ++k) {
+            if (k > 0 && col[k].first == col[k - 1].first) {
+                m.valuePtr()[out - 1] += col[k].second;
+                continue;
+            }
+            m.innerIndexPtr()[out] = col[k].first;
+            m.valuePtr()[out++] = col[k].second;
+        }
+    }
+    m.outerIndexPtr()[n] = out;
+    m.resizeNonZeros(out);
+    return m;
+}
 
 // The net driven at node d: an ideal step (Dirichlet) or a step behind R_d.
 class DrivenSystem {
 public:
     DrivenSystem(const Network& net, int driverNode, double rdrive)
         : n_(net.nnodes), d_(driverNode), rd_(rdrive) {
-        g_ = conductanceMatrix(net);
-        c_ = capacitanceMatrix(net);
+        c_ = assembleStamps(n_, net.capacitors, false, -1, -1, 0.0, nullptr);
         bool positive = true;
         for (const Element& e : net.resistors) {
             positive &= e.value > 0.0;
             floating_ &= e.nodeA >= 0 && e.nodeB >= 0;
         }
+        // r -= A x along the elements; the held driver (Dirichlet) counts as 0 and keeps its
+        // identity row.
+        const std::vector<Element>* res = &net.resistors;
+        const int held = rd_ > 0.0 ? -1 : d_;
+        const double gd = rd_ > 0.0 ? 1.0 / rd_ : 0.0;
+        auto residual = [res, held, gd, d = d_](const VectorXd& x, VectorXd& r) {
+            auto at = [&](int i) { return i < 0 || i == held ? 0.0 : x(i); };
+            for (const Element& e : *res) {
+                const double current = (at(e.nodeA) - at(e.nodeB)) / e.value;
+                if (e.nodeA >= 0 && e.nodeA != held) r(e.nodeA) -= current;
+                if (e.nodeB >= 0 && e.nodeB != held) r(e.nodeB) += current;
+            }
+            if (held >= 0) r(held) -= x(held);
+            else r(d) -= gd * x(d);
+        };
         if (rd_ > 0.0) {
-            SpMat a = g_;
-            a.coeffRef(d_, d_) += 1.0 / rd_;
-            a.makeCompressed();
-            factor_ = std::make_unique<SparseFactor>(a, positive, "G + e_d e_d^T/rdrive");
+            factor_ = std::make_unique<SparseFactor>(
+                assembleStamps(n_, net.resistors, true, -1, d_, gd, nullptr), positive, "G + e_d e_d^T/rdrive");
+            factor_->residual_ = residual;
         } else {
             // G with the driver's row and column replaced by the identity: the same factor as
             // G restricted to the other nodes, without copying vectors in and out of it.
-            std::vector<Eigen::Triplet<double>> stamps;
-            stamps.reserve(static_cast<size_t>(g_.nonZeros()) + 1);
-            VectorXd gOd = VectorXd::Zero(n_);
-            for (int col = 0; col < g_.outerSize(); ++col)
-                for (SpMat::InnerIterator it(g_, col); it; ++it) {
-                    const int r = static_cast<int>(it.row()), cc = static_cast<int>(it.col());
-                    if (r == d_) continue;
-                    if (cc == d_)
-                        gOd(r) -= it.value();
-                    else
-                        stamps.emplace_back(r, cc, it.value());
-                }
-            stamps.emplace_back(d_, d_, 1.0);
-            SpMat a(n_, n_);
-            a.setFromTriplets(stamps.begin(), stamps.end());
-            a.makeCompressed();
-            factor_ = std::make_unique<SparseFactor>(a, positive, "G restricted to non-driver nodes");
+            VectorXd gOd;
+            factor_ = std::make_unique<SparseFactor>(assembleStamps(n_, net.resistors, true, d_, -1, 0.0, &gOd),
+                                                     positive, "G restricted to non-driver nodes");
+            factor_->residual_ = residual;
             // With no resistor to ground G 1 = 0, so the DC solution is exactly 1.
-            h_ = floating_ ? VectorXd(VectorXd::Ones(n_)) : factor_->solve(gOd);
+            h_ = floating_ ? VectorXd(VectorXd::Ones(n_)) : factor_->solve(-gOd);
             h_(d_) = 1.0;
         }
     }
@@ -172,14 +270,13 @@ public:
         e(p) = 1.0;
         return apply(e);
     }
-    const SpMat& G() const { return g_; }
     const SpMat& C() const { return c_; }
 
 private:
     int n_, d_;
     double rd_;
     bool floating_ = true;
-    SpMat g_, c_;
+    SpMat c_;
     std::unique_ptr<SparseFactor> factor_;
     VectorXd h_;
 };
@@ -236,32 +333,27 @@ public:
     }
 
     // One more block; false when the space is exhausted or the fault hook caps the blocks.
+    // span[X, U] is the Krylov space itself (X spans the harmonic first block, each U column
+    // is a Krylov vector less its part in the earlier span), so the next block is taken from
+    // the columns the last block added: no second, 2-norm orthonormal copy of the space.
     bool addBlock() {
         if (exhausted_ || (opt_.maxBlocks > 0 && blocks_ >= opt_.maxBlocks)) return false;
-        std::vector<VectorXd> block;
+        std::vector<VectorXd> added;
         if (blocks_ == 0) {
+            std::vector<VectorXd> block;
             for (int p : net_.ports) block.push_back(sys_.portColumn(p));
             harmonicPorts(block);
+            added = x_;
         } else {
-            for (const VectorXd& v : last_) block.push_back(sys_.apply(sys_.C() * v));
-        }
-        std::vector<VectorXd> kept;
-        for (VectorXd& v : block) {
-            const double before = v.norm();
-            for (int pass = 0; pass < 2; ++pass)
-                for (const VectorXd& u : q_) v -= u.dot(v) * u;
-            const double after = v.norm();
-            if (before == 0.0 || !(after > 1e-12 * before)) {
-                ++deflated_;
-                continue;
+            for (const VectorXd& v : last_) {
+                if (addInterior(sys_.apply(sys_.C() * v)))
+                    added.push_back(u_.back());
+                else
+                    ++deflated_;
             }
-            v /= after;
-            q_.push_back(v);
-            kept.push_back(v);
-            if (blocks_ > 0) addInterior(v);
         }
         ++blocks_;
-        last_ = std::move(kept);
+        last_ = std::move(added);
         if (last_.empty()) exhausted_ = true;
         colsAfter_.push_back(static_cast<int>(u_.size()));
         return true;
@@ -275,12 +367,10 @@ public:
         return colsAfter_[static_cast<size_t>(std::min<int>(q, static_cast<int>(colsAfter_.size())) - 1)];
     }
 
+    // max |U^T G U - I| (G-orthonormality of the interior columns, in edge form).
     double orthError() const {
-        double worst = 0.0;
-        for (size_t i = 0; i < q_.size(); ++i)
-            for (size_t j = i; j < q_.size(); ++j)
-                worst = std::max(worst, std::abs(q_[i].dot(q_[j]) - (i == j ? 1.0 : 0.0)));
-        return worst;
+        if (guu_.size() == 0) return 0.0;
+        return (guu_ - MatrixXd::Identity(guu_.rows(), guu_.cols())).cwiseAbs().maxCoeff();
     }
 
     // The reduced (G, C) on the ports and the first k interior columns, interior C diagonal.
@@ -362,8 +452,9 @@ private:
     }
 
     // An interior column from a Krylov vector: its harmonic part removed (it vanishes at the
-    // ports), G-orthonormalised against the earlier ones, kept unless it is a rounding rest.
-    void addInterior(const VectorXd& v) {
+    // ports), G-orthonormalised against the earlier ones, kept unless it is a rounding rest
+    // (below 1e-10 of the vector's own G-norm: deflation). Returns whether it was kept.
+    bool addInterior(const VectorXd& v) {
         const int m = static_cast<int>(net_.ports.size());
         VectorXd w = v;
         for (int p = 0; p < m; ++p) w -= v(net_.ports[static_cast<size_t>(p)]) * x_[static_cast<size_t>(p)];
@@ -378,7 +469,7 @@ private:
             }
         dw = differences(w);
         const double after = std::sqrt(energy(dw));
-        if (!(after > 1e-10 * scale)) return;
+        if (!(after > 1e-10 * scale)) return false;
         w /= after;
         dw /= after;
         const VectorXd dc = couplingDifferences(w);
@@ -400,6 +491,7 @@ private:
             cuu_(i, k) = cuu_(k, i) = cDot(u_[static_cast<size_t>(i)], duc_[static_cast<size_t>(i)],
                                            u_[static_cast<size_t>(k)], duc_[static_cast<size_t>(k)]);
         }
+        return true;
     }
 
     // Differences of w along every resistor (ground is 0) and every coupling capacitor.
@@ -429,7 +521,7 @@ private:
     std::vector<char> isPort_;
     bool floating_ = false, exhausted_ = false;
     int blocks_ = 0, deflated_ = 0;
-    std::vector<VectorXd> q_, last_;
+    std::vector<VectorXd> last_;
     std::vector<VectorXd> x_, dx_, dxc_;  // port columns and their differences
     std::vector<VectorXd> u_, du_, duc_;  // interior columns and their differences
     std::vector<VectorXd> gxu_, cxu_;     // port-interior blocks, one column per interior column

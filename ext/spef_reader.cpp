@@ -190,7 +190,7 @@ private:
             warnings_.push_back({num, "DUP_NET", "net '" + name + "' appears again (first at line " +
                                                      std::to_string(selectedLine_) + "); the first is read"});
         }
-        const bool wanted = !selected_ && !haveNet_ && (opt_.net.empty() || opt_.net == name);
+        const bool wanted = !opt_.namesOnly && !selected_ && !haveNet_ && (opt_.net.empty() || opt_.net == name);
         if (!wanted) {
             section_ = Section::Skip;
             return;
@@ -434,6 +434,11 @@ private:
         if (section_ == Section::Net || section_ == Section::Conn || section_ == Section::Cap ||
             section_ == Section::Res || section_ == Section::Skip)
             inputError(path_, openLine_, "end of file: missing *END for net '" + openName_ + "'");
+        if (opt_.namesOnly) {
+            Net names;
+            names.nodeNames = found_;
+            return names;
+        }
         if (!haveNet_) {
             if (!opt_.net.empty()) {
                 std::string list;
@@ -592,6 +597,13 @@ private:
 Net readSpefNet(const std::string& path, const ReadOptions& options) {
     SpefReader reader(path, options);
     return reader.read();
+}
+
+std::vector<std::string> spefNetNames(const std::string& path) {
+    ReadOptions options;
+    options.namesOnly = true;
+    SpefReader reader(path, options);
+    return reader.read().nodeNames;
 }
 
 }  // namespace wovel

@@ -2,7 +2,8 @@
 # `wovel reduce` on SPICE and SPEF inputs, with -rdrive and -driver, prints the same formatted
 # report. Numbers match to 1e-6 relative (or 1e-9 absolute: errors and passivity values at
 # rounding level differ between builds); where the Re(Y) ratio sits at rounding level, the
-# frequency of its minimum is arbitrary and is not compared. Also checks the JSON report's keys
+# frequency of its minimum is arbitrary and is not compared, and where every moment error is at
+# rounding level (< 1e-12) neither is the index of the worst one. Also checks the JSON report's keys
 # and units and that the written deck keeps the input's name and pins. A changed number, a lost
 # sink or a renamed key fails here.
 package require tcltest
@@ -29,6 +30,8 @@ proc numeric_match {expected actual} {
         set prev ""
         foreach x $et y $at {
             if {$noise_ratio && $prev in {at lambda_min}} { set prev $x; continue }
+            # Which moment is worst is arbitrary when every error is at rounding level.
+            if {[regexp {^m\d+$} $x] && [string is double -strict $prev] && abs($prev) < 1e-12} { set prev $x; continue }
             set prev $x
             if {[string is double -strict $x] && [string is double -strict $y]} {
                 set d [expr {abs($x - $y)}]
@@ -63,6 +66,10 @@ test golden-matcher-1 {the matcher sees a changed digit} -body {
     numeric_match "s1 103.821499 x" "s1 103.831499 x"
 } -result 0
 
+test golden-matcher-2 {the worst moment's index counts once an error is above rounding level} -body {
+    list [numeric_match "s 1.0 3.9e-14 (m3)" "s 1.0 9.1e-16 (m2)"] [numeric_match "s 1.0 3.9e-3 (m3)" "s 1.0 3.9e-3 (m2)"]
+} -result {1 0}
+
 test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink, sizes, order choice} -body {
     exec $wovel reduce [file join $cases tree.spef] -order 8 -out [file join $out j.sp] -report [file join $out j.json]
     set f [open [file join $out j.json]]
@@ -74,7 +81,7 @@ test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink, sizes, orde
         [format %.4f [expr {[dict get $sk elmore original] * 1e12}]] [lsort [dict keys [dict get $d passivity]]] \
         [dict get $d status] [dict get $d sizes] [dict get $d order_choice mode] [lsort [dict keys [dict get $sk step]]] \
         [dict get $d warning_count]
-} -result {{basis claimed_moments driver net order order_choice passivity ports q rdrive reduced_size sinks sizes status warning_count warnings} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 8 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio} reduced {input_nodes 253 input_elements 505 output_nodes 12 output_elements 100} given {delay slew} 0}
+} -result {{basis claimed_moments driver net order order_choice passivity ports q rdrive reduced_size sinks sizes status warning_count warnings} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 8 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio} reduced {input_nodes 253 input_elements 505 output_nodes 8 output_elements 40} given {delay slew} 0}
 
 test deck-1 {the written deck keeps the subckt name and the pins in order (SPEF pins: ':' -> '_')} -body {
     set n [::wovel::read_net [file join $out j.sp] -allow_negative 1]

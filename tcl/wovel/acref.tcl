@@ -54,3 +54,58 @@ proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale}
 proc ::wovel::rc_bound {net} {
     return [expr {[dict get $net total_r] * [dict get $net total_c]}]
 }
+
+# Independent step-response reference: ngspice transient of a SPICE net behind a step at the
+# driver (rise 1e-4 of TSCALE, through RDRIVE ohms when > 0), 50 % delay and 20-80 % slew per
+# sink by `meas`, thresholds of the 1 V step (the net has no resistor to ground). The time step
+# is capped at TSCALE/STEPS. Returns dict pin -> {delay S slew S}.
+proc ::wovel::ngspice_step_metrics {spfile subckt pins driver rdrive rundir tscale {steps 20000}} {
+    ::wovel::bench::write_spiceinit $rundir
+    set tr [expr {1e-4 * $tscale}]
+    set d "* Wovel: 50 % delay and 20-80 % slew per sink of a step (independent reference)\n"
+    append d ".include [file normalize $spfile]\n"
+    set src [expr {$rdrive > 0 ? "src" : $driver}]
+    append d "Vsrc $src 0 PWL(0 0 [format %.17g $tr] 1)\n"
+    if {$rdrive > 0} { append d "Rdrv src $driver [format %.17g $rdrive]\n" }
+    append d "Xnet [join $pins] $subckt\n"
+    append d ".tran [format %.6g [expr {$tscale / $steps}]] [format %.6g [expr {6 * $tscale}]] 0 [format %.6g [expr {$tscale / $steps}]]\n"
+    append d ".control\nset numdgt=12\nrun\n"
+    set names {}
+    set i 0
+    foreach p $pins {
+        if {$p eq $driver} continue
+        incr i
+        foreach {v lvl} {t20 0.2 t50 0.5 t80 0.8} {
+            append d "let ${v}_$i = -1\nmeas tran ${v}_$i WHEN v($p)=$lvl CROSS=1\n"
+        }
+        append d "print t20_$i t50_$i t80_$i\n"
+        dict set names $i $p
+    }
+    append d ".endc\n.end\n"
+    set deck [file join $rundir step.sp]
+    write_atomic $deck $d
+    set here [pwd]
+    cd $rundir
+    try {
+        set rc [catch {exec ngspice -b [file tail $deck] 2>@1} out]
+    } finally {
+        cd $here
+    }
+    if {$rc} {
+        return -code error -errorcode {WOVEL NGSPICE} "ngspice failed on $deck:\n[join [lrange [split $out \n] 0 20] \n]"
+    }
+    set res [dict create]
+    dict for {i p} $names {
+        set t {}
+        foreach v {t20 t50 t80} {
+            if {![regexp -line "^${v}_$i\\s*=\\s*(\\S+)" $out -> x] || ![string is double -strict $x] || $x < 0} {
+                return -code error -errorcode {WOVEL NGSPICE} "$deck: no value for ${v}_$i (sink $p) in ngspice output"
+            }
+            lappend t $x
+        }
+        lassign $t t20 t50 t80
+        # The step starts at t = 0 and rises in tr: its own midpoint is tr/2.
+        dict set res $p [dict create delay [expr {$t50 - $tr / 2}] slew [expr {$t80 - $t20}]]
+    }
+    return $res
+}

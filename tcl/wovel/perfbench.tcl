@@ -319,10 +319,10 @@ proc ::wovel::perfbench::_gen_read {ch label} {
     set ::wovel::perfbench::gen_done $label
 }
 
-# Runs CMD (a list) in folder DIR under GNU time (and `timeout`), stdout/stderr to files there;
-# with STACK_KB the stack limit is raised to it first (ulimit -s). Returns
-# {rc N wall_s S peak_mb MB stdout TEXT stderr TEXT timed_out 0|1}.
-proc ::wovel::perfbench::timed {dir tag cmd timeout {stack_kb ""}} {
+# Runs CMD (a list) in folder DIR under GNU time, stdout/stderr to files there; with STACK_KB
+# the stack limit is raised to it first (ulimit -s). No time limit (limits are counts, not
+# seconds). Returns {rc N wall_s S peak_mb MB stdout TEXT stderr TEXT}.
+proc ::wovel::perfbench::timed {dir tag cmd {stack_kb ""}} {
     set tf [file join $dir $tag.time]
     set of [file join $dir $tag.stdout]
     set ef [file join $dir $tag.stderr]
@@ -331,7 +331,7 @@ proc ::wovel::perfbench::timed {dir tag cmd timeout {stack_kb ""}} {
     cd $dir
     set rc 0
     try {
-        set run [list timeout -k 10 $timeout {*}$cmd]
+        set run $cmd
         if {$stack_kb ne ""} { set run [list /bin/sh -c {ulimit -s "$0" && exec "$@"} $stack_kb {*}$run] }
         exec /usr/bin/time -f {%e %M} -o $tf {*}$run >$of 2>$ef </dev/null
     } trap CHILDSTATUS {msg opts} {
@@ -353,9 +353,7 @@ proc ::wovel::perfbench::timed {dir tag cmd timeout {stack_kb ""}} {
             set mb [expr {[lindex $last 1] / 1024.0}]
         }
     }
-    # timeout exits 124 (TERM) or 137 (KILL after -k); a child killed by a signal gives 128+sig.
-    set late [expr {$rc == 124 || ($rc == 137 && $wall ne "" && $wall >= $timeout)}]
-    set r [dict create rc $rc wall_s $wall peak_mb $mb timed_out $late]
+    set r [dict create rc $rc wall_s $wall peak_mb $mb]
     foreach {k f} [list stdout $of stderr $ef] {
         set fh [open $f]; dict set r $k [read $fh]; close $fh
     }
@@ -367,35 +365,17 @@ proc ::wovel::perfbench::first_line {text} {
     return ""
 }
 
-# Whether the current command line still requires -order (usage line "reduce IN -order N").
-# TODO(auto-order): drop this probe and the -order argument once `wovel reduce` picks the order
-# itself (the lead is adding it); the bench is meant to time the automatic order.
-proc ::wovel::perfbench::order_required {} {
-    variable order_req
-    if {![info exists order_req]} {
-        set wovel [file join $::wovel::root bin wovel]
-        catch {exec $wovel help 2>@1} usage
-        set order_req [regexp {reduce IN -order N} $usage]
-    }
-    return $order_req
-}
-
-proc ::wovel::perfbench::run_wovel {meta dir timeout} {
+proc ::wovel::perfbench::run_wovel {meta dir} {
     set wovel [file join $::wovel::root bin wovel]
     set out [file join $dir reduced.sp]
     set rep [file join $dir report.json]
     file delete $out $rep
     set cmd [list $wovel reduce [dict get $meta spef] -out $out -report $rep]
-    if {[order_required]} {
-        # TODO(auto-order): remove with the probe above; 2 x ports = q 2.
-        lappend cmd -order [expr {2 * (1 + [llength [dict get $meta sinks]])}]
-    }
-    set r [timed $dir wovel $cmd $timeout]
+    set r [timed $dir wovel $cmd]
     dict set r cmd $cmd
     if {[dict get $r rc] != 0} {
         set why [first_line [dict get $r stderr]]
         if {$why eq ""} { set why [first_line [dict get $r stdout]] }
-        if {[dict get $r timed_out]} { set why "timed out after $timeout s" }
         dict set r error "exit [dict get $r rc]: $why"
         return $r
     }
@@ -413,7 +393,7 @@ proc ::wovel::perfbench::run_wovel {meta dir timeout} {
     return $r
 }
 
-proc ::wovel::perfbench::run_sta {meta dir timeout} {
+proc ::wovel::perfbench::run_sta {meta dir} {
     variable family
     variable transition
     variable net_name
@@ -422,14 +402,12 @@ proc ::wovel::perfbench::run_sta {meta dir timeout} {
                  -transition $transition -rundir $dir -calculator arnoldi]
     set cmd [list $::wovel::sta::exe -no_init -no_splash -exit $::wovel::sta::script]
     variable sta_stack_kb
-    set r [timed $dir sta $cmd $timeout $sta_stack_kb]
+    set r [timed $dir sta $cmd $sta_stack_kb]
     # parse writes sta.log and fails on any Warning/Error line, a non-zero exit or a missing value.
     set out "[dict get $r stdout][dict get $r stderr]"
     set warn [regexp -all -line {Warning} $out]
     dict set r warnings $warn
-    if {[dict get $r timed_out]} {
-        dict set r error "timed out after $timeout s"
-    } elseif {[catch {::wovel::sta::parse $job $out [dict get $r rc]} d]} {
+    if {[catch {::wovel::sta::parse $job $out [dict get $r rc]} d]} {
         dict set r error [first_line $d]
     } else {
         dict set r delays $d
@@ -473,13 +451,14 @@ proc ::wovel::perfbench::table {rows} {
 
 proc ::wovel::perfbench::usage {} {
     return "usage: tclsh bench/run.tcl ?-workdir DIR? ?-sizes '1e4 1e5 1e6'? ?-nets 'chain tree mesh'?
-                        ?-report FILE? ?-timeout S? ?-jobs N?
+                        ?-report FILE? ?-jobs N? ?-gcd 0|1?
   Generates RC nets as SPEF (chains of each size in -sizes, a 10-sink tree and a 4-sink mesh of
   about 1e5 nodes) into -workdir (default runs/bench), times `bin/wovel reduce` and OpenSTA
   (arnoldi, hd inv_2 stage) on each, one process at a time, checks Elmore delays, prints a table
   and the goals and writes them into -report (default reports/bench.md; '' for none).
-  -timeout: limit per timed process in s (default 300). -jobs: parallel net generators
-  (default WOVEL_WORKERS or nproc/2). Exit status 1 when a run or a check fails."
+  -jobs: parallel net generators (default WOVEL_WORKERS or nproc/2). -gcd 1 (default) also runs
+  every net of tests/fixtures/gcd/gcd.spef through the reduction with the automatic order.
+  Exit status 1 when a run or a check fails."
 }
 
 # main ARGV -> exit code (0: every run and check passed; goals are only printed).
@@ -499,7 +478,7 @@ proc ::wovel::perfbench::main {argv} {
     }
     set root $::wovel::root
     set o [dict create -workdir [file join $root runs bench] -sizes {1e4 1e5 1e6} \
-               -nets {chain tree mesh} -report [file join $root reports bench.md] -timeout 300 \
+               -nets {chain tree mesh} -report [file join $root reports bench.md] -gcd 1 \
                -jobs [::wovel::pool::default_workers]]
     if {[llength $argv] % 2} { puts stderr "options come in pairs\n[usage]"; return 2 }
     foreach {k v} $argv {
@@ -516,14 +495,13 @@ proc ::wovel::perfbench::main {argv} {
     foreach k [dict get $o -nets] {
         if {$k ni {chain tree mesh}} { puts stderr "unknown net kind '$k' (chain tree mesh)"; return 2 }
     }
-    foreach k {-timeout -jobs} {
+    foreach k {-jobs} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 1} {
             puts stderr "$k must be a positive integer"; return 2
         }
     }
     set work [file normalize [dict get $o -workdir]]
     file mkdir $work
-    set timeout [dict get $o -timeout]
 
     # 1. nets (in parallel)
     set nets {}
@@ -551,11 +529,6 @@ proc ::wovel::perfbench::main {argv} {
                   [dict get $metas $l gen_s] [expr {[file size [dict get $metas $l spef]] / 1048576.0}]]
     }
     puts [format "  generation took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    # TODO(auto-order): drop with order_required.
-    set ordered [order_required]
-    if {$ordered} {
-        puts "  NOTE: bin/wovel reduce still requires -order; passing -order 2*ports (TODO: drop it)"
-    }
 
     # 2. timed runs, one process at a time
     set rows {}
@@ -567,7 +540,7 @@ proc ::wovel::perfbench::main {argv} {
         file delete -force $dir
         file mkdir [file join $dir wovel] [file join $dir sta]
         puts -nonewline "perfbench: $l: wovel reduce ... "; flush stdout
-        set w [run_wovel $meta [file join $dir wovel] $timeout]
+        set w [run_wovel $meta [file join $dir wovel]]
         if {[dict exists $w error]} {
             puts "FAILED ([fmt %.1f [dict get $w wall_s]] s): [dict get $w error]"
             lappend failures "$l: wovel reduce FAILED: [dict get $w error]"
@@ -576,7 +549,7 @@ proc ::wovel::perfbench::main {argv} {
         }
         flush stdout
         puts -nonewline "perfbench: $l: sta arnoldi ... "; flush stdout
-        set s [run_sta $meta [file join $dir sta] $timeout]
+        set s [run_sta $meta [file join $dir sta]]
         if {[dict exists $s error]} {
             puts "FAILED ([fmt %.1f [dict get $s wall_s]] s): [dict get $s error]"
             lappend failures "$l: sta FAILED: [dict get $s error]"
@@ -656,6 +629,17 @@ proc ::wovel::perfbench::main {argv} {
     lappend glines [goal "wovel wall growth chain_1e4 -> chain_1e6" $gr <= $goal_growth %.1f]
     if {$big != 1000000} { lappend glines "(the goals are stated at 1e6 nodes; this run's largest chain has $big)" }
 
+    # 4b. the routed gcd design: every net through the reduction, automatic order
+    set gcdlines {}
+    if {[dict get $o -gcd]} {
+        puts "perfbench: gcd (tests/fixtures/gcd/gcd.spef): every net, automatic order ..."
+        flush stdout
+        set g [gcd_run [file join $root tests fixtures gcd gcd.spef] [file join $work gcd]]
+        set gcdlines [dict get $g lines]
+        foreach f [dict get $g failures] { lappend failures "gcd: $f" }
+        foreach l $gcdlines { puts "  $l" }
+    }
+
     # 5. output
     set when [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S %Z}]
     set host "[::wovel::pool::nproc] cores"
@@ -668,9 +652,6 @@ proc ::wovel::perfbench::main {argv} {
     lappend out "same SPEF and computing the wire delays (on the mesh arnoldi drops the loop resistors:"
     lappend out "timed only). ratio = sta s / wovel s. sta runs with `ulimit -s $sta_stack_kb` (KB): with"
     lappend out "the default 8 MB stack its report_parasitic_annotation segfaulted on the mesh and chain_1e6."
-    if {$ordered} {
-        lappend out "wovel ran with -order 2*ports (q = 2): its command line still requires -order."
-    }
     set warned {}
     foreach row $rows {
         if {[dict exists $row sta warnings] && [dict get $row sta warnings]} { lappend warned [dict get $row label] }
@@ -680,6 +661,11 @@ proc ::wovel::perfbench::main {argv} {
     foreach f $failures { if {[string match "*FAILED*" $f]} { lappend out "- $f" } }
     lappend out "" "Checks (Elmore, relative):" ""
     foreach c $clines { lappend out "    $c" }
+    if {[llength $gcdlines]} {
+        lappend out "" "Routed gcd (tests/fixtures/gcd/gcd.spef, OpenROAD-flow-scripts sky130hd), every net through" \
+            "the reduction with the automatic order, in one process:" ""
+        foreach l $gcdlines { lappend out "    $l" }
+    }
     lappend out "" "Goals:" ""
     foreach g $glines { lappend out "    $g" }
     set text "[join $out \n]\n"
@@ -702,6 +688,65 @@ proc ::wovel::perfbench::main {argv} {
     }
     puts "perfbench: every run and check passed"
     return 0
+}
+
+# Every *D_NET of the routed gcd SPEF through read_net + reduce_and_write (automatic order), in
+# this process. Checks: no written net has more nodes or elements than its input, and a net with
+# a top-level output port (*P ... O, a load) is driven from its cell pin (*I ... O).
+# Returns {lines LIST failures LIST}.
+proc ::wovel::perfbench::gcd_run {spef dir} {
+    file delete -force $dir
+    file mkdir $dir
+    ::wovel::load_kernel
+    set names [::wovelkern::spef_nets $spef]
+    set count [dict create reduced 0 kept 0]
+    set ein 0; set eout 0; set nin 0; set nout 0; set warnings 0
+    set failures {}
+    set outport 0
+    set t0 [clock milliseconds]
+    set k 0
+    foreach name $names {
+        incr k
+        if {[catch {
+            set net [::wovel::read_net $spef -net $name]
+            incr warnings [llength [dict get $net warnings]]
+            set kinds [dict get $net pin_kinds]
+            set dirs [dict get $net pin_directions]
+            set loadport 0
+            foreach kd $kinds d $dirs { if {$kd eq "*P" && $d eq "O"} { set loadport 1 } }
+            if {$loadport} {
+                incr outport
+                set i [::wovel::driver_index $net]
+                if {[lindex $kinds $i] ne "*I" || [lindex $dirs $i] ne "O"} {
+                    lappend failures "net $name has an output port but is driven from [dict get $net driver]"
+                }
+            }
+            set done [::wovel::reduce_and_write $net -out [file join $dir net$k.sp]]
+            set rep [dict get $done report]
+            ::wovel::free_net [dict get $done back]
+            ::wovel::free_net $net
+            dict incr count [dict get $rep status]
+            set sz [dict get $rep sizes]
+            incr ein [dict get $sz input_elements]
+            incr eout [dict get $sz output_elements]
+            incr nin [dict get $sz input_nodes]
+            incr nout [dict get $sz output_nodes]
+            if {[dict get $sz output_elements] > [dict get $sz input_elements] || [dict get $sz output_nodes] > [dict get $sz input_nodes]} {
+                lappend failures "net $name grew: $sz"
+            }
+        } msg]} {
+            lappend failures "net $name: [first_line $msg]"
+        }
+    }
+    set ms [expr {[clock milliseconds] - $t0}]
+    set lines [list \
+        [format "%d nets in %.1f s: %d reduced, %d kept; nodes %d -> %d, elements %d -> %d; %d input warning(s)" \
+            [llength $names] [expr {$ms / 1000.0}] [dict get $count reduced] [dict get $count kept] $nin $nout $ein $eout $warnings] \
+        [format "%d nets drive a top-level output port: each is driven from its cell pin (*I ... O): %s" \
+            $outport [expr {[llength [lsearch -all -glob $failures "*output port*"]] ? "FAIL" : "PASS"}]] \
+        [format "no written net has more nodes or elements than its input: %s" \
+            [expr {[llength [lsearch -all -glob $failures "*grew*"]] ? "FAIL" : "PASS"}]]]
+    return [dict create lines $lines failures $failures]
 }
 
 proc ::wovel::perfbench::goal {what v op lim fmt} {

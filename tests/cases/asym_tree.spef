@@ -22,7 +22,7 @@
 *4 sb
 *5 victim
 
-*D_NET *1 0.037
+*D_NET *1 0.035
 *CONN
 *I *3:A I
 *I *2:Y O
