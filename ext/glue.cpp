@@ -462,6 +462,9 @@ int NetInfoCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
         put(d, "driver", Tcl_NewStringObj(net.nodeNames[static_cast<size_t>(net.driver)].c_str(), -1));
         put(d, "pin_directions", stringList(net.pinDirection, pins));
         put(d, "pin_kinds", stringList(net.pinKind, pins));
+        Tcl_Obj* pinLines = Tcl_NewListObj(0, nullptr);
+        for (size_t k = 0; k < pins; ++k) Tcl_ListObjAppendElement(nullptr, pinLines, Tcl_NewIntObj(net.nodeLine[k]));
+        put(d, "pin_lines", pinLines);
         putInt(d, "nnodes", net.network.nnodes);
         putInt(d, "nres", static_cast<int>(net.network.resistors.size()));
         putInt(d, "ncap", static_cast<int>(net.network.capacitors.size()));

@@ -14,8 +14,25 @@
 
 namespace wovel {
 
+namespace {
+// Control bytes of the input (a NUL would cut the message short) shown as \xNN.
+std::string printable(const std::string& text) {
+    std::string out;
+    for (unsigned char ch : text) {
+        if (ch < 0x20 && ch != '\t') {
+            char buf[8];
+            std::snprintf(buf, sizeof buf, "\\x%02x", ch);
+            out += buf;
+        } else {
+            out += static_cast<char>(ch);
+        }
+    }
+    return out;
+}
+}  // namespace
+
 void inputError(const std::string& file, int line, const std::string& message, const std::string& id) {
-    throw KernelError(id, file + ":" + std::to_string(line) + ": " + message, true);
+    throw KernelError(id, file + ":" + std::to_string(line) + ": " + printable(message), true);
 }
 
 void fileError(const std::string& file, const std::string& message) {
@@ -95,7 +112,7 @@ size_t matchDecimal(std::string_view t) {
 // double nearest 1e-14 (exactly what "1e-14" or "10e-15" read as). Correctly rounded
 // (from_chars); overflow, and underflow of a nonzero mantissa, are errors.
 bool decimalValue(std::string_view mantissa, int shift, double& value, std::string& why) {
-    char buffer[128];
+    char buffer[512];
     std::string_view text = mantissa;
     if (!text.empty() && text[0] == '+') text.remove_prefix(1);
     if (shift != 0) {
@@ -113,7 +130,7 @@ bool decimalValue(std::string_view mantissa, int shift, double& value, std::stri
             if (neg) exp = -exp;
             digits = text.substr(0, e);
         }
-        if (digits.size() > 90) {
+        if (digits.size() > 400) {
             why = "too many digits";
             return false;
         }

@@ -4,6 +4,8 @@
 // octal or hex. Lines outside the subckt (a testbench around it) are not the net.
 #include "reader_util.hpp"
 
+#include <algorithm>
+
 #include <unordered_map>
 
 namespace wovel {
@@ -39,7 +41,7 @@ public:
         bool havePending = false;
         int num = 0;
         size_t pos = 0;
-        while (pos <= text.size() && !stopped_) {
+        while (pos < text.size() && !stopped_) {
             size_t end = text.find('\n', pos);
             if (end == std::string::npos) end = text.size();
             std::string_view raw(text.data() + pos, end - pos);
@@ -56,21 +58,32 @@ public:
             if (line[0] == '+') {
                 if (!havePending) inputError(path_, num, "continuation line '+' with nothing to continue");
                 logical += ' ';
+                segments_.emplace_back(logical.size(), num);
                 logical.append(line.substr(1));
                 continue;
             }
             if (havePending) process(logical, logicalLine);
             logical.assign(line);
+            segments_.assign(1, {0, num});
             logicalLine = num;
             havePending = true;
             if (end == text.size()) break;
         }
         if (havePending && !stopped_) process(logical, logicalLine);
-        lastLine_ = num;
+        lastLine_ = std::max(num, 1);
         return finish();
     }
 
 private:
+    // The physical line that holds a word of the logical line being processed.
+    int lineOf(std::string_view word, const std::string& text) const {
+        const size_t offset = static_cast<size_t>(word.data() - text.data());
+        int line = segments_.front().second;
+        for (const auto& [start, num] : segments_)
+            if (start <= offset) line = num;
+        return line;
+    }
+
     void process(const std::string& text, int num) {
         splitWords(text, words_);
         if (words_.empty()) return;
@@ -115,13 +128,13 @@ private:
         double value = 0;
         std::string why;
         if (!parseSpiceNumber(valueText, value, why))
-            inputError(path_, num, "element '" + std::string(words_[0]) + "': " + why + ": '" +
+            inputError(path_, lineOf(words_[3], text), "element '" + std::string(words_[0]) + "': " + why + ": '" +
                                        std::string(words_[3]) + "'");
         for (size_t k = 4; k < words_.size(); ++k) {
             const std::string p = lower(words_[k]);
             if (p != "m=1" && p != "tc=0" && p != "tc1=0" && p != "tc2=0")
-                inputError(path_, num, "element '" + std::string(words_[0]) + "': unsupported parameter '" +
-                                           std::string(words_[k]) + "'");
+                inputError(path_, lineOf(words_[k], text), "element '" + std::string(words_[0]) +
+                                                              "': unsupported parameter '" + std::string(words_[k]) + "'");
         }
         if (kind == 'r' && value == 0.0)
             inputError(path_, num, "resistor '" + std::string(words_[0]) +
@@ -234,6 +247,7 @@ private:
     const ReadOptions& opt_;
     std::string want_;
     std::vector<std::string_view> words_;
+    std::vector<std::pair<size_t, int>> segments_;  // logical-line offset -> physical line
     bool inSubckt_ = false, selecting_ = false, haveNet_ = false, stopped_ = false;
     std::string subcktName_, netName_;
     int subcktLine_ = 0, netLine_ = 0, lastLine_ = 0;

@@ -1,86 +1,125 @@
-# Guards the two readers and the command line's handling of bad input: every bad file must stop
-# with an error naming the file and the line, no OUT may be left behind, and SPICE and SPEF of
-# the same net must give the same model (units, name map, coupling grounded). It fails if a
-# reader accepts a bad net, blames the wrong line, or scales a unit wrongly.
+# Guards the readers' number rules and the hand net read both ways: SPICE numbers take scale
+# suffixes and unit names but no octal or hex (010 is ten, 0x10 an error), IEEE 1481 numbers are
+# plain decimals (no suffix, no hex), neither accepts a non-finite value; asym_tree.sp and
+# asym_tree.spef (pF/kohm, name map, a coupling capacitor to another net) give the same elements
+# and the same moments; -net picks a net; the command line stops on bad input with FILE:LINE and
+# writes nothing. It fails if a number is scaled or refused wrongly, a unit or the name map is
+# misread, coupling is not grounded, or a bad run leaves a file. (Every malformed file of
+# tests/cases/bad/ is run through the command line by bad_inputs.test.)
 package require tcltest
 namespace import ::tcltest::*
 package require wovel
-set cases [file join [file dirname [file normalize [info script]]] cases]
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 set bad [file join $cases bad]
+set wovel [file join [file dirname $here] bin wovel]
+::wovel::load_kernel
 
-proc read_error {file} {
-    if {![catch {::wovel::read_net $file} msg opts]} { return "accepted" }
-    return [list [lindex [dict get $opts -errorcode] 1] [string map [list [file dirname $file]/ ""] $msg]]
+proc num {kind text} {
+    if {[catch {::wovelkern::parse_number $kind $text} v]} { return error }
+    return $v
 }
 
 test spice-number-1 {suffixes, units and exact decimal scaling} -body {
-    lmap v {10f 1.5k 2meg 3m 4u 5n 6p 8.4718302f 10pF 1kohm 25mil 12ohm} {::wovel::parse_spice_number $v}
-} -result {1e-14 1500.0 2000000.0 0.003 4e-6 5e-9 6e-12 8.4718302e-15 1e-11 1000.0 0.000635 12.0}
+    lmap v {10f 1.5k 2meg 3m 4u 5n 6p 8.4718302f 10pF 1kohm 25mil 12ohm 1MEG 1M 1e3k 10fF} {num spice $v}
+} -result {1e-14 1500.0 2000000.0 0.003 4e-6 5e-9 6e-12 8.4718302e-15 1e-11 1000.0 0.000635 12.0 1000000.0 0.001 1000000.0 1e-14}
 
-test spice-number-2 {a typo is an error, not a value} -body {
-    lmap v {1x 1.2.3 10pz abc} {catch {::wovel::parse_spice_number $v}}
-} -result {1 1 1 1}
+test spice-number-2 {decimal, never octal: 010 is ten, 08 eight, 0100 a hundred} -body {
+    lmap v {010 08 0100 010f} {num spice $v}
+} -result {10.0 8.0 100.0 1e-14}
 
-test bad-spice-1 {unknown element, with file and line} -body { read_error [file join $bad unknown_element.sp] } \
-    -result {INPUT {unknown_element.sp:4: unknown element 'L1' in subckt 'n': an RC net holds only R and C}}
-test bad-spice-2 {missing .ends points at the .subckt line} -body { read_error [file join $bad missing_ends.sp] } \
-    -result {INPUT {missing_ends.sp:2: missing .ends for subckt 'n'}}
-test bad-spice-3 {floating node} -body { read_error [file join $bad floating_node.sp] } \
-    -result {FLOATING {floating_node.sp:5: node 'x' is floating: no resistor path to pin 'a'}}
-test bad-spice-4 {R = 0} -body { read_error [file join $bad zero_r.sp] } \
-    -result {INPUT {zero_r.sp:4: resistor 'R2' has value 0: a short is not an RC element}}
-test bad-spice-5 {R < 0} -body { read_error [file join $bad negative_r.sp] } \
-    -result {INPUT {negative_r.sp:4: element 'R2' has negative value -5.0}}
-test bad-spice-6 {bad number} -body { read_error [file join $bad bad_number.sp] } \
-    -result {INPUT {bad_number.sp:4: element 'C1': not a SPICE number: '1.2.3f'}}
-test bad-spef-1 {unknown SPEF unit} -body { read_error [file join $bad unknown_unit.spef] } \
-    -result {UNIT {unknown_unit.spef:7: unknown unit 'ZF' in *C_UNIT (known: PF, FF)}}
-test bad-spef-2 {missing *END} -body { read_error [file join $bad missing_end.spef] } \
-    -result {INPUT {missing_end.spef:11: missing *END for *D_NET 'n'}}
-test bad-spef-3 {floating SPEF nodes} -body { read_error [file join $bad floating_node.spef] } \
-    -result {FLOATING {floating_node.spef:20: node 'n:2' is floating: no resistor path to pin 'd:Y'}}
-test bad-spef-4 {R = 0 in SPEF} -body { read_error [file join $bad zero_r.spef] } \
-    -result {INPUT {zero_r.spef:19: resistor 2 between 'n:1' and 's:A' must be > 0 (got 0.0)}}
+test spice-number-3 {a typo or hex is an error, not a value} -body {
+    lmap v {1x 1.2.3 10pz abc 0x10 0X1F {} 1e} {num spice $v}
+} -result {error error error error error error error error}
 
-test bad-spef-5 {a *N reference missing from the name map} -body { read_error [file join $bad missing_map_entry.spef] } \
-    -result {INPUT {missing_map_entry.spef:27: name map has no entry *2 (in '*2:Y')}}
+test spef-number-1 {IEEE 1481: decimal floats, 010 is ten} -body {
+    lmap v {010 08 1.5 .5 -2.0e-3 1E3} {num spef $v}
+} -result {10.0 8.0 1.5 0.5 -0.002 1000.0}
 
-test spice-net-1 {pins, continuation, inline comments, suffixes} -body {
+test spef-number-2 {IEEE 1481: no suffix, no unit, no hex} -body {
+    lmap v {10k 1f 1pF 0x10 1.2.3 abc} {num spef $v}
+} -result {error error error error error error}
+
+test number-nonfinite-1 {no non-finite value in either format: overflow, underflow, NaN, inf} -body {
+    list [lmap v {1e400 1e-400 NaN inf -inf 1e305t} {num spice $v}] [lmap v {1e400 1e-400 NaN inf -inf} {num spef $v}]
+} -result {{error error error error error error} {error error error error error}}
+
+test number-error-1 {the error says why} -body {
+    list [catch {::wovelkern::parse_number spice 1e400} m1] $m1 [catch {::wovelkern::parse_number spef 10k} m2] $m2
+} -result {1 {parse_number: '1e400': out of the range of a double} 1 {parse_number: '10k': not a number (IEEE 1481: [sign]digits[.digits][e[sign]digits])}}
+
+test spice-net-1 {hand tree: pins, continuation, inline comments, suffixes} -body {
     set n [::wovel::read_net [file join $cases asym_tree.sp]]
-    list [dict get $n name] [dict get $n pins] [dict get $n driver] \
-        [lmap e [dict get $n elements] {lrange $e 0 3}]
-} -result {asym_tree {root a b} root {{R root n1 100.0} {C n1 0 1e-14} {R n1 a 400.0} {C a 0 2e-14} {R n1 b 100.0} {C b 0 5e-15}}}
+    set els [lmap e [::wovel::net_elements $n] {lassign $e k a b v; list $k $a $b [format %.6g $v]}]
+    ::wovel::free_net $n
+    list [dict get $n name] [dict get $n pins] [dict get $n driver] $els
+} -result {asym_tree {root a b} root {{R root n1 100} {R n1 a 400} {R n1 b 100} {C n1 0 1e-14} {C a 0 2e-14} {C b 0 5e-15}}}
 
-test spef-net-1 {name map, pF/kohm units, driver first, coupling to another net grounded} -body {
+test spef-net-1 {hand tree in SPEF: name map, pF/kohm, driver first, coupling to another net grounded} -body {
     set n [::wovel::read_net [file join $cases asym_tree.spef]]
     set caps 0.0
-    foreach e [dict get $n elements] { if {[lindex $e 0] eq "C"} { set caps [expr {$caps + [lindex $e 3]}] } }
-    list [dict get $n name] [dict get $n pins] [format %.6g $caps] \
-        [lmap e [dict get $n elements] {if {[lindex $e 0] ne "R"} continue; format %.6g [lindex $e 3]}]
-} -result {asym_tree {drv:Y sa:A sb:A} 3.5e-14 {100 400 100}}
+    set rs {}
+    foreach e [::wovel::net_elements $n] {
+        lassign $e k a b v
+        if {$k eq "C"} {
+            if {$b ne "0"} { error "capacitor $a-$b is not grounded" }
+            set caps [expr {$caps + $v}]
+        } else {
+            lappend rs [format %.6g $v]
+        }
+    }
+    ::wovel::free_net $n
+    list [dict get $n name] [dict get $n pins] [dict get $n driver] [format %.6g $caps] $rs
+} -result {asym_tree {drv:Y sa:A sb:A} drv:Y 3.5e-14 {100 400 100}}
 
 test spef-net-2 {-net picks the second net} -body {
-    dict get [::wovel::read_net [file join $cases asym_tree.spef] -net victim] pins
-} -result {sb:Y}
+    set n [::wovel::read_net [file join $cases asym_tree.spef] -net victim]
+    ::wovel::free_net $n
+    list [dict get $n name] [dict get $n pins]
+} -result {victim sb:Y}
 
-test spef-net-3 {SPICE and SPEF of the hand tree agree on moments by the tree walk} -body {
-    set a [::wovel::tree_moments [::wovel::read_net [file join $cases asym_tree.sp]] 2]
-    set b [::wovel::tree_moments [::wovel::read_net [file join $cases asym_tree.spef]] 2]
-    list [lmap x [dict get $a a] {format %.6g $x}] [lmap x [dict get $b sa:A] {format %.6g $x}]
-} -result {{1 -1.15e-11 1.205e-22} {1 -1.15e-11 1.205e-22}}
+test spice-net-2 {-net picks a subckt (case-insensitively)} -body {
+    set n [::wovel::read_net [file join $bad sp_two_subckts.sp] -net SECOND]
+    ::wovel::free_net $n
+    list [dict get $n name] [dict get $n pins] [dict get $n nres]
+} -result {second {a b} 2}
 
-test cli-1 {bad input through the command line: error names file:line, OUT not written} -body {
+test spef-net-3 {SPICE and SPEF of the hand tree agree on moments by the tree walk (T_a 11.5 ps, T_b 4 ps)} -body {
+    set a [::wovel::read_net [file join $cases asym_tree.sp]]
+    set b [::wovel::read_net [file join $cases asym_tree.spef]]
+    set ma [::wovel::tree_moments $a 2]
+    set mb [::wovel::tree_moments $b 2]
+    ::wovel::free_net $a
+    ::wovel::free_net $b
+    list [lmap x [dict get $ma a] {format %.6g $x}] [lmap x [dict get $mb sa:A] {format %.6g $x}] \
+        [lmap x [dict get $ma b] {format %.6g $x}] [lmap x [dict get $mb sb:A] {format %.6g $x}]
+} -result {{1 -1.15e-11 1.205e-22} {1 -1.15e-11 1.205e-22} {1 -4e-12 3.05e-23} {1 -4e-12 3.05e-23}}
+
+test cli-1 {bad input through the command line: error names file:line, OUT and report not written} -body {
     set out [makeDirectory cli_out]
-    set rc [catch {exec [file join [file dirname $cases] .. bin wovel] reduce [file join $bad floating_node.sp] \
+    set rc [catch {exec $wovel reduce [file join $bad floating_node.sp] \
         -order 4 -out [file join $out r.sp] -report [file join $out r.json]} msg]
-    list $rc [regexp {floating_node.sp:5: node 'x' is floating} $msg] [glob -nocomplain -directory $out *]
-} -result {1 1 {}}
+    list $rc [string map [list $bad/ ""] $msg] [glob -nocomplain -directory $out *]
+} -result {1 {wovel: floating_node.sp:5: node 'x' is floating: no resistor path to pin 'a'} {}}
 
-test cli-2 {q = floor(order/ports) = 0 is an error} -body {
+test cli-2 {q = floor(order/ports) = 0 is an error, nothing written} -body {
     set out [makeDirectory cli_out2]
-    set rc [catch {exec [file join [file dirname $cases] .. bin wovel] reduce [file join $cases asym_tree.sp] \
-        -order 2 -out [file join $out r.sp]} msg]
-    list $rc [regexp {order 2 is below the port count 3} $msg] [glob -nocomplain -directory $out *]
-} -result {1 1 {}}
+    set rc [catch {exec $wovel reduce [file join $cases asym_tree.sp] -order 2 -out [file join $out r.sp]} msg]
+    list $rc $msg [glob -nocomplain -directory $out *]
+} -result {1 {wovel: order 2 is below the port count 3 of net 'asym_tree': q = floor(order/ports) = 0 block iterations} {}}
+
+test cli-3 {SPICE and SPEF of the hand tree report the same Elmore delays through the command line} -body {
+    set out [makeDirectory cli_out3]
+    package require json
+    set res {}
+    foreach f {asym_tree.sp asym_tree.spef} {
+        exec $wovel reduce [file join $cases $f] -order 6 -out [file join $out $f.out.sp] -report [file join $out $f.json] 2>@1
+        set ch [open [file join $out $f.json]]
+        set d [::json::json2dict [read $ch]]
+        close $ch
+        lappend res [lmap s [dict get $d sinks] {format %.6g [dict get $s elmore original]}]
+    }
+    set res
+} -result {{1.15e-11 4e-12} {1.15e-11 4e-12}}
 
 cleanupTests

@@ -6,21 +6,28 @@ namespace eval ::wovel {}
 proc ::wovel::write_atomic {path text} {
     set tmp [temp_beside $path]
     write_file $tmp $text $path
-    if {[catch {file rename -force $tmp $path} msg]} {
-        file delete -force $tmp
-        return -code error -errorcode {WOVEL WRITE} "cannot write '$path': $msg"
-    }
+    commit_file $tmp $path
     return $path
 }
 
-# A temporary name beside PATH (its folder made if missing), for a write that is renamed into
-# place only once everything has succeeded.
+# A temporary name for a write to PATH, in PATH's folder or, while that does not exist yet, in
+# the nearest folder above it that does (same file system: the final rename stays atomic), so
+# that a run that fails leaves no new folder behind.
 proc ::wovel::temp_beside {path} {
     set dir [file dirname [file normalize $path]]
-    if {[catch {file mkdir $dir} msg]} {
-        return -code error -errorcode {WOVEL WRITE} "cannot make folder '$dir' for '$path': $msg"
-    }
+    while {![file isdirectory $dir] && [file dirname $dir] ne $dir} { set dir [file dirname $dir] }
     return [file join $dir .[file tail $path].tmp[pid]]
+}
+
+# Moves the finished temporary TMP to PATH, making PATH's folder if needed.
+proc ::wovel::commit_file {tmp path} {
+    if {[catch {
+        file mkdir [file dirname [file normalize $path]]
+        file rename -force $tmp $path
+    } msg]} {
+        file delete -force $tmp
+        return -code error -errorcode {WOVEL WRITE} "cannot write '$path': $msg"
+    }
 }
 
 # Writes TEXT to TMP; errors name FINAL, the file the user asked for.

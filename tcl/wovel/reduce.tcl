@@ -60,7 +60,7 @@ proc ::wovel::check_paths {in out report} {
     set places [list -out $out]
     if {$report ne ""} { lappend places -report $report }
     foreach {opt p} $places {
-        if {[file isdirectory $p]} { usage_error "$opt '$p' is a folder: give a file name" }
+        if {[file isdirectory $p] || [string match */ $p]} { usage_error "$opt '$p' is a folder: give a file name" }
         if {[same_file $p $in]} { usage_error "$opt '$p' is the input file: it would be overwritten" }
         # The nearest existing folder above p must be a folder that takes files.
         set dir [file dirname [file normalize $p]]
@@ -114,16 +114,30 @@ proc ::wovel::reduce_net {net args} {
     return $red
 }
 
-# Pins as SPICE names; two pins that become one name (SPICE folds case, ':' and '/' become
-# '_') would short them, so that is an error.
+# Pins as SPICE names. A pin that would be SPICE ground, hold a comment character or a
+# parameter's '=', or that becomes the same node as another pin (SPICE folds case; ':' and '/'
+# become '_'), is an error at the pin's own line: the deck could not keep it as a pin.
 proc ::wovel::spice_pins {net} {
     set seen [dict create]
     set out {}
-    foreach p [dict get $net pins] {
+    foreach p [dict get $net pins] line [dict get $net pin_lines] {
         set s [spice_pin_name $p]
         set k [string tolower $s]
+        set where "[dict get $net file]:$line"
+        if {$k in {0 gnd}} {
+            return -code error -errorcode {WOVEL NAMES} "$where: pin '$p' would be SPICE ground ('0' and 'gnd' are ground): it cannot be a pin of the written subckt"
+        }
+        if {[string first ";" $s] >= 0} {
+            return -code error -errorcode {WOVEL NAMES} "$where: pin '$p' cannot be a SPICE node: ';' starts a comment in SPICE"
+        }
+        if {[string index $s 0] eq "\$"} {
+            return -code error -errorcode {WOVEL NAMES} "$where: pin '$p' cannot be a SPICE node: a word starting with '\$' is a comment in SPICE"
+        }
+        if {[string first "=" $s] >= 0} {
+            return -code error -errorcode {WOVEL NAMES} "$where: pin '$p' cannot be a SPICE node: '=' makes it a parameter in SPICE"
+        }
         if {[dict exists $seen $k]} {
-            return -code error -errorcode {WOVEL NAMES} "[dict get $net file]:[dict get $net line]: pins '[dict get $seen $k]' and '$p' of net '[dict get $net name]' are the same SPICE node '$s' (SPICE folds case; ':' and '/' become '_')"
+            return -code error -errorcode {WOVEL NAMES} "$where: pins '[dict get $seen $k]' and '$p' of net '[dict get $net name]' are the same SPICE node '$s' (SPICE folds case; ':' and '/' become '_')"
         }
         dict set seen $k $p
         lappend out $s
@@ -444,7 +458,7 @@ proc ::wovel::reduce_and_write {net args} {
             lappend tmps $rtmp [dict get $opts -report]
             write_file $rtmp [report_json $rep] [dict get $opts -report]
         }
-        foreach {t final} $tmps { file rename -force $t $final }
+        foreach {t final} $tmps { commit_file $t $final }
         set tmps {}
     } finally {
         foreach {t final} $tmps { file delete -force $t }

@@ -1,0 +1,9 @@
+* CRLF line endings (a file from Windows)
+.subckt crlf a b c
+R1 a m 100
+R2 m b 200
+R3 m c 300
+C1 m 0 10f
+C2 b 0 20f
+C3 c 0 5f
+.ends crlf

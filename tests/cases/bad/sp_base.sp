@@ -1,0 +1,7 @@
+* a plain good net (for option and path cases)
+.subckt n a b
+R1 a m 10
+R2 m b 20
+C1 m 0 1f
+C2 b 0 2f
+.ends n

@@ -1,0 +1,2 @@
+* truncated in the .subckt line itself: a name and no pins
+.subckt n

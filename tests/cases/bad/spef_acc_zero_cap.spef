@@ -1,0 +1,24 @@
+// zero-value capacitors (to ground and coupling) are legal and add nothing
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n 2.0
+*CONN
+*I d:Y O
+*I s:A I
+*CAP
+1 n:1 0
+2 s:A 2.0
+3 n:1 v:9 0.0
+4 n:1 0.000
+*RES
+1 d:Y n:1 10
+2 n:1 s:A 20
+*END

@@ -1,0 +1,24 @@
+// pin s2:A (line 16) has only a capacitor: no resistor path to the driver
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n 4.0
+*CONN
+*I d:Y O
+*I s:A I
+*I s2:A I
+*CAP
+1 n:1 1.0
+2 s:A 2.0
+3 s2:A 1.0
+*RES
+1 d:Y n:1 10
+2 n:1 s:A 20
+*END

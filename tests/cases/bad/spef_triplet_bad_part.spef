@@ -1,0 +1,22 @@
+// the worst part of a triplet is not a number
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n 3.0
+*CONN
+*I d:Y O
+*I s:A I
+*CAP
+1 n:1 1.0
+2 s:A 2.0
+*RES
+1 d:Y n:1 9:10:1x
+2 n:1 s:A 20
+*END

@@ -1,0 +1,17 @@
+// truncated in *CAP: the *D_NET of line 12 has no *END
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n 3.0
+*CONN
+*I d:Y O
+*I s:A I
+*CAP
+1 n:1 1.0

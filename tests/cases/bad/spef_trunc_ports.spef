@@ -1,0 +1,13 @@
+// truncated in *PORTS: no *D_NET, the error names the last line (13)
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+in I

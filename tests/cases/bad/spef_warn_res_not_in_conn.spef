@@ -1,0 +1,24 @@
+// *RES 3 reaches pin x:A, which *CONN does not list: an internal node, with a warning
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n 4.0
+*CONN
+*I d:Y O
+*I s:A I
+*CAP
+1 n:1 1.0
+2 s:A 2.0
+3 x:A 1.0
+*RES
+1 d:Y n:1 10
+2 n:1 s:A 20
+3 n:1 x:A 30
+*END
