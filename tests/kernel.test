@@ -2,9 +2,10 @@
 #
 # Guards the numerical core every flow relies on: MNA assembly (symmetry and
 # semidefiniteness), moments against closed-form tree and ladder values
-# (reduction-math.md), PRIMA reduction (orthogonality, 2q matched moments at
-# every port for two driver models, structural passivity, Laplacian basis with
-# zero row sums), the planted-fault hooks (they must visibly break the model),
+# (reduction-math.md), PRIMA reduction (G-orthonormal interior, 2q matched
+# moments at every port for two driver models, structural passivity, zero row
+# sums at the pins of a floating net, the PACT block form, a 20000-cell line
+# kept exact), the planted-fault hooks (they must visibly break the model),
 # the Re(Y)/even-pencil passivity check against the closed-form oracle, and
 # the error contract (Tcl errors with -errorcode {WOVELKERN <ID>}, never an
 # abort of tclsh).  A failure means a kernel gives wrong numbers or its error
@@ -228,7 +229,7 @@ foreach {label net} [list ladder $ladder200 loop $loop4] {
 }
 
 foreach {label net} [list ladder $ladder200 loop $loop4] {
-    test reduce-2.$label {orthonormal Krylov basis, structural passivity, Laplacian basis} -body {
+    test reduce-2.$label {G-orthonormal interior, structural passivity, zero row sums at the pins} -body {
         lassign $net n rl cl ports
         set red [::wovelkern::reduce $n $rl $cl $ports 3]
         set G [dict get $red G]
@@ -241,6 +242,43 @@ foreach {label net} [list ladder $ladder200 loop $loop4] {
             size [expr {[dict get $red size] <= (3 + 1) * [llength $ports]}]
     } -result {orth 1 gpsd 1 cpsd 1 laplacian 1 rowsum 1 size 1}
 }
+
+# PACT form (reduce.cpp): pin block = the DC admittance, interior states G-orthonormal and
+# scaled to one conductance each, coupled to the pins by capacitors only, interior C diagonal.
+foreach {label net} [list ladder $ladder200 loop $loop4] {
+    test reduce-2.pact.$label {block-diagonal G, diagonal interior C, G-orthonormal interior} -body {
+        lassign $net n rl cl ports
+        set red [::wovelkern::reduce $n $rl $cl $ports 3]
+        set G [dict get $red G]
+        set C [dict get $red C]
+        set m [llength $ports]
+        set r [dict get $red size]
+        set crossG 0.0; set offC 0.0; set diagG {}
+        for {set i 0} {$i < $r} {incr i} {
+            for {set j 0} {$j < $r} {incr j} {
+                if {$i == $j} { if {$i >= $m} { lappend diagG [lindex $G $i $i] }; continue }
+                if {$i >= $m || $j >= $m} { set crossG [expr {max($crossG, abs([lindex $G $i $j]))}] }
+                if {$i >= $m && $j >= $m} { set offC [expr {max($offC, abs([lindex $C $i $j]))}] }
+            }
+        }
+        set spread [expr {([tcl::mathfunc::max {*}$diagG] - [tcl::mathfunc::min {*}$diagG]) / [tcl::mathfunc::max {*}$diagG]}]
+        list [expr {$r > $m}] $crossG $offC [expr {$spread < 1e-12}] [expr {[dict get $red orth_error] < 1e-10}]
+    } -result {1 0.0 0.0 1 1}
+}
+
+test reduce-2.long {a 20000-cell ladder: reduced far-end Elmore and m2 equal the closed forms to 1e-9} -body {
+    # The reduced model's own moments (through its element list), not the input's: the basis
+    # and its projection must keep a long, ill-conditioned line exact (cond(G) ~ N^2).
+    set N 20000; set R 5000.0; set C 2e-12
+    set net [ladder $N $R $C]
+    lassign $net n rl cl ports
+    set red [::wovelkern::reduce $n $rl $cl $ports 2]
+    lassign [reducedNetwork $red] rn rrl rcl rports
+    set far [lindex [::wovelkern::moments $rn $rrl $rcl $rports 0 0 2] 1]
+    set RC [expr {$R * $C}]
+    list [close [expr {-[lindex $far 1]}] [expr {$RC * ($N + 1) / (2.0 * $N)}] 1e-9] \
+        [close [lindex $far 2] [expr {$RC**2 * ($N + 1) * (5.0*$N*$N + 5*$N + 2) / (24.0 * $N**3)}] 1e-9]
+} -result {ok ok}
 
 test reduce-2.ports {reduced pins keep the given port order (per-pin Elmore of the named sinks)} -body {
     # q large enough to span the whole 4-node tree: the reduced model is exact,

@@ -10,46 +10,98 @@ sink, and writes the reduced net back as a SPICE `.subckt` that drops in for the
 
     make demo     # reduce the default net tests/cases/tree.spef to out/tree_reduced.sp
     make check    # every test; ends with "N passed, N failed"
+    make bench    # the performance bench (CI runs it after make check)
 
-Both run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make`
+All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time`
 when missing (as root, or through sudo) and checks that `ngspice` (45) and `sta` (OpenSTA) are on
 PATH, as on the project's machines. `$PDK_ROOT` must hold `sky130A` and `sky130_fd_sc_hdll`;
 tests that need a kit they cannot find say `nokit: <reason>`. Runs of ngspice and sta use
 `WORKERS` processes (default `nproc`/2): `make check WORKERS=2`. CI (`.ci/run`) installs the
-same packages, runs `make check` with an empty HOME and prints UNMET.md.
+same packages, runs `make check` and `make bench` with an empty HOME and prints UNMET.md.
 
 Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib
 2.0); nothing was substituted.
 
 ## `wovel reduce`
 
-    bin/wovel reduce IN -order N -out OUT.sp ?-net NAME? ?-driver PIN? ?-rdrive OHMS? ?-report OUT.json?
+    bin/wovel reduce IN -out OUT.sp ?-order N | -tol T? ?-net NAME? ?-driver PIN? ?-rdrive OHMS? ?-report OUT.json?
+    bin/wovel reduce --help
 
-- IN: a SPICE file with an RC `.subckt` (R and C only; suffixes f p n u m k meg g t a mil and
-  trailing units such as `pF`/`kohm`; `+` continuations; `*`, `;` and `$` comments; the subckt
-  named by -net, else the first), or a SPEF file (IEEE 1481; *C_UNIT PF/FF, *R_UNIT OHM/KOHM,
-  the name map, the *D_NET named by -net, else the first). Coupling capacitance to another net
-  is grounded (OpenSTA does the same at factor 1); within the net it stays a capacitor.
-- Bad input stops with `FILE:LINE: message`: an unknown element, a missing `.ends` or `*END`, an
-  unknown unit, a floating node (no resistor path to the pins), R <= 0, a value that is not a
-  number. Nothing is written to OUT or the report then; OUT is written through a temporary file,
-  re-read, and renamed only when it reads back with the input's name and pins.
-- Pins: a SPICE input keeps its subckt pins in order. A SPEF input's pins are its *CONN pins,
-  the driver (direction O) first, then the others in file order, named `inst:pin` -> `inst_pin`
-  (`:` and `/` become `_`) in OUT.sp. The driver is the first pin unless -driver names one.
-- Reduction: q = floor(order / ports) block iterations (q = 0 is an error). The Krylov space is
-  built on the port-terminated G at s0 = 0 (so DC moments stay exact), the basis is
-  [[I, 0], [0, U]] so that the pins stay real nodes, and U is chosen so that U·1 = 1 (every row
-  of the reduced G sums to zero: no resistor to ground is written). The reduced deck has
-  ports + rank(U) nodes, at most (q + 1)·ports. Elements come from stamp inversion and are
-  printed with `%.17g`; negative R and C are part of the model.
-- Report (stdout, and JSON with -report; SI units): per sink, Elmore delay and moments
-  m1..mK (K = 2q-1, the moments the method claims for RC in impedance form) of the original and
-  of the written deck, from an ideal step at the driver behind -rdrive ohms, with relative
-  errors; passivity of the written deck: `re_y_ratio` (min over ω of λmin of the Hermitian part
-  of the port admittance over max λmax), `re_y_omega` (rad/s), `re_y_lambda_min` (S),
-  `crossings` (validated imaginary eigenvalues of the even pencil with ω > 0), `band_ratio`,
-  `g_sym_min_eig` = λmin(Ĝ+Ĝᵀ), `c_min_eig` = λmin(Ĉ).
+### Formats, numbers and names
+- SPICE (any file that does not start with `*SPEF` and is not named `*.spef`): an RC `.subckt`
+  (R and C only), the one named by -net, else the first; lines outside it (a testbench) are not
+  the net. ngspice's rules: names fold case (`N1` and `n1` are one node, `R1` and `r1` one
+  element), `0` and `gnd` are ground, `*` starts a comment line, `;` and a word-initial `$` an
+  inline comment, `+` continues a line. Numbers: decimal mantissa and exponent, then a scale
+  (`t g meg k m u n p f a mil`, any case) and a unit name (`ohm ohms f h v a s hz`); no octal
+  (`010` is ten, `08` is eight) and no hex (`0x10` is an error); a value that overflows or
+  underflows a double is an error. An element name used twice in the subckt is an error
+  (ngspice refuses it); a second subckt of the same name is a warning and the first is read.
+- SPEF (IEEE 1481): the *D_NET named by -net, else the first; names are case-sensitive as the
+  standard says (`net:1` and `NET:1` are two nodes); the name map, `//` and `/* */` comments,
+  `*C_UNIT` PF/FF, `*R_UNIT` OHM/KOHM, `*T_UNIT` NS/PS, `*L_UNIT` HENRY/MH/UH (a unit of 0 is
+  an error). Numbers are the standard's decimal floats only (no scale suffixes, no hex; `010`
+  is ten); a `best:typical:worst` triplet reads as its worst (sign-off is at the slow corner).
+  Coupling capacitance to another net is grounded (OpenSTA does the same at factor 1); within
+  the net it stays a capacitor. A `*D_NET` opened before the previous one's `*END` is an error.
+  `*R_NET`, `*D_PNET`, `*R_PNET` and `*INDUC` are not read.
+- Driver: SPICE, the first subckt pin. SPEF, the one `*I` pin with direction O or `*P` port
+  with direction I (a `*P` port with direction O is an output of the design: a load); a net
+  with none or several is an error naming them, unless -driver names the pin (`inst:pin` or
+  its SPICE form `inst_pin`).
+- Pins in OUT.sp: SPICE pins as written; SPEF pins with `:` and `/` turned into `_`. A pin that
+  SPICE could not keep (`0`/`gnd`, a `;`, a leading `$`, an `=`, or two pins that become one
+  node) is an error at the pin's line.
+- Warnings (stderr as `wovel: warning: FILE:LINE: ...`, counted in the JSON report): a *D_NET
+  total capacitance off the sum of its *CAP entries by more than 1 %, two nets or subckts of one
+  name, a *RES or *CAP id used twice, a *RES to a pin missing from *CONN.
+- Errors: `FILE:LINE: message` of the user's file (the physical line of a continued value),
+  exit status 1. Every option value and output path is checked before anything is read or
+  written: OUT must differ from IN and from -report, a folder (or a name ending in `/`) given as
+  a file is an error, and OUT and the report are written through temporary files that are
+  renamed only when everything succeeded; a failed run leaves no file and no folder behind.
+
+### Order, kept nets, the model
+- Without -order, q grows one block at a time until every sink's 50 % delay and 20-80 % slew of
+  the reduced model's step response (its own poles and residues, an ideal step at the driver
+  behind -rdrive) changes by less than -tol (default 0.001 = 0.1 %) between q and q+1; q is
+  chosen, and the report gives q, the last change and every step. Past q = 40 the run stops
+  with an error naming the last change (give -order or a larger -tol). With -order N,
+  q = floor(N / ports) (q = 0 is an error); -order and -tol together are an error.
+- When the reduced model would not have fewer nodes and fewer elements than the input, OUT.sp
+  holds the input net unchanged (same name and pins, internal nodes renamed) and the report
+  says `kept` with both sizes; otherwise `reduced`.
+- The Krylov space (PRIMA, s0 = 0) is built on one sparse factorisation of the driven net: the
+  conductance matrix with the driver held (ideal step) or with 1/-rdrive at the driver. That
+  factorisation also gives the original's moments. The space is the same as for any resistive
+  termination of the ports, so DC moments stay exact and 2q moments are matched at every pin.
+- The basis is in PACT form: pin columns that are 1 at their own pin, 0 at the others and
+  harmonic inside the net (they come from the first Krylov block), and interior columns that
+  vanish at the pins and are G-orthonormal, with the interior C diagonalised. The reduced G is
+  then block diagonal: the net's exact DC admittance between the pins (no resistor to ground
+  at a pin unless the net has resistors to ground) and one conductance to ground per internal
+  state, each state coupled to the pins by capacitors only. Products with G are taken along
+  the elements, which keeps a 1e6-node chain's reduced Elmore within 1e-12 of the tree walk.
+- Elements come from stamp inversion and are printed with `%.17g`; negative C is part of the
+  model (passive as a whole, see the report).
+- Report (stdout, and JSON with -report; SI units): status and sizes; the order choice; per
+  sink the Elmore delay and moments m1..mK (K = 2q-1) of the original and of the written deck,
+  from an ideal step at the driver behind -rdrive ohms, with relative errors, and the reduced
+  model's 50 % delay and 20-80 % slew; passivity of the written deck: `re_y_ratio` (min over ω
+  of λmin of the Hermitian part of the port admittance over max λmax), `re_y_omega` (rad/s),
+  `re_y_lambda_min` (S), `crossings` (validated imaginary eigenvalues of the even pencil with
+  ω > 0), `band_ratio`, `g_sym_min_eig` = λmin(Ĝ+Ĝᵀ), `c_min_eig` = λmin(Ĉ); the warnings.
+
+### Benchmark (`make bench`, run by CI; figures in reports/bench.md)
+Chains of 1e4/1e5/1e6 nodes, a 10-sink tree and a 4-sink mesh of 1e5 nodes, written as SPEF
+that sta reads with no warning; each timed (wall, peak memory by GNU time, one process at a
+time) in `wovel reduce` and in `sta` with the arnoldi calculator reading the same SPEF and
+computing the delays. Checks: the chains' Elmore (original and reduced) against an exact O(n)
+walk of the generator's values, the mesh's reduced Elmore against its sparse MNA solve, both
+within 1e-6; every net of the routed gcd (tests/fixtures/gcd/gcd.spef, written by
+OpenROAD-flow-scripts' Makefile for designs/sky130hd/gcd; `tests/fixtures/gcd/regenerate.sh`
+remakes it, CI does not) through the automatic order: no written net larger than its input,
+output-port nets driven from their cell pin. Goals not met are rows of UNMET.md.
 
 ## Sign-off (`bin/wovel signoff`, `make signoff`; tests/signoff.test runs it)
 
@@ -75,13 +127,19 @@ min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error
 
 ## Layout
 
-- `tcl/wovel/`: the package (readers, net model, tree walk, reduce/report/writer, gates, benches,
-  OpenSTA driver, net generator, config). `config.tcl` holds the product's own values.
-- `ext/`: the `wovelkern` C++ extension on Eigen (kernels in `kernels.cpp` include no tcl.h;
-  `glue.cpp` converts Tcl_Obj <-> Eigen and turns every exception into a Tcl error).
+- `tcl/wovel/`: the command layer (net handles, reduce/report/writer, gates, benches including
+  `perfbench.tcl`, OpenSTA driver, net generator, config). `config.tcl` holds the product's own
+  values.
+- `ext/`: the `wovelkern` C++ extension on Eigen: one reader per format (`spice_reader.cpp`,
+  `spef_reader.cpp`, sharing `reader_util.cpp`), the net held in compact arrays behind a handle
+  (`net.hpp`), the O(n) tree walk (`treewalk.cpp`), reduction and moments (`reduce.cpp`), MNA
+  checks and passivity (`kernels.cpp`); none includes tcl.h. `glue.cpp` converts Tcl_Obj <->
+  C++ and turns every exception into a Tcl error with an id. See ext/README.md.
+- `bench/run.tcl`: `make bench`. `tests/fixtures/gcd/`: the routed gcd SPEF and its script.
 - `decks/stage.sp.tmpl`: the transistor-level stage bench. `sta/wire_delays.tcl`: the sta script.
 - `tests/`: tcltest files run by `tests/all.tcl`; `tests/cases/` nets the project writes
-  (`tree`, `line` generated from the corner's tech LEF by `tclsh tests/cases/generate.tcl`),
-  `tests/golden/` reports of `wovel reduce`.
+  (`tree`, `line` generated from the corner's tech LEF by `tclsh tests/cases/generate.tcl`;
+  `bad/` the malformed and awkward inputs with their expectations in `bad/cases.tcl`),
+  `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere.
 - Test-only hooks: `reduce_net -fault_max_blocks N` and `-fault_swap_ports {a b}` (the planted
   faults of tests/faults.test); the command line has neither.

@@ -1,45 +1,55 @@
-# wovelkern — C++/Eigen kernels for Wovel
+# wovelkern — C++/Eigen readers and kernels for Wovel
 
 `package require wovelkern` (0.1). Build: `make -C ext` (plain make, `-O2`, stubs-linked
 against `tclstub8.6`, never `-march=native`); `make -C ext clean`. Tests:
 `TCLLIBPATH="$PWD/tcl $PWD/ext" tclsh tests/kernel.test`.
 
-Layers: `kernels.hpp/.cpp` (namespace `wovel`, pure C++/Eigen, no tcl.h),
-`glue.cpp` (only file including tcl.h; Tcl_Obj <-> Eigen, command registration),
-`wovel_eigen.hpp` (defines `eigen_assert` to throw before Eigen is included).
+Layers (namespace `wovel`, no tcl.h outside `glue.cpp`):
+- `net.hpp`: the net model (`Net`: a `Network` of element arrays, node names and first lines,
+  pin kinds and directions, the driver, warnings) and the readers' interface.
+- `spice_reader.cpp`, `spef_reader.cpp`: one reader per format, one pass over the file held in
+  memory; `reader_util.cpp`: FILE:LINE errors, number rules, the node registry (open
+  addressing over the names; SPEF internal nodes `net:N` are indexed by N), the floating check.
+- `treewalk.cpp`: moments of a resistor tree by the O(n) path walk (no matrix, no solver).
+- `reduce.cpp`: the driven system (one sparse factorisation: LDLᵀ with a leaves-first order for
+  forests, AMD otherwise, LU when resistors are negative; one refinement step on a residual
+  summed along the elements), moments, PRIMA block Arnoldi projected in PACT form, the step
+  metrics of a dense model, the automatic order.
+- `kernels.cpp`: MNA assembly, the dense MNA check, passivity (Re(Y) sweep, even pencil).
+- `glue.cpp`: Tcl_Obj <-> C++, net handles, command registration; every exception becomes a
+  Tcl error with `-errorcode {WOVELKERN <ID>}` (an Eigen assertion included: `wovel_eigen.hpp`).
 
-## Network arguments (all net commands)
-`nnodes Rlist Clist ports`: nodes `0..nnodes-1`, ground `-1`. `Rlist`/`Clist` are lists of
-`{i j value}` triples (nested, or one flat list of numbers); values in ohms / farads, may be
-negative (reduced models), a resistor may not be 0. `ports` are node indices, `ports[0]` is
-the driver port. MNA in PRIMA impedance form (reduction-math.md): G, C symmetric stamps,
-B = port incidence.
+## Net arguments
+A net is either a handle from `read_spice`/`read_spef` (`wovelnet<N>`) or, for the kernel
+tests, the four lists `nnodes Rlist Clist ports`: nodes `0..nnodes-1`, ground `-1`, `Rlist` and
+`Clist` lists of `{i j value}` triples (nested or flat), ohms and farads (may be negative in
+reduced models; a resistor may not be 0), `ports` node indices.
 
 ## Commands
 | command | returns |
 |---|---|
-| `mna_check nnodes Rlist Clist ports` | dict `g_sym_min_eig g_sym_max_eig` (of G+Gᵀ), `c_min_eig c_max_eig`, `g_asym c_asym` (max abs of A−Aᵀ). Dense, ≤ 3000 nodes. |
-| `moments nnodes Rlist Clist ports driver rdrive K` | list per port of `{m0 … mK}` (s^k) of the step transfer from a source at `driver` through `rdrive` ohms (0 = ideal source, Dirichlet). Elmore = −m1. |
-| `reduce nnodes Rlist Clist ports q ?-max_blocks N? ?-swap_ports {a b}?` | dict `G C` (reduced r×r, list of rows, symmetrised; first m nodes are the ports in order), `size ports q blocks deflated orth_error laplacian max_row_sum`. PRIMA block Arnoldi at s0=0 on the port-terminated G, matches m0..m(2q−1) at every port. |
-| `passivity nnodes Rlist Clist ports ?-points_per_decade N?` | dict `re_y_ratio re_y_omega re_y_lambda_min re_y_lambda_max re_y_omega_max crossings crossing_omegas band_ratio g_sym_min_eig c_min_eig candidates grid_points`. Re(Y) sweep of the voltage-driven port admittance (nodal Schur complement) and even-pencil crossings of the impedance form. Dense, ≤ 2000 nodes (meant for reduced models). |
-| `descriptor_passivity G C B L D ?-points_per_decade N?` | same dict for H(s) = Lᵀ(G+sC)⁻¹B + D (dense lists of rows). |
-| `selftest eigen_size\|std_exception` | test hook only: always raises (EIGEN / INTERNAL) to prove errors never abort tclsh. |
-
-`re_y_ratio` = min_ω λ_min(Herm) / max_ω (spectral radius of Herm); for a passive model the
-denominator is max λ_max. Both extremes are refined by golden-section search between grid
-neighbours. `band_ratio` samples λ_min at geometric band midpoints between validated
-crossings (first band at ω₁/√10, last at 10^{1/2}·ω_last).
+| `read_spice PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0\|1?` | a net handle; errors `FILE:LINE: ...` (ids INPUT, FLOATING, DRIVER, UNIT). |
+| `read_spef PATH ?-net NAME? ?-driver PIN?` | a net handle, as above. |
+| `spef_nets PATH` | the names of every *D_NET, in file order. |
+| `net_info NET` | dict `name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap total_r total_c resistor_to_ground warnings` (each warning `{line kind message}`). |
+| `net_elements NET` | `{R\|C nodeA nodeB value line}` per element, ground `0` (small nets). |
+| `net_delete NET` | frees the handle. |
+| `tree_moments NET K rdrive` | per pin `{m0 … mK}` by the tree walk; error TREE (with FILE:LINE) on a loop or a floating capacitor. |
+| `moments NET rdrive K` / `moments nnodes Rlist Clist ports driver rdrive K` | per port `{m0 … mK}` (s^k) of the step transfer from the driver (the net's, or node `driver`) through `rdrive` ohms (0 = ideal source). Elmore = −m1. |
+| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-moments K? ?-max_blocks N? ?-swap_ports {a b}?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1 unless `-moments`). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. |
+| `step_metrics G C ports driver rdrive` | dict `delay slew` per port of a dense model (50 % delay, 20-80 % slew of the step response). |
+| `mna_check NET` / `mna_check nnodes Rlist Clist ports` | dict `g_sym_min_eig g_sym_max_eig c_min_eig c_max_eig g_asym c_asym`. Dense, ≤ 3000 nodes. |
+| `passivity NET ?-points_per_decade N?` (or the list form) | dict `re_y_ratio re_y_omega re_y_lambda_min re_y_lambda_max re_y_omega_max crossings crossing_omegas band_ratio g_sym_min_eig c_min_eig candidates grid_points`. Dense, ≤ 2000 nodes (meant for reduced models). |
+| `descriptor_passivity G C B L D ?-points_per_decade N?` | same dict for H(s) = Lᵀ(G+sC)⁻¹B + D. |
+| `parse_number spice\|spef TEXT` | the readers' number rules (error NUMBER). |
+| `selftest eigen_size\|std_exception` | test hook only: always raises (EIGEN / INTERNAL). |
 
 Planted-fault hooks, used only by negative tests: `-max_blocks N` stops Arnoldi after N block
 iterations while `q` stays as claimed; `-swap_ports {a b}` swaps columns a and b of B, so
-reduced pin a is physically the node of port b.
+reduced pin a is physically the node of port b (the input's moments stay at its own ports).
 
 ## Error codes
-Errors are Tcl errors with `-errorcode {WOVELKERN <ID>}`:
-`BADARG` (arity, malformed list, non-number, node out of range, duplicate port, unknown
-option), `ZERO_R` (resistor of value 0), `NOPORTS` (empty port list), `ORDER` (q < 1, K out
-of 0..200), `SINGULAR` (failed factorisation: floating node, subnet without DC path, singular
-interior block during a sweep), `SIZE` (inconsistent matrix dimensions),
-`TOOBIG` (dense command above its node limit), `NOTLAPLACIAN` (all-ones vector not in the
-Krylov basis of a floating net), `EIGEN` (Eigen assertion or eigensolver failure),
-`NOMEM`, `INTERNAL` (any other C++ exception).
+`INPUT`, `FLOATING`, `DRIVER`, `UNIT`, `TREE` (readers, tree walk: message `FILE:LINE: ...`),
+`BADARG`, `ZERO_R`, `NOPORTS`, `ORDER` (q < 0, K out of 0..200, automatic order not settled by
+-max_q), `SINGULAR` (no resistor path to the driver or ground, failed factorisation),
+`SIZE`, `TOOBIG` (dense command above its node limit), `NUMBER`, `EIGEN`, `NOMEM`, `INTERNAL`.
