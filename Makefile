@@ -22,7 +22,7 @@ ext: setup
 	$(MAKE) -C ext -j2
 
 demo: ext
-	bin/wovel reduce tests/cases/tree.spef -order 8 -out out/tree_reduced.sp -report out/tree_report.json
+	bin/wovel reduce tests/cases/tree.spef -out out/tree_reduced.sp -report out/tree_report.json
 
 check: ext
 	tclsh tests/all.tcl

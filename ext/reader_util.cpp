@@ -134,9 +134,12 @@ bool decimalValue(std::string_view mantissa, int shift, double& value, std::stri
             why = "too many digits";
             return false;
         }
-        const int len = std::snprintf(buffer, sizeof buffer, "%.*se%ld", static_cast<int>(digits.size()),
-                                      digits.data(), exp + shift);
-        text = std::string_view(buffer, static_cast<size_t>(len));
+        // digits, 'e', exponent: what snprintf would write, without its cost per value.
+        std::memcpy(buffer, digits.data(), digits.size());
+        size_t len = digits.size();
+        buffer[len++] = 'e';
+        const auto tail = std::to_chars(buffer + len, buffer + sizeof buffer, exp + shift);
+        text = std::string_view(buffer, static_cast<size_t>(tail.ptr - buffer));
     }
     double v = 0;
     const auto res = std::from_chars(text.data(), text.data() + text.size(), v);

@@ -5,6 +5,9 @@
 #include "reader_util.hpp"
 
 #include <algorithm>
+#include <cctype>
+#include <cstdint>
+#include <memory>
 
 #include <unordered_map>
 
@@ -21,6 +24,62 @@ std::string_view stripInlineComment(std::string_view line) {
     return line;
 }
 
+// Element names of the selected subckt, for ngspice's "defined twice" rule: open addressing
+// over 64-bit hashes; a hash that matches is confirmed against the earlier element's name,
+// read again from the file at its offset (a million names cost no string each).
+class ElementNames {
+public:
+    explicit ElementNames(const std::string& text) : text_(text) { slots_.assign(1024, 0); }
+    // The line of an earlier element of this name, or 0 (then this one is recorded).
+    int add(const std::string& lowerName, size_t offset, int line) {
+        const uint64_t h = hash(lowerName) | 1;  // never 0 (empty slot)
+        size_t mask = slots_.size() - 1;
+        size_t i = h & mask;
+        for (; slots_[i] != 0; i = (i + 1) & mask) {
+            if (slots_[i] != h) continue;
+            const size_t k = index_[i];
+            if (nameAt(offsets_[k]) == lowerName) return lines_[k];
+        }
+        slots_[i] = h;
+        index_.resize(slots_.size());
+        index_[i] = offsets_.size();
+        offsets_.push_back(offset);
+        lines_.push_back(line);
+        if (2 * offsets_.size() > slots_.size()) grow();
+        return 0;
+    }
+
+private:
+    static uint64_t hash(const std::string& s) {
+        uint64_t h = 1469598103934665603ull;
+        for (unsigned char ch : s) h = (h ^ ch) * 1099511628211ull;
+        return h ^ (h >> 31);
+    }
+    std::string nameAt(size_t offset) const {
+        size_t end = offset;
+        while (end < text_.size() && !std::isspace(static_cast<unsigned char>(text_[end]))) ++end;
+        return lower(std::string_view(text_).substr(offset, end - offset));
+    }
+    void grow() {
+        std::vector<uint64_t> slots(slots_.size() * 4, 0);
+        std::vector<size_t> index(slots.size());
+        const size_t mask = slots.size() - 1;
+        for (size_t j = 0; j < slots_.size(); ++j) {
+            if (slots_[j] == 0) continue;
+            size_t i = slots_[j] & mask;
+            while (slots[i] != 0) i = (i + 1) & mask;
+            slots[i] = slots_[j];
+            index[i] = index_[j];
+        }
+        slots_.swap(slots);
+        index_.swap(index);
+    }
+    const std::string& text_;
+    std::vector<uint64_t> slots_;
+    std::vector<size_t> index_, offsets_;
+    std::vector<int> lines_;
+};
+
 struct PendingElement {
     char kind;
     int a, b;
@@ -36,6 +95,7 @@ public:
 
     Net read() {
         const std::string text = loadFile(path_);
+        elementNames_ = std::make_unique<ElementNames>(text);
         std::string logical;
         int logicalLine = 0;
         bool havePending = false;
@@ -63,6 +123,7 @@ public:
                 continue;
             }
             if (havePending) process(logical, logicalLine);
+            pendingOffset_ = static_cast<size_t>(line.data() - text.data());
             logical.assign(line);
             segments_.assign(1, {0, num});
             logicalLine = num;
@@ -85,6 +146,7 @@ private:
     }
 
     void process(const std::string& text, int num) {
+        logicalOffset_ = pendingOffset_;
         splitWords(text, words_);
         if (words_.empty()) return;
         const std::string head = lower(words_[0]);
@@ -115,11 +177,10 @@ private:
                                        subcktName_ + "': an RC net holds only R and C");
         if (words_.size() < 4)
             inputError(path_, num, "element '" + std::string(words_[0]) + "' needs two nodes and a value");
-        auto [seenElement, fresh] = elementLine_.emplace(head, num);
-        if (!fresh)
+        if (const int first = elementNames_->add(head, logicalOffset_, num))
             inputError(path_, num, "element '" + std::string(words_[0]) + "' is defined twice in subckt '" +
-                                       subcktName_ + "' (first at line " +
-                                       std::to_string(seenElement->second) + "); ngspice refuses that");
+                                       subcktName_ + "' (first at line " + std::to_string(first) +
+                                       "); ngspice refuses that");
         std::string valueText(words_[3]);
         {
             const std::string lv = lower(valueText);
@@ -255,7 +316,8 @@ private:
     std::unordered_map<std::string, std::pair<int, bool>> subcktLines_;
     std::vector<std::string> names_;
     NodeRegistry nodes_{true};
-    std::unordered_map<std::string, int> elementLine_;
+    std::unique_ptr<ElementNames> elementNames_;
+    size_t logicalOffset_ = 0, pendingOffset_ = 0;
     std::vector<PendingElement> elements_;
     std::vector<InputWarning> warnings_;
 };
