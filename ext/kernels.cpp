@@ -1,14 +1,13 @@
 #include "kernel_util.hpp"
 
 #include <Eigen/Eigenvalues>
-#include <Eigen/SVD>
-#include <Eigen/SparseLU>
 
 #include <algorithm>
 #include <cmath>
 #include <complex>
 #include <functional>
 #include <limits>
+#include <random>
 #include <sstream>
 #include <utility>
 
@@ -131,16 +130,52 @@ Extremes hermitianExtremes(const HermitianPart& herm, double omega) {
     return {es.eigenvalues().minCoeff(), es.eigenvalues().maxCoeff()};
 }
 
-// Finite generalized eigenvalues of (a, b): a x = lambda b x.
+// Finite generalized eigenvalues of (a, b): a x = lambda b x. Both are scaled to unit largest
+// entry first (lambda scales back): the QZ iteration failed to converge on a reduced 1e5-node
+// tree whose G entries were 1e-4 and C entries 1e-13.
 std::vector<Complex> finiteGeneralizedEigenvalues(const MatrixXd& a, const MatrixXd& b) {
     std::vector<Complex> out;
     if (a.rows() == 0) return out;
-    Eigen::GeneralizedEigenSolver<MatrixXd> ges(a, b, false);
-    if (ges.info() != Eigen::Success) throw KernelError("EIGEN", "QZ (generalized eigen) failed");
-    for (Eigen::Index i = 0; i < a.rows(); ++i) {
-        const Complex alpha = ges.alphas()(i);
-        const double beta = ges.betas()(i);
-        if (std::abs(beta) > 1e-12 * std::abs(alpha) && beta != 0.0) out.push_back(alpha / beta);
+    const double na = maxAbs(a) > 0 ? maxAbs(a) : 1.0, nb = maxAbs(b) > 0 ? maxAbs(b) : 1.0;
+    const Eigen::Index n = a.rows();
+    Eigen::RealQZ<MatrixXd> qz(n);
+    qz.setMaxIterations(400 * n);
+    qz.compute(a / na, b / nb, false);
+    // The exact zeros of a block-structured pencil (a PACT model's even pencil) can stall the
+    // QZ sweep; an orthogonal equivalence (fixed seed) keeps the eigenvalues and breaks the
+    // structure. Tried a counted number of times.
+    std::mt19937 rng(20261216);
+    std::normal_distribution<double> gauss;
+    for (int attempt = 0; attempt < 3 && qz.info() != Eigen::Success; ++attempt) {
+        MatrixXd r1(n, n), r2(n, n);
+        for (Eigen::Index i = 0; i < n * n; ++i) {
+            r1.data()[i] = gauss(rng);
+            r2.data()[i] = gauss(rng);
+        }
+        const MatrixXd q = Eigen::HouseholderQR<MatrixXd>(r1).householderQ();
+        const MatrixXd z = Eigen::HouseholderQR<MatrixXd>(r2).householderQ();
+        qz.compute(q * (a / na) * z, q * (b / nb) * z, false);
+    }
+    if (qz.info() != Eigen::Success)
+        throw KernelError("EIGEN", concat("QZ (generalized eigen) did not converge on a pencil of order ", n));
+    // Eigenvalues of the quasi-triangular pair (S, T): 1x1 and 2x2 diagonal blocks.
+    const MatrixXd& S = qz.matrixS();
+    const MatrixXd& T = qz.matrixT();
+    const double scale = na / nb;
+    auto keep = [&](Complex alpha, double beta) {
+        if (std::abs(beta) > 1e-12 * std::abs(alpha) && beta != 0.0) out.push_back(scale * alpha / beta);
+    };
+    for (Eigen::Index i = 0; i < S.rows();) {
+        if (i + 1 < S.rows() && S(i + 1, i) != 0.0) {
+            // A 2x2 block: the eigenvalues of (S_blk, T_blk) with T_blk upper triangular.
+            const MatrixXd sb = S.block(i, i, 2, 2), tb = T.block(i, i, 2, 2);
+            Eigen::GeneralizedEigenSolver<MatrixXd> ges(sb, tb, false);
+            for (int k = 0; k < 2; ++k) keep(ges.alphas()(k), ges.betas()(k));
+            i += 2;
+        } else {
+            keep(Complex(S(i, i), 0.0), T(i, i));
+            i += 1;
+        }
     }
     return out;
 }
@@ -198,19 +233,26 @@ PassivityReport analysePassivity(const PencilForm& form, const std::vector<Compl
 
     // Even pencil on the impedance form: det(A + sE) = 0 iff H(s) + H(-s)^T is singular.
     const Eigen::Index n = form.G.rows(), p = form.B.cols();
+    // Balanced: with gs = max|G|, G/gs, C/max|C| and D gs describe gs H(s) at s = omega0 s',
+    // omega0 = gs/max|C|; the zeros of H(jw) + H(jw)^H are unchanged and the pencil's blocks are
+    // all of order 1 (B and L are 0/1 incidences for nets).
+    const double gs = maxAbs(form.G) > 0 ? maxAbs(form.G) : 1.0;
+    const double cs = maxAbs(form.C) > 0 ? maxAbs(form.C) : 1.0;
+    const double omega0 = gs / cs;
     MatrixXd pencilA = MatrixXd::Zero(2 * n + p, 2 * n + p);
     MatrixXd pencilE = MatrixXd::Zero(2 * n + p, 2 * n + p);
-    pencilA.block(0, 0, n, n) = form.G;
+    pencilA.block(0, 0, n, n) = form.G / gs;
     pencilA.block(0, 2 * n, n, p) = -form.B;
-    pencilA.block(n, n, n, n) = form.G.transpose();
+    pencilA.block(n, n, n, n) = form.G.transpose() / gs;
     pencilA.block(n, 2 * n, n, p) = -form.L;
     pencilA.block(2 * n, 0, p, n) = form.L.transpose();
     pencilA.block(2 * n, n, p, n) = form.B.transpose();
-    pencilA.block(2 * n, 2 * n, p, p) = form.D + form.D.transpose();
-    pencilE.block(0, 0, n, n) = form.C;
-    pencilE.block(n, n, n, n) = -form.C.transpose();
+    pencilA.block(2 * n, 2 * n, p, p) = (form.D + form.D.transpose()) * gs;
+    pencilE.block(0, 0, n, n) = form.C / cs;
+    pencilE.block(n, n, n, n) = -form.C.transpose() / cs;
     std::vector<double> candidates;
-    for (const Complex& lambda : finiteGeneralizedEigenvalues(pencilA, -pencilE)) {
+    for (const Complex& scaled : finiteGeneralizedEigenvalues(pencilA, -pencilE)) {
+        const Complex lambda = omega0 * scaled;
         // Infinite eigenvalues come back as huge spurious values; keep the imaginary ones.
         if (std::abs(lambda) > 1e3 * poleMax) continue;
         if (std::abs(lambda.real()) > 1e-8 * std::abs(lambda)) continue;

@@ -89,6 +89,9 @@ Eigen::SparseMatrix<double> capacitanceMatrix(const Network& net);
 
 void validateNetwork(const Network& net, bool requirePorts);
 
+// Component of every node (index nnodes stands for ground) in the graph of the resistors.
+std::vector<int> resistorComponents(const Network& net);
+
 // Every node has a resistor path to `driverNode` or to ground (else G is singular).
 void checkResistivePaths(const Network& net, int driverNode);
 

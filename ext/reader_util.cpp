@@ -8,7 +8,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
-#include <numeric>
 
 #include <sys/stat.h>
 
@@ -265,20 +264,8 @@ void NodeRegistry::grow() {
 
 void checkConnected(const Net& net) {
     const int n = net.network.nnodes;
-    std::vector<int> parent(static_cast<size_t>(n) + 1);
-    std::iota(parent.begin(), parent.end(), 0);
-    auto find = [&](int x) {
-        while (parent[static_cast<size_t>(x)] != x) {
-            parent[static_cast<size_t>(x)] = parent[static_cast<size_t>(parent[static_cast<size_t>(x)])];
-            x = parent[static_cast<size_t>(x)];
-        }
-        return x;
-    };
-    for (const Element& e : net.network.resistors) {
-        const int a = find(e.nodeA < 0 ? n : e.nodeA);
-        const int b = find(e.nodeB < 0 ? n : e.nodeB);
-        if (a != b) parent[static_cast<size_t>(a)] = b;
-    }
+    const std::vector<int> component = resistorComponents(net.network);
+    auto find = [&](int x) { return component[static_cast<size_t>(x)]; };
     // A node needs a resistor path to the driver or to ground (either makes G nonsingular;
     // reduced decks hold states tied to ground and coupled to the pins by capacitors only).
     const int root = find(net.driver), ground = find(n);

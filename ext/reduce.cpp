@@ -29,7 +29,7 @@ using Eigen::MatrixXd;
 using Eigen::VectorXd;
 using SpMat = Eigen::SparseMatrix<double>;
 
-void checkResistivePaths(const Network& net, int driverNode) {
+std::vector<int> resistorComponents(const Network& net) {
     const int n = net.nnodes;
     std::vector<int> parent(static_cast<size_t>(n) + 1);
     std::iota(parent.begin(), parent.end(), 0);
@@ -45,9 +45,16 @@ void checkResistivePaths(const Network& net, int driverNode) {
         const int b = find(e.nodeB < 0 ? n : e.nodeB);
         if (a != b) parent[static_cast<size_t>(a)] = b;
     }
-    const int drv = find(driverNode), gnd = find(n);
+    for (int i = 0; i <= n; ++i) parent[static_cast<size_t>(i)] = find(i);
+    return parent;
+}
+
+void checkResistivePaths(const Network& net, int driverNode) {
+    const std::vector<int> component = resistorComponents(net);
+    const int n = net.nnodes;
+    const int drv = component[static_cast<size_t>(driverNode)], gnd = component[static_cast<size_t>(n)];
     for (int i = 0; i < n; ++i) {
-        const int r = find(i);
+        const int r = component[static_cast<size_t>(i)];
         if (r != drv && r != gnd)
             throw KernelError("SINGULAR", concat("node ", i, " has no resistor path to the driver (node ",
                                                  driverNode, ") or to ground: G is singular"));

@@ -29,17 +29,7 @@ proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale}
     }
     append d "print [join [dict keys $names]]\n.endc\n.end\n"
     set deck [file join $rundir ac_elmore.sp]
-    write_atomic $deck $d
-    set here [pwd]
-    cd $rundir
-    try {
-        set rc [catch {exec ngspice -b [file tail $deck] 2>@1} out]
-    } finally {
-        cd $here
-    }
-    if {$rc} {
-        return -code error -errorcode {WOVEL NGSPICE} "ngspice failed on $deck:\n[join [lrange [split $out \n] 0 20] \n]"
-    }
+    set out [run_ngspice_deck $deck $d]
     set res [dict create]
     dict for {var p} $names {
         if {![regexp -line "^$var = (\\S+)" $out -> v] || ![string is double -strict $v]} {
@@ -48,6 +38,23 @@ proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale}
         dict set res $p $v
     }
     return $res
+}
+
+# Writes the deck TEXT to DECK and runs ngspice in batch in its folder (where .spiceinit is);
+# returns its output. A failed run is an error quoting the output's head.
+proc ::wovel::run_ngspice_deck {deck text} {
+    write_atomic $deck $text
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        set rc [catch {exec ngspice -b [file tail $deck] 2>@1} out]
+    } finally {
+        cd $here
+    }
+    if {$rc} {
+        return -code error -errorcode {WOVEL NGSPICE} "ngspice failed on $deck:\n[join [lrange [split $out \n] 0 20] \n]"
+    }
+    return $out
 }
 
 # Total R times total C: an upper bound of every Elmore delay of an RC net, for choosing w.
@@ -82,18 +89,7 @@ proc ::wovel::ngspice_step_metrics {spfile subckt pins driver rdrive rundir tsca
         dict set names $i $p
     }
     append d ".endc\n.end\n"
-    set deck [file join $rundir step.sp]
-    write_atomic $deck $d
-    set here [pwd]
-    cd $rundir
-    try {
-        set rc [catch {exec ngspice -b [file tail $deck] 2>@1} out]
-    } finally {
-        cd $here
-    }
-    if {$rc} {
-        return -code error -errorcode {WOVEL NGSPICE} "ngspice failed on $deck:\n[join [lrange [split $out \n] 0 20] \n]"
-    }
+    set out [run_ngspice_deck [file join $rundir step.sp] $d]
     set res [dict create]
     dict for {i p} $names {
         set t {}
