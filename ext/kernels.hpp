@@ -52,16 +52,16 @@ struct StepMetrics {
 
 struct OrderStep {
     int q = 0, size = 0;
-    double delayChange = 0, slewChange = 0;  // against q - 1 (0 for the first)
+    double delayChange = 0, slewChange = 0;  // largest over the sinks, from q to q + 1
 };
 
 struct ReducedModel {
     Eigen::MatrixXd G, C;  // first `ports` reduced nodes are the ports
     int ports = 0, q = 0, blocks = 0, deflated = 0;
-    double orthError = 0;
-    bool laplacian = false;
-    std::string basis;     // how the internal basis was chosen, for the report
-    double maxRowSum = 0;  // max_i |sum_j G_ij| / max |G_ij|
+    double orthError = 0;  // max |U^T G U - I| of the interior columns
+    bool laplacian = false;  // the pins' rows of G sum to zero: no resistor to ground at a pin
+    std::string basis;     // how the basis was chosen, for the report
+    double maxRowSum = 0;  // max over the pins' rows |sum_j G_ij| / max |G_ij| of the pin block
     bool automatic = false;
     std::vector<OrderStep> steps;  // automatic order: every q tried
     double lastChange = 0;         // automatic order: change between q and q+1

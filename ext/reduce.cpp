@@ -320,8 +320,6 @@ public:
     Reducer(const Network& net, const ReduceOptions& opt)
         : net_(net), opt_(opt), sys_(net, net.ports[static_cast<size_t>(opt.driver)], opt.rdrive) {
         const int n = net_.nnodes;
-        isPort_.assign(static_cast<size_t>(n), 0);
-        for (int p : net_.ports) isPort_[static_cast<size_t>(p)] = 1;
         floating_ = true;
         for (const Element& e : net_.resistors) floating_ &= e.nodeA >= 0 && e.nodeB >= 0;
         conductance_.resize(static_cast<Eigen::Index>(net_.resistors.size()));
@@ -525,7 +523,6 @@ private:
     const Network& net_;
     const ReduceOptions& opt_;
     DrivenSystem sys_;
-    std::vector<char> isPort_;
     bool floating_ = false, exhausted_ = false;
     int blocks_ = 0, deflated_ = 0;
     std::vector<VectorXd> last_;
