@@ -311,7 +311,7 @@ int MomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
 // reduce NET ?options? | reduce nnodes Rlist Clist ports q ?options?
 int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage =
-        "::wovelkern::reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-moments K? ?-max_blocks N? "
+        "::wovelkern::reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? "
         "?-swap_ports {a b}? | ::wovelkern::reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?";
     return guarded(interp, "reduce", [&]() {
         wovel::Network owned;
@@ -337,8 +337,6 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
                 opt.maxQ = toInt(interp, value, "-max_q");
             } else if (name == "-rdrive") {
                 opt.rdrive = toDouble(interp, value, "-rdrive");
-            } else if (name == "-moments") {
-                opt.momentOrder = toInt(interp, value, "-moments");
             } else if (name == "-driver" && !handle) {
                 opt.driver = toInt(interp, value, "-driver");
             } else if (name == "-max_blocks") {
@@ -473,9 +471,6 @@ int NetInfoCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
         for (const auto& e : net.network.capacitors) csum += std::abs(e.value);
         put(d, "total_r", rsum);
         put(d, "total_c", csum);
-        bool grounded = false;
-        for (const auto& e : net.network.resistors) grounded |= e.nodeA < 0 || e.nodeB < 0;
-        putInt(d, "resistor_to_ground", grounded ? 1 : 0);
         Tcl_Obj* warnings = Tcl_NewListObj(0, nullptr);
         for (const wovel::InputWarning& w : net.warnings) {
             Tcl_Obj* e = Tcl_NewDictObj();

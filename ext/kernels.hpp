@@ -37,7 +37,6 @@ struct ReduceOptions {
     int maxQ = 40;         // automatic order: give up (error ORDER) past this q
     int driver = 0;        // port index of the driver
     double rdrive = 0.0;   // ohms behind the ideal step (0 = ideal source at the driver)
-    int momentOrder = -1;  // original's moments m0..mK at every port; -1 = 2q-1
     int maxBlocks = -1;    // planted-fault hook: -1 means no cap
     bool swapPorts = false;  // planted-fault hook
     int swapA = 0, swapB = 0;

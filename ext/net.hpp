@@ -30,7 +30,6 @@ struct Net {
     std::vector<std::string> pinDirection;  // SPEF: "I", "O" or "B" (empty for SPICE)
     std::vector<std::string> pinKind;       // SPEF: "*I" or "*P" (empty for SPICE)
     int driver = 0;                         // pin index
-    double declaredTotalCap = -1;           // SPEF *D_NET value in farads, -1 if none
     std::vector<InputWarning> warnings;
 
     int pins() const { return static_cast<int>(network.ports.size()); }

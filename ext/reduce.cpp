@@ -743,7 +743,7 @@ ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
     out.blocks = std::min(reducer.blocks(), out.q);
     out.deflated = reducer.deflated();
     out.orthError = reducer.orthError();
-    const int order = options.momentOrder >= 0 ? options.momentOrder : 2 * out.q - 1;
+    const int order = 2 * out.q - 1;  // the moments the report compares
     if (order > 200) throw KernelError("ORDER", concat("moment order ", order, " above 200"));
     // The input's moments at its own ports (with the swap fault the reduction's B is wrong,
     // the input is not).

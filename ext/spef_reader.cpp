@@ -498,7 +498,6 @@ private:
         net.format = "spef";
         net.name = name;
         net.line = line;
-        net.declaredTotalCap = declaredTotal_ * cScale_;
         net.network.nnodes = next;
         net.nodeNames.resize(static_cast<size_t>(next));
         net.nodeLine.resize(static_cast<size_t>(next));

@@ -1,7 +1,7 @@
 # The net as Tcl sees it: the C++ readers (ext/spice_reader.cpp, ext/spef_reader.cpp) hold the
 # elements behind a handle; Tcl keeps a dict of what the command layer and the reports need:
-#   handle name file format line pins driver pin_directions nnodes nres ncap total_r total_c
-#   resistor_to_ground warnings
+#   handle name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap
+#   total_r total_c warnings
 namespace eval ::wovel {}
 
 proc ::wovel::load_kernel {} {

@@ -7,9 +7,6 @@ namespace eval ::wovel {
     # between q and q + 1, and the q past which the choice gives up (a count, not a time).
     variable default_tol 0.001
     variable max_q 40
-    # The passivity check is dense (ext: kMaxPassivityNodes); a kept net above this size is
-    # reported as passive by construction (every R and C positive).
-    variable dense_passivity_limit 2000
 }
 
 # SPICE node name of a pin: SPEF's "inst:pin" becomes "inst_pin" (':' and '/' are not safe in
@@ -258,12 +255,15 @@ proc ::wovel::reduction_report {net red back rdrive {status reduced} {sizes {}}}
             step [dict create delay $delay slew $slew]]
     }
     set passivity [dict create]
-    if {$status eq "kept" && [dict get $back nnodes] > $::wovel::dense_passivity_limit} {
-        # The input net itself, every R and C positive: passive by construction.
+    # The check is dense; a kept net too large for it is the input itself, every R and C
+    # positive: passive by construction.
+    if {[catch {::wovelkern::passivity [dict get $back handle]} pas opts]} {
+        if {$status ne "kept" || [dict get $opts -errorcode] ne {WOVELKERN TOOBIG}} {
+            return -options $opts $pas
+        }
         foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} { dict set passivity $k "" }
         dict set passivity by_construction 1
     } else {
-        set pas [::wovelkern::passivity [dict get $back handle]]
         foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} {
             dict set passivity $k [dict get $pas $k]
         }

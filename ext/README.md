@@ -31,12 +31,12 @@ reduced models; a resistor may not be 0), `ports` node indices.
 | `read_spice PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0\|1?` | a net handle; errors `FILE:LINE: ...` (ids INPUT, FLOATING, DRIVER, UNIT). |
 | `read_spef PATH ?-net NAME? ?-driver PIN?` | a net handle, as above. |
 | `spef_nets PATH` | the names of every *D_NET, in file order. |
-| `net_info NET` | dict `name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap total_r total_c resistor_to_ground warnings` (each warning `{line kind message}`). |
+| `net_info NET` | dict `name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap total_r total_c warnings` (each warning `{line kind message}`). |
 | `net_elements NET` | `{R\|C nodeA nodeB value line}` per element, ground `0` (small nets). |
 | `net_delete NET` | frees the handle. |
 | `tree_moments NET K rdrive` | per pin `{m0 … mK}` by the tree walk; error TREE (with FILE:LINE) on a loop or a floating capacitor. |
 | `moments NET rdrive K` / `moments nnodes Rlist Clist ports driver rdrive K` | per port `{m0 … mK}` (s^k) of the step transfer from the driver (the net's, or node `driver`) through `rdrive` ohms (0 = ideal source). Elmore = −m1. |
-| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-moments K? ?-max_blocks N? ?-swap_ports {a b}?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1 unless `-moments`). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. |
+| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? ?-swap_ports {a b}?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. |
 | `step_metrics G C ports driver rdrive` | dict `delay slew` per port of a dense model (50 % delay, 20-80 % slew of the step response). |
 | `mna_check NET` / `mna_check nnodes Rlist Clist ports` | dict `g_sym_min_eig g_sym_max_eig c_min_eig c_max_eig g_asym c_asym`. Dense, ≤ 3000 nodes. |
 | `passivity NET ?-points_per_decade N?` (or the list form) | dict `re_y_ratio re_y_omega re_y_lambda_min re_y_lambda_max re_y_omega_max crossings crossing_omegas band_ratio g_sym_min_eig c_min_eig candidates grid_points`. Dense, ≤ 2000 nodes (meant for reduced models). |
