@@ -17,11 +17,31 @@ struct Element {
     double value;
 };
 
+// Mutual coupling (SPICE K) between inductors a and b (indices into Network::inductors):
+// M = k sqrt(L_a L_b), |k| < 1.
+struct Mutual {
+    int a, b;
+    double k;
+};
+
+// Voltage-controlled current source (SPICE G): g (v_ctlP - v_ctlN) flows from outP through the
+// source to outN. Only reduced decks carry them (the realization of PRIMA on an RLC net).
+struct Vccs {
+    int outP, outN, ctlP, ctlN;
+    double g;
+};
+
 struct Network {
     int nnodes = 0;
     std::vector<Element> resistors;   // ohms, nonzero, may be negative
     std::vector<Element> capacitors;  // farads, may be negative
+    std::vector<Element> inductors;   // henries, > 0 in inputs; current flows nodeA -> nodeB
+    std::vector<Mutual> mutuals;
+    std::vector<Vccs> vccs;
     std::vector<int> ports;           // ports[0] is the driver port
+
+    // Anything beyond R and C: such a net goes through the RLC MNA (rlc.cpp).
+    bool hasRlc() const { return !inductors.empty() || !vccs.empty(); }
 };
 
 struct MnaCheck {

@@ -27,6 +27,11 @@ struct Net {
     std::vector<int> nodeLine;           // first line that names the node
     std::vector<int> resistorLine;       // per network.resistors entry
     std::vector<int> capacitorLine;      // per network.capacitors entry
+    std::vector<int> inductorLine;       // per network.inductors entry
+    std::vector<std::string> inductorName;  // SPICE element name (SPEF: "*INDUC <id>"), for messages
+    std::vector<int> mutualLine;         // per network.mutuals entry
+    std::vector<std::string> mutualName;
+    std::vector<int> vccsLine;           // per network.vccs entry
     std::vector<std::string> pinDirection;  // SPEF: "I", "O" or "B" (empty for SPICE)
     std::vector<std::string> pinKind;       // SPEF: "*I" or "*P" (empty for SPICE)
     int driver = 0;                         // pin index
