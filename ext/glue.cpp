@@ -2,6 +2,7 @@
 // ::wovelkern:: commands.  The only translation unit that includes tcl.h.
 #include "kernels.hpp"
 #include "net.hpp"
+#include "rlc.hpp"
 
 #include <tcl.h>
 
@@ -272,7 +273,7 @@ int MnaCheckCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
         const wovel::Network* net = nullptr;
         const int used = netArgs(interp, objc, objv, 1, owned, net);
         requireArgs(objc, used, used, usage);
-        const wovel::MnaCheck r = wovel::mnaCheck(*net);
+        const wovel::MnaCheck r = net->hasRlc() ? wovel::mnaCheckRlc(*net) : wovel::mnaCheck(*net);
         Tcl_Obj* d = Tcl_NewDictObj();
         put(d, "g_sym_min_eig", r.gSymMinEig);
         put(d, "g_sym_max_eig", r.gSymMaxEig);
@@ -287,7 +288,7 @@ int MnaCheckCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
 // moments NET rdrive K (driver: the net's) | moments nnodes Rlist Clist ports driver rdrive K
 int MomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage =
-        "::wovelkern::moments NET rdrive K | ::wovelkern::moments nnodes Rlist Clist ports driver rdrive K";
+        "::wovelkern::moments NET rdrive K ?-hold PORTS? | ::wovelkern::moments nnodes Rlist Clist ports driver rdrive K";
     return guarded(interp, "moments", [&]() {
         wovel::Network owned;
         const wovel::Network* net = nullptr;
@@ -295,8 +296,17 @@ int MomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
         const int used = netArgs(interp, objc, objv, 1, owned, net, &handle);
         int k = 1 + used;
         int driver = 0;
+        std::vector<int> held;
         if (handle) {
-            requireArgs(objc, 3, 3, usage);
+            if (objc == 6 && std::string(Tcl_GetString(objv[4])) == "-hold") {
+                for (Tcl_Obj* h : listElements(interp, objv[5], "-hold")) {
+                    const int p = toInt(interp, h, "-hold port");
+                    if (p < 0 || p >= handle->pins()) throw KernelError("BADARG", "-hold: port index out of range");
+                    held.push_back(handle->network.ports[static_cast<size_t>(p)]);
+                }
+            } else {
+                requireArgs(objc, 3, 3, usage);
+            }
             driver = handle->network.ports[static_cast<size_t>(handle->driver)];
         } else {
             requireArgs(objc, 7, 7, usage);
@@ -304,21 +314,100 @@ int MomentsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
         }
         const double rdrive = toDouble(interp, objv[k], "rdrive");
         const int order = toInt(interp, objv[k + 1], "K");
+        // Nets with inductors or controlled sources, or with quiet lines held, go through the
+        // MNA with inductor currents; RC nets keep the resistor-only factorisation.
+        if (net->hasRlc() || !held.empty())
+            return rowsList(wovel::mnaPortMoments(*net, driver, rdrive, held, order));
         return rowsList(wovel::portMoments(*net, driver, rdrive, order));
     });
+}
+
+Tcl_Obj* stepsObj(const std::vector<wovel::OrderStep>& steps) {
+    Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
+    for (const wovel::OrderStep& st : steps) {
+        Tcl_Obj* e = Tcl_NewDictObj();
+        putInt(e, "q", st.q);
+        putInt(e, "size", st.size);
+        put(e, "delay_change", st.delayChange);
+        put(e, "slew_change", st.slewChange);
+        Tcl_ListObjAppendElement(nullptr, out, e);
+    }
+    return out;
+}
+
+// An RLC net through reduceRlc: the same keys as an RC result (G and C are the realization's
+// symmetric stamp matrices), plus the inductors {node henries}, VCCS {i j siemens} (current
+// g v_j leaving node i), the held ports and the claimed moment count.
+Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, const std::string& method, bool noAugment) {
+    if (ro.swapPorts) throw KernelError("BADARG", "-swap_ports is an RC fault hook");
+    wovel::RlcOptions opt;
+    opt.method = method;
+    opt.q = ro.q;
+    opt.tol = ro.tol;
+    opt.maxQ = ro.maxQ;
+    opt.driver = ro.driver;
+    opt.rdrive = ro.rdrive;
+    opt.maxBlocks = ro.maxBlocks;
+    opt.noAugment = noAugment;
+    const wovel::RlcModel r = wovel::reduceRlc(net, opt);
+    Tcl_Obj* d = Tcl_NewDictObj();
+    put(d, "G", matrixObj(r.R));
+    put(d, "C", matrixObj(r.Cn));
+    Tcl_Obj* ind = Tcl_NewListObj(0, nullptr);
+    for (size_t j = 0; j < r.inductance.size(); ++j) {
+        Tcl_Obj* e[2] = {Tcl_NewIntObj(r.inductorNode[j]), Tcl_NewDoubleObj(r.inductance[j])};
+        Tcl_ListObjAppendElement(nullptr, ind, Tcl_NewListObj(2, e));
+    }
+    put(d, "inductors", ind);
+    Tcl_Obj* vccs = Tcl_NewListObj(0, nullptr);
+    for (Eigen::Index i = 0; i < r.S.rows(); ++i)
+        for (Eigen::Index j = 0; j < r.S.cols(); ++j)
+            if (i != j && r.S(i, j) != 0.0) {
+                Tcl_Obj* e[3] = {Tcl_NewIntObj(static_cast<int>(i)), Tcl_NewIntObj(static_cast<int>(j)), Tcl_NewDoubleObj(r.S(i, j))};
+                Tcl_ListObjAppendElement(nullptr, vccs, Tcl_NewListObj(3, e));
+            }
+    put(d, "vccs", vccs);
+    putInt(d, "size", static_cast<int>(r.R.rows()));
+    putInt(d, "ports", r.ports);
+    putInt(d, "q", r.q);
+    putInt(d, "blocks", r.blocks);
+    putInt(d, "deflated", r.deflated);
+    put(d, "orth_error", 0.0);
+    putInt(d, "laplacian", 0);
+    put(d, "basis", Tcl_NewStringObj(r.basis.c_str(), -1));
+    put(d, "max_row_sum", 0.0);
+    putInt(d, "automatic", r.automatic ? 1 : 0);
+    put(d, "steps", stepsObj(r.steps));
+    put(d, "last_change", r.lastChange);
+    put(d, "delay", doubleList(r.metrics.delay));
+    put(d, "slew", doubleList(r.metrics.slew));
+    put(d, "peak", doubleList(r.metrics.peak));
+    put(d, "moments", rowsList(r.originalMoments));
+    put(d, "method", Tcl_NewStringObj(r.method.c_str(), -1));
+    putInt(d, "claimed", r.claimed);
+    putInt(d, "null_fixes", r.nullFixes);
+    Tcl_Obj* held = Tcl_NewListObj(0, nullptr);
+    for (int h : wovel::quietPorts(net, ro.driver)) Tcl_ListObjAppendElement(nullptr, held, Tcl_NewIntObj(h));
+    put(d, "held", held);
+    put(d, "ghat", matrixObj(r.Ghat));
+    put(d, "chat", matrixObj(r.Chat));
+    putInt(d, "node_states", r.nodeStates);
+    return d;
 }
 
 // reduce NET ?options? | reduce nnodes Rlist Clist ports q ?options?
 int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage =
         "::wovelkern::reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? "
-        "?-swap_ports {a b}? | ::wovelkern::reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?";
+        "?-swap_ports {a b}? ?-method sct|prima? ?-no_augment 0|1? | ::wovelkern::reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?";
     return guarded(interp, "reduce", [&]() {
         wovel::Network owned;
         const wovel::Network* net = nullptr;
         wovel::Net* handle = nullptr;
         const int used = netArgs(interp, objc, objv, 1, owned, net, &handle);
         wovel::ReduceOptions opt;
+        std::string method;
+        bool noAugment = false;
         int first = 1 + used;
         if (handle) {
             opt.driver = handle->driver;
@@ -342,6 +431,12 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
             } else if (name == "-max_blocks") {
                 opt.maxBlocks = toInt(interp, value, "-max_blocks");
                 if (opt.maxBlocks < 1) throw KernelError("BADARG", "-max_blocks must be >= 1");
+            } else if (name == "-method") {
+                method = Tcl_GetString(value);
+                if (method != "sct" && method != "prima")
+                    throw KernelError("BADARG", "-method must be sct or prima, got \"" + method + "\"");
+            } else if (name == "-no_augment") {
+                noAugment = toInt(interp, value, "-no_augment") != 0;
             } else if (name == "-swap_ports") {
                 const auto pair = listElements(interp, value, "-swap_ports");
                 if (pair.size() != 2) throw KernelError("BADARG", "-swap_ports needs two port indices");
@@ -353,8 +448,16 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
             }
             return true;
         });
+        if (net->hasRlc()) return rlcResult(*net, opt, method.empty() ? "sct" : method, noAugment);
+        if (noAugment) throw KernelError("BADARG", "-no_augment applies to SCT on a net with inductors");
         const wovel::ReducedModel r = wovel::reducePrima(*net, opt);
         Tcl_Obj* d = Tcl_NewDictObj();
+        // On an RC net the split has no current block: SCT is this same congruence.
+        put(d, "method", Tcl_NewStringObj(method.empty() ? "prima" : method.c_str(), -1));
+        putInt(d, "claimed", 2 * r.q);
+        put(d, "held", Tcl_NewListObj(0, nullptr));
+        put(d, "inductors", Tcl_NewListObj(0, nullptr));
+        put(d, "vccs", Tcl_NewListObj(0, nullptr));
         put(d, "G", matrixObj(r.G));
         put(d, "C", matrixObj(r.C));
         putInt(d, "size", static_cast<int>(r.G.rows()));
@@ -573,6 +676,30 @@ int DescriptorPassivityCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* co
 
 // Test hook only: `selftest eigen_size` trips an Eigen size assertion, `selftest
 // std_exception` throws a plain std::exception; both must come back as Tcl errors.
+// port_admittance NET omega: {Re Im} of the voltage-driven Y(j omega) at the pins (MNA, any net).
+int PortAdmittanceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::port_admittance NET omega";
+    return guarded(interp, "port_admittance", [&]() {
+        requireArgs(objc, 2, 2, usage);
+        const wovel::Net& net = netArg(objv[1]);
+        const Eigen::MatrixXcd y = wovel::portAdmittance(net.network, toDouble(interp, objv[2], "omega"));
+        Tcl_Obj* e[2] = {matrixObj(y.real()), matrixObj(y.imag())};
+        return Tcl_NewListObj(2, e);
+    });
+}
+
+// quiet_ports NET: port indices held at 0 V while the net's driver switches (rlc.hpp).
+int QuietPortsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::quiet_ports NET";
+    return guarded(interp, "quiet_ports", [&]() {
+        requireArgs(objc, 1, 1, usage);
+        const wovel::Net& net = netArg(objv[1]);
+        Tcl_Obj* out = Tcl_NewListObj(0, nullptr);
+        for (int h : wovel::quietPorts(net.network, net.driver)) Tcl_ListObjAppendElement(nullptr, out, Tcl_NewIntObj(h));
+        return out;
+    });
+}
+
 int SelftestCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage = "::wovelkern::selftest eigen_size|std_exception";
     return guarded(interp, "selftest", [&]() -> Tcl_Obj* {
@@ -611,5 +738,7 @@ extern "C" int Wovelkern_Init(Tcl_Interp* interp) {
     Tcl_CreateObjCommand(interp, "::wovelkern::tree_moments", TreeMomentsCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::parse_number", ParseNumberCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::spef_nets", SpefNetsCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::port_admittance", PortAdmittanceCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::quiet_ports", QuietPortsCmd, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "wovelkern", "0.1");
 }

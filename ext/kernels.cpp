@@ -1,4 +1,5 @@
 #include "kernel_util.hpp"
+#include "rlc.hpp"
 
 #include <Eigen/Eigenvalues>
 
@@ -348,14 +349,22 @@ MatrixXcd hermitianOf(const MatrixXcd& h) { return 0.5 * (h + h.adjoint()); }
 
 PassivityReport netPassivity(const Network& net, int pointsPerDecade) {
     validateNetwork(net, true);
-    if (net.nnodes > kMaxPassivityNodes)
-        throw KernelError("TOOBIG", concat("passivity is dense; ", net.nnodes, " nodes > ",
+    // RLC (and controlled sources): the whole MNA state, inductor currents after the nodes;
+    // the ports are still the pin nodes.
+    const int n = net.nnodes + static_cast<int>(net.inductors.size());
+    if (n > kMaxPassivityNodes)
+        throw KernelError("TOOBIG", concat("passivity is dense; ", n, " states > ",
                                            kMaxPassivityNodes, " (meant for reduced models)"));
-    const int n = net.nnodes;
     const int m = static_cast<int>(net.ports.size());
     PencilForm form;
-    form.G = MatrixXd(conductanceMatrix(net));
-    form.C = MatrixXd(capacitanceMatrix(net));
+    if (net.hasRlc()) {
+        const Mna mna = assembleMna(net);
+        form.G = MatrixXd(mna.G);
+        form.C = MatrixXd(mna.C);
+    } else {
+        form.G = MatrixXd(conductanceMatrix(net));
+        form.C = MatrixXd(capacitanceMatrix(net));
+    }
     form.B = portIncidence(n, net.ports);
     form.L = form.B;
     form.D = MatrixXd::Zero(m, m);

@@ -67,6 +67,7 @@ struct ReduceOptions {
 // driver's own entries are 0 when rdrive = 0.
 struct StepMetrics {
     std::vector<double> delay, slew;
+    std::vector<double> peak;  // RLC models: peak |v| of a quiet port (final value 0), else 0
 };
 
 struct OrderStep {
