@@ -59,6 +59,10 @@ SpMat capacitanceMatrix(const Network& net) { return assemble(net, net.capacitor
 
 void validateNetwork(const Network& net, bool requirePorts) {
     if (net.nnodes < 1) throw KernelError("BADARG", concat("nnodes must be >= 1, got ", net.nnodes));
+    if (net.hasRlc())
+        throw KernelError("RLC", concat("the net holds ", net.inductors.size(), " inductors, ", net.mutuals.size(),
+                                        " mutual couplings and ", net.vccs.size(),
+                                        " VCCS: the RC kernels cannot take it (no RLC reducer in this build)"));
     auto checkElements = [&](const std::vector<Element>& list, const char* kind, bool isResistor) {
         for (size_t k = 0; k < list.size(); ++k) {
             const Element& e = list[k];

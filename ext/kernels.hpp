@@ -106,10 +106,15 @@ struct PassivityReport {
 Eigen::SparseMatrix<double> conductanceMatrix(const Network& net);
 Eigen::SparseMatrix<double> capacitanceMatrix(const Network& net);
 
+// Also refuses a net with inductors or controlled sources (error RLC): the RC kernels would
+// reduce it as if they were absent.
 void validateNetwork(const Network& net, bool requirePorts);
 
 // Component of every node (index nnodes stands for ground) in the graph of the resistors.
 std::vector<int> resistorComponents(const Network& net);
+// The same over resistors and inductors (an inductor is a short at DC); equal to
+// resistorComponents on an RC net.
+std::vector<int> dcComponents(const Network& net);
 
 // Every node has a resistor path to `driverNode` or to ground (else G is singular).
 void checkResistivePaths(const Network& net, int driverNode);

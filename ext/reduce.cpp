@@ -19,6 +19,7 @@
 #include <cstdlib>
 #include <cmath>
 #include <functional>
+#include <initializer_list>
 #include <limits>
 #include <memory>
 #include <numeric>
@@ -29,7 +30,10 @@ using Eigen::MatrixXd;
 using Eigen::VectorXd;
 using SpMat = Eigen::SparseMatrix<double>;
 
-std::vector<int> resistorComponents(const Network& net) {
+namespace {
+// Union-find over the two-terminal elements of `lists` (ground is node nnodes); every entry
+// ends as its component's root.
+std::vector<int> componentsOf(const Network& net, std::initializer_list<const std::vector<Element>*> lists) {
     const int n = net.nnodes;
     std::vector<int> parent(static_cast<size_t>(n) + 1);
     std::iota(parent.begin(), parent.end(), 0);
@@ -40,14 +44,21 @@ std::vector<int> resistorComponents(const Network& net) {
         }
         return x;
     };
-    for (const Element& e : net.resistors) {
-        const int a = find(e.nodeA < 0 ? n : e.nodeA);
-        const int b = find(e.nodeB < 0 ? n : e.nodeB);
-        if (a != b) parent[static_cast<size_t>(a)] = b;
+    for (const std::vector<Element>* list : lists) {
+        for (const Element& e : *list) {
+            const int a = find(e.nodeA < 0 ? n : e.nodeA);
+            const int b = find(e.nodeB < 0 ? n : e.nodeB);
+            if (a != b) parent[static_cast<size_t>(a)] = b;
+        }
     }
     for (int i = 0; i <= n; ++i) parent[static_cast<size_t>(i)] = find(i);
     return parent;
 }
+}  // namespace
+
+std::vector<int> resistorComponents(const Network& net) { return componentsOf(net, {&net.resistors}); }
+
+std::vector<int> dcComponents(const Network& net) { return componentsOf(net, {&net.resistors, &net.inductors}); }
 
 void checkResistivePaths(const Network& net, int driverNode) {
     const std::vector<int> component = resistorComponents(net);

@@ -14,6 +14,11 @@ std::vector<std::vector<double>> treeMoments(const Net& net, int order, double r
     if (!(rdrive >= 0.0) || !std::isfinite(rdrive)) throw KernelError("BADARG", "rdrive must be finite and >= 0");
     const Network& nw = net.network;
     const int n = nw.nnodes;
+    if (!nw.inductors.empty())
+        inputError(net.file, net.inductorLine.front(), "tree walk: inductor '" + net.inductorName.front() +
+                                                           "', not an RC tree", "TREE");
+    if (!nw.vccs.empty())
+        inputError(net.file, net.vccsLine.front(), "tree walk: controlled source, not an RC tree", "TREE");
     auto where = [&](int line) { return line; };
     // Adjacency in compressed rows.
     std::vector<int> start(static_cast<size_t>(n) + 1, 0);
