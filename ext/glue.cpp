@@ -466,11 +466,16 @@ int NetInfoCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
         putInt(d, "nnodes", net.network.nnodes);
         putInt(d, "nres", static_cast<int>(net.network.resistors.size()));
         putInt(d, "ncap", static_cast<int>(net.network.capacitors.size()));
-        double rsum = 0, csum = 0;
+        putInt(d, "nind", static_cast<int>(net.network.inductors.size()));
+        putInt(d, "nmut", static_cast<int>(net.network.mutuals.size()));
+        putInt(d, "nvccs", static_cast<int>(net.network.vccs.size()));
+        double rsum = 0, csum = 0, lsum = 0;
         for (const auto& e : net.network.resistors) rsum += std::abs(e.value);
         for (const auto& e : net.network.capacitors) csum += std::abs(e.value);
+        for (const auto& e : net.network.inductors) lsum += e.value;
         put(d, "total_r", rsum);
         put(d, "total_c", csum);
+        put(d, "total_l", lsum);
         Tcl_Obj* warnings = Tcl_NewListObj(0, nullptr);
         for (const wovel::InputWarning& w : net.warnings) {
             Tcl_Obj* e = Tcl_NewDictObj();
@@ -484,8 +489,10 @@ int NetInfoCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
     });
 }
 
-// Elements by node name (ground "0"): {R|C nodeA nodeB value line} ... For small nets (tests,
-// and the writer of a net kept as it was).
+// Elements by node name (ground "0"), each list in file order: {R|C|L nodeA nodeB value line}
+// (ohms, farads, henries), then {K idxA idxB k line} (indices into the L entries), then
+// {G outP outN ctlP ctlN siemens line}. For small nets (tests, and the writer of a net kept as
+// it was).
 int NetElementsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage = "::wovelkern::net_elements NET";
     return guarded(interp, "net_elements", [&]() {
@@ -504,6 +511,21 @@ int NetElementsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv
         };
         add("R", net.network.resistors, net.resistorLine);
         add("C", net.network.capacitors, net.capacitorLine);
+        add("L", net.network.inductors, net.inductorLine);
+        const std::vector<wovel::Mutual>& mutuals = net.network.mutuals;
+        for (size_t k = 0; k < mutuals.size(); ++k) {
+            Tcl_Obj* e[5] = {Tcl_NewStringObj("K", -1), Tcl_NewIntObj(mutuals[k].a), Tcl_NewIntObj(mutuals[k].b),
+                             Tcl_NewDoubleObj(mutuals[k].k),
+                             Tcl_NewIntObj(k < net.mutualLine.size() ? net.mutualLine[k] : 0)};
+            Tcl_ListObjAppendElement(nullptr, out, Tcl_NewListObj(5, e));
+        }
+        const std::vector<wovel::Vccs>& sources = net.network.vccs;
+        for (size_t k = 0; k < sources.size(); ++k) {
+            const wovel::Vccs& g = sources[k];
+            Tcl_Obj* e[7] = {Tcl_NewStringObj("G", -1), name(g.outP), name(g.outN), name(g.ctlP), name(g.ctlN),
+                             Tcl_NewDoubleObj(g.g), Tcl_NewIntObj(k < net.vccsLine.size() ? net.vccsLine[k] : 0)};
+            Tcl_ListObjAppendElement(nullptr, out, Tcl_NewListObj(7, e));
+        }
         return out;
     });
 }

@@ -1,5 +1,7 @@
 #include "reader_util.hpp"
 
+#include <Eigen/SparseCholesky>
+
 #include <algorithm>
 #include <cctype>
 #include <charconv>
@@ -8,6 +10,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
+#include <numeric>
 
 #include <sys/stat.h>
 
@@ -262,15 +265,43 @@ void NodeRegistry::grow() {
     }
 }
 
+std::string nameList(const std::vector<std::string>& names, size_t limit) {
+    std::string out;
+    for (size_t k = 0; k < names.size() && k < limit; ++k) out += (k ? ", " : "") + names[k];
+    if (names.size() > limit) out += ", ... (" + std::to_string(names.size()) + " in all)";
+    return out;
+}
+
 void checkConnected(const Net& net) {
-    const int n = net.network.nnodes;
-    const std::vector<int> component = resistorComponents(net.network);
+    const Network& nw = net.network;
+    const int n = nw.nnodes;
+    if (nw.hasRlc()) {
+        const std::vector<int> component = dcComponents(nw);
+        // A component is anchored by a pin (its driver, or the quiet line's own driver outside
+        // the net), by ground, or by a VCCS, whose effect on the DC solution a union-find cannot
+        // judge (the RLC MNA factorisation does).
+        std::vector<char> anchored(static_cast<size_t>(n) + 1, 0);
+        anchored[static_cast<size_t>(component[static_cast<size_t>(n)])] = 1;
+        for (int p = 0; p < net.pins(); ++p) anchored[static_cast<size_t>(component[static_cast<size_t>(p)])] = 1;
+        for (const Vccs& g : nw.vccs)
+            for (int t : {g.outP, g.outN, g.ctlP, g.ctlN})
+                if (t >= 0) anchored[static_cast<size_t>(component[static_cast<size_t>(t)])] = 1;
+        for (int i = 0; i < n; ++i) {
+            if (anchored[static_cast<size_t>(component[static_cast<size_t>(i)])]) continue;
+            inputError(net.file, net.nodeLine[static_cast<size_t>(i)],
+                       "node '" + net.nodeNames[static_cast<size_t>(i)] +
+                           "' is floating: no resistor or inductor path to a pin or to ground",
+                       "FLOATING");
+        }
+        return;
+    }
+    const std::vector<int> component = resistorComponents(nw);
     auto find = [&](int x) { return component[static_cast<size_t>(x)]; };
     // A node needs a resistor path to the driver or to ground (either makes G nonsingular;
     // reduced decks hold states tied to ground and coupled to the pins by capacitors only).
     const int root = find(net.driver), ground = find(n);
     bool grounded = false;
-    for (const Element& e : net.network.resistors) grounded |= e.nodeA < 0 || e.nodeB < 0;
+    for (const Element& e : nw.resistors) grounded |= e.nodeA < 0 || e.nodeB < 0;
     for (int i = 0; i < n; ++i) {
         const int r = find(i);
         if (r == root || r == ground) continue;
@@ -281,6 +312,136 @@ void checkConnected(const Net& net) {
                        net.nodeNames[static_cast<size_t>(net.driver)] + "'" + (grounded ? " or to ground" : ""),
                    "FLOATING");
     }
+}
+
+namespace {
+
+// Union-find with path halving over 0..n-1.
+struct UnionFind {
+    explicit UnionFind(size_t n) : parent(n) { std::iota(parent.begin(), parent.end(), 0); }
+    int find(int x) {
+        while (parent[static_cast<size_t>(x)] != x) {
+            parent[static_cast<size_t>(x)] = parent[static_cast<size_t>(parent[static_cast<size_t>(x)])];
+            x = parent[static_cast<size_t>(x)];
+        }
+        return x;
+    }
+    std::vector<int> parent;
+};
+
+// Inductors in file order; the first one whose two ends are already joined by earlier
+// inductors closes a loop: an inductor is a short at DC, so the loop's current is undefined.
+void checkInductorLoops(const Net& net) {
+    const Network& nw = net.network;
+    const int n = nw.nnodes;
+    auto index = [n](int node) { return node < 0 ? n : node; };
+    UnionFind sets(static_cast<size_t>(n) + 1);
+    for (size_t k = 0; k < nw.inductors.size(); ++k) {
+        const int a = index(nw.inductors[k].nodeA), b = index(nw.inductors[k].nodeB);
+        const int ra = sets.find(a), rb = sets.find(b);
+        if (ra != rb) {
+            sets.parent[static_cast<size_t>(ra)] = rb;
+            continue;
+        }
+        // The earlier inductors form a forest: the path from b back to a is unique.
+        std::vector<std::vector<std::pair<int, int>>> adjacent(static_cast<size_t>(n) + 1);
+        for (size_t j = 0; j < k; ++j) {
+            const int u = index(nw.inductors[j].nodeA), v = index(nw.inductors[j].nodeB);
+            adjacent[static_cast<size_t>(u)].push_back({v, static_cast<int>(j)});
+            adjacent[static_cast<size_t>(v)].push_back({u, static_cast<int>(j)});
+        }
+        std::vector<int> via(static_cast<size_t>(n) + 1, -1);
+        std::vector<int> queue{a};
+        via[static_cast<size_t>(a)] = static_cast<int>(k);
+        for (size_t q = 0; q < queue.size() && via[static_cast<size_t>(b)] < 0; ++q) {
+            for (const auto& [next, edge] : adjacent[static_cast<size_t>(queue[q])]) {
+                if (via[static_cast<size_t>(next)] >= 0) continue;
+                via[static_cast<size_t>(next)] = edge;
+                queue.push_back(next);
+            }
+        }
+        // Around the loop in the closing inductor's direction (a -> b, then back to a), named
+        // from the earliest inductor in the file.
+        std::vector<int> loop{static_cast<int>(k)};
+        for (int at = b; at != a;) {
+            const int edge = via[static_cast<size_t>(at)];
+            loop.push_back(edge);
+            const Element& e = nw.inductors[static_cast<size_t>(edge)];
+            at = index(e.nodeA) == at ? index(e.nodeB) : index(e.nodeA);
+        }
+        std::rotate(loop.begin(), std::min_element(loop.begin(), loop.end()), loop.end());
+        std::vector<std::string> names;
+        for (int j : loop) names.push_back(net.inductorName[static_cast<size_t>(j)]);
+        inputError(net.file, net.inductorLine[k],
+                   "inductors " + nameList(names) + " form a loop of inductors only (no DC solution: G is singular)");
+    }
+}
+
+// Per group of inductors linked by couplings, H_ij = k_ij sqrt(L_i L_j) (H_ii = L_i) must be
+// positive definite: pairwise |k| < 1 does not make it so (k = 0.9, 0.9, -0.9 on three). The
+// congruence diag(L)^-1/2 H diag(L)^-1/2 has unit diagonal and k off it, the same inertia and
+// no spread of scales; its LDL^T pivots are all > 1e-12 exactly when it is numerically PD.
+void checkCouplingMatrices(const Net& net) {
+    const Network& nw = net.network;
+    if (nw.mutuals.empty()) return;
+    const size_t count = nw.inductors.size();
+    UnionFind sets(count);
+    for (const Mutual& m : nw.mutuals) {
+        const int ra = sets.find(m.a), rb = sets.find(m.b);
+        if (ra != rb) sets.parent[static_cast<size_t>(ra)] = rb;
+    }
+    struct Group {
+        std::vector<int> members;  // inductor indices, in file order
+        std::vector<int> mutuals;
+        int lastLine = 0;
+    };
+    std::vector<int> groupOf(count, -1);
+    std::vector<Group> groups;
+    for (size_t i = 0; i < count; ++i) {
+        const int r = sets.find(static_cast<int>(i));
+        if (groupOf[static_cast<size_t>(r)] < 0) {
+            groupOf[static_cast<size_t>(r)] = static_cast<int>(groups.size());
+            groups.emplace_back();
+        }
+        groups[static_cast<size_t>(groupOf[static_cast<size_t>(r)])].members.push_back(static_cast<int>(i));
+    }
+    for (size_t k = 0; k < nw.mutuals.size(); ++k) {
+        Group& g = groups[static_cast<size_t>(groupOf[static_cast<size_t>(sets.find(nw.mutuals[k].a))])];
+        g.mutuals.push_back(static_cast<int>(k));
+        g.lastLine = std::max(g.lastLine, net.mutualLine[k]);
+    }
+    std::vector<const Group*> order;
+    for (const Group& g : groups)
+        if (!g.mutuals.empty()) order.push_back(&g);
+    std::stable_sort(order.begin(), order.end(), [](const Group* x, const Group* y) { return x->lastLine < y->lastLine; });
+    std::vector<int> local(count, -1);
+    for (const Group* g : order) {
+        const int size = static_cast<int>(g->members.size());
+        for (int j = 0; j < size; ++j) local[static_cast<size_t>(g->members[static_cast<size_t>(j)])] = j;
+        std::vector<Eigen::Triplet<double>> entries;
+        for (int j = 0; j < size; ++j) entries.emplace_back(j, j, 1.0);
+        for (int k : g->mutuals) {
+            const Mutual& m = nw.mutuals[static_cast<size_t>(k)];
+            const int i = local[static_cast<size_t>(m.a)], j = local[static_cast<size_t>(m.b)];
+            entries.emplace_back(std::max(i, j), std::min(i, j), m.k);
+        }
+        Eigen::SparseMatrix<double> h(size, size);
+        h.setFromTriplets(entries.begin(), entries.end());
+        Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>, Eigen::Lower> ldlt(h);
+        if (ldlt.info() == Eigen::Success && ldlt.vectorD().minCoeff() > 1e-12) continue;
+        std::vector<std::string> names;
+        for (int i : g->members) names.push_back(net.inductorName[static_cast<size_t>(i)]);
+        inputError(net.file, g->lastLine,
+                   "mutual couplings of inductors " + nameList(names) +
+                       " make their inductance matrix not positive definite (each |k| < 1 is not enough)");
+    }
+}
+
+}  // namespace
+
+void checkInductors(const Net& net) {
+    checkInductorLoops(net);
+    checkCouplingMatrices(net);
 }
 
 }  // namespace wovel

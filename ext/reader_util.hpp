@@ -58,9 +58,20 @@ private:
     size_t used_ = 0;
 };
 
-// Checks every node has a resistor path to the driver pin (else its DC voltage is undefined
-// and G singular): a union-find over the resistors, ground taking part. The error names the
-// first line of the node.
+// Checks every node has a DC path that fixes its voltage (else G is singular), by a union-find
+// over the resistors (and inductors), ground taking part. An RC net: every node reaches the
+// driver pin or ground through resistors. A net with inductors or VCCS (coupled lines: a quiet
+// line reaches the driver through no DC path at all): every node reaches some pin or ground
+// through resistors and inductors, and a node on a VCCS is left to the kernel. The error names
+// the first line of the node.
 void checkConnected(const Net& net);
+
+// Checks on the inductors once a net is complete: no loop made of inductors only (the error at
+// the inductor that closes it, naming the loop), and for every group of inductors linked by
+// mutual couplings a positive definite inductance matrix (the error at the group's last K).
+void checkInductors(const Net& net);
+
+// "a, b, c" of at most `limit` names, then ", ... (N in all)".
+std::string nameList(const std::vector<std::string>& names, size_t limit = 10);
 
 }  // namespace wovel

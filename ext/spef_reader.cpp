@@ -3,7 +3,8 @@
 // suffixes, no octal or hex), a value may be a best:typical:worst triplet (the worst is read:
 // sign-off is at the slow corner). Pins are the *CONN entries, the driver first, then the
 // others in file order. Coupling capacitance to a node of another net is grounded (as OpenSTA
-// does at factor 1); within the net it stays a capacitor.
+// does at factor 1); within the net it stays a capacitor. *INDUC entries are inductors between
+// two nodes of the net (SPEF has no mutual inductance).
 #include "reader_util.hpp"
 
 #include <algorithm>
@@ -14,7 +15,7 @@ namespace wovel {
 
 namespace {
 
-enum class Section { Header, NameMap, Ports, NetList, Net, Conn, Cap, Res, Skip };
+enum class Section { Header, NameMap, Ports, NetList, Net, Conn, Cap, Res, Induc, Skip };
 
 struct RawCap {
     int a, b;  // registry indices, b = -1 for ground
@@ -95,9 +96,7 @@ private:
             return;
         }
         if (keyword && key == "*END") {
-            if (section_ != Section::Net && section_ != Section::Conn && section_ != Section::Cap &&
-                section_ != Section::Res)
-                inputError(path_, num, "*END outside a *D_NET");
+            if (!inNet()) inputError(path_, num, "*END outside a *D_NET");
             closeNet(num);
             return;
         }
@@ -112,6 +111,7 @@ private:
         case Section::Conn:
         case Section::Cap:
         case Section::Res:
+        case Section::Induc:
             return netLine(num, keyword);
         case Section::Skip:
             return;
@@ -124,7 +124,10 @@ private:
             if (key == "*C_UNIT") { cScale_ = unit(num, {{"PF", 1e-12}, {"FF", 1e-15}}); return; }
             if (key == "*R_UNIT") { rScale_ = unit(num, {{"OHM", 1.0}, {"KOHM", 1e3}}); return; }
             if (key == "*T_UNIT") { unit(num, {{"NS", 1e-9}, {"PS", 1e-12}}); return; }
-            if (key == "*L_UNIT") { unit(num, {{"HENRY", 1.0}, {"MH", 1e-3}, {"UH", 1e-6}}); return; }
+            if (key == "*L_UNIT") {
+                lScale_ = unit(num, {{"HENRY", 1.0}, {"MH", 1e-3}, {"UH", 1e-6}, {"NH", 1e-9}, {"PH", 1e-12}});
+                return;
+            }
             if (key == "*DELIMITER") {
                 if (words_.size() != 2 || words_[1].size() != 1)
                     inputError(path_, num, "*DELIMITER takes one character");
@@ -177,8 +180,7 @@ private:
 
     void openNet(int num) {
         const std::string key = word(0);
-        if (section_ == Section::Net || section_ == Section::Conn || section_ == Section::Cap ||
-            section_ == Section::Res || section_ == Section::Skip)
+        if (inNet() || section_ == Section::Skip)
             inputError(path_, num, key + " starts before the *END of net '" + openName_ + "' (line " +
                                        std::to_string(openLine_) + ")");
         if (words_.size() < 3) inputError(path_, num, "bad " + key + " line (expected " + key + " <net> <total capacitance>)");
@@ -229,18 +231,28 @@ private:
             }
             if (key == "*CAP") {
                 if (section_ == Section::Res) inputError(path_, num, "*CAP after *RES");
+                if (section_ == Section::Induc) inputError(path_, num, "*CAP after *INDUC");
                 section_ = Section::Cap;
                 return;
             }
-            if (key == "*RES") { section_ = Section::Res; return; }
-            if (key == "*INDUC") inputError(path_, num, "*INDUC is not supported: Wovel reads RC nets");
+            if (key == "*RES") {
+                if (section_ == Section::Induc) inputError(path_, num, "*RES after *INDUC");
+                section_ = Section::Res;
+                return;
+            }
+            if (key == "*INDUC") {
+                if (lScale_ <= 0) inputError(path_, num, "*INDUC without *L_UNIT in the header");
+                section_ = Section::Induc;
+                return;
+            }
             if (key == "*V" && section_ == Section::Net) return;
             if ((key == "*I" || key == "*P" || key == "*N") && section_ == Section::Conn) return connLine(num);
             inputError(path_, num, "unexpected '" + word(0) + "' in *D_NET '" + selectedName_ +
-                                       "' (expected *CONN, *CAP, *RES or *END)");
+                                       "' (expected *CONN, *CAP, *RES, *INDUC or *END)");
         }
         if (section_ == Section::Cap) return capLine(num);
         if (section_ == Section::Res) return resLine(num);
+        if (section_ == Section::Induc) return inducLine(num);
         inputError(path_, num, "unexpected '" + word(0) + "' in " +
                                    (section_ == Section::Conn ? std::string("*CONN") : std::string("*D_NET")) +
                                    " of net '" + selectedName_ + "'");
@@ -340,6 +352,32 @@ private:
         resLines_.push_back(num);
     }
 
+    // Same line and node rules as *RES: an inductor between two nodes of the net.
+    void inducLine(int num) {
+        if (words_.size() != 4)
+            inputError(path_, num, "bad *INDUC entry '" + joined() + "' (expected <id> <node> <node> <value>)");
+        checkId(num, inducIds_, "*INDUC");
+        double v = 0;
+        value(words_[3], num, "inductance", v);
+        const int a = node(words_[1], num);
+        const int b = node(words_[2], num);
+        if (!(v > 0))
+            inputError(path_, num, "inductor " + word(0) + " between '" + nodes_.names[static_cast<size_t>(a)] +
+                                       "' and '" + nodes_.names[static_cast<size_t>(b)] + "' must be > 0 (got " +
+                                       word(3) + ")");
+        if (a == b) inputError(path_, num, "inductor " + word(0) + " connects '" + nodes_.names[static_cast<size_t>(a)] + "' to itself");
+        for (int n : {a, b}) {
+            if (owned_[static_cast<size_t>(n)]) continue;
+            owned_[static_cast<size_t>(n)] = 1;
+            warnings_.push_back({num, "INDUC_PIN_NOT_IN_CONN",
+                                 "*INDUC " + word(0) + " connects to '" + nodes_.names[static_cast<size_t>(n)] +
+                                     "', which is not in the *CONN of net '" + selectedName_ + "'"});
+        }
+        induc_.push_back({a, b, v * lScale_});
+        inducLines_.push_back(num);
+        inducNames_.push_back("*INDUC " + word(0));
+    }
+
     // Ids are mostly 1..N: a vector indexed by id, a map for the rest.
     struct IdLines {
         std::vector<int> dense;
@@ -430,9 +468,13 @@ private:
         return s;
     }
 
+    bool inNet() const {
+        return section_ == Section::Net || section_ == Section::Conn || section_ == Section::Cap ||
+               section_ == Section::Res || section_ == Section::Induc;
+    }
+
     Net finish() {
-        if (section_ == Section::Net || section_ == Section::Conn || section_ == Section::Cap ||
-            section_ == Section::Res || section_ == Section::Skip)
+        if (inNet() || section_ == Section::Skip)
             inputError(path_, openLine_, "end of file: missing *END for net '" + openName_ + "'");
         if (opt_.namesOnly) {
             Net names;
@@ -536,7 +578,12 @@ private:
             net.network.capacitors.push_back({a, b, c.value});
             net.capacitorLine.push_back(c.line);
         }
-        if (net.network.resistors.empty() && net.network.capacitors.empty())
+        net.network.inductors.reserve(induc_.size());
+        for (const Element& e : induc_)
+            net.network.inductors.push_back({remap[static_cast<size_t>(e.nodeA)], remap[static_cast<size_t>(e.nodeB)], e.value});
+        net.inductorLine = std::move(inducLines_);
+        net.inductorName = std::move(inducNames_);
+        if (net.network.resistors.empty() && net.network.capacitors.empty() && net.network.inductors.empty())
             inputError(path_, line, "net '" + name + "' has no *RES or *CAP entry");
         // The declared total against the sum of *CAP entries (both in the file's unit).
         const double diff = std::abs(declaredTotal_ - capSum_);
@@ -548,6 +595,7 @@ private:
             warnings_.insert(warnings_.begin(), {line, "TOTAL_CAP", "*D_NET '" + name + "' " + buf});
         }
         net.warnings = std::move(warnings_);
+        checkInductors(net);
         checkConnected(net);
         return net;
     }
@@ -571,7 +619,7 @@ private:
     Section section_ = Section::Header;
     bool inBlock_ = false;
     bool haveNet_ = false;
-    double cScale_ = 0, rScale_ = 0;
+    double cScale_ = 0, rScale_ = 0, lScale_ = 0;
     char delim_ = ':';
     std::unordered_map<std::string, std::string> nameMap_;
     std::string openName_, selectedName_, prefix_;
@@ -587,7 +635,10 @@ private:
     std::vector<RawCap> caps_;
     std::vector<Element> res_;
     std::vector<int> resLines_;
-    IdLines capIds_, resIds_;
+    std::vector<Element> induc_;
+    std::vector<int> inducLines_;
+    std::vector<std::string> inducNames_;
+    IdLines capIds_, resIds_, inducIds_;
     std::vector<InputWarning> warnings_;
 };
 

@@ -1,11 +1,13 @@
-// Reader of an RC net held in a SPICE .subckt, by ngspice's rules: names fold case, `0` and
-// `gnd` are ground, `*` starts a comment line, `;` and a word-initial `$` start an inline
-// comment, `+` continues the previous line, numbers take scale suffixes and unit names but no
-// octal or hex. Lines outside the subckt (a testbench around it) are not the net.
+// Reader of a net held in a SPICE .subckt (R, C, L, mutual couplings K and linear VCCS G), by
+// ngspice's rules: names fold case, `0` and `gnd` are ground, `*` starts a comment line, `;`
+// and a word-initial `$` start an inline comment, `+` continues the previous line, numbers
+// take scale suffixes and unit names but no octal or hex. Lines outside the subckt (a testbench
+// around it) are not the net.
 #include "reader_util.hpp"
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdint>
 #include <memory>
 
@@ -81,9 +83,16 @@ private:
 };
 
 struct PendingElement {
-    char kind;
+    char kind;  // r, c or l
     int a, b;
     double value;
+    int line;
+};
+
+// A K line, resolved once the subckt is complete (it may come before its inductors).
+struct PendingCoupling {
+    std::string name, first, second;  // as written
+    double k;
     int line;
 };
 
@@ -157,6 +166,7 @@ private:
             if (selecting_) {
                 selecting_ = false;
                 haveNet_ = true;
+                resolveCouplings();
             }
             return;
         }
@@ -168,19 +178,18 @@ private:
         if (head[0] == '.') {
             if (!selecting_) return;
             inputError(path_, num, "'" + std::string(words_[0]) + "' inside subckt '" + subcktName_ +
-                                       "' is not supported: an RC net holds only R and C");
+                                       "' is not supported: a net holds only R, C, L, K and G elements");
         }
         if (!selecting_) return;
         const char kind = head[0];
-        if (kind != 'r' && kind != 'c')
+        if (kind == 'k') return coupling(text, num);
+        if (kind == 'g') return vccs(text, num);
+        if (kind != 'r' && kind != 'c' && kind != 'l')
             inputError(path_, num, "unknown element '" + std::string(words_[0]) + "' in subckt '" +
-                                       subcktName_ + "': an RC net holds only R and C");
+                                       subcktName_ + "': a net holds only R, C, L, K and G elements");
         if (words_.size() < 4)
             inputError(path_, num, "element '" + std::string(words_[0]) + "' needs two nodes and a value");
-        if (const int first = elementNames_->add(head, logicalOffset_, num))
-            inputError(path_, num, "element '" + std::string(words_[0]) + "' is defined twice in subckt '" +
-                                       subcktName_ + "' (first at line " + std::to_string(first) +
-                                       "); ngspice refuses that");
+        checkName(head, num);
         std::string valueText(words_[3]);
         {
             const std::string lv = lower(valueText);
@@ -200,6 +209,10 @@ private:
         if (kind == 'r' && value == 0.0)
             inputError(path_, num, "resistor '" + std::string(words_[0]) +
                                        "' has value 0: a short is not an RC element");
+        // Not even a reduced deck carries L <= 0: the RLC reduction keeps the inductance matrix PD.
+        if (kind == 'l' && !(value > 0.0))
+            inputError(path_, num, "inductor '" + std::string(words_[0]) + "' has value " + std::string(words_[3]) +
+                                       ": an inductance must be > 0");
         if (!opt_.allowNegative && value < 0.0)
             inputError(path_, num, "element '" + std::string(words_[0]) + "' has negative value " +
                                        std::string(words_[3]));
@@ -209,6 +222,96 @@ private:
             inputError(path_, num, "element '" + std::string(words_[0]) + "' connects node '" +
                                        std::string(words_[1]) + "' to itself");
         elements_.push_back({kind, a, b, value, num});
+        if (kind == 'l') {
+            inductorIndex_[head] = static_cast<int>(inductorNames_.size());
+            inductorNames_.emplace_back(words_[0]);
+        }
+    }
+
+    // Kname Lx Ly k: the inductors are looked up at the end of the subckt.
+    void coupling(const std::string& text, int num) {
+        const std::string name(words_[0]);
+        if (words_.size() < 4) inputError(path_, num, "element '" + name + "' needs two inductors and a coupling coefficient");
+        if (words_.size() > 4)
+            inputError(path_, lineOf(words_[4], text), "element '" + name + "': unexpected '" + std::string(words_[4]) +
+                                                          "' after the coupling coefficient");
+        checkName(lower(name), num);
+        double k = 0;
+        std::string why;
+        if (!parseSpiceNumber(words_[3], k, why))
+            inputError(path_, lineOf(words_[3], text), "element '" + name + "': " + why + ": '" + std::string(words_[3]) + "'");
+        if (!(std::abs(k) < 1.0))
+            inputError(path_, num, "coupling '" + name + "' has k = " + std::string(words_[3]) +
+                                       ": a coupling coefficient must be below 1 in magnitude");
+        couplings_.push_back({name, std::string(words_[1]), std::string(words_[2]), k, num});
+    }
+
+    // Gname n+ n- nc+ nc- value: g (v(nc+) - v(nc-)) flows from n+ through the source to n-.
+    void vccs(const std::string& text, int num) {
+        const std::string name(words_[0]);
+        static const char* form = "only the linear form 'Gname n+ n- nc+ nc- value' is supported";
+        for (size_t k = 3; k < words_.size(); ++k) {
+            const std::string w = lower(words_[k]);
+            if (w == "poly" || w.rfind("poly(", 0) == 0 || w.find('=') != std::string::npos ||
+                w.find('{') != std::string::npos)
+                inputError(path_, lineOf(words_[k], text), "element '" + name + "': " + form + ", not '" +
+                                                              std::string(words_[k]) + "'");
+        }
+        if (words_.size() < 6) inputError(path_, num, "element '" + name + "' needs four nodes and a value (" + form + ")");
+        if (words_.size() > 6)
+            inputError(path_, lineOf(words_[6], text), "element '" + name + "': unexpected '" + std::string(words_[6]) +
+                                                          "' after the value (" + form + ")");
+        checkName(lower(name), num);
+        double g = 0;
+        std::string why;
+        if (!parseSpiceNumber(words_[5], g, why))
+            inputError(path_, lineOf(words_[5], text), "element '" + name + "': " + why + ": '" + std::string(words_[5]) + "'");
+        const int outP = node(words_[1], num), outN = node(words_[2], num);
+        const int ctlP = node(words_[3], num), ctlN = node(words_[4], num);
+        if (outP == outN)
+            inputError(path_, num, "element '" + name + "' drives node '" + std::string(words_[1]) +
+                                       "' against itself: its output nodes are one node");
+        vccs_.push_back({outP, outN, ctlP, ctlN, g});
+        vccsLines_.push_back(num);
+    }
+
+    void checkName(const std::string& lowerName, int num) {
+        if (const int first = elementNames_->add(lowerName, logicalOffset_, num))
+            inputError(path_, num, "element '" + std::string(words_[0]) + "' is defined twice in subckt '" +
+                                       subcktName_ + "' (first at line " + std::to_string(first) +
+                                       "); ngspice refuses that");
+    }
+
+    // The K lines of the selected subckt, in file order, against its inductors.
+    void resolveCouplings() {
+        std::unordered_map<uint64_t, size_t> coupled;  // (lower, higher inductor) -> mutual
+        for (const PendingCoupling& c : couplings_) {
+            auto inductor = [&](const std::string& written) {
+                const std::string key = lower(written);
+                if (key[0] != 'l')
+                    inputError(path_, c.line, "coupling '" + c.name + "' names '" + written + "', which is not an inductor");
+                const auto it = inductorIndex_.find(key);
+                if (it == inductorIndex_.end())
+                    inputError(path_, c.line, "coupling '" + c.name + "' names inductor '" + written +
+                                                  "', which is not in subckt '" + netName_ + "'");
+                return it->second;
+            };
+            const int a = inductor(c.first), b = inductor(c.second);
+            const std::string& nameA = inductorNames_[static_cast<size_t>(a)];
+            const std::string& nameB = inductorNames_[static_cast<size_t>(b)];
+            if (a == b) inputError(path_, c.line, "coupling '" + c.name + "' names inductor '" + nameA + "' twice");
+            const uint64_t key = (static_cast<uint64_t>(std::min(a, b)) << 32) | static_cast<uint64_t>(std::max(a, b));
+            const auto [it, added] = coupled.emplace(key, mutuals_.size());
+            if (!added) {
+                const size_t earlier = it->second;
+                inputError(path_, c.line, "coupling '" + c.name + "' couples '" + nameA + "' and '" + nameB +
+                                              "', already coupled by '" + mutualNames_[earlier] + "' (line " +
+                                              std::to_string(mutualLines_[earlier]) + ")");
+            }
+            mutuals_.push_back({a, b, c.k});
+            mutualLines_.push_back(c.line);
+            mutualNames_.push_back(c.name);
+        }
     }
 
     void openSubckt(int num) {
@@ -280,11 +383,20 @@ private:
             if (e.kind == 'r') {
                 net.network.resistors.push_back({e.a, e.b, e.value});
                 net.resistorLine.push_back(e.line);
-            } else {
+            } else if (e.kind == 'c') {
                 net.network.capacitors.push_back({e.a, e.b, e.value});
                 net.capacitorLine.push_back(e.line);
+            } else {
+                net.network.inductors.push_back({e.a, e.b, e.value});
+                net.inductorLine.push_back(e.line);
             }
         }
+        net.inductorName = std::move(inductorNames_);
+        net.network.mutuals = std::move(mutuals_);
+        net.mutualLine = std::move(mutualLines_);
+        net.mutualName = std::move(mutualNames_);
+        net.network.vccs = std::move(vccs_);
+        net.vccsLine = std::move(vccsLines_);
         net.warnings = std::move(warnings_);
         net.driver = 0;
         if (!opt_.driver.empty()) {
@@ -300,6 +412,7 @@ private:
             }
             net.driver = found;
         }
+        checkInductors(net);
         checkConnected(net);
         return net;
     }
@@ -319,6 +432,14 @@ private:
     std::unique_ptr<ElementNames> elementNames_;
     size_t logicalOffset_ = 0, pendingOffset_ = 0;
     std::vector<PendingElement> elements_;
+    std::vector<std::string> inductorNames_;             // as written, in file order
+    std::unordered_map<std::string, int> inductorIndex_;  // lower-case name -> inductor
+    std::vector<PendingCoupling> couplings_;
+    std::vector<Mutual> mutuals_;
+    std::vector<int> mutualLines_;
+    std::vector<std::string> mutualNames_;
+    std::vector<Vccs> vccs_;
+    std::vector<int> vccsLines_;
     std::vector<InputWarning> warnings_;
 };
 

@@ -1,7 +1,7 @@
 # The net as Tcl sees it: the C++ readers (ext/spice_reader.cpp, ext/spef_reader.cpp) hold the
 # elements behind a handle; Tcl keeps a dict of what the command layer and the reports need:
 #   handle name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap
-#   total_r total_c warnings
+#   nind nmut nvccs total_r total_c total_l warnings
 namespace eval ::wovel {}
 
 proc ::wovel::load_kernel {} {
@@ -49,7 +49,8 @@ proc ::wovel::driver_index {net} {
     return [lsearch -exact [dict get $net pins] [dict get $net driver]]
 }
 
-# Elements by node name (ground "0"): {R|C a b value line} ... (small nets only).
+# Elements by node name (ground "0"): {R|C|L a b value line} ..., then {K idxA idxB k line} and
+# {G outP outN ctlP ctlN siemens line} (small nets only; ext/README.md).
 proc ::wovel::net_elements {net} {
     return [::wovelkern::net_elements [dict get $net handle]]
 }

@@ -75,10 +75,10 @@ case sp_no_subckt.sp {} error {sp_no_subckt.sp:3: end of file: no .subckt found}
 case sp_empty.sp {} error {sp_empty.sp:1: end of file: no .subckt found}
 # a subckt without elements
 case sp_no_elements.sp {} error {sp_no_elements.sp:2: net 'n' has no R or C element}
-# an inductor in an RC net
-case unknown_element.sp {} error {unknown_element.sp:4: unknown element 'L1' in subckt 'n': an RC net holds only R and C}
+# a device the readers do not model (a diode)
+case unknown_element.sp {} error {unknown_element.sp:4: unknown element 'D1' in subckt 'n': a net holds only R, C, L, K and G elements}
 # a dot command inside the subckt
-case sp_dot_inside.sp {} error {sp_dot_inside.sp:4: '.param' inside subckt 'n' is not supported: an RC net holds only R and C}
+case sp_dot_inside.sp {} error {sp_dot_inside.sp:4: '.param' inside subckt 'n' is not supported: a net holds only R, C, L, K and G elements}
 # m=2 changes the value: refused rather than ignored
 case sp_m2.sp {} error {sp_m2.sp:4: element 'R2': unsupported parameter 'm=2'}
 # subckt parameters
@@ -127,6 +127,44 @@ case sp_two_subckts.sp {-net other} error {sp_two_subckts.sp:11: end of file: no
 case acc_other_subckt.sp {-net rc} accept {subckt rc pins {a b c} driver a}
 # -driver that is no pin
 case sp_base.sp {-driver zz} error {sp_base.sp:2: -driver 'zz' is not a pin of subckt 'n' (pins: a, b)}
+
+# ==== SPICE inductors, couplings (K) and VCCS (G) ====
+# Reader errors only: the RLC accept decks (tests/cases/rlc/) are read by
+# tests/parse.test, since this branch has no RLC reducer to run them through.
+# L = 0
+case sp_l_zero.sp {} error {sp_l_zero.sp:4: inductor 'L1' has value 0: an inductance must be > 0}
+# L < 0 (its value on a continuation line; the element's line is named, as for R and C)
+case sp_l_neg.sp {} error {sp_l_neg.sp:4: inductor 'L1' has value -1n: an inductance must be > 0}
+# M and m are one node: an inductor from a node to itself
+case sp_l_self.sp {} error {sp_l_self.sp:4: element 'L1' connects node 'M' to itself}
+# L1 a-0, L2 b-0, L3 a-b: ground is a node of the loop; named around the loop from L1, at L3's line
+case sp_l_loop.sp {} error {sp_l_loop.sp:7: inductors L1, L3, L2 form a loop of inductors only (no DC solution: G is singular)}
+# two nodes joined by an inductor, reaching no pin and no ground
+case sp_l_floating.sp {} error {sp_l_floating.sp:6: node 'x' is floating: no resistor or inductor path to a pin or to ground}
+# K names an inductor of another subckt
+case sp_k_missing.sp {} error {sp_k_missing.sp:6: coupling 'K1' names inductor 'L9', which is not in subckt 'n'}
+# K names one inductor twice (before its L line: K is resolved at .ends)
+case sp_k_same.sp {} error {sp_k_same.sp:3: coupling 'K1' names inductor 'L1' twice}
+# a second K on a pair already coupled
+case sp_k_twice.sp {} error {sp_k_twice.sp:7: coupling 'K2' couples 'L2' and 'L1', already coupled by 'K1' (line 6)}
+# K names a resistor
+case sp_k_not_inductor.sp {} error {sp_k_not_inductor.sp:6: coupling 'K1' names 'R2', which is not an inductor}
+# k = 1
+case sp_k_one.sp {} error {sp_k_one.sp:6: coupling 'K1' has k = 1: a coupling coefficient must be below 1 in magnitude}
+# k = -1.2
+case sp_k_big.sp {} error {sp_k_big.sp:6: coupling 'K1' has k = -1.2: a coupling coefficient must be below 1 in magnitude}
+# k that is no number, on a continuation line (named there)
+case sp_k_nan.sp {} error {sp_k_nan.sp:7: element 'K1': not a SPICE number: '0.5x'}
+# k = 0.9, 0.9, -0.9 on three inductors: not positive definite (ngspice says so too); at the last K
+case sp_k_not_pd.sp {} error {sp_k_not_pd.sp:6: mutual couplings of inductors L1, L2, L3 make their inductance matrix not positive definite (each |k| < 1 is not enough)}
+# a VCCS whose output nodes are one node
+case sp_g_self.sp {} error {sp_g_self.sp:6: element 'G1' drives node 'b' against itself: its output nodes are one node}
+# POLY (on a continuation line: named there)
+case sp_g_poly.sp {} error {sp_g_poly.sp:7: element 'G1': only the linear form 'Gname n+ n- nc+ nc- value' is supported, not 'POLY(1)'}
+# VALUE=
+case sp_g_value.sp {} error {sp_g_value.sp:6: element 'G1': only the linear form 'Gname n+ n- nc+ nc- value' is supported, not 'VALUE={V(c)*1m}'}
+# an infinite transconductance
+case sp_g_inf.sp {} error {sp_g_inf.sp:6: element 'G1': not a SPICE number: 'inf'}
 
 # ==== SPEF numbers (IEEE 1481: decimal floats, no suffixes, no hex, finite) ====
 # 20k: no suffix in SPEF
@@ -212,8 +250,6 @@ case spef_end_outside.spef {} error {spef_end_outside.spef:6: *END outside a *D_
 case spef_header_junk.spef {} error {spef_header_junk.spef:6: unexpected 'bogus' in the header}
 # *CAP after *RES
 case spef_cap_after_res.spef {} error {spef_cap_after_res.spef:19: *CAP after *RES}
-# *INDUC
-case spef_induc.spef {} error {spef_induc.spef:19: *INDUC is not supported: Wovel reads RC nets}
 # only an *R_NET: no detailed net
 case spef_rnet.spef {} error {spef_rnet.spef:16: end of file: no *D_NET found}
 # an *R_NET asked for by -net
@@ -245,6 +281,32 @@ case spef_acc_coupling.spef {} accept {pins {d:Y s:A} driver d:Y elmore {s:A 8.4
 # zero-value capacitors (ground and coupling) are legal
 # elmore: s:A = 10*2f + 20*2f = 60 fs
 case spef_acc_zero_cap.spef {} accept {pins {d:Y s:A} driver d:Y elmore {s:A 6e-14}}
+
+# ==== SPEF inductors (*INDUC, *L_UNIT; SPEF has no mutual inductance) ====
+# *INDUC of 0
+case spef_l_zero.spef {} error {spef_l_zero.spef:22: inductor 1 between 'n:1' and 's:A' must be > 0 (got 0)}
+# a triplet reads as its worst: 0.5:0.4:0 is 0
+case spef_induc_triplet_zero.spef {} error {spef_induc_triplet_zero.spef:22: inductor 1 between 'n:1' and 's:A' must be > 0 (got 0.5:0.4:0)}
+# a triplet of two parts
+case spef_induc_triplet_bad.spef {} error {spef_induc_triplet_bad.spef:22: inductance '1:2' is not a number or a triplet a:b:c}
+# an inductor from a node to itself
+case spef_l_self.spef {} error {spef_l_self.spef:23: inductor 1 connects 'n:1' to itself}
+# three *INDUC entries in a triangle: at the one that closes it
+case spef_l_loop.spef {} error {spef_l_loop.spef:24: inductors *INDUC 1, *INDUC 2, *INDUC 3 form a loop of inductors only (no DC solution: G is singular)}
+# two internal nodes on an inductor, reaching no pin: named at the first line of the first
+case spef_l_floating.spef {} error {spef_l_floating.spef:19: node 'n:2' is floating: no resistor or inductor path to a pin or to ground}
+# *INDUC with no *L_UNIT in the header
+case spef_induc_no_lunit.spef {} error {spef_induc_no_lunit.spef:20: *INDUC without *L_UNIT in the header}
+# *RES after *INDUC
+case spef_res_after_induc.spef {} error {spef_res_after_induc.spef:21: *RES after *INDUC}
+# an unknown *L_UNIT
+case spef_lunit_bad.spef {} error {spef_lunit_bad.spef:10: unknown unit 'XH' in *L_UNIT (known: HENRY, MH, UH, NH, PH)}
+# *L_UNIT 1 NH in an RC net
+# elmore: s:A = 10*(1+2)f + 20*2f = 70 fs
+case spef_acc_lunit_nh.spef {} accept {pins {d:Y s:A} driver d:Y elmore {s:A 7e-14}}
+# *L_UNIT 2 PH in an RC net
+# elmore: 70 fs
+case spef_acc_lunit_ph.spef {} accept {pins {d:Y s:A} driver d:Y elmore {s:A 7e-14}}
 
 # ==== SPEF names ====
 # name map with :index suffixes; coupling to the mapped other net grounded

@@ -1,5 +1,5 @@
-* an inductor in an RC net: rejected, naming line 4
+* a device the reader does not model (a diode): rejected, naming line 4
 .subckt n a b
 R1 a b 10
-L1 a b 1n
+D1 a b dmod
 .ends

@@ -1,4 +1,4 @@
-// *INDUC: not an RC net
+// the worst of a triplet is read: 0.5:0.4:0 is an inductor of 0
 *SPEF "IEEE 1481-1998"
 *DESIGN "bad"
 *DIVIDER /
@@ -7,7 +7,7 @@
 *T_UNIT 1 NS
 *C_UNIT 1 FF
 *R_UNIT 1 OHM
-*L_UNIT 1 HENRY
+*L_UNIT 1 NH
 
 *D_NET n 3.0
 *CONN
@@ -16,7 +16,8 @@
 *CAP
 1 n:1 1.0
 2 s:A 2.0
-*INDUC
+*RES
 1 d:Y n:1 10
-2 n:1 s:A 20
+*INDUC
+1 n:1 s:A 0.5:0.4:0
 *END

@@ -1,0 +1,8 @@
+* a coupling coefficient that is no number
+.subckt n a b
+L1 a m 1n
+L2 m b 1n
+R1 m 0 50
+K1 L1 L2
++ 0.5x
+.ends n
