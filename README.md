@@ -28,8 +28,8 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
     bin/wovel reduce --help
 
 ### Formats, numbers and names
-- SPICE (any file that does not start with `*SPEF` and is not named `*.spef`): an RC `.subckt`
-  (R and C only), the one named by -net, else the first; lines outside it (a testbench) are not
+- SPICE (any file that does not start with `*SPEF` and is not named `*.spef`): a `.subckt` of
+  R, C, L, K (mutual inductance) and linear G (VCCS) elements, the one named by -net, else the first; lines outside it (a testbench) are not
   the net. ngspice's rules: names fold case (`N1` and `n1` are one node, `R1` and `r1` one
   element), `0` and `gnd` are ground, `*` starts a comment line, `;` and a word-initial `$` an
   inline comment, `+` continues a line. Numbers: decimal mantissa and exponent, then a scale
@@ -37,14 +37,25 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
   (`010` is ten, `08` is eight) and no hex (`0x10` is an error); a value that overflows or
   underflows a double is an error. An element name used twice in the subckt is an error
   (ngspice refuses it); a second subckt of the same name is a warning and the first is read.
+  `Lname n1 n2 value` (or `l=value`) must be > 0; `Kname Lx Ly k` couples two inductors of the
+  subckt (before or after their L lines), |k| < 1, and every group of coupled inductors must
+  have a positive definite inductance matrix; `Gname n+ n- nc+ nc- value` only in that linear
+  form (no POLY, no VALUE=). Mutual inductance (K) exists only in SPICE.
 - SPEF (IEEE 1481): the *D_NET named by -net, else the first; names are case-sensitive as the
   standard says (`net:1` and `NET:1` are two nodes); the name map, `//` and `/* */` comments,
-  `*C_UNIT` PF/FF, `*R_UNIT` OHM/KOHM, `*T_UNIT` NS/PS, `*L_UNIT` HENRY/MH/UH (a unit of 0 is
-  an error). Numbers are the standard's decimal floats only (no scale suffixes, no hex; `010`
+  `*C_UNIT` PF/FF, `*R_UNIT` OHM/KOHM, `*T_UNIT` NS/PS, `*L_UNIT` HENRY/MH/UH/NH/PH (a unit of
+  0 is an error). Numbers are the standard's decimal floats only (no scale suffixes, no hex; `010`
   is ten); a `best:typical:worst` triplet reads as its worst (sign-off is at the slow corner).
   Coupling capacitance to another net is grounded (OpenSTA does the same at factor 1); within
   the net it stays a capacitor. A `*D_NET` opened before the previous one's `*END` is an error.
-  `*R_NET`, `*D_PNET`, `*R_PNET` and `*INDUC` are not read.
+  `*INDUC` (after `*RES`, lines as in `*RES`) holds inductors between nodes of the net; SPEF has
+  no mutual inductance. `*R_NET`, `*D_PNET` and `*R_PNET` are not read.
+- Inductors, either format: an inductor from a node to itself is an error at its line; a loop
+  made of inductors only (ground is a node of it; no DC solution) is an error at the inductor
+  that closes it, naming the loop. A node must reach the driver or ground through resistors in an RC net; in a net with
+  inductors or VCCS it must reach some pin or ground through resistors and inductors (the quiet
+  line of a coupled bus reaches no driver). This build reads such nets (`net_info`,
+  `net_elements`) but has no RLC reducer: `wovel reduce` refuses them (error RLC).
 - Driver: SPICE, the first subckt pin. SPEF, the one `*I` pin with direction O or `*P` port
   with direction I (a `*P` port with direction O is an output of the design: a load); a net
   with none or several is an error naming them, unless -driver names the pin (`inst:pin` or
@@ -54,7 +65,7 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
   node) is an error at the pin's line.
 - Warnings (stderr as `wovel: warning: FILE:LINE: ...`, counted in the JSON report): a *D_NET
   total capacitance off the sum of its *CAP entries by more than 1 %, two nets or subckts of one
-  name, a *RES or *CAP id used twice, a *RES to a pin missing from *CONN.
+  name, a *RES, *CAP or *INDUC id used twice, a *RES or *INDUC to a pin missing from *CONN.
 - Errors: `FILE:LINE: message` of the user's file (the physical line of a continued value),
   exit status 1. Every option value and output path is checked before anything is read or
   written: OUT must differ from IN and from -report, a folder (or a name ending in `/`) given as

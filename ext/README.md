@@ -9,7 +9,8 @@ Layers (namespace `wovel`, no tcl.h outside `glue.cpp`):
   pin kinds and directions, the driver, warnings) and the readers' interface.
 - `spice_reader.cpp`, `spef_reader.cpp`: one reader per format, one pass over the file held in
   memory; `reader_util.cpp`: FILE:LINE errors, number rules, the node registry (open
-  addressing over the names; SPEF internal nodes `net:N` are indexed by N), the floating check.
+  addressing over the names; SPEF internal nodes `net:N` are indexed by N), the floating check,
+  the inductor checks (loops, positive definite coupling).
 - `treewalk.cpp`: moments of a resistor tree by the O(n) path walk (no matrix, no solver).
 - `reduce.cpp`: the driven system (one sparse factorisation: LDLᵀ with a leaves-first order for
   forests, AMD otherwise, LU when resistors are negative; one refinement step on a residual
@@ -25,14 +26,46 @@ tests, the four lists `nnodes Rlist Clist ports`: nodes `0..nnodes-1`, ground `-
 `Clist` lists of `{i j value}` triples (nested or flat), ohms and farads (may be negative in
 reduced models; a resistor may not be 0), `ports` node indices.
 
+## Readers: inductors, couplings, VCCS
+Every error is `FILE:LINE: message` (id INPUT unless said) and the net is not made.
+- SPICE `Lname n1 n2 value [m=1 tc1=0 tc2=0]`: any value style of R and C (`1.5n`, `2nH`,
+  `300pH`, `1e-9`, `l=4n`); L <= 0 is an error even with `-allow_negative`. An inductor from a
+  node to itself is an error (as for R and C).
+- SPICE `Kname Lx Ly k`: exactly that; the names fold case and are looked up when the subckt's
+  `.ends` is read, so K may come before its inductors. At the K's line: a name that is not an L
+  of the subckt, one inductor named twice, a pair coupled by an earlier K (named with its line),
+  k not a number, |k| >= 1 (k = 0 is read).
+- SPICE `Gname n+ n- nc+ nc- value` (siemens, any sign, finite): POLY, `VALUE=`, `{...}` or
+  any other word is an error at the line holding it; n+ = n- is an error. A node used only by a
+  VCCS is not floating.
+- SPEF: `*L_UNIT <number> HENRY|MH|UH|NH|PH` (another unit: id UNIT). `*INDUC` comes after
+  `*CAP` and `*RES` (`*CAP` or `*RES` after it is an error) and needs `*L_UNIT`; its lines are
+  `id node node value` with *RES's node rules (a node not in *CONN is warned about,
+  `INDUC_PIN_NOT_IN_CONN`), a triplet reads as its worst, the value must be > 0. SPEF has no
+  mutual inductance. `inductorName` is `*INDUC <id>`.
+- Once a net is complete (`checkInductors`): inductors in file order under a union-find with
+  ground as a node; the first one whose ends are already joined closes a loop of inductors only
+  (G singular at DC): the error at its line names the loop, walked in its direction from the
+  earliest inductor (`inductors L1, L3, L2 form a loop ...`, at most ten names). Then per group
+  of inductors linked by K, the inductance matrix (H_ii = L_i, H_ij = k sqrt(L_i L_j)) must be
+  positive definite: LDLᵀ of its unit-diagonal congruence, every pivot > 1e-12; else an error at
+  the group's last K naming its inductors in file order (k = 0.9, 0.9, -0.9 on three fails).
+- Floating check (`checkConnected`, id FLOATING): an RC net as before (every node reaches the
+  driver or ground through resistors). With inductors or VCCS (`Network::hasRlc`): `dcComponents`
+  (resistors and inductors, ground a node) and a component is floating only if it holds no pin,
+  no ground and no VCCS terminal (the quiet line of a coupled bus reaches no driver).
+- The RC kernels (`validateNetwork`: reduce, moments, mna_check, passivity) refuse a net with
+  inductors or VCCS (id RLC) and the tree walk does (id TREE, at the first inductor), so that no
+  RLC net is reduced as if its inductors were absent.
+
 ## Commands
 | command | returns |
 |---|---|
 | `read_spice PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0\|1?` | a net handle; errors `FILE:LINE: ...` (ids INPUT, FLOATING, DRIVER, UNIT). |
 | `read_spef PATH ?-net NAME? ?-driver PIN?` | a net handle, as above. |
 | `spef_nets PATH` | the names of every *D_NET, in file order. |
-| `net_info NET` | dict `name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap total_r total_c warnings` (each warning `{line kind message}`). |
-| `net_elements NET` | `{R\|C nodeA nodeB value line}` per element, ground `0` (small nets). |
+| `net_info NET` | dict `name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap nind nmut nvccs total_r total_c total_l warnings` (each warning `{line kind message}`; `total_l` in henries). |
+| `net_elements NET` | `{R\|C\|L nodeA nodeB value line}` per element (ohms, farads, henries; R, then C, then L, each in file order), then `{K idxA idxB k line}` (idx: 0-based among the L entries), then `{G outP outN ctlP ctlN siemens line}`; ground `0` (small nets). |
 | `net_delete NET` | frees the handle. |
 | `tree_moments NET K rdrive` | per pin `{m0 … mK}` by the tree walk; error TREE (with FILE:LINE) on a loop or a floating capacitor. |
 | `moments NET rdrive K` / `moments nnodes Rlist Clist ports driver rdrive K` | per port `{m0 … mK}` (s^k) of the step transfer from the driver (the net's, or node `driver`) through `rdrive` ohms (0 = ideal source). Elmore = −m1. |
@@ -50,6 +83,7 @@ reduced pin a is physically the node of port b (the input's moments stay at its 
 
 ## Error codes
 `INPUT`, `FLOATING`, `DRIVER`, `UNIT`, `TREE` (readers, tree walk: message `FILE:LINE: ...`),
+`RLC` (an RC kernel given a net with inductors or VCCS),
 `BADARG`, `ZERO_R`, `NOPORTS`, `ORDER` (q < 0, K out of 0..200, automatic order not settled by
 -max_q), `SINGULAR` (no resistor path to the driver or ground, failed factorisation),
 `SIZE`, `TOOBIG` (dense command above its node limit), `NUMBER`, `EIGEN`, `NOMEM`, `INTERNAL`.
