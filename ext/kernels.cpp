@@ -58,12 +58,15 @@ Eigen::VectorXd symmetricEigenvalues(const MatrixXd& a) {
 SpMat conductanceMatrix(const Network& net) { return assemble(net, net.resistors, true); }
 SpMat capacitanceMatrix(const Network& net) { return assemble(net, net.capacitors, false); }
 
-void validateNetwork(const Network& net, bool requirePorts) {
-    if (net.nnodes < 1) throw KernelError("BADARG", concat("nnodes must be >= 1, got ", net.nnodes));
+void rejectRlc(const Network& net) {
     if (net.hasRlc())
         throw KernelError("RLC", concat("the net holds ", net.inductors.size(), " inductors, ", net.mutuals.size(),
                                         " mutual couplings and ", net.vccs.size(),
-                                        " VCCS: the RC kernels cannot take it (no RLC reducer in this build)"));
+                                        " VCCS: this RC kernel cannot take it (rlc.cpp does)"));
+}
+
+void validateNetwork(const Network& net, bool requirePorts) {
+    if (net.nnodes < 1) throw KernelError("BADARG", concat("nnodes must be >= 1, got ", net.nnodes));
     auto checkElements = [&](const std::vector<Element>& list, const char* kind, bool isResistor) {
         for (size_t k = 0; k < list.size(); ++k) {
             const Element& e = list[k];
@@ -93,6 +96,7 @@ void validateNetwork(const Network& net, bool requirePorts) {
 }
 
 MnaCheck mnaCheck(const Network& net) {
+    rejectRlc(net);
     validateNetwork(net, false);
     if (net.nnodes > kMaxDenseNodes)
         throw KernelError("TOOBIG", concat("mna_check uses dense eigenvalues; ", net.nnodes,

@@ -109,7 +109,9 @@ Eigen::SparseMatrix<double> capacitanceMatrix(const Network& net);
 
 // Also refuses a net with inductors or controlled sources (error RLC): the RC kernels would
 // reduce it as if they were absent.
-void validateNetwork(const Network& net, bool requirePorts);
+void validateNetwork(const Network& net, bool requirePorts);  // R, C and ports only
+// The RC-only kernels (reducePrima, portMoments, mnaCheck) refuse a net with L or VCCS (error RLC).
+void rejectRlc(const Network& net);
 
 // Component of every node (index nnodes stands for ground) in the graph of the resistors.
 std::vector<int> resistorComponents(const Network& net);

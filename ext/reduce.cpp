@@ -555,6 +555,7 @@ double relChange(double from, double to) {
 }  // namespace
 
 std::vector<std::vector<double>> portMoments(const Network& net, int driver, double rdrive, int order) {
+    rejectRlc(net);
     validateNetwork(net, true);
     if (driver < 0 || driver >= net.nnodes) throw KernelError("BADARG", concat("driver node ", driver, " out of range"));
     if (!(rdrive >= 0.0) || !std::isfinite(rdrive))
@@ -681,6 +682,7 @@ ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
     if (options.maxQ < 1) throw KernelError("BADARG", concat("-max_q must be >= 1, got ", options.maxQ));
     if (!(options.rdrive >= 0.0) || !std::isfinite(options.rdrive))
         throw KernelError("BADARG", concat("rdrive must be finite and >= 0, got ", options.rdrive));
+    rejectRlc(netIn);
     validateNetwork(netIn, true);
     const int m = static_cast<int>(netIn.ports.size());
     if (options.driver < 0 || options.driver >= m)

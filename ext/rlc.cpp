@@ -58,25 +58,6 @@ void validateRlc(const Network& net) {
     }
 }
 
-// DC components: resistors and inductors join nodes; index nnodes is ground.
-std::vector<int> dcComponents(const Network& net) {
-    const int n = net.nnodes;
-    std::vector<int> parent(static_cast<size_t>(n) + 1);
-    std::iota(parent.begin(), parent.end(), 0);
-    std::function<int(int)> find = [&](int x) {
-        while (parent[static_cast<size_t>(x)] != x) x = parent[static_cast<size_t>(x)] = parent[static_cast<size_t>(parent[static_cast<size_t>(x)])];
-        return x;
-    };
-    auto join = [&](const Element& e) {
-        const int a = find(e.nodeA < 0 ? n : e.nodeA), b = find(e.nodeB < 0 ? n : e.nodeB);
-        if (a != b) parent[static_cast<size_t>(a)] = b;
-    };
-    for (const Element& e : net.resistors) join(e);
-    for (const Element& e : net.inductors) join(e);
-    for (int i = 0; i <= n; ++i) parent[static_cast<size_t>(i)] = find(i);
-    return parent;
-}
-
 // Orthonormal basis of the span of w's columns (each scaled to unit length first: Krylov
 // columns differ by orders of magnitude), directions below tol of the largest dropped.
 MatrixXd orthColumns(const MatrixXd& w, double tol) {
