@@ -1,4 +1,4 @@
-# PRIMA form on every test net: C and G symmetric, G + G^T and C nonnegative definite, for each
+# PRIMA form on every RC tree test net: C and G symmetric, G + G^T and C nonnegative definite, for each
 # net of tests/cases read as SPICE and as SPEF, and the assembly agrees with the O(n) tree walk
 # (which shares no code with it) on Elmore and m2 at every sink, for rdrive 0 and 100 ohm.
 # A wrong stamp sign, a lost element or a swapped node index fails here.
@@ -8,7 +8,12 @@ package require wovel
 package require wovelkern
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
-foreach file [lsort [concat [glob -directory $cases *.sp] [glob -directory $cases *.spef]]] {
+# The RC trees by name, not a glob over tests/cases: the tree walk refuses loops (mesh,
+# mesh_long) and the readers take no L or K yet (coupled2, coupled3, rlc_tree); the nets of
+# issue 6 (ladder included) are checked in gen_nets.test.
+set files {}
+foreach n {asym_tree line tree} { lappend files [file join $cases $n.sp] [file join $cases $n.spef] }
+foreach file [lsort $files] {
     set name [file tail $file]
     test mna-form-$name "PRIMA form of $name" -body {
         set net [::wovel::read_net $file]

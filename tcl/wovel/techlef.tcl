@@ -136,8 +136,9 @@ proc ::wovel::techlef::Layers {path} {
     return $layers
 }
 
-# LAYER -> {rpersq OHM/SQ cpersqdist PF/UM2 edgecap PF/UM width UM pitch UM} for each ROUTING
-# layer, in file order (bottom of the stack first).
+# LAYER -> {rpersq OHM/SQ cpersqdist PF/UM2 edgecap PF/UM width UM pitch UM ?thickness UM?} for
+# each ROUTING layer, in file order (bottom of the stack first). THICKNESS is optional in LEF and
+# only the inductance of a wire needs it, so it is returned when the file gives it.
 proc ::wovel::techlef::read_layers {path} {
     set out [dict create]
     foreach layer [Layers $path] {
@@ -168,6 +169,9 @@ proc ::wovel::techlef::read_layers {path} {
                     # "PITCH x y" (LEF 5.6+) gives both directions; the first is the preferred one.
                     dict set d pitch [Number $path $sl [lindex $words 1] "LAYER $name PITCH"]
                 }
+                THICKNESS {
+                    dict set d thickness [Number $path $sl [lindex $words 1] "LAYER $name THICKNESS"]
+                }
             }
         }
         foreach key {rpersq cpersqdist edgecap width pitch} {
@@ -180,6 +184,12 @@ proc ::wovel::techlef::read_layers {path} {
         }
         dict set out $name [dict create rpersq [dict get $d rpersq] cpersqdist [dict get $d cpersqdist] \
             edgecap [dict get $d edgecap] width [dict get $d width] pitch [dict get $d pitch]]
+        if {[dict exists $d thickness]} {
+            if {[dict get $d thickness] <= 0} {
+                Error $path $line "ROUTING LAYER $name has THICKNESS [dict get $d thickness]"
+            }
+            dict set out $name thickness [dict get $d thickness]
+        }
     }
     if {[dict size $out] == 0} {
         Error $path 1 "no ROUTING layer"

@@ -138,8 +138,36 @@ min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error
 - `bench/run.tcl`: `make bench`. `tests/fixtures/gcd/`: the routed gcd SPEF and its script.
 - `decks/stage.sp.tmpl`: the transistor-level stage bench. `sta/wire_delays.tcl`: the sta script.
 - `tests/`: tcltest files run by `tests/all.tcl`; `tests/cases/` nets the project writes
-  (`tree`, `line` generated from the corner's tech LEF by `tclsh tests/cases/generate.tcl`;
+  (`tree`, `line`, `ladder`, `mesh`, `mesh_long`, `coupled2`, `coupled3`, `rlc_tree`, each as
+  `.sp` and `.spef`, generated from the corner's tech LEF and OpenRCX rules by
+  `tclsh tests/cases/generate.tcl tests/cases` or `make cases`; see "Test nets" below;
   `bad/` the malformed and awkward inputs with their expectations in `bad/cases.tcl`),
   `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere.
 - Test-only hooks: `reduce_net -fault_max_blocks N` and `-fault_swap_ports {a b}` (the planted
   faults of tests/faults.test); the command line has neither.
+
+## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
+
+Drawn on minimum-width sky130 metal of the ss_n40C_1v44 RC pair: R from the max tech LEF's
+RPERSQ, ground C from its CPERSQDIST and EDGECAPACITANCE, coupling C per um from
+rules.openrcx.sky130A.max.calibre ("Metal 6 OVER 0" for met5), inductance from the tech LEF's
+WIDTH, THICKNESS and PITCH by Ruehli's (1972) partial self inductance of a bar and Grover's mutual
+of parallel filaments. Each file's header gives its numbers (nodes, totals, Elmore delays, L, k).
+
+| net | what | pins |
+|---|---|---|
+| tree, line | RC tree with three sinks; 3 mm met1 line | drv_Y s1_A .. |
+| ladder | uniform met2 RC ladder, 600 sections | drv_Y s1_A |
+| mesh | 25 x 6 met1/met2 mesh (loops), three sinks >= 20 % apart in Elmore | drv_Y s1_A s2_A s3_A |
+| mesh_long | 100 x 4 mesh, 1496 nodes, one far sink | drv_Y s1_A |
+| coupled2, coupled3 | 2 / 3 coupled met5 lines of 1.5 mm, 100 R-L sections each, K between facing sections | drv_Y drv2_Y (drv3_Y) s1_A s2_A (s3_A) |
+| rlc_tree | met5 R-L trunk into two RC met4 branches, three sinks | drv_Y s1_A s2_A s3_A |
+
+- A bus is one subckt and one SPEF `*D_NET` (all line ends in `*CONN`, each line's driver an O
+  pin): Wovel reduces it as one multiport. A reader that takes the bus from SPEF must be told
+  the driver (`-driver drv:Y`): the other lines' drivers are O pins too.
+- SPEF has no mutual inductance: the SPEF copies carry `*INDUC` self inductances only; the K
+  couplings are in the SPICE copies alone.
+- OpenSTA reads every SPEF with no warning but drops `*INDUC`, so it sees the RLC nets cut after
+  the first resistor of each line (report_parasitic_annotation: partially annotated drivers):
+  sta is no reference on those nets; ngspice (the SPICE copies) is.
