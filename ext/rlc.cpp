@@ -419,8 +419,22 @@ void realizeSplit(const Projected& p, int m, RlcModel& out) {
     }
     nh = t.transpose() * nh * t;
     qh = t.transpose() * qh * t;
-    // Free interior nodes: Q-orthonormal, N diagonal, scaled to the pins' largest capacitance.
+    // Free interior nodes: first their resistive coupling to the terminals (pins and inductor
+    // nodes) is removed by the harmonic extension (PACT's first congruence: the terminal block
+    // becomes its Kron reduction), then they are made Q-orthonormal with N diagonal, scaled to
+    // the pins' largest capacitance. Each step is a congruence: the transfer function stays.
     const int f = u - w, f0 = m + w;
+    if (f > 0) {
+        Eigen::LLT<MatrixXd> nllt(0.5 * (nh.bottomRightCorner(f, f) + nh.bottomRightCorner(f, f).transpose()));
+        if (nllt.info() == Eigen::Success) {
+            MatrixXd t3 = MatrixXd::Identity(r, r);
+            t3.bottomLeftCorner(f, f0) = -nllt.solve(nh.bottomLeftCorner(f, f0));
+            nh = t3.transpose() * nh * t3;
+            qh = t3.transpose() * qh * t3;
+            nh.bottomLeftCorner(f, f0).setZero();
+            nh.topRightCorner(f0, f).setZero();
+        }
+    }
     if (f > 0) {
         const MatrixXd qzz = qh.bottomRightCorner(f, f), nzz = nh.bottomRightCorner(f, f);
         Eigen::LLT<MatrixXd> llt(0.5 * (qzz + qzz.transpose()));
@@ -797,7 +811,7 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
     }
     std::vector<int> heldNodes;
     for (int h : opt.held) heldNodes.push_back(net.ports[static_cast<size_t>(h)]);
-    out.originalMoments = mnaPortMoments(net, net.ports[static_cast<size_t>(opt.driver)], opt.rdrive, heldNodes, out.claimed - 1);
+    out.originalMoments = mnaPortMoments(net, net.ports[static_cast<size_t>(opt.driver)], opt.rdrive, heldNodes, std::max(out.claimed - 1, 1));
     return out;
 }
 

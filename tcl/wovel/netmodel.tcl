@@ -57,9 +57,11 @@ proc ::wovel::net_elements {net} {
 
 # Moments m0..mK from an ideal step at the driver (behind rdrive) to every pin, by the MNA
 # kernel: dict pin -> {m0 .. mK}, in s^k.
-proc ::wovel::net_moments {net K rdrive} {
+# HELD: port indices held at 0 V (quiet lines; the reduction's `held`).
+proc ::wovel::net_moments {net K rdrive {held {}}} {
     set out [dict create]
-    foreach p [dict get $net pins] m [::wovelkern::moments [dict get $net handle] $rdrive $K] { dict set out $p $m }
+    set hold [expr {[llength $held] ? [list -hold $held] : {}}]
+    foreach p [dict get $net pins] m [::wovelkern::moments [dict get $net handle] $rdrive $K {*}$hold] { dict set out $p $m }
     return $out
 }
 

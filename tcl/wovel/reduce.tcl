@@ -87,8 +87,8 @@ proc ::wovel::same_file {a b} {
 proc ::wovel::reduce_net {net args} {
     variable default_tol
     variable max_q
-    set opts [dict merge [dict create -order "" -tol $default_tol -rdrive 0.0 -fault_max_blocks 0 \
-        -fault_swap_ports {}] $args]
+    set opts [dict merge [dict create -order "" -tol $default_tol -rdrive 0.0 -method "" -fault_max_blocks 0 \
+        -fault_swap_ports {} -fault_no_augment 0] $args]
     set m [llength [dict get $net pins]]
     set kopts [list -rdrive [dict get $opts -rdrive] -max_q $max_q -tol [dict get $opts -tol]]
     if {[dict get $opts -order] ne ""} {
@@ -104,10 +104,18 @@ proc ::wovel::reduce_net {net args} {
     }
     if {[dict get $opts -fault_max_blocks] > 0} { lappend kopts -max_blocks [dict get $opts -fault_max_blocks] }
     if {[llength [dict get $opts -fault_swap_ports]]} { lappend kopts -swap_ports [dict get $opts -fault_swap_ports] }
+    if {[dict get $opts -fault_no_augment]} { lappend kopts -no_augment 1 }
+    # Default method: the split congruence on a net with inductors, PRIMA otherwise (on an RC
+    # net the two are the same congruence).
+    set method [dict get $opts -method]
+    if {$method eq ""} { set method [expr {[dict get $net nind] > 0 ? "sct" : "prima"}] }
+    lappend kopts -method $method
     set red [::wovelkern::reduce [dict get $net handle] {*}$kopts]
     dict set red order [expr {[dict get $red automatic] ? [dict get $red q] * $m : [dict get $opts -order]}]
     dict set red tol [dict get $opts -tol]
-    dict set red claimed_moments [expr {2 * [dict get $red q]}]
+    # What the method claims at s0 = 0 (reduction-math.md): 2q moments for PRIMA on RC and for
+    # SCT, q for PRIMA on an RLC net.
+    dict set red claimed_moments [dict get $red claimed]
     return $red
 }
 
@@ -169,9 +177,9 @@ proc ::wovel::reduced_spice_text {net red} {
     set G [dict get $red G]
     set C [dict get $red C]
     set lines {}
-    lappend lines "* Reduced by Wovel (block Arnoldi, PRIMA at s0 = 0, port-preserving congruence)."
+    lappend lines "* Reduced by Wovel (block Arnoldi at s0 = 0, port-preserving congruence)."
     lappend lines "* source: [file tail [dict get $net file]] net [dict get $net name] ([dict get $net format]), driver [dict get $net driver]"
-    lappend lines "* order [dict get $red order] ([expr {[dict get $red automatic] ? "chosen" : "given"}]), ports [dict get $red ports], q [dict get $red q], reduced nodes $r, claims m0..m[expr {[dict get $red claimed_moments] - 1}]"
+    lappend lines "* method [dict get $red method], order [dict get $red order] ([expr {[dict get $red automatic] ? "chosen" : "given"}]), ports [dict get $red ports], q [dict get $red q], reduced nodes $r, claims m0..m[expr {[dict get $red claimed_moments] - 1}]"
     lappend lines "* Negative R and C are part of the model; it is passive as a whole (see the report)."
     lappend lines ".subckt [spice_safe_name [dict get $net name]] [join $pins]"
     set nr 0
@@ -200,8 +208,20 @@ proc ::wovel::reduced_spice_text {net red} {
             lappend lines [format "C%d %s 0 %.17g" [incr nc] [lindex $names $i] $csum]
         }
     }
+    # SCT: each reduced current is an inductor from its own node to ground (Ê = [0; I; 0]).
+    set nl 0
+    foreach ind [dict get $red inductors] {
+        lassign $ind node henries
+        lappend lines [format "L%d %s 0 %.17g" [incr nl] [lindex $names $node] $henries]
+    }
+    # PRIMA on an RLC net: the skew part of Ĝ, current S_ij v_j leaving node i.
+    set ng 0
+    foreach g [dict get $red vccs] {
+        lassign $g i j siemens
+        lappend lines [format "G%d %s 0 %s 0 %.17g" [incr ng] [lindex $names $i] [lindex $names $j] $siemens]
+    }
     lappend lines ".ends [spice_safe_name [dict get $net name]]"
-    return [list "[join $lines \n]\n" [expr {$nr + $nc}]]
+    return [list "[join $lines \n]\n" [expr {$nr + $nc + $nl + $ng}]]
 }
 
 # The input net unchanged, as a .subckt with the same name and pins (internal nodes renamed).
@@ -215,14 +235,31 @@ proc ::wovel::kept_spice_text {net} {
     lappend lines "* Kept by Wovel: a reduced model would not have fewer nodes and fewer elements."
     lappend lines "* source: [file tail [dict get $net file]] net [dict get $net name] ([dict get $net format]), driver [dict get $net driver]"
     lappend lines ".subckt [spice_safe_name [dict get $net name]] [join $pins]"
-    set count [dict create R 0 C 0]
+    set count [dict create R 0 C 0 L 0 K 0 G 0]
     foreach e [net_elements $net] {
-        lassign $e kind a b value
-        foreach n [list $a $b] {
-            if {![dict exists $map $n]} { dict set map $n $prefix[incr k] }
+        set kind [lindex $e 0]
+        switch -- $kind {
+            K {
+                # Inductors are renamed L1, L2, ... in their order: K names them by index.
+                lassign $e kind ia ib kval
+                lappend lines [format "K%d L%d L%d %.17g" [dict incr count K] [expr {$ia + 1}] [expr {$ib + 1}] $kval]
+                continue
+            }
+            G {
+                lassign $e kind a b c d value
+                set nodes [list $a $b $c $d]
+            }
+            default {
+                lassign $e kind a b value
+                set nodes [list $a $b]
+            }
         }
-        dict incr count $kind
-        lappend lines [format "%s%d %s %s %.17g" $kind [dict get $count $kind] [dict get $map $a] [dict get $map $b] $value]
+        set mapped {}
+        foreach n $nodes {
+            if {![dict exists $map $n]} { dict set map $n $prefix[incr k] }
+            lappend mapped [dict get $map $n]
+        }
+        lappend lines [format "%s%d %s %.17g" $kind [dict incr count $kind] [join $mapped] $value]
     }
     lappend lines ".ends [spice_safe_name [dict get $net name]]"
     return "[join $lines \n]\n"
@@ -237,22 +274,30 @@ proc ::wovel::rel_err {ref val} {
 # factorisation) and of the written deck, relative errors, the step metrics behind the order
 # choice, and passivity numbers of the written deck.
 proc ::wovel::reduction_report {net red back rdrive {status reduced} {sizes {}}} {
+    # m1..mK are the claimed moments past m0 (the gate's list); Elmore needs m1 even when PRIMA on
+    # an RLC net at q = 1 claims m0 only.
     set K [expr {[dict get $red claimed_moments] - 1}]
+    set Kc [expr {max($K, 1)}]
     set mo [dict create]
     foreach p [dict get $net pins] m [dict get $red moments] { dict set mo $p $m }
-    set mr [net_moments $back $K $rdrive]
+    # Quiet lines are held at 0 V at their first pin on the written deck as on the input.
+    set held [dict get $red held]
+    set mr [net_moments $back $Kc $rdrive $held]
+    set heldPins [lmap h $held {lindex [dict get $net pins] $h}]
     set sinks {}
-    set i 0
-    foreach p [dict get $net pins] delay [dict get $red delay] slew [dict get $red slew] {
-        if {$p eq [dict get $net driver]} continue
-        set a [lrange [dict get $mo $p] 1 $K]
-        set b [lrange [dict get $mr [lindex [dict get $back pins] [lsearch -exact [dict get $net pins] $p]]] 1 $K]
-        set ea [expr {-[lindex $a 0]}]
-        set eb [expr {-[lindex $b 0]}]
+    set peaks [expr {[dict exists $red peak] ? [dict get $red peak] : [lrepeat [llength [dict get $net pins]] 0.0]}]
+    foreach p [dict get $net pins] delay [dict get $red delay] slew [dict get $red slew] peak $peaks {
+        if {$p eq [dict get $net driver] || $p in $heldPins} continue
+        set ma [dict get $mo $p]
+        set mb [dict get $mr [lindex [dict get $back pins] [lsearch -exact [dict get $net pins] $p]]]
+        set a [lrange $ma 1 $K]
+        set b [lrange $mb 1 $K]
+        set ea [expr {-[lindex $ma 1]}]
+        set eb [expr {-[lindex $mb 1]}]
         lappend sinks [dict create pin $p \
             elmore [dict create original $ea reduced $eb rel_err [rel_err $ea $eb]] \
             moments [dict create original $a reduced $b rel_err [lmap x $a y $b {rel_err $x $y}]] \
-            step [dict create delay $delay slew $slew]]
+            step [dict create delay $delay slew $slew peak $peak]]
     }
     set passivity [dict create]
     # The check is dense; a kept net too large for it is the input itself, every R and C
@@ -261,20 +306,50 @@ proc ::wovel::reduction_report {net red back rdrive {status reduced} {sizes {}}}
         if {$status ne "kept" || [dict get $opts -errorcode] ne {WOVELKERN TOOBIG}} {
             return -options $opts $pas
         }
-        foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} { dict set passivity $k "" }
+        foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig reciprocity} { dict set passivity $k "" }
         dict set passivity by_construction 1
     } else {
         foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig} {
             dict set passivity $k [dict get $pas $k]
         }
+        # Reciprocity of the written deck: max|Y - Y^T| / max|Y| at 0.1, 1 and 10 over the
+        # largest Elmore delay (the voltage-driven Y exists also for nets with no DC path to ground).
+        set tmax 0.0
+        foreach sk $sinks { set tmax [expr {max($tmax, abs([dict get $sk elmore original]))}] }
+        if {$tmax > 0} {
+            set worst 0.0
+            set omegas [lmap f {0.1 1.0 10.0} {expr {$f / $tmax}}]
+            foreach w $omegas {
+                set worst [expr {max($worst, [reciprocity_residual [::wovelkern::port_admittance [dict get $back handle] $w]])}]
+            }
+            dict set passivity reciprocity $worst
+        } else {
+            dict set passivity reciprocity 0.0
+        }
     }
     set warnings [lmap w [dict get $net warnings] {dict merge [dict create file [dict get $net file]] $w}]
     return [dict create net [dict get $net name] driver [dict get $net driver] \
-        ports [dict get $net pins] status $status sizes $sizes order [dict get $red order] q [dict get $red q] \
+        ports [dict get $net pins] held $heldPins method [dict get $red method] status $status sizes $sizes order [dict get $red order] q [dict get $red q] \
         order_choice [dict create mode [expr {[dict get $red automatic] ? "automatic" : "given"}] \
             tol [dict get $red tol] last_change [dict get $red last_change] steps [dict get $red steps]] \
         basis [dict get $red basis] reduced_size [dict get $red size] rdrive $rdrive \
         claimed_moments [dict get $red claimed_moments] sinks $sinks passivity $passivity warnings $warnings]
+}
+
+# max |Y - Y^T| / max |Y| of {Re Im} from ::wovelkern::port_admittance.
+proc ::wovel::reciprocity_residual {y} {
+    lassign $y re im
+    set n [llength $re]
+    set big 0.0
+    set asym 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} {
+            set a [lindex $re $i $j]; set b [lindex $im $i $j]
+            set big [expr {max($big, hypot($a, $b))}]
+            set asym [expr {max($asym, hypot($a - [lindex $re $j $i], $b - [lindex $im $j $i]))}]
+        }
+    }
+    return [expr {$big > 0 ? $asym / $big : 0.0}]
 }
 
 proc ::wovel::json_number {x} {
@@ -301,7 +376,8 @@ proc ::wovel::report_json {rep} {
                 original [::json::write array {*}[lmap x [dict get $mm original] {$N $x}]] \
                 reduced [::json::write array {*}[lmap x [dict get $mm reduced] {$N $x}]] \
                 rel_err [::json::write array {*}[lmap x [dict get $mm rel_err] {$N $x}]]] \
-            step [::json::write object delay [$N [dict get $sk step delay]] slew [$N [dict get $sk step slew]]]]
+            step [::json::write object delay [$N [dict get $sk step delay]] slew [$N [dict get $sk step slew]] \
+                peak [$N [dict get $sk step peak]]]]
     }
     set p [dict get $rep passivity]
     set pas {}
@@ -320,6 +396,7 @@ proc ::wovel::report_json {rep} {
     return "[::json::write object \
         net [$S [dict get $rep net]] driver [$S [dict get $rep driver]] \
         ports [::json::write array {*}[lmap x [dict get $rep ports] {$S $x}]] \
+        held [::json::write array {*}[lmap x [dict get $rep held] {$S $x}]] method [$S [dict get $rep method]] \
         status [$S [dict get $rep status]] sizes [::json::write object {*}$sizes] \
         order [$N [dict get $rep order]] q [$N [dict get $rep q]] \
         order_choice [::json::write object mode [$S [dict get $oc mode]] tol [$N [dict get $oc tol]] \
@@ -333,9 +410,10 @@ proc ::wovel::report_json {rep} {
 # The stdout summary: formatted numbers only, so that it can serve as a golden report.
 proc ::wovel::report_text {rep} {
     set out {}
-    lappend out [format "net %s  driver %s  ports %d  order %d  q %d  reduced nodes %d  claimed m0..m%d  rdrive %g ohm" \
-        [dict get $rep net] [dict get $rep driver] [llength [dict get $rep ports]] [dict get $rep order] \
+    lappend out [format "net %s  driver %s  ports %d  method %s  order %d  q %d  reduced nodes %d  claimed m0..m%d  rdrive %g ohm" \
+        [dict get $rep net] [dict get $rep driver] [llength [dict get $rep ports]] [dict get $rep method] [dict get $rep order] \
         [dict get $rep q] [dict get $rep reduced_size] [expr {[dict get $rep claimed_moments] - 1}] [dict get $rep rdrive]]
+    if {[llength [dict get $rep held]]} { lappend out "held at 0 V (quiet lines, their drivers at rest): [join [dict get $rep held] {, }]" }
     set sz [dict get $rep sizes]
     lappend out [format "%s: input %d nodes %d elements, written %d nodes %d elements" [dict get $rep status] \
         [dict get $sz input_nodes] [dict get $sz input_elements] [dict get $sz output_nodes] [dict get $sz output_elements]]
@@ -364,9 +442,9 @@ proc ::wovel::report_text {rep} {
     if {[dict exists $p by_construction]} {
         lappend out "passivity: the input net unchanged, every R and C positive (passive by construction)"
     } else {
-        lappend out [format "passivity: re_y_ratio %.2e at %.3e rad/s (lambda_min %.2e S), crossings %d, band_ratio %.2e, min eig(G+G') %.2e, min eig(C) %.2e" \
+        lappend out [format "passivity: re_y_ratio %.2e at %.3e rad/s (lambda_min %.2e S), crossings %d, band_ratio %.2e, min eig(G+G') %.2e, min eig(C) %.2e, reciprocity %.2e" \
             [dict get $p re_y_ratio] [dict get $p re_y_omega] [dict get $p re_y_lambda_min] [dict get $p crossings] \
-            [dict get $p band_ratio] [dict get $p g_sym_min_eig] [dict get $p c_min_eig]]
+            [dict get $p band_ratio] [dict get $p g_sym_min_eig] [dict get $p c_min_eig] [dict get $p reciprocity]]
     }
     if {[llength [dict get $rep warnings]]} { lappend out "warnings: [llength [dict get $rep warnings]] (see stderr and the JSON report)" }
     return "[join $out \n]\n"
@@ -397,7 +475,7 @@ proc ::wovel::reduce_file {in args} {
 
 # Option values and output paths of reduce_file, all checked before anything is read.
 proc ::wovel::check_reduce_options {in argl} {
-    set opts [dict create -order "" -tol "" -net "" -driver "" -rdrive 0 -out "" -report ""]
+    set opts [dict create -order "" -tol "" -net "" -driver "" -rdrive 0 -method "" -out "" -report ""]
     if {[llength $argl] % 2} { usage_error "options come in pairs: '[join $argl]'" }
     foreach {k v} $argl {
         if {![dict exists $opts $k]} { usage_error "unknown option '$k' (known: [join [dict keys $opts] {, }])" }
@@ -409,8 +487,14 @@ proc ::wovel::check_reduce_options {in argl} {
     }
     if {[dict get $opts -tol] ne ""} { dict set opts -tol [parse_tol [dict get $opts -tol]] } else { dict unset opts -tol }
     dict set opts -rdrive [parse_rdrive [dict get $opts -rdrive]]
+    if {[dict get $opts -method] ni {"" sct prima}} { usage_error "-method must be sct or prima, got '[dict get $opts -method]'" }
     check_paths $in [dict get $opts -out] [dict get $opts -report]
     return $opts
+}
+
+# Elements of an input as written: R, C, L, K and G lines.
+proc ::wovel::input_elements {net} {
+    return [expr {[dict get $net nres] + [dict get $net ncap] + [dict get $net nind] + [dict get $net nmut] + [dict get $net nvccs]}]
 }
 
 # reduce_and_write NET -out OUT.sp ?-order N? ?-tol T? ?-rdrive OHMS? ?-report OUT.json?
@@ -419,16 +503,18 @@ proc ::wovel::check_reduce_options {in argl} {
 # for the planted-fault tests only (the command line refuses them). OUT and the report are written through temporary files and renamed only once
 # everything has been computed and the deck reads back with the input's name and pins.
 proc ::wovel::reduce_and_write {net args} {
-    set opts [dict merge {-order "" -out "" -rdrive 0 -report "" -fault_max_blocks 0 -fault_swap_ports {}} $args]
+    set opts [dict merge {-order "" -out "" -rdrive 0 -report "" -method "" -fault_max_blocks 0 -fault_swap_ports {}
+        -fault_no_augment 0} $args]
     if {[dict get $opts -out] eq ""} { usage_error "-out is required" }
     set rd [expr {double([dict get $opts -rdrive])}]
-    set ropts [list -order [dict get $opts -order] -rdrive $rd -fault_max_blocks [dict get $opts -fault_max_blocks] \
-        -fault_swap_ports [dict get $opts -fault_swap_ports]]
+    set ropts [list -order [dict get $opts -order] -rdrive $rd -method [dict get $opts -method] \
+        -fault_max_blocks [dict get $opts -fault_max_blocks] \
+        -fault_swap_ports [dict get $opts -fault_swap_ports] -fault_no_augment [dict get $opts -fault_no_augment]]
     if {[dict exists $opts -tol]} { lappend ropts -tol [dict get $opts -tol] }
     set red [reduce_net $net {*}$ropts]
     lassign [reduced_spice_text $net $red] text elements
     set sizes [dict create input_nodes [dict get $net nnodes] \
-        input_elements [expr {[dict get $net nres] + [dict get $net ncap]}] \
+        input_elements [input_elements $net] \
         output_nodes [dict get $red size] output_elements $elements]
     set status reduced
     if {[dict get $red size] >= [dict get $net nnodes] || $elements >= [dict get $sizes input_elements]} {
