@@ -27,9 +27,9 @@ demo: ext
 check: ext
 	tclsh tests/all.tcl
 
-# The whole sign-off on the test nets, report in out/spine-report.md.
+# The whole sign-off on the test nets, reports in out/spine-report.md and out/rlc.md.
 signoff: ext
-	bin/wovel signoff -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md
+	bin/wovel signoff -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md -rlc_report out/rlc.md
 
 # Performance bench: large generated nets (SPEF in runs/bench), wovel reduce against OpenSTA arnoldi,
 # wall time and peak memory one process at a time; table in reports/bench.md. Options of

@@ -15,6 +15,9 @@
 *   by the derate (the Tcl side divides, giving Liberty transition units).
 *   end_<node>_<edge>: node voltage when the next edge starts (or at the stop time); the Tcl
 *   side requires it within 1 % of the rail, so an edge that has not settled is a failed run.
+*   pk_<node>_<edge>: a switching sink's extreme over the edge (MAX rising, MIN falling): the
+*   overshoot past the rail. hi_/lo_<node>_<edge>: MAX and MIN of a quiet line's far end while
+*   the switching sinks make that edge: its peak noise from rest.
 * Time-step cap (the .tran max step): accuracy is set by the cap, not by reltol; with
 *   error control alone (1 ns cap) delay moved 1.6 % and slew up to 10 %. Rule: @TMAX_RULE@
 * Nodes: @NODE_MAP@
@@ -26,6 +29,7 @@
 Vdd vpwr 0 @VDD@
 Vin in 0 PWL(@PWL@)
 @DRIVER@
+@QUIET@
 Xnet @NET_NODES@ @SUBCKT@
 @RECEIVERS@
 

@@ -40,7 +40,14 @@ proc ::wovel_sta::main {} {
     puts -nonewline $ann
     set drv [dict get $p driver]
     if {[regexp -line "^\\s+[regsub -all {\W} $drv {\\&}]\\s*$" $ann]} {
-        fail "net driven by $drv is not (fully) annotated from [dict get $p spef]"
+        # A SPEF with *INDUC: sta drops the inductors and so sees each line cut after its first
+        # resistor. The caller allows it only there and reports the numbers as sta's, not as a
+        # reference.
+        if {[dict exists $p allow_partial] && [dict get $p allow_partial]} {
+            puts "wovel partial annotation accepted for $drv"
+        } else {
+            fail "net driven by $drv is not (fully) annotated from [dict get $p spef]"
+        }
     }
 
     # Properties print six decimals in command units; ps keeps sub-ps wire delays precise.

@@ -3,7 +3,8 @@
 # hdll stage runs give plausible, distinct delays and slews, that its measurement code and ramp
 # convention reproduce an analytic RC response within 1 %, and that a failed or unsettled
 # measurement or a broken net file is an error naming the deck and the measurement, never a
-# number. It fails by a wrong header value, a wrong cell netlist (e.g. CDL stress parameters
+# number; that a bus's quiet lines are held at rest with noise measured at their far ends and
+# that overshoot reproduces an analytic R-L-C response within 1 %. It fails by a wrong header value, a wrong cell netlist (e.g. CDL stress parameters
 # kept), a measurement off its analytic value, or a bad run that returns a result.
 # Kit tests need $PDK_ROOT with the sky130 files and ngspice on PATH; without them the file
 # prints "nokit: <reason>" and skips them (constraint kit).
@@ -338,6 +339,84 @@ test bench-e.2 {all jobs run before the error; the good job's deck ran too} -con
     list $rc [string match "1 of 2 bench run(s) failed*" $msg] \
         [file exists [file join $::tmp run_brk2 decks j0002_good2.log]]
 } -result {1 1 1}
+
+# ---- (f) buses and inductance: quiet lines, noise, overshoot --------------------------------
+# Guards the quiet-line bench (a bus's other drivers held at rest by an inv_2 with its input
+# tied high, the peak noise at their far ends) and the overshoot measurement. Fails if the
+# overshoot of an underdamped series R-L-C behind an ideal ramp is more than 1 % off its
+# analytic value, if a quiet far end gets a delay or no noise, if a switching sink gets noise,
+# or if a job with bad quiet pins returns a result instead of an error.
+set ::rlc1 [write_net rlc1 {
+.subckt rlc1 drv snk
+R1 drv m 100
+L1 m snk 100n
+C1 snk 0 1p
+.ends rlc1}]
+set ::bus2 [write_net bus2 {
+.subckt bus2 a b sa sb
+R1 a sa 2k
+C1 sa 0 50f
+R2 b sb 2k
+C2 sb 0 50f
+Cc sa sb 50f
+.ends bus2}]
+
+# Unit-step response of R-L-C (a = R/2L, w = damped frequency) integrated from 0 to t, so that
+# a 0..1 ramp of length T gives y(t) = (S(t) - S(t - T)) / T.
+proc rlc_S {t a w} {
+    if {$t <= 0} { return 0.0 }
+    set F [expr {exp(-$a * $t) * (-2 * $a * cos($w * $t) + ($w - $a * $a / $w) * sin($w * $t)) / ($a * $a + $w * $w)}]
+    set F0 [expr {-2 * $a / ($a * $a + $w * $w)}]
+    return [expr {$t - ($F - $F0)}]
+}
+
+test bench-f.1 {ideal ramp into R-L-C: the overshoot matches the analytic ramp response to 1 %, both edges} -constraints kit -body {
+    set r [lindex [::wovel::bench::run_stages [list [job hd $::rlc1 rlc1 {drv snk} 0.05 12 rlc_hd driver ideal receiver none]] \
+        -workers 1 -rundir [file join $::tmp run_rlc]] 0]
+    set a [expr {100 / (2 * 100e-9)}]
+    set w [expr {sqrt(1 / (100e-9 * 1e-12) - $a * $a)}]
+    set T [dict get $r ramp rise]
+    set peak 0.0
+    for {set k 0} {$k < 20000} {incr k} {
+        set t [expr {$T + $k * 0.5e-12}]
+        set peak [expr {max($peak, ([rlc_S $t $a $w] - [rlc_S [expr {$t - $T}] $a $w]) / $T)}]
+    }
+    set want [expr {1.44 * ($peak - 1)}]
+    set bad {}
+    foreach e {rise fall} {
+        set c [within [dict get $r sinks snk $e overshoot] $want 0.01]
+        if {$c ne "ok"} { lappend bad "$e $c" }
+    }
+    list [expr {$want > 0.5}] $bad [dict get $r noise]
+} -result {1 {} {}}
+
+test bench-f.2 {bus: the quiet line is held, its far end gives noise and no delay; the driven far end gives delay} -constraints kit -body {
+    set r [lindex [::wovel::bench::run_stages [list [job hd $::bus2 bus2 {a b sa sb} 0.05 10 bus_hd quiet b quiet_sinks sb]] \
+        -workers 1 -rundir [file join $::tmp run_bus]] 0]
+    set f [open [dict get $r deck]]; set deck [read $f]; close $f
+    set out [list [dict keys [dict get $r sinks]] [dict keys [dict get $r wire]] [dict keys [dict get $r noise]]]
+    foreach e {rise fall} {
+        set n [dict get $r noise sb $e]
+        lappend out [expr {$n > 0.01 && $n < 0.72}]
+    }
+    lappend out [regexp -line {^Xq1 qtie .* q1 sky130_fd_sc_hd__inv_2$} $deck] [regexp -line {^Vqtie qtie 0 1.44$} $deck] \
+        [regexp -line {^Xnet drv q1 s2 s3 bus2$} $deck]
+} -result {sa sa sb 1 1 1 1 1}
+
+test bench-f.3 {bad quiet pins are errors naming the job, never a result} -constraints kit -body {
+    set out {}
+    foreach {extra pat} {
+        {quiet x} {*quiet pin 'x' is not a non-driver pin*}
+        {quiet b quiet_sinks {sa sb}} {*no switching sink is left*}
+        {quiet b quiet_sinks b} {*both a quiet line's driver and its sink*}
+        {quiet b driver ideal} {*quiet lines need a driver cell*}
+    } {
+        set rc [catch {::wovel::bench::run_stages [list [job hd $::bus2 bus2 {a b sa sb} 0.05 10 badq {*}$extra]] \
+            -workers 1 -rundir [file join $::tmp run_badq]} msg]
+        lappend out $rc [string match $pat $msg]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
 
 # ---- pool ---------------------------------------------------------------------------------
 test bench-pool.1 {pool: results in order, exit codes, at most N at once, per-worker cwd} -constraints shell -body {

@@ -6,6 +6,13 @@
 #                             by the transistor-level delay of exactly those two sinks
 #   order_cut_to_one_block    line, Arnoldi stopped after one block while the claim stays q = 4:
 #                             caught by m2, m3 and by the far-sink fall slew in ngspice
+#   order_cut_to_one_moment_on_long_mesh
+#                             mesh_long, one block while the claim stays q = 4 (m0..m7): caught
+#                             by m2, m3 at the far sink and by its slew in ngspice behind an
+#                             ideal 0.05 ns ramp. Behind inv_2 it is not caught, by design: the
+#                             cut deck is the sign-off's own order-2 deck (q = 1), which passes
+#                             gate 3 there (the driver's 3.5-19 kohm dominate); a test checks
+#                             that identity, so the two facts cannot drift apart.
 # If a fault stopped being caught, or were caught on the wrong sink or by an error, a test fails.
 package require tcltest
 namespace import ::tcltest::*
@@ -129,5 +136,43 @@ test fault-cut-3 {one block: the far-sink fall slew fails in ngspice, both famil
     }
     set out
 } -result {1 1 1 1 1 1}
+
+# --- order_cut_to_one_moment_on_long_mesh -----------------------------------------------------
+set ml_sp [::wovel::read_net [file join $cases mesh_long.sp]]
+set ml_cut [::wovel::reduce_and_write $ml_sp -order 8 -out [file join $work mesh_long_cut.sp] -fault_max_blocks 1]
+set ml_rep [dict get $ml_cut report]
+
+test fault-mesh-cut-1 {long mesh, one block while q = 4 is claimed: m2 and m3 fail at the far sink, m1 stays exact} -body {
+    set g [::wovel::gate::moments $ml_rep]
+    set e [dict create]
+    foreach v [dict get $g violations] { dict set e [dict get $v kind] [expr {abs([dict get $v rel_err])}] }
+    list [dict get $ml_rep q] [dict get $ml_rep claimed_moments] [lrange [kinds $g] 0 1] \
+        [expr {[lindex [dict get [lindex [dict get $ml_rep sinks] 0] moments rel_err] 0] < 1e-9}] \
+        [expr {[dict get $e m2] > 0.15}] [expr {[dict get $e m3] > 0.25}]
+} -result {4 8 {{s1_A m2} {s1_A m3}} 1 1 1}
+
+test fault-mesh-cut-2 {long mesh, the cut deck is the sign-off's order-2 deck (why inv_2 cannot see the cut)} -body {
+    set ok [::wovel::reduce_and_write $ml_sp -order [dict get $::wovel::signoff::cases mesh_long order] \
+        -out [file join $work mesh_long_2.sp]]
+    # Line 3 of each deck states its order and claim; everything after it is the model.
+    set body {}
+    foreach p [list [file join $work mesh_long_cut.sp] [file join $work mesh_long_2.sp]] {
+        set f [open $p]; lappend body [lrange [split [read $f] \n] 3 end]; close $f
+    }
+    list [dict get $::wovel::signoff::cases mesh_long order] [expr {[lindex $body 0] eq [lindex $body 1]}]
+} -result {2 1}
+
+test fault-mesh-cut-3 {long mesh, one block: the far-sink slew fails in ngspice behind an ideal 0.05 ns ramp, both edges} -constraints kit -body {
+    set jobs {}
+    foreach {m file} [list full [file join $cases mesh_long.sp] cut [file join $work mesh_long_cut.sp]] {
+        # settle 3 ns: the net alone (Elmore 0.31 ns) is within 1 % of the rail by then.
+        lappend jobs [dict create family hd net_file $file subckt mesh_long pins {drv_Y s1_A} driver ideal \
+            transition 0.05 settle 3 tag ${m}_hd_0.05]
+    }
+    lassign [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $work bench_mesh_cut]] full cut
+    set g [::wovel::gate::delay {} [dict get $full sinks] [dict get $cut sinks]]
+    lsort [lmap v [dict get $g violations] {list [dict get $v sink] [dict get $v edge] [dict get $v kind] [dict get $v side] \
+        [expr {[dict get $v rel_err] < -0.15}]}]
+} -result {{s1_A fall slew under 1} {s1_A rise slew under 1}}
 
 cleanupTests

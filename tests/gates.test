@@ -1,7 +1,9 @@
 # Guards the sign-off gates themselves: for every gate, a value just inside its limit passes and
 # a value just past it fails, on each side (over, under), each kind (delay, slew, wire delay,
-# moment order, passivity ratio, crossings) and each edge (rise, fall), and the failure names the
-# sink, edge and kind it touches. A gate that lets a just-past value through, or blames another
+# moment order, passivity ratio, crossings, noise, overshoot) and each edge (rise, fall), and the
+# failure names the sink, edge and kind it touches; the 10 mV floor of noise and overshoot and
+# the moment gate's structural zeros (held to 1 % of the net's largest moment of that order,
+# never to 1 % of zero) likewise. A gate that lets a just-past value through, or blames another
 # arc, fails here.
 package require tcltest
 namespace import ::tcltest::*
@@ -91,6 +93,55 @@ test elmore-ref-gate-2 {a reference 1.01 % away fails on that sink only} -body {
     set r [dict create net t sinks [list [dict create pin a elmore {original 1e-11}] [dict create pin b elmore {original 2e-11}]]]
     lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 b 1.98e-11} ngspice_ac] violations] {dict get $v sink}
 } -result {b}
+
+# Noise and overshoot: max(5 %, 10 mV). 300 mV: the relative limit governs (15 mV); 50 mV: the
+# 10 mV floor governs.
+set vfull [dict create q1 {rise 0.300 fall 0.050}]
+foreach {name edge dv pass} {
+    rel-past    rise  0.0152 0    rel-inside   rise -0.0148 1
+    floor-past  fall  0.0102 0    floor-inside fall -0.0098 1
+} {
+    test noise-gate-$name "noise $name on the $edge edge" -body {
+        set red $vfull
+        dict set red q1 $edge [expr {[dict get $vfull q1 $edge] + $dv}]
+        lmap v [dict get [::wovel::gate::signal noise {} $vfull $red] violations] {list [dict get $v sink] [dict get $v edge] [dict get $v kind]}
+    } -result [expr {$pass ? {} : [list [list q1 $edge noise]]}]
+}
+test overshoot-gate-1 {overshoot: 0 V against 10.2 mV fails, against 9.8 mV passes, at that sink and edge} -body {
+    set f [dict create s1 {rise {delay 1e-10 slew 1e-10 overshoot 0.0} fall {delay 1e-10 slew 1e-10 overshoot 0.0}}]
+    set out {}
+    foreach d {0.0102 0.0098} {
+        set r $f
+        dict set r s1 fall overshoot $d
+        lappend out [lmap v [dict get [::wovel::gate::signal overshoot {} $f $r] violations] {list [dict get $v sink] [dict get $v edge] [dict get $v kind]}]
+    }
+    set out
+} -result {{{s1 fall overshoot}} {}}
+
+# A moment at rounding level (below 1e-9 of the largest of its order) is held to 1 % of that
+# largest; a true moment keeps its own 1 %.
+test moment-gate-zero-1 {a structural zero: 0.99 % of the largest passes, 1.01 % fails} -body {
+    set out {}
+    foreach {val} {0.99e-13 1.01e-13} {
+        set r [dict create net t sinks [list \
+            [dict create pin a moments {original {-1e-11} reduced {-1e-11}}] \
+            [dict create pin z moments [list original {-3e-38} reduced [list $val]]]]]
+        lappend out [lmap v [dict get [::wovel::gate::moments $r] violations] {list [dict get $v sink] [dict get $v kind] [dict get $v zero_ref]}]
+    }
+    set out
+} -result {{} {{z m1 1}}}
+test moment-gate-zero-2 {a small true moment (1e-4 of the largest) keeps its own 1 %} -body {
+    set r [dict create net t sinks [list \
+        [dict create pin a moments {original {-1e-11} reduced {-1e-11}}] \
+        [dict create pin z moments {original {-1e-15} reduced {-1.02e-15}}]]]
+    lmap v [dict get [::wovel::gate::moments $r] violations] {list [dict get $v sink] [dict get $v kind]}
+} -result {{z m1}}
+test elmore-ref-gate-zero {a structural-zero Elmore against a reference: 1 % of the largest Elmore} -body {
+    set r [dict create net t sinks [list [dict create pin a elmore {original 1e-11 reduced 1e-11}] \
+        [dict create pin z elmore {original 0.0 reduced 1e-20}]]]
+    list [lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 z 0.9e-13} ngspice_ac] violations] {dict get $v sink}] \
+        [lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 z 1.1e-13} ngspice_ac] violations] {dict get $v sink}]
+} -result {{} z}
 
 # Passivity: ratio just below -1e-9 fails, just above passes; one crossing fails.
 foreach {name ratio nx result} {

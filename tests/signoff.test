@@ -1,7 +1,12 @@
-# The spine end to end: every sign-off gate on the project's test nets (tree and line, each read
-# as SPICE and as SPEF), both driver families, every SDC input transition. It fails if any gate
-# has a value past its limit, if a gate checked nothing, or if a run failed (a failed ngspice or
-# sta run raises an error and the test fails on it; no default value stands in).
+# The spine end to end: every sign-off gate on the project's test nets (tree, line and the
+# issue-6 nets ladder, mesh, mesh_long, rlc_tree, coupled2, coupled3, each read as SPICE and as
+# SPEF), both driver families, every SDC input transition. It fails if any gate has a value past
+# its limit (except sta on the nets where the reference itself drops inductance or loop
+# resistors: those are "unmet" and must each stand as a row of UNMET.md), if a gate checked
+# nothing or was skipped where it applies, if a bus's quiet far ends or the held pins are
+# handled wrongly, if a chosen order is not the smallest that passes, or if a run failed (a
+# failed ngspice or sta run raises an error and the test fails on it; no default value stands
+# in).
 package require tcltest
 namespace import ::tcltest::*
 package require wovel
@@ -12,48 +17,178 @@ testConstraint kit $kit
 if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
 set root [file dirname [file dirname [file normalize [info script]]]]
 set report [file join $root build spine-report.md]
+set rlc_report [file join $root build rlc-report.md]
+set new_nets {ladder mesh mesh_long rlc_tree coupled2 coupled3}
 
 if {$kit} {
-    set res [::wovel::signoff::run -rundir [makeDirectory signoff_run] -report $report]
+    set t0 [clock milliseconds]
+    set res [::wovel::signoff::run -rundir [makeDirectory signoff_run] -report $report -rlc_report $rlc_report]
+    puts "signoff: [format %.0f [expr {([clock milliseconds] - $t0) / 1e3}]] s wall, [dict get $res times]"
 }
 
-test signoff-1 {no gate has a value past its limit} -constraints kit -body {
+proc gates_named {res gate} {
+    lmap g [dict get $res gates] { if {[lindex $g 0] ne $gate} continue; set g }
+}
+
+test signoff-1 {no gate has a value past its limit, but the unmet sta gates} -constraints kit -body {
     set out {}
     foreach g [dict get $res gates] {
+        if {[dict exists [lindex $g 2] unmet]} continue
         foreach v [dict get [lindex $g 2] violations] { lappend out [::wovel::gate::describe $v] }
     }
-    join $out \n
-} -result {}
+    list [dict get $res failed] [join $out \n]
+} -result {0 {}}
 
-test signoff-2 {every gate ran on every case and family, and checked values} -constraints kit -body {
+test signoff-2 {every gate ran on every case and family and checked values; the tree walk only where the net is an RC tree} -constraints kit -body {
     set seen {}
+    set skipped {}
     foreach g [dict get $res gates] {
         lassign $g gate scope r
         if {[dict get $r checked] > 0} { lappend seen "$gate $scope" }
+        if {[dict exists $r skipped]} { lappend skipped "$gate $scope" }
     }
     set want {}
-    foreach c {tree line} {
+    set want_skip {}
+    foreach c [concat tree line $new_nets] {
         foreach f {spice spef} {
-            foreach gate {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac passivity} { lappend want "$gate $c ($f)" }
+            foreach gate {moments elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac passivity} { lappend want "$gate $c ($f)" }
+            if {$c in {tree line ladder}} {
+                lappend want "elmore_vs_tree_walk $c ($f)"
+            } else {
+                lappend want_skip "elmore_vs_tree_walk $c ($f)"
+            }
         }
-        foreach fam {hd hdll} { lappend want "reduced_vs_full $c $fam" "sta_wire_vs_spice $c $fam" }
+        foreach fam {hd hdll} {
+            lappend want "reduced_vs_full $c $fam" "sta_wire_vs_spice $c $fam"
+            if {$c in {rlc_tree coupled2 coupled3}} { lappend want "overshoot $c $fam" }
+            if {$c in {coupled2 coupled3}} { lappend want "noise $c $fam" }
+        }
     }
-    lmap w $want { if {$w in $seen} continue; set w }
-} -result {}
+    list [lmap w $want { if {$w in $seen} continue; set w }] [expr {[lsort $skipped] eq [lsort $want_skip]}]
+} -result {{} 1}
 
-test signoff-3 {the delay gate saw every sink, edge, kind, transition and both reduced variants} -constraints kit -body {
+test signoff-2b {a skipped tree walk says why: a loop or an inductor, as the walk itself refused} -constraints kit -body {
+    set out {}
+    foreach g [gates_named $res elmore_vs_tree_walk] {
+        lassign $g gate scope r
+        if {![dict exists $r skipped]} continue
+        lappend out [lindex $scope 0] [regexp {refused: (resistor loop through|inductor) } [dict get $r skipped]]
+    }
+    lsort -unique -stride 2 $out
+} -result {coupled2 1 coupled3 1 mesh 1 mesh_long 1 rlc_tree 1}
+
+test signoff-3 {the delay gate saw every switching sink, edge, kind, transition and both reduced variants} -constraints kit -body {
     set n 0
-    foreach g [dict get $res gates] { if {[lindex $g 0] eq "reduced_vs_full"} { incr n [dict get [lindex $g 2] checked] } }
-    # tree: 3 sinks, line: 1 sink; x 2 edges x 2 kinds x 3 transitions x 2 variants x 2 families
-    list $n [expr {(3 + 1) * 2 * 2 * 3 * 2 * 2}]
-} -result {192 192}
+    foreach g [gates_named $res reduced_vs_full] { incr n [dict get [lindex $g 2] checked] }
+    # switching sinks: tree 3, line 1, ladder 1, mesh 3, mesh_long 1, rlc_tree 3, coupled2 1,
+    # coupled3 1; x 2 edges x 2 kinds x 3 transitions x 2 variants x 2 families
+    list $n [expr {(3 + 1 + 1 + 3 + 1 + 3 + 1 + 1) * 2 * 2 * 3 * 2 * 2}]
+} -result {672 672}
 
-test signoff-4 {the reduced decks are much smaller than the nets they replace} -constraints kit -body {
+test signoff-4 {every written deck has fewer nodes and fewer elements than its net; tree and line 10x fewer nodes} -constraints kit -body {
     set out {}
     dict for {name r} [dict get $res info] {
-        lappend out $name [expr {[dict get $r report spice reduced_size] * 10 < [dict get $r spicenet nnodes]}]
+        foreach fmt {spice spef} {
+            set rep [dict get $r report $fmt]
+            set sz [dict get $rep sizes]
+            set ok [expr {[dict get $rep status] eq "reduced" && [dict get $sz output_nodes] < [dict get $sz input_nodes]
+                && [dict get $sz output_elements] < [dict get $sz input_elements]}]
+            if {$name in {tree line}} { set ok [expr {$ok && [dict get $rep reduced_size] * 10 < [dict get $r spicenet nnodes]}] }
+            if {!$ok} { lappend out "$name $fmt $sz" }
+        }
     }
     set out
-} -result {tree 1 line 1}
+} -result {}
+
+test signoff-5 {buses: moments at every sink but the held near ends; noise at every quiet far end, both edges} -constraints kit -body {
+    set out {}
+    foreach g [gates_named $res moments] {
+        lassign $g gate scope r
+        if {[lindex $scope 0] ni {coupled2 coupled3}} continue
+        lappend out $scope [lsort -unique [lmap v [dict get $r all] {dict get $v sink}]]
+    }
+    foreach name {coupled2 coupled3} {
+        lappend out $name [dict get $res info $name held spice] [dict get $res info $name quiet_sinks spice]
+    }
+    set ns {}
+    foreach g [gates_named $res noise] {
+        foreach v [dict get [lindex $g 2] all] { lappend ns [list [dict get $v net] [dict get $v sink] [dict get $v edge]] }
+    }
+    # 2 families x 3 transitions x 2 reduced variants per sink and edge
+    lappend out [llength $ns] [lsort -unique $ns]
+} -result {{coupled2 (spice)} {s1_A s2_A} {coupled2 (spef)} {s1:A s2:A} {coupled3 (spice)} {s1_A s2_A s3_A} {coupled3 (spef)} {s1:A s2:A s3:A} coupled2 drv2_Y s2_A coupled3 {drv2_Y drv3_Y} {s2_A s3_A} 72 {{coupled2 s2_A fall} {coupled2 s2_A rise} {coupled3 s2_A fall} {coupled3 s2_A rise} {coupled3 s3_A fall} {coupled3 s3_A rise}}}
+
+test signoff-6 {the noise the gate compares is there: the quiet line next to the driven one sees more than 10 mV} -constraints kit -body {
+    set peak [dict create]
+    foreach g [gates_named $res noise] {
+        foreach v [dict get [lindex $g 2] all] {
+            set k "[dict get $v net] [dict get $v sink]"
+            if {![dict exists $peak $k] || [dict get $v ref] > [dict get $peak $k]} { dict set peak $k [dict get $v ref] }
+        }
+    }
+    list [expr {[dict get $peak "coupled2 s2_A"] > 0.010}] [expr {[dict get $peak "coupled3 s2_A"] > 0.010}] \
+        [expr {[dict get $peak "coupled3 s3_A"] < [dict get $peak "coupled3 s2_A"]}]
+} -result {1 1 1}
+
+test signoff-7 {unmet: only sta, only on nets with inductors or loops, each net a row of UNMET.md} -constraints kit -body {
+    set unmet {}
+    foreach g [dict get $res gates] {
+        lassign $g gate scope r
+        if {[dict exists $r unmet]} { lappend unmet [list $gate [lindex $scope 0] [dict get $r unmet]] }
+    }
+    set unmet [lsort -unique $unmet]
+    set f [open [file join $root UNMET.md]]; set text [read $f]; close $f
+    set missing {}
+    foreach u $unmet {
+        lassign $u gate net why
+        if {![regexp -line "^\\| sta wire delay vs ngspice on $net \\(\[^|\]*\\) \\| 6 \\|" $text]} { lappend missing $net }
+    }
+    list $unmet $missing
+} -result {{{sta_wire_vs_spice coupled2 {sta drops inductance}} {sta_wire_vs_spice coupled3 {sta drops inductance}} {sta_wire_vs_spice mesh {sta drops loop resistors}} {sta_wire_vs_spice mesh_long {sta drops loop resistors}} {sta_wire_vs_spice rlc_tree {sta drops inductance}}} {}}
+
+# The orders in ::wovel::signoff::cases are the smallest that pass: every issue-6 net but the
+# ladder is at q = 1 (nothing smaller exists); the ladder's q = 1 deck must fail gate 3. The full
+# runs of the sign-off are the reference; only the smaller decks are simulated here.
+test signoff-8 {the chosen orders are the smallest: q = 1, or the deck one block smaller fails gate 3} -constraints kit -body {
+    set out {}
+    set jobs {}
+    foreach name $new_nets {
+        set rep [dict get $res info $name report spice]
+        set q [dict get $rep q]
+        if {$q == 1} { lappend out $name q1; continue }
+        set m [llength [dict get $rep ports]]
+        set net [::wovel::read_net [file join [::wovel::signoff::case_dir] $name.sp]]
+        set deck [file join [makeDirectory smaller] ${name}_[expr {($q - 1) * $m}].sp]
+        ::wovel::free_net [dict get [::wovel::reduce_and_write $net -order [expr {($q - 1) * $m}] -out $deck] back]
+        foreach fam {hd hdll} {
+            foreach t [dict get $::wovel::config::sdc input_transitions] {
+                lappend jobs [dict create family $fam net_file $deck subckt $name pins [dict get $net pins] \
+                    transition $t settle [dict get $::wovel::signoff::cases $name settle] tag ${name}|$fam|$t]
+            }
+        }
+        ::wovel::free_net $net
+    }
+    set bad [dict create]
+    foreach r [::wovel::bench::run_stages $jobs -rundir [makeDirectory smaller_bench]] {
+        lassign [split [dict get $r tag] |] name fam t
+        set full [dict get $res bench ${name}_full_${fam}_$t]
+        dict lappend bad $name {*}[dict get [::wovel::gate::delay {} [dict get $full sinks] [dict get $r sinks]] violations]
+    }
+    dict for {name v} $bad { lappend out $name [expr {[llength $v] > 0}] }
+    set out
+} -result {mesh q1 mesh_long q1 rlc_tree q1 coupled2 q1 coupled3 q1 ladder 1}
+
+test signoff-9 {the rlc report names every issue-6 net with its sizes and a row of every gate per family} -constraints kit -body {
+    set f [open $rlc_report]; set text [read $f]; close $f
+    set out {}
+    foreach name $new_nets {
+        foreach fmt {spice spef} { if {![regexp -line "^\\| $name \\| $fmt \\| \\d+ / \\d+ \\| \\d+ / \\d+ \\|" $text]} { lappend out "$name $fmt sizes" } }
+        foreach fam {hd hdll} {
+            # net, family and the eight gate columns, none empty
+            if {![regexp -line "^\\| $name \\| ${fam}( \\| \[^|\]+){8} \\|$" $text]} { lappend out "$name $fam row" }
+        }
+    }
+    set out
+} -result {}
 
 cleanupTests

@@ -8,7 +8,10 @@
 #    wire delays at least 50x larger;
 #  - a SPEF that sta cannot map (internal nodes `net.5`, or a -net that names no SPEF net) is not
 #    turned into a Tcl error that names the SPEF file;
-#  - runs side by side (2 sta processes) differ from runs one after another.
+#  - runs side by side (2 sta processes) differ from runs one after another;
+#  - a bus's quiet line drivers are not in the stage netlist as inv_2 tied high, or a net whose
+#    *INDUC sta drops (it then sees the lines cut: "partially annotated") gives numbers without
+#    the caller's explicit -allow_partial 1.
 # Sample nets are written here (3-sink tree, 100-segment line) so the check does not depend on the
 # project's generator; the generator's own tests/cases/{tree,line}.spef are run too when present.
 # Without PDK_ROOT or a family's Liberty the kit tests print "nokit: <reason>" and are skipped.
@@ -248,6 +251,24 @@ test sta-1.9 {the generator's committed nets run cleanly in both families} -cons
     }
     set bad
 } -result {}
+
+test sta-0.4 {bus stage netlist: quiet drivers are inv_2 with A tied high on the same net, unmeasured receivers present} -body {
+    ::wovel::sta::write_verilog [file join $work b.v] hd coupled2 drv:Y {s1:A s2:A} {drv2:Y}
+    set f [open [file join $work b.v]]; set v [read $f]; close $f
+    list [regexp {sky130_fd_sc_hd__inv_2 drv2 \(\.A\(1'b1\), \.Y\(coupled2\)\);} $v] \
+        [regexp {sky130_fd_sc_hd__inv_2 s2 \(\.A\(coupled2\), \.Y\(out_2\)\);} $v] \
+        [catch {::wovel::sta::write_verilog [file join $work b.v] hd coupled2 drv:Y {s1:A} {drv2:A}}]
+} -result {1 1 1}
+
+test sta-1.10 {an RLC bus is refused as partially annotated, and timed only with -allow_partial 1} -constraints kit -body {
+    set spef [file join $cases coupled2.spef]
+    set o [list -family hd -spef $spef -net coupled2 -driver drv:Y -sinks s1:A -quiet drv2:Y -unmeasured s2:A -transition 0.05]
+    set rc [catch {::wovel::sta::wire_delays {*}$o -rundir [file join $work bus-strict]} msg]
+    set r [::wovel::sta::wire_delays {*}$o -allow_partial 1 -rundir [file join $work bus-partial]]
+    set f [open [file join $work bus-partial sta.log]]; set log [read $f]; close $f
+    list $rc [string match "*not (fully) annotated*" $msg] [dict keys $r] \
+        [regexp -line {^wovel partial annotation accepted for drv/Y$} $log]
+} -result {1 1 s1:A 1}
 
 file delete -force $work
 cleanupTests

@@ -3,10 +3,11 @@
 # ngspice parses the file itself: nothing of Wovel's reader or kernel is on this path.
 namespace eval ::wovel {}
 
-# ngspice_ac_elmore SPICEFILE SUBCKT PINS DRIVER RDRIVE RUNDIR TSCALE -> dict pin -> seconds
+# ngspice_ac_elmore SPICEFILE SUBCKT PINS DRIVER RDRIVE RUNDIR TSCALE ?HELD? -> dict pin -> seconds
 # TSCALE is an upper bound of every Elmore delay of the net (e.g. total R times total C); it
-# sets the frequency only.
-proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale} {
+# sets the frequency only. HELD: pins held at 0 V by a source (a bus's quiet lines, the
+# reduction report's `held`); they get no value.
+proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale {held {}}} {
     ::wovel::bench::write_spiceinit $rundir
     set freq [expr {1e-3 / (2 * acos(-1) * $tscale)}]
     set d "* Wovel: Elmore delay per sink from one AC point (independent reference)\n"
@@ -16,13 +17,20 @@ proc ::wovel::ngspice_ac_elmore {spfile subckt pins driver rdrive rundir tscale}
     } else {
         append d "Vsrc $driver 0 DC 0 AC 1\n"
     }
+    set k 0
+    foreach h $held {
+        if {$h ni $pins || $h eq $driver} {
+            return -code error -errorcode {WOVEL NGSPICE} "held pin '$h' is not a non-driver pin of $subckt"
+        }
+        append d "Vhold[incr k] $h 0 DC 0 AC 0\n"
+    }
     append d "Xnet [join $pins] $subckt\n"
     append d ".ac lin 1 [format %.17g $freq] [format %.17g $freq]\n.control\nset numdgt=15\nrun\n"
     append d "let w = 2*pi*frequency\n"
     set names {}
     set i 0
     foreach p $pins {
-        if {$p eq $driver} continue
+        if {$p eq $driver || $p in $held} continue
         incr i
         append d "let elmore_$i = real(-imag(v($p))/w)\n"
         lappend names elmore_$i $p

@@ -219,6 +219,25 @@ proc ::wovel::bench::NormJob {job} {
         return -code error -errorcode {WOVEL BENCH JOB} \
             "bench job [dict get $job tag]: pins needs the driver pin and at least one sink"
     }
+    foreach k {quiet quiet_sinks} {
+        if {![dict exists $job $k]} { dict set job $k {} }
+        foreach p [dict get $job $k] {
+            if {$p ni [lrange [dict get $job pins] 1 end]} {
+                return -code error -errorcode {WOVEL BENCH JOB} \
+                    "bench job [dict get $job tag]: $k pin '$p' is not a non-driver pin of the net"
+            }
+        }
+    }
+    foreach p [dict get $job quiet] {
+        if {$p in [dict get $job quiet_sinks]} {
+            return -code error -errorcode {WOVEL BENCH JOB} \
+                "bench job [dict get $job tag]: pin '$p' is both a quiet line's driver and its sink"
+        }
+    }
+    if {[llength [dict get $job pins]] - 1 - [llength [dict get $job quiet]] - [llength [dict get $job quiet_sinks]] < 1} {
+        return -code error -errorcode {WOVEL BENCH JOB} \
+            "bench job [dict get $job tag]: no switching sink is left (every sink is quiet)"
+    }
     foreach k {transition settle} {
         set v [dict get $job $k]
         if {![string is double -strict $v] || $v <= 0} {
@@ -275,14 +294,32 @@ proc ::wovel::bench::Plan {job} {
         set inverting [Inverting $family $driver]
     }
     # Node names in the deck are short and safe; pin names may hold any SPEF character.
+    # sK: a sink with a receiver (switching or, on a quiet line, noise only); qK: a quiet line's
+    # driver pin, held by a driver cell at rest.
     set pins [dict get $job pins]
     set nodes [list $drvnode]
     set sinks {}
+    set quiet {}
+    set quiet_sinks {}
     set k 0
     foreach p [lrange $pins 1 end] {
         incr k
+        if {$p in [dict get $job quiet]} {
+            lappend nodes q$k
+            lappend quiet q$k $p
+            continue
+        }
         lappend nodes s$k
         lappend sinks s$k $p
+        if {$p in [dict get $job quiet_sinks]} { lappend quiet_sinks s$k $p }
+    }
+    # A quiet line's driver is the job's driver cell with its input tied to the supply: an
+    # inverting cell then holds its line at 0 V (the level the reduction holds quiet lines at),
+    # a non-inverting one at the supply. Its far end rests at the same level.
+    set rest [expr {$driver eq "ideal" || [Inverting $family $driver] ? 0.0 : $vdd}]
+    if {[llength $quiet] && $driver eq "ideal"} {
+        return -code error -errorcode {WOVEL BENCH JOB} \
+            "bench job [dict get $job tag]: quiet lines need a driver cell to hold them, not an ideal source"
     }
     # Edge 1: input rises; edge 2: input falls. Node edges are named by the node's transition.
     set edges [list [dict create in rise start $e1 end $e2 node [expr {$inverting ? "fall" : "rise"}]] \
@@ -291,17 +328,29 @@ proc ::wovel::bench::Plan {job} {
                 temp [dict get $::wovel::config::corner temperature] \
                 ramp [array get ramp] e1 $e1 e2 $e2 stop $stop tmax $tmax tmax_rule $rule \
                 driver $driver receiver $receiver drvnode $drvnode inverting $inverting \
-                nodes $nodes sinks $sinks edges $edges]
+                nodes $nodes sinks $sinks quiet $quiet quiet_sinks $quiet_sinks rest $rest edges $edges]
 }
 
-# Measurement list of a plan: {name node edge kind} with kind dly, slw or end.
+# Measurement list of a plan: {name node edge kind edgedict}. kind dly, slw or end at the
+# driver pin and every switching sink, and pk (the edge's extreme: MAX rising, MIN falling, for
+# the overshoot) at every switching sink; hi, lo (MAX, MIN) and end at a quiet line's far end.
+# A quiet line's driver pin is not measured. Edges are those of the switching sinks.
 proc ::wovel::bench::Measures {plan} {
     set m {}
-    foreach node [lrange [dict get $plan nodes] 0 end] {
+    set qs [dict keys [dict get $plan quiet_sinks]]
+    foreach node [dict get $plan nodes] {
+        if {$node in [dict keys [dict get $plan quiet]]} continue
         set tag [expr {$node eq [dict get $plan drvnode] ? "drv" : $node}]
+        if {$node in $qs} {
+            set kinds {hi lo end}
+        } elseif {$node eq [dict get $plan drvnode]} {
+            set kinds {dly slw end}
+        } else {
+            set kinds {dly slw pk end}
+        }
         foreach e [dict get $plan edges] {
             set edge [dict get $e node]
-            foreach kind {dly slw end} {
+            foreach kind $kinds {
                 lappend m [list ${kind}_${tag}_$edge $node $edge $kind $e]
             }
         }
@@ -337,6 +386,10 @@ proc ::wovel::bench::MeasLines {plan} {
             }
             end {
                 lappend lines "meas tran $name FIND v($node) AT=[Num [dict get $e end]]"
+            }
+            pk - hi - lo {
+                set f [expr {$kind eq "hi" || ($kind eq "pk" && $edge eq "rise") ? "MAX" : "MIN"}]
+                lappend lines "meas tran $name $f v($node) FROM=$td TO=[Num [dict get $e end]]"
             }
         }
         lappend lines "print $name"
@@ -410,6 +463,18 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
         foreach {node pin} [dict get $plan sinks] { lappend rcv "* sink $node = net pin $pin" }
         set rcvdesc "no receiver"
     }
+    set quiet {}
+    if {[llength [dict get $plan quiet]]} {
+        lappend quiet "* Quiet lines: each held by [cell_name $family $driver] with its input tied to the\
+            supply (output at rest at [dict get $plan rest] V)"
+        lappend quiet "Vqtie qtie 0 [dict get $plan vdd]"
+        foreach {node pin} [dict get $plan quiet] {
+            lappend quiet "* quiet driver $node = net pin $pin"
+            lappend quiet [CellInstance Xq[string range $node 1 end] $family $driver qtie $node]
+        }
+    } else {
+        set quiet [list "* No quiet lines."]
+    }
     if {$usecells} {
         set models [file join $dir models_[lindex [dict get $::wovel::config::corner models] 1].spice]
         if {![file exists $models]} { write_model_include $dir }
@@ -426,7 +491,7 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
                  [Num [expr {$e2 + $rf}]] 0]
     set nodemap {}
     foreach {node pin} [list [dict get $plan drvnode] [lindex [dict get $job pins] 0] \
-                            {*}[dict get $plan sinks]] {
+                            {*}[dict get $plan sinks] {*}[dict get $plan quiet]] {
         lappend nodemap "$node=$pin"
     }
     set save {}
@@ -442,7 +507,7 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
         @TMAX_RULE@ [dict get $plan tmax_rule] @NODE_MAP@ [join $nodemap] \
         @MODEL_INCLUDE@ $modelinc @TEMP@ [dict get $plan temp] \
         @CELLS@ [join $cells \n] @VDD@ $vdd @PWL@ [join $pwl] \
-        @DRIVER@ $drvline @NET_NODES@ [join [dict get $plan nodes]] \
+        @DRIVER@ $drvline @QUIET@ [join $quiet \n] @NET_NODES@ [join [dict get $plan nodes]] \
         @RECEIVERS@ [join $rcv \n] \
         @TMAX@ [Num [dict get $plan tmax]] @TSTOP@ [Num $stop] \
         @SAVE@ [join $save] @RAW@ [file rootname $deck].raw \
@@ -491,6 +556,7 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
     }
     set pins [dict get $job pins]
     set pinof [dict create [dict get $plan drvnode] [lindex $pins 0] {*}[dict get $plan sinks]]
+    set rest [dict get $plan rest]
     set vdd [dict get $plan vdd]
     set derate [dict get $plan derate]
     variable settle_tol
@@ -522,8 +588,16 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
                     if {$kind eq "slw"} { set v [expr {$v / $derate}] }
                     dict set res $node $edge $kind $v
                 }
+                pk {
+                    # Overshoot: above the supply on a rising edge, below 0 on a falling one.
+                    dict set res $node $edge ovs [expr {max(0.0, $edge eq "rise" ? $v - $vdd : -$v)}]
+                }
+                hi - lo {
+                    dict set res $node $edge $kind $v
+                }
                 end {
-                    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+                    set rail [expr {$node in [dict keys [dict get $plan quiet_sinks]] ? $rest :
+                                    $edge eq "rise" ? $vdd : 0.0}]
                     if {abs($v - $rail) > $settle_tol * $vdd} {
                         lappend errs "measurement $name ($what, $edge edge) unsettled: [Num $v] V at\
                             [Num [dict get $e end]] s, rail $rail V (tolerance [expr {$settle_tol*100}] %\
@@ -539,17 +613,25 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
     set dn [dict get $plan drvnode]
     set sinks [dict create]
     set wire [dict create]
+    set noise [dict create]
     foreach {node pin} [dict get $plan sinks] {
         foreach edge {rise fall} {
+            if {$node in [dict keys [dict get $plan quiet_sinks]]} {
+                # Peak |v - rest| while the driven line makes this edge.
+                dict set noise $pin $edge [expr {max([dict get $res $node $edge hi] - $rest,
+                                                     $rest - [dict get $res $node $edge lo])}]
+                continue
+            }
             dict set sinks $pin $edge [dict create delay [dict get $res $node $edge dly] \
-                                           slew [dict get $res $node $edge slw]]
+                                           slew [dict get $res $node $edge slw] \
+                                           overshoot [dict get $res $node $edge ovs]]
             dict set wire $pin $edge [expr {[dict get $res $node $edge dly] - [dict get $res $dn $edge dly]}]
         }
     }
     return [dict create tag $tag family [dict get $plan family] \
                 transition [expr {[dict get $job transition] * 1e-9}] \
                 transition_ns [dict get $job transition] \
-                sinks $sinks \
+                sinks $sinks noise $noise \
                 driver_out [dict create rise [dict get $res $dn rise dly] fall [dict get $res $dn fall dly]] \
                 driver_slew [dict create rise [dict get $res $dn rise slw] fall [dict get $res $dn fall slw]] \
                 wire $wire \
@@ -582,11 +664,16 @@ proc ::wovel::bench::write_spiceinit {dir} {
 # Run the stage jobs JOBS and return their results, in order.
 # A job is a dict: family hd|hdll, net_file PATH, subckt NAME, pins {driverpin sink1 ...} (the
 # .subckt's pin order), transition NS (Liberty input transition), settle NS (time allowed per
-# edge after the ramp), tag STRING; optional driver CELL|ideal, receiver CELL|none, tmax NS.
+# edge after the ramp), tag STRING; optional driver CELL|ideal, receiver CELL|none, tmax NS,
+# quiet {PIN ..} (near ends of a bus's quiet lines: each held by a driver cell at rest, input
+# tied to the supply) and quiet_sinks {PIN ..} (far ends of quiet lines: receivers, the peak
+# noise measured instead of delay and slew).
 # Options: -workers N (default nproc/2), -rundir DIR (default: a new folder under the system
 # temp folder), -ngspice PROGRAM.
 # Result per job: dict with tag, family, transition (s), transition_ns,
-#   sinks {PIN {rise {delay S slew S} fall {delay S slew S}} ...}, driver_out {rise S fall S}
+#   sinks {PIN {rise {delay S slew S overshoot V} fall {...}} ...} (switching sinks; overshoot:
+#   how far the edge goes past its rail, 0 if not), noise {PIN {rise V fall V}} (quiet sinks: peak
+#   |v - rest| while the switching sinks make that edge), driver_out {rise S fall S}
 #   (input 50 % -> driver pin 50 %), driver_slew {rise S fall S}, wire {PIN {rise S fall S}}
 #   (sink delay - driver_out, i.e. sink 50 % - driver pin 50 %), ramp {rise S fall S}
 #   (0-100 % input ramp), tmax S, deck PATH, run_ms (ngspice wall time). All times in seconds; slews in Liberty transition

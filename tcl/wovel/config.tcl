@@ -36,7 +36,16 @@ namespace eval ::wovel::config {
         reduced_vs_full   {rel 0.05 abs 0.002} \
         sta_wire_vs_spice {rel 0.10 abs 0.002} \
         moments           {rel 0.01} \
-        passivity_ratio   -1e-9]
+        passivity_ratio   -1e-9 \
+        noise             {rel 0.05 abs_mv 10} \
+        overshoot         {rel 0.05 abs_mv 10}]
+    # A sink's moment within this fraction of the net's largest moment of that order is a zero
+    # of the net's structure (gates.tcl compare_moment): measured 1e-26 (coupled3, third line,
+    # m1 with K) against 3e-4 for the smallest true one (its m2), so the cut is far from both.
+    dict set limit moment_zero_ratio 1e-9
+    # noise (peak |v - rest| at a quiet line's far end) and overshoot (past the rail at the
+    # driven line's far end), full vs reduced: issue 6 sets max(5 %, 10 mV) for both. The shared
+    # spec (signoff.tcl) does not name them, so tests/spec.test has nothing to compare them with.
 }
 
 proc ::wovel::config::pdk_path {rel} {

@@ -9,9 +9,13 @@ proc ::wovel::gate::limit {name} {
 
 # |value - ref| <= max(rel * |ref|, abs). The margin (used/allowed) is what the reports rank by:
 # 1.0 is exactly at the limit.
+# Absolute floors: abs in ns (times), abs_mv in mV (voltages), abs_si as given (SI units).
 proc ::wovel::gate::compare {gate ref value lim context} {
     set rel [dict get $lim rel]
-    set abs [expr {[dict exists $lim abs] ? [dict get $lim abs] * 1e-9 : 0.0}]
+    set abs 0.0
+    foreach {k f} {abs 1e-9 abs_mv 1e-3 abs_si 1.0} {
+        if {[dict exists $lim $k]} { set abs [expr {max($abs, [dict get $lim $k] * $f)}] }
+    }
     set allowed [expr {max($rel * abs($ref), $abs)}]
     set diff [expr {$value - $ref}]
     set margin [expr {$allowed > 0 ? abs($diff) / $allowed : Inf}]
@@ -31,15 +35,43 @@ proc ::wovel::gate::collect {items} {
     return [dict create checked [llength $items] worst $worst violations $bad all $items]
 }
 
-# Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink.
+# A moment that is 0 by the net's structure (on a three-line bus the line two tracks from the
+# driven one has no capacitor to it and mutual inductance enters at s^2, so its m1 is 0) comes
+# out of the kernel as 0 or as rounding (1e-26 of the driven line's m1 on coupled3 with K);
+# 1 % of that is no bound, and the reduced deck's own rounding (1e-12 of the driven line's
+# moment) would fail it. A value within the config's moment_zero_ratio of SCALE (the largest
+# |value| of that kind over the net's sinks) is such a zero and is held to the same 1 % of
+# SCALE. The item keeps rel_err against SCALE and says zero_ref 1.
+proc ::wovel::gate::is_zero {ref scale} {
+    expr {abs($ref) <= [limit moment_zero_ratio] * $scale}
+}
+
+proc ::wovel::gate::compare_moment {gate ref value lim scale context} {
+    if {![is_zero $ref $scale]} { return [compare $gate $ref $value $lim $context] }
+    set it [compare $gate $ref $value [dict merge $lim [dict create abs_si [expr {[dict get $lim rel] * $scale}]]] $context]
+    dict set it zero_ref 1
+    dict set it rel_err [expr {$scale > 0 ? ($value - $ref) / $scale : Inf}]
+    return $it
+}
+
+# Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink
+# the report lists (switching and quiet ones; the report leaves out the driver and held pins).
 proc ::wovel::gate::moments {rep} {
     set lim [limit moments]
+    set scale [dict create]
+    foreach sk [dict get $rep sinks] {
+        set k 0
+        foreach a [dict get $sk moments original] {
+            incr k
+            if {![dict exists $scale $k] || abs($a) > [dict get $scale $k]} { dict set scale $k [expr {abs($a)}] }
+        }
+    }
     set items {}
     foreach sk [dict get $rep sinks] {
         set k 0
         foreach a [dict get $sk moments original] b [dict get $sk moments reduced] {
             incr k
-            lappend items [compare moments $a $b $lim [dict create net [dict get $rep net] \
+            lappend items [compare_moment moments $a $b $lim [dict get $scale $k] [dict create net [dict get $rep net] \
                 sink [dict get $sk pin] kind m$k edge -]]
         }
     }
@@ -48,16 +80,30 @@ proc ::wovel::gate::moments {rep} {
 
 # Step 1b: the original's (or with WHICH = reduced, the written deck's) Elmore per sink against an
 # independent value (tree walk, ngspice AC). ref_by_sink: sink -> seconds, the report's names.
+# A sink whose original Elmore is 0 by structure (see compare_moment) is held to 1 % of the
+# largest |Elmore| of the net's sinks: the reference there is only rounding or, for ngspice AC,
+# its O(w^2 m3) term.
 proc ::wovel::gate::elmore_reference {rep ref_by_sink source {which original}} {
     set lim [limit moments]
+    set scale 0.0
+    foreach sk [dict get $rep sinks] { set scale [expr {max($scale, abs([dict get $sk elmore original]))}] }
     set items {}
     foreach sk [dict get $rep sinks] {
         set pin [dict get $sk pin]
         if {![dict exists $ref_by_sink $pin]} {
             return -code error -errorcode {WOVEL GATE} "reference '$source' has no value for sink '$pin'"
         }
-        lappend items [compare elmore_vs_$source [dict get $ref_by_sink $pin] \
-            [dict get $sk elmore $which] $lim [dict create net [dict get $rep net] sink $pin kind elmore edge -]]
+        set ctx [dict create net [dict get $rep net] sink $pin kind elmore edge -]
+        set ref [dict get $ref_by_sink $pin]
+        set val [dict get $sk elmore $which]
+        if {[is_zero [dict get $sk elmore original] $scale]} {
+            set it [compare elmore_vs_$source $ref $val [dict merge $lim [dict create abs_si [expr {[dict get $lim rel] * $scale}]]] $ctx]
+            dict set it zero_ref 1
+            dict set it rel_err [expr {$scale > 0 ? ($val - $ref) / $scale : Inf}]
+            lappend items $it
+        } else {
+            lappend items [compare elmore_vs_$source $ref $val $lim $ctx]
+        }
     }
     return [collect $items]
 }
@@ -95,6 +141,26 @@ proc ::wovel::gate::delay {context full reduced} {
     return [collect $items]
 }
 
+# Step 3b: a voltage of the reduced run against the full run, per sink and edge: WHAT is
+# overshoot (switching sinks: full/reduced are the runs' `sinks`, the value under each edge's
+# overshoot) or noise (a quiet line's far end: full/reduced are the runs' `noise`, sink -> {rise V
+# fall V}). Limit: the config's limit of that name (rel and abs_mv).
+proc ::wovel::gate::signal {what context full reduced} {
+    set lim [limit $what]
+    set items {}
+    dict for {sink edges} $full {
+        if {![dict exists $reduced $sink]} {
+            return -code error -errorcode {WOVEL GATE} "reduced run has no $what at sink '$sink'"
+        }
+        foreach edge {rise fall} {
+            set path [expr {$what eq "overshoot" ? [list $edge overshoot] : [list $edge]}]
+            lappend items [compare $what [dict get $edges {*}$path] [dict get $reduced $sink {*}$path] $lim \
+                [dict merge $context [dict create sink $sink edge $edge kind $what]]]
+        }
+    }
+    return [collect $items]
+}
+
 # Step 4: OpenSTA's per-sink wire delay against the full ngspice run's wire delay.
 # sta/spice: sink -> {rise s fall s}.
 proc ::wovel::gate::sta_wire {context spice sta} {
@@ -119,6 +185,9 @@ proc ::wovel::gate::describe {v} {
     }
     if {[dict get $v gate] eq "passivity"} {
         append s [format " value=%.3g limit=%s" [dict get $v value] [dict get $v allowed]]
+    } elseif {[dict get $v gate] in {noise overshoot}} {
+        append s [format " side=%s ref=%.4g V value=%.4g V diff=%.3g mV allowed=%.3g mV" [dict get $v side] \
+            [dict get $v ref] [dict get $v value] [expr {1e3 * [dict get $v abs_err]}] [expr {1e3 * [dict get $v allowed]}]]
     } else {
         append s [format " side=%s ref=%.6g value=%.6g err=%.3g%% allowed=%.3g" [dict get $v side] \
             [dict get $v ref] [dict get $v value] [expr {100.0 * [dict get $v rel_err]}] [dict get $v allowed]]

@@ -1,15 +1,36 @@
 # The sign-off run: every gate of the spine on the project's test nets, each net read both as
 # SPICE and as SPEF, both driver families, every input transition of the SDC.
-#   1 moments (reduced vs original; original's Elmore vs tree walk and ngspice AC)
+#   1 moments (reduced vs original, every sink incl. a bus's quiet far ends; original's Elmore
+#     vs tree walk where the net is an RC tree, and vs ngspice AC)
 #   2 passivity of the written deck
-#   3 delay and slew, full vs reduced, transistor-level ngspice behind inv_2 of each family
+#   3 delay and slew, full vs reduced, transistor-level ngspice behind inv_2 of each family; on
+#     nets with inductors also the overshoot at the switching sinks, on buses the peak noise at
+#     the quiet lines' far ends
 #   4 OpenSTA wire delay vs the full ngspice run
 namespace eval ::wovel::signoff {
-    # Test nets (tests/cases) and the order each is reduced to. settle: ns allowed per edge in
-    # the transistor benches (the bench fails a run whose sinks have not settled by then).
+    # Test nets (tests/cases) and the order each is reduced to: per new net the smallest order
+    # (a multiple of its port count) whose decks pass gates 1-3 and are smaller than the input in
+    # nodes and in elements (reports/rlc.md). settle: ns allowed per edge in the transistor
+    # benches (a run whose sinks have not settled within 1 % by then fails): each is the
+    # slowest edge's need (hdll rise, 0.8 ns) with margin. method: the reduction's -method
+    # (RLC nets: sct). driver: the SPEF driver pin, needed on a bus, where every line's driver
+    # is an O pin.
+    # -rdrive is 0 (ideal step) on every net: no driver resistance is needed to pass, and gate 1
+    # then checks the net's own moments, not ones swamped by Rdrive x Ctotal (inv_2 measured in
+    # ngspice, 20 -> 100 fF at 0.2 ns: 3.5 kohm falling, 16-19 kohm rising, so that term would
+    # be 10 to 1000 times the nets' own Elmore). On the RC nets the deck does not depend on it
+    # (mesh at 0 and 10 kohm: elements equal to 5e-14); the sct decks of the RLC nets do, but
+    # at 3.5 kohm (the inv_2's stronger edge) they did no better in gate 3: worst used/allowed
+    # 0.02, 0.02, 0.09 on rlc_tree, coupled2, coupled3 against 0.02, 0.01, 0.08 at 0.
     variable cases {
-        tree {order 8 settle 10}
-        line {order 8 settle 16}
+        tree      {order 8 settle 10}
+        line      {order 8 settle 16}
+        ladder    {order 4 settle 15}
+        mesh      {order 4 settle 25}
+        mesh_long {order 2 settle 65}
+        rlc_tree  {order 4 settle 14 method sct}
+        coupled2  {order 4 settle 15 method sct driver drv:Y}
+        coupled3  {order 6 settle 15 method sct driver drv:Y}
     }
 }
 
@@ -17,159 +38,322 @@ proc ::wovel::signoff::case_dir {} {
     return [file join $::wovel::root tests cases]
 }
 
+# Why a gate may miss on a net without the sign-off failing: a structural reason of the
+# reference, not of Wovel. Gate 4 (sta vs ngspice): sta drops *INDUC (the lines are cut after
+# their first resistor) and walks a tree (every loop-closing resistor dropped; shared notes,
+# opensta.md). Returns "" when the net has neither property: a miss is then a failure.
+proc ::wovel::signoff::sta_unmet_reason {net} {
+    if {[dict get $net nind] > 0} { return "sta drops inductance" }
+    if {[dict get $net nres] >= [dict get $net nnodes]} { return "sta drops loop resistors" }
+    return ""
+}
+
+# Gate 1b against the O(n) tree walk, which covers RC trees (grounded C on a resistor tree)
+# only. On a net it refuses (a resistor loop, an inductor) the gate is recorded as not
+# applicable with the walk's own reason, and only when the net is not a tree by its counts
+# (inductors, or at least as many resistors as nodes): a tree the walk refused is an error.
+proc ::wovel::signoff::tree_walk_gate {net rep ctx} {
+    if {[catch {::wovel::tree_moments $net 1} tm opts]} {
+        set ec [dict get $opts -errorcode]
+        set loopy [expr {[dict get $net nind] > 0 || [dict get $net nvccs] > 0 || [dict get $net nres] >= [dict get $net nnodes]}]
+        if {[lrange $ec 0 1] ne {WOVELKERN TREE} || !$loopy} { return -options $opts $tm }
+        regsub {^.*?tree walk: } $tm {} why
+        return [list elmore_vs_tree_walk $ctx [dict create checked 0 worst {} violations {} all {} \
+            skipped "the walk covers RC trees only; it refused: $why"]]
+    }
+    set tw [dict create]
+    dict for {p m} $tm { dict set tw $p [expr {-[lindex $m 1]}] }
+    return [list elmore_vs_tree_walk $ctx [::wovel::gate::elmore_reference $rep $tw tree_walk]]
+}
+
+# The sinks of a reduced net on quiet lines: m0 = 0 with the report's held pins at 0 V (no DC
+# path to the driver). Names as the net spells them.
+proc ::wovel::signoff::quiet_sinks {net held} {
+    set idx [lmap h $held {lsearch -exact [dict get $net pins] $h}]
+    set out {}
+    dict for {p m} [::wovel::net_moments $net 0 0.0 $idx] {
+        if {$p eq [dict get $net driver] || $p in $held} continue
+        if {[lindex $m 0] == 0.0} { lappend out $p }
+    }
+    return $out
+}
+
 # One case through steps 1 and 2; returns what step 3 and 4 need.
 # The SPICE copy (NAME.sp) is the independent reference's input for both formats.
-proc ::wovel::signoff::reduce_case {name order rundir} {
+proc ::wovel::signoff::reduce_case {name case rundir} {
     set sp [file join [case_dir] $name.sp]
     set spicenet [::wovel::read_net $sp]
-    set acref [::wovel::ngspice_ac_elmore $sp [dict get $spicenet name] [dict get $spicenet pins] \
-        [dict get $spicenet driver] 0.0 [file join $rundir ac_$name] [::wovel::rc_bound $spicenet]]
+    set pins [dict get $spicenet pins]
+    set held_sp [lmap i [::wovelkern::quiet_ports [dict get $spicenet handle]] {lindex $pins $i}]
+    set acref [::wovel::ngspice_ac_elmore $sp [dict get $spicenet name] $pins \
+        [dict get $spicenet driver] 0.0 [file join $rundir ac_$name] [::wovel::rc_bound $spicenet] $held_sp]
     set out [dict create gates {} reduced {} spicenet $spicenet]
+    set ropts [list -order [dict get $case order]]
+    if {[dict exists $case method]} { lappend ropts -method [dict get $case method] }
     foreach fmt {spice spef} {
         set in [file join [case_dir] $name.[expr {$fmt eq "spice" ? "sp" : "spef"}]]
         set red [file join $rundir ${name}_${fmt}_reduced.sp]
-        set net [::wovel::read_net $in]
-        set done [::wovel::reduce_and_write $net -order $order -out $red -report [file rootname $red].json]
+        set net [::wovel::read_net $in {*}[expr {$fmt eq "spef" && [dict exists $case driver] ? [list -driver [dict get $case driver]] : {}}]]
+        set done [::wovel::reduce_and_write $net {*}$ropts -out $red -report [file rootname $red].json]
         set rep [dict get $done report]
         set back [dict get $done back]
-        set tw [dict create]
-        dict for {p m} [::wovel::tree_moments $net 1] { dict set tw $p [expr {-[lindex $m 1]}] }
-        set ac [dict create]
-        foreach p [::wovel::sinks $net] { dict set ac $p [dict get $acref [::wovel::spice_pin_name $p]] }
-        # The written deck's Elmore, as reported, against ngspice AC on that deck itself.
-        set acred [::wovel::ngspice_ac_elmore $red [dict get $back name] [dict get $back pins] \
-            [lindex [dict get $back pins] 0] 0.0 [file join $rundir ac_${name}_$fmt] [::wovel::rc_bound $spicenet]]
-        set acr [dict create]
-        foreach p [::wovel::sinks $net] { dict set acr $p [dict get $acred [::wovel::spice_pin_name $p]] }
+        set held [dict get $rep held]
+        set qs [quiet_sinks $net $held]
         set ctx "$name ($fmt)"
+        set ac [dict create]
+        foreach p [::wovel::sinks $net] {
+            if {$p in $held} continue
+            dict set ac $p [dict get $acref [::wovel::spice_pin_name $p]]
+        }
+        # The written deck's Elmore, as reported, against ngspice AC on that deck itself.
+        set held_back [lmap h $held {::wovel::spice_pin_name $h}]
+        set acred [::wovel::ngspice_ac_elmore $red [dict get $back name] [dict get $back pins] \
+            [lindex [dict get $back pins] 0] 0.0 [file join $rundir ac_${name}_$fmt] [::wovel::rc_bound $spicenet] $held_back]
+        set acr [dict create]
+        foreach p [::wovel::sinks $net] {
+            if {$p in $held} continue
+            dict set acr $p [dict get $acred [::wovel::spice_pin_name $p]]
+        }
         dict lappend out gates \
             [list moments $ctx [::wovel::gate::moments $rep]] \
-            [list elmore_vs_tree_walk $ctx [::wovel::gate::elmore_reference $rep $tw tree_walk]] \
+            [tree_walk_gate $net $rep $ctx] \
             [list elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $ac ngspice_ac]] \
             [list reduced_elmore_vs_ngspice_ac $ctx [::wovel::gate::elmore_reference $rep $acr ngspice_ac reduced]] \
             [list passivity $ctx [::wovel::gate::passivity $name [dict get $rep passivity]]]
         dict set out reduced $fmt $red
         dict set out report $fmt $rep
+        dict set out held $fmt $held
+        dict set out quiet_sinks $fmt $qs
+        dict set out net $fmt [dict remove $net handle]
+        # SPEF has no mutual inductance: on a bus with K the SPEF copy is another net, and its
+        # reduced deck is compared in ngspice with that net itself, written out unchanged.
+        if {$fmt eq "spef" && [dict get $spicenet nmut] > 0} {
+            set full [file join $rundir ${name}_spef_full.sp]
+            ::wovel::write_atomic $full [::wovel::kept_spice_text $net]
+            dict set out full_spef $full
+        }
+        ::wovel::free_net $back
+        ::wovel::free_net $net
     }
     return $out
 }
 
+# run ?-workers N? ?-rundir DIR? ?-report FILE? ?-rlc_report FILE? ?-cases DICT?
+# -cases replaces the case table (tests and order studies); the default is `cases`.
 proc ::wovel::signoff::run {args} {
+    variable cases
     set opts [dict merge [dict create -workers [::wovel::pool::default_workers] \
-        -rundir [file join $::wovel::root runs signoff] -report ""] $args]
+        -rundir [file join $::wovel::root runs signoff] -report "" -rlc_report "" -cases $cases] $args]
     set rundir [file normalize [dict get $opts -rundir]]
     file mkdir $rundir
-    variable cases
+    set runcases [dict get $opts -cases]
     set gates {}
     set jobs {}
     set info [dict create]
-    dict for {name c} $cases {
-        set r [reduce_case $name [dict get $c order] $rundir]
+    set t0 [clock milliseconds]
+    dict for {name c} $runcases {
+        set r [reduce_case $name $c $rundir]
         lappend gates {*}[dict get $r gates]
         dict set info $name $r
         set spicenet [dict get $r spicenet]
         set pins [dict get $spicenet pins]
+        set models [list full [file join [case_dir] $name.sp] \
+            reduced_spice [dict get $r reduced spice] reduced_spef [dict get $r reduced spef]]
+        if {[dict exists $r full_spef]} { lappend models full_spef [dict get $r full_spef] }
+        # Every model of a case has the SPICE copy's pins (SPEF names become the same SPICE names).
+        set quiet [dict get $r held spice]
+        set qsinks [dict get $r quiet_sinks spice]
         foreach fam $::wovel::config::families {
             foreach t [dict get $::wovel::config::sdc input_transitions] {
-                foreach {model file} [list full [file join [case_dir] $name.sp] \
-                        reduced_spice [dict get $r reduced spice] reduced_spef [dict get $r reduced spef]] {
+                foreach {model file} $models {
                     lappend jobs [dict create family $fam net_file $file subckt [dict get $spicenet name] \
-                        pins $pins transition $t settle [dict get $c settle] tag ${name}_${model}_${fam}_$t]
+                        pins $pins quiet $quiet quiet_sinks $qsinks transition $t settle [dict get $c settle] \
+                        tag ${name}_${model}_${fam}_$t cost [expr {[string match full* $model] ?
+                            [dict get $spicenet nnodes] * [dict get $c settle] : 0}]]
                 }
             }
         }
     }
+    set ms_reduce [expr {[clock milliseconds] - $t0}]
+    # Longest runs first, so that no long full net is started last on an idle pool.
+    set jobs [lsort -decreasing -command [list apply {{a b} {
+        expr {[dict get $a cost] < [dict get $b cost] ? -1 : [dict get $a cost] > [dict get $b cost]}}}] $jobs]
+    set jobs [lmap j $jobs {dict remove $j cost}]
+    set t1 [clock milliseconds]
     set results [::wovel::bench::run_stages $jobs -workers [dict get $opts -workers] -rundir [file join $rundir bench]]
+    set ms_bench [expr {[clock milliseconds] - $t1}]
     set by [dict create]
     foreach res $results { dict set by [dict get $res tag] $res }
 
     # Step 3 and 4 per case, family and transition.
     set sta_runs {}
     set sta_keys {}
-    dict for {name c} $cases {
-        set spicenet [dict get $info $name spicenet]
-        set spefnet [::wovel::read_net [file join [case_dir] $name.spef]]
+    set spef_k [dict create]
+    dict for {name c} $runcases {
+        set r [dict get $info $name]
+        set spicenet [dict get $r spicenet]
+        set spefnet [dict get $r net spef]
+        set L [expr {[dict get $spicenet nind] > 0}]
         foreach fam $::wovel::config::families {
             foreach t [dict get $::wovel::config::sdc input_transitions] {
                 set full [dict get $by ${name}_full_${fam}_$t]
                 foreach model {reduced_spice reduced_spef} {
+                    set ref $full
+                    if {$model eq "reduced_spef" && [dict exists $r full_spef]} { set ref [dict get $by ${name}_full_spef_${fam}_$t] }
                     set red [dict get $by ${name}_${model}_${fam}_$t]
+                    set cx [dict create net $name family $fam transition $t model $model]
                     lappend gates [list reduced_vs_full "$name $fam" \
-                        [::wovel::gate::delay [dict create net $name family $fam transition $t model $model] \
-                            [dict get $full sinks] [dict get $red sinks]]]
+                        [::wovel::gate::delay $cx [dict get $ref sinks] [dict get $red sinks]]]
+                    if {$L} {
+                        lappend gates [list overshoot "$name $fam" \
+                            [::wovel::gate::signal overshoot $cx [dict get $ref sinks] [dict get $red sinks]]]
+                    }
+                    if {[dict size [dict get $ref noise]]} {
+                        lappend gates [list noise "$name $fam" \
+                            [::wovel::gate::signal noise $cx [dict get $ref noise] [dict get $red noise]]]
+                    }
                 }
+                # What the SPEF copy's missing K does to the full net (information, not a gate).
+                if {[dict exists $r full_spef]} {
+                    set fs [dict get $by ${name}_full_spef_${fam}_$t]
+                    set cx [dict create net $name family $fam transition $t model full_spef]
+                    dict lappend spef_k $name {*}[dict get [::wovel::gate::delay $cx [dict get $full sinks] [dict get $fs sinks]] all] \
+                        {*}[dict get [::wovel::gate::signal noise $cx [dict get $full noise] [dict get $fs noise]] all]
+                }
+                set switching [lmap p [::wovel::sinks $spefnet] {
+                    if {$p in [dict get $r held spef] || $p in [dict get $r quiet_sinks spef]} continue
+                    set p
+                }]
                 lappend sta_runs [list -family $fam -spef [file join [case_dir] $name.spef] \
                     -net [dict get $spefnet name] -driver [dict get $spefnet driver] \
-                    -sinks [::wovel::sinks $spefnet] -transition $t \
+                    -sinks $switching -quiet [dict get $r held spef] -unmeasured [dict get $r quiet_sinks spef] \
+                    -allow_partial [expr {[dict get $spefnet nind] > 0}] -transition $t \
                     -rundir [file join $rundir sta ${name}_${fam}_$t]]
                 lappend sta_keys [list $name $fam $t]
             }
         }
     }
+    set t2 [clock milliseconds]
     set sta_res [::wovel::sta::wire_delays_many $sta_runs [dict get $opts -workers]]
+    set ms_sta [expr {[clock milliseconds] - $t2}]
     foreach key $sta_keys res $sta_res {
         lassign $key name fam t
         set full [dict get $by ${name}_full_${fam}_$t]
         set sta [dict create]
         dict for {pin v} $res { dict set sta [::wovel::spice_pin_name $pin] $v }
-        lappend gates [list sta_wire_vs_spice "$name $fam" \
-            [::wovel::gate::sta_wire [dict create net $name family $fam transition $t] [dict get $full wire] $sta]]
+        set g [::wovel::gate::sta_wire [dict create net $name family $fam transition $t] [dict get $full wire] $sta]
+        set why [sta_unmet_reason [dict get $info $name net spef]]
+        if {[llength [dict get $g violations]] && $why ne ""} { dict set g unmet $why }
+        lappend gates [list sta_wire_vs_spice "$name $fam" $g]
     }
+    # Unmet is decided per net and family over all transitions: one scope, one verdict.
+    set unmet_scopes [dict create]
+    foreach g $gates {
+        if {[dict exists [lindex $g 2] unmet]} { dict set unmet_scopes [lrange $g 0 1] [dict get [lindex $g 2] unmet] }
+    }
+    set gates [lmap g $gates {
+        if {[dict exists $unmet_scopes [lrange $g 0 1]]} {
+            set res [lindex $g 2]
+            dict set res unmet [dict get $unmet_scopes [lrange $g 0 1]]
+            lset g 2 $res
+        }
+        set g
+    }]
     set failed 0
-    foreach g $gates { incr failed [llength [dict get [lindex $g 2] violations]] }
+    foreach g $gates {
+        if {[dict exists [lindex $g 2] unmet]} continue
+        incr failed [llength [dict get [lindex $g 2] violations]]
+    }
+    set times [dict create reduce_ms $ms_reduce bench_ms $ms_bench sta_ms $ms_sta bench_runs [llength $jobs] \
+        sta_runs [llength $sta_runs] workers [dict get $opts -workers]]
     set text [report_text $gates $info]
     if {[dict get $opts -report] ne ""} { ::wovel::write_atomic [dict get $opts -report] $text }
+    if {[dict get $opts -rlc_report] ne ""} {
+        ::wovel::write_atomic [dict get $opts -rlc_report] [rlc_text $gates $info $spef_k $times]
+    }
     puts -nonewline $text
-    return [dict create gates $gates failed $failed info $info bench $by]
+    return [dict create gates $gates failed $failed info $info bench $by spef_k $spef_k times $times]
 }
 
-# Short markdown: each gate with the values it checked, its worst value and its limit, then the
-# error histograms per driver family.
-proc ::wovel::signoff::report_text {gates info} {
-    set L {}
-    lappend L "| gate | scope | values | worst | where | limit | result |"
-    lappend L "|---|---|---|---|---|---|---|"
-    # One row per gate and scope: transitions and reduced-model variants are merged.
+# --------------------------------------------------------------------------------------------
+# Reports
+
+proc ::wovel::signoff::limit_text {gate} {
+    if {$gate eq "passivity"} { return "ratio >= [dict get $::wovel::config::limit passivity_ratio], 0 crossings" }
+    set key [expr {$gate in {sta_wire_vs_spice reduced_vs_full noise overshoot} ? $gate : "moments"}]
+    set lim [dict get $::wovel::config::limit $key]
+    set t "[expr {100 * [dict get $lim rel]}] %"
+    if {[dict exists $lim abs]} { append t " or [expr {1000 * [dict get $lim abs]}] ps" }
+    if {[dict exists $lim abs_mv]} { append t " or [dict get $lim abs_mv] mV" }
+    return $t
+}
+
+# One row per gate and scope (transitions and reduced-model variants merged): values checked,
+# the worst (largest used/allowed), where, the limit and the verdict.
+proc ::wovel::signoff::merged_rows {gates {keep ""}} {
     set merged [dict create]
+    set notes [dict create]
     foreach g $gates {
         lassign $g gate scope res
+        if {$keep ne "" && [lindex $scope 0] ni $keep} continue
         dict lappend merged [list $gate $scope] {*}[dict get $res all]
+        foreach k {skipped unmet} { if {[dict exists $res $k]} { dict set notes [list $gate $scope] $k [dict get $res $k] } }
     }
+    set rows {}
     dict for {key items} $merged {
         lassign $key gate scope
         set res [::wovel::gate::collect $items]
         set w [dict get $res worst]
         set nv [llength [dict get $res violations]]
+        set note [expr {[dict exists $notes $key] ? [dict get $notes $key] : {}}]
+        if {[dict exists $note skipped]} {
+            lappend rows [list $gate $scope 0 - - [limit_text $gate] "n/a: [dict get $note skipped]"]
+            continue
+        }
         if {$gate eq "passivity"} {
             set worst [format "ratio %.2e" [dict get $w value]]
-            set limit "ratio >= [dict get $::wovel::config::limit passivity_ratio], 0 crossings"
             set where [dict get $w kind]
         } else {
-            set worst [format "%+.3g %% (%.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
-            if {$gate in {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac}} {
+            if {$gate in {noise overshoot}} {
+                set worst [format "%+.3g mV of %.3g mV" [expr {1e3 * [dict get $w abs_err]}] [expr {1e3 * [dict get $w ref]}]]
+            } elseif {$gate in {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac}} {
                 set worst [format "%+.3g %%" [expr {100 * [dict get $w rel_err]}]]
+                if {[dict exists $w zero_ref]} { append worst " of max" }
+            } else {
+                set worst [format "%+.3g %% (%.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
             }
-            set lim [expr {$gate eq "sta_wire_vs_spice" ? [dict get $::wovel::config::limit sta_wire_vs_spice] :
-                $gate eq "reduced_vs_full" ? [dict get $::wovel::config::limit reduced_vs_full] :
-                [dict get $::wovel::config::limit moments]}]
-            set limit "[expr {100 * [dict get $lim rel]}] %"
-            if {[dict exists $lim abs]} { append limit " or [expr {1000 * [dict get $lim abs]}] ps" }
             set where {}
             foreach k {sink edge kind family transition model} {
                 if {[dict exists $w $k] && [dict get $w $k] ne "-"} { lappend where [dict get $w $k] }
             }
             set where [join $where " "]
         }
-        lappend L "| $gate | $scope | [dict get $res checked] | $worst | $where | $limit | [expr {$nv ? "FAIL ($nv)" : "pass"}] |"
+        set verdict [expr {$nv ? "FAIL ($nv)" : "pass"}]
+        if {$nv && [dict exists $note unmet]} { set verdict "unmet ($nv; [dict get $note unmet])" }
+        lappend rows [list $gate $scope [dict get $res checked] $worst $where [limit_text $gate] $verdict]
     }
-    set out "[join $L \n]\n"
-    append out "\nNets (tests/cases): nodes of the full net -> nodes of the reduced deck\n"
+    return $rows
+}
+
+proc ::wovel::signoff::table {rows} {
+    set L [list "| gate | scope | values | worst | where | limit | result |" "|---|---|---|---|---|---|---|"]
+    foreach r $rows { lappend L "| [join $r { | }] |" }
+    return "[join $L \n]\n"
+}
+
+# Short markdown: each gate with the values it checked, its worst value and its limit, then the
+# error histograms per driver family.
+proc ::wovel::signoff::report_text {gates info} {
+    set out [table [merged_rows $gates]]
+    append out "\nNets (tests/cases): nodes and elements of the full net -> of the written deck\n"
     dict for {name r} $info {
         foreach fmt {spice spef} {
             set rep [dict get $r report $fmt]
-            append out [format "- %s (%s): %d -> %d nodes, %d ports, order %d, q %d, claims m0..m%d\n" \
-                $name $fmt [dict get $r spicenet nnodes] [dict get $rep reduced_size] \
-                [llength [dict get $rep ports]] [dict get $rep order] [dict get $rep q] \
+            set sz [dict get $rep sizes]
+            append out [format "- %s (%s): %d nodes %d elements -> %d nodes %d elements (%s), %d ports, %s, order %d, q %d, claims m0..m%d\n" \
+                $name $fmt [dict get $sz input_nodes] [dict get $sz input_elements] \
+                [dict get $sz output_nodes] [dict get $sz output_elements] [dict get $rep status] \
+                [llength [dict get $rep ports]] [dict get $rep method] [dict get $rep order] [dict get $rep q] \
                 [expr {[dict get $rep claimed_moments] - 1}]]
         }
     }
@@ -186,5 +370,137 @@ proc ::wovel::signoff::report_text {gates info} {
             append out [::wovel::gate::histogram $items {0.001 0.01 0.1 0.5 1 2 5 10}] "\n```\n"
         }
     }
+    return $out
+}
+
+# One cell of rlc.md's table: the worst value of gate COL on net NAME (gates 1-2: both formats;
+# 3-4: family FAM), its verdict when not a pass, "n/a" with the reason's gist, "-" when the gate
+# does not apply to the net.
+proc ::wovel::signoff::rlc_cell {gates name fam col} {
+    set want [expr {$col eq "elmore_ac" ? {elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac} : [list $col]}]
+    set scopes [expr {$col in {reduced_vs_full overshoot noise sta_wire_vs_spice} ? [list "$name $fam"] :
+        [list "$name (spice)" "$name (spef)"]}]
+    set items {}
+    set note {}
+    set found 0
+    foreach g $gates {
+        lassign $g gate scope res
+        if {$gate ni $want || $scope ni $scopes} continue
+        set found 1
+        lappend items {*}[dict get $res all]
+        if {[dict exists $res skipped]} {
+            set note [expr {[string match "*loop*" [dict get $res skipped]] ? "n/a (loops)" : "n/a (inductors)"}]
+        }
+        if {[dict exists $res unmet]} { set note "unmet: [dict get $res unmet]" }
+    }
+    if {!$found} { return - }
+    if {![llength $items]} { return $note }
+    set c [::wovel::gate::collect $items]
+    set w [dict get $c worst]
+    switch -- $col {
+        passivity { set v [format %.2g [dict get [lindex [lsearch -all -inline -regexp $items {kind re_y_ratio}] 0] value]] }
+        overshoot - noise { set v [format "%+.3g of %.3g mV" [expr {1e3 * [dict get $w abs_err]}] [expr {1e3 * [dict get $w ref]}]] }
+        reduced_vs_full - sta_wire_vs_spice {
+            set v [format "%+.3g %% (%+.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
+        }
+        default { set v [format "%+.2g %%" [expr {100 * [dict get $w rel_err]}]] }
+    }
+    if {[llength [dict get $c violations]]} {
+        append v [expr {[string match unmet* $note] ? ", $note" : ", FAIL"}]
+    }
+    return $v
+}
+
+# reports/rlc.md: the issue-6 nets (every case but tree and line): sizes, every gate's worst
+# value and limit per net and family, the SPEF copies' missing K, and the run's counts.
+proc ::wovel::signoff::rlc_text {gates info spef_k times} {
+    set names {}
+    foreach n [dict keys $info] { if {$n ni {tree line}} { lappend names $n } }
+    set out "# RLC and mesh sign-off (issue 6)\n\n"
+    append out [join {
+        "Written by `bin/wovel signoff -rlc_report` (tests/signoff.test runs the same sign-off) at"
+        "ss_n40C_1v44 (1.44 V, -40 C), ngspice 45, OpenSTA 3.1.0; `make signoff` writes out/rlc.md."
+        "Worst = the value nearest its limit (largest used/allowed) over both formats' decks, the"
+        "three input transitions (0.05/0.2/0.8 ns) and both edges. Gate 3: inv_2 of the family"
+        "drives the net, inv_2 receivers at every far end; on a bus each quiet line's near end is"
+        "held by an inv_2 with its input tied to VDD (output at 0 V, the level the reduction holds"
+        "it at). noise: peak |v - 0 V| at a quiet line's far end; overshoot: past VDD on the rising"
+        "edge, below 0 V on the falling one, at the switching sinks (0 if none); both full vs"
+        "reduced, on the nets with inductors. A moment or Elmore delay that is 0 by the net's"
+        "structure (within 1e-9 of the net's largest of that kind: the third line of coupled3 at"
+        "m1) is held to 1 % of that largest. The ngspice reference of a SPEF deck is"
+        "the SPICE copy, except on the buses (K only in SPICE): there it is the SPEF net itself."
+    } \n]
+    append out "\n\n"
+    append out "## Sizes (nodes / elements: R, C, L, K, G lines)\n\n"
+    append out "| net | format | input | written | status | ports | held at 0 V | method | order | q | claims |\n"
+    append out "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach name $names {
+        foreach fmt {spice spef} {
+            set rep [dict get $info $name report $fmt]
+            set sz [dict get $rep sizes]
+            append out [format "| %s | %s | %d / %d | %d / %d | %s | %d | %s | %s | %d | %d | m0..m%d |\n" $name $fmt \
+                [dict get $sz input_nodes] [dict get $sz input_elements] [dict get $sz output_nodes] [dict get $sz output_elements] \
+                [dict get $rep status] [llength [dict get $rep ports]] \
+                [expr {[llength [dict get $rep held]] ? [join [dict get $rep held] {, }] : "-"}] \
+                [dict get $rep method] [dict get $rep order] [dict get $rep q] [expr {[dict get $rep claimed_moments] - 1}]]
+        }
+    }
+    append out "\n## Worst value per gate, net and driver family\n\n"
+    append out [join {
+        "Gates 1 and 2 do not depend on the family (same numbers on both rows; worst over the SPICE"
+        "and SPEF decks). Limits: moments and Elmore 1 %; passivity ratio >= -1e-9 and no crossing;"
+        "delay/slew max(5 %, 2 ps); overshoot and noise max(5 %, 10 mV), shown as reduced - full"
+        "of full; sta max(10 %, 2 ps). A cell past its limit says FAIL or unmet; the full table"
+        "(values checked, where) is in reports/spine.md."
+    } \n]
+    append out "\n\n| net | family | moments | Elmore vs tree walk | Elmore vs ngspice AC | passivity ratio | delay/slew | overshoot | noise | sta wire vs ngspice |\n"
+    append out "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach name $names {
+        foreach fam $::wovel::config::families {
+            set row [list $name $fam]
+            foreach col {moments elmore_vs_tree_walk elmore_ac passivity reduced_vs_full overshoot noise sta_wire_vs_spice} {
+                lappend row [rlc_cell $gates $name $fam $col]
+            }
+            append out "| [join $row { | }] |\n"
+        }
+    }
+    # One UNMET.md row per net whose sta gate is unmet: the worst over families and transitions.
+    set unmet [dict create]
+    set why [dict create]
+    foreach g $gates {
+        lassign $g gate scope res
+        if {$gate ne "sta_wire_vs_spice" || ![dict exists $res unmet]} continue
+        dict lappend unmet [lindex $scope 0] {*}[dict get $res all]
+        dict set why [lindex $scope 0] [dict get $res unmet]
+    }
+    if {[dict size $unmet]} {
+        append out "\n## Unmet (rows of UNMET.md)\n\n"
+        append out "sta is no reference on these nets; the bound stays and each net is a row of UNMET.md:\n\n"
+        append out "| figure | issue | measured | limit |\n|---|---|---|---|\n"
+        dict for {name items} $unmet {
+            set w [dict get [::wovel::gate::collect $items] worst]
+            append out [format "| sta wire delay vs ngspice on %s (%s) | 6 | %+.4g %%: sta %.4g ps, ngspice %.4g ps (%s %s, %s, %s ns); %d of %d values out | max(10 %%, 2 ps) |\n" \
+                $name [dict get $why $name] [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w value]}] \
+                [expr {1e12 * [dict get $w ref]}] [dict get $w sink] [dict get $w edge] [dict get $w family] \
+                [dict get $w transition] [llength [dict get [::wovel::gate::collect $items] violations]] [llength $items]]
+        }
+    }
+    if {[dict size $spef_k]} {
+        append out "\n## The SPEF copies have no K (information, not a gate)\n\n"
+        append out "Full bus from SPEF (no mutual inductance) against the full SPICE bus, ngspice, all families and transitions:\n\n"
+        dict for {name items} $spef_k {
+            set d [::wovel::gate::collect [lsearch -all -inline -regexp $items {gate reduced_vs_full}]]
+            set n [::wovel::gate::collect [lsearch -all -inline -regexp $items {gate noise}]]
+            set dw [dict get $d worst]
+            set nw [dict get $n worst]
+            append out [format "- %s: delay/slew worst %+.3g %% (%.3g ps, %s %s %s); noise worst %+.3g mV of %.3g mV (%s %s)\n" $name \
+                [expr {100 * [dict get $dw rel_err]}] [expr {1e12 * [dict get $dw abs_err]}] [dict get $dw sink] [dict get $dw edge] [dict get $dw kind] \
+                [expr {1e3 * [dict get $nw abs_err]}] [expr {1e3 * [dict get $nw ref]}] [dict get $nw sink] [dict get $nw edge]]
+        }
+    }
+    append out [format "\nRun: %d ngspice stage runs and %d sta runs with %d workers (reductions and AC %.1f s, ngspice %.0f s, sta %.0f s).\n" \
+        [dict get $times bench_runs] [dict get $times sta_runs] [dict get $times workers] \
+        [expr {[dict get $times reduce_ms] / 1e3}] [expr {[dict get $times bench_ms] / 1e3}] [expr {[dict get $times sta_ms] / 1e3}]]
     return $out
 }

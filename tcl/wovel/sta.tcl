@@ -42,8 +42,10 @@ proc ::wovel::sta::split_pin {spec} {
 }
 
 # Stage netlist: input port `in` -> driver inv_2 -> NET -> receiver inv_2 per sink -> out_K.
-# Returns the module name.
-proc ::wovel::sta::write_verilog {path family net driver sinks} {
+# On a bus (one SPEF net of several lines) QUIET names the other lines' driver pins: each is an
+# inv_2 with its input tied to 1 (its line held at 0 V, as in the ngspice bench), so that every
+# *CONN pin of the SPEF is a pin of the netlist. Returns the module name.
+proc ::wovel::sta::write_verilog {path family net driver sinks {quiet {}}} {
     set inv [cell $family $::wovel::config::driver_cell]
     set rcv [cell $family [dict get $::wovel::config::sdc receiver]]
     lassign [split_pin $driver] dinst dpin
@@ -56,6 +58,11 @@ proc ::wovel::sta::write_verilog {path family net driver sinks} {
         lassign [split_pin $s] sinst spin
         if {$spin ne "A"} { return -code error -errorcode {WOVEL STA} "sink pin must be A of $rcv, got $s" }
         lappend insts $sinst
+    }
+    foreach q $quiet {
+        lassign [split_pin $q] qinst qpin
+        if {$qpin ne "Y"} { return -code error -errorcode {WOVEL STA} "quiet driver pin must be Y of $inv, got $q" }
+        lappend insts $qinst
     }
     if {[llength [lsort -unique $insts]] != [llength $insts]} {
         return -code error -errorcode {WOVEL STA} "driver and sinks must be distinct instances: $insts"
@@ -70,6 +77,9 @@ proc ::wovel::sta::write_verilog {path family net driver sinks} {
     foreach o $outs { append v "  output $o;\n" }
     append v "  wire [vid $net];\n"
     append v "  $inv [vid $dinst] (.A(in), .Y([vid $net]));\n"
+    foreach q $quiet {
+        append v "  $inv [vid [lindex [split_pin $q] 0]] (.A(1'b1), .Y([vid $net]));\n"
+    }
     foreach s $sinks o $outs {
         lassign [split_pin $s] sinst spin
         append v "  $rcv [vid $sinst] (.A([vid $net]), .Y($o));\n"
@@ -104,9 +114,9 @@ proc ::wovel::sta::write_params {path params} {
 # Writes the run folder and returns a job dict for run_jobs.
 proc ::wovel::sta::prepare {args} {
     variable calculator
-    set o [dict create -calculator $calculator]
+    set o [dict create -calculator $calculator -quiet {} -unmeasured {} -allow_partial 0]
     foreach {k v} $args {
-        if {$k ni {-family -spef -net -driver -sinks -transition -rundir -calculator}} {
+        if {$k ni {-family -spef -net -driver -sinks -transition -rundir -calculator -quiet -unmeasured -allow_partial}} {
             return -code error -errorcode {WOVEL STA} "unknown option $k"
         }
         dict set o $k $v
@@ -121,14 +131,15 @@ proc ::wovel::sta::prepare {args} {
     set dir [file normalize [dict get $o -rundir]]
     file mkdir $dir
     set top [write_verilog [file join $dir stage.v] [dict get $o -family] [dict get $o -net] \
-                 [dict get $o -driver] [dict get $o -sinks]]
+                 [dict get $o -driver] [concat [dict get $o -sinks] [dict get $o -unmeasured]] [dict get $o -quiet]]
     write_sdc [file join $dir stage.sdc] [dict get $o -transition]
     set stapins {}
     foreach s [dict get $o -sinks] { lappend stapins [join [split_pin $s] /] }
     write_params [file join $dir params.tcl] [dict create \
         liberty $lib verilog [file join $dir stage.v] top $top sdc [file join $dir stage.sdc] \
         spef $spef calculator [dict get $o -calculator] analysis [dict get $::wovel::config::sdc analysis] \
-        driver [join [split_pin [dict get $o -driver]] /] sinks $stapins]
+        driver [join [split_pin [dict get $o -driver]] /] sinks $stapins \
+        allow_partial [dict get $o -allow_partial]]
     return [dict create rundir $dir spef $spef sinks [dict get $o -sinks] stapins $stapins]
 }
 
@@ -247,7 +258,12 @@ proc ::wovel::sta::parse {job out rc} {
 }
 
 # ::wovel::sta::wire_delays -family hd|hdll -spef PATH -net NAME -driver drv:Y -sinks {s1:A ...}
-#     -transition NS -rundir DIR ?-calculator NAME?
+#     -transition NS -rundir DIR ?-calculator NAME? ?-quiet {drv2:Y ..}? ?-unmeasured {s2:A ..}?
+#     ?-allow_partial 0|1?
+# -quiet: a bus's other line drivers (inv_2 at rest); -unmeasured: receivers on the net whose
+# wire delay is not asked (a quiet line's far end). -allow_partial 1 accepts sta's "partially
+# annotated" net: only for a SPEF with *INDUC, which sta drops, cutting each line after its
+# first resistor; the numbers are then what sta times, and the caller says so.
 # -> dict {SINK {rise S fall S slew_rise S slew_fall S} ...} in seconds; rise/fall = sink transition.
 proc ::wovel::sta::wire_delays {args} {
     return [lindex [run_jobs [list [prepare {*}$args]] 1] 0]

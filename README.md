@@ -116,16 +116,31 @@ output-port nets driven from their cell pin. Goals not met are rows of UNMET.md.
 
 ## Sign-off (`bin/wovel signoff`, `make signoff`; tests/signoff.test runs it)
 
-On the project's test nets (`tree`: 3 sinks, 253 nodes; `line`: 3 mm of met1, 301 nodes), each
-read as SPICE and as SPEF, both driver families, input transitions 0.05/0.2/0.8 ns:
-1. moments: every claimed moment of the reduced deck within 1 % at every sink; the original's
-   Elmore within 1 % of an O(n) tree walk and of ngspice AC on the SPICE copy;
+On the project's test nets (`tree`: 3 sinks, 253 nodes; `line`: 3 mm of met1, 301 nodes; and
+the issue-6 nets `ladder`, `mesh`, `mesh_long`, `rlc_tree`, `coupled2`, `coupled3`, each at the
+smallest order that passes gates 1-3 with a deck smaller than the net in nodes and elements),
+each read as SPICE and as SPEF, both driver families, input transitions 0.05/0.2/0.8 ns:
+1. moments: every claimed moment of the reduced deck within 1 % at every sink (a bus's quiet
+   far ends included, its held near ends not; a moment that is 0 by the net's structure, below
+   1e-9 of the net's largest of its order, is held to 1 % of that largest); the original's
+   Elmore within 1 % of an O(n) tree walk (RC trees only: on meshes and nets with inductors the
+   gate is reported n/a with the walk's reason) and of ngspice AC on the SPICE copy (quiet
+   lines held at 0 V there too);
 2. passivity of the written deck: ratio >= -1e-9 and no crossing;
-3. delay and slew per sink and edge, full vs reduced, ngspice 45 at transistor level behind
-   inv_2 of each family with inv_2 receivers (ss, -40 C, 1.44 V), within max(5 %, 2 ps);
+3. delay and slew per switching sink and edge, full vs reduced, ngspice 45 at transistor level
+   behind inv_2 of each family with inv_2 receivers (ss, -40 C, 1.44 V), within max(5 %, 2 ps);
+   on a bus each quiet line's near end is held by an inv_2 with its input tied to VDD (output
+   0 V) and its far end has a receiver; on nets with inductors the overshoot at the switching
+   sinks, on buses the peak noise |v - 0 V| at the quiet far ends, full vs reduced within
+   max(5 %, 10 mV) (issue 6; config.tcl). The SPEF copy of a bus has no K: its reduced deck is
+   compared with the SPEF net itself, written unchanged;
 4. OpenSTA wire delay per sink (timing edge driver pin -> sink pin, `dmp_ceff_two_pole`) against
-   the full ngspice run's wire delay (sink 50 % - driver pin 50 %), within max(10 %, 2 ps).
-reports/spine.md lists every gate with its measured worst value and limit.
+   the full ngspice run's wire delay (sink 50 % - driver pin 50 %), within max(10 %, 2 ps). On
+   the meshes (sta drops every loop-closing resistor) and the nets with inductors (sta drops
+   `*INDUC` and times 0 ps wires) the gate misses: it is reported `unmet` with that reason,
+   does not fail the sign-off, and each such net is a row of UNMET.md (the bound stays).
+reports/spine.md lists every gate with its measured worst value and limit; reports/rlc.md the
+issue-6 nets per family with every net's nodes and elements (`make signoff` writes both to out/).
 
 Conventions: edges are named by the sink's transition (`rise` = sink rising). The input ramp
 and measured slews follow each library's header, read at run time: ramp 0-100 % =
@@ -134,7 +149,9 @@ The hdll cells come from the kit's CDL (M lines -> sky130_fd_pr X devices with w
 placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2 delays by up to 28 %). The
 model file is the `ss` section of the kit's combined library, written into the run folder.
 Each ngspice run has one thread (`.spiceinit`), its own worker folder, and a time-step cap of
-min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error.
+min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error. The sign-off
+makes 156 ngspice stage runs and 48 sta runs: 2.7 min with 4 workers (about 10 CPU minutes,
+most of it the six 1496-node mesh_long runs).
 
 ## Layout
 
