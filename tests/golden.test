@@ -52,6 +52,9 @@ foreach {name args} {
     tree_sp_order_4_driver_s3_A     {tree.sp -order 4 -driver s3_A}
     tree_spef_auto                  {tree.spef}
     line_spef_auto_tol_1e-4         {line.spef -tol 1e-4}
+    coupled2_sp_order_8_rdrive_2k   {coupled2.sp -order 8 -rdrive 2k}
+    rlc_tree_spef_order_8_rdrive_2k {rlc_tree.spef -order 8 -rdrive 2k}
+    rlc_tree_sp_prima_order_12      {rlc_tree.sp -method prima -order 12 -rdrive 2k}
 } {
     set f [open [file join $here golden $name.ok]]
     set golden [read $f]
@@ -81,7 +84,7 @@ test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink, sizes, orde
         [format %.4f [expr {[dict get $sk elmore original] * 1e12}]] [lsort [dict keys [dict get $d passivity]]] \
         [dict get $d status] [dict get $d sizes] [dict get $d order_choice mode] [lsort [dict keys [dict get $sk step]]] \
         [dict get $d warning_count]
-} -result {{basis claimed_moments driver net order order_choice passivity ports q rdrive reduced_size sinks sizes status warning_count warnings} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 8 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio} reduced {input_nodes 253 input_elements 505 output_nodes 8 output_elements 40} given {delay slew} 0}
+} -result {{basis claimed_moments driver held method net order order_choice passivity ports q rdrive reduced_size sinks sizes status warning_count warnings} tree drv:Y {drv:Y s1:A s2:A s3:A} 2 8 4 3 s3:A 168.5251 {band_ratio c_min_eig crossings g_sym_min_eig re_y_lambda_min re_y_omega re_y_ratio reciprocity} reduced {input_nodes 253 input_elements 505 output_nodes 8 output_elements 40} given {delay peak slew} 0}
 
 test deck-1 {the written deck keeps the subckt name and the pins in order (SPEF pins: ':' -> '_')} -body {
     set n [::wovel::read_net [file join $out j.sp] -allow_negative 1]

@@ -207,20 +207,21 @@ test rlc-pd-1 {a chain of 200 inductors, neighbours coupled by k: PD at k = 0.45
     set res
 } -result {199 {chain0.55.sp:402: mutual couplings of inductors L1, L2, L3, L4, L5, L6, L7, L8, L9, L10, ... (200 in all) make their inductance matrix not positive definite (each |k| < 1 is not enough)}}
 
-# Guards against the RC kernels reducing an RLC net as if its inductors were absent (a silently
-# wrong model): until the RLC reducer (rlc.cpp) takes such nets, reduce, moments, mna_check and
-# the tree walk refuse them. When the RLC reducer lands, reduce's entry here changes with it.
-test rlc-guard-1 {the RC kernels refuse a net with inductors} -body {
+# Guards against an RLC net reaching a kernel that ignores its inductors (a silently wrong
+# model): moments and mna_check go through the MNA with inductor currents (rlc.cpp), so the
+# inductors show in m2 and in the size of C; the O(n) tree walk refuses the net. Fails if the RC
+# path takes the net (m2 without the L term, C of node size) or the tree walk accepts it.
+test rlc-guard-1 {nets with inductors reach the RLC kernels; the tree walk refuses them} -body {
     set h [::wovelkern::read_spice [file join $cases rlc coupled.sp]]
-    set res {}
-    foreach cmd [list [list ::wovelkern::reduce $h] [list ::wovelkern::moments $h 0 2] [list ::wovelkern::mna_check $h] \
-                     [list ::wovelkern::tree_moments $h 2 0]] {
-        catch $cmd m opts
-        lappend res [lindex [dict get $opts -errorcode] 1]
-    }
-    lappend res [string map [list [file join $cases rlc]/ ""] $m]
+    set info [::wovelkern::net_info $h]
+    set mc [::wovelkern::mna_check $h]
+    # C has one row per node and per inductor; its largest eigenvalue is an inductance (nH),
+    # far above any capacitance of the net (fF).
+    set res [list [expr {[dict get $mc c_max_eig] > 1e-10}] [dict get $info nind]]
+    catch {::wovelkern::tree_moments $h 2 0} m opts
+    lappend res [lindex [dict get $opts -errorcode] 1] [string map [list [file join $cases rlc]/ ""] $m]
     ::wovelkern::net_delete $h
     set res
-} -result {RLC RLC RLC TREE {coupled.sp:5: tree walk: inductor 'L1', not an RC tree}}
+} -result {1 5 TREE {coupled.sp:5: tree walk: inductor 'L1', not an RC tree}}
 
 cleanupTests

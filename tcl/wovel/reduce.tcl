@@ -242,7 +242,8 @@ proc ::wovel::kept_spice_text {net} {
             K {
                 # Inductors are renamed L1, L2, ... in their order: K names them by index.
                 lassign $e kind ia ib kval
-                lappend lines [format "K%d L%d L%d %.17g" [dict incr count K] [expr {$ia + 1}] [expr {$ib + 1}] $kval]
+                dict incr count K
+                lappend lines [format "K%d L%d L%d %.17g" [dict get $count K] [expr {$ia + 1}] [expr {$ib + 1}] $kval]
                 continue
             }
             G {
@@ -259,7 +260,8 @@ proc ::wovel::kept_spice_text {net} {
             if {![dict exists $map $n]} { dict set map $n $prefix[incr k] }
             lappend mapped [dict get $map $n]
         }
-        lappend lines [format "%s%d %s %.17g" $kind [dict incr count $kind] [join $mapped] $value]
+        dict incr count $kind
+        lappend lines [format "%s%d %s %.17g" $kind [dict get $count $kind] [join $mapped] $value]
     }
     lappend lines ".ends [spice_safe_name [dict get $net name]]"
     return "[join $lines \n]\n"

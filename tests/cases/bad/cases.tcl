@@ -431,7 +431,7 @@ case sp_base.sp {-rdrive 1e400} error {-rdrive must be a resistance >= 0 ohm (SP
 # -rdrive 0x10 (no hex)
 case sp_base.sp {-rdrive 0x10} error {-rdrive must be a resistance >= 0 ohm (SPICE suffixes allowed), got '0x10'}
 # an unknown option
-case sp_base.sp {-foo 1} error {unknown option '-foo' (known: -order, -tol, -out, -net, -driver, -rdrive, -report)}
+case sp_base.sp {-foo 1} error {unknown option '-foo' (known: -order, -tol, -method, -out, -net, -driver, -rdrive, -report)}
 # an option without its value
 case sp_base.sp {-order} error {option '-order' needs a value}
 

@@ -1,4 +1,4 @@
-* two lines coupled by K and C (reader level, tests/parse.test: the RC reducer takes no L)
+* two lines coupled by K and C, with a VCCS (reader level, tests/parse.test)
 .subckt bus a1 b1 a2 b2
 K12 L1 l2 0.3
 R1 a1 m1 10
