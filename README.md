@@ -1,10 +1,12 @@
 # Wovel
 
-SPICE-in, SPICE-out RC wire reducer for sky130 sign-off at the lowest supply both standard-cell
-libraries ship (ss_n40C_1v44), behind sky130_fd_sc_hd and sky130_fd_sc_hdll drivers. It reads an
-RC net from SPICE or SPEF, builds PRIMA-form MNA matrices, reduces them by block Arnoldi with a
-port-preserving congruence, proves passivity with numbers, reports Elmore delay and moments per
-sink, and writes the reduced net back as a SPICE `.subckt` that drops in for the original.
+SPICE-in, SPICE-out RC and RLC wire reducer for sky130 sign-off at the lowest supply both
+standard-cell libraries ship (ss_n40C_1v44), behind sky130_fd_sc_hd and sky130_fd_sc_hdll
+drivers. It reads an RC or RLC net (coupled lines with mutual inductance included) from SPICE or
+SPEF, builds PRIMA-form MNA matrices, reduces them by block Arnoldi with a port-preserving
+congruence (on RLC nets the split congruence SCT, which keeps the RLC structure), proves
+passivity with numbers, reports Elmore delay and moments per sink, and writes the reduced net
+back as a SPICE `.subckt` that drops in for the original.
 
 ## The two commands (a fresh machine; they install what is missing, then build)
 
@@ -24,7 +26,7 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
 
 ## `wovel reduce`
 
-    bin/wovel reduce IN -out OUT.sp ?-order N | -tol T? ?-net NAME? ?-driver PIN? ?-rdrive OHMS? ?-report OUT.json?
+    bin/wovel reduce IN -out OUT.sp ?-order N | -tol T? ?-method sct|prima? ?-net NAME? ?-driver PIN? ?-rdrive OHMS? ?-report OUT.json?
     bin/wovel reduce --help
 
 ### Formats, numbers and names
@@ -54,8 +56,9 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
   made of inductors only (ground is a node of it; no DC solution) is an error at the inductor
   that closes it, naming the loop. A node must reach the driver or ground through resistors in an RC net; in a net with
   inductors or VCCS it must reach some pin or ground through resistors and inductors (the quiet
-  line of a coupled bus reaches no driver). This build reads such nets (`net_info`,
-  `net_elements`) but has no RLC reducer: `wovel reduce` refuses them (error RLC).
+  line of a coupled bus reaches no driver). Each such DC component without the driver or
+  ground (a quiet line) is held at 0 V at its first pin while the driver switches, as its own
+  driver at rest would hold it: in the moments, the order choice and the report (`held`).
 - Driver: SPICE, the first subckt pin. SPEF, the one `*I` pin with direction O or `*P` port
   with direction I (a `*P` port with direction O is an output of the design: a load); a net
   with none or several is an error naming them, unless -driver names the pin (`inst:pin` or
@@ -78,7 +81,11 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
   behind -rdrive) changes by less than -tol (default 0.001 = 0.1 %) between q and q+1; q is
   chosen, and the report gives q, the last change and every step. Past q = 40 the run stops
   with an error naming the last change (give -order or a larger -tol). With -order N,
-  q = floor(N / ports) (q = 0 is an error); -order and -tol together are an error.
+  q = floor(N / ports) (q = 0 is an error); -order and -tol together are an error. On RLC nets
+  the step response comes from the reduced descriptor's complex poles and residues (modes faster
+  than 1e-9 of the slowest count as instantaneous), and a quiet line's peak noise, as a fraction
+  of the step, counts as a change too. Behind an ideal step (-rdrive 0) a coupled RLC line rings
+  and the order seldom settles: give the driver's resistance (-rdrive) or -order.
 - When the reduced model would not have fewer nodes and fewer elements than the input, OUT.sp
   holds the input net unchanged (same name and pins, internal nodes renamed) and the report
   says `kept` with both sizes; otherwise `reduced`.
@@ -95,13 +102,44 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
   the elements, which keeps a 1e6-node chain's reduced Elmore within 1e-12 of the tree walk.
 - Elements come from stamp inversion and are printed with `%.17g`; negative C is part of the
   model (passive as a whole, see the report).
+
+### RLC nets: `-method sct|prima`
+- MNA: x = [v; i_L], G = [[N, E], [-Eᵀ, 0]] (KVL rows negated, so G + Gᵀ = blockdiag(2N, 0)),
+  C = blockdiag(Q, H) with M = k·sqrt(L1·L2) in H. One sparse LU of the driven G (driver held or
+  behind -rdrive, quiet lines held) gives the Krylov space and the original's moments.
+- `sct` (default on a net with an inductor): W = blockdiag(V_v, V_i), V_i = orth(inductor rows of
+  the Krylov basis), V_v = [pins | orth(node rows, E·V_i)] (the augmentation that keeps Ĝ
+  nonsingular at s0 = 0), and every direction the driven reduced system cannot see (N̂z = 0 and
+  Êᵀz = 0, relative 1e-6) gets Eᵀ·V_v·z added to V_i. Ĉ = blockdiag(Q̂, Ĥ), Ĝ = [[N̂, Ê], [-Êᵀ, 0]]:
+  passive and reciprocal by construction; claims 2q moments (m0..m_{2q-1}).
+- `prima`: one basis of the whole state (currents scaled by a typical resistance), pins kept as
+  states; claims q moments on an RLC net; not reciprocal (the report's `reciprocity` shows it).
+  On an RC net the two methods are the same congruence and write the same deck.
+- What OUT.sp holds (SCT), each group one equation of the reduced model:
+  - R and C between the pins and internal nodes: the node block N̂ and Q̂ by stamp inversion
+    (an element of value -M_ij between i and j, the row sum to ground);
+  - `Lj wj 0 l_j`: reduced current j. Ĥ is diagonalised (l_j its eigenvalues) and a
+    pin-preserving change of node coordinates makes Ê = [0; I; 0], so node wj's voltage is the
+    voltage across reduced inductor j: l_j di_j/dt = v(wj), and i_j leaves node wj. No K, no
+    loop of inductors, a DC operating point exists;
+  - the other internal nodes: their resistive coupling to the pins and wj nodes removed by a
+    harmonic extension (Kron), then one conductance and one capacitance to ground each (Q and N
+    diagonalised), coupled to the rest by capacitors.
+- What OUT.sp holds (PRIMA on RLC): every reduced state a node; R and C from the symmetric parts,
+  and the skew part of Ĝ as VCCS `Gk i 0 j 0 S_ij` (current S_ij·v(j) leaving node i).
+- Wovel's readers read every element the writer writes (R, C, L, K, G): moments, passivity
+  and reciprocity are measured on the written, re-read deck.
 - Report (stdout, and JSON with -report; SI units): status and sizes; the order choice; per
   sink the Elmore delay and moments m1..mK (K = 2q-1) of the original and of the written deck,
   from an ideal step at the driver behind -rdrive ohms, with relative errors, and the reduced
   model's 50 % delay and 20-80 % slew; passivity of the written deck: `re_y_ratio` (min over ω
   of λmin of the Hermitian part of the port admittance over max λmax), `re_y_omega` (rad/s),
   `re_y_lambda_min` (S), `crossings` (validated imaginary eigenvalues of the even pencil with
-  ω > 0), `band_ratio`, `g_sym_min_eig` = λmin(Ĝ+Ĝᵀ), `c_min_eig` = λmin(Ĉ); the warnings.
+  ω > 0), `band_ratio`, `g_sym_min_eig` = λmin(Ĝ+Ĝᵀ), `c_min_eig` = λmin(Ĉ) (on the written
+  deck's MNA, inductor currents included), `reciprocity` = max|Y-Yᵀ|/max|Y| of the port
+  admittance at 0.1, 1 and 10 over the largest Elmore delay; the warnings. Also `method`,
+  `held` (pins held at 0 V) and per sink `peak` (a quiet line's peak noise per volt of step;
+  0 for a driven sink). K = claimed - 1: 2q-1 for RC and SCT, q-1 for PRIMA on RLC.
 
 ### Benchmark (`make bench`, run by CI; figures in reports/bench.md)
 Chains of 1e4/1e5/1e6 nodes, a 10-sink tree and a 4-sink mesh of 1e5 nodes, written as SPEF
@@ -144,7 +182,8 @@ min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error
 - `ext/`: the `wovelkern` C++ extension on Eigen: one reader per format (`spice_reader.cpp`,
   `spef_reader.cpp`, sharing `reader_util.cpp`), the net held in compact arrays behind a handle
   (`net.hpp`), the O(n) tree walk (`treewalk.cpp`), reduction and moments (`reduce.cpp`), MNA
-  checks and passivity (`kernels.cpp`); none includes tcl.h. `glue.cpp` converts Tcl_Obj <->
+  checks and passivity (`kernels.cpp`), RLC MNA, SCT and PRIMA on RLC nets (`rlc.cpp`); none
+  includes tcl.h. `glue.cpp` converts Tcl_Obj <->
   C++ and turns every exception into a Tcl error with an id. See ext/README.md.
 - `bench/run.tcl`: `make bench`. `tests/fixtures/gcd/`: the routed gcd SPEF and its script.
 - `decks/stage.sp.tmpl`: the transistor-level stage bench. `sta/wire_delays.tcl`: the sta script.
@@ -154,8 +193,9 @@ min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error
   `tclsh tests/cases/generate.tcl tests/cases` or `make cases`; see "Test nets" below;
   `bad/` the malformed and awkward inputs with their expectations in `bad/cases.tcl`),
   `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere.
-- Test-only hooks: `reduce_net -fault_max_blocks N` and `-fault_swap_ports {a b}` (the planted
-  faults of tests/faults.test); the command line has neither.
+- Test-only hooks: `reduce_net -fault_max_blocks N`, `-fault_swap_ports {a b}` and
+  `-fault_no_augment 1` (SCT without E·V_i and the null fix) for the planted faults; the command
+  line has none of them.
 
 ## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
 

@@ -16,7 +16,16 @@ Layers (namespace `wovel`, no tcl.h outside `glue.cpp`):
   forests, AMD otherwise, LU when resistors are negative; one refinement step on a residual
   summed along the elements), moments, PRIMA block Arnoldi projected in PACT form, the step
   metrics of a dense model, the automatic order.
-- `kernels.cpp`: MNA assembly, the dense MNA check, passivity (Re(Y) sweep, even pencil).
+- `kernels.cpp`: MNA assembly, the dense MNA check, passivity (Re(Y) sweep, even pencil; on a
+  net with inductors or VCCS the whole MNA state, the ports still the pins).
+- `rlc.cpp` (`rlc.hpp`): nets with L, K or G. MNA with inductor currents (`assembleMna`), the
+  quiet ports (`quietPorts`: the first port of each DC component without the driver or ground),
+  moments on one sparse LU of the driven MNA (`mnaPortMoments`), block Arnoldi on the whole
+  state, the two projections (SCT: split, augmented with E·V_i and the pins, null directions
+  fixed; PRIMA: one basis), their realizations (SCT: R, C and one grounded L per reduced
+  current; PRIMA: R, C and VCCS), step metrics of a dense descriptor from complex poles and
+  residues (`descriptorStepMetrics`, with a quiet port's peak), the automatic order, the port
+  admittance and the dense MNA check.
 - `glue.cpp`: Tcl_Obj <-> C++, net handles, command registration; every exception becomes a
   Tcl error with `-errorcode {WOVELKERN <ID>}` (an Eigen assertion included: `wovel_eigen.hpp`).
 
@@ -54,9 +63,9 @@ Every error is `FILE:LINE: message` (id INPUT unless said) and the net is not ma
   driver or ground through resistors). With inductors or VCCS (`Network::hasRlc`): `dcComponents`
   (resistors and inductors, ground a node) and a component is floating only if it holds no pin,
   no ground and no VCCS terminal (the quiet line of a coupled bus reaches no driver).
-- The RC kernels (`validateNetwork`: reduce, moments, mna_check, passivity) refuse a net with
-  inductors or VCCS (id RLC) and the tree walk does (id TREE, at the first inductor), so that no
-  RLC net is reduced as if its inductors were absent.
+- The RC-only kernels (`reducePrima`, `portMoments`, `mnaCheck`) refuse a net with inductors or
+  VCCS (id RLC) and the tree walk does (id TREE, at the first inductor); the glue sends such
+  nets to rlc.cpp, so that no RLC net is reduced as if its inductors were absent.
 
 ## Commands
 | command | returns |
@@ -68,12 +77,14 @@ Every error is `FILE:LINE: message` (id INPUT unless said) and the net is not ma
 | `net_elements NET` | `{R\|C\|L nodeA nodeB value line}` per element (ohms, farads, henries; R, then C, then L, each in file order), then `{K idxA idxB k line}` (idx: 0-based among the L entries), then `{G outP outN ctlP ctlN siemens line}`; ground `0` (small nets). |
 | `net_delete NET` | frees the handle. |
 | `tree_moments NET K rdrive` | per pin `{m0 … mK}` by the tree walk; error TREE (with FILE:LINE) on a loop or a floating capacitor. |
-| `moments NET rdrive K` / `moments nnodes Rlist Clist ports driver rdrive K` | per port `{m0 … mK}` (s^k) of the step transfer from the driver (the net's, or node `driver`) through `rdrive` ohms (0 = ideal source). Elmore = −m1. |
-| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? ?-swap_ports {a b}?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. |
+| `moments NET rdrive K ?-hold PORTS?` / `moments nnodes Rlist Clist ports driver rdrive K` | per port `{m0 … mK}` (s^k) of the step transfer from the driver (the net's, or node `driver`) through `rdrive` ohms (0 = ideal source), the ports listed in `-hold` (indices) held at 0 V. Elmore = −m1. A net with L/K/G, or with `-hold`, goes through the MNA of rlc.cpp. |
+| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? ?-swap_ports {a b}?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. Also `method`, `claimed` (moments the method claims: 2q, or q for PRIMA on RLC), `held`, `inductors` (`{node henries}`: an L from that reduced node to ground) and `vccs` (`{i j siemens}`: current g·v_j leaving node i). `-method sct\|prima` (a net with L: default sct) and `-no_augment 1` (fault hook) apply to RLC nets, which also return `peak`, `null_fixes`, `ghat chat node_states` (the reduced descriptor before realization: ports first, node states then current states). |
 | `step_metrics G C ports driver rdrive` | dict `delay slew` per port of a dense model (50 % delay, 20-80 % slew of the step response). |
 | `mna_check NET` / `mna_check nnodes Rlist Clist ports` | dict `g_sym_min_eig g_sym_max_eig c_min_eig c_max_eig g_asym c_asym`. Dense, ≤ 3000 nodes. |
 | `passivity NET ?-points_per_decade N?` (or the list form) | dict `re_y_ratio re_y_omega re_y_lambda_min re_y_lambda_max re_y_omega_max crossings crossing_omegas band_ratio g_sym_min_eig c_min_eig candidates grid_points`. Dense, ≤ 2000 nodes (meant for reduced models). |
 | `descriptor_passivity G C B L D ?-points_per_decade N?` | same dict for H(s) = Lᵀ(G+sC)⁻¹B + D. |
+| `port_admittance NET omega` | `{Re Im}` of the voltage-driven port admittance Y(jω) (MNA of any net; dense, ≤ 2000 states). |
+| `quiet_ports NET` | port indices held at 0 V while the net's driver switches (coupled buses). |
 | `parse_number spice\|spef TEXT` | the readers' number rules (error NUMBER). |
 | `selftest eigen_size\|std_exception` | test hook only: always raises (EIGEN / INTERNAL). |
 
@@ -86,4 +97,6 @@ reduced pin a is physically the node of port b (the input's moments stay at its 
 `RLC` (an RC kernel given a net with inductors or VCCS),
 `BADARG`, `ZERO_R`, `NOPORTS`, `ORDER` (q < 0, K out of 0..200, automatic order not settled by
 -max_q), `SINGULAR` (no resistor path to the driver or ground, failed factorisation),
-`SIZE`, `TOOBIG` (dense command above its node limit), `NUMBER`, `EIGEN`, `NOMEM`, `INTERNAL`.
+`SIZE`, `TOOBIG` (dense command above its node limit), `NUMBER`, `EIGEN`, `NOMEM`, `INTERNAL`,
+`UNSTABLE` (a reduced model with a pole in the right half plane), `REALIZE` (an SCT model whose
+reduced incidence cannot be put in grounded-inductor form), `PASSIVITY` (reduced Ĥ not PD).
