@@ -14,8 +14,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <cstdlib>
 #include <complex>
 #include <functional>
 #include <limits>
@@ -325,11 +323,6 @@ private:
                         for (Eigen::Index a = 0; a < f; ++a) z(free[static_cast<size_t>(a)]) = svd.matrixV()(a, j);
                         nullDirs.push_back(z);
                     }
-                if (std::getenv("WOVEL_DEBUG_NULL")) {
-                    std::fprintf(stderr, "round %d f %ld sv:", round, (long)f);
-                    for (Eigen::Index j = std::max<Eigen::Index>(0, sv.size() - 6); j < sv.size(); ++j) std::fprintf(stderr, " %.2e", sv(j) / sv(0));
-                    std::fprintf(stderr, " null %zu vi %ld\n", nullDirs.size(), (long)vi.cols());
-                }
                 if (nullDirs.empty()) break;
                 // E^T v of each null direction, kept if it is not already (to 1e-8) in V_i: a
                 // direction flat across the inductors too has nothing to add.
@@ -633,12 +626,6 @@ StepMetrics descriptorStepMetrics(const MatrixXd& G, const MatrixXd& C, int port
     const VectorXcd lambda = es.eigenvalues();
     const MatrixXcd s = es.eigenvectors();
     Eigen::PartialPivLU<MatrixXcd> slu(s);
-    if (std::getenv("WOVEL_DEBUG_STEP")) {
-        double lmx = 0, lmn = 1e300;
-        for (int i = 0; i < u; ++i) { lmx = std::max(lmx, std::abs(lambda(i))); lmn = std::min(lmn, std::abs(lambda(i))); }
-        std::fprintf(stderr, "u %d |lambda| %.3e .. %.3e rcond(S) %.3e\n", u, lmn, lmx, slu.rcond());
-        for (int i = 0; i < u; ++i) if (std::abs(lambda(i)) < 1e-9 * lmx) std::fprintf(stderr, "  small lambda %.3e%+.3ei\n", lambda(i).real(), lambda(i).imag());
-    }
     const VectorXcd w = slu.solve(lu.solve(cin).cast<Complex>());
     VectorXcd z0 = slu.solve((-xinf).cast<Complex>());
     double lmax = 0.0;
