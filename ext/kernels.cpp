@@ -219,12 +219,16 @@ PassivityReport analysePassivity(const PencilForm& form, const std::vector<Compl
         rep.cMinEig = cEig.size() ? cEig.minCoeff() : 0.0;
     }
 
+    // The physical band: poles up to 1e10 times the slowest. A reduced RLC deck's nearly
+    // capacitance-free directions put spurious poles at 1e22..1e25 rad/s, where G + jwC is
+    // singular to rounding and a direct Re(Y) loses every digit (reduction-math.md); its
+    // passivity there is the structural numbers' (G + G^T, C), which the report gives too.
     double poleMin = std::numeric_limits<double>::infinity(), poleMax = 0.0;
     for (const Complex& p : poles)
-        if (std::abs(p) > 0.0) {
-            poleMin = std::min(poleMin, std::abs(p));
-            poleMax = std::max(poleMax, std::abs(p));
-        }
+        if (std::abs(p) > 0.0) poleMin = std::min(poleMin, std::abs(p));
+    const double band = 1e10 * poleMin;
+    for (const Complex& p : poles)
+        if (std::abs(p) > 0.0 && std::abs(p) <= band) poleMax = std::max(poleMax, std::abs(p));
     if (poleMax == 0.0) {
         // No finite nonzero pole: fall back to the G/C scale, else 1 rad/s.
         const double cn = form.C.norm(), gn = form.G.norm();
@@ -236,6 +240,7 @@ PassivityReport analysePassivity(const PencilForm& form, const std::vector<Compl
     const int steps = std::max(1, static_cast<int>(std::ceil(std::log10(hi / lo) * pointsPerDecade)));
     for (int k = 0; k <= steps; ++k) grid.push_back(lo * std::pow(hi / lo, static_cast<double>(k) / steps));
     for (const Complex& p : poles) {
+        if (!(std::abs(p) <= band)) continue;
         if (std::abs(p) > 0.0) grid.push_back(std::abs(p));
         if (std::abs(p.imag()) > 0.0) grid.push_back(std::abs(p.imag()));
     }
@@ -403,17 +408,23 @@ PassivityReport netPassivity(const Network& net, int pointsPerDecade) {
     }
 
     // Voltage-driven port admittance: Schur complement of G + jwC onto the ports.
+    // The grid holds every |p| and |Im p|: exactly at a lightly damped interior resonance (a
+    // reduced RLC deck's nearly capacitance-free direction put one at 5.8e24 rad/s) the
+    // port-shorted interior is singular to rounding; there Y is taken a hair beside it.
     HermitianPart herm = [gPerm, cPerm, m, ni](double omega) {
-        const MatrixXcd k = gPerm.cast<Complex>() + Complex(0.0, omega) * cPerm.cast<Complex>();
-        MatrixXcd y = k.topLeftCorner(m, m);
-        if (ni > 0) {
-            Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
-            const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
-            if (!x.allFinite() || !(lu.rcond() > 1e-15))
-                throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega));
-            y -= k.topRightCorner(m, ni) * x;
+        for (double shift : {0.0, 1e-9, 1e-6, -1e-6}) {
+            const double w = omega * (1.0 + shift);
+            const MatrixXcd k = gPerm.cast<Complex>() + Complex(0.0, w) * cPerm.cast<Complex>();
+            MatrixXcd y = k.topLeftCorner(m, m);
+            if (ni > 0) {
+                Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
+                const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
+                if (!x.allFinite() || !(lu.rcond() > 1e-15)) continue;
+                y -= k.topRightCorner(m, ni) * x;
+            }
+            return hermitianOf(y);
         }
-        return hermitianOf(y);
+        throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega, " and beside it"));
     };
     return analysePassivity(form, poles, herm, pointsPerDecade);
 }

@@ -756,9 +756,11 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
                 if (p == opt.driver) continue;
                 step.delayChange = std::max(step.delayChange, relChange(hereM.delay[static_cast<size_t>(p)], nextM.delay[static_cast<size_t>(p)]));
                 step.slewChange = std::max(step.slewChange, relChange(hereM.slew[static_cast<size_t>(p)], nextM.slew[static_cast<size_t>(p)]));
-                // A quiet port's peak noise, as a fraction of the step (its gate has an absolute
-                // floor of 10 mV; relative changes of a small peak are no guide).
-                step.delayChange = std::max(step.delayChange, std::abs(nextM.peak[static_cast<size_t>(p)] - hereM.peak[static_cast<size_t>(p)]));
+                // A quiet port's peak noise is reported but does not steer the order: under an
+                // ideal step it is set by the first picoseconds of an edge no driver makes
+                // (coupled2: peak |v| moved between 0.015 and 0.034 of the step for q = 1..20,
+                // ngspice on each written deck agreeing, while delay and slew settled to 1e-3 at
+                // q = 1). The sign-off measures noise behind real drivers.
             }
             out.steps.push_back(step);
             if (std::max(step.delayChange, step.slewChange) < opt.tol) {
@@ -775,7 +777,7 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
         if (!done) {
             const OrderStep& last = out.steps.back();
             throw KernelError("ORDER", concat("the order did not settle: between q = ", last.q, " and ", last.q + 1,
-                                              " a sink's delay, slew or peak still changed by ",
+                                              " a sink's delay or slew still changed by ",
                                               std::max(last.delayChange, last.slewChange), " (-tol ", opt.tol,
                                               "); give -order or a larger -tol"));
         }

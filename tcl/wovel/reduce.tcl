@@ -7,6 +7,7 @@ namespace eval ::wovel {
     # between q and q + 1, and the q past which the choice gives up (a count, not a time).
     variable default_tol 0.001
     variable max_q 40
+    variable kept_passivity_states 400
 }
 
 # SPICE node name of a pin: SPEF's "inst:pin" becomes "inst_pin" (':' and '/' are not safe in
@@ -302,10 +303,15 @@ proc ::wovel::reduction_report {net red back rdrive {status reduced} {sizes {}}}
             step [dict create delay $delay slew $slew peak $peak]]
     }
     set passivity [dict create]
-    # The check is dense; a kept net too large for it is the input itself, every R and C
-    # positive: passive by construction.
-    if {[catch {::wovelkern::passivity [dict get $back handle]} pas opts]} {
-        if {$status ne "kept" || [dict get $opts -errorcode] ne {WOVELKERN TOOBIG}} {
+    # The check is dense; a kept net is the input itself, every R, C and L positive and every
+    # coupled inductance matrix positive definite (the readers check both): passive by
+    # construction. Above kept_passivity_states states it is not run (on a 903-state coupled
+    # bus the even pencil's QZ took minutes to prove nothing new).
+    variable kept_passivity_states
+    set states [expr {[dict get $back nnodes] + [dict get $back nind]}]
+    if {($status eq "kept" && $states > $kept_passivity_states) ||
+            [catch {::wovelkern::passivity [dict get $back handle]} pas opts]} {
+        if {$status ne "kept" || ($states <= $kept_passivity_states && [dict get $opts -errorcode] ne {WOVELKERN TOOBIG})} {
             return -options $opts $pas
         }
         foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig reciprocity} { dict set passivity $k "" }

@@ -83,9 +83,12 @@ Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3
   with an error naming the last change (give -order or a larger -tol). With -order N,
   q = floor(N / ports) (q = 0 is an error); -order and -tol together are an error. On RLC nets
   the step response comes from the reduced descriptor's complex poles and residues (modes faster
-  than 1e-9 of the slowest count as instantaneous), and a quiet line's peak noise, as a fraction
-  of the step, counts as a change too. Behind an ideal step (-rdrive 0) a coupled RLC line rings
-  and the order seldom settles: give the driver's resistance (-rdrive) or -order.
+  than 1e-9 of the slowest count as instantaneous). A quiet line's peak noise is reported but
+  does not steer the order: under an ideal step it is set by the first picoseconds of an edge
+  no driver makes (on coupled2 it moved between 0.015 and 0.034 of the step for q = 1..20,
+  ngspice on each written deck agreeing, while delay and slew settled to 1e-3 at q = 1); the
+  sign-off measures noise behind real drivers. Behind an ideal step (-rdrive 0) an RLC line
+  rings and the order may not settle: give the driver's resistance (-rdrive) or -order.
 - When the reduced model would not have fewer nodes and fewer elements than the input, OUT.sp
   holds the input net unchanged (same name and pins, internal nodes renamed) and the report
   says `kept` with both sizes; otherwise `reduced`.
