@@ -836,7 +836,14 @@ MatrixXcd portAdmittance(const Network& net, double omega) {
     const int ni = size - m;
     if (ni > 0) {
         Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
-        y -= k.topRightCorner(m, ni) * lu.solve(k.bottomLeftCorner(ni, m));
+        const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
+        // A node with no element (a VCCS control node used nowhere else) leaves the interior
+        // block singular: Y is undefined. Say so, as the passivity check does, rather than
+        // return NaN.
+        if (!x.allFinite() || !(lu.rcond() > 1e-15))
+            throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega,
+                                                 " (a node without elements, e.g. a control node used nowhere else?)"));
+        y -= k.topRightCorner(m, ni) * x;
     }
     return y;
 }

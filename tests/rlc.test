@@ -1,0 +1,595 @@
+# rlc.test -- the MNA and reduction claims of issue 6 on RLC nets (reduction-math.md, "MNA in
+# PRIMA form", "Split congruence (SCT)", "Writing a reduced model as SPICE"):
+#   1. the MNA of every RLC case has G + G^T >= 0 and C >= 0, and its port admittance equals
+#      ngspice AC of the same SPICE file at 0.1, 1 and 10 GHz to 1e-9 (ngspice parses the file
+#      itself; it shares nothing with Wovel's reader or kernel);
+#   2. SCT matches m0..m(2q-1) and PRIMA m0..m(q-1) at every non-held pin of the written and
+#      re-read deck, q = 1, 2, 3;
+#   3. on RC nets -method sct and -method prima write the same deck;
+#   4. SCT keeps the block structure (C = blockdiag(Q, H), G = [[N, E], [-E^T, 0]]), both
+#      structural eigenvalues >= 0 and a reciprocal deck; PRIMA's reciprocity is measured;
+#   5. each passivity number moves with the fault it is meant for: a one-sided change of E moves
+#      the Re(Z) sweep (coupled buses) or only lambda_min(G + G^T) (rlc_tree); the symmetric,
+#      un-negated KVL form moves only lambda_min(C);
+#   6. ngspice reads every written RLC deck without a warning and finds its DC operating point
+#      at the original's DC values; the written decks are smaller than the inputs;
+#   7. the planted fault "split without the augmentation" is stopped as a singular G, nothing
+#      written; and -method through the command line.
+# A wrong stamp or sign in the MNA, a lost mutual inductance, a reduction that stops matching
+# its claimed moments, a broken block structure, a deck ngspice refuses or a fault that gets
+# through fails here, naming the net, the order and the number past its limit.
+# Every ngspice run has its own folder with a .spiceinit (num_threads=1); the runs of one kind
+# go in parallel through ::wovel::pool. Nothing here depends on time.
+package require tcltest
+namespace import ::tcltest::*
+package require wovel
+package require wovelkern
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set wovel [file join [file dirname $here] bin wovel]
+set work [makeDirectory rlc_run]
+set rlcnets {coupled2 coupled3 rlc_tree}
+set freqs {1e8 1e9 1e10}
+set pi [expr {acos(-1)}]
+
+# --- helpers ---------------------------------------------------------------------------------
+
+proc maxabs {m} {
+    set x 0.0
+    foreach row $m { foreach v $row { set x [expr {max($x, abs($v))}] } }
+    return $x
+}
+
+proc write_text {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+proc read_text {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc spiceinit {dir} {
+    file mkdir $dir
+    write_text [file join $dir .spiceinit] "set num_threads=1\n"
+    return $dir
+}
+
+# Runs ngspice -b on every deck (absolute paths) in parallel, each worker in its own folder with
+# a .spiceinit; returns the outputs in order. A failed run is an error quoting its output.
+proc run_decks {decks tag} {
+    set dirs {}
+    for {set k 0} {$k < max(1, min(4, [llength $decks]))} {incr k} {
+        lappend dirs [spiceinit [file join $::work ${tag}_w$k]]
+    }
+    set res [::wovel::pool::run [lmap d $decks {list ngspice -b $d}] -workers [llength $dirs] -dirs $dirs]
+    set out {}
+    foreach d $decks r $res {
+        if {[dict get $r rc] != 0} { error "ngspice failed on $d:\n[dict get $r output]" }
+        lappend out [dict get $r output]
+    }
+    return $out
+}
+
+# An ngspice deck giving the voltage-driven Y of SUBCKT (in SPFILE, NPINS pins) column by
+# column: one instance per column j, a 0 V source on every pin, AC 1 on pin j, AC 0 on the
+# others; wrdata of every source current at each frequency into PREFIX<k>.txt.
+proc y_deck {spfile subckt npins freqs prefix} {
+    set d "* Wovel rlc.test: port admittance of $subckt by columns (one instance per column)\n"
+    append d ".include [file normalize $spfile]\n"
+    set vecs {}
+    for {set j 1} {$j <= $npins} {incr j} {
+        set nodes {}
+        for {set i 1} {$i <= $npins} {incr i} {
+            lappend nodes p${j}_$i
+            append d "V${j}_$i p${j}_$i 0 DC 0 AC [expr {$i == $j ? 1 : 0}]\n"
+            lappend vecs i(V${j}_$i)
+        }
+        append d "X$j [join $nodes] $subckt\n"
+    }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+    set k 0
+    foreach f $freqs {
+        append d "ac lin 1 $f $f\nwrdata $prefix[incr k].txt [join $vecs]\n"
+    }
+    append d ".endc\n.end\n"
+    return $d
+}
+
+# Reads back what y_deck wrote: per frequency {f Re Im}, Re and Im as row lists, Y[i][j] the
+# current INTO the net at pin i for 1 V at pin j: ngspice's i(V) flows from the source's +
+# node through the source, so the current into the net is -i(V).
+proc y_read {prefix nfreq npins} {
+    set out {}
+    for {set k 1} {$k <= $nfreq} {incr k} {
+        set lines [split [string trim [read_text $prefix$k.txt]] \n]
+        set row [lindex $lines 1]
+        set vals [lrange $row 1 end]
+        if {[llength $vals] != 2 * $npins * $npins} { error "$prefix$k.txt: [llength $vals] values, expected [expr {2 * $npins * $npins}]" }
+        set re [lrepeat $npins [lrepeat $npins 0.0]]
+        set im $re
+        set n 0
+        for {set j 0} {$j < $npins} {incr j} {
+            for {set i 0} {$i < $npins} {incr i} {
+                lset re $i $j [expr {-[lindex $vals $n]}]
+                lset im $i $j [expr {-[lindex $vals [expr {$n + 1}]]}]
+                incr n 2
+            }
+        }
+        lappend out [list [lindex $row 0] $re $im]
+    }
+    return $out
+}
+
+# max |Y_a - Y_b| / max |Y_a| over all entries, Y as {Re Im}.
+proc y_rel_diff {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set big 0.0
+    set diff 0.0
+    foreach x [concat {*}$ar] y [concat {*}$ai] u [concat {*}$br] v [concat {*}$bi] {
+        set big [expr {max($big, hypot($x, $y))}]
+        set diff [expr {max($diff, hypot($x - $u, $y - $v))}]
+    }
+    return [expr {$diff / $big}]
+}
+
+# A SPICE copy of a net from the reader's element list (for the SPEF case, which ngspice cannot
+# read): pins and nodes as SPICE names, elements named by kind and position.
+proc spice_copy {net path} {
+    set n [lmap p [dict get $net pins] {::wovel::spice_pin_name $p}]
+    set lines [list "* Wovel rlc.test: SPICE copy of [file tail [dict get $net file]]" ".subckt [dict get $net name] [join $n]"]
+    set count [dict create R 0 C 0 L 0 K 0]
+    foreach e [::wovel::net_elements $net] {
+        set kind [lindex $e 0]
+        dict incr count $kind
+        if {$kind eq "K"} {
+            lassign $e kind a b k
+            lappend lines [format "K%d L%d L%d %.17g" [dict get $count K] [expr {$a + 1}] [expr {$b + 1}] $k]
+        } else {
+            lassign $e kind a b v
+            lappend lines [format "%s%d %s %s %.17g" $kind [dict get $count $kind] [::wovel::spice_pin_name $a] [::wovel::spice_pin_name $b] $v]
+        }
+    }
+    lappend lines ".ends"
+    write_text $path "[join $lines \n]\n"
+}
+
+# {min max} eigenvalue of a symmetric matrix M: realised as a network whose C is M (stamp
+# inversion), read through mna_check (as kernel.test's minEig).
+proc sym_eig_range {M} {
+    set r [llength $M]
+    set cl {}
+    set rl {}
+    for {set i 0} {$i < $r} {incr i} {
+        set sum 0.0
+        for {set j 0} {$j < $r} {incr j} {
+            set v [lindex $M $i $j]
+            set sum [expr {$sum + $v}]
+            if {$j > $i && $v != 0.0} { lappend cl [list $i $j [expr {-$v}]] }
+        }
+        if {$sum != 0.0} { lappend cl [list $i -1 $sum] }
+        lappend rl [list $i -1 1.0]
+    }
+    set d [::wovelkern::mna_check $r $rl $cl {}]
+    list [dict get $d c_min_eig] [dict get $d c_max_eig]
+}
+
+# lambda_min >= -tol * max |lambda| for {min max}.
+proc psd {range tol} {
+    lassign $range lo hi
+    expr {$lo >= -$tol * max(abs($lo), abs($hi))}
+}
+
+proc sym_part {G} {
+    set n [llength $G]
+    set S $G
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} { lset S $i $j [expr {[lindex $G $i $j] + [lindex $G $j $i]}] }
+    }
+    return $S
+}
+
+proc zeros {a b} { lrepeat $a [lrepeat $b 0.0] }
+
+# B = [I_m; 0] with N rows.
+proc port_b {N m} {
+    set b {}
+    for {set i 0} {$i < $N} {incr i} {
+        set row {}
+        for {set j 0} {$j < $m} {incr j} { lappend row [expr {$i == $j ? 1.0 : 0.0}] }
+        lappend b $row
+    }
+    return $b
+}
+
+# descriptor_passivity of (G, C) with B = L = [I_m; 0], D = 0, the ports terminated by G_TERM
+# siemens (G + g B B^T). Terminated because descriptor_passivity evaluates Z at omega = 0, where
+# the Z of a net with no DC path to ground (all three RLC nets) has a pole: unterminated it stops
+# with "G + jwC is singular at omega 0". A termination keeps a passive model passive (Z_t =
+# (Y + g I)^-1) and moves a non-passive one by at most g.
+set g_term 1e-6
+proc dpass {G C m} {
+    for {set i 0} {$i < $m} {incr i} { lset G $i $i [expr {[lindex $G $i $i] + $::g_term}] }
+    set B [port_b [llength $G] $m]
+    ::wovelkern::descriptor_passivity $G $C $B $B [zeros $m $m]
+}
+
+# Per order k, the worst |orig - back| over the non-held pins, relative to the largest |orig m_k|
+# there. ORIG and BACK: per pin lists m0..; compares m0..m(K-1).
+proc moment_errors {orig back held K} {
+    set out {}
+    for {set k 0} {$k < $K} {incr k} {
+        set scale 0.0
+        set worst 0.0
+        for {set p 0} {$p < [llength $orig]} {incr p} {
+            if {$p in $held} continue
+            set scale [expr {max($scale, abs([lindex $orig $p $k]))}]
+        }
+        for {set p 0} {$p < [llength $orig]} {incr p} {
+            if {$p in $held} continue
+            set worst [expr {max($worst, abs([lindex $orig $p $k] - [lindex $back $p $k]))}]
+        }
+        lappend out [expr {$worst / $scale}]
+    }
+    return $out
+}
+
+proc worst {list} { tcl::mathfunc::max 0.0 {*}$list }
+
+# The nets, read once.
+foreach n $rlcnets { set net($n) [::wovel::read_net [file join $cases $n.sp]] }
+
+# --- 1. MNA of every RLC case, and its Y against ngspice AC ----------------------------------
+# SPICE copies: coupled2, coupled3, rlc_tree as they are; tests/cases/rlc/coupled.sp without its
+# VCCS line (a controlled source is not passive and its control node 'ctl' has no element, so
+# neither the claim nor Y applies to it: see rlc-1.vccs); induc.spef written as SPICE from the
+# reader's elements. A K-less copy of coupled2 shows that the comparison sees the mutual
+# inductance.
+set bus_full [file join $cases rlc coupled.sp]
+set bus_passive [write_text [file join $work bus_passive.sp] \
+    [join [lsearch -all -inline -not -regexp [split [read_text $bus_full] \n] {^G1 }] \n]]
+set induc_copy [file join $work induc_copy.sp]
+spice_copy [::wovel::read_net [file join $cases rlc induc.spef]] $induc_copy
+set noK [write_text [file join $work coupled2_noK.sp] \
+    [join [lsearch -all -inline -not -regexp [split [read_text [file join $cases coupled2.sp]] \n] {^K}] \n]]
+
+set ycases [list coupled2 [file join $cases coupled2.sp] coupled3 [file join $cases coupled3.sp] \
+    rlc_tree [file join $cases rlc_tree.sp] bus [file join $work bus_passive.sp] induc $induc_copy coupled2_noK $noK]
+set ydecks {}
+foreach {label file} $ycases {
+    set h [::wovel::read_net $file]
+    set npins($label) [llength [dict get $h pins]]
+    set ydir [file join $work y_$label]
+    file mkdir $ydir
+    lappend ydecks [write_text [file join $ydir y.sp] [y_deck $file [dict get $h name] $npins($label) $freqs [file join $ydir y]]]
+    set handle($label) $h
+}
+run_decks $ydecks yrun
+foreach {label file} $ycases {
+    set ngy($label) [y_read [file join $work y_$label y] [llength $freqs] $npins($label)]
+}
+
+foreach {label file} [lrange $ycases 0 end-2] {
+    test rlc-1.mna.$label "MNA of $label: lambda_min(G + G^T) and lambda_min(C) >= -1e-14 max|lambda|" -body {
+        set c [::wovelkern::mna_check [dict get $handle($label) handle]]
+        list [psd [list [dict get $c g_sym_min_eig] [dict get $c g_sym_max_eig]] 1e-14] \
+            [psd [list [dict get $c c_min_eig] [dict get $c c_max_eig]] 1e-14] [dict get $c c_asym] \
+            [expr {[dict get $handle($label) nind] > 0}]
+    } -result {1 1 0.0 1}
+
+    test rlc-1.ac.$label "MNA port admittance of $label against ngspice AC at $freqs Hz, 1e-9 relative" -body {
+        set bad {}
+        foreach r $ngy($label) {
+            lassign $r f re im
+            set e [y_rel_diff [list $re $im] [::wovelkern::port_admittance [dict get $handle($label) handle] [expr {2 * $pi * $f}]]]
+            if {!($e <= 1e-9)} { lappend bad "f $f: [format %.3e $e]" }
+        }
+        set bad
+    } -result {}
+}
+
+test rlc-1.ac.mutual {the comparison sees the mutual inductance: coupled2 without its K lines differs by > 1e-3} -body {
+    set out {}
+    foreach r $ngy(coupled2_noK) {
+        lassign $r f re im
+        lappend out [expr {[y_rel_diff [list $re $im] [::wovelkern::port_admittance [dict get $handle(coupled2) handle] [expr {2 * $pi * $f}]]] > 1e-3}]
+    }
+    lindex $out end
+} -result 1
+
+test rlc-1.vccs {coupled.sp with its VCCS: G + G^T indefinite (an active element); Y undefined (control node without elements) is an error, not NaN} -body {
+    set h [::wovel::read_net $bus_full]
+    set c [::wovelkern::mna_check [dict get $h handle]]
+    catch {::wovelkern::port_admittance [dict get $h handle] 1e9} msg opts
+    list [expr {[dict get $c g_sym_min_eig] < -1e-6 * [dict get $c g_sym_max_eig]}] [dict get $opts -errorcode]
+} -result {1 {WOVELKERN SINGULAR}}
+
+# --- 2. moments matched by the written and re-read deck ---------------------------------------
+# KNOWN DEFECT (reported with this branch): the SCT model of rlc_tree at q = 3 has directions
+# with almost no capacitance (R-L mid nodes carry none), hence poles near 1e24..1e25 rad/s; the
+# report's passivity sweep of the written deck evaluates Y there and stops with "interior block
+# G + jwC is singular" (kernels.cpp netPassivity), so reduce_and_write errors. Those two cases
+# write the deck with the same writer (reduced_spice_text) and read it back without the report;
+# rlc-2.defect pins the error down and fails once it is fixed (then drop the list).
+set report_defect {rlc_tree-sct-3-0 rlc_tree-sct-3-2000}
+
+# The written deck, read back: {red back}. Through reduce_and_write unless listed above.
+proc write_reread {n method q rd path} {
+    set nt $::net($n)
+    set order [expr {$q * [llength [dict get $nt pins]]}]
+    if {"$n-$method-$q-$rd" ni $::report_defect} {
+        set done [::wovel::reduce_and_write $nt -order $order -rdrive $rd -method $method -out $path]
+        if {[dict get $done report status] ne "reduced"} { error "$n $method q $q: status [dict get $done report status]" }
+        return [list [dict get $done red] [dict get $done back]]
+    }
+    set red [::wovel::reduce_net $nt -order $order -rdrive $rd -method $method]
+    write_text $path [lindex [::wovel::reduced_spice_text $nt $red] 0]
+    return [list $red [::wovel::read_net $path -allow_negative 1 -driver [dict get $nt driver]]]
+}
+
+foreach n $rlcnets {
+    foreach method {sct prima} {
+        foreach q {1 2 3} {
+            foreach rd {0 2000} {
+                set claim [expr {$method eq "sct" ? 2 * $q : $q}]
+                test rlc-2.$n.$method.q$q.rd$rd "$n $method q = $q rdrive $rd: m0..m[expr {$claim - 1}] at every non-held pin of the re-read deck within 1e-6" -body {
+                    lassign [write_reread $n $method $q $rd [file join $work m_${n}_${method}_${q}_$rd.sp]] red back
+                    set held [dict get $red held]
+                    set hold [expr {[llength $held] ? [list -hold $held] : {}}]
+                    set got [::wovelkern::moments [dict get $back handle] $rd [expr {$claim - 1}] {*}$hold]
+                    set errs [moment_errors [dict get $red moments] $got $held $claim]
+                    ::wovel::free_net $back
+                    list [dict get $red claimed] [expr {[worst $errs] <= 1e-6 ? "ok" : [lmap e $errs {format %.2e $e}]}]
+                } -result [list $claim ok]
+            }
+        }
+    }
+}
+
+test rlc-2.defect {KNOWN DEFECT: SCT rlc_tree q = 3: the report's passivity sweep stops at a pole above 1e20 rad/s, nothing written} -body {
+    set path [file join $work defect.sp]
+    set rc [catch {::wovel::reduce_and_write $net(rlc_tree) -order 12 -method sct -out $path} msg opts]
+    list $rc [dict get $opts -errorcode] [regexp {^passivity: interior block G \+ jwC is singular at omega (\S+)$} $msg -> w] \
+        [expr {$w > 1e20}] [file exists $path]
+} -result {1 {WOVELKERN SINGULAR} 1 1 0}
+
+# --- 3. RC nets: -method sct and -method prima write the same deck ----------------------------
+foreach n {ladder mesh tree} {
+    test rlc-3.$n "$n (RC): -method sct and -method prima give the same G, C and deck" -body {
+        set nt [::wovel::read_net [file join $cases $n.sp]]
+        set a [::wovel::reduce_and_write $nt -order 8 -method sct -out [file join $work rc_${n}_sct.sp]]
+        set b [::wovel::reduce_and_write $nt -order 8 -method prima -out [file join $work rc_${n}_prima.sp]]
+        set ra [dict get $a red]
+        set rb [dict get $b red]
+        set dG 0.0
+        set dC 0.0
+        foreach x [concat {*}[dict get $ra G]] y [concat {*}[dict get $rb G]] { set dG [expr {max($dG, abs($x - $y))}] }
+        foreach x [concat {*}[dict get $ra C]] y [concat {*}[dict get $rb C]] { set dC [expr {max($dC, abs($x - $y))}] }
+        # The deck's element lines (comments name the method).
+        set ea [lsearch -all -inline -not -glob [split [read_text [file join $work rc_${n}_sct.sp]] \n] {\**}]
+        set eb [lsearch -all -inline -not -glob [split [read_text [file join $work rc_${n}_prima.sp]] \n] {\**}]
+        list [dict get $ra method] [dict get $rb method] [expr {[dict get $ra size] == [dict get $rb size]}] \
+            [expr {$dG <= 1e-12 * [maxabs [dict get $ra G]]}] [expr {$dC <= 1e-12 * [maxabs [dict get $ra C]]}] \
+            [expr {$ea eq $eb}] [llength [dict get $ra inductors]] [llength [dict get $rb vccs]]
+    } -result {sct prima 1 1 1 1 0 0}
+}
+
+# --- 4. SCT structure and reciprocity -------------------------------------------------------
+# Ghat/Chat as the kernel returns them, before realization: node_states r, then current states.
+proc sct_structure {red} {
+    set G [dict get $red ghat]
+    set C [dict get $red chat]
+    set r [dict get $red node_states]
+    set N [llength $G]
+    set offC 0.0
+    set brG 0.0
+    set skew 0.0
+    set E 0.0
+    for {set i 0} {$i < $N} {incr i} {
+        for {set j 0} {$j < $N} {incr j} {
+            if {($i < $r) != ($j < $r)} { set offC [expr {max($offC, abs([lindex $C $i $j]))}] }
+            if {$i >= $r && $j >= $r} { set brG [expr {max($brG, abs([lindex $G $i $j]))}] }
+            if {$i >= $r && $j < $r} {
+                set skew [expr {max($skew, abs([lindex $G $i $j] + [lindex $G $j $i]))}]
+                set E [expr {max($E, abs([lindex $G $j $i]))}]
+            }
+        }
+    }
+    list [expr {$N > $r && $E > 0}] $offC $brG $skew [psd [sym_eig_range [sym_part $G]] 1e-12] [psd [sym_eig_range $C] 1e-12]
+}
+
+foreach n $rlcnets {
+    foreach q {1 2 3} {
+        test rlc-4.$n.q$q "SCT $n q = $q: C = blockdiag(Q, H), G = \[\[N, E\], \[-E^T, 0\]\] exactly, both structural eigenvalues >= -1e-12 max" -body {
+            sct_structure [::wovelkern::reduce [dict get $net($n) handle] -q $q -method sct]
+        } -result {1 0.0 0.0 0.0 1 1}
+    }
+}
+
+# Reciprocity of the written deck (report: max |Y - Y^T| / max |Y| at three frequencies): SCT
+# below 1e-12; PRIMA's is measured and printed (reduction-math.md: plain PRIMA is not reciprocal).
+foreach n $rlcnets {
+    foreach rd {0 2000} {
+        test rlc-4.recip.$n.rd$rd "written SCT deck of $n (order 8, rdrive $rd) is reciprocal to 1e-12; PRIMA's measured" -body {
+            set s [dict get [::wovel::reduce_and_write $net($n) -order 8 -rdrive $rd -method sct -out [file join $work r_${n}_sct.sp]] report]
+            set p [dict get [::wovel::reduce_and_write $net($n) -order 8 -rdrive $rd -method prima -out [file join $work r_${n}_prima.sp]] report]
+            puts [format "    reciprocity %-8s rdrive %4d: sct %.2e  prima %.2e" $n $rd \
+                [dict get $s passivity reciprocity] [dict get $p passivity reciprocity]]
+            list [expr {[dict get $s passivity reciprocity] < 1e-12}] [string is double -strict [dict get $p passivity reciprocity]]
+        } -result {1 1}
+    }
+}
+
+# --- 5. each number moves --------------------------------------------------------------------
+# (Ghat, Chat) of SCT with B = L = [I_m; 0] (ports terminated, see dpass). Faults:
+#   one-sided: the largest |E| entry G[i, r+j] times 1.1, the -E^T entry G[r+j, i] left alone;
+#   symmetric KVL: bottom-left +E^T and C = blockdiag(Q, -H). That is the same system with its
+#     KVL rows negated back: the same transfer function, so only lambda_min(C) can see it.
+proc one_sided {G r} {
+    set best 0.0
+    set at {}
+    for {set i 0} {$i < $r} {incr i} {
+        for {set j $r} {$j < [llength $G]} {incr j} {
+            if {abs([lindex $G $i $j]) > $best} { set best [expr {abs([lindex $G $i $j])}]; set at [list $i $j] }
+        }
+    }
+    lset G {*}$at [expr {1.1 * [lindex $G {*}$at]}]
+    return $G
+}
+
+proc symmetric_kvl {G C r} {
+    set N [llength $G]
+    for {set i $r} {$i < $N} {incr i} {
+        for {set j 0} {$j < $r} {incr j} { lset G $i $j [lindex $G $j $i] }
+        for {set j $r} {$j < $N} {incr j} { lset C $i $j [expr {-[lindex $C $i $j]}] }
+    }
+    return [list $G $C]
+}
+
+proc passive {p} { expr {[dict get $p re_y_ratio] >= -1e-9 && [dict get $p crossings] == 0} }
+
+foreach n $rlcnets {
+    foreach q {1 2 3} {
+        set red [::wovelkern::reduce [dict get $net($n) handle] -q $q -method sct]
+        set G [dict get $red ghat]
+        set C [dict get $red chat]
+        set r [dict get $red node_states]
+        set m [dict get $red ports]
+        test rlc-5.$n.q$q.unchanged "SCT $n q = $q unchanged: Re(Z) ratio >= -1e-9, no crossing, both structural eigenvalues >= -1e-12 max" -body {
+            set p [dpass $G $C $m]
+            list [passive $p] [expr {[dict get $p g_sym_min_eig] >= -1e-12 * [maxabs [sym_part $G]]}] \
+                [expr {[dict get $p c_min_eig] >= -1e-12 * [maxabs $C]}]
+        } -result {1 1 1}
+
+        # On the buses the sweep sees it at every q (ratio -6e-4 .. -0.8, 1..3 crossings
+        # measured). On rlc_tree at q = 1 the current block is one state whose E column has one
+        # entry: scaling it on one side only rescales that state (L / 1.1), Y is unchanged and
+        # only lambda_min(G + G^T) moves; at q = 2 the largest entry is as invisible.
+        set sweep [expr {$n eq "rlc_tree" ? ($q == 3 ? "any" : "blind") : "caught"}]
+        test rlc-5.$n.q$q.one_sided "SCT $n q = $q, one E entry scaled on one side: lambda_min(G + G^T) < 0; the sweep: $sweep" -body {
+            set p [dpass [one_sided $G $r] $C $m]
+            set seen [expr {[dict get $p re_y_ratio] < -1e-9 || [dict get $p crossings] >= 1}]
+            list [expr {[dict get $p g_sym_min_eig] < -1e-6 * [maxabs [sym_part $G]]}] \
+                [switch $sweep { caught { set seen } blind { expr {!$seen} } any { expr 1 } }]
+        } -result {1 1}
+
+        test rlc-5.$n.q$q.symmetric_kvl "SCT $n q = $q, symmetric un-negated KVL form: c_min_eig < 0 while the sweep sees nothing" -body {
+            lassign [symmetric_kvl $G $C $r] Gs Cs
+            set p [dpass $Gs $Cs $m]
+            list [expr {[dict get $p c_min_eig] < -1e-6 * [maxabs $C]}] [passive $p]
+        } -result {1 1}
+    }
+}
+
+# --- 6. written RLC decks in ngspice; sizes ---------------------------------------------------
+# -order 8 -rdrive 2k, both realizations: SCT (R, C, L to ground), PRIMA (R, C, G). An .op deck
+# ties the driver through 2k to a 1 V source and every quiet (held) pin through 1k to ground;
+# ngspice must print no warning and find the original's DC voltage (its m0) at every pin.
+set opdecks {}
+foreach n $rlcnets {
+    foreach method {sct prima} {
+        set path [file join $work w_${n}_$method.sp]
+        set done($n,$method) [::wovel::reduce_and_write $net($n) -order 8 -rdrive 2000 -method $method -out $path]
+        set pins [dict get $net($n) pins]
+        set d "* Wovel rlc.test: DC operating point of the written $method deck of $n\n.include $path\n"
+        append d "Vdrv src 0 DC 1\nRdrv src [dict get $net($n) driver] 2k\n"
+        foreach h [dict get $done($n,$method) red held] { append d "Rq$h [lindex $pins $h] 0 1k\n" }
+        append d "X1 [join $pins] $n\n.control\nset numdgt=15\nop\nprint all\n.endc\n.end\n"
+        lappend opdecks [write_text [file join $work op_${n}_$method.sp] $d]
+    }
+}
+set opout [run_decks $opdecks oprun]
+
+set k 0
+foreach n $rlcnets {
+    foreach method {sct prima} {
+        set out [lindex $opout $k]
+        incr k
+        test rlc-6.$n.$method "written $method deck of $n: SPICE elements as claimed, ngspice .op without warnings at the original's DC, read back by Wovel" -body {
+            set text [read_text [file join $work w_${n}_$method.sp]]
+            set nL [regexp -all -line {^L\d+ \S+ 0 \S+$} $text]
+            set nG [regexp -all -line {^G\d+ } $text]
+            set nK [regexp -all -line {^K} $text]
+            set kinds [expr {$method eq "sct" ? ($nL > 0 && $nG == 0) : ($nL == 0 && $nG > 0)}]
+            set bad {}
+            foreach p [dict get $net($n) pins] m [dict get $done($n,$method) red moments] {
+                if {![regexp -line "^[string tolower $p] = (\\S+)$" $out -> v]} { lappend bad "$p: no value"; continue }
+                if {abs($v - [lindex $m 0]) > 1e-6} { lappend bad "$p: $v, m0 [lindex $m 0]" }
+            }
+            set back [dict get $done($n,$method) back]
+            list $kinds $nK [regexp -nocase {warning} $out] $bad [dict get $back pins] [dict get $back nind] [dict get $back nvccs] \
+                [expr {$method eq "sct" ? $nL == [dict get $back nind] : $nG == [dict get $back nvccs]}]
+        } -result [list 1 0 0 {} [dict get $net($n) pins] {*}[expr {$method eq "sct" ? "[llength [dict get $done($n,$method) red inductors]] 0" : "0 [llength [dict get $done($n,$method) red vccs]]"}] 1]
+
+        test rlc-6.$n.$method.sizes "written $method deck of $n (-order 8 -rdrive 2k): fewer nodes and fewer elements than the input" -body {
+            set sz [dict get $done($n,$method) report sizes]
+            puts [format "    sizes %-8s %-5s input %d nodes %d elements, written %d nodes %d elements" $n $method \
+                [dict get $sz input_nodes] [dict get $sz input_elements] [dict get $sz output_nodes] [dict get $sz output_elements]]
+            list [dict get $done($n,$method) report status] [expr {[dict get $sz output_nodes] < [dict get $sz input_nodes]}] \
+                [expr {[dict get $sz output_elements] < [dict get $sz input_elements]}]
+        } -result {reduced 1 1}
+    }
+}
+
+# --- 7. planted fault: the split without the augmentation at s0 = 0 ---------------------------
+# Measured: on coupled2 and coupled3, q = 1..3, rdrive 0 and 2k, the reduced G of the driven
+# model is singular (rcond 1e-20 .. 1e-68) and the reduction stops with WOVELKERN SINGULAR before
+# anything is written; the moment gate is never reached. Unfaulted, the same call writes a deck.
+foreach n {coupled2 coupled3} {
+    foreach q {1 2 3} {
+        test rlc-7.$n.q$q "-fault_no_augment on $n q = $q: a singular G error, no model written; unfaulted it writes one" -body {
+            set m [llength [dict get $net($n) pins]]
+            set out {}
+            foreach rd {0 2000} {
+                set path [file join $work fault_${n}_${q}_$rd.sp]
+                set rc [catch {::wovel::reduce_and_write $net($n) -order [expr {$q * $m}] -rdrive $rd -fault_no_augment 1 -out $path} msg opts]
+                lappend out $rc [dict get $opts -errorcode] [regexp {singular} $msg] [file exists $path] \
+                    [llength [glob -nocomplain -directory $work -types hidden .fault_*]]
+                set ok [::wovel::reduce_and_write $net($n) -order [expr {$q * $m}] -rdrive $rd -out $path]
+                lappend out [file exists $path] [dict get $ok report status]
+                ::wovel::free_net [dict get $ok back]
+                file delete $path
+            }
+            set out
+        } -result [lrepeat 2 1 {WOVELKERN SINGULAR} 1 0 0 1 reduced]
+    }
+}
+
+# KNOWN DEFECT (gates.tcl, reported with this branch): the moment gate has a relative limit only
+# (config: moments {rel 0.01}). On coupled3 the far end of the third line, two tracks from the
+# driven one, has m1 = 0 in the original (to 1e-38 s; exactly 0 behind 2k), and any correct
+# reduced deck gives rounding there (1e-23 s, 1e-12 of the driven sink's m1): the gate flags
+# every unfaulted coupled3 model, so it cannot tell a fault on this net. Fails once an absolute
+# floor (or a floor scaled by the largest sink moment) is added; then drop this test.
+test rlc-7.gate {KNOWN DEFECT: the moment gate flags the unfaulted coupled3 model at s3_A m1, whose original value is 0 to rounding} -body {
+    set ok [::wovel::reduce_and_write $net(coupled3) -order 12 -out [file join $work gate_c3.sp]]
+    set v [dict get [::wovel::gate::moments [dict get $ok report]] violations]
+    set e1 [tcl::mathfunc::max {*}[lmap sk [dict get $ok report sinks] {expr {abs([lindex [dict get $sk moments original] 0])}}]]
+    ::wovel::free_net [dict get $ok back]
+    list [lmap x $v {list [dict get $x sink] [dict get $x kind]}] [expr {abs([dict get [lindex $v 0] ref]) < 1e-30}] \
+        [expr {abs([dict get [lindex $v 0] value]) < 1e-9 * $e1}]
+} -result {{{s3_A m1}} 1 1}
+
+# --- -method through the command line ---------------------------------------------------------
+test rlc-cli-1 {wovel reduce coupled2.sp -method prima -order 8 -rdrive 2k writes a PRIMA deck} -body {
+    set path [file join $work cli_prima.sp]
+    set rc [catch {exec $wovel reduce [file join $cases coupled2.sp] -out $path -method prima -order 8 -rdrive 2k} out]
+    list $rc [regexp {method prima  order 8  q 2 } $out] [file exists $path] \
+        [expr {[regexp -all -line {^G\d+ } [read_text $path]] > 0}]
+} -result {0 1 1 1}
+
+test rlc-cli-2 {-method foo: a usage error, exit 1, nothing written} -body {
+    set path [file join $work cli_foo.sp]
+    set rc [catch {exec $wovel reduce [file join $cases coupled2.sp] -out $path -method foo -order 8} msg opts]
+    list $rc [lindex [dict get $opts -errorcode] 0] [lindex [dict get $opts -errorcode] 2] \
+        [regexp {^wovel: -method must be sct or prima, got 'foo'} $msg] [file exists $path]
+} -result {1 CHILDSTATUS 1 1 0}
+
+cleanupTests
