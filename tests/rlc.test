@@ -15,6 +15,8 @@
 #      at the original's DC values; the written decks are smaller than the inputs;
 #   7. the planted fault "split without the augmentation" is stopped as a singular G, nothing
 #      written; and -method through the command line.
+# Two tests marked KNOWN DEFECT (rlc-2.defect, rlc-7.gate) pin down a defect as it is today and
+# fail once it is fixed: then drop them (and the report_defect list) as their comments say.
 # A wrong stamp or sign in the MNA, a lost mutual inductance, a reduction that stops matching
 # its claimed moments, a broken block structure, a deck ngspice refuses or a fault that gets
 # through fails here, naming the net, the order and the number past its limit.
@@ -455,14 +457,21 @@ proc symmetric_kvl {G C r} {
 
 proc passive {p} { expr {[dict get $p re_y_ratio] >= -1e-9 && [dict get $p crossings] == 0} }
 
+# The SCT model's {Ghat Chat node_states ports}, reduced once (inside the first test that needs it,
+# so that a kernel error fails tests rather than ending the file).
+proc sct_model {n q} {
+    variable sct_cache
+    if {![info exists sct_cache($n,$q)]} {
+        set red [::wovelkern::reduce [dict get $::net($n) handle] -q $q -method sct]
+        set sct_cache($n,$q) [list [dict get $red ghat] [dict get $red chat] [dict get $red node_states] [dict get $red ports]]
+    }
+    return $sct_cache($n,$q)
+}
+
 foreach n $rlcnets {
     foreach q {1 2 3} {
-        set red [::wovelkern::reduce [dict get $net($n) handle] -q $q -method sct]
-        set G [dict get $red ghat]
-        set C [dict get $red chat]
-        set r [dict get $red node_states]
-        set m [dict get $red ports]
         test rlc-5.$n.q$q.unchanged "SCT $n q = $q unchanged: Re(Z) ratio >= -1e-9, no crossing, both structural eigenvalues >= -1e-12 max" -body {
+            lassign [sct_model $n $q] G C r m
             set p [dpass $G $C $m]
             list [passive $p] [expr {[dict get $p g_sym_min_eig] >= -1e-12 * [maxabs [sym_part $G]]}] \
                 [expr {[dict get $p c_min_eig] >= -1e-12 * [maxabs $C]}]
@@ -474,6 +483,7 @@ foreach n $rlcnets {
         # only lambda_min(G + G^T) moves; at q = 2 the largest entry is as invisible.
         set sweep [expr {$n eq "rlc_tree" ? ($q == 3 ? "any" : "blind") : "caught"}]
         test rlc-5.$n.q$q.one_sided "SCT $n q = $q, one E entry scaled on one side: lambda_min(G + G^T) < 0; the sweep: $sweep" -body {
+            lassign [sct_model $n $q] G C r m
             set p [dpass [one_sided $G $r] $C $m]
             set seen [expr {[dict get $p re_y_ratio] < -1e-9 || [dict get $p crossings] >= 1}]
             list [expr {[dict get $p g_sym_min_eig] < -1e-6 * [maxabs [sym_part $G]]}] \
@@ -481,6 +491,7 @@ foreach n $rlcnets {
         } -result {1 1}
 
         test rlc-5.$n.q$q.symmetric_kvl "SCT $n q = $q, symmetric un-negated KVL form: c_min_eig < 0 while the sweep sees nothing" -body {
+            lassign [sct_model $n $q] G C r m
             lassign [symmetric_kvl $G $C $r] Gs Cs
             set p [dpass $Gs $Cs $m]
             list [expr {[dict get $p c_min_eig] < -1e-6 * [maxabs $C]}] [passive $p]
@@ -496,7 +507,10 @@ set opdecks {}
 foreach n $rlcnets {
     foreach method {sct prima} {
         set path [file join $work w_${n}_$method.sp]
-        set done($n,$method) [::wovel::reduce_and_write $net($n) -order 8 -rdrive 2000 -method $method -out $path]
+        if {[catch {::wovel::reduce_and_write $net($n) -order 8 -rdrive 2000 -method $method -out $path} done($n,$method)]} {
+            set failed6($n,$method) $done($n,$method)
+            continue
+        }
         set pins [dict get $net($n) pins]
         set d "* Wovel rlc.test: DC operating point of the written $method deck of $n\n.include $path\n"
         append d "Vdrv src 0 DC 1\nRdrv src [dict get $net($n) driver] 2k\n"
@@ -510,6 +524,10 @@ set opout [run_decks $opdecks oprun]
 set k 0
 foreach n $rlcnets {
     foreach method {sct prima} {
+        if {[info exists failed6($n,$method)]} {
+            test rlc-6.$n.$method "written $method deck of $n (-order 8 -rdrive 2k)" -body { error $failed6($n,$method) } -result {}
+            continue
+        }
         set out [lindex $opout $k]
         incr k
         test rlc-6.$n.$method "written $method deck of $n: SPICE elements as claimed, ngspice .op without warnings at the original's DC, read back by Wovel" -body {
