@@ -15,8 +15,6 @@
 #      at the original's DC values; the written decks are smaller than the inputs;
 #   7. the planted fault "split without the augmentation" is stopped as a singular G, nothing
 #      written; and -method through the command line.
-# Two tests marked KNOWN DEFECT (rlc-2.defect, rlc-7.gate) pin down a defect as it is today and
-# fail once it is fixed: then drop them (and the report_defect list) as their comments say.
 # A wrong stamp or sign in the MNA, a lost mutual inductance, a reduction that stops matching
 # its claimed moments, a broken block structure, a deck ngspice refuses or a fault that gets
 # through fails here, naming the net, the order and the number past its limit.
@@ -314,13 +312,11 @@ test rlc-1.vccs {coupled.sp with its VCCS: G + G^T indefinite (an active element
 } -result {1 {WOVELKERN SINGULAR}}
 
 # --- 2. moments matched by the written and re-read deck ---------------------------------------
-# KNOWN DEFECT (reported with this branch): the SCT model of rlc_tree at q = 3 has directions
-# with almost no capacitance (R-L mid nodes carry none), hence poles near 1e24..1e25 rad/s; the
-# report's passivity sweep of the written deck evaluates Y there and stops with "interior block
-# G + jwC is singular" (kernels.cpp netPassivity), so reduce_and_write errors. Those two cases
-# write the deck with the same writer (reduced_spice_text) and read it back without the report;
-# rlc-2.defect pins the error down and fails once it is fixed (then drop the list).
-set report_defect {rlc_tree-sct-3-0 rlc_tree-sct-3-2000}
+# The SCT model of rlc_tree at q = 3 has directions with almost no capacitance (R-L mid nodes
+# carry none), hence poles near 1e24..1e25 rad/s; the report's passivity sweep once evaluated Y
+# there and stopped with "interior block G + jwC is singular". The sweep is now bounded to the
+# physical band (rlc-2.band); every case goes through reduce_and_write and its report.
+set report_defect {}
 
 # The written deck, read back: {red back}. Through reduce_and_write unless listed above.
 proc write_reread {n method q rd path} {
@@ -355,12 +351,16 @@ foreach n $rlcnets {
     }
 }
 
-test rlc-2.defect {KNOWN DEFECT: SCT rlc_tree q = 3: the report's passivity sweep stops at a pole above 1e20 rad/s, nothing written} -body {
-    set path [file join $work defect.sp]
-    set rc [catch {::wovel::reduce_and_write $net(rlc_tree) -order 12 -method sct -out $path} msg opts]
-    list $rc [dict get $opts -errorcode] [regexp {^passivity: interior block G \+ jwC is singular at omega (\S+)$} $msg -> w] \
-        [expr {$w > 1e20}] [file exists $path]
-} -result {1 {WOVELKERN SINGULAR} 1 1 0}
+# Guards the passivity sweep's physical band: SCT rlc_tree at q = 3 has poles near 1e24 rad/s
+# from nearly capacitance-free directions; a sweep that evaluates Y there stops with a singular
+# interior block (nothing written), one that skips the band's check would miss a real failure.
+test rlc-2.band {SCT rlc_tree q = 3: the written deck's report holds passivity numbers of its physical band} -body {
+    set path [file join $work band.sp]
+    set band [::wovel::reduce_and_write $net(rlc_tree) -order 12 -method sct -out $path]
+    set p [dict get $band report passivity]
+    ::wovel::free_net [dict get $band back]
+    list [expr {[dict get $p re_y_ratio] >= -1e-9}] [dict get $p crossings] [expr {[dict get $p re_y_omega] < 1e20}] [file exists $path]
+} -result {1 0 1 1}
 
 # --- 3. RC nets: -method sct and -method prima write the same deck ----------------------------
 foreach n {ladder mesh tree} {
@@ -580,20 +580,27 @@ foreach n {coupled2 coupled3} {
     }
 }
 
-# KNOWN DEFECT (gates.tcl, reported with this branch): the moment gate has a relative limit only
-# (config: moments {rel 0.01}). On coupled3 the far end of the third line, two tracks from the
-# driven one, has m1 = 0 in the original (to 1e-38 s; exactly 0 behind 2k), and any correct
-# reduced deck gives rounding there (1e-23 s, 1e-12 of the driven sink's m1): the gate flags
-# every unfaulted coupled3 model, so it cannot tell a fault on this net. Fails once an absolute
-# floor (or a floor scaled by the largest sink moment) is added; then drop this test.
-test rlc-7.gate {KNOWN DEFECT: the moment gate flags the unfaulted coupled3 model at s3_A m1, whose original value is 0 to rounding} -body {
+# Guards the moment gate on quiet lines: the far end of coupled3's third line has m1 = 0 in the
+# original (1e-38 s) and rounding in any correct deck (1e-23 s); with a relative limit only the
+# gate flagged every unfaulted model. It must pass the unfaulted model and still fail when a
+# neighbour's crosstalk moment (s2_A m1, 4e-3 of the driven sink's) moves by 2 %.
+test rlc-7.gate {the moment gate: zero moments held to 1e-6 of the net's largest, real ones still to 1 %} -body {
     set ok [::wovel::reduce_and_write $net(coupled3) -order 12 -out [file join $work gate_c3.sp]]
-    set v [dict get [::wovel::gate::moments [dict get $ok report]] violations]
-    set e1 [tcl::mathfunc::max {*}[lmap sk [dict get $ok report sinks] {expr {abs([lindex [dict get $sk moments original] 0])}}]]
+    set rep [dict get $ok report]
     ::wovel::free_net [dict get $ok back]
-    list [lmap x $v {list [dict get $x sink] [dict get $x kind]}] [expr {abs([dict get [lindex $v 0] ref]) < 1e-30}] \
-        [expr {abs([dict get [lindex $v 0] value]) < 1e-9 * $e1}]
-} -result {{{s3_A m1}} 1 1}
+    set clean [llength [dict get [::wovel::gate::moments $rep] violations]]
+    set sinks {}
+    foreach sk [dict get $rep sinks] {
+        if {[dict get $sk pin] eq "s2_A"} {
+            set red [dict get $sk moments reduced]
+            dict set sk moments reduced [lreplace $red 0 0 [expr {[lindex $red 0] * 1.02}]]
+        }
+        lappend sinks $sk
+    }
+    dict set rep sinks $sinks
+    set v [dict get [::wovel::gate::moments $rep] violations]
+    list $clean [lmap x $v {list [dict get $x sink] [dict get $x kind]}]
+} -result {0 {{s2_A m1}}}
 
 # --- -method through the command line ---------------------------------------------------------
 test rlc-cli-1 {wovel reduce coupled2.sp -method prima -order 8 -rdrive 2k writes a PRIMA deck} -body {

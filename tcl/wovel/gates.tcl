@@ -32,15 +32,35 @@ proc ::wovel::gate::collect {items} {
 }
 
 # Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink.
+# A moment that is zero in the original (the far end of a line two tracks from the driven one:
+# m1 = 1e-38 s on coupled3, rounding of a held line) has no relative error: each is held to
+# 1e-6 of the largest |m_k| of the same order among the net's sinks instead (a correct deck gave
+# 1e-23 s there, 1e-12 of the driven sink's m1).
 proc ::wovel::gate::moments {rep} {
     set lim [limit moments]
+    set scale [dict create]
+    foreach sk [dict get $rep sinks] {
+        set k 0
+        foreach a [dict get $sk moments original] {
+            incr k
+            if {![dict exists $scale $k] || abs($a) > [dict get $scale $k]} { dict set scale $k [expr {abs($a)}] }
+        }
+    }
     set items {}
     foreach sk [dict get $rep sinks] {
         set k 0
         foreach a [dict get $sk moments original] b [dict get $sk moments reduced] {
             incr k
-            lappend items [compare moments $a $b $lim [dict create net [dict get $rep net] \
+            # compare takes its floor in ns; here the floor is in s^k.
+            set floor [expr {1e-6 * [dict get $scale $k]}]
+            set it [compare moments $a $b $lim [dict create net [dict get $rep net] \
                 sink [dict get $sk pin] kind m$k edge -]]
+            if {$floor > [dict get $it allowed]} {
+                dict set it allowed $floor
+                dict set it margin [expr {abs($b - $a) / $floor}]
+                dict set it pass [expr {abs($b - $a) <= $floor}]
+            }
+            lappend items $it
         }
     }
     return [collect $items]
