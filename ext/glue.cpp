@@ -470,16 +470,7 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
         put(d, "basis", Tcl_NewStringObj(r.basis.c_str(), -1));
         put(d, "max_row_sum", r.maxRowSum);
         putInt(d, "automatic", r.automatic ? 1 : 0);
-        Tcl_Obj* steps = Tcl_NewListObj(0, nullptr);
-        for (const wovel::OrderStep& st : r.steps) {
-            Tcl_Obj* e = Tcl_NewDictObj();
-            putInt(e, "q", st.q);
-            putInt(e, "size", st.size);
-            put(e, "delay_change", st.delayChange);
-            put(e, "slew_change", st.slewChange);
-            Tcl_ListObjAppendElement(nullptr, steps, e);
-        }
-        put(d, "steps", steps);
+        put(d, "steps", stepsObj(r.steps));
         put(d, "last_change", r.lastChange);
         put(d, "delay", doubleList(r.metrics.delay));
         put(d, "slew", doubleList(r.metrics.slew));

@@ -3,6 +3,8 @@
 
 #include "kernels.hpp"
 
+#include <cmath>
+#include <limits>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -15,6 +17,13 @@ std::string concat(const Parts&... parts) {
     out.precision(17);
     (out << ... << parts);
     return out.str();
+}
+
+// |to - from| / |to| (0 when equal, inf when to = 0): the automatic order's change between q and q+1.
+inline double relChange(double from, double to) {
+    if (to == from) return 0.0;
+    if (to == 0.0) return std::numeric_limits<double>::infinity();
+    return std::abs(to - from) / std::abs(to);
 }
 
 inline double maxAbs(const Eigen::MatrixXd& m) { return m.size() ? m.cwiseAbs().maxCoeff() : 0.0; }

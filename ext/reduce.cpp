@@ -546,12 +546,6 @@ private:
     Eigen::Index coupled_ = 0;
 };
 
-double relChange(double from, double to) {
-    if (to == from) return 0.0;
-    if (to == 0.0) return std::numeric_limits<double>::infinity();
-    return std::abs(to - from) / std::abs(to);
-}
-
 }  // namespace
 
 std::vector<std::vector<double>> portMoments(const Network& net, int driver, double rdrive, int order) {

@@ -212,17 +212,10 @@ Blocks splitMna(const Mna& mna) {
     return b;
 }
 
-double relChange(double from, double to) {
-    if (to == from) return 0.0;
-    if (to == 0.0) return std::numeric_limits<double>::infinity();
-    return std::abs(to - from) / std::abs(to);
-}
-
 // One reduced model (before realization) from the first q Krylov blocks.
 struct Projected {
     MatrixXd Ghat, Chat;
     int nodeStates = 0, currentStates = 0, nullFixes = 0;
-    MatrixXd Vv, Vi, V;  // SCT: node basis [pins | U] and current basis; PRIMA: V
 };
 
 class RlcReducer {
@@ -243,9 +236,6 @@ public:
         krylov_ = std::make_unique<Krylov>(mna_, *sys_, portNodes_, rho, opt.maxBlocks);
     }
     Krylov& krylov() { return *krylov_; }
-    const DrivenMna& system() const { return *sys_; }
-    const Mna& mna() const { return mna_; }
-    const std::vector<int>& heldPorts() const { return opt_.held; }
 
     Projected project(int q) const {
         return opt_.method == "prima" ? projectPrima(q) : projectSplit(q);
@@ -264,7 +254,6 @@ private:
         v.topLeftCorner(n, m) = pinIncidence();
         v.rightCols(u.cols()) = krylov_->scale().cwiseInverse().asDiagonal() * u;
         Projected out;
-        out.V = v;
         out.Ghat = v.transpose() * (mna_.G * v);
         out.Chat = v.transpose() * (mna_.C * v);
         out.nodeStates = static_cast<int>(v.cols());
@@ -346,8 +335,6 @@ private:
             }
         }
         const Eigen::Index r = vv.cols(), kk = vi.cols();
-        out.Vv = vv;
-        out.Vi = vi;
         out.nodeStates = static_cast<int>(r);
         out.currentStates = static_cast<int>(kk);
         out.Ghat = MatrixXd::Zero(r + kk, r + kk);
@@ -374,6 +361,27 @@ private:
     std::unique_ptr<DrivenMna> sys_;
     std::unique_ptr<Krylov> krylov_;
 };
+
+// Second congruence on the last f states (PACT's): Q-orthonormal there with N diagonal, scaled
+// to the largest capacitance among the first m (the pins). Identity if that Q block is not
+// positive definite.
+MatrixXd diagonalizeTail(const MatrixXd& nsym, const MatrixXd& q, int m, int f) {
+    const int r = static_cast<int>(q.rows());
+    MatrixXd t = MatrixXd::Identity(r, r);
+    if (f <= 0) return t;
+    const MatrixXd qzz = q.bottomRightCorner(f, f), nzz = nsym.bottomRightCorner(f, f);
+    Eigen::LLT<MatrixXd> llt(0.5 * (qzz + qzz.transpose()));
+    if (llt.info() != Eigen::Success) return t;
+    const MatrixXd linv = llt.matrixL().solve(MatrixXd::Identity(f, f));
+    const MatrixXd a = linv * nzz * linv.transpose();
+    Eigen::SelfAdjointEigenSolver<MatrixXd> es(0.5 * (a + a.transpose()));
+    if (es.info() != Eigen::Success) throw KernelError("EIGEN", "interior eigensolver failed");
+    double cs = 0.0;
+    for (int i = 0; i < m; ++i) cs = std::max(cs, std::abs(q(i, i)));
+    if (!(cs > 0.0)) cs = 1.0;
+    t.bottomRightCorner(f, f) = linv.transpose() * es.eigenvectors() * std::sqrt(cs);
+    return t;
+}
 
 // Realization of an SCT model with R, C and grounded L only (reduction-math.md, "SCT on coupled
 // RLC lines", reconstructed): Ĥ diagonalised; a pin-preserving change of node coordinates T
@@ -429,23 +437,11 @@ void realizeSplit(const Projected& p, int m, RlcModel& out) {
         }
     }
     if (f > 0) {
-        const MatrixXd qzz = qh.bottomRightCorner(f, f), nzz = nh.bottomRightCorner(f, f);
-        Eigen::LLT<MatrixXd> llt(0.5 * (qzz + qzz.transpose()));
-        if (llt.info() == Eigen::Success) {
-            const MatrixXd linv = llt.matrixL().solve(MatrixXd::Identity(f, f));
-            const MatrixXd a = linv * nzz * linv.transpose();
-            Eigen::SelfAdjointEigenSolver<MatrixXd> es(0.5 * (a + a.transpose()));
-            if (es.info() != Eigen::Success) throw KernelError("EIGEN", "interior eigensolver failed");
-            double cs = 0.0;
-            for (int i = 0; i < m; ++i) cs = std::max(cs, std::abs(qh(i, i)));
-            if (!(cs > 0.0)) cs = 1.0;
-            MatrixXd t2 = MatrixXd::Identity(r, r);
-            t2.bottomRightCorner(f, f) = linv.transpose() * es.eigenvectors() * std::sqrt(cs);
-            nh = t2.transpose() * nh * t2;
-            qh = t2.transpose() * qh * t2;
-            for (int i = f0; i < r; ++i)
-                for (int j = i + 1; j < r; ++j) nh(i, j) = nh(j, i) = qh(i, j) = qh(j, i) = 0.0;
-        }
+        const MatrixXd t2 = diagonalizeTail(nh, qh, m, f);
+        nh = t2.transpose() * nh * t2;
+        qh = t2.transpose() * qh * t2;
+        for (int i = f0; i < r; ++i)
+            for (int j = i + 1; j < r; ++j) nh(i, j) = nh(j, i) = qh(i, j) = qh(j, i) = 0.0;
     }
     out.R = 0.5 * (nh + nh.transpose());
     out.Cn = 0.5 * (qh + qh.transpose());
@@ -458,24 +454,11 @@ void realizePrima(const Projected& p, int m, RlcModel& out) {
     const int r = static_cast<int>(p.Ghat.rows()), f = r - m;
     MatrixXd g = p.Ghat, c = 0.5 * (p.Chat + p.Chat.transpose());
     if (f > 0) {
-        const MatrixXd czz = c.bottomRightCorner(f, f);
-        const MatrixXd gzz = 0.5 * (g.bottomRightCorner(f, f) + g.bottomRightCorner(f, f).transpose());
-        Eigen::LLT<MatrixXd> llt(czz);
-        if (llt.info() == Eigen::Success) {
-            const MatrixXd linv = llt.matrixL().solve(MatrixXd::Identity(f, f));
-            const MatrixXd a = linv * gzz * linv.transpose();
-            Eigen::SelfAdjointEigenSolver<MatrixXd> es(0.5 * (a + a.transpose()));
-            if (es.info() != Eigen::Success) throw KernelError("EIGEN", "interior eigensolver failed");
-            double cs = 0.0;
-            for (int i = 0; i < m; ++i) cs = std::max(cs, std::abs(c(i, i)));
-            if (!(cs > 0.0)) cs = 1.0;
-            MatrixXd t = MatrixXd::Identity(r, r);
-            t.bottomRightCorner(f, f) = linv.transpose() * es.eigenvectors() * std::sqrt(cs);
-            g = t.transpose() * g * t;
-            c = t.transpose() * c * t;
-            for (int i = m; i < r; ++i)
-                for (int j = i + 1; j < r; ++j) c(i, j) = c(j, i) = 0.0;
-        }
+        const MatrixXd t = diagonalizeTail(0.5 * (g + g.transpose()), c, m, f);
+        g = t.transpose() * g * t;
+        c = t.transpose() * c * t;
+        for (int i = m; i < r; ++i)
+            for (int j = i + 1; j < r; ++j) c(i, j) = c(j, i) = 0.0;
     }
     out.R = 0.5 * (g + g.transpose());
     out.S = 0.5 * (g - g.transpose());
