@@ -14,8 +14,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <cstdlib>
 #include <complex>
 #include <functional>
 #include <limits>
@@ -214,17 +212,10 @@ Blocks splitMna(const Mna& mna) {
     return b;
 }
 
-double relChange(double from, double to) {
-    if (to == from) return 0.0;
-    if (to == 0.0) return std::numeric_limits<double>::infinity();
-    return std::abs(to - from) / std::abs(to);
-}
-
 // One reduced model (before realization) from the first q Krylov blocks.
 struct Projected {
     MatrixXd Ghat, Chat;
     int nodeStates = 0, currentStates = 0, nullFixes = 0;
-    MatrixXd Vv, Vi, V;  // SCT: node basis [pins | U] and current basis; PRIMA: V
 };
 
 class RlcReducer {
@@ -245,9 +236,6 @@ public:
         krylov_ = std::make_unique<Krylov>(mna_, *sys_, portNodes_, rho, opt.maxBlocks);
     }
     Krylov& krylov() { return *krylov_; }
-    const DrivenMna& system() const { return *sys_; }
-    const Mna& mna() const { return mna_; }
-    const std::vector<int>& heldPorts() const { return opt_.held; }
 
     Projected project(int q) const {
         return opt_.method == "prima" ? projectPrima(q) : projectSplit(q);
@@ -266,7 +254,6 @@ private:
         v.topLeftCorner(n, m) = pinIncidence();
         v.rightCols(u.cols()) = krylov_->scale().cwiseInverse().asDiagonal() * u;
         Projected out;
-        out.V = v;
         out.Ghat = v.transpose() * (mna_.G * v);
         out.Chat = v.transpose() * (mna_.C * v);
         out.nodeStates = static_cast<int>(v.cols());
@@ -325,11 +312,6 @@ private:
                         for (Eigen::Index a = 0; a < f; ++a) z(free[static_cast<size_t>(a)]) = svd.matrixV()(a, j);
                         nullDirs.push_back(z);
                     }
-                if (std::getenv("WOVEL_DEBUG_NULL")) {
-                    std::fprintf(stderr, "round %d f %ld sv:", round, (long)f);
-                    for (Eigen::Index j = std::max<Eigen::Index>(0, sv.size() - 6); j < sv.size(); ++j) std::fprintf(stderr, " %.2e", sv(j) / sv(0));
-                    std::fprintf(stderr, " null %zu vi %ld\n", nullDirs.size(), (long)vi.cols());
-                }
                 if (nullDirs.empty()) break;
                 // E^T v of each null direction, kept if it is not already (to 1e-8) in V_i: a
                 // direction flat across the inductors too has nothing to add.
@@ -353,8 +335,6 @@ private:
             }
         }
         const Eigen::Index r = vv.cols(), kk = vi.cols();
-        out.Vv = vv;
-        out.Vi = vi;
         out.nodeStates = static_cast<int>(r);
         out.currentStates = static_cast<int>(kk);
         out.Ghat = MatrixXd::Zero(r + kk, r + kk);
@@ -381,6 +361,27 @@ private:
     std::unique_ptr<DrivenMna> sys_;
     std::unique_ptr<Krylov> krylov_;
 };
+
+// Second congruence on the last f states (PACT's): Q-orthonormal there with N diagonal, scaled
+// to the largest capacitance among the first m (the pins). Identity if that Q block is not
+// positive definite.
+MatrixXd diagonalizeTail(const MatrixXd& nsym, const MatrixXd& q, int m, int f) {
+    const int r = static_cast<int>(q.rows());
+    MatrixXd t = MatrixXd::Identity(r, r);
+    if (f <= 0) return t;
+    const MatrixXd qzz = q.bottomRightCorner(f, f), nzz = nsym.bottomRightCorner(f, f);
+    Eigen::LLT<MatrixXd> llt(0.5 * (qzz + qzz.transpose()));
+    if (llt.info() != Eigen::Success) return t;
+    const MatrixXd linv = llt.matrixL().solve(MatrixXd::Identity(f, f));
+    const MatrixXd a = linv * nzz * linv.transpose();
+    Eigen::SelfAdjointEigenSolver<MatrixXd> es(0.5 * (a + a.transpose()));
+    if (es.info() != Eigen::Success) throw KernelError("EIGEN", "interior eigensolver failed");
+    double cs = 0.0;
+    for (int i = 0; i < m; ++i) cs = std::max(cs, std::abs(q(i, i)));
+    if (!(cs > 0.0)) cs = 1.0;
+    t.bottomRightCorner(f, f) = linv.transpose() * es.eigenvectors() * std::sqrt(cs);
+    return t;
+}
 
 // Realization of an SCT model with R, C and grounded L only (reduction-math.md, "SCT on coupled
 // RLC lines", reconstructed): Ĥ diagonalised; a pin-preserving change of node coordinates T
@@ -436,23 +437,11 @@ void realizeSplit(const Projected& p, int m, RlcModel& out) {
         }
     }
     if (f > 0) {
-        const MatrixXd qzz = qh.bottomRightCorner(f, f), nzz = nh.bottomRightCorner(f, f);
-        Eigen::LLT<MatrixXd> llt(0.5 * (qzz + qzz.transpose()));
-        if (llt.info() == Eigen::Success) {
-            const MatrixXd linv = llt.matrixL().solve(MatrixXd::Identity(f, f));
-            const MatrixXd a = linv * nzz * linv.transpose();
-            Eigen::SelfAdjointEigenSolver<MatrixXd> es(0.5 * (a + a.transpose()));
-            if (es.info() != Eigen::Success) throw KernelError("EIGEN", "interior eigensolver failed");
-            double cs = 0.0;
-            for (int i = 0; i < m; ++i) cs = std::max(cs, std::abs(qh(i, i)));
-            if (!(cs > 0.0)) cs = 1.0;
-            MatrixXd t2 = MatrixXd::Identity(r, r);
-            t2.bottomRightCorner(f, f) = linv.transpose() * es.eigenvectors() * std::sqrt(cs);
-            nh = t2.transpose() * nh * t2;
-            qh = t2.transpose() * qh * t2;
-            for (int i = f0; i < r; ++i)
-                for (int j = i + 1; j < r; ++j) nh(i, j) = nh(j, i) = qh(i, j) = qh(j, i) = 0.0;
-        }
+        const MatrixXd t2 = diagonalizeTail(nh, qh, m, f);
+        nh = t2.transpose() * nh * t2;
+        qh = t2.transpose() * qh * t2;
+        for (int i = f0; i < r; ++i)
+            for (int j = i + 1; j < r; ++j) nh(i, j) = nh(j, i) = qh(i, j) = qh(j, i) = 0.0;
     }
     out.R = 0.5 * (nh + nh.transpose());
     out.Cn = 0.5 * (qh + qh.transpose());
@@ -465,24 +454,11 @@ void realizePrima(const Projected& p, int m, RlcModel& out) {
     const int r = static_cast<int>(p.Ghat.rows()), f = r - m;
     MatrixXd g = p.Ghat, c = 0.5 * (p.Chat + p.Chat.transpose());
     if (f > 0) {
-        const MatrixXd czz = c.bottomRightCorner(f, f);
-        const MatrixXd gzz = 0.5 * (g.bottomRightCorner(f, f) + g.bottomRightCorner(f, f).transpose());
-        Eigen::LLT<MatrixXd> llt(czz);
-        if (llt.info() == Eigen::Success) {
-            const MatrixXd linv = llt.matrixL().solve(MatrixXd::Identity(f, f));
-            const MatrixXd a = linv * gzz * linv.transpose();
-            Eigen::SelfAdjointEigenSolver<MatrixXd> es(0.5 * (a + a.transpose()));
-            if (es.info() != Eigen::Success) throw KernelError("EIGEN", "interior eigensolver failed");
-            double cs = 0.0;
-            for (int i = 0; i < m; ++i) cs = std::max(cs, std::abs(c(i, i)));
-            if (!(cs > 0.0)) cs = 1.0;
-            MatrixXd t = MatrixXd::Identity(r, r);
-            t.bottomRightCorner(f, f) = linv.transpose() * es.eigenvectors() * std::sqrt(cs);
-            g = t.transpose() * g * t;
-            c = t.transpose() * c * t;
-            for (int i = m; i < r; ++i)
-                for (int j = i + 1; j < r; ++j) c(i, j) = c(j, i) = 0.0;
-        }
+        const MatrixXd t = diagonalizeTail(0.5 * (g + g.transpose()), c, m, f);
+        g = t.transpose() * g * t;
+        c = t.transpose() * c * t;
+        for (int i = m; i < r; ++i)
+            for (int j = i + 1; j < r; ++j) c(i, j) = c(j, i) = 0.0;
     }
     out.R = 0.5 * (g + g.transpose());
     out.S = 0.5 * (g - g.transpose());
@@ -633,12 +609,6 @@ StepMetrics descriptorStepMetrics(const MatrixXd& G, const MatrixXd& C, int port
     const VectorXcd lambda = es.eigenvalues();
     const MatrixXcd s = es.eigenvectors();
     Eigen::PartialPivLU<MatrixXcd> slu(s);
-    if (std::getenv("WOVEL_DEBUG_STEP")) {
-        double lmx = 0, lmn = 1e300;
-        for (int i = 0; i < u; ++i) { lmx = std::max(lmx, std::abs(lambda(i))); lmn = std::min(lmn, std::abs(lambda(i))); }
-        std::fprintf(stderr, "u %d |lambda| %.3e .. %.3e rcond(S) %.3e\n", u, lmn, lmx, slu.rcond());
-        for (int i = 0; i < u; ++i) if (std::abs(lambda(i)) < 1e-9 * lmx) std::fprintf(stderr, "  small lambda %.3e%+.3ei\n", lambda(i).real(), lambda(i).imag());
-    }
     const VectorXcd w = slu.solve(lu.solve(cin).cast<Complex>());
     VectorXcd z0 = slu.solve((-xinf).cast<Complex>());
     double lmax = 0.0;
@@ -769,9 +739,11 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
                 if (p == opt.driver) continue;
                 step.delayChange = std::max(step.delayChange, relChange(hereM.delay[static_cast<size_t>(p)], nextM.delay[static_cast<size_t>(p)]));
                 step.slewChange = std::max(step.slewChange, relChange(hereM.slew[static_cast<size_t>(p)], nextM.slew[static_cast<size_t>(p)]));
-                // A quiet port's peak noise, as a fraction of the step (its gate has an absolute
-                // floor of 10 mV; relative changes of a small peak are no guide).
-                step.delayChange = std::max(step.delayChange, std::abs(nextM.peak[static_cast<size_t>(p)] - hereM.peak[static_cast<size_t>(p)]));
+                // A quiet port's peak noise is reported but does not steer the order: under an
+                // ideal step it is set by the first picoseconds of an edge no driver makes
+                // (coupled2: peak |v| moved between 0.015 and 0.034 of the step for q = 1..20,
+                // ngspice on each written deck agreeing, while delay and slew settled to 1e-3 at
+                // q = 1). The sign-off measures noise behind real drivers.
             }
             out.steps.push_back(step);
             if (std::max(step.delayChange, step.slewChange) < opt.tol) {
@@ -788,7 +760,7 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
         if (!done) {
             const OrderStep& last = out.steps.back();
             throw KernelError("ORDER", concat("the order did not settle: between q = ", last.q, " and ", last.q + 1,
-                                              " a sink's delay, slew or peak still changed by ",
+                                              " a sink's delay or slew still changed by ",
                                               std::max(last.delayChange, last.slewChange), " (-tol ", opt.tol,
                                               "); give -order or a larger -tol"));
         }
@@ -836,7 +808,14 @@ MatrixXcd portAdmittance(const Network& net, double omega) {
     const int ni = size - m;
     if (ni > 0) {
         Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
-        y -= k.topRightCorner(m, ni) * lu.solve(k.bottomLeftCorner(ni, m));
+        const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
+        // A node with no element (a VCCS control node used nowhere else) leaves the interior
+        // block singular: Y is undefined. Say so, as the passivity check does, rather than
+        // return NaN.
+        if (!x.allFinite() || !(lu.rcond() > 1e-15))
+            throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega,
+                                                 " (a node without elements, e.g. a control node used nowhere else?)"));
+        y -= k.topRightCorner(m, ni) * x;
     }
     return y;
 }

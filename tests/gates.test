@@ -2,8 +2,7 @@
 # a value just past it fails, on each side (over, under), each kind (delay, slew, wire delay,
 # moment order, passivity ratio, crossings, noise, overshoot) and each edge (rise, fall), and the
 # failure names the sink, edge and kind it touches; the 10 mV floor of noise and overshoot and
-# the moment gate's structural zeros (held to 1 % of the net's largest moment of that order,
-# never to 1 % of zero) likewise. A gate that lets a just-past value through, or blames another
+# the 1e-6 floor of the moment and Elmore gates (zero moments of quiet lines) likewise. A gate that lets a just-past value through, or blames another
 # arc, fails here.
 package require tcltest
 namespace import ::tcltest::*
@@ -118,29 +117,30 @@ test overshoot-gate-1 {overshoot: 0 V against 10.2 mV fails, against 9.8 mV pass
     set out
 } -result {{{s1 fall overshoot}} {}}
 
-# A moment at rounding level (below 1e-9 of the largest of its order) is held to 1 % of that
-# largest; a true moment keeps its own 1 %.
-test moment-gate-zero-1 {a structural zero: 0.99 % of the largest passes, 1.01 % fails} -body {
+# Zero moments (a quiet line's m1 that is 0 by structure) are held to 1e-6 of the net's largest
+# of that order, not to 1 % of zero; real ones keep their 1 %. The same floor for the Elmore
+# reference gate.
+test moment-gate-zero-1 {a zero moment: 0.99e-6 of the largest passes, 1.01e-6 fails} -body {
     set out {}
-    foreach {val} {0.99e-13 1.01e-13} {
+    foreach {val} {0.99e-17 1.01e-17} {
         set r [dict create net t sinks [list \
             [dict create pin a moments {original {-1e-11} reduced {-1e-11}}] \
             [dict create pin z moments [list original {-3e-38} reduced [list $val]]]]]
-        lappend out [lmap v [dict get [::wovel::gate::moments $r] violations] {list [dict get $v sink] [dict get $v kind] [dict get $v zero_ref]}]
+        lappend out [lmap v [dict get [::wovel::gate::moments $r] violations] {list [dict get $v sink] [dict get $v kind]}]
     }
     set out
-} -result {{} {{z m1 1}}}
+} -result {{} {{z m1}}}
 test moment-gate-zero-2 {a small true moment (1e-4 of the largest) keeps its own 1 %} -body {
     set r [dict create net t sinks [list \
         [dict create pin a moments {original {-1e-11} reduced {-1e-11}}] \
         [dict create pin z moments {original {-1e-15} reduced {-1.02e-15}}]]]
     lmap v [dict get [::wovel::gate::moments $r] violations] {list [dict get $v sink] [dict get $v kind]}
 } -result {{z m1}}
-test elmore-ref-gate-zero {a structural-zero Elmore against a reference: 1 % of the largest Elmore} -body {
+test elmore-ref-gate-zero {a zero Elmore against a reference: 1e-6 of the largest Elmore} -body {
     set r [dict create net t sinks [list [dict create pin a elmore {original 1e-11 reduced 1e-11}] \
         [dict create pin z elmore {original 0.0 reduced 1e-20}]]]
-    list [lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 z 0.9e-13} ngspice_ac] violations] {dict get $v sink}] \
-        [lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 z 1.1e-13} ngspice_ac] violations] {dict get $v sink}]
+    list [lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 z 0.99e-17} ngspice_ac] violations] {dict get $v sink}] \
+        [lmap v [dict get [::wovel::gate::elmore_reference $r {a 1e-11 z 1.01e-17} ngspice_ac] violations] {dict get $v sink}]
 } -result {{} z}
 
 # Passivity: ratio just below -1e-9 fails, just above passes; one crossing fails.

@@ -35,27 +35,11 @@ proc ::wovel::gate::collect {items} {
     return [dict create checked [llength $items] worst $worst violations $bad all $items]
 }
 
-# A moment that is 0 by the net's structure (on a three-line bus the line two tracks from the
-# driven one has no capacitor to it and mutual inductance enters at s^2, so its m1 is 0) comes
-# out of the kernel as 0 or as rounding (1e-26 of the driven line's m1 on coupled3 with K);
-# 1 % of that is no bound, and the reduced deck's own rounding (1e-12 of the driven line's
-# moment) would fail it. A value within the config's moment_zero_ratio of SCALE (the largest
-# |value| of that kind over the net's sinks) is such a zero and is held to the same 1 % of
-# SCALE. The item keeps rel_err against SCALE and says zero_ref 1.
-proc ::wovel::gate::is_zero {ref scale} {
-    expr {abs($ref) <= [limit moment_zero_ratio] * $scale}
-}
-
-proc ::wovel::gate::compare_moment {gate ref value lim scale context} {
-    if {![is_zero $ref $scale]} { return [compare $gate $ref $value $lim $context] }
-    set it [compare $gate $ref $value [dict merge $lim [dict create abs_si [expr {[dict get $lim rel] * $scale}]]] $context]
-    dict set it zero_ref 1
-    dict set it rel_err [expr {$scale > 0 ? ($value - $ref) / $scale : Inf}]
-    return $it
-}
-
-# Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink
-# the report lists (switching and quiet ones; the report leaves out the driver and held pins).
+# Step 1a: every claimed moment m1..mK of the reduced deck against the original, every sink.
+# A moment that is zero in the original (the far end of a line two tracks from the driven one:
+# m1 = 1e-38 s on coupled3, rounding of a held line) has no relative error: each is held to
+# 1e-6 of the largest |m_k| of the same order among the net's sinks instead (a correct deck gave
+# 1e-23 s there, 1e-12 of the driven sink's m1).
 proc ::wovel::gate::moments {rep} {
     set lim [limit moments]
     set scale [dict create]
@@ -71,8 +55,16 @@ proc ::wovel::gate::moments {rep} {
         set k 0
         foreach a [dict get $sk moments original] b [dict get $sk moments reduced] {
             incr k
-            lappend items [compare_moment moments $a $b $lim [dict get $scale $k] [dict create net [dict get $rep net] \
+            # compare takes its floor in ns; here the floor is in s^k.
+            set floor [expr {1e-6 * [dict get $scale $k]}]
+            set it [compare moments $a $b $lim [dict create net [dict get $rep net] \
                 sink [dict get $sk pin] kind m$k edge -]]
+            if {$floor > [dict get $it allowed]} {
+                dict set it allowed $floor
+                dict set it margin [expr {abs($b - $a) / $floor}]
+                dict set it pass [expr {abs($b - $a) <= $floor}]
+            }
+            lappend items $it
         }
     }
     return [collect $items]
@@ -80,9 +72,9 @@ proc ::wovel::gate::moments {rep} {
 
 # Step 1b: the original's (or with WHICH = reduced, the written deck's) Elmore per sink against an
 # independent value (tree walk, ngspice AC). ref_by_sink: sink -> seconds, the report's names.
-# A sink whose original Elmore is 0 by structure (see compare_moment) is held to 1 % of the
-# largest |Elmore| of the net's sinks: the reference there is only rounding or, for ngspice AC,
-# its O(w^2 m3) term.
+# As in the moment gate, each value also has a floor of 1e-6 of the largest |Elmore| among the
+# net's sinks: at a sink where it is 0 by structure (coupled3's third line) the reference is
+# only rounding or, for ngspice AC, its O(w^2 m3) term (1e-8 of the driven sink's Elmore).
 proc ::wovel::gate::elmore_reference {rep ref_by_sink source {which original}} {
     set lim [limit moments]
     set scale 0.0
@@ -93,17 +85,9 @@ proc ::wovel::gate::elmore_reference {rep ref_by_sink source {which original}} {
         if {![dict exists $ref_by_sink $pin]} {
             return -code error -errorcode {WOVEL GATE} "reference '$source' has no value for sink '$pin'"
         }
-        set ctx [dict create net [dict get $rep net] sink $pin kind elmore edge -]
-        set ref [dict get $ref_by_sink $pin]
-        set val [dict get $sk elmore $which]
-        if {[is_zero [dict get $sk elmore original] $scale]} {
-            set it [compare elmore_vs_$source $ref $val [dict merge $lim [dict create abs_si [expr {[dict get $lim rel] * $scale}]]] $ctx]
-            dict set it zero_ref 1
-            dict set it rel_err [expr {$scale > 0 ? ($val - $ref) / $scale : Inf}]
-            lappend items $it
-        } else {
-            lappend items [compare elmore_vs_$source $ref $val $lim $ctx]
-        }
+        lappend items [compare elmore_vs_$source [dict get $ref_by_sink $pin] [dict get $sk elmore $which] \
+            [dict merge $lim [dict create abs_si [expr {1e-6 * $scale}]]] \
+            [dict create net [dict get $rep net] sink $pin kind elmore edge -]]
     }
     return [collect $items]
 }

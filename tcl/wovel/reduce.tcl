@@ -7,6 +7,7 @@ namespace eval ::wovel {
     # between q and q + 1, and the q past which the choice gives up (a count, not a time).
     variable default_tol 0.001
     variable max_q 40
+    variable kept_passivity_states 400
 }
 
 # SPICE node name of a pin: SPEF's "inst:pin" becomes "inst_pin" (':' and '/' are not safe in
@@ -242,7 +243,8 @@ proc ::wovel::kept_spice_text {net} {
             K {
                 # Inductors are renamed L1, L2, ... in their order: K names them by index.
                 lassign $e kind ia ib kval
-                lappend lines [format "K%d L%d L%d %.17g" [dict get [dict incr count K] K] [expr {$ia + 1}] [expr {$ib + 1}] $kval]
+                dict incr count K
+                lappend lines [format "K%d L%d L%d %.17g" [dict get $count K] [expr {$ia + 1}] [expr {$ib + 1}] $kval]
                 continue
             }
             G {
@@ -259,8 +261,8 @@ proc ::wovel::kept_spice_text {net} {
             if {![dict exists $map $n]} { dict set map $n $prefix[incr k] }
             lappend mapped [dict get $map $n]
         }
-        # dict incr returns the whole dict: the count is read back from it.
-        lappend lines [format "%s%d %s %.17g" $kind [dict get [dict incr count $kind] $kind] [join $mapped] $value]
+        dict incr count $kind
+        lappend lines [format "%s%d %s %.17g" $kind [dict get $count $kind] [join $mapped] $value]
     }
     lappend lines ".ends [spice_safe_name [dict get $net name]]"
     return "[join $lines \n]\n"
@@ -301,10 +303,15 @@ proc ::wovel::reduction_report {net red back rdrive {status reduced} {sizes {}}}
             step [dict create delay $delay slew $slew peak $peak]]
     }
     set passivity [dict create]
-    # The check is dense; a kept net too large for it is the input itself, every R and C
-    # positive: passive by construction.
-    if {[catch {::wovelkern::passivity [dict get $back handle]} pas opts]} {
-        if {$status ne "kept" || [dict get $opts -errorcode] ne {WOVELKERN TOOBIG}} {
+    # The check is dense; a kept net is the input itself, every R, C and L positive and every
+    # coupled inductance matrix positive definite (the readers check both): passive by
+    # construction. Above kept_passivity_states states it is not run (on a 903-state coupled
+    # bus the even pencil's QZ took minutes to prove nothing new).
+    variable kept_passivity_states
+    set states [expr {[dict get $back nnodes] + [dict get $back nind]}]
+    if {($status eq "kept" && $states > $kept_passivity_states) ||
+            [catch {::wovelkern::passivity [dict get $back handle]} pas opts]} {
+        if {$status ne "kept" || ($states <= $kept_passivity_states && [dict get $opts -errorcode] ne {WOVELKERN TOOBIG})} {
             return -options $opts $pas
         }
         foreach k {re_y_ratio re_y_omega re_y_lambda_min crossings band_ratio g_sym_min_eig c_min_eig reciprocity} { dict set passivity $k "" }

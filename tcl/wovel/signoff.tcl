@@ -317,8 +317,7 @@ proc ::wovel::signoff::merged_rows {gates {keep ""}} {
             if {$gate in {noise overshoot}} {
                 set worst [format "%+.3g mV of %.3g mV" [expr {1e3 * [dict get $w abs_err]}] [expr {1e3 * [dict get $w ref]}]]
             } elseif {$gate in {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac}} {
-                set worst [format "%+.3g %%" [expr {100 * [dict get $w rel_err]}]]
-                if {[dict exists $w zero_ref]} { append worst " of max" }
+                set worst [moment_text $w]
             } else {
                 set worst [format "%+.3g %% (%.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
             }
@@ -333,6 +332,15 @@ proc ::wovel::signoff::merged_rows {gates {keep ""}} {
         lappend rows [list $gate $scope [dict get $res checked] $worst $where [limit_text $gate] $verdict]
     }
     return $rows
+}
+
+# A moment or Elmore item: its relative error, or where the 1e-6 floor of a zero moment
+# governs (a quiet line's m1), its difference as a fraction of that floor.
+proc ::wovel::signoff::moment_text {w {digits 3}} {
+    if {[dict get $w allowed] > [dict get $::wovel::config::limit moments rel] * abs([dict get $w ref])} {
+        return [format "%.${digits}g of the 1e-6 floor" [dict get $w margin]]
+    }
+    return [format "%+.${digits}g %%" [expr {100 * [dict get $w rel_err]}]]
 }
 
 proc ::wovel::signoff::table {rows} {
@@ -403,7 +411,7 @@ proc ::wovel::signoff::rlc_cell {gates name fam col} {
         reduced_vs_full - sta_wire_vs_spice {
             set v [format "%+.3g %% (%+.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
         }
-        default { set v [format "%+.2g %%" [expr {100 * [dict get $w rel_err]}]] }
+        default { set v [moment_text $w 2] }
     }
     if {[llength [dict get $c violations]]} {
         append v [expr {[string match unmet* $note] ? ", $note" : ", FAIL"}]
@@ -426,10 +434,10 @@ proc ::wovel::signoff::rlc_text {gates info spef_k times} {
         "held by an inv_2 with its input tied to VDD (output at 0 V, the level the reduction holds"
         "it at). noise: peak |v - 0 V| at a quiet line's far end; overshoot: past VDD on the rising"
         "edge, below 0 V on the falling one, at the switching sinks (0 if none); both full vs"
-        "reduced, on the nets with inductors. A moment or Elmore delay that is 0 by the net's"
-        "structure (within 1e-9 of the net's largest of that kind: the third line of coupled3 at"
-        "m1) is held to 1 % of that largest. The ngspice reference of a SPEF deck is"
-        "the SPICE copy, except on the buses (K only in SPICE): there it is the SPEF net itself."
+        "reduced, on the nets with inductors. Moments and Elmore delays have a floor of 1e-6 of"
+        "the net's largest of that order (a moment that is 0 by structure: the third line of"
+        "coupled3 at m1). The ngspice reference of a SPEF deck is the SPICE copy, except on the"
+        "buses (K only in SPICE): there it is the SPEF net itself."
     } \n]
     append out "\n\n"
     append out "## Sizes (nodes / elements: R, C, L, K, G lines)\n\n"
