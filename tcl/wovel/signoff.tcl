@@ -338,7 +338,7 @@ proc ::wovel::signoff::merged_rows {gates {keep ""}} {
 # governs (a quiet line's m1), its difference as a fraction of that floor.
 proc ::wovel::signoff::moment_text {w {digits 3}} {
     if {[dict get $w allowed] > [dict get $::wovel::config::limit moments rel] * abs([dict get $w ref])} {
-        return [format "%.${digits}g of the 1e-6 floor" [dict get $w margin]]
+        return [format "used %.${digits}g of the floor" [dict get $w margin]]
     }
     return [format "%+.${digits}g %%" [expr {100 * [dict get $w rel_err]}]]
 }
@@ -435,9 +435,10 @@ proc ::wovel::signoff::rlc_text {gates info spef_k times} {
         "it at). noise: peak |v - 0 V| at a quiet line's far end; overshoot: past VDD on the rising"
         "edge, below 0 V on the falling one, at the switching sinks (0 if none); both full vs"
         "reduced, on the nets with inductors. Moments and Elmore delays have a floor of 1e-6 of"
-        "the net's largest of that order (a moment that is 0 by structure: the third line of"
-        "coupled3 at m1). The ngspice reference of a SPEF deck is the SPICE copy, except on the"
-        "buses (K only in SPICE): there it is the SPEF net itself."
+        "the net's largest of that order, for a moment that is 0 by structure (the third line of"
+        "coupled3 at m1); where it governs the worst shows as `used x of the floor`. The ngspice"
+        "reference of a SPEF deck is the SPICE copy, except on the buses (K only in SPICE): there"
+        "it is the SPEF net itself."
     } \n]
     append out "\n\n"
     append out "## Sizes (nodes / elements: R, C, L, K, G lines)\n\n"

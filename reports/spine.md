@@ -81,15 +81,15 @@ nets with inductors); it does not fail the sign-off and stands as a row of UNMET
 | elmore_vs_ngspice_ac | coupled2 (spef) | 2 | -3.23e-05 % | s1:A elmore | 1.0 % | pass |
 | reduced_elmore_vs_ngspice_ac | coupled2 (spef) | 2 | +0.000139 % | s2:A elmore | 1.0 % | pass |
 | passivity | coupled2 (spef) | 2 | ratio -7.40e-12 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
-| moments | coupled3 (spice) | 3 | -1.89e-09 % | s2_A m1 | 1.0 % | pass |
+| moments | coupled3 (spice) | 3 | used 6.3e-06 of the floor | s3_A m1 | 1.0 % | pass |
 | elmore_vs_tree_walk | coupled3 (spice) | 0 | - | - | 1.0 % | n/a: the walk covers RC trees only; it refused: inductor 'L1', not an RC tree |
-| elmore_vs_ngspice_ac | coupled3 (spice) | 3 | -5.1e-06 % | s1_A elmore | 1.0 % | pass |
-| reduced_elmore_vs_ngspice_ac | coupled3 (spice) | 3 | -5.03e-06 % | s1_A elmore | 1.0 % | pass |
+| elmore_vs_ngspice_ac | coupled3 (spice) | 3 | used 0.017 of the floor | s3_A elmore | 1.0 % | pass |
+| reduced_elmore_vs_ngspice_ac | coupled3 (spice) | 3 | used 0.0167 of the floor | s3_A elmore | 1.0 % | pass |
 | passivity | coupled3 (spice) | 2 | ratio -2.25e-11 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
-| moments | coupled3 (spef) | 3 | -1e-10 % | s2:A m1 | 1.0 % | pass |
+| moments | coupled3 (spef) | 3 | used 5.38e-08 of the floor | s3:A m1 | 1.0 % | pass |
 | elmore_vs_tree_walk | coupled3 (spef) | 0 | - | - | 1.0 % | n/a: the walk covers RC trees only; it refused: inductor '*INDUC 1', not an RC tree |
-| elmore_vs_ngspice_ac | coupled3 (spef) | 3 | -5.1e-06 % | s1:A elmore | 1.0 % | pass |
-| reduced_elmore_vs_ngspice_ac | coupled3 (spef) | 3 | +2.75e-05 % | s2:A elmore | 1.0 % | pass |
+| elmore_vs_ngspice_ac | coupled3 (spef) | 3 | used 0.017 of the floor | s3:A elmore | 1.0 % | pass |
+| reduced_elmore_vs_ngspice_ac | coupled3 (spef) | 3 | used 0.0235 of the floor | s3:A elmore | 1.0 % | pass |
 | passivity | coupled3 (spef) | 2 | ratio -1.41e-11 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
 | reduced_vs_full | tree hd | 72 | +0.00206 % (0.0157 ps) | s3_A fall slew hd 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
 | reduced_vs_full | tree hdll | 72 | +0.000373 % (0.00373 ps) | s2_A fall slew hdll 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
@@ -220,7 +220,7 @@ rlc_tree, coupled2, coupled3: sta drops inductance): their values are the 10..In
 | (same) | tree | transistor-level delay per sink (hd, hdll, 0.2 ns) | delay fails at s1 and s2 only | 5 % / 2 ps |
 | Arnoldi cut to one block, claim q = 4 kept | line | moments | m1 exact; m2 -20.0 %, m3 -34.4 %, up to m7 -70 % | 1 % |
 | (same) | line | far-sink fall slew, ngspice, both families, 3 transitions | -6.3 % .. -6.6 % (fall delay +4.2 .. +6.1 %) | 5 % / 2 ps |
-| Arnoldi cut to one block on the long mesh, claim q = 4 kept | mesh_long | moments at the far sink | m1 exact; m2 -22.0 %, m3 -37.7 %, up to m7 -74 % | 1 % |
+| Arnoldi cut to one block on the long mesh, claim q = 4 kept | mesh_long | moments at the far sink | m1 exact; |m2| -22.0 %, |m3| -37.7 %, up to |m7| -74 % | 1 % |
 | (same) | mesh_long | far-sink slew, ngspice behind an ideal 0.05 ns ramp (hd) | rise -20.2 %, fall -20.4 % (delay -3.3 %) | 5 % / 2 ps |
 | (same) | mesh_long | behind inv_2: not caught, by design | the cut deck is the sign-off's order-2 deck, which passes gate 3 (worst +1.66 %) | 5 % / 2 ps |
 
