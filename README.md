@@ -191,8 +191,8 @@ placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2 delays by up to 
 model file is the `ss` section of the kit's combined library, written into the run folder.
 Each ngspice run has one thread (`.spiceinit`), its own worker folder, and a time-step cap of
 min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error. The sign-off
-makes 156 ngspice stage runs and 48 sta runs: 2.7 min with 4 workers (about 10 CPU minutes,
-most of it the six 1496-node mesh_long runs).
+makes 156 ngspice stage runs and 48 sta runs: 2.7-3 min with 4 workers, 10.3 min with one
+(a 2-core CI machine); most of it is the six 1496-node mesh_long full runs.
 
 ## Layout
 
