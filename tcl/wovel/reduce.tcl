@@ -448,7 +448,7 @@ proc ::wovel::report_text {rep} {
     }
     set p [dict get $rep passivity]
     if {[dict exists $p by_construction]} {
-        lappend out "passivity: the input net unchanged, every R and C positive (passive by construction)"
+        lappend out "passivity: the input net unchanged, every R, C and L positive and coupled inductances positive definite (passive by construction)"
     } else {
         lappend out [format "passivity: re_y_ratio %.2e at %.3e rad/s (lambda_min %.2e S), crossings %d, band_ratio %.2e, min eig(G+G') %.2e, min eig(C) %.2e, reciprocity %.2e" \
             [dict get $p re_y_ratio] [dict get $p re_y_omega] [dict get $p re_y_lambda_min] [dict get $p crossings] \
