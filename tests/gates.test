@@ -194,4 +194,22 @@ test passivity-deck-2 {a real deck with one imaginary-axis crossing fails on cro
     list [dict get $p crossings] [lmap v [dict get [::wovel::gate::passivity cross $p] violations] {dict get $v kind}]
 } -result {1 {re_y_ratio crossings}}
 
+# The moment gate's floor for moments that are zero in the original (a quiet line two tracks
+# away: 1e-38 s): 1e-6 of the net's largest moment of that order. Just past it (1.01e-16 s
+# against a 1e-10 s largest m1) fails at that sink and order, just inside (0.99e-16 s) passes,
+# on either side of zero; the floor must not reach a sink whose moment is real.
+test moments-floor-1 {moment floor: zero-original moments held to 1e-6 of the largest, both sides} -body {
+    set out {}
+    foreach d {1.01e-16 0.99e-16 -1.01e-16 -0.99e-16} {
+        set rep [dict create net n sinks [list \
+            [dict create pin s1 moments [dict create original {1e-10} reduced {1e-10}]] \
+            [dict create pin s3 moments [dict create original {1e-38} reduced [list $d]]]]]
+        lappend out [lmap v [dict get [::wovel::gate::moments $rep] violations] {list [dict get $v sink] [dict get $v kind] [dict get $v side]}]
+    }
+    set rep [dict create net n sinks [list \
+        [dict create pin s1 moments [dict create original {1e-10} reduced {1.0101e-10}]] \
+        [dict create pin s2 moments [dict create original {4e-13} reduced {4.05e-13}]]]]
+    lappend out [lmap v [dict get [::wovel::gate::moments $rep] violations] {list [dict get $v sink] [dict get $v kind] [dict get $v side]}]
+} -result {{{s3 m1 over}} {} {{s3 m1 under}} {} {{s1 m1 over} {s2 m1 over}}}
+
 cleanupTests
