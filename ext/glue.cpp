@@ -273,7 +273,7 @@ int MnaCheckCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
         const wovel::Network* net = nullptr;
         const int used = netArgs(interp, objc, objv, 1, owned, net);
         requireArgs(objc, used, used, usage);
-        const wovel::MnaCheck r = net->hasRlc() ? wovel::mnaCheckRlc(*net) : wovel::mnaCheck(*net);
+        const wovel::MnaCheck r = wovel::mnaCheck(*net);
         Tcl_Obj* d = Tcl_NewDictObj();
         put(d, "g_sym_min_eig", r.gSymMinEig);
         put(d, "g_sym_max_eig", r.gSymMaxEig);
@@ -372,10 +372,8 @@ Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, co
     putInt(d, "q", r.q);
     putInt(d, "blocks", r.blocks);
     putInt(d, "deflated", r.deflated);
-    put(d, "orth_error", 0.0);
-    putInt(d, "laplacian", 0);
+    putInt(d, "laplacian", 0);  // every node's row sum is written as an element to ground
     put(d, "basis", Tcl_NewStringObj(r.basis.c_str(), -1));
-    put(d, "max_row_sum", 0.0);
     putInt(d, "automatic", r.automatic ? 1 : 0);
     put(d, "steps", stepsObj(r.steps));
     put(d, "last_change", r.lastChange);
@@ -387,7 +385,7 @@ Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, co
     putInt(d, "claimed", r.claimed);
     putInt(d, "null_fixes", r.nullFixes);
     Tcl_Obj* held = Tcl_NewListObj(0, nullptr);
-    for (int h : wovel::quietPorts(net, ro.driver)) Tcl_ListObjAppendElement(nullptr, held, Tcl_NewIntObj(h));
+    for (int h : r.held) Tcl_ListObjAppendElement(nullptr, held, Tcl_NewIntObj(h));
     put(d, "held", held);
     put(d, "ghat", matrixObj(r.Ghat));
     put(d, "chat", matrixObj(r.Chat));

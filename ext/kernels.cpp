@@ -95,14 +95,15 @@ void validateNetwork(const Network& net, bool requirePorts) {
     }
 }
 
+namespace {
+void denseMna(const Network& net, MatrixXd& g, MatrixXd& c, int limit, const char* what);
+}  // namespace
+
+// Nodes only for an RC net; the whole MNA state (inductor currents after the nodes) for one with
+// L, K or VCCS.
 MnaCheck mnaCheck(const Network& net) {
-    rejectRlc(net);
-    validateNetwork(net, false);
-    if (net.nnodes > kMaxDenseNodes)
-        throw KernelError("TOOBIG", concat("mna_check uses dense eigenvalues; ", net.nnodes,
-                                           " nodes > ", kMaxDenseNodes));
-    const MatrixXd g = MatrixXd(conductanceMatrix(net));
-    const MatrixXd c = MatrixXd(capacitanceMatrix(net));
+    MatrixXd g, c;
+    denseMna(net, g, c, kMaxDenseNodes, "mna_check");
     const VectorXd gEig = symmetricEigenvalues(g + g.transpose());
     const VectorXd cEig = symmetricEigenvalues(0.5 * (c + c.transpose()));
     MnaCheck r;
@@ -358,47 +359,91 @@ PassivityReport analysePassivity(const PencilForm& form, const std::vector<Compl
 
 MatrixXcd hermitianOf(const MatrixXcd& h) { return 0.5 * (h + h.adjoint()); }
 
+
+// Dense G and C of a net's MNA: nodes only for an RC net, inductor currents after the nodes for
+// one with L, K or VCCS (rlc.cpp). `what` and `limit` name the caller's size limit.
+void denseMna(const Network& net, MatrixXd& g, MatrixXd& c, int limit, const char* what) {
+    if (net.hasRlc()) validateMna(net);
+    else validateNetwork(net, false);
+    const int n = net.nnodes + static_cast<int>(net.inductors.size());
+    if (n > limit) throw KernelError("TOOBIG", concat(what, " is dense; ", n, " states > ", limit));
+    if (net.hasRlc()) {
+        const Mna mna = assembleMna(net);
+        g = MatrixXd(mna.G);
+        c = MatrixXd(mna.C);
+    } else {
+        g = MatrixXd(conductanceMatrix(net));
+        c = MatrixXd(capacitanceMatrix(net));
+    }
+}
+
+// The voltage-driven port admittance Y(jw) = Schur complement of G + jwC onto the ports, on the
+// states permuted ports first.
+class PortSchur {
+public:
+    PortSchur(const MatrixXd& g, const MatrixXd& c, const std::vector<int>& ports)
+        : n_(static_cast<int>(g.rows())), m_(static_cast<int>(ports.size())) {
+        std::vector<char> isPort(static_cast<size_t>(n_), 0);
+        for (int p : ports) isPort[static_cast<size_t>(p)] = 1;
+        std::vector<int> order(ports.begin(), ports.end());
+        for (int i = 0; i < n_; ++i)
+            if (!isPort[static_cast<size_t>(i)]) order.push_back(i);
+        g_.resize(n_, n_);
+        c_.resize(n_, n_);
+        for (int i = 0; i < n_; ++i)
+            for (int j = 0; j < n_; ++j) {
+                g_(i, j) = g(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]);
+                c_(i, j) = c(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]);
+            }
+    }
+    int interior() const { return n_ - m_; }
+    const MatrixXd& g() const { return g_; }
+    const MatrixXd& c() const { return c_; }
+    // A node with no element (a VCCS control node used nowhere else), or an exact lossless
+    // interior resonance, leaves the interior block singular: Y is undefined there, an error.
+    MatrixXcd admittance(double omega) const {
+        const MatrixXcd k = g_.cast<Complex>() + Complex(0.0, omega) * c_.cast<Complex>();
+        MatrixXcd y = k.topLeftCorner(m_, m_);
+        const int ni = n_ - m_;
+        if (ni > 0) {
+            Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
+            const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m_));
+            if (!x.allFinite() || !(lu.rcond() > 1e-15))
+                throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega,
+                                                     " (a node without elements, e.g. a control node used nowhere else?)"));
+            y -= k.topRightCorner(m_, ni) * x;
+        }
+        return y;
+    }
+
+private:
+    int n_, m_;
+    MatrixXd g_, c_;
+};
+
 }  // namespace
+
+MatrixXcd portAdmittance(const Network& net, double omega) {
+    if (net.ports.empty()) throw KernelError("NOPORTS", "port list is empty");
+    MatrixXd g, c;
+    denseMna(net, g, c, kMaxPassivityNodes, "port admittance");
+    return PortSchur(g, c, net.ports).admittance(omega);
+}
 
 PassivityReport netPassivity(const Network& net, int pointsPerDecade) {
     validateNetwork(net, true);
-    // RLC (and controlled sources): the whole MNA state, inductor currents after the nodes;
-    // the ports are still the pin nodes.
-    const int n = net.nnodes + static_cast<int>(net.inductors.size());
-    if (n > kMaxPassivityNodes)
-        throw KernelError("TOOBIG", concat("passivity is dense; ", n, " states > ",
-                                           kMaxPassivityNodes, " (meant for reduced models)"));
-    const int m = static_cast<int>(net.ports.size());
     PencilForm form;
-    if (net.hasRlc()) {
-        const Mna mna = assembleMna(net);
-        form.G = MatrixXd(mna.G);
-        form.C = MatrixXd(mna.C);
-    } else {
-        form.G = MatrixXd(conductanceMatrix(net));
-        form.C = MatrixXd(capacitanceMatrix(net));
-    }
+    denseMna(net, form.G, form.C, kMaxPassivityNodes, "passivity (meant for reduced models)");
+    const int n = static_cast<int>(form.G.rows()), m = static_cast<int>(net.ports.size());
     form.B = portIncidence(n, net.ports);
     form.L = form.B;
     form.D = MatrixXd::Zero(m, m);
-
-    // Permutation: ports first, interior after, for the nodal Schur complement.
-    std::vector<char> isPort(static_cast<size_t>(n), 0);
-    for (int p : net.ports) isPort[static_cast<size_t>(p)] = 1;
-    std::vector<int> order(net.ports.begin(), net.ports.end());
-    for (int i = 0; i < n; ++i)
-        if (!isPort[static_cast<size_t>(i)]) order.push_back(i);
-    MatrixXd gPerm(n, n), cPerm(n, n);
-    for (int i = 0; i < n; ++i)
-        for (int j = 0; j < n; ++j) {
-            gPerm(i, j) = form.G(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]);
-            cPerm(i, j) = form.C(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]);
-        }
-    const int ni = n - m;
+    const PortSchur schur(form.G, form.C, net.ports);
+    const int ni = schur.interior();
 
     std::vector<Complex> poles;
-    for (const Complex& lambda : finiteGeneralizedEigenvalues(gPerm.bottomRightCorner(ni, ni),
-                                                              cPerm.bottomRightCorner(ni, ni)))
+    for (const Complex& lambda : finiteGeneralizedEigenvalues(schur.g().bottomRightCorner(ni, ni),
+                                                              schur.c().bottomRightCorner(ni, ni)))
         poles.push_back(-lambda);
     bool anyPole = false;
     for (const Complex& p : poles) anyPole |= std::abs(p) > 0.0;
@@ -406,26 +451,7 @@ PassivityReport netPassivity(const Network& net, int pointsPerDecade) {
         poles.clear();
         for (const Complex& lambda : finiteGeneralizedEigenvalues(form.G, form.C)) poles.push_back(-lambda);
     }
-
-    // Voltage-driven port admittance: Schur complement of G + jwC onto the ports.
-    // The grid holds every |p| and |Im p|: exactly at a lightly damped interior resonance (a
-    // reduced RLC deck's nearly capacitance-free direction put one at 5.8e24 rad/s) the
-    // port-shorted interior is singular to rounding; there Y is taken a hair beside it.
-    HermitianPart herm = [gPerm, cPerm, m, ni](double omega) {
-        for (double shift : {0.0, 1e-9, 1e-6, -1e-6}) {
-            const double w = omega * (1.0 + shift);
-            const MatrixXcd k = gPerm.cast<Complex>() + Complex(0.0, w) * cPerm.cast<Complex>();
-            MatrixXcd y = k.topLeftCorner(m, m);
-            if (ni > 0) {
-                Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
-                const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
-                if (!x.allFinite() || !(lu.rcond() > 1e-15)) continue;
-                y -= k.topRightCorner(m, ni) * x;
-            }
-            return hermitianOf(y);
-        }
-        throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega, " and beside it"));
-    };
+    HermitianPart herm = [&schur](double omega) { return hermitianOf(schur.admittance(omega)); };
     return analysePassivity(form, poles, herm, pointsPerDecade);
 }
 

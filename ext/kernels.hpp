@@ -110,7 +110,7 @@ Eigen::SparseMatrix<double> capacitanceMatrix(const Network& net);
 // Also refuses a net with inductors or controlled sources (error RLC): the RC kernels would
 // reduce it as if they were absent.
 void validateNetwork(const Network& net, bool requirePorts);  // R, C and ports only
-// The RC-only kernels (reducePrima, portMoments, mnaCheck) refuse a net with L or VCCS (error RLC).
+// The RC-only kernels (reducePrima, portMoments) refuse a net with L or VCCS (error RLC).
 void rejectRlc(const Network& net);
 
 // Component of every node (index nnodes stands for ground) in the graph of the resistors.
@@ -137,6 +137,9 @@ StepMetrics stepMetrics(const Eigen::MatrixXd& G, const Eigen::MatrixXd& C, int 
                         double rdrive);
 
 PassivityReport netPassivity(const Network& net, int pointsPerDecade);
+
+// Voltage-driven port admittance Y(j omega) at the ports (Schur complement of G + jwC), any net.
+Eigen::MatrixXcd portAdmittance(const Network& net, double omega);
 
 PassivityReport descriptorPassivity(const Eigen::MatrixXd& G, const Eigen::MatrixXd& C,
                                     const Eigen::MatrixXd& B, const Eigen::MatrixXd& L,

@@ -637,30 +637,7 @@ StepMetrics stepMetrics(const MatrixXd& G, const MatrixXd& C, int ports, int dri
                 if (kres(a, i) != 0.0) v += kres(a, i) * std::exp(-t / tau(i));
             return v / vf;
         };
-        auto crossing = [&](double level) {
-            if (y(0.0) >= level) return 0.0;
-            // First grid point above the level, then bisection: the first crossing.
-            double lo = 0.0, hi = 0.0;
-            const double t0 = tauPos * 1e-4, t1 = tauMax * 100.0;
-            const int steps = std::max(1, static_cast<int>(std::ceil(20.0 * std::log10(t1 / t0))));
-            bool found = false;
-            for (int s = 0; s <= steps; ++s) {
-                const double t = t0 * std::pow(t1 / t0, static_cast<double>(s) / steps);
-                if (y(t) >= level) {
-                    hi = t;
-                    found = true;
-                    break;
-                }
-                lo = t;
-            }
-            if (!found)
-                throw KernelError("SINGULAR", concat("step metrics: port ", node, " never reaches ", 100 * level, " %"));
-            for (int it = 0; it < 200 && hi - lo > 1e-15 * hi; ++it) {
-                const double mid = 0.5 * (lo + hi);
-                (y(mid) >= level ? hi : lo) = mid;
-            }
-            return hi;
-        };
+        auto crossing = [&](double level) { return firstCrossing(y, level, tauPos * 1e-4, tauMax * 100.0, 20, node); };
         out.delay[static_cast<size_t>(node)] = crossing(0.5);
         out.slew[static_cast<size_t>(node)] = crossing(0.8) - crossing(0.2);
     }
@@ -705,46 +682,23 @@ ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
         out.q = options.q;
         metricsAt(options.q, out);
     } else {
-        // Grow q one block at a time until no sink's 50 % delay or 20-80 % slew moves by
-        // tol or more between q and q + 1; q is chosen.
-        ReducedModel here, next;
-        reducer.addBlock();
-        metricsAt(1, here);
-        bool done = false;
-        for (int q = 1; q <= options.maxQ && !done; ++q) {
-            while (reducer.blocks() < q + 1 && reducer.addBlock()) {}
-            metricsAt(q + 1, next);
-            OrderStep step;
-            step.q = q;
-            step.size = static_cast<int>(here.G.rows());
-            for (int p = 0; p < m; ++p) {
-                if (p == options.driver) continue;
-                step.delayChange = std::max(step.delayChange, relChange(here.metrics.delay[static_cast<size_t>(p)],
-                                                                         next.metrics.delay[static_cast<size_t>(p)]));
-                step.slewChange = std::max(step.slewChange, relChange(here.metrics.slew[static_cast<size_t>(p)],
-                                                                       next.metrics.slew[static_cast<size_t>(p)]));
-            }
-            out.steps.push_back(step);
-            if (std::max(step.delayChange, step.slewChange) < options.tol) {
-                done = true;
-                const std::vector<OrderStep> steps = out.steps;
-                out = here;
-                out.automatic = true;
-                out.steps = steps;
-                out.q = q;
-                out.lastChange = std::max(step.delayChange, step.slewChange);
-            } else {
-                here = std::move(next);
-                next = ReducedModel();
-            }
-        }
-        if (!done) {
-            const OrderStep& last = out.steps.back();
-            throw KernelError("ORDER", concat("the order did not settle: between q = ", last.q, " and ", last.q + 1,
-                                              " a sink's delay or slew still changed by ",
-                                              std::max(last.delayChange, last.slewChange), " (-tol ", options.tol,
-                                              "); give -order or a larger -tol"));
-        }
+        std::vector<OrderStep> steps;
+        int q = 0;
+        double change = 0.0;
+        out = chooseOrder(
+            options.maxQ, options.tol, m, options.driver,
+            [&](int k) {
+                while (reducer.blocks() < k && reducer.addBlock()) {}
+                ReducedModel model;
+                metricsAt(k, model);
+                return model;
+            },
+            [](const ReducedModel& model) -> const StepMetrics& { return model.metrics; },
+            [](const ReducedModel& model) { return static_cast<int>(model.G.rows()); }, steps, q, change);
+        out.automatic = true;
+        out.steps = std::move(steps);
+        out.q = q;
+        out.lastChange = change;
     }
     out.ports = m;
     out.blocks = std::min(reducer.blocks(), out.q);

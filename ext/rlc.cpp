@@ -30,9 +30,7 @@ using SpMat = Eigen::SparseMatrix<double>;
 using Complex = std::complex<double>;
 using Triplet = Eigen::Triplet<double>;
 
-namespace {
-
-void validateRlc(const Network& net) {
+void validateMna(const Network& net) {
     validateNetwork(net, true);
     const int n = net.nnodes;
     auto node = [&](int x) { return x >= -1 && x < n; };
@@ -55,6 +53,8 @@ void validateRlc(const Network& net) {
             throw KernelError("BADARG", concat("vccs ", j, ": nodes out of range or value not finite"));
     }
 }
+
+namespace {
 
 // Orthonormal basis of the span of w's columns (each scaled to unit length first: Krylov
 // columns differ by orders of magnitude), directions below tol of the largest dropped.
@@ -537,7 +537,7 @@ std::vector<int> quietPorts(const Network& net, int driverPort) {
 
 std::vector<std::vector<double>> mnaPortMoments(const Network& net, int driverNode, double rdrive,
                                                 const std::vector<int>& heldNodes, int order) {
-    validateRlc(net);
+    validateMna(net);
     if (driverNode < 0 || driverNode >= net.nnodes) throw KernelError("BADARG", concat("driver node ", driverNode, " out of range"));
     if (!(rdrive >= 0.0) || !std::isfinite(rdrive)) throw KernelError("BADARG", concat("rdrive must be finite and >= 0, got ", rdrive));
     if (order < 0 || order > 200) throw KernelError("ORDER", concat("K must be 0..200, got ", order));
@@ -668,23 +668,8 @@ StepMetrics descriptorStepMetrics(const MatrixXd& G, const MatrixXd& C, int port
             out.peak[static_cast<size_t>(p)] = best;
             continue;
         }
-        auto crossing = [&](double level) {
-            auto y = [&](double t) { return v(t) / vf; };
-            if (y(0.0) >= level) return 0.0;
-            double lo = 0.0, hi = 0.0;
-            bool found = false;
-            for (int k = 0; k <= steps; ++k) {
-                const double t = at(k);
-                if (y(t) >= level) { hi = t; found = true; break; }
-                lo = t;
-            }
-            if (!found) throw KernelError("SINGULAR", concat("step metrics: port ", p, " never reaches ", 100 * level, " %"));
-            for (int it = 0; it < 200 && hi - lo > 1e-15 * hi; ++it) {
-                const double mid = 0.5 * (lo + hi);
-                (y(mid) >= level ? hi : lo) = mid;
-            }
-            return hi;
-        };
+        auto y = [&](double t) { return v(t) / vf; };
+        auto crossing = [&](double level) { return firstCrossing(y, level, t0, t1, 100, p); };
         out.delay[static_cast<size_t>(p)] = crossing(0.5);
         out.slew[static_cast<size_t>(p)] = crossing(0.8) - crossing(0.2);
     }
@@ -698,7 +683,7 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
     if (!(options.tol > 0.0) || !std::isfinite(options.tol)) throw KernelError("BADARG", concat("-tol must be > 0, got ", options.tol));
     if (!(options.rdrive >= 0.0) || !std::isfinite(options.rdrive))
         throw KernelError("BADARG", concat("rdrive must be finite and >= 0, got ", options.rdrive));
-    validateRlc(net);
+    validateMna(net);
     if (!net.vccs.empty()) throw KernelError("BADARG", "reduce: a net with controlled sources (a reduced deck) is not reduced again");
     const int m = static_cast<int>(net.ports.size());
     if (options.driver < 0 || options.driver >= m) throw KernelError("BADARG", concat("driver port ", options.driver, " out of range"));
@@ -709,133 +694,55 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
     const bool sct = opt.method == "sct";
 
     RlcModel out;
+    out.held = opt.held;
     out.method = opt.method;
     out.ports = m;
     out.automatic = opt.q == 0;
     auto metricsOf = [&](const Projected& p) {
         return descriptorStepMetrics(p.Ghat, p.Chat, m, opt.driver, opt.rdrive, opt.held);
     };
-    Projected chosen;
-    StepMetrics chosenMetrics;
+    // A quiet port's peak noise is reported but does not steer the order: under an ideal step it
+    // is set by the first picoseconds of an edge no driver makes (coupled2: peak |v| moved
+    // between 0.015 and 0.034 of the step for q = 1..20, ngspice on each written deck agreeing,
+    // while delay and slew settled to 1e-3 at q = 1). The sign-off measures noise behind real
+    // drivers.
+    using Evaluated = std::pair<Projected, StepMetrics>;
+    auto evaluate = [&](int q) {
+        while (kry.blocks() < q && kry.addBlock()) {}
+        Projected p = reducer.project(q);
+        StepMetrics metrics = metricsOf(p);
+        return Evaluated(std::move(p), std::move(metrics));
+    };
+    Evaluated chosen;
     if (!out.automatic) {
-        for (int b = 0; b < opt.q; ++b)
-            if (!kry.addBlock()) break;
         out.q = opt.q;
-        chosen = reducer.project(opt.q);
-        chosenMetrics = metricsOf(chosen);
+        chosen = evaluate(opt.q);
     } else {
-        kry.addBlock();
-        Projected here = reducer.project(1);
-        StepMetrics hereM = metricsOf(here);
-        bool done = false;
-        for (int q = 1; q <= opt.maxQ && !done; ++q) {
-            while (kry.blocks() < q + 1 && kry.addBlock()) {}
-            Projected next = reducer.project(q + 1);
-            StepMetrics nextM = metricsOf(next);
-            OrderStep step;
-            step.q = q;
-            step.size = static_cast<int>(here.Ghat.rows());
-            for (int p = 0; p < m; ++p) {
-                if (p == opt.driver) continue;
-                step.delayChange = std::max(step.delayChange, relChange(hereM.delay[static_cast<size_t>(p)], nextM.delay[static_cast<size_t>(p)]));
-                step.slewChange = std::max(step.slewChange, relChange(hereM.slew[static_cast<size_t>(p)], nextM.slew[static_cast<size_t>(p)]));
-                // A quiet port's peak noise is reported but does not steer the order: under an
-                // ideal step it is set by the first picoseconds of an edge no driver makes
-                // (coupled2: peak |v| moved between 0.015 and 0.034 of the step for q = 1..20,
-                // ngspice on each written deck agreeing, while delay and slew settled to 1e-3 at
-                // q = 1). The sign-off measures noise behind real drivers.
-            }
-            out.steps.push_back(step);
-            if (std::max(step.delayChange, step.slewChange) < opt.tol) {
-                done = true;
-                out.q = q;
-                out.lastChange = std::max(step.delayChange, step.slewChange);
-                chosen = std::move(here);
-                chosenMetrics = hereM;
-            } else {
-                here = std::move(next);
-                hereM = nextM;
-            }
-        }
-        if (!done) {
-            const OrderStep& last = out.steps.back();
-            throw KernelError("ORDER", concat("the order did not settle: between q = ", last.q, " and ", last.q + 1,
-                                              " a sink's delay or slew still changed by ",
-                                              std::max(last.delayChange, last.slewChange), " (-tol ", opt.tol,
-                                              "); give -order or a larger -tol"));
-        }
+        chosen = chooseOrder(
+            opt.maxQ, opt.tol, m, opt.driver, evaluate,
+            [](const Evaluated& e) -> const StepMetrics& { return e.second; },
+            [](const Evaluated& e) { return static_cast<int>(e.first.Ghat.rows()); }, out.steps, out.q, out.lastChange);
     }
     out.blocks = std::min(kry.blocks(), out.q);
     out.deflated = kry.deflated();
     out.claimed = sct ? 2 * out.q : out.q;
-    out.Ghat = chosen.Ghat;
-    out.Chat = chosen.Chat;
-    out.nodeStates = chosen.nodeStates;
-    out.nullFixes = chosen.nullFixes;
-    out.metrics = chosenMetrics;
+    out.Ghat = chosen.first.Ghat;
+    out.Chat = chosen.first.Chat;
+    out.nodeStates = chosen.first.nodeStates;
+    out.nullFixes = chosen.first.nullFixes;
+    out.metrics = chosen.second;
     if (sct) {
-        realizeSplit(chosen, m, out);
-        out.basis = concat("sct (split congruence: ", chosen.nodeStates, " node and ", chosen.currentStates,
-                           " current states; ", chosen.nullFixes, " null-direction fixes)");
+        realizeSplit(chosen.first, m, out);
+        out.basis = concat("sct (split congruence: ", chosen.first.nodeStates, " node and ", chosen.first.currentStates,
+                           " current states; ", chosen.first.nullFixes, " null-direction fixes)");
     } else {
-        realizePrima(chosen, m, out);
-        out.basis = concat("prima (one basis of the whole state: ", chosen.nodeStates, " states)");
+        realizePrima(chosen.first, m, out);
+        out.basis = concat("prima (one basis of the whole state: ", chosen.first.nodeStates, " states)");
     }
     std::vector<int> heldNodes;
     for (int h : opt.held) heldNodes.push_back(net.ports[static_cast<size_t>(h)]);
     out.originalMoments = mnaPortMoments(net, net.ports[static_cast<size_t>(opt.driver)], opt.rdrive, heldNodes, std::max(out.claimed - 1, 1));
     return out;
-}
-
-MatrixXcd portAdmittance(const Network& net, double omega) {
-    validateRlc(net);
-    if (net.nnodes + static_cast<int>(net.inductors.size()) > kMaxPassivityNodes)
-        throw KernelError("TOOBIG", concat("port admittance is dense; ", net.nnodes, " nodes > ", kMaxPassivityNodes));
-    const Mna mna = assembleMna(net);
-    const int size = mna.size(), m = static_cast<int>(net.ports.size());
-    std::vector<int> order(net.ports.begin(), net.ports.end());
-    std::vector<char> isPort(static_cast<size_t>(size), 0);
-    for (int p : net.ports) isPort[static_cast<size_t>(p)] = 1;
-    for (int i = 0; i < size; ++i)
-        if (!isPort[static_cast<size_t>(i)]) order.push_back(i);
-    const MatrixXd g = MatrixXd(mna.G), c = MatrixXd(mna.C);
-    MatrixXcd k(size, size);
-    for (int i = 0; i < size; ++i)
-        for (int j = 0; j < size; ++j)
-            k(i, j) = Complex(g(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]),
-                              omega * c(order[static_cast<size_t>(i)], order[static_cast<size_t>(j)]));
-    MatrixXcd y = k.topLeftCorner(m, m);
-    const int ni = size - m;
-    if (ni > 0) {
-        Eigen::PartialPivLU<MatrixXcd> lu(k.bottomRightCorner(ni, ni));
-        const MatrixXcd x = lu.solve(k.bottomLeftCorner(ni, m));
-        // A node with no element (a VCCS control node used nowhere else) leaves the interior
-        // block singular: Y is undefined. Say so, as the passivity check does, rather than
-        // return NaN.
-        if (!x.allFinite() || !(lu.rcond() > 1e-15))
-            throw KernelError("SINGULAR", concat("interior block G + jwC is singular at omega ", omega,
-                                                 " (a node without elements, e.g. a control node used nowhere else?)"));
-        y -= k.topRightCorner(m, ni) * x;
-    }
-    return y;
-}
-
-MnaCheck mnaCheckRlc(const Network& net) {
-    validateRlc(net);
-    const Mna mna = assembleMna(net);
-    if (mna.size() > kMaxDenseNodes)
-        throw KernelError("TOOBIG", concat("mna_check uses dense eigenvalues; ", mna.size(), " states > ", kMaxDenseNodes));
-    const MatrixXd g = MatrixXd(mna.G), c = MatrixXd(mna.C);
-    Eigen::SelfAdjointEigenSolver<MatrixXd> ge(g + g.transpose(), Eigen::EigenvaluesOnly);
-    Eigen::SelfAdjointEigenSolver<MatrixXd> ce(0.5 * (c + c.transpose()), Eigen::EigenvaluesOnly);
-    MnaCheck r;
-    r.gSymMinEig = ge.eigenvalues().minCoeff();
-    r.gSymMaxEig = ge.eigenvalues().maxCoeff();
-    r.cMinEig = ce.eigenvalues().minCoeff();
-    r.cMaxEig = ce.eigenvalues().maxCoeff();
-    r.gAsym = maxAbs(g - g.transpose());
-    r.cAsym = maxAbs(c - c.transpose());
-    return r;
 }
 
 }  // namespace wovel

@@ -54,6 +54,7 @@ struct RlcModel {
     std::vector<double> inductance;
     StepMetrics metrics;
     std::vector<std::vector<double>> originalMoments;  // per port m0..m_{claimed-1}
+    std::vector<int> held;                             // quietPorts of the input
 };
 
 RlcModel reduceRlc(const Network& net, const RlcOptions& options);
@@ -68,9 +69,7 @@ std::vector<std::vector<double>> mnaPortMoments(const Network& net, int driverNo
 StepMetrics descriptorStepMetrics(const Eigen::MatrixXd& G, const Eigen::MatrixXd& C, int ports, int driver,
                                   double rdrive, const std::vector<int>& held);
 
-// Voltage-driven port admittance Y(j omega) of a network (Schur complement onto the ports).
-Eigen::MatrixXcd portAdmittance(const Network& net, double omega);
-
-MnaCheck mnaCheckRlc(const Network& net);
+// validateNetwork plus the inductors, couplings and VCCS (id BADARG).
+void validateMna(const Network& net);
 
 }  // namespace wovel
