@@ -317,19 +317,19 @@ test bench-c.1 {ideal ramp into one RC: slew and delay match the analytic respon
 test bench-d.1 {a sink that never crosses: error names the measurement, no result} -constraints kit -body {
     set rc [catch {::wovel::bench::run_stages [list [job hd $::grounded grounded {drv snk} 0.2 2 gnd_hd]] \
                        -workers 1 -rundir [file join $::tmp run_gnd]} msg]
-    list $rc [string match "*j0001_gnd_hd.sp*tag gnd_hd*measurement dly_s1_fall (sink snk*failed*" $msg]
+    list $rc [string match "*gnd_hd.sp*tag gnd_hd*measurement dly_s1_fall (sink snk*failed*" $msg]
 } -result {1 1}
 
 test bench-d.2 {settle far too short: unsettled edge is an error, not a number} -constraints kit -body {
     set rc [catch {::wovel::bench::run_stages [list [job hdll $::line line50 {drv snk} 0.2 0.3 short_hdll]] \
                        -workers 1 -rundir [file join $::tmp run_short]} msg]
-    list $rc [string match "*j0001_short_hdll.sp*tag short_hdll*measurement end_s1_fall (sink snk, fall edge) unsettled*" $msg]
+    list $rc [string match "*short_hdll.sp*tag short_hdll*measurement end_s1_fall (sink snk, fall edge) unsettled*" $msg]
 } -result {1 1}
 
 test bench-e.1 {a broken net file: error names the deck and ngspice's complaint} -constraints kit -body {
     set rc [catch {::wovel::bench::run_stages [list [job hd $::broken broken {drv snk} 0.2 2 brk]] \
                        -workers 1 -rundir [file join $::tmp run_brk]} msg]
-    list $rc [string match "*deck [file join $::tmp run_brk decks j0001_brk.sp] (tag brk)*too few nodes*" $msg]
+    list $rc [string match "*deck [file join $::tmp run_brk decks brk.sp] (tag brk)*too few nodes*" $msg]
 } -result {1 1}
 
 test bench-e.2 {all jobs run before the error; the good job's deck ran too} -constraints kit -body {
@@ -337,7 +337,7 @@ test bench-e.2 {all jobs run before the error; the good job's deck ran too} -con
                                                   [job hd $::rc1 rc1 {drv snk} 0.2 2 good2 driver ideal receiver none]] \
                        -workers 2 -rundir [file join $::tmp run_brk2]} msg]
     list $rc [string match "1 of 2 bench run(s) failed*" $msg] \
-        [file exists [file join $::tmp run_brk2 decks j0002_good2.log]]
+        [file exists [file join $::tmp run_brk2 decks good2.log]]
 } -result {1 1 1}
 
 # ---- (f) buses and inductance: quiet lines, noise, overshoot --------------------------------

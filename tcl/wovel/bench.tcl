@@ -116,6 +116,14 @@ proc ::wovel::bench::cell_subckt {family cell} {
     return $sub
 }
 
+# The subckt text a deck uses for CELL: the job's `cells` entry for its full name when given (a
+# planted fault: the same pins, one device changed), else the kit's.
+proc ::wovel::bench::DeckSubckt {job family cell} {
+    set name [cell_name $family $cell]
+    if {[dict exists $job cells $name]} { return [dict get $job cells $name] }
+    return [cell_subckt $family $cell]
+}
+
 proc ::wovel::bench::CdlDevice {line cell path} {
     set w [regexp -all -inline {\S+} $line]
     if {![string match -nocase m* [lindex $w 0]]} {
@@ -159,30 +167,118 @@ proc ::wovel::bench::SubcktPins {text} {
     lrange [lindex [split $text \n] 0] 2 end
 }
 
-# Instance line of a one-input, one-output cell: supplies by name (VPB tied to VPWR and VNB to
-# VGND: a floating body tie corrupts delays by 25-42 %), output Y or X, the other pin the input.
-proc ::wovel::bench::CellInstance {inst family cell innode outnode} {
-    set text [cell_subckt $family $cell]
-    set nodes {}
-    foreach p [SubcktPins $text] {
-        switch -- [string toupper $p] {
-            VGND - VNB { lappend nodes 0 }
-            VPWR - VPB { lappend nodes vpwr }
-            Y - X      { lappend nodes $outnode }
-            default    { lappend nodes $innode }
-        }
+# Supply pins of a sky130 cell and the deck node each is tied to: VPB to VPWR and VNB to VGND (a
+# floating body tie corrupts delays by 25-42 %).
+proc ::wovel::bench::SupplyNode {pin} {
+    switch -- [string toupper $pin] {
+        VGND - VNB { return 0 }
+        VPWR - VPB { return vpwr }
     }
-    if {[llength [lsearch -all -exact $nodes $innode]] != 1 ||
-        [llength [lsearch -all -exact $nodes $outnode]] != 1} {
-        return -code error -errorcode {WOVEL BENCH CELL} \
-            "[cell_name $family $cell] is not a one-input, one-output cell: pins [SubcktPins $text]"
+    return ""
+}
+
+# Instance line of CELL with its signal pins connected as MAP says (pin -> node, pin names as the
+# subckt spells them, case-insensitive); supplies by name. Every signal pin must be mapped.
+proc ::wovel::bench::CellInstanceMap {inst family cell map} {
+    set text [cell_subckt $family $cell]
+    set m [dict create]
+    dict for {p n} $map { dict set m [string toupper $p] $n }
+    set nodes {}
+    set used {}
+    foreach p [SubcktPins $text] {
+        set s [SupplyNode $p]
+        if {$s ne ""} { lappend nodes $s; continue }
+        if {![dict exists $m [string toupper $p]]} {
+            return -code error -errorcode {WOVEL BENCH CELL} \
+                "[cell_name $family $cell]: pin $p is not connected (given: [dict keys $map]; pins [SubcktPins $text])"
+        }
+        lappend nodes [dict get $m [string toupper $p]]
+        lappend used [string toupper $p]
+    }
+    foreach p [dict keys $m] {
+        if {$p ni $used} {
+            return -code error -errorcode {WOVEL BENCH CELL} \
+                "[cell_name $family $cell] has no signal pin $p (pins [SubcktPins $text])"
+        }
     }
     return "$inst [join $nodes] [cell_name $family $cell]"
 }
 
-# sky130 names the output of an inverting cell Y and of a non-inverting one X.
-proc ::wovel::bench::Inverting {family cell} {
-    expr {"Y" in [string toupper [SubcktPins [cell_subckt $family $cell]]]}
+# Signal pins of a cell: its inputs and its one output (sky130 names it Y when the cell inverts,
+# X otherwise), in subckt order.
+proc ::wovel::bench::SignalPins {family cell} {
+    set ins {}
+    set outs {}
+    foreach p [SubcktPins [cell_subckt $family $cell]] {
+        if {[SupplyNode $p] ne ""} continue
+        if {[string toupper $p] in {X Y}} { lappend outs $p } else { lappend ins $p }
+    }
+    if {[llength $outs] != 1} {
+        return -code error -errorcode {WOVEL BENCH CELL} \
+            "[cell_name $family $cell]: expected one output pin X or Y, pins [SubcktPins [cell_subckt $family $cell]]"
+    }
+    return [list $ins [lindex $outs 0]]
+}
+
+# Instance line of a one-input, one-output cell (receivers, quiet-line holders, inv_2 drivers).
+proc ::wovel::bench::CellInstance {inst family cell innode outnode} {
+    lassign [SignalPins $family $cell] ins out
+    if {[llength $ins] != 1} {
+        return -code error -errorcode {WOVEL BENCH CELL} \
+            "[cell_name $family $cell] is not a one-input, one-output cell: pins [SubcktPins [cell_subckt $family $cell]]"
+    }
+    return [CellInstanceMap $inst $family $cell [dict create [lindex $ins 0] $innode $out $outnode]]
+}
+
+# The arc a one-input driver cell has (its only pin; sense from the output's name). Cells with
+# more inputs need the job's arc (::wovel::arcs::arcs finds them by simulation).
+proc ::wovel::bench::default_arc {family cell} {
+    lassign [SignalPins $family $cell] ins out
+    if {[llength $ins] != 1} {
+        return -code error -errorcode {WOVEL BENCH JOB} \
+            "driver [cell_name $family $cell] has inputs [join $ins {, }]: the job must name its arc"
+    }
+    set sense [expr {[string toupper $out] eq "Y" ? "negative_unate" : "positive_unate"}]
+    return [dict create pin [lindex $ins 0] out $out sense $sense side {} when "" pin_sense $sense]
+}
+
+# Check an arc dict against the cell: pin and out are its pins, side ties every other input.
+proc ::wovel::bench::CheckArc {family cell arc tag} {
+    foreach k {pin out sense side} {
+        if {![dict exists $arc $k]} {
+            return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: arc lacks \"$k\": $arc"
+        }
+    }
+    lassign [SignalPins $family $cell] ins out
+    set name [cell_name $family $cell]
+    if {[dict get $arc out] ne $out} {
+        return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: $name has output $out, not [dict get $arc out]"
+    }
+    if {[dict get $arc pin] ni $ins} {
+        return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: $name has no input [dict get $arc pin] (inputs $ins)"
+    }
+    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+        return -code error -errorcode {WOVEL BENCH JOB} \
+            "bench job $tag: arc sense must be positive_unate or negative_unate, got \"[dict get $arc sense]\""
+    }
+    set want [lsearch -all -inline -not -exact $ins [dict get $arc pin]]
+    if {[lsort [dict keys [dict get $arc side]]] ne [lsort $want]} {
+        return -code error -errorcode {WOVEL BENCH JOB} \
+            "bench job $tag: arc side inputs [dict keys [dict get $arc side]] must be exactly [join $want {, }] of $name"
+    }
+    dict for {p v} [dict get $arc side] {
+        if {$v ni {0 1}} {
+            return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: side input $p must be 0 or 1, got \"$v\""
+        }
+    }
+}
+
+# Short text of an arc: "A->Y (B=1 C=1, negative_unate)".
+proc ::wovel::bench::arc_text {arc} {
+    set side [lmap {p v} [dict get $arc side] {string cat $p = $v}]
+    set t "[dict get $arc pin]->[dict get $arc out]"
+    if {[llength $side]} { append t " ([join $side], [dict get $arc sense])" } else { append t " ([dict get $arc sense])" }
+    return $t
 }
 
 # --------------------------------------------------------------------------------------------
@@ -212,6 +308,15 @@ proc ::wovel::bench::NormJob {job} {
             "bench job [dict get $job tag]: unknown family \"$family\""
     }
     if {![dict exists $job driver]} { dict set job driver $::wovel::config::driver_cell }
+    if {![dict exists $job cells]} { dict set job cells {} }
+    if {[dict get $job driver] ne "ideal"} {
+        if {![dict exists $job arc]} {
+            dict set job arc [default_arc $family [dict get $job driver]]
+        }
+        CheckArc $family [dict get $job driver] [dict get $job arc] [dict get $job tag]
+    } elseif {[dict exists $job arc]} {
+        return -code error -errorcode {WOVEL BENCH JOB} "bench job [dict get $job tag]: an ideal driver has no arc"
+    }
     if {![dict exists $job receiver]} {
         dict set job receiver [dict get $::wovel::config::sdc receiver]
     }
@@ -286,12 +391,15 @@ proc ::wovel::bench::Plan {job} {
 
     set driver [dict get $job driver]
     set receiver [dict get $job receiver]
+    set arc {}
     if {$driver eq "ideal"} {
         set drvnode in
         set inverting 0
     } else {
         set drvnode drv
-        set inverting [Inverting $family $driver]
+        set arc [dict get $job arc]
+        # The arc's sense, found by simulation (DC truth table), names the output edges.
+        set inverting [expr {[dict get $arc sense] eq "negative_unate"}]
     }
     # Node names in the deck are short and safe; pin names may hold any SPEF character.
     # sK: a sink with a receiver (switching or, on a quiet line, noise only); qK: a quiet line's
@@ -313,10 +421,10 @@ proc ::wovel::bench::Plan {job} {
         lappend sinks s$k $p
         if {$p in [dict get $job quiet_sinks]} { lappend quiet_sinks s$k $p }
     }
-    # A quiet line's driver is the job's driver cell with its input tied to the supply: an
-    # inverting cell then holds its line at 0 V (the level the reduction holds quiet lines at),
-    # a non-inverting one at the supply. Its far end rests at the same level.
-    set rest [expr {$driver eq "ideal" || [Inverting $family $driver] ? 0.0 : $vdd}]
+    # A quiet line's driver is the family's inv_2 with its input tied to the supply, whatever
+    # drives the switching line: it holds its line at 0 V, the level the reduction holds quiet
+    # lines at. Its far end rests there too.
+    set rest 0.0
     if {[llength $quiet] && $driver eq "ideal"} {
         return -code error -errorcode {WOVEL BENCH JOB} \
             "bench job [dict get $job tag]: quiet lines need a driver cell to hold them, not an ideal source"
@@ -327,7 +435,7 @@ proc ::wovel::bench::Plan {job} {
     return [dict create job $job family $family header $h vdd $vdd derate $derate \
                 temp [dict get $::wovel::config::corner temperature] \
                 ramp [array get ramp] e1 $e1 e2 $e2 stop $stop tmax $tmax tmax_rule $rule \
-                driver $driver receiver $receiver drvnode $drvnode inverting $inverting \
+                driver $driver arc $arc receiver $receiver drvnode $drvnode inverting $inverting \
                 nodes $nodes sinks $sinks quiet $quiet quiet_sinks $quiet_sinks rest $rest edges $edges]
 }
 
@@ -420,6 +528,16 @@ proc ::wovel::bench::SafeName {s} {
 # file-name safe). The model include is generated into DIR once. Returns the deck path; the
 # deck's ngspice output goes to NAME.log and its probed waveforms to NAME.raw beside it.
 proc ::wovel::bench::stage_deck {job dir {name ""}} {
+    lassign [stage_deck_text $job $dir $name] deck text
+    set ch [open $deck w]
+    puts -nonewline $ch $text
+    close $ch
+    return $deck
+}
+
+# The path and text of the deck stage_deck writes (the model include is written into DIR when
+# missing); nothing else is written.
+proc ::wovel::bench::stage_deck_text {job dir {name ""}} {
     set plan [Plan $job]
     set job [dict get $plan job]
     set family [dict get $plan family]
@@ -437,10 +555,13 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
     set receiver [dict get $plan receiver]
     set cells {}
     set usecells 0
+    set arc [dict get $plan arc]
     if {$driver ne "ideal"} {
-        lappend cells [cell_subckt $family $driver]
-        set drvline [CellInstance Xdrv $family $driver in drv]
-        set drvdesc "[cell_name $family $driver] (input: PWL ramp on node in, output: node drv)"
+        lappend cells [DeckSubckt $job $family $driver]
+        set map [dict create [dict get $arc pin] in [dict get $arc out] drv]
+        dict for {p v} [dict get $arc side] { dict set map $p [expr {$v ? "vpwr" : "0"}] }
+        set drvline [CellInstanceMap Xdrv $family $driver $map]
+        set drvdesc "[cell_name $family $driver] arc [arc_text $arc]: PWL ramp on node in, output node drv"
         set usecells 1
     } else {
         set drvline "* Ideal driver: the PWL source drives the net's driver pin (node in)."
@@ -449,7 +570,7 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
     set rcv {}
     if {$receiver ne "none"} {
         if {[cell_name $family $receiver] ne [cell_name $family $driver]} {
-            lappend cells [cell_subckt $family $receiver]
+            lappend cells [DeckSubckt $job $family $receiver]
         }
         set k 0
         foreach {node pin} [dict get $plan sinks] {
@@ -465,12 +586,16 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
     }
     set quiet {}
     if {[llength [dict get $plan quiet]]} {
-        lappend quiet "* Quiet lines: each held by [cell_name $family $driver] with its input tied to the\
+        set holder $::wovel::config::driver_cell
+        lappend quiet "* Quiet lines: each held by [cell_name $family $holder] with its input tied to the\
             supply (output at rest at [dict get $plan rest] V)"
+        if {[cell_name $family $holder] ni [list [cell_name $family $driver] [cell_name $family $receiver]]} {
+            lappend cells [DeckSubckt $job $family $holder]
+        }
         lappend quiet "Vqtie qtie 0 [dict get $plan vdd]"
         foreach {node pin} [dict get $plan quiet] {
             lappend quiet "* quiet driver $node = net pin $pin"
-            lappend quiet [CellInstance Xq[string range $node 1 end] $family $driver qtie $node]
+            lappend quiet [CellInstance Xq[string range $node 1 end] $family $holder qtie $node]
         }
     } else {
         set quiet [list "* No quiet lines."]
@@ -516,10 +641,7 @@ proc ::wovel::bench::stage_deck {job dir {name ""}} {
     if {[regexp {@[A-Z_]+@} $text left]} {
         return -code error -errorcode {WOVEL BENCH TEMPLATE} "deck template placeholder $left not filled"
     }
-    set ch [open $deck w]
-    puts -nonewline $ch $text
-    close $ch
-    return $deck
+    return [list $deck $text]
 }
 
 # --------------------------------------------------------------------------------------------
@@ -668,24 +790,31 @@ proc ::wovel::bench::write_spiceinit {dir} {
 # quiet {PIN ..} (near ends of a bus's quiet lines: each held by a driver cell at rest, input
 # tied to the supply) and quiet_sinks {PIN ..} (far ends of quiet lines: receivers, the peak
 # noise measured instead of delay and slew).
+# Optional job keys for the driver: arc (a dict: pin out sense side, as ::wovel::arcs::arcs gives;
+# the ramp goes on pin, every side input is tied to its rail, sense names the output edges;
+# one-input cells default to their only arc) and cells {FULLNAME SUBCKT-TEXT ..} (a cell's netlist
+# replaced, same pins: a planted fault). Quiet lines are held by the family's inv_2.
 # Options: -workers N (default nproc/2), -rundir DIR (default: a new folder under the system
-# temp folder), -ngspice PROGRAM.
+# temp folder), -ngspice PROGRAM, -progress 0|1 (a line about every 5 % of the runs).
+# Decks are named by tag in DIR/decks; a deck whose text equals the one already there and whose
+# log holds a complete result is not simulated again (cached 1 in its result).
 # Result per job: dict with tag, family, transition (s), transition_ns,
 #   sinks {PIN {rise {delay S slew S overshoot V} fall {...}} ...} (switching sinks; overshoot:
 #   how far the edge goes past its rail, 0 if not), noise {PIN {rise V fall V}} (quiet sinks: peak
 #   |v - rest| while the switching sinks make that edge), driver_out {rise S fall S}
 #   (input 50 % -> driver pin 50 %), driver_slew {rise S fall S}, wire {PIN {rise S fall S}}
 #   (sink delay - driver_out, i.e. sink 50 % - driver pin 50 %), ramp {rise S fall S}
-#   (0-100 % input ramp), tmax S, deck PATH, run_ms (ngspice wall time). All times in seconds; slews in Liberty transition
+#   (0-100 % input ramp), tmax S, deck PATH, run_ms (ngspice wall time), cpu_s (user + system
+#   CPU seconds of the run, also for a cached one), cached 0|1. All times in seconds; slews in Liberty transition
 #   units (measured threshold interval / slew_derate_from_library). Edges are named by the
 #   measured node's transition (rise = sink rising).
 # All jobs run to the end; then any failure (non-zero exit, failed or missing measurement,
 # unsettled edge) raises one error naming each failed deck, its tag and the reason.
 proc ::wovel::bench::run_stages {jobs args} {
-    set opt [dict create -workers [::wovel::pool::default_workers] -rundir "" -ngspice ngspice]
+    set opt [dict create -workers [::wovel::pool::default_workers] -rundir "" -ngspice ngspice -progress 0]
     foreach {k v} $args {
         if {![dict exists $opt $k]} {
-            return -code error "unknown option \"$k\": expected -workers, -rundir or -ngspice"
+            return -code error "unknown option \"$k\": expected -workers, -rundir, -ngspice or -progress"
         }
         dict set opt $k $v
     }
@@ -699,26 +828,65 @@ proc ::wovel::bench::run_stages {jobs args} {
     set wdirs {}
     for {set k 1} {$k <= $nw} {incr k} {
         set w [file join $dir worker$k]
-        write_spiceinit $w
+        if {![file exists [file join $w .spiceinit]]} { write_spiceinit $w }
         lappend wdirs $w
     }
-    # Fresh each call: a reused run folder may hold a model include from another kit.
-    write_model_include [file join $dir decks]
+    # A reused run folder may hold a model include of another kit or corner: a changed include
+    # makes every result in the folder stale.
+    set ddir [file join $dir decks]
+    set reuse [ModelIncludeUnchanged $ddir]
     set decks {}
     set cmds {}
+    set todo {}
+    set cached [dict create]
+    set names [dict create]
     set i 0
     foreach job $jobs {
         incr i
         set tag [expr {[dict exists $job tag] ? [dict get $job tag] : "job$i"}]
-        set deck [stage_deck $job [file join $dir decks] [format j%04d_%s $i [SafeName $tag]]]
+        # Decks are named by their tag, so that a rerun finds its deck whatever the job order.
+        set name [SafeName $tag]
+        if {[dict exists $names $name]} { set name [format %s_%d $name $i] }
+        dict set names $name 1
+        lassign [stage_deck_text $job $ddir $name] deck text
         lappend decks $deck
-        lappend cmds [list [dict get $opt -ngspice] -b $deck]
+        set log [file rootname $deck].log
+        # Same deck text and a complete log: the result is already in the run folder.
+        if {$reuse && [file exists $deck] && [file exists $log] && [ReadFile $deck] eq $text} {
+            set out [ReadFile $log]
+            if {![catch {read_results $job $deck $out 0} r]} {
+                dict set r run_ms 0
+                dict set r cpu_s [CpuSeconds $out]
+                dict set r cached 1
+                dict set cached [expr {$i - 1}] $r
+                continue
+            }
+        }
+        file delete $log
+        set ch [open $deck w]
+        puts -nonewline $ch $text
+        close $ch
+        lappend todo [expr {$i - 1}]
+        lappend cmds [list {*}[TimedCommand] [dict get $opt -ngspice] -b $deck]
+    }
+    set prog {}
+    if {[dict get $opt -progress]} {
+        variable progress_state [dict create t0 [clock milliseconds] total [llength $jobs] cached [dict size $cached] every [expr {max(1, [llength $cmds] / 20)}]]
+        puts "bench: [llength $jobs] decks, [dict size $cached] found done in $dir, [llength $cmds] to run on $nw worker(s)"
+        flush stdout
+        set prog ::wovel::bench::Progress
     }
     set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs \
-                  -env [list ::wovel::bench::WorkerEnv $wdirs]]
+                  -env [list ::wovel::bench::WorkerEnv $wdirs] -progress $prog]
+    set ran [dict create]
+    foreach k $todo run $runs { dict set ran $k $run }
     set results {}
     set errs {}
-    foreach job $jobs deck $decks run $runs {
+    set k -1
+    foreach job $jobs deck $decks {
+        incr k
+        if {[dict exists $cached $k]} { lappend results [dict get $cached $k]; continue }
+        set run [dict get $ran $k]
         set ch [open [file rootname $deck].log w]
         puts -nonewline $ch [dict get $run output]
         close $ch
@@ -726,6 +894,8 @@ proc ::wovel::bench::run_stages {jobs args} {
             lappend errs $r
         } else {
             dict set r run_ms [dict get $run ms]
+            dict set r cpu_s [CpuSeconds [dict get $run output]]
+            dict set r cached 0
             lappend results $r
         }
     }
@@ -734,6 +904,48 @@ proc ::wovel::bench::run_stages {jobs args} {
             "[llength $errs] of [llength $jobs] bench run(s) failed (run folder $dir):\n[join $errs \n]"
     }
     return $results
+}
+
+proc ::wovel::bench::ReadFile {path} {
+    set ch [open $path r]
+    set t [read $ch]
+    close $ch
+    return $t
+}
+
+# Writes the model include into DIR; returns 1 when the one already there had the same text.
+proc ::wovel::bench::ModelIncludeUnchanged {dir} {
+    set path [file join $dir models_[lindex [dict get $::wovel::config::corner models] 1].spice]
+    set old [expr {[file exists $path] ? [ReadFile $path] : ""}]
+    write_model_include $dir
+    expr {$old ne "" && $old eq [ReadFile $path]}
+}
+
+# CPU seconds of a run: GNU time's user + system figures, printed after the run as
+# "WOVEL_CPU user system" (ngspice itself reports only its analysis time).
+proc ::wovel::bench::TimedCommand {} {
+    variable timecmd
+    if {![info exists timecmd]} {
+        set timecmd {}
+        if {[file executable /usr/bin/time]} { set timecmd [list /usr/bin/time -f "WOVEL_CPU %U %S"] }
+    }
+    return $timecmd
+}
+
+proc ::wovel::bench::CpuSeconds {output} {
+    if {[regexp -line {^WOVEL_CPU\s+([0-9.]+)\s+([0-9.]+)\s*$} $output -> u s]} { return [expr {$u + $s}] }
+    return 0.0
+}
+
+# One progress line about every 5 % of the runs: decks done, elapsed wall time, CPU so far.
+proc ::wovel::bench::Progress {done total res} {
+    variable progress_state
+    dict incr progress_state cpu_ms [expr {int(1000 * [CpuSeconds [dict get $res output]])}]
+    if {$done % [dict get $progress_state every] && $done != $total} return
+    set el [expr {([clock milliseconds] - [dict get $progress_state t0]) / 1000.0}]
+    puts [format "bench: %d/%d runs done (%d decks found done), %.0f s wall, %.0f s CPU" $done $total \
+        [dict get $progress_state cached] $el [expr {[dict get $progress_state cpu_ms] / 1000.0}]]
+    flush stdout
 }
 
 # HOME of worker K is its own folder: nothing is read from the user's ~.

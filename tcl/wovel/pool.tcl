@@ -32,15 +32,16 @@ proc ::wovel::pool::default_workers {} {
 #   -dirs LIST     working folder of worker k (index k of LIST; default: the current folder)
 #   -env SCRIPT    optional command prefix called as {*}SCRIPT K: returns a dict of environment
 #                  variables set for worker K's children (e.g. HOME)
+#   -progress CMD  optional command prefix called as {*}CMD DONE TOTAL RESULT after each command
 # Children read /dev/null. Returns, in the order of CMDLISTS, one dict per command:
 # {rc EXITCODE output TEXT worker K ms WALL_MS}, stdout and stderr merged. rc is -1 when the
 # command could not be started (output holds the reason), -2 when a signal killed the child.
 # Commands never raise from here: the caller decides what a failure means.
 proc ::wovel::pool::run {cmds args} {
-    set opt [dict create -workers [default_workers] -dirs {} -env {}]
+    set opt [dict create -workers [default_workers] -dirs {} -env {} -progress {}]
     foreach {k v} $args {
         if {![dict exists $opt $k]} {
-            return -code error "unknown option \"$k\": expected -workers, -dirs or -env"
+            return -code error "unknown option \"$k\": expected -workers, -dirs, -env or -progress"
         }
         dict set opt $k $v
     }
@@ -51,8 +52,8 @@ proc ::wovel::pool::run {cmds args} {
     variable seq
     set id [incr seq]
     upvar #0 ::wovel::pool::S$id S
-    array set S [list cmds $cmds next 0 active 0 done 0 \
-                     dirs [dict get $opt -dirs] env [dict get $opt -env]]
+    array set S [list cmds $cmds next 0 active 0 done 0 finished 0 \
+                     dirs [dict get $opt -dirs] env [dict get $opt -env] progress [dict get $opt -progress]]
     set total [llength $cmds]
     for {set k 0} {$k < min($n, $total)} {incr k} {
         Launch $id $k
@@ -127,6 +128,8 @@ proc ::wovel::pool::Readable {id k i ch} {
                        ms [expr {[clock milliseconds] - $S(t0,$i)}]]
     unset S(buf,$i) S(t0,$i)
     incr S(active) -1
+    incr S(finished)
+    if {[llength $S(progress)]} { {*}$S(progress) $S(finished) [llength $S(cmds)] $S(res,$i) }
     Launch $id $k
     if {$S(active) == 0} { set S(done) 1 }
 }
