@@ -331,6 +331,7 @@ proc ::wovel::arcs::forget {} {
 
 # Truth table of one cell (see run). Options as run.
 proc ::wovel::arcs::truth_table {family cell args} {
+    CheckFamily $family
     set name [::wovel::bench::cell_name $family $cell]
     dict get [run $family [list $cell] {*}$args] $name
 }
