@@ -194,6 +194,70 @@ min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error
 makes 156 ngspice stage runs and 48 sta runs: 2.7-3 min with 4 workers, 10.3 min with one
 (a 2-core CI machine); most of it is the six 1496-node mesh_long full runs.
 
+## Cell functions and timing arcs (`bin/wovel arcs`, issue 7; tests/arcs.test)
+
+    bin/wovel arcs ?-lib hd|hdll? ?-cells LIST? ?-json FILE? ?-rundir DIR? ?-workers N?
+
+For the cells inv_2 buf_8 nand3_1 o21ai_1 xor2_1 mux2_1 clkbuf_4 and the mapping cells nand2_1
+nor2_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll (default: all nine, both libraries):
+- Pins from the cell's subckt (the bench's netlist: hd SPICE, hdll CDL mapped): supplies VPWR
+  VGND VPB VNB; an input is a pin that reaches only transistor gates, the output the one pin that
+  reaches only drains and sources. Structural; its name must also be Y or X (else an error).
+- Truth table from the project's own DC runs (decks/dc_truth.sp.tmpl): one deck per cell at the
+  sign-off corner (ss section, -40 C, 1.44 V) with 2^n instances, inputs tied to the rails, VPB on
+  VPWR and VNB on VGND, output unloaded, one `.op`. Level >= 0.9 VDD is 1, <= 0.1 VDD is 0; a
+  level between, or one that is not printed, fails the run naming cell, library and input
+  vector. Rows are in binary order, the first input pin the most significant bit.
+- Function: a minimal sum of products (Quine-McCluskey primes, the cover with fewest terms,
+  then literals), literals in pin order, terms ordered by pin (positive literal, then negated,
+  then absent), each term in parentheses, joined by ` | `. For all nine cells this is the
+  shipped text itself, e.g. `(A0&!S) | (A1&S)`.
+- Arcs: for each input pin (subckt order) and each assignment of the other inputs (binary
+  order) under which the output differs between pin = 0 and pin = 1, one dict
+  `pin A out Y sense negative_unate|positive_unate side {B 1 C 1} when B&C pin_sense ..`;
+  `when` is the side assignment in Liberty syntax (empty on one-input cells), `pin_sense` the
+  sense over the pin's arcs (`non_unate` when they differ). The sense comes from the simulated
+  DC levels of the two rows that differ in the pin only: the DC table is the simulation that
+  confirms it (no separate transient).
+- Liberty expressions (shipped `function` and `when`) are parsed and evaluated by Wovel:
+  `!` and postfix `'` invert, `^` xor, `&`, `*` and juxtaposition (`A B`, `A(B)`) and, `|`, `+` or,
+  tightest first in that order, parentheses, constants 0 and 1.
+- Comparison, each library's tables against the shipped Liberty of both libraries:
+  functions by truth table (same output pin, same value on every vector). Arcs per input pin,
+  with the shipped combinational timing groups of that related_pin: (1) the pin has arcs exactly
+  when it has groups; (2) the set of arc senses equals the set of shipped timing_sense
+  (non_unate counts as both); (3) a group with `when`: the when, over the other inputs (it must
+  not depend on the pin), selects at least one state, each selected state is an arc with the
+  group's sense; (4) when every group of the pin has a `when`, together they select exactly the
+  arcs' states. hd ships no `when` on these cells (xor2_1: one positive and one negative group
+  per pin, mux2_1: two on S), so (1)-(2) apply; hdll ships a `when` on every group of the
+  multi-input cells, e.g. `(B&C)` on nand3_1 A, three groups on o21ai_1 B1, two per data pin of
+  mux2_1, so (1)-(4) apply. A mismatch names cell, library and pin (and the arc's when); exit 1.
+- Cache: per process, and in the run folder (`-rundir`, default a new temp folder): a cell whose
+  deck in DIR/decks has the same text (it names the kit's model file and holds the cell
+  netlist) and whose log there gives a complete table is not simulated again. A failed run
+  leaves no log. At most `-workers` ngspice processes (default 2), each worker folder with its
+  `.spiceinit` (one thread).
+- API (`::wovel::arcs`): `truth_table FAMILY CELL ?-rundir DIR? ?-workers N? ?-ngspice P?`
+  (dict: inputs output values volts margin deck cached run_ms), `function FAMILY CELL`,
+  `arcs FAMILY CELL` (list of arc dicts), `run FAMILY CELLS ?opts?` (several cells in parallel),
+  `check FAMILY ?-cells LIST? ?opts?`, `pins`, `expr_table EXPR PINS`, `sop VALUES PINS`,
+  `table_arcs TT`, `compare_function TT SHIPPED`, `compare_arcs ARCS INPUTS SHIPPED`,
+  `shipped FAMILY CELL`. The shipped cells come from one call site, `ShippedCells`, which
+  calls `::wovel::liberty::family_cells` (the Liberty cell reader) when present and until then
+  a private stand-in reading only pin direction, function and the timing groups' related_pin,
+  timing_sense, timing_type and when.
+
+Found (both libraries identical): functions inv_2 `(!A)`, buf_8 and clkbuf_4 `(A)`, nand3_1
+`(!A) | (!B) | (!C)`, o21ai_1 `(!A1&!A2) | (!B1)`, xor2_1 `(A&!B) | (!A&B)`, mux2_1
+`(A0&!S) | (A1&S)`, nand2_1 `(!A) | (!B)`, nor2_1 `(!A&!B)`; arcs inv_2 1, buf_8 1, nand3_1 3,
+o21ai_1 5, xor2_1 4 (A and B non_unate), mux2_1 6 (S non_unate), clkbuf_4 1, nand2_1 2,
+nor2_1 2: 25 per library; all agree with both shipped libraries. The unloaded DC levels sit
+within 24 nV of their rails (worst: nand3_1, A=B=C=1, 23.9 nV in hd). The 18 DC runs take
+2.5 s wall with 2 workers (4.5 s with one; about 0.25 s per run); reading the two shipped
+libraries for the comparison another 1.6 s. Packages: nothing beyond the project's (tcllib's
+json::write for -json); nothing substituted.
+
 ## Layout
 
 - `tcl/wovel/`: the command layer (net handles, reduce/report/writer, gates, benches including
@@ -206,7 +270,8 @@ makes 156 ngspice stage runs and 48 sta runs: 2.7-3 min with 4 workers, 10.3 min
   includes tcl.h. `glue.cpp` converts Tcl_Obj <->
   C++ and turns every exception into a Tcl error with an id. See ext/README.md.
 - `bench/run.tcl`: `make bench`. `tests/fixtures/gcd/`: the routed gcd SPEF and its script.
-- `decks/stage.sp.tmpl`: the transistor-level stage bench. `sta/wire_delays.tcl`: the sta script.
+- `decks/stage.sp.tmpl`: the transistor-level stage bench; `decks/dc_truth.sp.tmpl`: the DC
+  truth-table deck of `wovel arcs`. `sta/wire_delays.tcl`: the sta script.
 - `tests/`: tcltest files run by `tests/all.tcl`; `tests/cases/` nets the project writes
   (`tree`, `line`, `ladder`, `mesh`, `mesh_long`, `coupled2`, `coupled3`, `rlc_tree`, each as
   `.sp` and `.spef`, generated from the corner's tech LEF and OpenRCX rules by
