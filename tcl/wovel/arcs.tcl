@@ -267,10 +267,11 @@ proc ::wovel::arcs::run {family cells args} {
         lappend jobs [list $c $name $deck $log]
     }
     if {[llength $jobs]} {
-        set nw [expr {min([dict get $opt -workers], [llength $jobs])}]
+        set nw [dict get $opt -workers]
         if {![string is integer -strict $nw] || $nw < 1} {
-            return -code error "-workers must be a positive integer, got \"[dict get $opt -workers]\""
+            return -code error -errorcode {WOVEL ARCS OPTION} "-workers must be a positive integer, got \"$nw\""
         }
+        set nw [expr {min($nw, [llength $jobs])}]
         set wdirs {}
         for {set k 1} {$k <= $nw} {incr k} {
             set w [file join $dir worker$k]
