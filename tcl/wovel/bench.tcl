@@ -18,6 +18,12 @@ namespace eval ::wovel::bench {
     # The ramp term keeps the cap near 1/40 of the input edge for inputs below 0.05 ns.
     variable tmax_abs_ns 0.002
     variable tmax_ramp_div 40.0
+    # Weak cells on large nets need settles of 100+ ns; at 2 ps a full mesh_long deck behind
+    # hdll xor2_1 took 176 s. The cap may then grow to settle / settle_steps, at most
+    # tmax_slow_ns: measured at a 0.05 ns input on `line` against a 2 ps cap, 10 ps moved delay
+    # and slew by <= 0.033 % (hd xor2_1, 13.8 ns rise; hdll o21ai_1; hd inv_2), 20 ps by 0.12 %.
+    variable tmax_slow_ns 0.010
+    variable settle_steps 8000.0
     variable cell_cache [dict create]
 }
 
@@ -373,6 +379,8 @@ proc ::wovel::bench::Plan {job} {
     variable lead_ns
     variable tmax_abs_ns
     variable tmax_ramp_div
+    variable tmax_slow_ns
+    variable settle_steps
     set settle [expr {[dict get $job settle] * 1e-9}]
     set e1 [expr {$lead_ns * 1e-9}]
     set e2 [expr {$e1 + $ramp(rise) + $settle}]
@@ -382,9 +390,12 @@ proc ::wovel::bench::Plan {job} {
         set rule "[dict get $job tmax] ns, set by the job"
     } else {
         set tmax [expr {min($tmax_abs_ns * 1e-9, min($ramp(rise), $ramp(fall)) / $tmax_ramp_div)}]
-        set rule "min($tmax_abs_ns ns, fastest input ramp 0-100 % / $tmax_ramp_div).\
+        # A long settle means slow edges (a weak cell on a large net): the cap may grow with it.
+        set tmax [expr {max($tmax, min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}]
+        set rule "max(min($tmax_abs_ns ns, fastest input ramp 0-100 % / $tmax_ramp_div),\
+                  min($tmax_slow_ns ns, settle / $settle_steps)).\
                   At a 0.05 ns input, 2 ps vs 0.25 ps moved delay and slew <= 0.003 %,\
-                  wire delay 0.02 %; 10 ps moved them 0.07 % and 0.1 %."
+                  wire delay 0.02 %; with 13.8 ns edges (xor2_1 on line) 10 ps vs 2 ps moved them <= 0.033 %."
     }
     # The last settle sample must lie inside the simulated interval: ngspice rejects AT=tstop.
     set stop [expr {$e3 + 10 * $tmax}]

@@ -30,6 +30,10 @@ namespace eval ::wovel::config {
     # SDC of every stage bench (library units).
     variable sdc [dict create input_transitions {0.05 0.2 0.8} receiver inv_2 analysis max]
     variable driver_cell inv_2
+    # The drivers every net is signed off behind (issue 7) and the cells a written library also
+    # needs so that Yosys/ABC can map logic (2-input NAND and NOR).
+    variable drivers {inv_2 buf_8 nand3_1 o21ai_1 xor2_1 mux2_1 clkbuf_4}
+    variable mapping_cells {nand2_1 nor2_1}
 
     # Gate limits: relative fraction and absolute floor in ns, whichever is larger.
     variable limit [dict create \

@@ -34,6 +34,46 @@ namespace eval ::wovel::signoff {
     }
 }
 
+# The driver grid (issue 7): every test net behind every arc of every driver and mapping cell of
+# both libraries, found by simulation (::wovel::arcs), at every input transition, full and
+# reduced. `-grid all` runs it whole (make signoff). `-grid sample` (CI, tests/signoff.test) runs
+# inv_2 on every net, transition and family (the spine above) and this fixed sample: every other
+# cell in both libraries, every arc sense (positive, negative, and both senses of the non-unate
+# pins of xor2_1 and mux2_1), every net family, each transition; every deck makes both edges.
+# Entry: family cell pin side net transition.
+namespace eval ::wovel::signoff {
+    variable sample {
+        {hd   buf_8    A  {}           ladder    0.05}
+        {hd   clkbuf_4 A  {}           coupled2  0.2}
+        {hd   nand3_1  A  {B 1 C 1}    line      0.8}
+        {hd   o21ai_1  B1 {A1 1 A2 0}  rlc_tree  0.05}
+        {hd   xor2_1   A  {B 0}        mesh      0.2}
+        {hd   xor2_1   B  {A 1}        tree      0.8}
+        {hd   mux2_1   S  {A0 0 A1 1}  coupled3  0.05}
+        {hd   mux2_1   A1 {A0 0 S 1}   tree      0.2}
+        {hd   nand2_1  B  {A 1}        mesh_long 0.8}
+        {hd   nor2_1   A  {B 0}        line      0.2}
+        {hdll buf_8    A  {}           mesh_long 0.2}
+        {hdll clkbuf_4 A  {}           tree      0.8}
+        {hdll nand3_1  C  {A 1 B 1}    rlc_tree  0.2}
+        {hdll o21ai_1  A2 {A1 0 B1 1}  coupled2  0.8}
+        {hdll xor2_1   A  {B 1}        ladder    0.05}
+        {hdll xor2_1   B  {A 0}        coupled3  0.2}
+        {hdll mux2_1   S  {A0 1 A1 0}  mesh      0.8}
+        {hdll mux2_1   A0 {A1 1 S 0}   line      0.05}
+        {hdll nand2_1  A  {B 1}        tree      0.05}
+        {hdll nor2_1   B  {A 0}        ladder    0.8}
+    }
+    # Settle per deck: the case's settle (sized on inv_2) times the arc's settle factor. The
+    # factor is measured: each arc drives the `tree` net at calib_transition with a settle of
+    # calib_settle ns; factor = max(1, calib_margin x its slowest 20-80 slew / the slowest of
+    # inv_2 of either family). Measured on tree at 0.2 ns: hd o21ai_1, xor2_1, nor2_1 rise
+    # 14.8 ns against hdll inv_2's 5.2 ns; hdll o21ai_1 22.8 ns.
+    variable calib_transition 0.2
+    variable calib_settle 150
+    variable calib_margin 1.25
+}
+
 proc ::wovel::signoff::case_dir {} {
     return [file join $::wovel::root tests cases]
 }
@@ -138,70 +178,202 @@ proc ::wovel::signoff::reduce_case {name case rundir} {
     return $out
 }
 
-# run ?-workers N? ?-rundir DIR? ?-report FILE? ?-rlc_report FILE? ?-cases DICT?
-# -cases replaces the case table (tests and order studies); the default is `cases`.
+# Cells of the driver grid: the spec's drivers and the mapping cells, in that order.
+proc ::wovel::signoff::grid_cells {} {
+    concat $::wovel::config::drivers $::wovel::config::mapping_cells
+}
+
+# Arc id used in tags and reports: the pin, then each side input and its level (A, A_B1C1).
+proc ::wovel::signoff::arc_id {arc} {
+    set id [dict get $arc pin]
+    if {[dict size [dict get $arc side]]} {
+        append id _ [join [lmap {p v} [dict get $arc side] {string cat $p $v}] ""]
+    }
+    return $id
+}
+
+# The driver entries of GRID (inv_2, sample or all) over the nets of CASES: a list of dicts
+# {family cell arc id nets transitions}. Arcs come from the project's DC runs (cached in
+# RUNDIR/arcs); a sample entry whose arc the simulation does not find is an error.
+proc ::wovel::signoff::grid_entries {grid cases rundir workers} {
+    variable sample
+    if {$grid ni {inv_2 sample all}} {
+        return -code error -errorcode {WOVEL SIGNOFF GRID} "unknown grid \"$grid\": expected inv_2, sample or all"
+    }
+    set cells [expr {$grid eq "inv_2" ? [list $::wovel::config::driver_cell] : [grid_cells]}]
+    set arcs [dict create]
+    foreach fam $::wovel::config::families {
+        ::wovel::arcs::run $fam $cells -rundir [file join $rundir arcs] -workers $workers
+        foreach c $cells { dict set arcs $fam $c [::wovel::arcs::arcs $fam $c] }
+    }
+    set nets [dict keys $cases]
+    set trans [dict get $::wovel::config::sdc input_transitions]
+    set out {}
+    foreach fam $::wovel::config::families {
+        foreach a [dict get $arcs $fam $::wovel::config::driver_cell] {
+            lappend out [dict create family $fam cell $::wovel::config::driver_cell arc $a id [arc_id $a] nets $nets transitions $trans]
+        }
+    }
+    switch -- $grid {
+        all {
+            foreach fam $::wovel::config::families {
+                foreach c $cells {
+                    if {$c eq $::wovel::config::driver_cell} continue
+                    foreach a [dict get $arcs $fam $c] {
+                        lappend out [dict create family $fam cell $c arc $a id [arc_id $a] nets $nets transitions $trans]
+                    }
+                }
+            }
+        }
+        sample {
+            foreach e $sample {
+                lassign $e fam c pin side net t
+                if {$net ni $nets} continue
+                set found {}
+                foreach a [dict get $arcs $fam $c] {
+                    if {[dict get $a pin] eq $pin && [dict get $a side] eq $side} { set found $a }
+                }
+                if {$found eq ""} {
+                    return -code error -errorcode {WOVEL SIGNOFF GRID} \
+                        "sample arc $fam $c $pin with $side is not an arc the simulation found"
+                }
+                lappend out [dict create family $fam cell $c arc $found id [arc_id $found] nets [list $net] transitions [list $t]]
+            }
+        }
+    }
+    return $out
+}
+
+# Settle factor of each entry's arc (see calib_*), from runs on the tree net; cached in
+# RUNDIR/calib. Returns {factors {KEY factor} slews {KEY slowest-slew-s}}, KEY = "fam cell id".
+proc ::wovel::signoff::settle_factors {entries rundir workers} {
+    variable calib_transition
+    variable calib_settle
+    variable calib_margin
+    set net [::wovel::read_net [file join [case_dir] tree.sp]]
+    set name [dict get $net name]
+    set pins [dict get $net pins]
+    ::wovel::free_net $net
+    set jobs {}
+    set keys {}
+    foreach e $entries {
+        set key [list [dict get $e family] [dict get $e cell] [dict get $e id]]
+        if {$key in $keys} continue
+        lappend keys $key
+        lappend jobs [dict create family [dict get $e family] net_file [file join [case_dir] tree.sp] \
+            subckt $name pins $pins transition $calib_transition settle $calib_settle \
+            tag calib_[join $key _] driver [dict get $e cell] arc [dict get $e arc]]
+    }
+    set res [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $rundir calib]]
+    set slews [dict create]
+    foreach key $keys r $res {
+        set slow 0.0
+        dict for {p edges} [dict get $r sinks] {
+            foreach edge {rise fall} { set slow [expr {max($slow, [dict get $edges $edge slew])}] }
+        }
+        dict set slews $key $slow
+    }
+    set ref 0.0
+    dict for {key v} $slews {
+        if {[lindex $key 1] eq $::wovel::config::driver_cell} { set ref [expr {max($ref, $v)}] }
+    }
+    set factors [dict create]
+    dict for {key v} $slews { dict set factors $key [expr {max(1.0, $calib_margin * $v / $ref)}] }
+    return [dict create factors $factors slews $slews]
+}
+
+# run ?-workers N? ?-rundir DIR? ?-report FILE? ?-rlc_report FILE? ?-drivers_report FILE?
+#     ?-grid inv_2|sample|all? ?-cases DICT?
+# -cases replaces the case table (tests and order studies); the default is `cases`. -grid: which
+# drivers (default all: the whole grid).
 proc ::wovel::signoff::run {args} {
     variable cases
     set opts [dict merge [dict create -workers [::wovel::pool::default_workers] \
-        -rundir [file join $::wovel::root runs signoff] -report "" -rlc_report "" -cases $cases] $args]
+        -rundir [file join $::wovel::root runs signoff] -report "" -rlc_report "" -drivers_report "" \
+        -grid all -cases $cases] $args]
+    foreach k [dict keys $opts] {
+        if {$k ni {-workers -rundir -report -rlc_report -drivers_report -grid -cases}} {
+            return -code error -errorcode {WOVEL SIGNOFF} "unknown option \"$k\""
+        }
+    }
     set rundir [file normalize [dict get $opts -rundir]]
+    set workers [dict get $opts -workers]
     file mkdir $rundir
     set runcases [dict get $opts -cases]
     set gates {}
-    set jobs {}
     set info [dict create]
     set t0 [clock milliseconds]
+    set cpu0 [CpuNow]
     dict for {name c} $runcases {
         set r [reduce_case $name $c $rundir]
         lappend gates {*}[dict get $r gates]
         dict set info $name $r
-        set spicenet [dict get $r spicenet]
-        set pins [dict get $spicenet pins]
-        set models [list full [file join [case_dir] $name.sp] \
-            reduced_spice [dict get $r reduced spice] reduced_spef [dict get $r reduced spef]]
-        if {[dict exists $r full_spef]} { lappend models full_spef [dict get $r full_spef] }
-        # Every model of a case has the SPICE copy's pins (SPEF names become the same SPICE names).
-        set quiet [dict get $r held spice]
-        set qsinks [dict get $r quiet_sinks spice]
-        foreach fam $::wovel::config::families {
-            foreach t [dict get $::wovel::config::sdc input_transitions] {
+    }
+    set ms_reduce [expr {[clock milliseconds] - $t0}]
+    set entries [grid_entries [dict get $opts -grid] $runcases $rundir $workers]
+    set calib [settle_factors $entries $rundir $workers]
+    puts "signoff: [llength $entries] driver arcs over [dict size $runcases] nets, grid [dict get $opts -grid]"
+    set jobs {}
+    foreach e $entries {
+        set fam [dict get $e family]
+        set key [list $fam [dict get $e cell] [dict get $e id]]
+        set factor [dict get $calib factors $key]
+        foreach name [dict get $e nets] {
+            set c [dict get $runcases $name]
+            set r [dict get $info $name]
+            set spicenet [dict get $r spicenet]
+            set models [list full [file join [case_dir] $name.sp] \
+                reduced_spice [dict get $r reduced spice] reduced_spef [dict get $r reduced spef]]
+            if {[dict exists $r full_spef]} { lappend models full_spef [dict get $r full_spef] }
+            # Every model of a case has the SPICE copy's pins (SPEF names become the same SPICE names).
+            set settle [expr {ceil([dict get $c settle] * $factor)}]
+            foreach t [dict get $e transitions] {
                 foreach {model file} $models {
                     lappend jobs [dict create family $fam net_file $file subckt [dict get $spicenet name] \
-                        pins $pins quiet $quiet quiet_sinks $qsinks transition $t settle [dict get $c settle] \
-                        tag ${name}_${model}_${fam}_$t cost [expr {[string match full* $model] ?
-                            [dict get $spicenet nnodes] * [dict get $c settle] : 0}]]
+                        pins [dict get $spicenet pins] quiet [dict get $r held spice] \
+                        quiet_sinks [dict get $r quiet_sinks spice] transition $t settle $settle \
+                        driver [dict get $e cell] arc [dict get $e arc] \
+                        tag [job_tag $name $model $e $t] cost [expr {[string match full* $model] ?
+                            [dict get $spicenet nnodes] * $settle : 0}]]
                 }
             }
         }
     }
-    set ms_reduce [expr {[clock milliseconds] - $t0}]
     # Longest runs first, so that no long full net is started last on an idle pool.
     set jobs [lsort -decreasing -command [list apply {{a b} {
         expr {[dict get $a cost] < [dict get $b cost] ? -1 : [dict get $a cost] > [dict get $b cost]}}}] $jobs]
     set jobs [lmap j $jobs {dict remove $j cost}]
     set t1 [clock milliseconds]
-    set results [::wovel::bench::run_stages $jobs -workers [dict get $opts -workers] -rundir [file join $rundir bench]]
+    set results [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $rundir bench] -progress 1]
     set ms_bench [expr {[clock milliseconds] - $t1}]
     set by [dict create]
-    foreach res $results { dict set by [dict get $res tag] $res }
+    set cpu_bench 0.0
+    set cached 0
+    foreach res $results {
+        dict set by [dict get $res tag] $res
+        set cpu_bench [expr {$cpu_bench + [dict get $res cpu_s]}]
+        incr cached [dict get $res cached]
+    }
 
-    # Step 3 and 4 per case, family and transition.
+    # Step 3 and 4 per driver arc, case, transition.
     set sta_runs {}
     set sta_keys {}
     set spef_k [dict create]
-    dict for {name c} $runcases {
-        set r [dict get $info $name]
-        set spicenet [dict get $r spicenet]
-        set spefnet [dict get $r net spef]
-        set L [expr {[dict get $spicenet nind] > 0}]
-        foreach fam $::wovel::config::families {
-            foreach t [dict get $::wovel::config::sdc input_transitions] {
-                set full [dict get $by ${name}_full_${fam}_$t]
+    foreach e $entries {
+        set fam [dict get $e family]
+        set cell [dict get $e cell]
+        foreach name [dict get $e nets] {
+            set r [dict get $info $name]
+            set spicenet [dict get $r spicenet]
+            set spefnet [dict get $r net spef]
+            set L [expr {[dict get $spicenet nind] > 0}]
+            foreach t [dict get $e transitions] {
+                set full [dict get $by [job_tag $name full $e $t]]
                 foreach model {reduced_spice reduced_spef} {
                     set ref $full
-                    if {$model eq "reduced_spef" && [dict exists $r full_spef]} { set ref [dict get $by ${name}_full_spef_${fam}_$t] }
-                    set red [dict get $by ${name}_${model}_${fam}_$t]
-                    set cx [dict create net $name family $fam transition $t model $model]
+                    if {$model eq "reduced_spef" && [dict exists $r full_spef]} { set ref [dict get $by [job_tag $name full_spef $e $t]] }
+                    set red [dict get $by [job_tag $name $model $e $t]]
+                    set cx [dict create net $name family $fam transition $t model $model cell $cell arc [dict get $e id]]
                     lappend gates [list reduced_vs_full "$name $fam" \
                         [::wovel::gate::delay $cx [dict get $ref sinks] [dict get $red sinks]]]
                     if {$L} {
@@ -215,8 +387,8 @@ proc ::wovel::signoff::run {args} {
                 }
                 # What the SPEF copy's missing K does to the full net (information, not a gate).
                 if {[dict exists $r full_spef]} {
-                    set fs [dict get $by ${name}_full_spef_${fam}_$t]
-                    set cx [dict create net $name family $fam transition $t model full_spef]
+                    set fs [dict get $by [job_tag $name full_spef $e $t]]
+                    set cx [dict create net $name family $fam transition $t model full_spef cell $cell arc [dict get $e id]]
                     dict lappend spef_k $name {*}[dict get [::wovel::gate::delay $cx [dict get $full sinks] [dict get $fs sinks]] all] \
                         {*}[dict get [::wovel::gate::signal noise $cx [dict get $full noise] [dict get $fs noise]] all]
                 }
@@ -224,29 +396,44 @@ proc ::wovel::signoff::run {args} {
                     if {$p in [dict get $r held spef] || $p in [dict get $r quiet_sinks spef]} continue
                     set p
                 }]
-                lappend sta_runs [list -family $fam -spef [file join [case_dir] $name.spef] \
+                set run [list -family $fam -spef [file join [case_dir] $name.spef] \
                     -net [dict get $spefnet name] -driver [dict get $spefnet driver] \
                     -sinks $switching -quiet [dict get $r held spef] -unmeasured [dict get $r quiet_sinks spef] \
                     -allow_partial [expr {[dict get $spefnet nind] > 0}] -transition $t \
-                    -rundir [file join $rundir sta ${name}_${fam}_$t]]
-                lappend sta_keys [list $name $fam $t]
+                    -rundir [file join $rundir sta [job_tag $name sta $e $t]]]
+                if {$cell ne $::wovel::config::driver_cell} { lappend run -cell $cell -arc [dict get $e arc] }
+                lappend sta_runs $run
+                lappend sta_keys [list $name $e $t]
             }
         }
     }
     set t2 [clock milliseconds]
-    set sta_res [::wovel::sta::wire_delays_many $sta_runs [dict get $opts -workers]]
+    puts "signoff: [llength $sta_runs] sta runs on $workers worker(s)"
+    flush stdout
+    set sta_res [::wovel::sta::wire_delays_many $sta_runs $workers]
     set ms_sta [expr {[clock milliseconds] - $t2}]
     foreach key $sta_keys res $sta_res {
-        lassign $key name fam t
-        set full [dict get $by ${name}_full_${fam}_$t]
+        lassign $key name e t
+        set fam [dict get $e family]
+        set cell [dict get $e cell]
+        set full [dict get $by [job_tag $name full $e $t]]
         set sta [dict create]
         dict for {pin v} $res { dict set sta [::wovel::spice_pin_name $pin] $v }
-        set g [::wovel::gate::sta_wire [dict create net $name family $fam transition $t] [dict get $full wire] $sta]
+        set g [::wovel::gate::sta_wire [dict create net $name family $fam transition $t cell $cell arc [dict get $e id]] \
+            [dict get $full wire] $sta]
         set why [sta_unmet_reason [dict get $info $name net spef]]
+        # inv_2 is the reference driver of the spine: on an RC tree its misses fail. Behind the
+        # other cells sta times the kit's Liberty, which was not made from these netlists (shared
+        # notes: cell_fall -24 % on inv_2): a miss there is a figure not met, a row of UNMET.md.
+        set scope "$name $fam"
+        if {$cell ne $::wovel::config::driver_cell} {
+            set scope "$name $fam $cell"
+            if {$why eq ""} { set why "sta with the kit's Liberty of $cell" }
+        }
         if {[llength [dict get $g violations]] && $why ne ""} { dict set g unmet $why }
-        lappend gates [list sta_wire_vs_spice "$name $fam" $g]
+        lappend gates [list sta_wire_vs_spice $scope $g]
     }
-    # Unmet is decided per net and family over all transitions: one scope, one verdict.
+    # Unmet is decided per net and family (and cell) over all transitions: one scope, one verdict.
     set unmet_scopes [dict create]
     foreach g $gates {
         if {[dict exists [lindex $g 2] unmet]} { dict set unmet_scopes [lrange $g 0 1] [dict get [lindex $g 2] unmet] }
@@ -265,14 +452,40 @@ proc ::wovel::signoff::run {args} {
         incr failed [llength [dict get [lindex $g 2] violations]]
     }
     set times [dict create reduce_ms $ms_reduce bench_ms $ms_bench sta_ms $ms_sta bench_runs [llength $jobs] \
-        sta_runs [llength $sta_runs] workers [dict get $opts -workers]]
+        bench_cached $cached bench_cpu_s $cpu_bench sta_runs [llength $sta_runs] workers $workers \
+        wall_ms [expr {[clock milliseconds] - $t0}] cpu_s [expr {[CpuNow] - $cpu0}] grid [dict get $opts -grid] \
+        arcs [llength $entries]]
     set text [report_text $gates $info]
     if {[dict get $opts -report] ne ""} { ::wovel::write_atomic [dict get $opts -report] $text }
     if {[dict get $opts -rlc_report] ne ""} {
         ::wovel::write_atomic [dict get $opts -rlc_report] [rlc_text $gates $info $spef_k $times]
     }
+    set res [dict create gates $gates failed $failed info $info bench $by spef_k $spef_k times $times \
+        entries $entries calib $calib]
+    if {[dict get $opts -drivers_report] ne ""} {
+        ::wovel::write_atomic [dict get $opts -drivers_report] [drivers_text $res $rundir]
+    }
     puts -nonewline $text
-    return [dict create gates $gates failed $failed info $info bench $by spef_k $spef_k times $times]
+    puts [format "signoff: %d decks (%d found done), %.0f s ngspice CPU; %d sta runs; %.0f s CPU in all, %.0f s wall, %d worker(s)" \
+        [llength $jobs] $cached $cpu_bench [llength $sta_runs] [dict get $times cpu_s] \
+        [expr {[dict get $times wall_ms] / 1e3}] $workers]
+    return $res
+}
+
+# Tag of a deck or sta run: net, model, family, cell, arc, transition.
+proc ::wovel::signoff::job_tag {name model e t} {
+    return "${name}_${model}_[dict get $e family]_[dict get $e cell]_[dict get $e id]_$t"
+}
+
+# CPU seconds of this process and its finished children (ngspice, sta), from /proc.
+proc ::wovel::signoff::CpuNow {} {
+    if {[catch {open /proc/self/stat r} ch]} { return 0.0 }
+    set f [read $ch]
+    close $ch
+    # Fields after the command name: utime stime cutime cstime are 14-17 (1-based).
+    set rest [string range $f [string last ) $f]+2 end]
+    lassign [lrange $rest 11 14] ut st cut cst
+    return [expr {($ut + $st + $cut + $cst) / 100.0}]
 }
 
 # --------------------------------------------------------------------------------------------
@@ -512,4 +725,121 @@ proc ::wovel::signoff::rlc_text {gates info spef_k times} {
         [dict get $times bench_runs] [dict get $times sta_runs] [dict get $times workers] \
         [expr {[dict get $times reduce_ms] / 1e3}] [expr {[dict get $times bench_ms] / 1e3}] [expr {[dict get $times sta_ms] / 1e3}]]
     return $out
+}
+
+# reports/drivers.md (issue 7): the cells' functions and arcs as the DC runs found them, the
+# grid's worst values per cell and family, histograms per family, the settle factors, decks run
+# and CPU seconds.
+proc ::wovel::signoff::drivers_text {res rundir} {
+    set gates [dict get $res gates]
+    set times [dict get $res times]
+    set out "# Every driver (issue 7)\n\n"
+    append out [join [list \
+        "Written by `bin/wovel signoff -drivers_report` (grid `[dict get $times grid]`) at ss_n40C_1v44" \
+        "(1.44 V, -40 C), ngspice 45, OpenSTA 3.1.0. Each deck: the arc's pin ramps (rise, then fall)," \
+        "its other inputs tied to their rails as the arc says, inv_2 of the same library at every" \
+        "sink; on a bus the quiet lines held by inv_2 (input at VDD). Gates: delay and slew, reduced vs" \
+        "full, max(5 %, 2 ps) per sink and edge; sta's wire delay (the kit's Liberty of the driver)" \
+        "vs the full ngspice run, max(10 %, 2 ps)."] \n]
+    append out "\n\n"
+    append out [pair_text]
+    append out "\n## Functions and arcs from the DC runs\n\n"
+    append out "Every input combination simulated at the corner (one .op per cell); output levels within 0.1 VDD of a rail.\n"
+    append out "Arcs: pin, sense (+ positive_unate, - negative_unate) and the side inputs that sensitise it.\n\n"
+    append out "| cell | function (hd = hdll) | arcs | vs shipped hd and hdll |\n|---|---|---|---|\n"
+    set cells [grid_cells]
+    set chk [dict create]
+    foreach fam $::wovel::config::families {
+        dict set chk $fam [dict get [::wovel::arcs::check $fam -cells $cells -rundir [file join $rundir arcs]] cells]
+    }
+    foreach c $cells {
+        set h [dict get $chk hd [::wovel::bench::cell_name hd $c]]
+        set l [dict get $chk hdll [::wovel::bench::cell_name hdll $c]]
+        set fn [dict get $h function]
+        if {[dict get $l function] ne $fn} { append fn " (hdll: [dict get $l function])" }
+        set arcs [lmap a [dict get $h arcs] {
+            string cat [dict get $a pin] [expr {[dict get $a sense] eq "positive_unate" ? "+" : "-"}] \
+                [expr {[dict get $a when] eq "" ? "" : " ([dict get $a when])"}]
+        }]
+        set harcs [lmap a [dict get $h arcs] {list [dict get $a pin] [dict get $a sense] [dict get $a side]}]
+        set larcs [lmap a [dict get $l arcs] {list [dict get $a pin] [dict get $a sense] [dict get $a side]}]
+        if {$harcs ne $larcs} { lappend arcs "(hdll differs)" }
+        set probs [concat [dict get $h problems] [dict get $l problems]]
+        set v [expr {[llength $probs] ? "MISMATCH: [join $probs {; }]" : "agree"}]
+        append out "| $c | `[string map {| \\|} $fn]` | [join $arcs {, }] | $v |\n"
+    }
+
+    append out "\n## Grid: worst per cell and family\n\n"
+    append out "Worst over every arc, net, transition, sink and edge run; reduced = both reduced decks (SPICE- and SPEF-read).\n\n"
+    append out "| cell | family | arcs | decks | worst delay, reduced vs full | worst slew, reduced vs full | worst sta wire delay vs ngspice |\n"
+    append out "|---|---|---|---|---|---|---|\n"
+    set decks [dict create]
+    dict for {tag r} [dict get $res bench] {
+        foreach e [dict get $res entries] {
+            if {[string first "_[dict get $e family]_[dict get $e cell]_[dict get $e id]_" $tag] >= 0} {
+                dict incr decks [list [dict get $e family] [dict get $e cell]]
+                break
+            }
+        }
+    }
+    foreach c $cells {
+        foreach fam $::wovel::config::families {
+            set narcs [llength [lmap e [dict get $res entries] {
+                expr {[dict get $e family] eq $fam && [dict get $e cell] eq $c ? 1 : [continue]}}]]
+            if {!$narcs} continue
+            set row [list $c $fam $narcs [expr {[dict exists $decks [list $fam $c]] ? [dict get $decks [list $fam $c]] : 0}]]
+            foreach {gate kind} {reduced_vs_full delay reduced_vs_full slew sta_wire_vs_spice wire_delay} {
+                set items {}
+                set unmet 0
+                foreach g $gates {
+                    lassign $g gn scope r
+                    if {$gn ne $gate || [lindex $scope 1] ne $fam} continue
+                    foreach it [dict get $r all] {
+                        if {[dict get $it cell] eq $c && [dict get $it kind] eq $kind} { lappend items $it }
+                    }
+                    if {[dict exists $r unmet] && [llength [lsearch -all -inline -regexp [dict get $r violations] "cell $c "]]} { set unmet 1 }
+                }
+                if {![llength $items]} { lappend row -; continue }
+                set col [::wovel::gate::collect $items]
+                set w [dict get $col worst]
+                set cell [format "%+.3g %% (%+.3g ps) %s %s %s %s ns" [expr {100 * [dict get $w rel_err]}] \
+                    [expr {1e12 * [dict get $w abs_err]}] [dict get $w net] [dict get $w arc] [dict get $w edge] [dict get $w transition]]
+                set nv [llength [dict get $col violations]]
+                if {$nv} { append cell [expr {$unmet ? ", $nv of [llength $items] unmet" : ", FAIL ($nv)"}] }
+                lappend row $cell
+            }
+            append out "| [join $row { | }] |\n"
+        }
+    }
+    foreach gate {reduced_vs_full sta_wire_vs_spice} {
+        foreach fam $::wovel::config::families {
+            set items {}
+            foreach g $gates {
+                lassign $g gn scope r
+                if {$gn ne $gate || [lindex $scope 1] ne $fam} continue
+                lappend items {*}[dict get $r all]
+            }
+            if {![llength $items]} continue
+            append out "\n$gate, $fam (all cells): |relative error| histogram over [llength $items] values\n```\n"
+            append out [::wovel::gate::histogram $items {0.001 0.01 0.1 0.5 1 2 5 10 50}] "\n```\n"
+        }
+    }
+    append out "\n## Settle per arc\n\n"
+    append out "Each deck allows the case's settle (sized on inv_2) times the arc's factor: max(1, 1.25 x its slowest\n"
+    append out "20-80 slew on `tree` at 0.2 ns / inv_2's slowest of either library), measured by the run itself.\n\n"
+    append out "| family | cell | arc | slowest slew on tree (ns) | factor |\n|---|---|---|---|---|\n"
+    dict for {key f} [dict get $res calib factors] {
+        lassign $key fam c id
+        append out [format "| %s | %s | %s | %.3f | %.2f |\n" $fam $c $id [expr {1e9 * [dict get $res calib slews $key]}] $f]
+    }
+    append out [format "\nRun: %d arcs, %d ngspice decks (%d found done in the run folder), %.0f s ngspice CPU, %d sta runs;\
+        %.0f s CPU and %.0f s wall in all with %d worker(s).\n" \
+        [dict get $times arcs] [dict get $times bench_runs] [dict get $times bench_cached] [dict get $times bench_cpu_s] \
+        [dict get $times sta_runs] [dict get $times cpu_s] [expr {[dict get $times wall_ms] / 1e3}] [dict get $times workers]]
+    return $out
+}
+
+# The pair check's section of drivers.md.
+proc ::wovel::signoff::pair_text {} {
+    return ""
 }
