@@ -447,10 +447,57 @@ test bench-pool.2 {pool: a program that cannot start gives rc -1, not an excepti
     dict get [lindex $r 0] rc
 } -result -1
 
+# ---- rerun and arcs -------------------------------------------------------------------------
+# A rerun into the same run folder must not simulate a deck whose text and complete results are
+# already there: the second call gets a program that cannot run as ngspice, so any deck it tried
+# to simulate would fail. A changed deck (another transition) must be simulated again: the same
+# program then makes that one fail. Would fail if caching were lost (error) or too eager (no error).
+test bench-cache.1 {a rerun finds every deck done and simulates none; a changed deck runs again} -constraints kit -body {
+    set dir [file join $::tmp run_cache]
+    set jobs [list [job hd $::line line50 {drv snk} 0.2 20 cache_a] [job hdll $::rc1 rc1 {drv snk} 0.2 2 cache_b driver ideal receiver none]]
+    set first [::wovel::bench::run_stages $jobs -workers 2 -rundir $dir]
+    set again [::wovel::bench::run_stages $jobs -workers 2 -rundir $dir -ngspice /bin/false]
+    set rc [catch {::wovel::bench::run_stages [list [job hd $::line line50 {drv snk} 0.05 20 cache_a]] \
+        -workers 1 -rundir $dir -ngspice /bin/false} msg]
+    list [lmap r $first {dict get $r cached}] [lmap r $again {dict get $r cached}] \
+        [expr {[lmap r $first {dict get $r sinks}] eq [lmap r $again {dict get $r sinks}]}] \
+        [expr {[dict get [lindex $again 0] cpu_s] > 0}] $rc [string match "*cache_a*ngspice exit code*" $msg]
+} -result {{0 0} {1 1} 1 1 1 1}
+
+# The driver side of a deck: a multi-input cell's arc puts the ramp on its pin and ties every other
+# input to its rail; the edges are named by the arc's sense. xor2_1 with B=0 follows A, with B=1
+# inverts it: a swapped side input or sense would swap the edges (the measurements then fail or
+# the delays exchange), and an arc whose side inputs do not cover the cell is refused up front.
+test bench-arc.1 {xor2_1 arc A: B=0 positive, B=1 negative; deck lines tie B to its rail} -constraints kit -body {
+    set pos [dict create pin A out X sense positive_unate side {B 0}]
+    set neg [dict create pin A out X sense negative_unate side {B 1}]
+    set dir [file join $::tmp run_arc]
+    lassign [::wovel::bench::run_stages [list [job hd $::line line50 {drv snk} 0.2 40 xpos driver xor2_1 arc $pos] \
+        [job hd $::line line50 {drv snk} 0.2 40 xneg driver xor2_1 arc $neg]] -workers 2 -rundir $dir] p n
+    set dp [file join $dir decks xpos.sp]
+    set ch [open $dp]; set t [read $ch]; close $ch
+    # Rising input: the positive arc's output rises (the slow pull-up), the negative one's falls.
+    list [regexp -line {^Xdrv in 0 0 0 vpwr vpwr drv sky130_fd_sc_hd__xor2_1$} $t] \
+        [expr {[dict get $p driver_out rise] > 2 * [dict get $p driver_out fall]}] \
+        [expr {[dict get $n driver_out rise] > 2 * [dict get $n driver_out fall]}] \
+        [expr {abs([dict get $p driver_out rise] / [dict get $n driver_out rise] - 1) < 0.2}]
+} -result {1 1 1 1}
+
+test bench-arc.2 {an arc that leaves an input of the cell untied, or names a pin the cell lacks, is refused} -constraints kit -body {
+    set e1 [catch {::wovel::bench::stage_deck [job hd $::line line50 {drv snk} 0.2 4 a1 driver nand3_1 \
+        arc {pin A out Y sense negative_unate side {B 1}}] [file join $::tmp arcbad]} m1]
+    set e2 [catch {::wovel::bench::stage_deck [job hd $::line line50 {drv snk} 0.2 4 a2 driver nand3_1 \
+        arc {pin D out Y sense negative_unate side {B 1 C 1}}] [file join $::tmp arcbad]} m2]
+    set e3 [catch {::wovel::bench::stage_deck [job hd $::line line50 {drv snk} 0.2 4 a3 driver nand3_1] [file join $::tmp arcbad]} m3]
+    list $e1 [string match "*side inputs B must be exactly B, C*" $m1] $e2 [string match "*has no input D*" $m2] \
+        $e3 [string match "*the job must name its arc*" $m3]
+} -result {1 1 1 1 1 1}
+
 # Keep the run folders of a failed test for inspection.
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $::tmp
 } else {
     puts "bench: run folders kept in $::tmp"
 }
+
 cleanupTests

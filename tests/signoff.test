@@ -18,11 +18,13 @@ if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set report [file join $root build spine-report.md]
 set rlc_report [file join $root build rlc-report.md]
+set drivers_report [file join $root build drivers-report.md]
 set new_nets {ladder mesh mesh_long rlc_tree coupled2 coupled3}
 
 if {$kit} {
     set t0 [clock milliseconds]
-    set res [::wovel::signoff::run -rundir [makeDirectory signoff_run] -report $report -rlc_report $rlc_report]
+    set res [::wovel::signoff::run -grid sample -rundir [makeDirectory signoff_run] -report $report \
+        -rlc_report $rlc_report -drivers_report $drivers_report]
     puts "signoff: [format %.0f [expr {([clock milliseconds] - $t0) / 1e3}]] s wall, [dict get $res times]"
 }
 
@@ -79,11 +81,25 @@ test signoff-2b {a skipped tree walk says why: a loop or an inductor, as the wal
 
 test signoff-3 {the delay gate saw every switching sink, edge, kind, transition and both reduced variants} -constraints kit -body {
     set n 0
-    foreach g [gates_named $res reduced_vs_full] { incr n [dict get [lindex $g 2] checked] }
-    # switching sinks: tree 3, line 1, ladder 1, mesh 3, mesh_long 1, rlc_tree 3, coupled2 1,
-    # coupled3 1; x 2 edges x 2 kinds x 3 transitions x 2 variants x 2 families
-    list $n [expr {(3 + 1 + 1 + 3 + 1 + 3 + 1 + 1) * 2 * 2 * 3 * 2 * 2}]
-} -result {672 672}
+    set by [dict create]
+    foreach g [gates_named $res reduced_vs_full] {
+        foreach v [dict get [lindex $g 2] all] {
+            if {[dict get $v cell] eq "inv_2"} { incr n } else { dict incr by [list [dict get $v family] [dict get $v cell] [dict get $v arc] [dict get $v net]] }
+        }
+    }
+    # inv_2, switching sinks: tree 3, line 1, ladder 1, mesh 3, mesh_long 1, rlc_tree 3,
+    # coupled2 1, coupled3 1; x 2 edges x 2 kinds x 3 transitions x 2 variants x 2 families.
+    # Each sample arc: its net's switching sinks x 2 edges x 2 kinds x 2 variants (one transition).
+    set sinks {tree 3 line 1 ladder 1 mesh 3 mesh_long 1 rlc_tree 3 coupled2 1 coupled3 1}
+    set bad {}
+    foreach e $::wovel::signoff::sample {
+        lassign $e fam cell pin side net t
+        set k [list $fam $cell [::wovel::signoff::arc_id [dict create pin $pin side $side]] $net]
+        set got [expr {[dict exists $by $k] ? [dict get $by $k] : 0}]
+        if {$got != [dict get $sinks $net] * 8} { lappend bad "$k: $got" }
+    }
+    list $n [expr {(3 + 1 + 1 + 3 + 1 + 3 + 1 + 1) * 2 * 2 * 3 * 2 * 2}] [dict size $by] $bad
+} -result {672 672 20 {}}
 
 test signoff-4 {every written deck has fewer nodes and fewer elements than its net; tree and line 10x fewer nodes} -constraints kit -body {
     set out {}
@@ -112,9 +128,12 @@ test signoff-5 {buses: moments at every sink but the held near ends; noise at ev
     }
     set ns {}
     foreach g [gates_named $res noise] {
-        foreach v [dict get [lindex $g 2] all] { lappend ns [list [dict get $v net] [dict get $v sink] [dict get $v edge]] }
+        foreach v [dict get [lindex $g 2] all] {
+            if {[dict get $v cell] ne "inv_2"} continue
+            lappend ns [list [dict get $v net] [dict get $v sink] [dict get $v edge]]
+        }
     }
-    # 2 families x 3 transitions x 2 reduced variants per sink and edge
+    # inv_2: 2 families x 3 transitions x 2 reduced variants per sink and edge
     lappend out [llength $ns] [lsort -unique $ns]
 } -result {{coupled2 (spice)} {s1_A s2_A} {coupled2 (spef)} {s1:A s2:A} {coupled3 (spice)} {s1_A s2_A s3_A} {coupled3 (spef)} {s1:A s2:A s3:A} coupled2 drv2_Y s2_A coupled3 {drv2_Y drv3_Y} {s2_A s3_A} 72 {{coupled2 s2_A fall} {coupled2 s2_A rise} {coupled3 s2_A fall} {coupled3 s2_A rise} {coupled3 s3_A fall} {coupled3 s3_A rise}}}
 
@@ -171,7 +190,7 @@ test signoff-8 {the chosen orders are the smallest: q = 1, or the deck one block
     set bad [dict create]
     foreach r [::wovel::bench::run_stages $jobs -rundir [makeDirectory smaller_bench]] {
         lassign [split [dict get $r tag] |] name fam t
-        set full [dict get $res bench ${name}_full_${fam}_$t]
+        set full [dict get $res bench ${name}_full_${fam}_inv_2_A_$t]
         dict lappend bad $name {*}[dict get [::wovel::gate::delay {} [dict get $full sinks] [dict get $r sinks]] violations]
     }
     dict for {name v} $bad { lappend out $name [expr {[llength $v] > 0}] }
@@ -188,6 +207,53 @@ test signoff-9 {the rlc report names every issue-6 net with its sizes and a row 
             if {![regexp -line "^\\| $name \\| ${fam}( \\| \[^|\]+){8} \\|$" $text]} { lappend out "$name $fam row" }
         }
     }
+    set out
+} -result {}
+
+
+# The CI sample of the driver grid (reports/drivers.md says which): it must touch every cell in
+# both libraries, both arc senses, both senses of each non-unate pin, every net family and every
+# transition, with both output edges measured in each deck. A sample entry dropped or narrowed
+# (say to positive arcs only) fails here.
+test signoff-10 {the sample touches every cell in both libraries, every sense, every non-unate pin both ways, every net and transition, both edges} -constraints kit -body {
+    set cells {}; set senses {}; set nonunate {}; set nets {}; set trans {}; set edges {}
+    foreach e [dict get $res entries] {
+        if {[dict get $e cell] eq "inv_2"} continue
+        set a [dict get $e arc]
+        lappend cells "[dict get $e family] [dict get $e cell]"
+        lappend senses [dict get $a sense]
+        if {[dict get $a pin_sense] eq "non_unate"} { lappend nonunate "[dict get $e family] [dict get $e cell] [dict get $a sense]" }
+        lappend nets {*}[dict get $e nets]
+        lappend trans {*}[dict get $e transitions]
+    }
+    foreach g [gates_named $res reduced_vs_full] {
+        foreach v [dict get [lindex $g 2] all] { if {[dict get $v cell] ne "inv_2"} { lappend edges [dict get $v edge] } }
+    }
+    set want {}
+    foreach f {hd hdll} { foreach c [::wovel::signoff::grid_cells] { if {$c ne "inv_2"} { lappend want "$f $c" } } }
+    list [expr {[lsort -unique $cells] eq [lsort $want]}] [lsort -unique $senses] \
+        [lsort -unique [lmap x $nonunate {lindex $x 2}]] [llength [lsort -unique [lmap x $nonunate {lrange $x 1 1}]]] \
+        [expr {[lsort -unique $nets] eq [lsort [dict keys $::wovel::signoff::cases]]}] [lsort -unique $trans] [lsort -unique $edges]
+} -result {1 {negative_unate positive_unate} {negative_unate positive_unate} 2 1 {0.05 0.2 0.8} {fall rise}}
+
+# The drivers report carries the pair check, each cell's function and arcs as found (and that
+# they agree with both shipped libraries), a row per cell and family of the grid's worst values,
+# the histograms per family and the run's counts. A missing section or cell fails.
+test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid row per cell and family, histograms, counts} -constraints kit -body {
+    set f [open $drivers_report]; set text [read $f]; close $f
+    set out {}
+    foreach c [::wovel::signoff::grid_cells] {
+        if {![regexp -line "^\\| $c \\| `\[^`\]+` \\| \[^|\]+ \\| agree \\|$" $text]} { lappend out "$c function row" }
+        foreach fam {hd hdll} {
+            if {![regexp -line "^\\| $c \\| $fam \\| \\d+ \\| \\d+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\|$" $text]} { lappend out "$c $fam grid row" }
+        }
+    }
+    foreach fam {hd hdll} {
+        foreach gate {reduced_vs_full sta_wire_vs_spice} {
+            if {![regexp "$gate, $fam \\(all cells\\): \\|relative error\\| histogram" $text]} { lappend out "$gate $fam histogram" }
+        }
+    }
+    if {![regexp {Run: \d+ arcs, \d+ ngspice decks \(\d+ found done in the run folder\), \d+ s ngspice CPU} $text]} { lappend out counts }
     set out
 } -result {}
 

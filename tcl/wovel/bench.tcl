@@ -880,15 +880,16 @@ proc ::wovel::bench::run_stages {jobs args} {
         lappend todo [expr {$i - 1}]
         lappend cmds [list {*}[TimedCommand] [dict get $opt -ngspice] -b $deck]
     }
-    set prog {}
+    variable progress_state [dict create t0 [clock milliseconds] total [llength $jobs] cached [dict size $cached] \
+        every [expr {max(1, [llength $cmds] / 20)}] print [dict get $opt -progress] \
+        logs [lmap k $todo {string cat [file rootname [lindex $decks $k]] .log}]]
     if {[dict get $opt -progress]} {
-        variable progress_state [dict create t0 [clock milliseconds] total [llength $jobs] cached [dict size $cached] every [expr {max(1, [llength $cmds] / 20)}]]
         puts "bench: [llength $jobs] decks, [dict size $cached] found done in $dir, [llength $cmds] to run on $nw worker(s)"
         flush stdout
-        set prog ::wovel::bench::Progress
     }
+    # Each log is written as its run ends: a run stopped half-way keeps what it finished.
     set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs \
-                  -env [list ::wovel::bench::WorkerEnv $wdirs] -progress $prog]
+                  -env [list ::wovel::bench::WorkerEnv $wdirs] -progress ::wovel::bench::Progress]
     set ran [dict create]
     foreach k $todo run $runs { dict set ran $k $run }
     set results {}
@@ -898,9 +899,6 @@ proc ::wovel::bench::run_stages {jobs args} {
         incr k
         if {[dict exists $cached $k]} { lappend results [dict get $cached $k]; continue }
         set run [dict get $ran $k]
-        set ch [open [file rootname $deck].log w]
-        puts -nonewline $ch [dict get $run output]
-        close $ch
         if {[catch {read_results $job $deck [dict get $run output] [dict get $run rc]} r]} {
             lappend errs $r
         } else {
@@ -948,10 +946,15 @@ proc ::wovel::bench::CpuSeconds {output} {
     return 0.0
 }
 
-# One progress line about every 5 % of the runs: decks done, elapsed wall time, CPU so far.
+# After each run: its log written beside its deck; with -progress, one line about every 5 % of
+# the runs: decks done, elapsed wall time, CPU so far.
 proc ::wovel::bench::Progress {done total res} {
     variable progress_state
+    set ch [open [lindex [dict get $progress_state logs] [dict get $res index]] w]
+    puts -nonewline $ch [dict get $res output]
+    close $ch
     dict incr progress_state cpu_ms [expr {int(1000 * [CpuSeconds [dict get $res output]])}]
+    if {![dict get $progress_state print]} return
     if {$done % [dict get $progress_state every] && $done != $total} return
     set el [expr {([clock milliseconds] - [dict get $progress_state t0]) / 1000.0}]
     puts [format "bench: %d/%d runs done (%d decks found done), %.0f s wall, %.0f s CPU" $done $total \

@@ -33,6 +33,7 @@ proc ::wovel::pool::default_workers {} {
 #   -env SCRIPT    optional command prefix called as {*}SCRIPT K: returns a dict of environment
 #                  variables set for worker K's children (e.g. HOME)
 #   -progress CMD  optional command prefix called as {*}CMD DONE TOTAL RESULT after each command
+#                  (RESULT as below, with `index`: the command's position in CMDLISTS)
 # Children read /dev/null. Returns, in the order of CMDLISTS, one dict per command:
 # {rc EXITCODE output TEXT worker K ms WALL_MS}, stdout and stderr merged. rc is -1 when the
 # command could not be started (output holds the reason), -2 when a signal killed the child.
@@ -125,7 +126,7 @@ proc ::wovel::pool::Readable {id k i ch} {
         }
     }
     set S(res,$i) [dict create rc $rc output $S(buf,$i) worker $k \
-                       ms [expr {[clock milliseconds] - $S(t0,$i)}]]
+                       ms [expr {[clock milliseconds] - $S(t0,$i)}] index $i]
     unset S(buf,$i) S(t0,$i)
     incr S(active) -1
     incr S(finished)
