@@ -3,7 +3,7 @@
 # Workers for ngspice/sta pools: nproc/2 unless WORKERS is given.
 WORKERS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 0 ? n / 2 : 1 )))
 export WOVEL_WORKERS := $(WORKERS)
-APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make time
+APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev
 
 .PHONY: all setup ext demo check signoff bench clean cases
 all: ext

@@ -5,9 +5,9 @@ CXX      ?= g++
 CXXFLAGS ?= -O2
 CXXFLAGS += -std=c++17 -fPIC -Wall -Wextra -DUSE_TCL_STUBS \
             -I/usr/include/tcl8.6 -isystem /usr/include/eigen3
-LDLIBS   = -ltclstub8.6
+LDLIBS   = -ltclstub8.6 -lz
 
-OBJS = kernels.o reduce.o rlc.o reader_util.o spice_reader.o spef_reader.o treewalk.o glue.o
+OBJS = kernels.o reduce.o rlc.o reader_util.o spice_reader.o spef_reader.o liberty_reader.o treewalk.o glue.o
 LIB  = libwovelkern.so
 
 all: $(LIB)
@@ -15,7 +15,7 @@ all: $(LIB)
 $(LIB): $(OBJS)
 	$(CXX) -shared -o $@ $(OBJS) $(LDLIBS)
 
-HDRS = rlc.hpp kernels.hpp kernel_util.hpp net.hpp reader_util.hpp wovel_eigen.hpp
+HDRS = liberty_reader.hpp rlc.hpp kernels.hpp kernel_util.hpp net.hpp reader_util.hpp wovel_eigen.hpp
 $(OBJS): $(HDRS)
 
 %.o: %.cpp

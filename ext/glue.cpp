@@ -1,6 +1,7 @@
 // Tcl glue for wovelkern: converts Tcl_Obj <-> Network / Eigen, registers the
 // ::wovelkern:: commands.  The only translation unit that includes tcl.h.
 #include "kernels.hpp"
+#include "liberty_reader.hpp"
 #include "net.hpp"
 #include "rlc.hpp"
 
@@ -711,6 +712,53 @@ int QuietPortsCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[
     });
 }
 
+// read_liberty PATH ?-cells NAMES? ?-header 0|1?: the library group as nested dicts
+// {type T args {..} line N attributes {{NAME simple|complex {VALUES} LINE} ..} groups {GROUP ..}}.
+Tcl_Obj* libertyGroupObj(const wovel::LibertyGroup& g) {
+    Tcl_Obj* d = Tcl_NewDictObj();
+    put(d, "type", Tcl_NewStringObj(g.type.c_str(), static_cast<Tcl_Size>(g.type.size())));
+    Tcl_Obj* args = Tcl_NewListObj(0, nullptr);
+    for (const std::string& a : g.args)
+        Tcl_ListObjAppendElement(nullptr, args, Tcl_NewStringObj(a.c_str(), static_cast<Tcl_Size>(a.size())));
+    put(d, "args", args);
+    putInt(d, "line", g.line);
+    Tcl_Obj* attrs = Tcl_NewListObj(0, nullptr);
+    for (const wovel::LibertyAttribute& a : g.attributes) {
+        Tcl_Obj* values = Tcl_NewListObj(0, nullptr);
+        for (const std::string& v : a.values)
+            Tcl_ListObjAppendElement(nullptr, values, Tcl_NewStringObj(v.c_str(), static_cast<Tcl_Size>(v.size())));
+        Tcl_Obj* item[4] = {Tcl_NewStringObj(a.name.c_str(), static_cast<Tcl_Size>(a.name.size())),
+                            Tcl_NewStringObj(a.complex ? "complex" : "simple", -1), values,
+                            Tcl_NewIntObj(a.line)};
+        Tcl_ListObjAppendElement(nullptr, attrs, Tcl_NewListObj(4, item));
+    }
+    put(d, "attributes", attrs);
+    Tcl_Obj* groups = Tcl_NewListObj(0, nullptr);
+    for (const wovel::LibertyGroup& sub : g.groups) Tcl_ListObjAppendElement(nullptr, groups, libertyGroupObj(sub));
+    put(d, "groups", groups);
+    return d;
+}
+
+int ReadLibertyCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+    static const char* usage = "::wovelkern::read_liberty PATH ?-cells NAMES? ?-header 0|1?";
+    return guarded(interp, "read_liberty", [&]() {
+        requireArgs(objc, 1, 5, usage);
+        wovel::LibertyReadOptions opt;
+        parseOptions(interp, 2, objc, objv, usage, [&](const std::string& name, Tcl_Obj* value) {
+            if (name == "-cells") {
+                opt.allCells = false;
+                for (Tcl_Obj* c : listElements(interp, value, "-cells")) opt.cells.insert(Tcl_GetString(c));
+            } else if (name == "-header") {
+                opt.headerOnly = toInt(interp, value, name) != 0;
+            } else {
+                return false;
+            }
+            return true;
+        });
+        return libertyGroupObj(wovel::readLiberty(Tcl_GetString(objv[1]), opt));
+    });
+}
+
 int SelftestCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage = "::wovelkern::selftest eigen_size|std_exception";
     return guarded(interp, "selftest", [&]() -> Tcl_Obj* {
@@ -749,6 +797,7 @@ extern "C" int Wovelkern_Init(Tcl_Interp* interp) {
     Tcl_CreateObjCommand(interp, "::wovelkern::tree_moments", TreeMomentsCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::parse_number", ParseNumberCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::spef_nets", SpefNetsCmd, nullptr, nullptr);
+    Tcl_CreateObjCommand(interp, "::wovelkern::read_liberty", ReadLibertyCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::port_admittance", PortAdmittanceCmd, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::wovelkern::quiet_ports", QuietPortsCmd, nullptr, nullptr);
     return Tcl_PkgProvide(interp, "wovelkern", "0.1");
