@@ -14,12 +14,19 @@ namespace eval ::wovel::config {
         hd   [dict create prefix sky130_fd_sc_hd__ \
                   liberty sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v44.lib \
                   netlist sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
-                  netlist_kind spice] \
+                  netlist_kind spice \
+                  lef sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef] \
         hdll [dict create prefix sky130_fd_sc_hdll__ \
                   liberty sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz \
                   netlist sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl \
-                  netlist_kind cdl]]
+                  netlist_kind cdl \
+                  lef sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef]]
     variable families {hd hdll}
+
+    # Driver cells of the stage benches (in both families) and the cells a written library also
+    # needs so that Yosys/ABC can map logic (2-input NAND and NOR); the pair check's default set.
+    variable drivers {inv_2 buf_8 nand3_1 o21ai_1 xor2_1 mux2_1 clkbuf_4}
+    variable mapping_cells {nand2_1 nor2_1}
 
     # Device corner -> interconnect corner (tech LEF for R and C per layer, OpenRCX rules).
     variable rc_pair [dict create \

@@ -1,5 +1,6 @@
-# Tech LEF reader: per-layer wire R and C of the interconnect corner, taken from the file the
-# corner's RC pair names so that no process number is ever typed into the product.
+# LEF reader: per-layer wire R and C of the interconnect corner, taken from the tech LEF the
+# corner's RC pair names so that no process number is ever typed into the product; and the
+# cells' MACROs (size, pins, DIRECTION, USE) of a cell LEF for the pair check. One tokenizer.
 namespace eval ::wovel::techlef {}
 
 proc ::wovel::techlef::Error {path line msg} {
@@ -8,9 +9,9 @@ proc ::wovel::techlef::Error {path line msg} {
 
 # Token list {text line ...}. Quoted strings stay one token because LEF58 properties carry ';'
 # inside quotes ("TYPE NWELL ;"), and ';' is split off a word because some writers glue it on.
-proc ::wovel::techlef::Tokens {path} {
+proc ::wovel::techlef::Tokens {path {what "tech LEF"}} {
     if {[catch {open $path r} f]} {
-        return -code error -errorcode {WOVEL TECHLEF} "$path: cannot read tech LEF: $f"
+        return -code error -errorcode {WOVEL TECHLEF} "$path: cannot read $what: $f"
     }
     try {
         set text [read $f]
@@ -227,4 +228,138 @@ proc ::wovel::techlef::read_cuts {path} {
         incr k
     }
     return $out
+}
+
+# MACROs CELLS (full names) of the cell LEF PATH: dict name -> {line N class C size {W H}
+# pins {PIN {direction D use U line L} ...}}, DIRECTION and USE lower-case ("output tristate"
+# stays two words), a PIN without them gets "". PORT and OBS geometry is skipped; a macro not
+# asked for is skipped whole. A macro the file lacks is not in the result.
+proc ::wovel::techlef::read_macros {path cells} {
+    set tokens [Tokens $path "cell LEF"]
+    set n [llength $tokens]
+    set out [dict create]
+    set i 0
+    while {$i < $n} {
+        set tok [lindex $tokens $i]
+        set line [lindex $tokens $i+1]
+        switch -- $tok {
+            MACRO {
+                set name [lindex $tokens $i+2]
+                if {$name eq "" || $name eq ";"} { Error $path $line "MACRO without a name" }
+                if {$name in $cells} {
+                    lassign [MacroBody $path $tokens [expr {$i + 4}] $name $line] macro i
+                    dict set out $name $macro
+                } else {
+                    set i [SkipBlock $path $tokens [expr {$i + 4}] $name $line "MACRO $name"]
+                }
+            }
+            LAYER - SITE - VIA - VIARULE - NONDEFAULTRULE - ARRAY {
+                set i [SkipBlock $path $tokens [expr {$i + 4}] [lindex $tokens $i+2] $line "$tok [lindex $tokens $i+2]"]
+            }
+            UNITS - PROPERTYDEFINITIONS - SPACING - NOISETABLE - CORRECTIONTABLE - IRDROP - DIELECTRIC {
+                set i [SkipBlock $path $tokens [expr {$i + 2}] $tok $line $tok]
+            }
+            END { break }
+            default {
+                while {$i < $n && [lindex $tokens $i] ne ";"} { incr i 2 }
+                if {$i >= $n} { Error $path $line "statement '$tok' has no ';'" }
+                incr i 2
+            }
+        }
+    }
+    return $out
+}
+
+# Skips PORT ... END or OBS ... END (their statements hold no END); returns the index after END.
+proc ::wovel::techlef::SkipGeometry {path tokens i what startline} {
+    set n [llength $tokens]
+    for {} {$i < $n} {incr i 2} {
+        if {[lindex $tokens $i] eq "END"} { return [expr {$i + 2}] }
+    }
+    Error $path $startline "$what has no END"
+}
+
+# One statement from i up to its ';': {words nextindex}.
+proc ::wovel::techlef::Statement {path tokens i context} {
+    set n [llength $tokens]
+    set line [lindex $tokens $i+1]
+    set words {}
+    while {$i < $n && [lindex $tokens $i] ne ";"} {
+        if {[lindex $tokens $i] eq "END" && [llength $words]} {
+            Error $path $line "statement '$words' in $context has no ';'"
+        }
+        lappend words [lindex $tokens $i]
+        incr i 2
+    }
+    if {$i >= $n} { Error $path $line "statement '$words' in $context runs to the end of the file" }
+    return [list $words [expr {$i + 2}]]
+}
+
+proc ::wovel::techlef::MacroBody {path tokens i name startline} {
+    set n [llength $tokens]
+    set macro [dict create line $startline class "" size {} pins [dict create]]
+    while {$i < $n} {
+        set tok [lindex $tokens $i]
+        set line [lindex $tokens $i+1]
+        switch -- $tok {
+            END {
+                set end [lindex $tokens $i+2]
+                if {$end ne $name} { Error $path $line "MACRO $name closed by 'END $end'" }
+                return [list $macro [expr {$i + 4}]]
+            }
+            PIN {
+                set pin [lindex $tokens $i+2]
+                if {$pin eq "" || $pin eq ";"} { Error $path $line "PIN without a name in MACRO $name" }
+                if {[dict exists $macro pins $pin]} {
+                    Error $path $line "PIN $pin of MACRO $name defined twice (first at line [dict get $macro pins $pin line])"
+                }
+                lassign [PinBody $path $tokens [expr {$i + 4}] $name $pin $line] p i
+                dict set macro pins $pin $p
+            }
+            OBS {
+                set i [SkipGeometry $path $tokens [expr {$i + 2}] "OBS of MACRO $name" $line]
+            }
+            default {
+                lassign [Statement $path $tokens $i "MACRO $name"] words i
+                switch -- [lindex $words 0] {
+                    CLASS { dict set macro class [lrange $words 1 end] }
+                    SIZE {
+                        if {[llength $words] != 4 || [lindex $words 2] ne "BY"} {
+                            Error $path $line "MACRO $name: SIZE must read 'SIZE W BY H'"
+                        }
+                        dict set macro size [list [Number $path $line [lindex $words 1] "MACRO $name SIZE"] \
+                            [Number $path $line [lindex $words 3] "MACRO $name SIZE"]]
+                    }
+                }
+            }
+        }
+    }
+    Error $path $startline "MACRO $name has no 'END $name'"
+}
+
+proc ::wovel::techlef::PinBody {path tokens i macro pin startline} {
+    set n [llength $tokens]
+    set p [dict create direction "" use "" line $startline]
+    while {$i < $n} {
+        set tok [lindex $tokens $i]
+        set line [lindex $tokens $i+1]
+        switch -- $tok {
+            END {
+                set end [lindex $tokens $i+2]
+                if {$end ne $pin} { Error $path $line "PIN $pin of MACRO $macro closed by 'END $end'" }
+                return [list $p [expr {$i + 4}]]
+            }
+            PORT {
+                set i [SkipGeometry $path $tokens [expr {$i + 2}] "PORT of PIN $pin in MACRO $macro" $line]
+            }
+            default {
+                lassign [Statement $path $tokens $i "PIN $pin of MACRO $macro"] words i
+                switch -- [lindex $words 0] {
+                    DIRECTION { dict set p direction [string tolower [lrange $words 1 end]] }
+                    USE { dict set p use [string tolower [lindex $words 1]] }
+                }
+            }
+        }
+    }
+    Error $path $startline "PIN $pin of MACRO $macro has no 'END $pin'"
 }
