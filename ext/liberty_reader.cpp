@@ -137,8 +137,10 @@ public:
             inputError(file_, line_, "no library group: the file holds no Liberty statement");
         }
         const int line = line_;
+        const char* start = p_;
         std::string word;
         if (!readWord(word) || word != "library") {
+            p_ = start;
             if (!complete_ && p_ == e_) throw NeedMore{};
             inputError(file_, line, "expected 'library (NAME) {', found '" + shown() + "'");
         }

@@ -70,6 +70,13 @@ test spec-header-negative {the header comparison sees a changed derate} -constra
     diffs [dict get $spec header hdll] $h
 } -result {{slew_derate_from_library: spec '0.75' product '1.0'}}
 
+# Fails when the product's driver or mapping cells drift from the spec's lists (the pair check's
+# default set and the benches' drivers).
+test spec-cells {driver cells and mapping cells} -constraints spec -body {
+    list [expr {$::wovel::config::drivers eq [dict get $spec drivers]}] \
+        [expr {$::wovel::config::mapping_cells eq [dict get $spec mapping_cells]}]
+} -result {1 1}
+
 test spec-sdc-values {the product's SDC values} -constraints spec -body {
     diffs [dict get $spec sdc] $::wovel::config::sdc
 } -result {}

@@ -1,0 +1,5 @@
+library (a) {
+    cell (x) {
+        index_1 ("1", ) ;
+    }
+}

@@ -1,0 +1,4 @@
+library (a) {
+    cell (x) { area : 1 ; }
+}
+}

@@ -1,0 +1,3 @@
+cell (x) {
+    area : 1 ;
+}

@@ -1,0 +1,7 @@
+library (a) {
+    cell (x) {
+        pin (A) {
+            capacitance : 0.0x1 ;
+        }
+    }
+}

@@ -1,0 +1,5 @@
+library (a) {
+    cell (x) {
+        pin (A) direction : input ;
+    }
+}

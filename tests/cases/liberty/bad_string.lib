@@ -1,0 +1,7 @@
+library (a) {
+    cell (x) {
+        pin (A) {
+            function : "A&B ;
+        }
+    }
+}
