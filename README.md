@@ -14,7 +14,7 @@ back as a SPICE `.subckt` that drops in for the original.
     make check    # every test; ends with "N passed, N failed"
     make bench    # the performance bench (CI runs it after make check)
 
-All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time`
+All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev`
 when missing (as root, or through sudo) and checks that `ngspice` (45) and `sta` (OpenSTA) are on
 PATH, as on the project's machines. `$PDK_ROOT` must hold `sky130A` and `sky130_fd_sc_hdll`;
 tests that need a kit they cannot find say `nokit: <reason>`. Runs of ngspice and sta use
@@ -22,7 +22,7 @@ tests that need a kit they cannot find say `nokit: <reason>`. Runs of ngspice an
 same packages, runs `make check` and `make bench` with an empty HOME and prints UNMET.md.
 
 Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib
-2.0); nothing was substituted.
+2.0, zlib 1.3.1 for the hdll Liberty's gzip); nothing was substituted.
 
 ## `wovel reduce`
 
@@ -194,13 +194,47 @@ min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error
 makes 156 ngspice stage runs and 48 sta runs: 2.7-3 min with 4 workers, 10.3 min with one
 (a 2-core CI machine); most of it is the six 1496-node mesh_long full runs.
 
+## Cells and the pair check (`bin/wovel cells`; tests/cells.test)
+
+    bin/wovel cells ?-lib hd|hdll? ?-cells LIST? ?-json FILE?
+
+For each cell (default: config.tcl's `drivers` inv_2 buf_8 nand3_1 o21ai_1 xor2_1 mux2_1
+clkbuf_4 and `mapping_cells` nand2_1 nor2_1, the spec's lists) and each library (default both):
+found in the corner Liberty, the transistor netlist (`::wovel::bench::cell_subckt`), the cell
+LEF (`library` key `lef` in config.tcl)? Pin directions come from the netlist's structure (on
+gates only: input; a non-supply pin on a drain or source: output; on a bulk terminal or named
+VPWR/VGND/VPB/VNB: power when it touches only pfets, ground when only nfets) and from the LEF
+(USE POWER/GROUND, else DIRECTION); the Liberty's pins (pg_pin types, pin directions) are
+checked against both. hdll's CDL `*.PININFO` is cross-checked on signal pins; it marks every
+supply `I`, which is printed as a note, not a failure. A cell that one library has (in any
+view) and the other lacks is a "missing pair". Prints a table (direction per pin, `A:in`, or
+`A:in/out/in` for netlist/LEF/Liberty when they differ), then `MISMATCH`, `MISSING` and `note`
+lines; `-json` writes the same as JSON (atomically). Exit 1 on any missing view, pin or pair or
+any direction mismatch; an unknown library (`-lib nokit`) is an error naming hd and hdll. The
+nine cells pass in both libraries (2.2 s, most of it the two LEF files).
+
+Tcl API (`::wovel::liberty`, `::wovel::techlef`, `::wovel::cells`):
+- `liberty::read_header PATH`: the header dict as before (now through the C++ reader,
+  stopping at the first cell: 3-4 ms per library).
+- `liberty::read_cells PATH CELLS` (full names) and `liberty::family_cells FAMILY CELLS` (short
+  or full names, cached per process): full name -> `area`, `pg_pins {NAME {pg_type T
+  voltage_name V}}`, `pins {NAME {direction D ?function F? ?capacitance? ?rise_capacitance?
+  ?fall_capacitance? ?max_capacitance? timing {ARC ...}}}`, each ARC `related_pin timing_sense
+  timing_type ?when? tables {cell_rise {template T index_1 {..} index_2 {..} values {{row}
+  ..}} cell_fall .. rise_transition .. fall_transition ..}` (every table group of the arc;
+  numbers are doubles). A cell the library lacks is absent from the dict.
+- `techlef::read_macros PATH CELLS`: full name -> `line class size {W H} pins {NAME {direction
+  D use U line L}}` (the tech-LEF tokenizer; PORT/OBS geometry skipped).
+- `cells::pair_check ?-lib L? ?-cells LIST? ?-liberty {FAMILY PATH}?` (the last for planted
+  faults), `cells::report_text`, `cells::report_json`, `cells::netlist_pins FAMILY CELL`.
+
 ## Layout
 
 - `tcl/wovel/`: the command layer (net handles, reduce/report/writer, gates, benches including
   `perfbench.tcl`, OpenSTA driver, net generator, config). `config.tcl` holds the product's own
   values.
 - `ext/`: the `wovelkern` C++ extension on Eigen: one reader per format (`spice_reader.cpp`,
-  `spef_reader.cpp`, sharing `reader_util.cpp`), the net held in compact arrays behind a handle
+  `spef_reader.cpp`, sharing `reader_util.cpp`; `liberty_reader.cpp` for .lib and .lib.gz), the net held in compact arrays behind a handle
   (`net.hpp`), the O(n) tree walk (`treewalk.cpp`), reduction and moments (`reduce.cpp`), MNA
   checks and passivity (`kernels.cpp`), RLC MNA, SCT and PRIMA on RLC nets (`rlc.cpp`); none
   includes tcl.h. `glue.cpp` converts Tcl_Obj <->
@@ -211,7 +245,9 @@ makes 156 ngspice stage runs and 48 sta runs: 2.7-3 min with 4 workers, 10.3 min
   (`tree`, `line`, `ladder`, `mesh`, `mesh_long`, `coupled2`, `coupled3`, `rlc_tree`, each as
   `.sp` and `.spef`, generated from the corner's tech LEF and OpenRCX rules by
   `tclsh tests/cases/generate.tcl tests/cases` or `make cases`; see "Test nets" below;
-  `bad/` the malformed and awkward inputs with their expectations in `bad/cases.tcl`),
+  `bad/` the malformed and awkward inputs with their expectations in `bad/cases.tcl`;
+  `liberty/` hand-written Liberty fixtures: the generic syntax, a flipped pin direction, syntax
+  errors, checked by tests/cells.test),
   `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere.
 - Test-only hooks: `reduce_net -fault_max_blocks N`, `-fault_swap_ports {a b}` and
   `-fault_no_augment 1` (SCT without E·V_i and the null fix) for the planted faults; the command

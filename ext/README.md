@@ -7,6 +7,7 @@ against `tclstub8.6`, never `-march=native`); `make -C ext clean`. Tests:
 Layers (namespace `wovel`, no tcl.h outside `glue.cpp`):
 - `net.hpp`: the net model (`Net`: a `Network` of element arrays, node names and first lines,
   pin kinds and directions, the driver, warnings) and the readers' interface.
+- `liberty_reader.cpp`: the Liberty reader (below).
 - `spice_reader.cpp`, `spef_reader.cpp`: one reader per format, one pass over the file held in
   memory; `reader_util.cpp`: FILE:LINE errors, number rules, the node registry (open
   addressing over the names; SPEF internal nodes `net:N` are indexed by N), the floating check,
@@ -28,6 +29,33 @@ Layers (namespace `wovel`, no tcl.h outside `glue.cpp`):
   admittance and the dense MNA check.
 - `glue.cpp`: Tcl_Obj <-> C++, net handles, command registration; every exception becomes a
   Tcl error with `-errorcode {WOVELKERN <ID>}` (an Eigen assertion included: `wovel_eigen.hpp`).
+
+## Liberty reader (`liberty_reader.cpp`, `liberty_reader.hpp`)
+Generic Liberty: groups `name (args) { ... }` (the `{` may be on the next line), simple
+attributes `name : value ;`, complex attributes `name (a, b, ...) ;` (values separated by
+commas), `;` optional before a newline or `}`, `/* */` comments, backslash-newline
+continuations (outside and inside quoted strings), quoted strings over lines (`\"` a quote).
+One recursive-descent pass over the text in memory; quotes are stripped, values stay strings
+(the Tcl layer makes numbers). A gzip file (by its magic bytes, not its name) is decompressed by
+zlib (`-lz`, package zlib1g-dev) while read: measured on the hdll library (3.1 MB gz, 16.8 MB of
+text) zlib's gzread took 70-78 ms and Tcl's `zlib push gunzip` 63-77 ms, a tie; C++ keeps one
+code path and lets the header-only mode stop decompressing early.
+- Selected cells (`-cells`): the library's other cell groups are skipped by brace matching
+  (strings and comments respected, a table lookup for the next special character). The nine
+  pair-check cells: hd 25-35 ms (12.8 MB .lib), hdll 70-100 ms (mostly gunzip); every cell:
+  150-300 ms.
+- Header only (`-header 1`): the file is read in 1 MB blocks until a line starts with `cell (`,
+  parsed up to the library's first cell group; if the guess was wrong (the text was inside a
+  comment or string) the whole file is read and parsed again. 0-4 ms.
+- Errors `FILE:LINE: message` (id INPUT): comment or string never closed (at its opening line),
+  end of file inside a group (naming the group and its opening line; also inside a skipped
+  cell), two values or junk where `;` belongs, an attribute without a value, a name followed by
+  neither `:` nor `(`, an empty value around a comma, text after the library group, no
+  `library` group. A gzip stream that is corrupt: `FILE: gzip data is corrupt: ...`.
+
+`read_liberty PATH ?-cells NAMES? ?-header 0|1?` returns the library group as a dict `type args
+line attributes groups`: `attributes` a list of `{NAME simple|complex {VALUES} LINE}` in file
+order, `groups` a list of such group dicts (cells not asked for are left out).
 
 ## Net arguments
 A net is either a handle from `read_spice`/`read_spef` (`wovelnet<N>`) or, for the kernel
@@ -73,6 +101,7 @@ Every error is `FILE:LINE: message` (id INPUT unless said) and the net is not ma
 | `read_spice PATH ?-net NAME? ?-driver PIN? ?-allow_negative 0\|1?` | a net handle; errors `FILE:LINE: ...` (ids INPUT, FLOATING, DRIVER, UNIT). |
 | `read_spef PATH ?-net NAME? ?-driver PIN?` | a net handle, as above. |
 | `spef_nets PATH` | the names of every *D_NET, in file order. |
+| `read_liberty PATH ?-cells NAMES? ?-header 0\|1?` | the library group (see "Liberty reader"); without `-cells` every cell. |
 | `net_info NET` | dict `name file format line pins driver pin_directions pin_kinds pin_lines nnodes nres ncap nind nmut nvccs total_r total_c total_l warnings` (each warning `{line kind message}`; `total_l` in henries). |
 | `net_elements NET` | `{R\|C\|L nodeA nodeB value line}` per element (ohms, farads, henries; R, then C, then L, each in file order), then `{K idxA idxB k line}` (idx: 0-based among the L entries), then `{G outP outN ctlP ctlN siemens line}`; ground `0` (small nets). |
 | `net_delete NET` | frees the handle. |
