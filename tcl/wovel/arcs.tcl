@@ -643,98 +643,10 @@ proc ::wovel::arcs::arcs {family cell args} {
 # --------------------------------------------------------------------------------------------
 # The shipped Liberty (read only to compare)
 
-# Shipped cells of FAMILY: dict full name -> {pins {NAME {direction D function F timing {..}}}}.
-# >>> The one call site of the Liberty cell reader (branch `cells`). Until
-# >>> ::wovel::liberty::family_cells is on main, LibertyCellsPrivate stands in for it; delete it
-# >>> and this fallback when the reader lands.
+# Shipped cells of FAMILY: dict full name -> {pins {NAME {direction D function F timing {..}}}},
+# from the Liberty cell reader.
 proc ::wovel::arcs::ShippedCells {family names} {
-    if {[llength [info commands ::wovel::liberty::family_cells]]} {
-        return [::wovel::liberty::family_cells $family $names]
-    }
-    return [LibertyCellsPrivate $family $names]
-}
-
-# TEMPORARY stand-in for ::wovel::liberty::family_cells (see ShippedCells): the same dict shape
-# for the attributes this file needs (pin direction and function; per timing group related_pin,
-# timing_sense, timing_type, when when present). Tables are not read.
-proc ::wovel::arcs::LibertyCellsPrivate {family names} {
-    set path [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]]
-    set ch [open $path rb]
-    if {[string match *.gz $path]} { zlib push gunzip $ch }
-    fconfigure $ch -translation auto -encoding iso8859-1
-    set text [read $ch]
-    close $ch
-    set res [dict create]
-    foreach name $names {
-        if {![regexp -indices "\\n\\s*cell\\s*\\(\\s*\"?[list $name]\"?\\s*\\)\\s*\\\{" \n$text m]} continue
-        set body [GroupBody $text [expr {[lindex $m 1] - 1}]]
-        regsub -all {/\*.*?\*/} $body { } body
-        regsub -all {\\\s*\n} $body { } body
-        set pins [dict create]
-        foreach g [Groups $body] {
-            lassign $g type arg gb
-            if {$type ne "pin"} continue
-            set pd [dict create]
-            foreach a {direction function} {
-                if {[regexp "(?:^|\[;\\s\])$a\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" [TopLevel $gb] -> v]} {
-                    dict set pd $a [string trim $v]
-                }
-            }
-            set timing {}
-            foreach t [Groups $gb] {
-                lassign $t ttype targ tb
-                if {$ttype ne "timing"} continue
-                set top [TopLevel $tb]
-                set td [dict create]
-                foreach a {related_pin timing_sense timing_type when} {
-                    if {[regexp "(?:^|\[;\\s\])$a\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" $top -> v]} {
-                        dict set td $a [string trim $v]
-                    }
-                }
-                lappend timing $td
-            }
-            dict set pd timing $timing
-            dict set pins [string trim $arg "\" "] $pd
-        }
-        dict set res $name [dict create pins $pins]
-    }
-    return $res
-}
-
-# Body of the group whose opening brace is at index I of TEXT (without the braces).
-proc ::wovel::arcs::GroupBody {text i} {
-    set depth 0
-    set n [string length $text]
-    for {set k $i} {$k < $n} {incr k} {
-        switch -- [string index $text $k] {
-            "\{" { incr depth }
-            "\}" { if {[incr depth -1] == 0} { return [string range $text $i+1 $k-1] } }
-        }
-    }
-    return -code error "unbalanced braces in Liberty group"
-}
-# Direct subgroups of BODY: {type arg body}.
-proc ::wovel::arcs::Groups {body} {
-    set out {}
-    set pos 0
-    while {[regexp -start $pos -indices {(\w+)\s*\(([^)]*)\)\s*\{} $body m t a]} {
-        set open [lindex $m 1]
-        set gb [GroupBody $body $open]
-        lappend out [list [string range $body {*}$t] [string range $body {*}$a] $gb]
-        set pos [expr {$open + [string length $gb] + 2}]
-    }
-    return $out
-}
-# BODY with its subgroups removed: its own attributes only.
-proc ::wovel::arcs::TopLevel {body} {
-    set out ""
-    set depth 0
-    foreach c [split $body ""] {
-        if {$c eq "\{"} { incr depth; continue }
-        if {$c eq "\}"} { incr depth -1; append out ";"; continue }
-        if {$depth == 0} { append out $c }
-    }
-    return $out
+    return [::wovel::liberty::family_cells $family $names]
 }
 
 # Shipped view of CELL in FAMILY: {cell NAME family F output PIN function F timing {..}}:
