@@ -243,6 +243,7 @@ test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid 
     set f [open $drivers_report]; set text [read $f]; close $f
     set out {}
     foreach c [::wovel::signoff::grid_cells] {
+        if {![regexp -line "^\\| $c \\| liberty / netlist / lef \\| liberty / netlist / lef \\| \[^|\]+ \\| pair complete, directions agree \\|$" $text]} { lappend out "$c pair row" }
         if {![regexp -line "^\\| $c \\| `\[^`\]+` \\| \[^|\]+ \\| agree \\|$" $text]} { lappend out "$c function row" }
         foreach fam {hd hdll} {
             if {![regexp -line "^\\| $c \\| $fam \\| \\d+ \\| \\d+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\|$" $text]} { lappend out "$c $fam grid row" }

@@ -839,7 +839,37 @@ proc ::wovel::signoff::drivers_text {res rundir} {
     return $out
 }
 
-# The pair check's section of drivers.md.
+# The pair check's section of drivers.md: each grid cell in the three views of both libraries,
+# its signal pins with their direction where netlist, LEF and Liberty agree.
 proc ::wovel::signoff::pair_text {} {
-    return ""
+    set res [::wovel::cells::pair_check -cells [grid_cells]]
+    set out "## Pair check (`bin/wovel cells`)\n\n"
+    append out "Found in the Liberty / transistor netlist / cell LEF of each library; pin directions from the\n"
+    append out "netlist's structure and the LEF, the Liberty checked against them (supplies: VPWR VPB power, VGND VNB ground).\n\n"
+    append out "| cell | hd | hdll | signal pins | result |\n|---|---|---|---|---|\n"
+    set rows [dict create]
+    foreach r [dict get $res rows] { dict set rows [dict get $r cell] [dict get $r lib] $r }
+    foreach c [grid_cells] {
+        set line [list $c]
+        set probs {}
+        set pins {}
+        foreach lib {hd hdll} {
+            if {![dict exists $rows $c $lib]} { lappend line "not checked"; continue }
+            set r [dict get $rows $c $lib]
+            lappend line [join [lmap v {liberty netlist lef} {expr {[dict get $r $v] ? $v : "no $v"}}] " / "]
+            lappend probs {*}[dict get $r problems]
+            if {$lib eq "hd"} {
+                dict for {p d} [dict get $r pins] {
+                    set roles [lsort -unique [lmap k {netlist lef liberty} {expr {[dict exists $d $k] ? [dict get $d $k] : "missing"}}]]
+                    if {[lindex $roles 0] in {power ground}} continue
+                    lappend pins "$p [join $roles /]"
+                }
+            }
+        }
+        lappend line [join $pins {, }] [expr {[llength $probs] ? "MISMATCH: [join $probs {; }]" : "pair complete, directions agree"}]
+        append out "| [join $line { | }] |\n"
+    }
+    foreach p [dict get $res pairs] { append out "\n- $p" }
+    append out "\nA real hd cell that hdll lacks is reported by name (tests/cells.test: sky130_fd_sc_hd__a2111o_1, missing in all three hdll views).\n"
+    return $out
 }
