@@ -345,9 +345,9 @@ test sta-0.5 {stage netlist of a multi-input driver: arc pin on `in`, side input
 } -result {1 2}
 
 test sta-0.6 {SPEF copy: driver pin Y renamed to the cell's X in *CONN, *CAP and *RES, *D updated, sinks untouched} -body {
-    # Guards spef_driver_copy: fails if any driver token *2:Y survives (sta would time 0 ps wires
-    # with no warning), a sink pin changes, *D still names inv_2, or a SPEF that needs no change is
-    # copied anyway.
+    # Guards spef_driver_copy: fails if any driver token *2:Y survives (sta warns "pin drv:Y not
+    # found" and times 0 ps wires), a sink pin changes, *D still names inv_2, or a SPEF that needs
+    # no change is copied anyway.
     set src [file join $work d.spef]
     set f [open $tree]; set txt [read $f]; close $f
     regsub -line {^(\*I \*2:Y O)$} $txt {\1 *D sky130_fd_sc_hd__inv_2} txt

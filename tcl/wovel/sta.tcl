@@ -261,10 +261,11 @@ proc ::wovel::sta::write_verilog {path family net driver sinks {quiet {}} {celln
 }
 
 # SPEF copy for a driver cell whose output is not the SPEF's driver pin name (the generator names
-# it Y; buf_8, xor2_1, mux2_1, clkbuf_4 have X). sta reads a SPEF pin the instance lacks with no
-# warning, reports the net as annotated and times 0 ps wires (measured), so the pin is renamed:
-# every token INST:PIN (or *ID:PIN through the name map) becomes INST:NEWPIN, and a *D on the
-# driver's *CONN line names CELL. Returns 1 if it wrote DST, 0 if SRC needs no change.
+# it Y; buf_8, xor2_1, mux2_1, clkbuf_4 have X). Read as is, sta warns "Warning 1647/1652 ... pin
+# drv:Y not found", calls the driver partially unannotated and times 0 ps wires; so the pin is
+# renamed: every token INST:PIN (or *ID:PIN through the name map) becomes INST:NEWPIN, and a *D
+# on the driver's *CONN line names CELL (sta does not check *D: a wrong cell there gave no
+# warning). Returns 1 if it wrote DST, 0 if SRC needs no change.
 proc ::wovel::sta::spef_driver_copy {src dst driver newpin cell} {
     lassign [split_pin $driver] dinst dpin
     set f [open $src r]
@@ -519,21 +520,14 @@ proc ::wovel::sta::parse {job out rc} {
                 set drv [lrange $line 2 end]
             }
         }
-        set total 0.0
         foreach s [dict get $job sinks] p [dict get $job stapins] {
             if {![dict exists $got $p]} { set why "no value for sink $s"; break }
             set d [dict create]
             foreach {k v} [dict get $got $p] {
                 if {![string is double -strict $v]} { set why "bad $k '$v' for sink $s"; break }
                 dict set d $k [expr {$v * 1e-9}]
-                if {$k in {rise fall}} { set total [expr {$total + abs($v)}] }
             }
             dict set res $s $d
-        }
-        if {$why eq "" && $total == 0.0 && ![dict get $job allow_partial]} {
-            # sta's sign of a driver pin missing from the parasitics (it reports the net annotated
-            # and prints no warning). A partially annotated net (*INDUC dropped) times 0 ps wires.
-            set why "every wire delay is 0: the driver pin is not in the net's parasitics"
         }
         if {$why eq "" && $drv eq ""} { set why "no driver line" }
         if {$why eq ""} {
