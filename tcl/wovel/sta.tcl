@@ -402,7 +402,8 @@ proc ::wovel::sta::prepare {args} {
         driver $dinst/[dict get $arc out] driver_in $dinst/[dict get $arc pin] sinks $stapins \
         allow_partial [dict get $o -allow_partial]]
     return [dict create rundir $dir spef $spef sinks [dict get $o -sinks] stapins $stapins \
-                cell [cell $family $cellname] arc $arc read_spef $readspef allow_partial [dict get $o -allow_partial]]
+                cell [cell $family $cellname] arc $arc read_spef $readspef \
+                custom [expr {[dict get $o -cell] ne "" || [dict get $o -arc] ne ""}]]
 }
 
 # Runs prepared jobs with at most MAX sta processes at once; returns one result dict per job, in
@@ -508,6 +509,9 @@ proc ::wovel::sta::parse {job out rc} {
     }
     set res [dict create]
     set what "sta run failed for SPEF [dict get $job spef]"
+    if {[dict exists $job custom] && [dict get $job custom]} {
+        append what " (driver [dict get $job cell] arc [arc_text [dict get $job arc]])"
+    }
     set code {WOVEL STA FAIL}
     if {$why eq ""} {
         set got [dict create]
