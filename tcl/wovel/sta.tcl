@@ -46,45 +46,26 @@ proc ::wovel::sta::split_pin {spec} {
 }
 
 # --- driver cells and arcs (Liberty) -------------------------------------------------------------
-# Pins of a cell as the family's Liberty declares them: {name FULL inputs {A B} output X function F}.
-# Read from the Liberty text (one scan per family and cell, cached), before any sta run, so that an
-# unknown cell or pin is refused with its name rather than as sta's link error.
+# Pins of a cell as the family's Liberty declares them: {name FULL inputs {A B} output X function F},
+# from the Liberty cell reader (cached per process), before any sta run, so that an unknown
+# cell or pin is refused with its name rather than as sta's link error.
 proc ::wovel::sta::lib_cell {family name} {
-    variable lib_cells
     set full [cell $family $name]
-    if {[info exists lib_cells($family,$name)]} { return $lib_cells($family,$name) }
-    set path [liberty $family]
-    set ch [open $path rb]
-    if {[string match *.gz $path]} { zlib push gunzip $ch }
-    fconfigure $ch -encoding utf-8
-    set text [read $ch]
-    close $ch
-    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?[regsub -all {\W} $full {\\&}]\"?\\s*\\)" $text at]} {
+    set cells [::wovel::liberty::family_cells $family [list $full]]
+    if {![dict exists $cells $full]} {
         return -code error -errorcode {WOVEL STA CELL} \
-            "cell '$name' ($full) is not in the $family Liberty $path"
+            "cell '$name' ($full) is not in the $family Liberty [liberty $family]"
     }
-    set from [lindex $at 1]
-    # Cells are library-level groups: the block ends where the next cell starts.
-    if {[regexp -indices -start $from {\mcell\s*\(} $text next]} {
-        set block [string range $text $from [lindex $next 0]-1]
-    } else {
-        set block [string range $text $from end]
-    }
-    unset text
-    set starts [regexp -all -indices -inline {\mpin\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)} $block]
     set ins {}
     set outs {}
     set func ""
-    for {set i 0} {$i < [llength $starts]} {incr i 2} {
-        lassign [lrange $starts $i $i+2] whole nm next
-        set pn [string range $block {*}$nm]
-        set seg [string range $block [lindex $whole 1] [expr {$next eq "" ? "end" : [lindex $next 0] - 1}]]
-        if {![regexp {\mdirection\s*:\s*"?(\w+)} $seg -> dir]} continue
-        switch -- $dir {
+    dict for {pn pd} [dict get $cells $full pins] {
+        if {![dict exists $pd direction]} continue
+        switch -- [dict get $pd direction] {
             input { lappend ins $pn }
             output {
                 lappend outs $pn
-                if {![regexp {\mfunction\s*:\s*"([^"]*)"} $seg -> func]} { set func "" }
+                if {[dict exists $pd function]} { set func [dict get $pd function] }
             }
         }
     }
@@ -92,32 +73,16 @@ proc ::wovel::sta::lib_cell {family name} {
         return -code error -errorcode {WOVEL STA CELL} \
             "cell '$name' ($full): expected inputs and one output pin, Liberty has inputs {$ins} outputs {$outs}"
     }
-    set lib_cells($family,$name) [dict create name $full inputs $ins output [lindex $outs 0] function $func]
-    return $lib_cells($family,$name)
+    return [dict create name $full inputs $ins output [lindex $outs 0] function $func]
 }
 
-# Value (0|1) of a Liberty Boolean expression (operators ! & | ^ and parentheses, as sky130 writes
-# its function and when attributes) for VALUES (pin -> 0|1).
+# Value (0|1) of a Liberty Boolean expression (function, when) for VALUES (pin -> 0|1), by the
+# project's one Liberty expression parser (::wovel::arcs).
 proc ::wovel::sta::lib_eval {text values} {
-    if {![regexp {^[A-Za-z0-9_!&|^() ]*$} $text] || [string trim $text] eq ""} {
-        return -code error -errorcode {WOVEL STA ARC} "cannot evaluate Liberty expression '$text'"
+    if {[catch {::wovel::arcs::eval_expr [::wovel::arcs::parse_expr $text] $values} v]} {
+        return -code error -errorcode {WOVEL STA ARC} "cannot evaluate Liberty expression '$text': $v"
     }
-    set e ""
-    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]} $text] {
-        switch -- $tok {
-            & { append e " && " }
-            | { append e " || " }
-            ^ { append e " ^ " }
-            ! - ( - ) { append e $tok }
-            default {
-                if {![dict exists $values $tok]} {
-                    return -code error -errorcode {WOVEL STA ARC} "Liberty expression '$text' names '$tok', which has no value"
-                }
-                append e [dict get $values $tok]
-            }
-        }
-    }
-    return [expr "($e) ? 1 : 0"]
+    return $v
 }
 
 # The arc of a one-input cell: its pin to its output, sense from the Liberty function.
