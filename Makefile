@@ -27,9 +27,11 @@ demo: ext
 check: ext
 	tclsh tests/all.tcl
 
-# The whole sign-off on the test nets, reports in out/spine-report.md and out/rlc.md.
+# The whole sign-off on the test nets behind every driver arc (-grid all: 3,900 ngspice decks),
+# reports in out/spine-report.md, out/rlc.md and out/drivers.md. A rerun reuses finished decks.
 signoff: ext
-	bin/wovel signoff -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md -rlc_report out/rlc.md
+	bin/wovel signoff -grid all -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md \
+	    -rlc_report out/rlc.md -drivers_report out/drivers.md
 
 # Performance bench: large generated nets (SPEF in runs/bench), wovel reduce against OpenSTA arnoldi,
 # wall time and peak memory one process at a time; table in reports/bench.md. Options of

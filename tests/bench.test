@@ -489,7 +489,7 @@ test bench-arc.2 {an arc that leaves an input of the cell untied, or names a pin
     set e2 [catch {::wovel::bench::stage_deck [job hd $::line line50 {drv snk} 0.2 4 a2 driver nand3_1 \
         arc {pin D out Y sense negative_unate side {B 1 C 1}}] [file join $::tmp arcbad]} m2]
     set e3 [catch {::wovel::bench::stage_deck [job hd $::line line50 {drv snk} 0.2 4 a3 driver nand3_1] [file join $::tmp arcbad]} m3]
-    list $e1 [string match "*side inputs B must be exactly B, C*" $m1] $e2 [string match "*has no input D*" $m2] \
+    list $e1 [string match "*side inputs {B} must be exactly {B C}*" $m1] $e2 [string match "*has no input D*" $m2] \
         $e3 [string match "*the job must name its arc*" $m3]
 } -result {1 1 1 1 1 1}
 

@@ -640,6 +640,55 @@ proc ::wovel::arcs::arcs {family cell args} {
     table_arcs [truth_table $family $cell {*}$args]
 }
 
+# Check an arc dict (pin out sense side, optional when) against a cell's INPUTS and OUTPUT, as the
+# stage bench and the sta stage both take it: out is the output, pin an input, sense positive_unate
+# or negative_unate, side ties every other input to 0 or 1, and a given `when` holds for the side
+# values. WHO names the cell in messages; errors carry ERRORCODE. Returns the arc.
+proc ::wovel::arcs::check_arc {arc inputs output who errorcode} {
+    if {[catch {dict size $arc}]} {
+        return -code error -errorcode $errorcode "arc of $who is not a dict: '$arc'"
+    }
+    foreach k {pin out sense side} {
+        if {![dict exists $arc $k]} {
+            return -code error -errorcode $errorcode "arc of $who lacks \"$k\": $arc"
+        }
+    }
+    if {[dict get $arc out] ne $output} {
+        return -code error -errorcode $errorcode "$who has output $output, not [dict get $arc out]"
+    }
+    if {[dict get $arc pin] ni $inputs} {
+        return -code error -errorcode $errorcode "$who has no input [dict get $arc pin] (inputs $inputs)"
+    }
+    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+        return -code error -errorcode $errorcode \
+            "arc sense must be positive_unate or negative_unate, got \"[dict get $arc sense]\""
+    }
+    set side [dict get $arc side]
+    if {[catch {dict size $side}]} {
+        return -code error -errorcode $errorcode "arc side of $who is not a dict: '$side'"
+    }
+    set want [lsearch -all -inline -not -exact $inputs [dict get $arc pin]]
+    if {[lsort [dict keys $side]] ne [lsort $want]} {
+        return -code error -errorcode $errorcode "arc side inputs {[dict keys $side]} must be exactly {$want} of $who"
+    }
+    dict for {p v} $side {
+        if {$v ni {0 1}} {
+            return -code error -errorcode $errorcode "side input $p of $who must be 0 or 1, got \"$v\""
+        }
+    }
+    # A `when` the arc names must hold for its side inputs (the condition the arc is timed under).
+    if {[dict exists $arc when] && [string trim [dict get $arc when]] ne ""} {
+        if {[catch {eval_expr [parse_expr [dict get $arc when]] $side} ok]} {
+            return -code error -errorcode $errorcode "arc of $who: when \"[dict get $arc when]\": $ok"
+        }
+        if {!$ok} {
+            return -code error -errorcode $errorcode \
+                "side inputs [lmap {p v} $side {string cat $p = $v}] of $who do not satisfy its when \"[dict get $arc when]\""
+        }
+    }
+    return $arc
+}
+
 # --------------------------------------------------------------------------------------------
 # The shipped Liberty (read only to compare)
 

@@ -248,35 +248,10 @@ proc ::wovel::bench::default_arc {family cell} {
     return [dict create pin [lindex $ins 0] out $out sense $sense side {} when "" pin_sense $sense]
 }
 
-# Check an arc dict against the cell: pin and out are its pins, side ties every other input.
+# Check an arc dict against the cell's netlist pins (the one arc check, ::wovel::arcs::check_arc).
 proc ::wovel::bench::CheckArc {family cell arc tag} {
-    foreach k {pin out sense side} {
-        if {![dict exists $arc $k]} {
-            return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: arc lacks \"$k\": $arc"
-        }
-    }
     lassign [SignalPins $family $cell] ins out
-    set name [cell_name $family $cell]
-    if {[dict get $arc out] ne $out} {
-        return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: $name has output $out, not [dict get $arc out]"
-    }
-    if {[dict get $arc pin] ni $ins} {
-        return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: $name has no input [dict get $arc pin] (inputs $ins)"
-    }
-    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
-        return -code error -errorcode {WOVEL BENCH JOB} \
-            "bench job $tag: arc sense must be positive_unate or negative_unate, got \"[dict get $arc sense]\""
-    }
-    set want [lsearch -all -inline -not -exact $ins [dict get $arc pin]]
-    if {[lsort [dict keys [dict get $arc side]]] ne [lsort $want]} {
-        return -code error -errorcode {WOVEL BENCH JOB} \
-            "bench job $tag: arc side inputs [dict keys [dict get $arc side]] must be exactly [join $want {, }] of $name"
-    }
-    dict for {p v} [dict get $arc side] {
-        if {$v ni {0 1}} {
-            return -code error -errorcode {WOVEL BENCH JOB} "bench job $tag: side input $p must be 0 or 1, got \"$v\""
-        }
-    }
+    ::wovel::arcs::check_arc $arc $ins $out "[cell_name $family $cell] (bench job $tag)" {WOVEL BENCH JOB}
 }
 
 # Short text of an arc: "A->Y (B=1 C=1, negative_unate)".

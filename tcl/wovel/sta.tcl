@@ -106,48 +106,7 @@ proc ::wovel::sta::default_arc {family name} {
 # Liberty here: sta's timing of the stage is checked against it after the run (parse).
 proc ::wovel::sta::check_arc {family name arc} {
     set c [lib_cell $family $name]
-    set full [dict get $c name]
-    if {[catch {dict size $arc}]} {
-        return -code error -errorcode {WOVEL STA ARC} "arc of $full is not a dict: '$arc'"
-    }
-    foreach k {pin out sense side} {
-        if {![dict exists $arc $k]} {
-            return -code error -errorcode {WOVEL STA ARC} "arc of $full lacks \"$k\": $arc"
-        }
-    }
-    set ins [dict get $c inputs]
-    if {[dict get $arc out] ne [dict get $c output]} {
-        return -code error -errorcode {WOVEL STA ARC} "$full has output [dict get $c output], not [dict get $arc out]"
-    }
-    if {[dict get $arc pin] ni $ins} {
-        return -code error -errorcode {WOVEL STA ARC} "$full has no input [dict get $arc pin] (inputs $ins)"
-    }
-    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
-        return -code error -errorcode {WOVEL STA ARC} \
-            "arc sense must be positive_unate or negative_unate, got \"[dict get $arc sense]\""
-    }
-    set side [dict get $arc side]
-    if {[catch {dict size $side}]} {
-        return -code error -errorcode {WOVEL STA ARC} "arc side of $full is not a dict: '$side'"
-    }
-    set want [lsearch -all -inline -not -exact $ins [dict get $arc pin]]
-    if {[lsort [dict keys $side]] ne [lsort $want]} {
-        return -code error -errorcode {WOVEL STA ARC} \
-            "arc side inputs {[dict keys $side]} must be exactly {$want} of $full"
-    }
-    dict for {p v} $side {
-        if {$v ni {0 1}} {
-            return -code error -errorcode {WOVEL STA ARC} "side input $p of $full must be 0 or 1, got \"$v\""
-        }
-    }
-    # A `when` the arc names must hold for its side inputs (the condition sta enables it under).
-    if {[dict exists $arc when] && [string trim [dict get $arc when]] ne ""} {
-        if {![lib_eval [dict get $arc when] $side]} {
-            return -code error -errorcode {WOVEL STA ARC} \
-                "side inputs [arc_text $arc] of $full do not satisfy its when \"[dict get $arc when]\""
-        }
-    }
-    return $arc
+    ::wovel::arcs::check_arc $arc [dict get $c inputs] [dict get $c output] [dict get $c name] {WOVEL STA ARC}
 }
 
 # "A->X (B=0, positive_unate)"

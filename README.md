@@ -169,7 +169,7 @@ each read as SPICE and as SPEF, both driver families, input transitions 0.05/0.2
    lines held at 0 V there too);
 2. passivity of the written deck: ratio >= -1e-9 and no crossing;
 3. delay and slew per switching sink and edge, full vs reduced, ngspice 45 at transistor level
-   behind inv_2 of each family with inv_2 receivers (ss, -40 C, 1.44 V), within max(5 %, 2 ps);
+   behind every driver arc (below) with inv_2 receivers (ss, -40 C, 1.44 V), within max(5 %, 2 ps);
    on a bus each quiet line's near end is held by an inv_2 with its input tied to VDD (output
    0 V) and its far end has a receiver; on nets with inductors the overshoot at the switching
    sinks, on buses the peak noise |v - 0 V| at the quiet far ends, full vs reduced within
@@ -190,9 +190,43 @@ The hdll cells come from the kit's CDL (M lines -> sky130_fd_pr X devices with w
 placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2 delays by up to 28 %). The
 model file is the `ss` section of the kit's combined library, written into the run folder.
 Each ngspice run has one thread (`.spiceinit`), its own worker folder, and a time-step cap of
-min(2 ps, input ramp / 40). A run that fails or misses a measurement is an error. The sign-off
-makes 156 ngspice stage runs and 48 sta runs: 2.7-3 min with 4 workers, 10.3 min with one
-(a 2-core CI machine); most of it is the six 1496-node mesh_long full runs.
+max(min(2 ps, input ramp / 40), min(10 ps, settle / 8000)): weak cells on large nets need
+settles of 100-400 ns, and with 13.8 ns edges 10 ps moved delay and slew by at most 0.033 %
+against 2 ps (20 ps: 0.12 %). A run that fails or misses a measurement is an error.
+
+### Behind every driver (issue 7; reports/drivers.md)
+
+The driver of a stage deck is any arc of any of the nine cells (config.tcl `drivers` and
+`mapping_cells`) of either library, as `bin/wovel arcs` finds them by simulation: the input
+ramp goes on the arc's pin, every other input is tied to the rail its `side` says, the output
+drives the net, and the arc's sense names the output edges (both edges in every deck: the pin
+rises, then falls). Receivers are inv_2 of the same library; a bus's quiet lines are held by
+inv_2 (input at VDD) whatever drives the switching line. OpenSTA times the same arc with the
+shipped Liberty of that cell (side inputs tied to constants, every other arc into the driver
+pin disabled, its sense checked against the arc; a copy of the SPEF names the driver pin X
+where the cell's output is X).
+
+`-grid all` (the default of `bin/wovel signoff`, and `make signoff`): every test net x the 9
+cells x 2 libraries x every arc (25 per library) x 3 transitions, each full and reduced (both
+reduced decks; on the buses also the SPEF copy's full net): 3,900 ngspice decks and 1,200 sta
+runs. `-grid sample` (CI: tests/signoff.test) runs inv_2 on every net, transition and family
+and a fixed sample (signoff.tcl `sample`) of 20 arcs: every other cell in both libraries, both
+senses, both senses of the non-unate pins (xor2_1 A/B, mux2_1 S), every net family, every
+transition. Progress lines come every 5 % of the decks; each log is written as its run ends,
+and a rerun into the same `-rundir` does not simulate a deck whose text and complete log are
+already there. The run ends with decks run, ngspice CPU seconds (GNU time per run) and wall time.
+
+Settle: each deck allows the case's settle (sized on inv_2) times the arc's factor, measured by
+the run itself: every arc drives `tree` at 0.2 ns with a 150 ns settle, and the factor is
+max(1, 1.25 x its slowest 20-80 slew / the slowest of inv_2 of either library) (hd o21ai_1,
+xor2_1, nor2_1 rise in 14.8 ns on tree against hdll inv_2's 5.2 ns). The nets are far beyond
+these cells' max_capacitance (0.2-1.1 pF against 0.04-0.08 pF for the one-stage cells), so
+their edges are slow; that is what the grid asks for.
+
+Gate 4 behind a cell other than inv_2: sta times the kit's Liberty, which was not made from
+these netlists (shared notes: cell_fall -24 % on inv_2), so a miss there is a figure not met,
+reported `unmet` and listed in UNMET.md with its measured value; behind inv_2 on an RC tree a
+miss fails the sign-off as before.
 
 ## Cells and the pair check (`bin/wovel cells`; tests/cells.test)
 
