@@ -824,6 +824,16 @@ proc ::wovel::signoff::drivers_text {res rundir} {
             append out [::wovel::gate::histogram $items {0.001 0.01 0.1 0.5 1 2 5 10 50}] "\n```\n"
         }
     }
+    append out "\n## The CI sample (`-grid sample`, tests/signoff.test)\n\n"
+    append out "inv_2 on every net, transition and family, and these 20 arcs (both edges in every deck),\n"
+    append out "touching every cell in both libraries, both senses, both senses of each non-unate pin and every net family:\n\n"
+    append out "| family | cell | arc (pin, side inputs) | net | transition (ns) |\n|---|---|---|---|---|\n"
+    variable sample
+    foreach e $sample {
+        lassign $e fam c pin side net t
+        set sd [expr {[dict size $side] ? " ([join [lmap {p v} $side {string cat $p = $v}]])" : ""}]
+        append out "| $fam | $c | $pin$sd | $net | $t |\n"
+    }
     append out "\n## Settle per arc\n\n"
     append out "Each deck allows the case's settle (sized on inv_2) times the arc's factor: max(1, 1.25 x its slowest\n"
     append out "20-80 slew on `tree` at 0.2 ns / inv_2's slowest of either library), measured by the run itself.\n\n"
