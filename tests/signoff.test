@@ -149,7 +149,7 @@ test signoff-6 {the noise the gate compares is there: the quiet line next to the
         [expr {[dict get $peak "coupled3 s3_A"] < [dict get $peak "coupled3 s2_A"]}]
 } -result {1 1 1}
 
-test signoff-7 {unmet: only sta, only on nets with inductors or loops, each net a row of UNMET.md} -constraints kit -body {
+test signoff-7 {unmet: only sta; in the sample only on nets with inductors or loops; each a row of UNMET.md} -constraints kit -body {
     set unmet {}
     foreach g [dict get $res gates] {
         lassign $g gate scope r
@@ -160,7 +160,15 @@ test signoff-7 {unmet: only sta, only on nets with inductors or loops, each net 
     set missing {}
     foreach u $unmet {
         lassign $u gate net why
+        if {[string match "sta with*" $why]} continue
         if {![regexp -line "^\\| sta wire delay vs ngspice on $net \\(\[^|\]*\\) \\| 6 \\|" $text]} { lappend missing $net }
+    }
+    # Behind the other cells (issue 7) every unmet scope names its cell and family in its row.
+    foreach g [dict get $res gates] {
+        lassign $g gate scope r
+        if {![dict exists $r unmet] || [llength $scope] < 3 || ![string match "sta with*" [dict get $r unmet]]} continue
+        lassign $scope net fam cell
+        if {![regexp -line "^\\| sta wire delay vs ngspice on $net behind $fam $cell \\(\[^|\]*\\) \\| 7 \\|" $text]} { lappend missing "$net $fam $cell" }
     }
     list $unmet $missing
 } -result {{{sta_wire_vs_spice coupled2 {sta drops inductance}} {sta_wire_vs_spice coupled3 {sta drops inductance}} {sta_wire_vs_spice mesh {sta drops loop resistors}} {sta_wire_vs_spice mesh_long {sta drops loop resistors}} {sta_wire_vs_spice rlc_tree {sta drops inductance}}} {}}
@@ -251,7 +259,7 @@ test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid 
     }
     foreach fam {hd hdll} {
         foreach gate {reduced_vs_full sta_wire_vs_spice} {
-            if {![regexp "$gate, $fam \\(all cells\\): \\|relative error\\| histogram" $text]} { lappend out "$gate $fam histogram" }
+            if {![regexp "$gate, $fam \\(all cells, \[^)\]+\\): \\|relative error\\| histogram" $text]} { lappend out "$gate $fam histogram" }
         }
     }
     if {![regexp {Run: \d+ arcs, \d+ ngspice decks \(\d+ found done in the run folder\), \d+ s ngspice CPU} $text]} { lappend out counts }

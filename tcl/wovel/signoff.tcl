@@ -687,24 +687,30 @@ proc ::wovel::signoff::rlc_text {gates info spef_k times} {
             append out "| [join $row { | }] |\n"
         }
     }
-    # One UNMET.md row per net whose sta gate is unmet: the worst over families and transitions.
+    # One UNMET.md row per net and reason whose sta gate is unmet: the worst over families,
+    # drivers and transitions. A reason of the net (loops, inductors) is issue 6's; sta behind a
+    # cell's shipped Liberty missing on an RC tree is issue 7's, one row per cell and family.
     set unmet [dict create]
     set why [dict create]
     foreach g $gates {
         lassign $g gate scope res
         if {$gate ne "sta_wire_vs_spice" || ![dict exists $res unmet]} continue
-        dict lappend unmet [lindex $scope 0] {*}[dict get $res all]
-        dict set why [lindex $scope 0] [dict get $res unmet]
+        set key [lindex $scope 0]
+        if {[string match "sta with the kit's Liberty*" [dict get $res unmet]]} { set key $scope }
+        dict lappend unmet $key {*}[dict get $res all]
+        dict set why $key [dict get $res unmet]
     }
     if {[dict size $unmet]} {
         append out "\n## Unmet (rows of UNMET.md)\n\n"
-        append out "sta is no reference on these nets; the bound stays and each net is a row of UNMET.md:\n\n"
+        append out "sta is no reference on these nets (or behind these cells' shipped Liberty); the bound stays and each is a row of UNMET.md:\n\n"
         append out "| figure | issue | measured | limit |\n|---|---|---|---|\n"
-        dict for {name items} $unmet {
+        dict for {key items} $unmet {
             set w [dict get [::wovel::gate::collect $items] worst]
-            append out [format "| sta wire delay vs ngspice on %s (%s) | 6 | %+.4g %%: sta %.4g ps, ngspice %.4g ps (%s %s, %s, %s ns); %d of %d values out | max(10 %%, 2 ps) |\n" \
-                $name [dict get $why $name] [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w value]}] \
-                [expr {1e12 * [dict get $w ref]}] [dict get $w sink] [dict get $w edge] [dict get $w family] \
+            set issue [expr {[llength $key] > 1 ? 7 : 6}]
+            set where [expr {[llength $key] > 1 ? "[lindex $key 0] behind [lindex $key 1] [lindex $key 2]" : $key}]
+            append out [format "| sta wire delay vs ngspice on %s (%s) | %d | %+.4g %%: sta %.4g ps, ngspice %.4g ps (%s %s, %s %s, %s ns); %d of %d values out | max(10 %%, 2 ps) |\n" \
+                $where [dict get $why $key] $issue [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w value]}] \
+                [expr {1e12 * [dict get $w ref]}] [dict get $w sink] [dict get $w edge] [dict get $w family] [dict get $w cell] \
                 [dict get $w transition] [llength [dict get [::wovel::gate::collect $items] violations]] [llength $items]]
         }
     }
@@ -771,7 +777,9 @@ proc ::wovel::signoff::drivers_text {res rundir} {
 
     append out "\n## Grid: worst per cell and family\n\n"
     append out "Worst over every arc, net, transition, sink and edge run; reduced = both reduced decks (SPICE- and SPEF-read).\n\n"
-    append out "| cell | family | arcs | decks | worst delay, reduced vs full | worst slew, reduced vs full | worst sta wire delay vs ngspice |\n"
+    append out "The sta column covers the RC trees (tree, line, ladder): on the meshes sta drops the loop resistors and on the\n"
+    append out "nets with inductors the inductors, so there it is no reference (rows of UNMET.md, issue 6).\n\n"
+    append out "| cell | family | arcs | decks | worst delay, reduced vs full | worst slew, reduced vs full | worst sta wire delay vs ngspice (RC trees) |\n"
     append out "|---|---|---|---|---|---|---|\n"
     set decks [dict create]
     dict for {tag r} [dict get $res bench] {
@@ -794,6 +802,8 @@ proc ::wovel::signoff::drivers_text {res rundir} {
                 foreach g $gates {
                     lassign $g gn scope r
                     if {$gn ne $gate || [lindex $scope 1] ne $fam} continue
+                    # sta is no reference on the meshes and the nets with inductors (UNMET.md, issue 6).
+                    if {[dict exists $r unmet] && [string match "sta drops*" [dict get $r unmet]]} continue
                     foreach it [dict get $r all] {
                         if {[dict get $it cell] eq $c && [dict get $it kind] eq $kind} { lappend items $it }
                     }
@@ -817,10 +827,12 @@ proc ::wovel::signoff::drivers_text {res rundir} {
             foreach g $gates {
                 lassign $g gn scope r
                 if {$gn ne $gate || [lindex $scope 1] ne $fam} continue
+                if {[dict exists $r unmet] && [string match "sta drops*" [dict get $r unmet]]} continue
                 lappend items {*}[dict get $r all]
             }
             if {![llength $items]} continue
-            append out "\n$gate, $fam (all cells): |relative error| histogram over [llength $items] values\n```\n"
+            set what [expr {$gate eq "sta_wire_vs_spice" ? "all cells, RC trees" : "all cells, all nets"}]
+            append out "\n$gate, $fam ($what): |relative error| histogram over [llength $items] values\n```\n"
             append out [::wovel::gate::histogram $items {0.001 0.01 0.1 0.5 1 2 5 10 50}] "\n```\n"
         }
     }
@@ -837,13 +849,25 @@ proc ::wovel::signoff::drivers_text {res rundir} {
     append out "\n## Settle per arc\n\n"
     append out "Each deck allows the case's settle (sized on inv_2) times the arc's factor: max(1, 1.25 x its slowest\n"
     append out "20-80 slew on `tree` at 0.2 ns / inv_2's slowest of either library), measured by the run itself.\n\n"
-    append out "| family | cell | arc | slowest slew on tree (ns) | factor |\n|---|---|---|---|---|\n"
+    append out "| family | cell | arcs | slowest slew on tree (ns) | factor |\n|---|---|---|---|---|\n"
+    set byc [dict create]
     dict for {key f} [dict get $res calib factors] {
         lassign $key fam c id
-        append out [format "| %s | %s | %s | %.3f | %.2f |\n" $fam $c $id [expr {1e9 * [dict get $res calib slews $key]}] $f]
+        dict lappend byc [list $fam $c] [list [dict get $res calib slews $key] $f]
     }
-    append out [format "\nRun: %d arcs, %d ngspice decks (%d found done in the run folder), %.0f s ngspice CPU, %d sta runs;\
-        %.0f s CPU and %.0f s wall in all with %d worker(s).\n" \
+    dict for {k vs} $byc {
+        set sl [lsort -real [lmap v $vs {lindex $v 0}]]
+        set fs [lsort -real [lmap v $vs {lindex $v 1}]]
+        set rng [list [format %.3f [expr {1e9 * [lindex $sl 0]}]] [format %.3f [expr {1e9 * [lindex $sl end]}]]]
+        set frng [list [format %.2f [lindex $fs 0]] [format %.2f [lindex $fs end]]]
+        set span [list apply {{r} {
+            if {[lindex $r 0] eq [lindex $r 1]} { return [lindex $r 0] }
+            return "[lindex $r 0] - [lindex $r 1]"
+        }}]
+        append out "| [lindex $k 0] | [lindex $k 1] | [llength $vs] | [{*}$span $rng] | [{*}$span $frng] |\n"
+    }
+    append out [format "\nRun: %d arcs, %d ngspice decks (%d found done in the run folder), %.0f s ngspice CPU over all decks (each log's GNU time), %d sta runs;\
+        this run %.0f s CPU and %.0f s wall in all with %d worker(s).\n" \
         [dict get $times arcs] [dict get $times bench_runs] [dict get $times bench_cached] [dict get $times bench_cpu_s] \
         [dict get $times sta_runs] [dict get $times cpu_s] [expr {[dict get $times wall_ms] / 1e3}] [dict get $times workers]]
     return $out

@@ -41,36 +41,37 @@ of full; sta max(10 %, 2 ps). A cell past its limit says FAIL or unmet; the full
 
 | net | family | moments | Elmore vs tree walk | Elmore vs ngspice AC | passivity ratio | delay/slew | overshoot | noise | sta wire vs ngspice |
 |---|---|---|---|---|---|---|---|---|---|
-| ladder | hd | +6.6e-13 % | -2.8e-14 % | +1.7e-05 % | 0 | +0.00261 % (+0.0239 ps) | - | - | -4.12 % (-15.8 ps) |
-| ladder | hdll | +6.6e-13 % | -2.8e-14 % | +1.7e-05 % | 0 | +0.00256 % (+0.085 ps) | - | - | -4.29 % (-16.5 ps) |
-| mesh | hd | -9.3e-14 % | n/a (loops) | +4.3e-09 % | 4.4e-17 | +0.21 % (+2.36 ps) | - | - | +4.02e+03 % (+1.12e+03 ps), unmet: sta drops loop resistors |
-| mesh | hdll | -9.3e-14 % | n/a (loops) | +4.3e-09 % | 4.4e-17 | +0.21 % (+2.36 ps) | - | - | +4e+03 % (+1.12e+03 ps), unmet: sta drops loop resistors |
-| mesh_long | hd | -6.7e-14 % | n/a (loops) | +1.2e-08 % | 0 | +1.66 % (+49 ps) | - | - | +2.29e+03 % (+7.17e+03 ps), unmet: sta drops loop resistors |
-| mesh_long | hdll | -6.7e-14 % | n/a (loops) | +1.2e-08 % | 0 | +1.66 % (+49 ps) | - | - | +2.29e+03 % (+7.18e+03 ps), unmet: sta drops loop resistors |
-| rlc_tree | hd | +4.4e-11 % | n/a (inductors) | -2.9e-05 % | -4.7e-17 | +0.121 % (+0.737 ps) | -7.57e-05 of 7.57e-05 mV | - | -100 % (-22.5 ps), unmet: sta drops inductance |
-| rlc_tree | hdll | +4.4e-11 % | n/a (inductors) | -2.9e-05 % | -4.7e-17 | +0.122 % (+0.735 ps) | -4.83e-05 of 4.83e-05 mV | - | -100 % (-22.7 ps), unmet: sta drops inductance |
-| coupled2 | hd | +7.5e-09 % | n/a (inductors) | +0.00014 % | -1.5e-11 | +0.0295 % (+0.202 ps) | -0.00314 of 0.00314 mV | -0.057 of 28.5 mV | -100 % (-4.38 ps), unmet: sta drops inductance |
-| coupled2 | hdll | +7.5e-09 % | n/a (inductors) | +0.00014 % | -1.5e-11 | -0.0571 % (-0.614 ps) | -0.00157 of 0.00157 mV | -0.086 of 111 mV | -100 % (-4.37 ps), unmet: sta drops inductance |
-| coupled3 | hd | used 6.3e-06 of the floor | n/a (inductors) | used 0.024 of the floor | -2.3e-11 | -0.0666 % (-0.532 ps) | -0.00158 of 0.00158 mV | -0.736 of 20.5 mV | -100 % (-4.34 ps), unmet: sta drops inductance |
-| coupled3 | hdll | used 6.3e-06 of the floor | n/a (inductors) | used 0.024 of the floor | -2.3e-11 | -0.0372 % (-0.396 ps) | -0.000899 of 0.000899 mV | -0.768 of 20.6 mV | -100 % (-4.36 ps), unmet: sta drops inductance |
+| ladder | hd | +6.6e-13 % | -2.8e-14 % | +1.7e-05 % | 0 | +0.012 % (+0.114 ps) | - | - | -4.12 % (-15.8 ps) |
+| ladder | hdll | +6.6e-13 % | -2.8e-14 % | +1.7e-05 % | 0 | -0.0216 % (-0.444 ps) | - | - | -4.29 % (-16.5 ps) |
+| mesh | hd | -9.3e-14 % | n/a (loops) | +4.3e-09 % | 4.4e-17 | +0.434 % (+2.28 ps) | - | - | +4.02e+03 % (+1.12e+03 ps), unmet: sta drops loop resistors |
+| mesh | hdll | -9.3e-14 % | n/a (loops) | +4.3e-09 % | 4.4e-17 | +0.398 % (+2.26 ps) | - | - | +4e+03 % (+1.12e+03 ps), unmet: sta drops loop resistors |
+| mesh_long | hd | -6.7e-14 % | n/a (loops) | +1.2e-08 % | 0 | +4.24 % (+46 ps) | - | - | +2.29e+03 % (+7.17e+03 ps), unmet: sta drops loop resistors |
+| mesh_long | hdll | -6.7e-14 % | n/a (loops) | +1.2e-08 % | 0 | -4.1 % (-56.3 ps) | - | - | +2.29e+03 % (+7.18e+03 ps), unmet: sta drops loop resistors |
+| rlc_tree | hd | +4.4e-11 % | n/a (inductors) | -2.9e-05 % | -4.7e-17 | -0.229 % (-0.481 ps) | -0.000399 of 0.000399 mV | - | -100 % (-22.5 ps), unmet: sta drops inductance |
+| rlc_tree | hdll | +4.4e-11 % | n/a (inductors) | -2.9e-05 % | -4.7e-17 | -0.209 % (-0.594 ps) | -0.0019 of 0.0019 mV | - | -100 % (-22.7 ps), unmet: sta drops inductance |
+| coupled2 | hd | +7.5e-09 % | n/a (inductors) | +0.00014 % | -1.5e-11 | -0.0478 % (-0.0965 ps) | -0.0146 of 0.0146 mV | +0.306 of 300 mV | -100 % (-4.38 ps), unmet: sta drops inductance |
+| coupled2 | hdll | +7.5e-09 % | n/a (inductors) | +0.00014 % | -1.5e-11 | +0.0614 % (+1.33 ps) | -0.0259 of 0.0259 mV | -0.352 of 34 mV | -100 % (-4.38 ps), unmet: sta drops inductance |
+| coupled3 | hd | used 6.3e-06 of the floor | n/a (inductors) | used 0.024 of the floor | -2.3e-11 | -0.0666 % (-0.532 ps) | -0.0114 of 0.0114 mV | -0.893 of 6.68 mV | -100 % (-4.34 ps), unmet: sta drops inductance |
+| coupled3 | hdll | used 6.3e-06 of the floor | n/a (inductors) | used 0.024 of the floor | -2.3e-11 | -0.0455 % (-0.126 ps) | -0.0242 of 0.0242 mV | -1.32 of 7.08 mV | -100 % (-4.37 ps), unmet: sta drops inductance |
 
 ## Unmet (rows of UNMET.md)
 
-sta is no reference on these nets; the bound stays and each net is a row of UNMET.md:
+sta is no reference on these nets (or behind these cells' shipped Liberty); the bound stays and each is a row of UNMET.md:
 
 | figure | issue | measured | limit |
 |---|---|---|---|
-| sta wire delay vs ngspice on mesh (sta drops loop resistors) | 6 | +4019 %: sta 1145 ps, ngspice 27.8 ps (s3_A rise, hd, 0.05 ns); 36 of 36 values out | max(10 %, 2 ps) |
-| sta wire delay vs ngspice on mesh_long (sta drops loop resistors) | 6 | +2287 %: sta 7494 ps, ngspice 313.9 ps (s1_A rise, hdll, 0.05 ns); 12 of 12 values out | max(10 %, 2 ps) |
-| sta wire delay vs ngspice on rlc_tree (sta drops inductance) | 6 | -100 %: sta 0 ps, ngspice 22.52 ps (s3_A rise, hd, 0.05 ns); 36 of 36 values out | max(10 %, 2 ps) |
-| sta wire delay vs ngspice on coupled2 (sta drops inductance) | 6 | -100 %: sta 0 ps, ngspice 4.376 ps (s1_A rise, hd, 0.05 ns); 12 of 12 values out | max(10 %, 2 ps) |
-| sta wire delay vs ngspice on coupled3 (sta drops inductance) | 6 | -100 %: sta 0 ps, ngspice 4.357 ps (s1_A rise, hdll, 0.2 ns); 12 of 12 values out | max(10 %, 2 ps) |
+| sta wire delay vs ngspice on mesh (sta drops loop resistors) | 6 | +4114 %: sta 1144 ps, ngspice 27.15 ps (s3_A fall, hd nand3_1, 0.8 ns); 900 of 900 values out | max(10 %, 2 ps) |
+| sta wire delay vs ngspice on mesh_long (sta drops loop resistors) | 6 | +2418 %: sta 7815 ps, ngspice 310.4 ps (s1_A rise, hdll o21ai_1, 0.05 ns); 300 of 300 values out | max(10 %, 2 ps) |
+| sta wire delay vs ngspice on rlc_tree (sta drops inductance) | 6 | -100 %: sta 0 ps, ngspice 22.52 ps (s3_A rise, hd inv_2, 0.05 ns); 900 of 900 values out | max(10 %, 2 ps) |
+| sta wire delay vs ngspice on coupled2 (sta drops inductance) | 6 | -100 %: sta 0 ps, ngspice 4.58 ps (s1_A rise, hdll xor2_1, 0.05 ns); 300 of 300 values out | max(10 %, 2 ps) |
+| sta wire delay vs ngspice on coupled3 (sta drops inductance) | 6 | -100 %: sta 0 ps, ngspice 4.54 ps (s1_A rise, hdll xor2_1, 0.05 ns); 300 of 300 values out | max(10 %, 2 ps) |
+| sta wire delay vs ngspice on tree behind hd buf_8 (sta with the kit's Liberty of buf_8) | 7 | +10.05 %: sta 58.71 ps, ngspice 53.35 ps (s1_A fall, hd buf_8, 0.8 ns); 1 of 18 values out | max(10 %, 2 ps) |
 
 ## The SPEF copies have no K (information, not a gate)
 
 Full bus from SPEF (no mutual inductance) against the full SPICE bus, ngspice, all families and transitions:
 
-- coupled2: delay/slew worst +0.182 % (1.95 ps, s1_A fall slew); noise worst -0.046 mV of 111 mV (s2_A fall)
-- coupled3: delay/slew worst -0.126 % (-1.01 ps, s1_A fall slew); noise worst -0.629 mV of 20.5 mV (s3_A fall)
+- coupled2: delay/slew worst +0.187 % (2 ps, s1_A fall slew); noise worst -1.5 mV of 297 mV (s2_A fall)
+- coupled3: delay/slew worst -0.137 % (-1.46 ps, s1_A fall slew); noise worst -2.11 mV of 255 mV (s2_A fall)
 
-Run: 156 ngspice stage runs and 48 sta runs with 4 workers (reductions and AC 0.6 s, ngspice 173 s, sta 7 s).
+Run: 3900 ngspice stage runs and 1200 sta runs with 6 workers (reductions and AC 0.4 s, ngspice 5 s, sta 94 s).

@@ -1,14 +1,3 @@
-# Spine sign-off report
-
-Measured by `bin/wovel signoff` (tests/signoff.test) on 2026-12-16 at ss_n40C_1v44 (1.44 V,
--40 C), ngspice 45 and OpenSTA 3.1.0; planted faults by tests/faults.test. Regenerate with
-`make signoff` (out/spine-report.md; the issue-6 nets also in out/rlc.md, committed as
-reports/rlc.md). Worst = the value nearest its limit (largest used/allowed). A result `unmet`
-is a gate past its limit where the reference itself is known not to hold (sta on meshes and on
-nets with inductors); it does not fail the sign-off and stands as a row of UNMET.md.
-
-## Gates on the test nets
-
 | gate | scope | values | worst | where | limit | result |
 |---|---|---|---|---|---|---|
 | moments | tree (spice) | 9 | +1.26e-13 % | s1_A m3 | 1.0 % | pass |
@@ -91,48 +80,176 @@ nets with inductors); it does not fail the sign-off and stands as a row of UNMET
 | elmore_vs_ngspice_ac | coupled3 (spef) | 3 | used 0.017 of the floor | s3:A elmore | 1.0 % | pass |
 | reduced_elmore_vs_ngspice_ac | coupled3 (spef) | 3 | used 0.0235 of the floor | s3:A elmore | 1.0 % | pass |
 | passivity | coupled3 (spef) | 2 | ratio -1.41e-11 | re_y_ratio | ratio >= -1e-9, 0 crossings | pass |
-| reduced_vs_full | tree hd | 72 | +0.00206 % (0.0157 ps) | s3_A fall slew hd 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | tree hdll | 72 | +0.000373 % (0.00373 ps) | s2_A fall slew hdll 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | line hd | 24 | +0.000572 % (0.023 ps) | s1_A rise slew hd 0.2 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | line hdll | 24 | -0.00019 % (-0.007 ps) | s1_A rise delay hdll 0.2 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | ladder hd | 24 | +0.00261 % (0.0239 ps) | s1_A fall slew hd 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | ladder hdll | 24 | +0.00256 % (0.085 ps) | s1_A rise delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | mesh hd | 72 | +0.21 % (2.36 ps) | s1_A fall delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | mesh hdll | 72 | +0.21 % (2.36 ps) | s1_A fall delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | mesh_long hd | 24 | +1.66 % (49 ps) | s1_A fall delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | mesh_long hdll | 24 | +1.66 % (49 ps) | s1_A fall delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| reduced_vs_full | rlc_tree hd | 72 | +0.121 % (0.737 ps) | s1_A fall delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| overshoot | rlc_tree hd | 36 | -7.57e-05 mV of 7.57e-05 mV | s1_A fall overshoot hd 0.05 reduced_spice | 5.0 % or 10 mV | pass |
-| reduced_vs_full | rlc_tree hdll | 72 | +0.122 % (0.735 ps) | s1_A fall delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| overshoot | rlc_tree hdll | 36 | -4.83e-05 mV of 4.83e-05 mV | s1_A fall overshoot hdll 0.05 reduced_spice | 5.0 % or 10 mV | pass |
-| reduced_vs_full | coupled2 hd | 24 | +0.0295 % (0.202 ps) | s1_A fall delay hd 0.2 reduced_spice | 5.0 % or 2.0 ps | pass |
-| overshoot | coupled2 hd | 12 | -0.00314 mV of 0.00314 mV | s1_A fall overshoot hd 0.05 reduced_spice | 5.0 % or 10 mV | pass |
-| noise | coupled2 hd | 12 | -0.057 mV of 28.5 mV | s2_A rise noise hd 0.05 reduced_spef | 5.0 % or 10 mV | pass |
-| reduced_vs_full | coupled2 hdll | 24 | -0.0571 % (-0.614 ps) | s1_A fall slew hdll 0.05 reduced_spef | 5.0 % or 2.0 ps | pass |
-| overshoot | coupled2 hdll | 12 | -0.00157 mV of 0.00157 mV | s1_A fall overshoot hdll 0.05 reduced_spice | 5.0 % or 10 mV | pass |
-| noise | coupled2 hdll | 12 | -0.086 mV of 111 mV | s2_A fall noise hdll 0.05 reduced_spef | 5.0 % or 10 mV | pass |
-| reduced_vs_full | coupled3 hd | 24 | -0.0666 % (-0.532 ps) | s1_A fall slew hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| overshoot | coupled3 hd | 12 | -0.00158 mV of 0.00158 mV | s1_A fall overshoot hd 0.05 reduced_spice | 5.0 % or 10 mV | pass |
-| noise | coupled3 hd | 24 | -0.736 mV of 20.5 mV | s3_A fall noise hd 0.05 reduced_spice | 5.0 % or 10 mV | pass |
-| reduced_vs_full | coupled3 hdll | 24 | -0.0372 % (-0.396 ps) | s1_A fall slew hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
-| overshoot | coupled3 hdll | 12 | -0.000899 mV of 0.000899 mV | s1_A fall overshoot hdll 0.05 reduced_spef | 5.0 % or 10 mV | pass |
-| noise | coupled3 hdll | 24 | -0.768 mV of 20.6 mV | s3_A fall noise hdll 0.05 reduced_spice | 5.0 % or 10 mV | pass |
+| reduced_vs_full | tree hd | 1800 | +0.00416 % (0.107 ps) | s3_A fall slew hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | line hd | 600 | -0.00872 % (-0.188 ps) | s1_A fall delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | ladder hd | 600 | +0.012 % (0.114 ps) | s1_A rise delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | mesh hd | 1800 | +0.434 % (2.28 ps) | s1_A fall delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | mesh_long hd | 600 | +4.24 % (46 ps) | s1_A fall delay hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | rlc_tree hd | 1800 | -0.229 % (-0.481 ps) | s3_A fall slew hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| overshoot | rlc_tree hd | 900 | -0.000399 mV of 0.000399 mV | s1_A fall overshoot hd 0.05 reduced_spice | 5.0 % or 10 mV | pass |
+| reduced_vs_full | coupled2 hd | 600 | -0.0478 % (-0.0965 ps) | s1_A fall slew hd 0.05 reduced_spef | 5.0 % or 2.0 ps | pass |
+| overshoot | coupled2 hd | 300 | -0.0146 mV of 0.0146 mV | s1_A fall overshoot hd 0.05 reduced_spef | 5.0 % or 10 mV | pass |
+| noise | coupled2 hd | 300 | +0.306 mV of 300 mV | s2_A fall noise hd 0.8 reduced_spice | 5.0 % or 10 mV | pass |
+| reduced_vs_full | coupled3 hd | 600 | -0.0666 % (-0.532 ps) | s1_A fall slew hd 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| overshoot | coupled3 hd | 300 | -0.0114 mV of 0.0114 mV | s1_A fall overshoot hd 0.05 reduced_spef | 5.0 % or 10 mV | pass |
+| noise | coupled3 hd | 600 | -0.893 mV of 6.68 mV | s3_A fall noise hd 0.05 reduced_spice | 5.0 % or 10 mV | pass |
+| reduced_vs_full | tree hdll | 1800 | +0.0041 % (0.0161 ps) | s3_A fall slew hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | line hdll | 600 | -0.0236 % (-0.513 ps) | s1_A fall delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | ladder hdll | 600 | -0.0216 % (-0.444 ps) | s1_A fall delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | mesh hdll | 1800 | +0.398 % (2.26 ps) | s1_A fall delay hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | mesh_long hdll | 600 | -4.1 % (-56.3 ps) | s1_A fall slew hdll 0.8 reduced_spice | 5.0 % or 2.0 ps | pass |
+| reduced_vs_full | rlc_tree hdll | 1800 | -0.209 % (-0.594 ps) | s3_A fall slew hdll 0.05 reduced_spice | 5.0 % or 2.0 ps | pass |
+| overshoot | rlc_tree hdll | 900 | -0.0019 mV of 0.0019 mV | s1_A fall overshoot hdll 0.05 reduced_spice | 5.0 % or 10 mV | pass |
+| reduced_vs_full | coupled2 hdll | 600 | +0.0614 % (1.33 ps) | s1_A fall slew hdll 0.05 reduced_spef | 5.0 % or 2.0 ps | pass |
+| overshoot | coupled2 hdll | 300 | -0.0259 mV of 0.0259 mV | s1_A fall overshoot hdll 0.05 reduced_spice | 5.0 % or 10 mV | pass |
+| noise | coupled2 hdll | 300 | -0.352 mV of 34 mV | s2_A fall noise hdll 0.05 reduced_spef | 5.0 % or 10 mV | pass |
+| reduced_vs_full | coupled3 hdll | 600 | -0.0455 % (-0.126 ps) | s1_A fall slew hdll 0.05 reduced_spef | 5.0 % or 2.0 ps | pass |
+| overshoot | coupled3 hdll | 300 | -0.0242 mV of 0.0242 mV | s1_A fall overshoot hdll 0.05 reduced_spice | 5.0 % or 10 mV | pass |
+| noise | coupled3 hdll | 600 | -1.32 mV of 7.08 mV | s3_A fall noise hdll 0.05 reduced_spef | 5.0 % or 10 mV | pass |
 | sta_wire_vs_spice | tree hd | 18 | -1.05 % (-0.703 ps) | s1_A fall wire_delay hd 0.2 | 10.0 % or 2.0 ps | pass |
-| sta_wire_vs_spice | tree hdll | 18 | -1.33 % (-1.76 ps) | s2_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
 | sta_wire_vs_spice | line hd | 6 | -4.17 % (-17.4 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
-| sta_wire_vs_spice | line hdll | 6 | -4.34 % (-18.1 ps) | s1_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
 | sta_wire_vs_spice | ladder hd | 6 | -4.12 % (-15.8 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
-| sta_wire_vs_spice | ladder hdll | 6 | -4.29 % (-16.5 ps) | s1_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
-| sta_wire_vs_spice | mesh hd | 18 | +4.02e+03 % (1.12e+03 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
-| sta_wire_vs_spice | mesh hdll | 18 | +4e+03 % (1.12e+03 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh hd | 18 | +4.02e+03 % (1.12e+03 ps) | s3_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
 | sta_wire_vs_spice | mesh_long hd | 6 | +2.29e+03 % (7.17e+03 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
-| sta_wire_vs_spice | mesh_long hdll | 6 | +2.29e+03 % (7.18e+03 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
 | sta_wire_vs_spice | rlc_tree hd | 18 | -100 % (-22.5 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
-| sta_wire_vs_spice | rlc_tree hdll | 18 | -100 % (-22.7 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
 | sta_wire_vs_spice | coupled2 hd | 6 | -100 % (-4.38 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
-| sta_wire_vs_spice | coupled2 hdll | 6 | -100 % (-4.37 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
 | sta_wire_vs_spice | coupled3 hd | 6 | -100 % (-4.34 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
-| sta_wire_vs_spice | coupled3 hdll | 6 | -100 % (-4.36 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll | 18 | -1.33 % (-1.76 ps) | s2_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll | 6 | -4.34 % (-18.1 ps) | s1_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll | 6 | -4.29 % (-16.5 ps) | s1_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll | 18 | +4e+03 % (1.12e+03 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll | 6 | +2.29e+03 % (7.18e+03 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll | 18 | -100 % (-22.7 ps) | s3_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll | 6 | -100 % (-4.38 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll | 6 | -100 % (-4.37 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | tree hd buf_8 | 18 | +10 % (5.36 ps) | s1_A fall wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (1; sta with the kit's Liberty of buf_8) |
+| sta_wire_vs_spice | line hd buf_8 | 6 | -6.64 % (-23 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd buf_8 | 6 | -6.41 % (-20.4 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd buf_8 | 18 | +3.91e+03 % (1.07e+03 ps) | s3_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd buf_8 | 6 | +1.84e+03 % (5.75e+03 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd buf_8 | 18 | -100 % (-21.9 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd buf_8 | 6 | -100 % (-4.27 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd buf_8 | 6 | -100 % (-4.23 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | tree hd nand3_1 | 54 | -2.59 % (-3.45 ps) | s2_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd nand3_1 | 18 | -1.36 % (-5.63 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd nand3_1 | 18 | -1.31 % (-4.97 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd nand3_1 | 54 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (54; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd nand3_1 | 18 | +2.39e+03 % (7.42e+03 ps) | s1_A fall wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd nand3_1 | 54 | -100 % (-23.2 ps) | s3_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (54; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd nand3_1 | 18 | -100 % (-4.4 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd nand3_1 | 18 | -100 % (-4.4 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | tree hd o21ai_1 | 90 | -6.69 % (-4.78 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd o21ai_1 | 30 | -3.19 % (-13.4 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd o21ai_1 | 30 | -3.24 % (-12.6 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd o21ai_1 | 90 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (90; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd o21ai_1 | 30 | +2.41e+03 % (7.5e+03 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (30; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd o21ai_1 | 90 | -100 % (-24.5 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (90; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd o21ai_1 | 30 | -100 % (-4.49 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (30; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd o21ai_1 | 30 | -100 % (-4.48 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (30; sta drops inductance) |
+| sta_wire_vs_spice | tree hd xor2_1 | 72 | -6.69 % (-4.78 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd xor2_1 | 24 | -3.2 % (-13.5 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd xor2_1 | 24 | -3.25 % (-12.6 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd xor2_1 | 72 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (72; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd xor2_1 | 24 | +2.41e+03 % (7.5e+03 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (24; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd xor2_1 | 72 | -100 % (-24.5 ps) | s3_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (72; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd xor2_1 | 24 | -100 % (-4.49 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (24; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd xor2_1 | 24 | -100 % (-4.48 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (24; sta drops inductance) |
+| sta_wire_vs_spice | tree hd mux2_1 | 108 | -2.59 % (-3.44 ps) | s2_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd mux2_1 | 36 | -1.36 % (-5.63 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd mux2_1 | 36 | -1.3 % (-4.96 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd mux2_1 | 108 | +4.08e+03 % (1.11e+03 ps) | s3_A fall wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (108; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd mux2_1 | 36 | +2.37e+03 % (7.46e+03 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (36; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd mux2_1 | 108 | -100 % (-23.2 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (108; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd mux2_1 | 36 | -100 % (-4.39 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd mux2_1 | 36 | -100 % (-4.39 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | tree hd clkbuf_4 | 18 | -1.78 % (-1.2 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd clkbuf_4 | 6 | -5.03 % (-20.9 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd clkbuf_4 | 6 | -4.86 % (-18.6 ps) | s1_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd clkbuf_4 | 18 | +4.04e+03 % (1.11e+03 ps) | s3_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd clkbuf_4 | 6 | +2.15e+03 % (6.74e+03 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd clkbuf_4 | 18 | -100 % (-21.5 ps) | s3_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd clkbuf_4 | 6 | -100 % (-4.33 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd clkbuf_4 | 6 | -100 % (-4.32 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | tree hd nand2_1 | 36 | -2.59 % (-3.45 ps) | s2_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd nand2_1 | 12 | -1.36 % (-5.63 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd nand2_1 | 12 | -1.31 % (-4.97 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd nand2_1 | 36 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd nand2_1 | 12 | +2.37e+03 % (7.46e+03 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (12; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd nand2_1 | 36 | -100 % (-23.2 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd nand2_1 | 12 | -100 % (-4.4 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd nand2_1 | 12 | -100 % (-4.39 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | tree hd nor2_1 | 36 | -6.69 % (-4.78 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hd nor2_1 | 12 | -3.2 % (-13.5 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hd nor2_1 | 12 | -3.25 % (-12.6 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hd nor2_1 | 36 | +4.07e+03 % (1.11e+03 ps) | s3_A fall wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hd nor2_1 | 12 | +2.41e+03 % (7.5e+03 ps) | s1_A rise wire_delay hd 0.8 | 10.0 % or 2.0 ps | unmet (12; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hd nor2_1 | 36 | -100 % (-24.5 ps) | s3_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hd nor2_1 | 12 | -100 % (-4.48 ps) | s1_A rise wire_delay hd 0.2 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hd nor2_1 | 12 | -100 % (-4.51 ps) | s1_A rise wire_delay hd 0.05 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll buf_8 | 18 | +7.47 % (4 ps) | s1_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll buf_8 | 6 | -6.53 % (-22.6 ps) | s1_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll buf_8 | 6 | -6.33 % (-20.1 ps) | s1_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll buf_8 | 18 | +3.9e+03 % (1.07e+03 ps) | s3_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll buf_8 | 6 | +1.84e+03 % (5.75e+03 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll buf_8 | 18 | -100 % (-21.5 ps) | s3_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll buf_8 | 6 | -100 % (-4.29 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll buf_8 | 6 | -100 % (-4.25 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll nand3_1 | 54 | -3.31 % (-4.45 ps) | s2_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll nand3_1 | 18 | -1.6 % (-6.64 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll nand3_1 | 18 | -1.56 % (-5.94 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll nand3_1 | 54 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (54; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll nand3_1 | 18 | +2.39e+03 % (7.42e+03 ps) | s1_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll nand3_1 | 54 | -100 % (-23.5 ps) | s3_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (54; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll nand3_1 | 18 | -100 % (-4.49 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll nand3_1 | 18 | -100 % (-4.42 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll o21ai_1 | 90 | -7.55 % (-5.45 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll o21ai_1 | 30 | -3.61 % (-15.3 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll o21ai_1 | 30 | -3.71 % (-14.5 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll o21ai_1 | 90 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (90; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll o21ai_1 | 30 | +2.42e+03 % (7.5e+03 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (30; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll o21ai_1 | 90 | -100 % (-24.8 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (90; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll o21ai_1 | 30 | -100 % (-4.49 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (30; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll o21ai_1 | 30 | -100 % (-4.49 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (30; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll xor2_1 | 72 | -7.56 % (-5.46 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll xor2_1 | 24 | -3.62 % (-15.3 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll xor2_1 | 24 | -3.71 % (-14.5 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll xor2_1 | 72 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (72; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll xor2_1 | 24 | +2.42e+03 % (7.5e+03 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (24; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll xor2_1 | 72 | -100 % (-24.7 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (72; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll xor2_1 | 24 | -100 % (-4.58 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (24; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll xor2_1 | 24 | -100 % (-4.54 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (24; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll mux2_1 | 108 | -3.31 % (-4.44 ps) | s2_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll mux2_1 | 36 | -1.6 % (-6.64 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll mux2_1 | 36 | -1.56 % (-5.94 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll mux2_1 | 108 | +4.07e+03 % (1.11e+03 ps) | s3_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (108; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll mux2_1 | 36 | +2.37e+03 % (7.46e+03 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (36; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll mux2_1 | 108 | -100 % (-23.5 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (108; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll mux2_1 | 36 | -100 % (-4.41 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll mux2_1 | 36 | -100 % (-4.42 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll clkbuf_4 | 18 | -1.95 % (-1.31 ps) | s1_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll clkbuf_4 | 6 | -4.95 % (-20.6 ps) | s1_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll clkbuf_4 | 6 | -4.76 % (-18.2 ps) | s1_A fall wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll clkbuf_4 | 18 | +4.03e+03 % (1.11e+03 ps) | s3_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (18; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll clkbuf_4 | 6 | +2.16e+03 % (6.74e+03 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (6; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll clkbuf_4 | 18 | -100 % (-21.6 ps) | s3_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (18; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll clkbuf_4 | 6 | -100 % (-4.35 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll clkbuf_4 | 6 | -100 % (-4.34 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (6; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll nand2_1 | 36 | -3.31 % (-4.44 ps) | s2_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll nand2_1 | 12 | -1.6 % (-6.64 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll nand2_1 | 12 | -1.56 % (-5.95 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll nand2_1 | 36 | +4.11e+03 % (1.12e+03 ps) | s3_A fall wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (36; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll nand2_1 | 12 | +2.37e+03 % (7.47e+03 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (12; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll nand2_1 | 36 | -100 % (-23.7 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll nand2_1 | 12 | -100 % (-4.41 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll nand2_1 | 12 | -100 % (-4.42 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | tree hdll nor2_1 | 36 | -7.56 % (-5.46 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | line hdll nor2_1 | 12 | -3.62 % (-15.3 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | ladder hdll nor2_1 | 12 | -3.71 % (-14.5 ps) | s1_A rise wire_delay hdll 0.8 | 10.0 % or 2.0 ps | pass |
+| sta_wire_vs_spice | mesh hdll nor2_1 | 36 | +4.06e+03 % (1.1e+03 ps) | s3_A fall wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops loop resistors) |
+| sta_wire_vs_spice | mesh_long hdll nor2_1 | 12 | +2.42e+03 % (7.5e+03 ps) | s1_A rise wire_delay hdll 0.2 | 10.0 % or 2.0 ps | unmet (12; sta drops loop resistors) |
+| sta_wire_vs_spice | rlc_tree hdll nor2_1 | 36 | -100 % (-24.8 ps) | s3_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (36; sta drops inductance) |
+| sta_wire_vs_spice | coupled2 hdll nor2_1 | 12 | -100 % (-4.5 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
+| sta_wire_vs_spice | coupled3 hdll nor2_1 | 12 | -100 % (-4.51 ps) | s1_A rise wire_delay hdll 0.05 | 10.0 % or 2.0 ps | unmet (12; sta drops inductance) |
 
 Nets (tests/cases): nodes and elements of the full net -> of the written deck
 - tree (spice): 253 nodes 505 elements -> 8 nodes 40 elements (reduced), 4 ports, prima, order 8, q 2, claims m0..m3
@@ -152,30 +269,28 @@ Nets (tests/cases): nodes and elements of the full net -> of the written deck
 - coupled3 (spice): 603 nodes 1405 elements -> 18 nodes 246 elements (reduced), 6 ports, sct, order 6, q 1, claims m0..m1
 - coupled3 (spef): 603 nodes 1105 elements -> 18 nodes 246 elements (reduced), 6 ports, sct, order 6, q 1, claims m0..m1
 
-## Error histograms per driver family (|relative error|, %)
-
-reduced_vs_full, hd: |relative error| histogram over 336 values
+reduced_vs_full, hd: |relative error| histogram over 8400 values
 ```
-      0..0.001 % | ######################################## 112
-  0.001..0.01  % | ######################################## 58
-   0.01..0.1   % | ######################################## 112
-    0.1..0.5   % | ######################################## 42
-    0.5..1     % | ######                                   6
-      1..2     % | ######                                   6
-      2..5     % |                                          0
+      0..0.001 % | ######################################## 3064
+  0.001..0.01  % | ######################################## 2205
+   0.01..0.1   % | ######################################## 2543
+    0.1..0.5   % | ######################################## 468
+    0.5..1     % | ######################################## 90
+      1..2     % | ##################                       18
+      2..5     % | ############                             12
       5..10    % |                                          0
      10..Inf   % |                                          0
 ```
 
-reduced_vs_full, hdll: |relative error| histogram over 336 values
+reduced_vs_full, hdll: |relative error| histogram over 8400 values
 ```
-      0..0.001 % | ######################################## 119
-  0.001..0.01  % | ######################################## 49
-   0.01..0.1   % | ######################################## 120
-    0.1..0.5   % | ####################################     36
-    0.5..1     % | ######                                   6
-      1..2     % | ######                                   6
-      2..5     % |                                          0
+      0..0.001 % | ######################################## 3051
+  0.001..0.01  % | ######################################## 2194
+   0.01..0.1   % | ######################################## 2591
+    0.1..0.5   % | ######################################## 450
+    0.5..1     % | ######################################## 84
+      1..2     % | ##################                       18
+      2..5     % | ############                             12
       5..10    % |                                          0
      10..Inf   % |                                          0
 ```
@@ -205,29 +320,3 @@ sta_wire_vs_spice, hdll: |relative error| histogram over 84 values
       5..10    % |                                          0
      10..Inf   % | ######################################## 54
 ```
-
-The sta histograms hold the unmet nets too (mesh, mesh_long: sta drops loop resistors;
-rlc_tree, coupled2, coupled3: sta drops inductance): their values are the 10..Inf bin and the
--100 % of a 0 ps wire. Per net: reports/rlc.md; each such net is a row of UNMET.md.
-
-## Planted faults (each must fail its gate on its value)
-
-| fault | net | gate that catches it | measured | limit |
-|---|---|---|---|---|
-| SPEF *C_UNIT PF instead of FF | tree | original Elmore vs ngspice AC on the SPICE copy | x1000.0 at s1, s2, s3 | 1 % |
-| (same) | tree | original vs reduced moments | 0 violations: invisible there, as expected | 1 % |
-| sinks s1, s2 swapped in B | tree | moments per sink | m1..m3 fail at s1 (Elmore +95 %) and s2 (-49 %), s3 passes | 1 % |
-| (same) | tree | transistor-level delay per sink (hd, hdll, 0.2 ns) | delay fails at s1 and s2 only | 5 % / 2 ps |
-| Arnoldi cut to one block, claim q = 4 kept | line | moments | m1 exact; m2 -20.0 %, m3 -34.4 %, up to m7 -70 % | 1 % |
-| (same) | line | far-sink fall slew, ngspice, both families, 3 transitions | -6.3 % .. -6.6 % (fall delay +4.2 .. +6.1 %) | 5 % / 2 ps |
-| Arnoldi cut to one block on the long mesh, claim q = 4 kept | mesh_long | moments at the far sink | m1 exact; |m2| -22.0 %, |m3| -37.7 %, up to |m7| -74 % | 1 % |
-| (same) | mesh_long | far-sink slew, ngspice behind an ideal 0.05 ns ramp (hd) | rise -20.2 %, fall -20.4 % (delay -3.3 %) | 5 % / 2 ps |
-| (same) | mesh_long | behind inv_2: not caught, by design | the cut deck is the sign-off's order-2 deck, which passes gate 3 (worst +1.66 %) | 5 % / 2 ps |
-
-## Gates just past their limits (tests/gates.test)
-
-Every gate fails a value just past its limit and passes one just inside, on each side (over,
-under), kind (delay, slew, STA wire delay, moment order m1..m3, Elmore reference) and edge
-(rise, fall), naming the sink, edge and kind; the 2 ps floor likewise. Passivity: real decks
-through the kernel at ratio -1.02e-9 (fails) and -0.98e-9 (passes), and a deck with one
-imaginary-axis crossing (fails on crossings).
