@@ -215,6 +215,10 @@ senses, both senses of the non-unate pins (xor2_1 A/B, mux2_1 S), every net fami
 transition. Progress lines come every 5 % of the decks; each log is written as its run ends,
 and a rerun into the same `-rundir` does not simulate a deck whose text and complete log are
 already there. The run ends with decks run, ngspice CPU seconds (GNU time per run) and wall time.
+Measured here: the whole grid took 10,223 s of ngspice CPU, 2,140 s wall with 5 workers (the
+150 full mesh_long decks the first 12 minutes), then 1,200 sta runs in under 2 min with 6; a
+rerun that found every deck done took 107 s. Every gate passed; the only misses are sta's, all
+rows of UNMET.md. The CI sample is 220 decks and 68 sta runs: 170 s with 3 workers.
 
 Settle: each deck allows the case's settle (sized on inv_2) times the arc's factor, measured by
 the run itself: every arc drives `tree` at 0.2 ns with a 150 ns settle, and the factor is
