@@ -94,15 +94,7 @@ proc ::wovel::arcs::VectorText {inputs bits} {
 # --------------------------------------------------------------------------------------------
 # DC decks and runs
 
-proc ::wovel::arcs::template {} {
-    variable template
-    if {![info exists template]} {
-        set ch [open [file join $::wovel::root decks dc_truth.sp.tmpl] r]
-        set template [read $ch]
-        close $ch
-    }
-    return $template
-}
+proc ::wovel::arcs::template {} { ::wovel::deck_template dc_truth.sp.tmpl }
 
 # Deck text of CELL's truth table run in run folder DIR (the model include lives in DIR/decks).
 proc ::wovel::arcs::deck_text {family cell dir} {
@@ -317,12 +309,7 @@ proc ::wovel::arcs::Ordered {family cells d} {
     return $o
 }
 
-proc ::wovel::arcs::ReadFile {path} {
-    set ch [open $path r]
-    set t [read $ch]
-    close $ch
-    return $t
-}
+proc ::wovel::arcs::ReadFile {path} { ::wovel::read_file $path }
 
 # Forget the per-process cache (the run folder's cache stays).
 proc ::wovel::arcs::forget {} {

@@ -494,15 +494,7 @@ proc ::wovel::bench::MeasLines {plan} {
 # --------------------------------------------------------------------------------------------
 # Decks
 
-proc ::wovel::bench::template {} {
-    variable template
-    if {![info exists template]} {
-        set ch [open [file join $::wovel::root decks stage.sp.tmpl] r]
-        set template [read $ch]
-        close $ch
-    }
-    return $template
-}
+proc ::wovel::bench::template {} { ::wovel::deck_template stage.sp.tmpl }
 
 # A file-name-safe form of a job tag.
 proc ::wovel::bench::SafeName {s} {
@@ -890,12 +882,7 @@ proc ::wovel::bench::run_stages {jobs args} {
     return $results
 }
 
-proc ::wovel::bench::ReadFile {path} {
-    set ch [open $path r]
-    set t [read $ch]
-    close $ch
-    return $t
-}
+proc ::wovel::bench::ReadFile {path} { ::wovel::read_file $path }
 
 # Writes the model include into DIR; returns 1 when the one already there had the same text.
 proc ::wovel::bench::ModelIncludeUnchanged {dir} {

@@ -44,3 +44,18 @@ proc ::wovel::write_file {tmp text {final ""}} {
         return -code error -errorcode {WOVEL WRITE} "cannot write '$final': $msg"
     }
 }
+
+# The whole text of PATH.
+proc ::wovel::read_file {path} {
+    set ch [open $path r]
+    try { return [read $ch] } finally { close $ch }
+}
+
+# The text of the deck template decks/NAME, read once per process.
+proc ::wovel::deck_template {name} {
+    variable deck_templates
+    if {![info exists deck_templates($name)]} {
+        set deck_templates($name) [read_file [file join $::wovel::root decks $name]]
+    }
+    return $deck_templates($name)
+}
