@@ -334,7 +334,10 @@ json::write for -json); nothing substituted.
 
 - `tcl/wovel/`: the command layer (net handles, reduce/report/writer, gates, benches including
   `perfbench.tcl`, OpenSTA driver, net generator, config). `config.tcl` holds the product's own
-  values.
+  values. Issue 7: `cells.tcl` (pair check), `arcs.tcl` (DC truth tables, functions, arcs, the
+  Liberty expression parser and the one arc check), `liberty.tcl` (header and cells through the
+  C++ reader), `techlef.tcl` (tech LEF and cell macros), `bench.tcl` (stage decks behind any arc),
+  `sta.tcl` (sta behind any arc), `signoff.tcl` (the driver grid and its reports).
 - `ext/`: the `wovelkern` C++ extension on Eigen: one reader per format (`spice_reader.cpp`,
   `spef_reader.cpp`, sharing `reader_util.cpp`; `liberty_reader.cpp` for .lib and .lib.gz), the net held in compact arrays behind a handle
   (`net.hpp`), the O(n) tree walk (`treewalk.cpp`), reduction and moments (`reduce.cpp`), MNA
@@ -353,8 +356,9 @@ json::write for -json); nothing substituted.
   errors, checked by tests/cells.test),
   `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere.
 - Test-only hooks: `reduce_net -fault_max_blocks N`, `-fault_swap_ports {a b}` and
-  `-fault_no_augment 1` (SCT without E·V_i and the null fix) for the planted faults; the command
-  line has none of them.
+  `-fault_no_augment 1` (SCT without E·V_i and the null fix) for the planted faults; a stage job's
+  `cells` key (a cell's netlist replaced, same pins: tests/driver_fault.test doubles the length
+  of nand3_1's A pull-down in hd); the command line has none of them.
 
 ## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
 
