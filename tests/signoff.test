@@ -254,7 +254,8 @@ test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid 
         if {![regexp -line "^\\| $c \\| liberty / netlist / lef \\| liberty / netlist / lef \\| \[^|\]+ \\| pair complete, directions agree \\|$" $text]} { lappend out "$c pair row" }
         if {![regexp -line "^\\| $c \\| `\[^`\]+` \\| \[^|\]+ \\| agree \\|$" $text]} { lappend out "$c function row" }
         foreach fam {hd hdll} {
-            if {![regexp -line "^\\| $c \\| $fam \\| \\d+ \\| \\d+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\|$" $text]} { lappend out "$c $fam grid row" }
+            # The sta column is n/a where the sample runs the cell on no RC tree (sta no reference).
+            if {![regexp -line "^\\| $c \\| $fam \\| \\d+ \\| \\d+ \\| \[-+\]\[^|\]+ \\| \[-+\]\[^|\]+ \\| (\[-+\]\[^|\]+|n/a \\(no RC tree in this grid\\)) \\|$" $text]} { lappend out "$c $fam grid row" }
         }
     }
     foreach fam {hd hdll} {

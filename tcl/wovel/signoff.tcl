@@ -809,7 +809,7 @@ proc ::wovel::signoff::drivers_text {res rundir} {
                     }
                     if {[dict exists $r unmet] && [llength [lsearch -all -inline -regexp [dict get $r violations] "cell $c "]]} { set unmet 1 }
                 }
-                if {![llength $items]} { lappend row -; continue }
+                if {![llength $items]} { lappend row "n/a (no RC tree in this grid)"; continue }
                 set col [::wovel::gate::collect $items]
                 set w [dict get $col worst]
                 set cell [format "%+.3g %% (%+.3g ps) %s %s %s %s ns" [expr {100 * [dict get $w rel_err]}] \
