@@ -110,7 +110,7 @@ test spec-receiver-written {the stage netlist uses the spec's receiver in each f
 
 test spec-limits {gate limits} -constraints spec -body {
     set out {}
-    foreach k {reduced_vs_full sta_wire_vs_spice moments passivity_ratio} {
+    foreach k {reduced_vs_full sta_wire_vs_spice moments passivity_ratio table_vs_direct timed_path shipped_median_plain widening_max} {
         set want [dict get $spec limit $k]
         set have [dict get $::wovel::config::limit $k]
         if {[llength $want] == 1} {
@@ -130,5 +130,30 @@ test spec-rc-pairs {corner to interconnect-corner pairs} -constraints spec -body
     }
     set out
 } -result {}
+
+
+# Issue 8, check 6: the corner the characterisation finds from the kit's Liberty file names (the
+# lowest-voltage corner both libraries ship) and the header every written library carries
+# (written by the same code as every library, read back by the project's Liberty reader) against
+# the spec: units, thresholds, derate, nominal corner. A misread header, a wrong corner or a
+# writer that drops or changes an attribute fails here.
+test spec-char-corner {the lowest-voltage corner both libraries ship is the spec's} -constraints {spec kit} -body {
+    set c [::wovel::char::find_corner]
+    list [dict get $c name] [expr {[dict get $c name] eq [dict get $spec corner name]}] \
+        [same [dict get $c vdd] [dict get $spec corner vdd]] [same [dict get $c temperature] [dict get $spec corner temperature]]
+} -result {ss_n40C_1v44 1 1 1}
+
+foreach fam {hd hdll} {
+    test spec-written-header-$fam "the header of a written $fam library" -constraints {spec kit} -body {
+        set dir [makeDirectory written_header]
+        set f [file join $dir $fam.lib]
+        ::wovel::write_atomic $f "[join [::wovel::char::header_lines $fam {header only}] \n]\n\}\n"
+        set h [::wovel::liberty::read_header $f]
+        set oc [::wovel::liberty::operating_conditions $f]
+        list [diffs [dict get $spec header $fam] $h] [dict keys $oc] \
+            [same [dict get $oc [dict get $spec corner name] voltage] [dict get $spec corner vdd]] \
+            [same [dict get $oc [dict get $spec corner name] temperature] [dict get $spec corner temperature]]
+    } -result {{} ss_n40C_1v44 1 1}
+}
 
 cleanupTests

@@ -638,17 +638,7 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
     } elseif {[regexp -line {^\s*WOVEL_END\s*$} $output] == 0} {
         lappend errs "ngspice stopped before the end of the deck: [ErrorLines $output]"
     }
-    # Netlist trouble in ngspice batch mode does not always change the exit code. Every warning
-    # counts (a clean deck prints none), except the one print gives for a failed meas, which is
-    # reported below with the measurement's name.
-    foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
-                 {^\s*Error: .*(no such|not found|cannot open|can't open)}
-                 {simulation\(s\) aborted} {Timestep too small}
-                 {^\s*warning(?! from checkvalid)}} {
-        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] {
-            lappend errs "ngspice: [string trim $l]"
-        }
-    }
+    foreach l [output_problems $output] { lappend errs "ngspice: $l" }
     set val [dict create]
     foreach {-> name v} [regexp -all -inline -line \
                             {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
@@ -736,6 +726,20 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
                 driver_slew [dict create rise [dict get $res $dn rise slw] fall [dict get $res $dn fall slw]] \
                 wire $wire \
                 ramp [dict get $plan ramp] tmax [dict get $plan tmax] deck $deck]
+}
+
+# Netlist trouble in ngspice batch mode does not always change the exit code. Every warning
+# counts (a clean deck prints none), except the one print gives for a failed meas, which the
+# callers report with the measurement's name. Returns the offending lines.
+proc ::wovel::bench::output_problems {output} {
+    set out {}
+    foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
+                 {^\s*Error: .*(no such|not found|cannot open|can't open)}
+                 {simulation\(s\) aborted} {Timestep too small}
+                 {^\s*warning(?! from checkvalid)}} {
+        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] { lappend out [string trim $l] }
+    }
+    return $out
 }
 
 # The error lines of an ngspice output, for messages.

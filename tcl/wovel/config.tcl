@@ -44,8 +44,16 @@ namespace eval ::wovel::config {
         sta_wire_vs_spice {rel 0.10 abs 0.002} \
         moments           {rel 0.01} \
         passivity_ratio   -1e-9 \
+        table_vs_direct   {rel 0.05 abs 0.002} \
+        timed_path        {rel 0.10} \
+        shipped_median_plain {rel 0.25} \
+        widening_max      2.0 \
         noise             {rel 0.05 abs_mv 10} \
         overshoot         {rel 0.05 abs_mv 10}]
+    # Issue 8: a written library's tables against direct runs at points the fit never saw
+    # (table_vs_direct), whole timed paths against ngspice (timed_path), the medians against the
+    # kit's tables of its plain netlists (shipped_median_plain); a wider bound may be at most
+    # widening_max times the limit, with a measured reason.
     # noise (peak |v - rest| at a quiet line's far end) and overshoot (past the rail at the
     # driven line's far end), full vs reduced: issue 6 sets max(5 %, 10 mV) for both. The shared
     # spec (signoff.tcl) does not name them, so tests/spec.test has nothing to compare them with.

@@ -123,7 +123,7 @@ proc ::wovel::liberty::Pin {path g} {
         lassign $a name kind values line
         switch -- $name {
             direction - function { dict set d $name [lindex $values 0] }
-            capacitance - rise_capacitance - fall_capacitance - max_capacitance {
+            capacitance - rise_capacitance - fall_capacitance - max_capacitance - max_transition {
                 dict set d $name [Number $path $line [lindex $values 0] $name]
             }
         }
@@ -134,7 +134,7 @@ proc ::wovel::liberty::Pin {path g} {
         set arc [dict create]
         foreach a [dict get $sub attributes] {
             lassign $a name kind values
-            if {$name in {related_pin timing_sense timing_type when}} {
+            if {$name in {related_pin timing_sense timing_type when sdf_cond}} {
                 dict set arc $name [lindex $values 0]
             }
         }
@@ -245,6 +245,22 @@ proc ::wovel::liberty::family_cells {family cells} {
     foreach c $cells {
         set full [FullName $family $c]
         if {[dict exists $cell_cache $family $full]} { dict set out $full [dict get $cell_cache $family $full] }
+    }
+    return $out
+}
+
+# Operating conditions groups of the header of PATH: dict name -> {attribute value ...}.
+proc ::wovel::liberty::operating_conditions {path} {
+    set lib [Read $path -header 1]
+    set out [dict create]
+    foreach g [dict get $lib groups] {
+        if {[dict get $g type] ne "operating_conditions"} continue
+        set d [dict create]
+        foreach a [dict get $g attributes] {
+            lassign $a name kind values
+            dict set d $name [Value [lindex $values 0]]
+        }
+        dict set out [lindex [dict get $g args] 0] $d
     }
     return $out
 }
