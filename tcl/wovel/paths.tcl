@@ -14,8 +14,8 @@ namespace eval ::wovel::paths {
     # Output port load in the SDC: this many input pins of the family's receiver cell (the
     # stage benches' receiver, inv_2); in the decks the same number of real receiver cells.
     variable load_pins 4
-    # Gate: |ngspice - sta| / sta within this fraction (issue 8).
-    variable limit 0.10
+    # Gate: |ngspice - sta| / sta within this fraction (issue 8: the config's timed_path limit).
+    variable limit [dict get $::wovel::config::limit timed_path rel]
     # ABC script: Yosys's default for -liberty without scorr and dretime. Both work on latches
     # only; on a combinational design ABC prints "Warning: The network is combinational", which
     # the no-warning gate would (rightly) refuse.
@@ -23,6 +23,12 @@ namespace eval ::wovel::paths {
     variable sta_script [file join $::wovel::root sta paths.tcl]
     # A path node must end within this fraction of the supply from its rail.
     variable settle_tol 0.01
+    # Simulated time after the input ramp: settle_factor x sta's path delay + settle_ns.
+    variable settle_factor 2.0
+    variable settle_ns 2.0
+    # Time-step cap: min(tmax_ns, input ramp (0-100 %) / the stage bench's tmax_ramp_div). The
+    # stage bench measured 5 ps against 0.25 ps: delay and slew moved <= 0.017 %.
+    variable tmax_ns 0.005
     # sta's increment must equal one timing edge's delay within this (ns; sta prints 6 digits).
     variable edge_tol 2e-5
 }
@@ -414,11 +420,19 @@ proc ::wovel::paths::deck_text {p family hdr transition loadpins dir {fault {}}}
     set ramp [expr {$transition * 1e-9 * $derate / $span}]
     set e1 1e-10
     set stadelay [expr {[dict get $p arrival] * 1e-9}]
-    set stop [expr {$e1 + $ramp + 4 * $stadelay + 2e-9}]
-    set tmax [expr {min($::wovel::bench::tmax_abs_ns * 1e-9, $ramp / $::wovel::bench::tmax_ramp_div)}]
-    set tmax [expr {max($tmax, $stop / 20000.0)}]
-    set rule "max(min($::wovel::bench::tmax_abs_ns ns, ramp / $::wovel::bench::tmax_ramp_div), stop / 20000)\
-              (the stage bench's rule, ::wovel::bench; at most 20,000 steps)"
+    variable settle_factor
+    variable settle_ns
+    variable tmax_ns
+    # A deck whose port load is planted larger gets the longer run that load needs: the delay
+    # of each stage driving a port taken as growing with its load.
+    set lf [expr {[dict exists $fault load] ? max(1.0, [dict get $fault load]) : 1.0}]
+    foreach s $stages {
+        if {[llength [dict get $s ports]]} { set stadelay [expr {$stadelay + ($lf - 1) * [dict get $s incr] * 1e-9}] }
+    }
+    set stop [expr {$e1 + $ramp + $settle_factor * $stadelay + $settle_ns * 1e-9}]
+    set tmax [expr {min($tmax_ns * 1e-9, $ramp / $::wovel::bench::tmax_ramp_div)}]
+    set rule "min($tmax_ns ns, input ramp 0-100 % / $::wovel::bench::tmax_ramp_div); 5 ps moved stage delay and\
+              slew <= 0.017 % against 0.25 ps in the stage bench"
     lassign [expr {$inedge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
     set pwl [list 0 $v0 [Num $e1] $v0 [Num [expr {$e1 + $ramp}]] $v1]
     set rcv [dict get $::wovel::config::sdc receiver]
@@ -539,11 +553,7 @@ proc ::wovel::paths::read_deck_output {p family output rc deck} {
     } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
         lappend errs "ngspice stopped before the end of the deck: [::wovel::bench::ErrorLines $output]"
     }
-    foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
-                 {^\s*Error: .*(no such|not found|cannot open|can't open)}
-                 {simulation\(s\) aborted} {Timestep too small} {^\s*warning(?! from checkvalid)}} {
-        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] { lappend errs "ngspice: [string trim $l]" }
-    }
+    foreach l [::wovel::bench::output_problems $output] { lappend errs "ngspice: $l" }
     if {[llength $errs]} { Err SPICE "$where: [join $errs {; }]" }
     set val [dict create]
     foreach {-> name v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
@@ -557,7 +567,7 @@ proc ::wovel::paths::read_deck_output {p family output rc deck} {
         incr k
         set what "stage $k [dict get $s inst]/[dict get $s out] ([dict get $s cell])"
         if {![dict exists $val d_$k]} {
-            set reason "$what made no [dict get $s out_edge] edge"
+            set reason "$what made no [dict get $s out_edge] edge by the end of the run"
             break
         }
         set rail [expr {[dict get $s out_edge] eq "rise" ? $vdd : 0.0}]
