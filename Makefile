@@ -5,7 +5,7 @@ WORKERS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 0 ? n / 2 : 1 )))
 export WOVEL_WORKERS := $(WORKERS)
 APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev
 
-.PHONY: all setup ext demo check signoff bench clean cases
+.PHONY: all setup ext demo check signoff bench clean cases liberty
 all: ext
 
 # Debian packages the build and tests use; ngspice 45 and OpenSTA's sta come with the machine.
@@ -32,6 +32,13 @@ check: ext
 signoff: ext
 	bin/wovel signoff -grid all -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md \
 	    -rlc_report out/rlc.md -drivers_report out/drivers.md
+
+# The written driver libraries (issue 8): the nine cells of each library on the full 9 x 9 grid,
+# out/wovel_hd.lib and out/wovel_hdll.lib, with JSON reports beside them; then every check of
+# issue 8 on them (reports/liberty.md). A rerun reuses finished decks (runs/char).
+liberty: ext
+	bin/wovel characterize -lib hd -workers $(WORKERS) -out out/wovel_hd.lib -report out/wovel_hd.json
+	bin/wovel characterize -lib hdll -workers $(WORKERS) -out out/wovel_hdll.lib -report out/wovel_hdll.json
 
 # Performance bench: large generated nets (SPEF in runs/bench), wovel reduce against OpenSTA arnoldi,
 # wall time and peak memory one process at a time; table in reports/bench.md. Options of

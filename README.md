@@ -330,6 +330,41 @@ within 24 nV of their rails (worst: nand3_1, A=B=C=1, 23.9 nV in hd). The 18 DC 
 libraries for the comparison another 1.6 s. Packages: nothing beyond the project's (tcllib's
 json::write for -json); nothing substituted.
 
+## Driver libraries (`bin/wovel characterize`, `make liberty`; issue 8)
+
+    bin/wovel characterize -lib hd|hdll ?-cells LIST? -out FILE.lib ?-workers N? ?-report R.json? ?-grid N? ?-rundir DIR?
+
+Writes a Liberty library of the nine cells (default) of one library from the project's own
+ngspice runs of the kit's netlists; nothing in a table comes from the shipped Liberty.
+- Corner: the lowest-voltage corner both libraries ship, found from the kit's Liberty file names
+  (ss_n40C_1v44; it must be the configured corner). Models, temperature and supply from it.
+- Header: the shipped header's conventions (units, delay and slew thresholds,
+  slew_derate_from_library, nominal process/voltage/temperature, default_max_transition,
+  voltage_map, operating_conditions), read at run time.
+- Cells: area from the cell LEF's SIZE; pg_pins VPWR/VGND (primary power/ground), VPB/VNB
+  (nwell/pwell); pins with direction; `function` from the DC truth table (`wovel arcs`); input
+  `capacitance` (mean of rise and fall), `rise_capacitance`, `fall_capacitance`: the charge the
+  pin's source delivers over its whole rising / falling edge (ramp and settling) divided by the
+  supply, under the pin's first arc at the grid's middle point; `max_transition` (inputs) and
+  `max_capacitance` (output): the grid's ends. One `timing ()` per arc: `related_pin`,
+  `timing_sense`, `timing_type : combinational`, and on a pin with several sensitising
+  assignments (xor2_1 A/B, mux2_1 all pins, o21ai_1 B1) `when` and `sdf_cond` on each; tables
+  `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` (index_1 input transition ns,
+  index_2 load pF, values inline).
+- Grids: N x N (default 9). Input transitions log-spaced over the range of the shipped tables'
+  index_1 (0.01-5 ns). Loads log-spaced from 0.5 fF to the cell's own largest load: a probe of
+  every arc (two loads at 0.1 ns) gives each output edge's transition against load, and the
+  largest load is where the weakest edge of any arc reaches the largest input transition.
+- Runs: decks/char_arc.sp.tmpl, one deck per arc, input transition and three neighbouring loads
+  (one cell instance per load, each with its own source), the stage bench's conventions (ramp
+  from the header's thresholds and derate; slews divided by the derate), settle 6 x the
+  transition the probe predicts at the deck's largest load (at least 2 ns) with every edge
+  checked to end within 1 % of a rail, time-step cap as the stage bench. One thread per ngspice
+  run, one folder per worker; a point that fails or misses a measurement stops with an error
+  naming the cell, arc and point; progress on stderr; finished decks are not run again.
+- `::wovel::char::run_points FAMILY CELL ARC POINTS ?-subckt TEXT?` runs the same deck at any
+  points (the direct runs of the checks).
+
 ## Layout
 
 - `tcl/wovel/`: the command layer (net handles, reduce/report/writer, gates, benches including
