@@ -128,7 +128,11 @@ proc ::wovel::char::DeckText {job dir} {
     set e2 [expr {$e1 + $ramp + $settle}]
     set e3 [expr {$e2 + $ramp + $settle}]
     set tmax [expr {max(min($tmax_abs_ns * 1e-9, $ramp / $tmax_ramp_div), min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}]
-    set stop [expr {$e3 + 10 * $tmax}]
+    # The stop is the first whole nanosecond at least 10 steps after the last edge's end: with
+    # the cap at settle / settle_steps, stops at e3 + 10 or 10.5 steps ended in "Timestep too
+    # small" (last step 5e-24 s) on 17 of 675 hdll decks and on hd inv_2; whole nanoseconds
+    # ran clean on each of them.
+    set stop [expr {ceil(($e3 + 10 * $tmax) / 1e-9) * 1e-9}]
     set inv [expr {[dict get $arc sense] eq "negative_unate"}]
     set outedge(rise) [expr {$inv ? "fall" : "rise"}]
     set outedge(fall) [expr {$inv ? "rise" : "fall"}]
@@ -227,7 +231,7 @@ proc ::wovel::char::ReadDeck {job mlist deck output rc} {
                 end {
                     if {min(abs($v), abs($v - $vdd)) > $settle_tol * $vdd} {
                         lappend errs "$pt: output at [Num $v] V when the input's $edge edge ends: not within\
-                            [expr {100 * $settle_tol}] % of a rail (settle [dict get $job settle] ns)"
+                            [format %g [expr {100 * $settle_tol}]] % of a rail (settle [dict get $job settle] ns)"
                     }
                     dict set res $k out_after_$edge $v
                 }
@@ -251,7 +255,7 @@ proc ::wovel::char::ReadDeck {job mlist deck output rc} {
 # text and complete log are there is not simulated again. Returns {results {per job: list of
 # point dicts} cpu_s CPU-seconds decks N cached N}. Any failure raises one error naming each
 # failed job's cell, arc and points.
-proc ::wovel::char::RunJobs {jobs rundir workers {progress ""}} {
+proc ::wovel::char::RunJobs {jobs rundir workers {progress ""} {ngspice ngspice}} {
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set ddir [file join $rundir decks]
@@ -284,7 +288,7 @@ proc ::wovel::char::RunJobs {jobs rundir workers {progress ""}} {
         file delete $log
         ::wovel::write_file $deck $text
         lappend todo $i
-        lappend cmds [list {*}[::wovel::bench::TimedCommand] ngspice -b $deck]
+        lappend cmds [list {*}[::wovel::bench::TimedCommand] $ngspice -b $deck]
     }
     variable run_state [dict create logs [lmap i $todo {string cat [file rootname [lindex $info $i 0]] .log}] \
         total [llength $cmds] every [expr {max(1, [llength $cmds] / 10)}] t0 [clock milliseconds] progress $progress]
@@ -340,13 +344,18 @@ proc ::wovel::char::Progress {done total res} {
 # Probe of ARC: output transition against load per output edge, from two loads at one input
 # transition. Returns dict rise {t0 T0 slope S} fall {...} (ns, ns/pF at the first probe load).
 # Cached in the process per family, cell, arc and netlist.
-proc ::wovel::char::probe {family cell arc subckt rundir workers} {
-    set r [lindex [probe_many [list [list $family $cell $arc $subckt]] $rundir $workers] 0]
-    return $r
+proc ::wovel::char::probe {family cell arc subckt rundir workers {ngspice ngspice}} {
+    return [lindex [probe_many [list [list $family $cell $arc $subckt]] $rundir $workers $ngspice] 0]
+}
+
+# Forget the per-process probe cache (the run folder's decks stay).
+proc ::wovel::char::forget {} {
+    variable probes
+    set probes [dict create]
 }
 
 # Probes of several {family cell arc subckt} in one pool; list of probe dicts.
-proc ::wovel::char::probe_many {items rundir workers} {
+proc ::wovel::char::probe_many {items rundir workers {ngspice ngspice}} {
     variable probes
     variable probe_transition
     variable probe_loads
@@ -363,7 +372,7 @@ proc ::wovel::char::probe_many {items rundir workers} {
             tag probe_${family}_${cell}_[arc_key $arc][expr {$subckt eq "" ? "" : "_netlist[string range [Hash $subckt] 0 7]"}]]
     }
     if {[llength $jobs]} {
-        set run [RunJobs $jobs [file join $rundir probe] $workers probes]
+        set run [RunJobs $jobs [file join $rundir probe] $workers "" $ngspice]
         foreach job $jobs pts [dict get $run results] {
             set key [list [dict get $job family] [dict get $job cell] [arc_key [dict get $job arc]] [dict get $job subckt]]
             lassign $pts a b
@@ -439,16 +448,17 @@ proc ::wovel::char::ShippedTransitionRange {family cell} {
 # --------------------------------------------------------------------------------------------
 # Runs at any points (the characterisation and the direct runs of the checks)
 
-# run_points FAMILY CELL ARC POINTS ?-subckt TEXT? ?-rundir DIR? ?-workers N?
+# run_points FAMILY CELL ARC POINTS ?-subckt TEXT? ?-rundir DIR? ?-workers N? ?-progress WHAT?
+#     ?-ngspice PROGRAM?
 # POINTS: {transition_ns load_pf} pairs. Returns, in order, dicts transition load cell_rise
 # cell_fall rise_transition fall_transition (ns; cell_<edge> is the delay to the OUTPUT's edge)
 # q_rise q_fall (C drawn by the pin over its rising / falling input edge) out_after_rise
 # out_after_fall (V). Without -subckt the cell is the kit's. Settles come from the arc's probe.
 proc ::wovel::char::run_points {family cell arc points args} {
-    set o [dict merge [dict create -subckt "" -rundir "" -workers [::wovel::pool::default_workers] -progress ""] $args]
+    set o [dict merge [dict create -subckt "" -rundir "" -workers [::wovel::pool::default_workers] -progress "" -ngspice ngspice] $args]
     set rundir [dict get $o -rundir]
     if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_char_[pid]_[clock milliseconds]] }
-    set pr [probe $family $cell $arc [dict get $o -subckt] $rundir [dict get $o -workers]]
+    set pr [probe $family $cell $arc [dict get $o -subckt] $rundir [dict get $o -workers] [dict get $o -ngspice]]
     set groups [dict create]
     foreach p $points { dict lappend groups [lindex $p 0] [lindex $p 1] }
     set jobs {}
@@ -457,7 +467,7 @@ proc ::wovel::char::run_points {family cell arc points args} {
             lappend jobs [PointJob $family $cell $arc $t $chunk [dict get $o -subckt] $pr pts]
         }
     }
-    set run [RunJobs $jobs $rundir [dict get $o -workers] [dict get $o -progress]]
+    set run [RunJobs $jobs $rundir [dict get $o -workers] [dict get $o -progress] [dict get $o -ngspice]]
     set by [dict create]
     foreach job $jobs res [dict get $run results] {
         foreach r $res { dict set by [list [dict get $r transition] [dict get $r load]] $r }

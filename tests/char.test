@@ -1,0 +1,61 @@
+# The characterisation engine (issue 8): the deck's numbers and its failures. Guards that a point
+# whose output has not settled stops the cell with an error naming the cell, the arc and the
+# point (never a default value); that a rerun finds finished decks; that the edges are mapped by
+# the arc's sense (an inverting arc's cell_fall comes from the input's rising edge); that the pin
+# charge is the pin's (it does not grow with the output load); and that the grid spans the
+# shipped transition range with loads up to where the weakest edge reaches its end. Each would
+# fail on its value if the engine swapped edges, took the wrong source's charge, or cached stale
+# results.
+package require tcltest
+namespace import ::tcltest::*
+package require wovel
+
+set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
+    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
+testConstraint kit $kit
+if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
+set work [makeDirectory char_run]
+set workers [expr {min(2, [::wovel::pool::default_workers])}]
+
+test char-1 {an unsettled point is an error naming cell, arc and point} -constraints kit -body {
+    set arc [::wovel::bench::default_arc hd inv_2]
+    set job [dict create family hd cell inv_2 arc $arc transition 0.2 loads {0.2} settle 0.05 subckt "" tag unsettled]
+    set rc [catch {::wovel::char::RunJobs [list $job] [file join $work unsettled] 1} msg]
+    list $rc [string match "*sky130_fd_sc_hd__inv_2 arc A->Y (negative_unate)*point (transition 0.2 ns, load 0.2 pF)*not within 1 % of a rail*" $msg]
+} -result {1 1}
+
+test char-2 {points: edges by sense, pin charge independent of load, a rerun simulates nothing} -constraints kit -body {
+    set arc [::wovel::bench::default_arc hd inv_2]
+    set pts {{0.05 0.002} {0.05 0.05} {0.5 0.02}}
+    set dir [file join $work points]
+    set r [::wovel::char::run_points hd inv_2 $arc $pts -rundir $dir -workers $workers]
+    lassign $r a b c
+    set out {}
+    # An inverting driver: a 0.05 ns input into 2 fF falls fast, rises slower (weak pull-up).
+    lappend out [expr {[dict get $a cell_fall] < [dict get $a cell_rise]}]
+    # More load: later and slower, both edges.
+    foreach k {cell_rise cell_fall rise_transition fall_transition} { lappend out [expr {[dict get $b $k] > 2 * [dict get $a $k]}] }
+    # The output ends at the rail opposite to the input's.
+    lappend out [expr {[dict get $a out_after_rise] < 0.01 && [dict get $a out_after_fall] > 1.43}]
+    # Pin charge over the edge: a few fC, within 10 % across a 25x load range.
+    set q1 [dict get $a q_rise]; set q2 [dict get $b q_rise]
+    lappend out [expr {$q1 > 1e-15 && $q1 < 2e-14 && abs($q2 / $q1 - 1) < 0.1}]
+    # Rerun: the same numbers with a program that cannot simulate.
+    ::wovel::char::forget
+    set again [::wovel::char::run_points hd inv_2 $arc $pts -rundir $dir -workers $workers -ngspice /bin/false]
+    lappend out [expr {$again eq $r}]
+} -result {1 1 1 1 1 1 1 1}
+
+test char-3 {the grid: transitions over the shipped range, loads from 0.5 fF to where the weakest edge reaches the largest transition} -constraints kit -body {
+    set d [::wovel::char::characterize_cells hd {inv_2} -grid 3 -rundir [file join $work grid] -workers $workers]
+    set c [dict get $d cells inv_2]
+    set g [dict get $c grid]
+    set tr [dict get $c tables A rise_transition]
+    set tf [dict get $c tables A fall_transition]
+    # The slowest output transition at the largest load (fastest input) against the grid's end.
+    set slow [expr {max([lindex $tr 0 end], [lindex $tf 0 end])}]
+    list [dict get $g transitions] [lindex [dict get $g loads] 0] [expr {$slow > 0.8 * 5 && $slow < 1.25 * 5}] \
+        [expr {[lindex $tr 0 end] > [lindex $tf 0 end]}]
+} -result {{0.01 0.2236 5} 0.0005 1 1}
+
+cleanupTests
