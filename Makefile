@@ -16,7 +16,7 @@ setup:
 	  SUDO=$$( [ "$$(id -u)" = 0 ] || echo sudo ); \
 	  $$SUDO apt-get update -qq && DEBIAN_FRONTEND=noninteractive $$SUDO apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
-	@for t in ngspice sta tclsh; do command -v $$t >/dev/null || { echo "missing on PATH: $$t"; exit 1; }; done
+	@for t in ngspice sta yosys tclsh; do command -v $$t >/dev/null || { echo "missing on PATH: $$t"; exit 1; }; done
 
 ext: setup
 	$(MAKE) -C ext -j2
