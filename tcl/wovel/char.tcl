@@ -30,6 +30,8 @@ namespace eval ::wovel::char {
     # Loads per deck: the settle of a deck is set by its largest load, so a transition's loads go
     # into decks of this many neighbours (log-spaced loads: the small ones settle much sooner).
     variable loads_per_deck 3
+    # Reruns of a deck ngspice stopped with "Timestep too small" (see RunJobs).
+    variable retries 2
     # Smallest load of the grid (pF): half a femtofarad, an unloaded output.
     variable load_min 0.0005
     # Grid points per axis.
@@ -124,15 +126,13 @@ proc ::wovel::char::DeckText {job dir} {
     ::wovel::arcs::check_arc $arc $ins $out $name {WOVEL CHAR ARC}
     set ramp [Ramp $family [dict get $job transition]]
     set settle [expr {[dict get $job settle] * 1e-9}]
+    set tmax [expr {max(min($tmax_abs_ns * 1e-9, $ramp / $tmax_ramp_div), min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}]
+    # A retried deck (see RunJobs) runs with a smaller cap.
+    if {[dict exists $job tmax_scale]} { set tmax [expr {$tmax * [dict get $job tmax_scale]}] }
     set e1 [expr {$lead_ns * 1e-9}]
     set e2 [expr {$e1 + $ramp + $settle}]
     set e3 [expr {$e2 + $ramp + $settle}]
-    set tmax [expr {max(min($tmax_abs_ns * 1e-9, $ramp / $tmax_ramp_div), min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}]
-    # The stop is the first whole nanosecond at least 10 steps after the last edge's end: with
-    # the cap at settle / settle_steps, stops at e3 + 10 or 10.5 steps ended in "Timestep too
-    # small" (last step 5e-24 s) on 17 of 675 hdll decks and on hd inv_2; whole nanoseconds
-    # ran clean on each of them.
-    set stop [expr {ceil(($e3 + 10 * $tmax) / 1e-9) * 1e-9}]
+    set stop [expr {$e3 + 10 * $tmax}]
     set inv [expr {[dict get $arc sense] eq "negative_unate"}]
     set outedge(rise) [expr {$inv ? "fall" : "rise"}]
     set outedge(fall) [expr {$inv ? "rise" : "fall"}]
@@ -175,7 +175,7 @@ proc ::wovel::char::DeckText {job dir} {
         @LIBERTY@ [dict get $::wovel::config::library $family liberty] \
         @TRANSITION_NS@ [dict get $job transition] @DERATE@ [dict get $h slew_derate_from_library] \
         @RAMP@ [Num $ramp] @E1@ [Num $e1] @E2@ [Num $e2] \
-        @TMAX_RULE@ "max(min($tmax_abs_ns ns, input ramp 0-100 % / $tmax_ramp_div), min($tmax_slow_ns ns, settle / $settle_steps)), as the stage bench" \
+        @TMAX_RULE@ "max(min($tmax_abs_ns ns, input ramp 0-100 % / $tmax_ramp_div), min($tmax_slow_ns ns, settle / $settle_steps)), as the stage bench[expr {[dict exists $job tmax_scale] ? ", times [dict get $job tmax_scale] (a retry)" : ""}]" \
         @MODEL_INCLUDE@ ".include \"$models\"" @TEMP@ [dict get $::wovel::config::corner temperature] \
         @CELL@ $sub @VDD@ $vdd @POINTS@ [join $lines \n] \
         @TMAX@ [Num $tmax] @TSTOP@ [Num $stop] @SAVE@ [join $save] @MEASURES@ [join $meas \n]]
@@ -255,7 +255,7 @@ proc ::wovel::char::ReadDeck {job mlist deck output rc} {
 # text and complete log are there is not simulated again. Returns {results {per job: list of
 # point dicts} cpu_s CPU-seconds decks N cached N}. Any failure raises one error naming each
 # failed job's cell, arc and points.
-proc ::wovel::char::RunJobs {jobs rundir workers {progress ""} {ngspice ngspice}} {
+proc ::wovel::char::RunJobsOnce {jobs rundir workers {progress ""} {ngspice ngspice}} {
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set ddir [file join $rundir decks]
@@ -315,16 +315,53 @@ proc ::wovel::char::RunJobs {jobs rundir workers {progress ""} {ngspice ngspice}
         lassign [lindex $info $i] deck mlist
         set cpu [expr {$cpu + [::wovel::bench::CpuSeconds [dict get $run output]]}]
         if {[catch {ReadDeck $job $mlist $deck [dict get $run output] [dict get $run rc]} r]} {
-            lappend errs $r
+            lappend errs $i $r [regexp -line {Timestep too small} [dict get $run output]]
             lappend results {}
         } else {
             lappend results $r
         }
     }
-    if {[llength $errs]} {
-        return -code error -errorcode {WOVEL CHAR FAILED} "[llength $errs] characterisation deck(s) failed:\n[join $errs \n]"
+    return [dict create results $results errors $errs cpu_s $cpu decks [llength $jobs] cached [dict size $cached]]
+}
+
+# RunJobsOnce, then each deck that ngspice stopped with "Timestep too small" once more with a
+# cap 0.9 times as large, at most `retries` times (a count). Measured: 17 of 675 hdll decks and
+# 46 of 675 hd decks stopped so at a PWL corner or at the stop, with a last step of 5e-24 s;
+# reltol, gmin, rshunt, gear, chgtol, trtol and moving the stop by half a step did not help,
+# a cap 5 % smaller did. Any other failure, or one left after the retries, is an error naming
+# each failed job's cell, arc and points.
+proc ::wovel::char::RunJobs {jobs rundir workers {progress ""} {ngspice ngspice}} {
+    variable retries
+    set run [RunJobsOnce $jobs $rundir $workers $progress $ngspice]
+    set results [dict get $run results]
+    set cpu [dict get $run cpu_s]
+    set cached [dict get $run cached]
+    set errs [dict get $run errors]
+    for {set round 1} {$round <= $retries && [llength $errs]} {incr round} {
+        set again {}
+        set idx {}
+        set final {}
+        foreach {i msg small} $errs {
+            if {!$small} { lappend final $i $msg 0; continue }
+            set job [lindex $jobs $i]
+            dict set job tmax_scale [format %.4g [expr {pow(0.9, $round)}]]
+            dict set job tag "[dict get $job tag]_cap[format %.0f [expr {100 * pow(0.9, $round)}]]"
+            lappend again $job
+            lappend idx $i
+        }
+        if {[llength $again]} {
+            set r2 [RunJobsOnce $again $rundir $workers "" $ngspice]
+            set cpu [expr {$cpu + [dict get $r2 cpu_s]}]
+            foreach i $idx res [dict get $r2 results] { if {$res ne ""} { lset results $i $res } }
+            foreach {k msg small} [dict get $r2 errors] { lappend final [lindex $idx $k] $msg $small }
+        }
+        set errs $final
     }
-    return [dict create results $results cpu_s $cpu decks [llength $jobs] cached [dict size $cached]]
+    if {[llength $errs]} {
+        set msgs [lmap {i msg small} $errs {set msg}]
+        return -code error -errorcode {WOVEL CHAR FAILED} "[llength $msgs] characterisation deck(s) failed:\n[join $msgs \n]"
+    }
+    return [dict create results $results cpu_s $cpu decks [llength $jobs] cached $cached]
 }
 
 proc ::wovel::char::Progress {done total res} {
