@@ -153,33 +153,39 @@ test paths-sta.1 {an sta warning fails the timing, naming it} -constraints kit -
 # ---------------------------------------------------------------------------------------------
 # A library written by characterize (hd, -grid 5): gated at 10 %
 
+source [file join [file dirname [file normalize [info script]]] liberty_sample.tcl]
 if {[testConstraint kit]} {
-    set ::written_lib [file join $::work hd_grid5.lib]
     set ::t0 [clock milliseconds]
     if {[catch {
-        ::wovel::char::characterize -lib hd -grid 5 -out $::written_lib -rundir [file join $::work char] \
-            -workers $::workers
-        set ::written [::wovel::paths::run $::written_lib hd -rundir [file join $::work written] -workers $::workers]
+        foreach fam {hd hdll} {
+            set ::written_lib($fam) [::sample::library $fam]
+            set ::written_all($fam) [::wovel::paths::run $::written_lib($fam) $fam -rundir [file join $::work written_$fam] -workers $::workers]
+            puts [::wovel::paths::report_md $::written_all($fam)]
+        }
+        set ::written $::written_all(hd)
+
     } ::written_err]} {
         set ::written {}
     } else {
         unset ::written_err
-        puts [::wovel::paths::report_md $::written]
-        puts [format "characterize + paths: %.0f s wall" [expr {([clock milliseconds] - $::t0) / 1000.0}]]
+        puts [format "characterize (CI sample) + paths: %.0f s wall" [expr {([clock milliseconds] - $::t0) / 1000.0}]]
     }
 }
 
-test paths-written.1 {written hd library: the three worst paths at each input transition within 10 % of ngspice} -constraints kit -body {
-    # The gate's real use. Fails if any path misses 10 % or the flow raises.
-    if {[info exists ::written_err]} { error $::written_err }
-    set out {}
-    foreach p [dict get $::written paths] {
-        if {[dict get $p verdict] ne "pass"} {
-            lappend out "[dict get $p transition] ns [dict get $p start]->[dict get $p end]: sta [dict get $p arrival] ngspice [dict get $p spice] [dict get $p reason]"
+foreach fam {hd hdll} {
+    test paths-written.1-$fam "written $fam library (CI sample): the three worst paths at each input transition within 10 % of ngspice" -constraints kit -body {
+        # The gate's real use. Fails if any path misses 10 % or the flow raises.
+        if {[info exists ::written_err]} { error $::written_err }
+        set w $::written_all($fam)
+        set out {}
+        foreach p [dict get $w paths] {
+            if {[dict get $p verdict] ne "pass"} {
+                lappend out "[dict get $p transition] ns [dict get $p start]->[dict get $p end]: sta [dict get $p arrival] ngspice [dict get $p spice] [dict get $p reason]"
+            }
         }
-    }
-    list [dict get $::written pass] [llength [dict get $::written paths]] [dict get [dict get $::written mapping] constants] $out
-} -result {1 9 {} {}}
+        list [dict get $w pass] [llength [dict get $w paths]] [dict get [dict get $w mapping] constants] $out
+    } -result {1 9 {} {}}
+}
 
 test paths-fault.1 {planted: a side input at its non-sensitising value fails that path} -constraints kit -body {
     # Guards the sensitisation: with the first side input of the first path flipped, the path's

@@ -127,8 +127,16 @@ proc ::wovel::paths::check_library {lib family} {
     set full [lmap c [cells] {::wovel::bench::cell_name $family $c}]
     set got [::wovel::liberty::read_cells $lib $full]
     set errs {}
+    # A library may hold a subset of the nine (the CI sample); it needs the mapping cells
+    # (ABC's NAND2/NOR2) and the receiver inv_2, and every cell it has is checked.
+    set need [concat $::wovel::config::mapping_cells [dict get $::wovel::config::sdc receiver]]
+    set have 0
     foreach c [cells] f $full {
-        if {![dict exists $got $f]} { lappend errs "$f is missing"; continue }
+        if {![dict exists $got $f]} {
+            if {$c in $need} { lappend errs "$f is missing" }
+            continue
+        }
+        incr have
         set cd [dict get $got $f]
         if {![string is double -strict [dict get $cd area]] || [dict get $cd area] <= 0} {
             lappend errs "$f has no area"
@@ -717,7 +725,8 @@ proc ::wovel::paths::run {lib family args} {
     set load [expr {$lp * $pincap}]
 
     # Check 1: mapping onto the nine cells only.
-    set nine [subset_liberty $lib [file join $dir map nine.lib] [lmap c [cells] {::wovel::bench::cell_name $family $c}]]
+    # The library's cells among the nine (check_library read them): all nine of a full library.
+    set nine [subset_liberty $lib [file join $dir map nine.lib] [dict keys [dict get $chk cells]]]
     set m [map $nine $family [file join $dir map] -design [dict get $opt -design] -top [dict get $opt -top]]
 
     # sta at each transition.
