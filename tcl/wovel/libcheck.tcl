@@ -1,0 +1,1125 @@
+# Checks of a written Liberty library (issue 8, checks 2-4), every reference number from the
+# project's own ngspice runs:
+#   2. direct transistor-level runs (::wovel::char::run_points, the characterisation's own deck)
+#      at points the fit never saw (midpoints of grid cells in log space, and points off the grid
+#      lines from a fixed seed) against the library's bilinear interpolation (OpenSTA's rule),
+#      per table type (cell_rise, cell_fall, rise_transition, fall_transition) on every arc;
+#   3. every other entry against an independent simulation: timing_sense and `when` by a run
+#      that flips the pin under the group's side inputs (decks/pin_cap.sp.tmpl) and reads which
+#      way the output moved; rise/fall pin capacitance by a second method (the pin charged
+#      through a fixed resistor against the same resistor into known capacitors); max_capacitance
+#      and max_transition against the table axes they stand for and against a direct run at that
+#      corner;
+#   4. the written tables against the shipped tables of the same library (read only to compare)
+#      at the written grid points inside the shipped grid: median |error| per table type.
+# Units come from each library's header (time_unit, capacitive_load_unit,
+# slew_derate_from_library): a header written wrong moves every value it scales.
+namespace eval ::wovel::libcheck {
+    variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    # Gate limits. table: check 2, |lib - sim| <= max(rel x |sim|, abs ns) (issue 8).
+    # median: check 4, median |lib/shipped - 1| per table type and library (issue 8).
+    # cap: check 3, |lib/second method - 1| for capacitance, rise_capacitance, fall_capacitance:
+    #   measured (see pin_cap_note) and set from that measurement; below 0.5, so a factor of 2
+    #   either way fails.
+    # max_transition: check 3, the largest output transition of a direct run at (max_transition
+    #   of the pin, max_capacitance of the output) within [low, high] x max_transition.
+    # axis: max_capacitance / max_transition against the largest index of the tables they bound
+    #   (relative; the writer prints 7 significant digits).
+    variable limit [dict create \
+        table          {rel 0.05 abs 0.002} \
+        median         0.25 \
+        cap            0.25 \
+        max_transition {low 0.5 high 1.3} \
+        axis           1e-5]
+    # Check 2 points per arc: midpoints of the grid cells in rows/columns {first, middle, last}
+    # cell (log space), then `random_t` input transitions off the grid lines with `random_c`
+    # loads each (log space, at least `off_line` of a cell away from any grid line), more until
+    # `min_points`. Seeded per arc from `seed` and the arc's name.
+    variable seed 20240808
+    variable random_t 2
+    variable random_c 3
+    variable off_line 0.15
+    variable min_points 10
+    # Second method for pin capacitance (decks/pin_cap.sp.tmpl): an ideal step with `edge_ps`
+    # edges drives the pin through `r_ohm`; the same step through the same resistor charges the
+    # reference capacitors `refs_ff`; the pin's 50 % delay placed among the references' gives
+    # its capacitance (a linear RC has t50 = R C ln 2: the references are linear, so the
+    # interpolation between neighbours is exact for them). Each edge is followed by `phase_ns`
+    # of settling, time step cap `tmax_ps`.
+    variable r_ohm 50000.0
+    variable threshold 0.5
+    variable refs_ff {0.25 0.5 1 2 4 8 16 32 64}
+    variable edge_ps 1.0
+    variable phase_ns 20.0
+    variable tmax_ps 1.0
+    # Output levels: at least hi_frac of the supply is high, at most lo_frac low.
+    variable hi_frac 0.9
+    variable lo_frac 0.1
+    # Smallest input transition (ns) a direct run is asked for: below it the deck's time step
+    # (ramp / 40) makes runs impractically long; a library asking for less has a wrong time unit.
+    variable t_floor_ns 1e-4
+    variable pin_cap_note "set from the measured agreement of the two methods (see reports/liberty.md)"
+}
+
+# --------------------------------------------------------------------------------------------
+# Gates: each a pure function of its values, so that a value just past a limit is tested.
+
+# Check 2: verdict of one table value LIB against the direct run SIM (both ns).
+# Returns dict err (lib - sim) rel (err / sim) limit ratio (|err| / limit) pass.
+proc ::wovel::libcheck::table_gate {lib sim} {
+    variable limit
+    set rel [dict get $limit table rel]
+    set abs [dict get $limit table abs]
+    set lim [expr {max($rel * abs($sim), $abs)}]
+    set err [expr {$lib - $sim}]
+    dict create err $err rel [expr {$sim != 0 ? $err / $sim : Inf}] limit $lim \
+        ratio [expr {abs($err) / $lim}] pass [expr {abs($err) <= $lim}]
+}
+
+# Check 3: a written capacitance LIB against the second method's REF (same unit).
+proc ::wovel::libcheck::cap_gate {lib ref} {
+    variable limit
+    set b [dict get $limit cap]
+    if {$ref <= 0} { return [dict create rel Inf limit $b pass 0] }
+    set rel [expr {$lib / $ref - 1.0}]
+    dict create rel $rel limit $b pass [expr {abs($rel) <= $b}]
+}
+
+# Check 3: the largest output transition OUT simulated at (max_transition, max_capacitance)
+# against the max_transition MAXT it must not overrun (ns).
+proc ::wovel::libcheck::maxtran_gate {out maxt} {
+    variable limit
+    set lo [dict get $limit max_transition low]
+    set hi [dict get $limit max_transition high]
+    set r [expr {$maxt > 0 ? $out / $maxt : Inf}]
+    dict create ratio $r low $lo high $hi pass [expr {$r >= $lo && $r <= $hi}]
+}
+
+# Check 3: an attribute VALUE that stands for the largest table index AXISMAX.
+proc ::wovel::libcheck::axis_gate {value axismax} {
+    variable limit
+    set r [expr {$axismax > 0 ? $value / $axismax - 1.0 : Inf}]
+    dict create rel $r limit [dict get $limit axis] pass [expr {abs($r) <= [dict get $limit axis]}]
+}
+
+# Check 4: the median |relative error| of a table type in a library.
+proc ::wovel::libcheck::median_gate {median} {
+    variable limit
+    dict create median $median limit [dict get $limit median] pass [expr {$median <= [dict get $limit median]}]
+}
+
+# Check 3: the direction the simulated output moved (levels in V) -> positive_unate,
+# negative_unate or none.
+proc ::wovel::libcheck::sense_of {after_rise after_fall vdd} {
+    variable hi_frac
+    variable lo_frac
+    if {$after_rise >= $hi_frac * $vdd && $after_fall <= $lo_frac * $vdd} { return positive_unate }
+    if {$after_rise <= $lo_frac * $vdd && $after_fall >= $hi_frac * $vdd} { return negative_unate }
+    return none
+}
+
+proc ::wovel::libcheck::median {xs} {
+    set s [lsort -real $xs]
+    set n [llength $s]
+    if {!$n} { return -code error -errorcode {WOVEL LIBCHECK EMPTY} "median of no values" }
+    if {$n % 2} { return [lindex $s [expr {$n / 2}]] }
+    expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}
+}
+
+# --------------------------------------------------------------------------------------------
+# Units and interpolation
+
+# Scales of a header: dict time_ns (ns per time_unit) cap_pf (pF per capacitive_load_unit)
+# derate (slew_derate_from_library) and the thresholds.
+proc ::wovel::libcheck::units {hdr {who library}} {
+    set tu [expr {[dict exists $hdr time_unit] ? [dict get $hdr time_unit] : ""}]
+    if {![regexp -nocase {^\s*([0-9.eE+-]+)\s*(fs|ps|ns|us|ms|s)\s*$} $tu -> v u]} {
+        return -code error -errorcode {WOVEL LIBCHECK UNITS} "$who: time_unit \"$tu\" is not a number and fs|ps|ns|us|ms|s"
+    }
+    set ts [dict get {fs 1e-6 ps 1e-3 ns 1.0 us 1e3 ms 1e6 s 1e9} [string tolower $u]]
+    set cu [expr {[dict exists $hdr capacitive_load_unit] ? [dict get $hdr capacitive_load_unit] : ""}]
+    if {[llength $cu] != 2 || ![string is double -strict [lindex $cu 0]]
+            || [string tolower [lindex $cu 1]] ni {ff pf nf uf}} {
+        return -code error -errorcode {WOVEL LIBCHECK UNITS} "$who: capacitive_load_unit \"$cu\" is not (number, ff|pf|nf|uf)"
+    }
+    set cs [expr {[lindex $cu 0] * [dict get {ff 1e-3 pf 1.0 nf 1e3 uf 1e6} [string tolower [lindex $cu 1]]]}]
+    set d [dict create time_ns [expr {$v * $ts}] cap_pf $cs \
+        derate [expr {[dict exists $hdr slew_derate_from_library] ? double([dict get $hdr slew_derate_from_library]) : 1.0}]]
+    foreach k {slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_fall input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall} {
+        if {![dict exists $hdr $k]} {
+            return -code error -errorcode {WOVEL LIBCHECK UNITS} "$who: header lacks $k"
+        }
+        dict set d $k [dict get $hdr $k]
+    }
+    return $d
+}
+
+# Index of the interval of AXIS (ascending) that interpolates X, as OpenSTA's findAxisIndex:
+# the first interval below the axis, the last above it (linear extrapolation there).
+proc ::wovel::libcheck::AxisIndex {axis x} {
+    set n [llength $axis]
+    if {$n < 2 || $x <= [lindex $axis 1]} { return 0 }
+    if {$x >= [lindex $axis end-1]} { return [expr {$n - 2}] }
+    set lo 1
+    set hi [expr {$n - 2}]
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) / 2}]
+        if {$x >= [lindex $axis $m]} { set lo $m } else { set hi $m }
+    }
+    return $lo
+}
+
+# Bilinear interpolation of a Liberty table dict (index_1, index_2, values: rows along index_1)
+# at X (index_1 unit) and Y (index_2 unit), OpenSTA's Table2::findValue: linear in the index
+# values, the enclosing cell's four corners, extrapolated from the edge cell outside the grid.
+# A one-point axis is constant along that axis.
+proc ::wovel::libcheck::interp {table x y} {
+    set a1 [dict get $table index_1]
+    set a2 [dict get $table index_2]
+    set v [dict get $table values]
+    if {[llength $v] != [llength $a1] || [llength [lindex $v 0]] != [llength $a2]} {
+        return -code error -errorcode {WOVEL LIBCHECK TABLE} \
+            "table of [llength $v] x [llength [lindex $v 0]] values on a [llength $a1] x [llength $a2] grid"
+    }
+    if {[llength $a1] == 1} {
+        set i 0; set d1 0.0; set i1 0
+    } else {
+        set i [AxisIndex $a1 $x]; set i1 [expr {$i + 1}]
+        set d1 [expr {($x - [lindex $a1 $i]) / double([lindex $a1 $i1] - [lindex $a1 $i])}]
+    }
+    if {[llength $a2] == 1} {
+        set j 0; set d2 0.0; set j1 0
+    } else {
+        set j [AxisIndex $a2 $y]; set j1 [expr {$j + 1}]
+        set d2 [expr {($y - [lindex $a2 $j]) / double([lindex $a2 $j1] - [lindex $a2 $j])}]
+    }
+    set y00 [lindex $v $i $j]
+    set y10 [lindex $v $i1 $j]
+    set y01 [lindex $v $i $j1]
+    set y11 [lindex $v $i1 $j1]
+    expr {(1 - $d1) * (1 - $d2) * $y00 + $d1 * (1 - $d2) * $y10 + $d1 * $d2 * $y11 + (1 - $d1) * $d2 * $y01}
+}
+
+# --------------------------------------------------------------------------------------------
+# Reading a library: cells, their pins and their timing groups as arcs
+
+# Names of the cells of the Liberty file PATH (every cell group).
+proc ::wovel::libcheck::cell_names {path} {
+    set lib [::wovel::liberty::Read $path]
+    set out {}
+    foreach g [dict get $lib groups] {
+        if {[dict get $g type] eq "cell"} { lappend out [lindex [dict get $g args] 0] }
+    }
+    return $out
+}
+
+# Inputs, the output, its function and its timing groups, each group with the side states it
+# stands for. Returns dict inputs {..} output PIN function F groups {GROUP ..}, each GROUP the
+# reader's timing dict plus key (a name for reports), states (list of side dicts: the when's
+# states, or for a group without when the first state under which the written function follows
+# the pin with the group's sense, else the first under which it follows the pin at all),
+# fsense (the sense the written function gives in the first state) and problem (why the group
+# has no state, else "").
+proc ::wovel::libcheck::cell_view {full cell} {
+    set ins {}
+    set outs {}
+    dict for {p pd} [dict get $cell pins] {
+        if {![dict exists $pd direction]} continue
+        switch -- [dict get $pd direction] {
+            input { lappend ins $p }
+            output { lappend outs $p }
+        }
+    }
+    if {[llength $outs] != 1 || ![llength $ins]} {
+        return -code error -errorcode {WOVEL LIBCHECK CELL} "$full: expected inputs and one output, found inputs {$ins} outputs {$outs}"
+    }
+    set out [lindex $outs 0]
+    set od [dict get $cell pins $out]
+    if {![dict exists $od function]} {
+        return -code error -errorcode {WOVEL LIBCHECK CELL} "$full: output $out has no function"
+    }
+    set ftree [::wovel::arcs::parse_expr [dict get $od function]]
+    set groups {}
+    set seen [dict create]
+    foreach g [dict get $od timing] {
+        set pin [dict get $g related_pin]
+        set sense [expr {[dict exists $g timing_sense] ? [dict get $g timing_sense] : ""}]
+        set when [expr {[dict exists $g when] ? [dict get $g when] : ""}]
+        set key $pin
+        if {$when ne ""} { append key " when $when" }
+        if {[dict exists $seen $key]} { append key " ($sense)" }
+        dict set seen $key 1
+        set others [lsort [lsearch -all -inline -not -exact $ins $pin]]
+        set problem ""
+        set states {}
+        set fsense ""
+        if {$pin ni $ins} {
+            set problem "related_pin $pin is not an input"
+        } else {
+            set cands {}
+            set wtree [expr {$when ne "" ? [::wovel::arcs::parse_expr $when] : ""}]
+            set n [llength $others]
+            for {set r 0} {$r < (1 << $n)} {incr r} {
+                set side [dict create]
+                foreach p $others b [split [::wovel::arcs::Bits $r $n] ""] { dict set side $p $b }
+                if {$n == 0} { set side [dict create] }
+                set f0 [::wovel::arcs::eval_expr $ftree [dict merge $side [dict create $pin 0]]]
+                set f1 [::wovel::arcs::eval_expr $ftree [dict merge $side [dict create $pin 1]]]
+                set fs [expr {$f1 == $f0 ? "none" : $f1 > $f0 ? "positive_unate" : "negative_unate"}]
+                if {$wtree ne ""} {
+                    if {[catch {::wovel::arcs::eval_expr $wtree $side} ok]} {
+                        set problem "when \"$when\": $ok"
+                        break
+                    }
+                    if {$ok} { lappend states $side; lappend cands $fs }
+                } elseif {$fs ne "none"} {
+                    lappend cands [list $side $fs]
+                }
+            }
+            if {$problem eq "" && $wtree ne ""} {
+                if {![llength $states]} { set problem "when \"$when\" selects no state of the other inputs" }
+                set fsense [lindex $cands 0]
+            } elseif {$problem eq ""} {
+                set pick [lsearch -exact -index 1 $cands $sense]
+                if {$pick < 0} { set pick 0 }
+                if {![llength $cands]} {
+                    set problem "the function does not depend on $pin"
+                } else {
+                    set states [list [lindex $cands $pick 0]]
+                    set fsense [lindex $cands $pick 1]
+                }
+            }
+        }
+        lappend groups [dict merge $g [dict create key $key states $states fsense $fsense problem $problem]]
+    }
+    dict create inputs $ins output $out function [dict get $od function] groups $groups
+}
+
+# "A=1 B=0"
+proc ::wovel::libcheck::side_text {side} {
+    if {![dict size $side]} { return "-" }
+    join [lmap {p v} $side {string cat $p = $v}]
+}
+
+# --------------------------------------------------------------------------------------------
+# Check 2 points
+
+# Park-Miller generator on a per-arc state.
+proc ::wovel::libcheck::Rand {statev} {
+    upvar 1 $statev s
+    set s [expr {($s * 16807) % 2147483647}]
+    return [expr {$s / 2147483647.0}]
+}
+
+# Value at fractional index U of a log-spaced axis (log interpolation between grid lines).
+proc ::wovel::libcheck::AxisAt {axis u} {
+    set i [expr {min(int(floor($u)), [llength $axis] - 2)}]
+    set f [expr {$u - $i}]
+    set a [lindex $axis $i]
+    set b [lindex $axis [expr {$i + 1}]]
+    if {$a > 0 && $b > 0} { return [expr {exp(log($a) + $f * (log($b) - log($a)))}] }
+    return [expr {$a + $f * ($b - $a)}]
+}
+
+# Check 2 points of a table grid (axes in the library's units), for the arc named NAME: list of
+# {x y how}, how = mid (a grid cell's midpoint in log space) or off (off the grid lines).
+proc ::wovel::libcheck::points {a1 a2 name} {
+    variable seed
+    variable random_t
+    variable random_c
+    variable off_line
+    variable min_points
+    set n1 [llength $a1]
+    set n2 [llength $a2]
+    if {$n1 < 2 || $n2 < 2} {
+        return -code error -errorcode {WOVEL LIBCHECK GRID} "$name: a grid of $n1 x $n2 has no cell to check inside"
+    }
+    set rows [lsort -integer -unique [list 0 [expr {($n1 - 2) / 2}] [expr {$n1 - 2}]]]
+    set cols [lsort -integer -unique [list 0 [expr {($n2 - 2) / 2}] [expr {$n2 - 2}]]]
+    set pts {}
+    foreach i $rows {
+        foreach j $cols {
+            lappend pts [list [AxisAt $a1 [expr {$i + 0.5}]] [AxisAt $a2 [expr {$j + 0.5}]] mid]
+        }
+    }
+    set s [expr {($seed ^ [zlib crc32 $name]) % 2147483646 + 1}]
+    set nt 0
+    while {$nt < $random_t || [llength $pts] < $min_points} {
+        incr nt
+        set u [expr {int(floor([Rand s] * ($n1 - 1))) + $off_line + (1 - 2 * $off_line) * [Rand s]}]
+        set x [AxisAt $a1 $u]
+        for {set k 0} {$k < $random_c} {incr k} {
+            set w [expr {int(floor([Rand s] * ($n2 - 1))) + $off_line + (1 - 2 * $off_line) * [Rand s]}]
+            lappend pts [list $x [AxisAt $a2 $w] off]
+        }
+    }
+    return $pts
+}
+
+# --------------------------------------------------------------------------------------------
+# The pin deck: second capacitance method and the sense/when runs
+
+proc ::wovel::libcheck::Num {x} { format %.9g $x }
+
+# Deck text for one cell: INSTS a list of dicts {pin side load_pf}; returns {text measures}.
+proc ::wovel::libcheck::pin_deck_text {family cell insts dir} {
+    variable r_ohm
+    variable refs_ff
+    variable edge_ps
+    variable phase_ns
+    variable tmax_ps
+    set name [::wovel::bench::cell_name $family $cell]
+    set vdd [dict get $::wovel::config::corner vdd]
+    set sub [::wovel::bench::cell_subckt $family $cell]
+    lassign [::wovel::bench::SignalPins $family $cell] ins out
+    set edge [expr {$edge_ps * 1e-12}]
+    set phase [expr {$phase_ns * 1e-9}]
+    set e1 1e-10
+    set e2 [expr {$e1 + $edge + $phase}]
+    set e3 [expr {$e2 + $edge + $phase}]
+    variable threshold
+    set half [Num [expr {$vdd / 2.0}]]
+    set thr_r [Num [expr {$vdd * $threshold}]]
+    set thr_f [Num [expr {$vdd * (1.0 - $threshold)}]]
+    set pwl [list 0 0 [Num $e1] 0 [Num [expr {$e1 + $edge}]] $vdd [Num $e2] $vdd [Num [expr {$e2 + $edge}]] 0]
+    set lines {}
+    set save {v(vs)}
+    set meas {}
+    set mlist {}
+    set k 0
+    foreach c $refs_ff {
+        incr k
+        lappend lines "Rref$k vs ref$k [Num $r_ohm]" "Cref$k ref$k 0 [Num [expr {$c * 1e-15}]]"
+        lappend save v(ref$k)
+        foreach e {rise fall} {
+            set E [string toupper $e]
+            set th [expr {$e eq "rise" ? $thr_r : $thr_f}]
+            lappend meas "meas tran t50_ref${k}_$e TRIG v(vs) VAL=$half $E=1 TARG v(ref$k) VAL=$th $E=1" "print t50_ref${k}_$e"
+            lappend mlist [list t50_ref${k}_$e ref $k $e]
+        }
+    }
+    set k 0
+    foreach inst $insts {
+        incr k
+        set map [dict create [dict get $inst pin] p$k $out o$k]
+        dict for {p v} [dict get $inst side] { dict set map $p [expr {$v ? "vpwr" : "0"}] }
+        lappend lines "* instance $k: pin [dict get $inst pin], [side_text [dict get $inst side]], load [dict get $inst load_pf] pF"
+        lappend lines "Rin$k vs p$k [Num $r_ohm]"
+        lappend lines [::wovel::bench::CellInstanceMap X$k $family $cell $map]
+        lappend lines "Cl$k o$k 0 [Num [expr {[dict get $inst load_pf] * 1e-12}]]"
+        lappend save v(p$k) v(o$k)
+        foreach e {rise fall} {
+            set E [string toupper $e]
+            set th [expr {$e eq "rise" ? $thr_r : $thr_f}]
+            lappend meas "meas tran t50_p${k}_$e TRIG v(vs) VAL=$half $E=1 TARG v(p$k) VAL=$th $E=1" "print t50_p${k}_$e"
+            lappend mlist [list t50_p${k}_$e pin $k $e]
+        }
+        foreach {ph at} [list init $e1 rise $e2 fall $e3] {
+            lappend meas "meas tran lvl_${k}_$ph FIND v(o$k) AT=[Num $at]" "print lvl_${k}_$ph"
+            lappend mlist [list lvl_${k}_$ph lvl $k $ph]
+        }
+    }
+    set tmax [expr {$tmax_ps * 1e-12}]
+    lassign [dict get $::wovel::config::corner models] rel section
+    set models [file join [file normalize $dir] models_$section.spice]
+    set map [list @TITLE@ "$name ($family, [dict get $::wovel::config::corner name])" \
+        @R@ [Num $r_ohm] @REFS@ [join $refs_ff {, }] @EDGE@ [Num $edge] @PHASE@ [Num $phase] \
+        @E1@ [Num $e1] @E2@ [Num $e2] @E3@ [Num $e3] \
+        @MODEL_INCLUDE@ ".include \"$models\"" @TEMP@ [dict get $::wovel::config::corner temperature] \
+        @CELL@ $sub @VDD@ $vdd @PWL@ [join $pwl] @LINES@ [join $lines \n] \
+        @TMAX@ [Num $tmax] @TSTOP@ [Num [expr {$e3 + 10 * $tmax}]] @SAVE@ [join $save] @MEASURES@ [join $meas \n]]
+    set text [string map $map [::wovel::deck_template pin_cap.sp.tmpl]]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        return -code error -errorcode {WOVEL LIBCHECK TEMPLATE} "deck template placeholder $left not filled"
+    }
+    return [list $text $mlist]
+}
+
+# Capacitance (pF) whose reference 50 % delay equals T (s), interpolated between the reference
+# capacitors that bracket it; an error naming WHO when T lies outside the references.
+proc ::wovel::libcheck::CapFromDelay {t refs_t who} {
+    variable refs_ff
+    set n [llength $refs_ff]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set ta [lindex $refs_t $k]
+        set tb [lindex $refs_t [expr {$k + 1}]]
+        if {$t >= $ta && $t <= $tb} {
+            set ca [lindex $refs_ff $k]
+            set cb [lindex $refs_ff [expr {$k + 1}]]
+            return [expr {($ca + ($t - $ta) / ($tb - $ta) * ($cb - $ca)) * 1e-3}]
+        }
+    }
+    return -code error -errorcode {WOVEL LIBCHECK PINCAP} \
+        "$who: 50 % delay [format %.4g [expr {$t * 1e12}]] ps outside the references' [format %.4g [expr {[lindex $refs_t 0] * 1e12}]]-[format %.4g [expr {[lindex $refs_t end] * 1e12}]] ps ([lindex $refs_ff 0]-[lindex $refs_ff end] fF)"
+}
+
+# Run the pin decks JOBS (dicts family cell insts) in one pool; per job a list (per instance) of
+# dicts cap_rise cap_fall (pF) init after_rise after_fall (V). Returns {results cpu_s decks}.
+proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
+    variable refs_ff
+    set rundir [file normalize $rundir]
+    set ddir [file join $rundir pindecks]
+    file mkdir $ddir
+    ::wovel::bench::write_model_include $ddir
+    set nw [expr {max(1, min($workers, [llength $jobs]))}]
+    set wdirs {}
+    for {set k 1} {$k <= $nw} {incr k} {
+        set w [file join $rundir pinworker$k]
+        if {![file exists [file join $w .spiceinit]]} { ::wovel::bench::write_spiceinit $w }
+        lappend wdirs $w
+    }
+    set cmds {}
+    set info {}
+    foreach job $jobs {
+        lassign [pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $ddir] text mlist
+        set deck [file join $ddir pin_[dict get $job family]_[dict get $job cell].sp]
+        ::wovel::write_file $deck $text
+        lappend info [list $deck $mlist]
+        lappend cmds [list {*}[::wovel::bench::TimedCommand] ngspice -b $deck]
+    }
+    set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs -env [list ::wovel::bench::WorkerEnv $wdirs]]
+    set results {}
+    set errs {}
+    set cpu 0.0
+    foreach job $jobs run $runs inf $info {
+        lassign $inf deck mlist
+        set output [dict get $run output]
+        ::wovel::write_file [file rootname $deck].log $output
+        set cpu [expr {$cpu + [::wovel::bench::CpuSeconds $output]}]
+        set name [::wovel::bench::cell_name [dict get $job family] [dict get $job cell]]
+        set where "$name ([dict get $job family]) pin deck $deck"
+        set e {}
+        if {[dict get $run rc] != 0} {
+            lappend e "ngspice exit code [dict get $run rc]: [::wovel::bench::ErrorLines $output]"
+        } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
+            lappend e "ngspice stopped before the end of the deck: [::wovel::bench::ErrorLines $output]"
+        }
+        foreach l [PinDeckProblems $output] { lappend e "ngspice: $l" }
+        set val [dict create]
+        foreach {-> n v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
+            dict set val [string tolower $n] $v
+        }
+        set res [dict create]
+        if {![llength $e]} {
+            foreach m $mlist {
+                lassign $m mname what k edge
+                if {![dict exists $val $mname]} {
+                    set inst [expr {$what eq "ref" ? "reference [lindex $refs_ff [expr {$k - 1}]] fF" :
+                        "pin [dict get [lindex [dict get $job insts] [expr {$k - 1}]] pin] ([side_text [dict get [lindex [dict get $job insts] [expr {$k - 1}]] side]])"}]
+                    lappend e "$inst: measurement $mname ($edge) failed"
+                    continue
+                }
+                dict set res $what $k $edge [dict get $val $mname]
+            }
+        }
+        if {[llength $e]} { lappend errs "$where: [join $e {; }]"; lappend results {}; continue }
+        set out {}
+        set k 0
+        foreach inst [dict get $job insts] {
+            incr k
+            set who "$name pin [dict get $inst pin] ([side_text [dict get $inst side]])"
+            set d [dict create]
+            foreach edge {rise fall} {
+                set refs_t [lmap r [lsort -integer [dict keys [dict get $res ref]]] {dict get $res ref $r $edge}]
+                if {[catch {CapFromDelay [dict get $res pin $k $edge] $refs_t "$who, $edge edge"} c]} {
+                    lappend errs $c
+                    set c NaN
+                }
+                dict set d cap_$edge $c
+                dict set d t50_$edge [dict get $res pin $k $edge]
+            }
+            dict set d init [dict get $res lvl $k init]
+            dict set d after_rise [dict get $res lvl $k rise]
+            dict set d after_fall [dict get $res lvl $k fall]
+            lappend out $d
+        }
+        lappend results $out
+    }
+    if {[llength $errs]} {
+        return -code error -errorcode {WOVEL LIBCHECK FAILED} "[llength $errs] pin deck problem(s):\n[join $errs \n]"
+    }
+    return [dict create results $results cpu_s $cpu decks [llength $jobs]]
+}
+
+proc ::wovel::libcheck::PinDeckProblems {output} {
+    if {[info commands ::wovel::bench::output_problems] ne ""} { return [::wovel::bench::output_problems $output] }
+    set out {}
+    foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
+                 {simulation\(s\) aborted} {Timestep too small} {^\s*warning(?! from checkvalid)}} {
+        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] { lappend out [string trim $l] }
+    }
+    return $out
+}
+
+# --------------------------------------------------------------------------------------------
+# Check 4: the shipped tables
+
+# The shipped group of the same cell that times the written group WG (cell view groups):
+# same related_pin and timing_sense; when both libraries give when, the shipped when must
+# select the written group's first state; without a shipped when, the first of that sense.
+proc ::wovel::libcheck::ShippedGroup {sview wg} {
+    set pin [dict get $wg related_pin]
+    set sense [dict get $wg timing_sense]
+    set state [lindex [dict get $wg states] 0]
+    set fallback ""
+    foreach g [dict get $sview groups] {
+        if {[dict get $g related_pin] ne $pin || [dict get $g timing_sense] ne $sense} continue
+        if {[dict exists $g when] && [dict get $g when] ne ""} {
+            if {$state ne "" && $state in [dict get $g states]} { return $g }
+            continue
+        }
+        if {$fallback eq ""} { set fallback $g }
+    }
+    return $fallback
+}
+
+# Check 4 of one library: WVIEWS and SVIEWS (cell -> cell_view), WU and SU (units). Returns dict
+# kinds {KIND {median n pass worst {..}}} cells {CELL {KIND {median n}}} points N unmatched {..}.
+proc ::wovel::libcheck::check4 {wviews wu sviews su} {
+    variable kinds
+    set all [dict create]
+    set worst [dict create]
+    set cells [dict create]
+    set unmatched {}
+    dict for {c wv} $wviews {
+        if {![dict exists $sviews $c]} { lappend unmatched "$c: not in the shipped library"; continue }
+        set sv [dict get $sviews $c]
+        set per [dict create]
+        foreach wg [dict get $wv groups] {
+            set sg [ShippedGroup $sv $wg]
+            if {$sg eq ""} { lappend unmatched "$c [dict get $wg key]: no shipped group of that pin and sense"; continue }
+            foreach kind $kinds {
+                if {![dict exists $wg tables $kind] || ![dict exists $sg tables $kind]} {
+                    lappend unmatched "$c [dict get $wg key] $kind: missing"
+                    continue
+                }
+                set wt [dict get $wg tables $kind]
+                set st [dict get $sg tables $kind]
+                # Both in ns and pF; transitions as 20-80 times (x derate), so that libraries
+                # of different derates compare.
+                set wx [expr {[dict get $wu time_ns] * [dict get $wu derate]}]
+                set sx [expr {[dict get $su time_ns] * [dict get $su derate]}]
+                set vw [expr {[string match *transition $kind] ? $wx : [dict get $wu time_ns]}]
+                set vs [expr {[string match *transition $kind] ? $sx : [dict get $su time_ns]}]
+                set s1 [dict get $st index_1]
+                set s2 [dict get $st index_2]
+                set lo1 [expr {[lindex $s1 0] * $sx}]; set hi1 [expr {[lindex $s1 end] * $sx}]
+                set lo2 [expr {[lindex $s2 0] * [dict get $su cap_pf]}]; set hi2 [expr {[lindex $s2 end] * [dict get $su cap_pf]}]
+                foreach x [dict get $wt index_1] row [dict get $wt values] {
+                    set xp [expr {$x * $wx}]
+                    if {$xp < $lo1 * (1 - 1e-9) || $xp > $hi1 * (1 + 1e-9)} continue
+                    foreach y [dict get $wt index_2] v $row {
+                        set yp [expr {$y * [dict get $wu cap_pf]}]
+                        if {$yp < $lo2 * (1 - 1e-9) || $yp > $hi2 * (1 + 1e-9)} continue
+                        set ship [expr {[interp $st [expr {$xp / $sx}] [expr {$yp / [dict get $su cap_pf]}]] * $vs}]
+                        set mine [expr {$v * $vw}]
+                        set rel [expr {$ship != 0 ? $mine / $ship - 1.0 : Inf}]
+                        dict lappend all $kind [expr {abs($rel)}]
+                        dict lappend per $kind [expr {abs($rel)}]
+                        if {![dict exists $worst $kind] || abs($rel) > abs([dict get $worst $kind rel])} {
+                            dict set worst $kind [dict create rel $rel cell $c group [dict get $wg key] \
+                                transition_ns [expr {$xp / [dict get $wu derate]}] load_pf $yp written_ns $mine shipped_ns $ship]
+                        }
+                    }
+                }
+            }
+        }
+        dict for {kind xs} $per { dict set cells $c $kind [dict create median [median $xs] n [llength $xs]] }
+    }
+    set out [dict create]
+    foreach kind $kinds {
+        if {![dict exists $all $kind]} {
+            dict set out $kind [dict create median NaN n 0 pass 0 limit [dict get [median_gate 0] limit] worst {}]
+            continue
+        }
+        set m [median [dict get $all $kind]]
+        dict set out $kind [dict merge [median_gate $m] [dict create n [llength [dict get $all $kind]] worst [dict get $worst $kind]]]
+    }
+    dict create kinds $out cells $cells unmatched $unmatched
+}
+
+# --------------------------------------------------------------------------------------------
+# Driver: checks 2-4 of one library
+
+# Reads LIBFILE's cells as views; short names (inv_2) or full names; default: every cell of the
+# file. Returns {units views fulls}.
+proc ::wovel::libcheck::ReadLibrary {libfile family cells} {
+    set hdr [::wovel::liberty::read_header $libfile]
+    set u [units $hdr $libfile]
+    set prefix [dict get $::wovel::config::library $family prefix]
+    if {![llength $cells]} {
+        set fulls [cell_names $libfile]
+    } else {
+        set fulls [lmap c $cells {::wovel::bench::cell_name $family $c}]
+    }
+    set read [::wovel::liberty::read_cells $libfile $fulls]
+    set views [dict create]
+    foreach f $fulls {
+        if {![dict exists $read $f]} {
+            return -code error -errorcode {WOVEL LIBCHECK CELL} "$libfile has no cell $f"
+        }
+        if {![string match $prefix* $f]} {
+            return -code error -errorcode {WOVEL LIBCHECK CELL} "$f is not a $family cell (prefix $prefix)"
+        }
+        set short [string range $f [string length $prefix] end]
+        dict set views $short [dict merge [cell_view $f [dict get $read $f]] [dict create full $f cell [dict get $read $f]]]
+    }
+    return [list $u $views]
+}
+
+# ::wovel::libcheck::run LIBFILE FAMILY ?-cells LIST? ?-rundir DIR? ?-workers N? ?-report F?
+#     ?-shipped PATH?
+# Checks 2-4 of the written library LIBFILE of FAMILY (hd|hdll) against direct runs of the kit's
+# cells (and, check 4, the family's shipped Liberty, or -shipped PATH). Returns a dict:
+#   library family cells units
+#   check2 {CELL {GROUPKEY {arc {..} points N kinds {KIND {pass worst {..}}} pass problem}}}
+#   check3 {sense {CELL {GROUPKEY {..}}} caps {CELL {PIN {..}}} max {CELL {..}}}
+#   check4 {kinds {KIND {median pass worst}} cells {..} unmatched}
+#   gates {check2 0|1 check3_sense check3_caps check3_max check4} pass 0|1
+#   decks N cpu_s S wall_s S
+# With -report F, the markdown report of this one library is written to F.
+proc ::wovel::libcheck::run {libfile family args} {
+    variable kinds
+    variable t_floor_ns
+    set o [dict create -cells {} -rundir "" -workers 3 -report "" -shipped ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} {
+            return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown option \"$k\": expected [join [dict keys $o] {, }]"
+        }
+        dict set o $k $v
+    }
+    if {$family ni $::wovel::config::families} {
+        return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown library \"$family\": known libraries are [join $::wovel::config::families {, }]"
+    }
+    set workers [dict get $o -workers]
+    set rundir [dict get $o -rundir]
+    if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_libcheck_[pid]_[clock milliseconds]] }
+    file mkdir $rundir
+    set rundir [file normalize $rundir]
+    set t0 [clock milliseconds]
+    lassign [ReadLibrary $libfile $family [dict get $o -cells]] wu views
+    set fu [units [::wovel::bench::Header $family] "$family header"]
+    foreach k {slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_fall input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall} {
+        if {[dict get $wu $k] != [dict get $fu $k]} {
+            return -code error -errorcode {WOVEL LIBCHECK UNITS} \
+                "$libfile: $k [dict get $wu $k] differs from the $family header's [dict get $fu $k]: the direct runs measure by the header's thresholds"
+        }
+    }
+    set vdd [dict get $::wovel::config::corner vdd]
+    # Transition in the written library's units -> the run's Liberty transition (ns) and back.
+    set t_w2r [expr {[dict get $wu time_ns] * [dict get $wu derate] / [dict get $fu derate]}]
+    set tr_r2w [expr {[dict get $fu derate] / [dict get $wu derate]}]
+    set tn [dict get $wu time_ns]
+    set cp [dict get $wu cap_pf]
+    set decks 0
+    set cpu 0.0
+
+    # ---- Check 3 runs first: the pin decks (sense/when of every group state, pin capacitance).
+    set pinjobs {}
+    set pininsts [dict create]
+    set instof [dict create]
+    dict for {c v} $views {
+        set insts {}
+        foreach g [dict get $v groups] {
+            set load [MidLoad $g $cp]
+            set si 0
+            foreach st [dict get $g states] {
+                dict set instof $c [dict get $g key] $si [llength $insts]
+                lappend insts [dict create pin [dict get $g related_pin] side $st load_pf $load]
+                incr si
+            }
+        }
+        # A pin with no timing group still gets its capacitance measured (all side inputs 0).
+        foreach p [dict get $v inputs] {
+            if {$p in [lmap i $insts {dict get $i pin}]} continue
+            set side [dict create]
+            foreach q [dict get $v inputs] { if {$q ne $p} { dict set side $q 0 } }
+            dict set instof $c "pin $p" 0 [llength $insts]
+            lappend insts [dict create pin $p side $side load_pf 0.001]
+        }
+        lappend pinjobs [dict create family $family cell $c insts $insts]
+        dict set pininsts $c $insts
+    }
+    set pr [run_pin_decks $pinjobs $rundir $workers]
+    incr decks [dict get $pr decks]
+    set cpu [expr {$cpu + [dict get $pr cpu_s]}]
+    set pinres [dict create]
+    foreach job $pinjobs res [dict get $pr results] { dict set pinres [dict get $job cell] $res }
+
+    set sense [dict create]
+    set caps [dict create]
+    set arcs [dict create]
+    dict for {c v} $views {
+        set res [dict get $pinres $c]
+        foreach g [dict get $v groups] {
+            set key [dict get $g key]
+            set wsense [expr {[dict exists $g timing_sense] ? [dict get $g timing_sense] : ""}]
+            if {[dict get $g problem] ne ""} {
+                dict set sense $c $key [dict create pass 0 timing_sense $wsense problem [dict get $g problem] states {}]
+                continue
+            }
+            set sts {}
+            set ok 1
+            set si 0
+            foreach st [dict get $g states] {
+                set r [lindex $res [dict get $instof $c $key $si]]
+                set sim [sense_of [dict get $r after_rise] [dict get $r after_fall] $vdd]
+                set pass [expr {$sim eq $wsense}]
+                if {!$pass} { set ok 0 }
+                lappend sts [dict create side $st simulated $sim after_rise [dict get $r after_rise] \
+                    after_fall [dict get $r after_fall] pass $pass]
+                if {$si == 0} {
+                    dict set arcs $c $key [dict create pin [dict get $g related_pin] out [dict get $v output] \
+                        sense $sim side $st when [expr {[dict exists $g when] ? [dict get $g when] : ""}] pin_sense $sim]
+                }
+                incr si
+            }
+            dict set sense $c $key [dict create pass $ok timing_sense $wsense function_sense [dict get $g fsense] \
+                when [expr {[dict exists $g when] ? [dict get $g when] : ""}] states $sts problem ""]
+        }
+        # Capacitances: the instance of the pin's first group (or its own instance).
+        foreach p [dict get $v inputs] {
+            set idx ""
+            foreach g [dict get $v groups] {
+                if {[dict get $g related_pin] eq $p && [dict get $g problem] eq ""} {
+                    set idx [dict get $instof $c [dict get $g key] 0]
+                    break
+                }
+            }
+            if {$idx eq ""} { set idx [dict get $instof $c "pin $p" 0] }
+            set r [lindex $res $idx]
+            set pd [dict get $v cell pins $p]
+            set rc [expr {[dict get $r cap_rise]}]
+            set fc [expr {[dict get $r cap_fall]}]
+            set d [dict create second_rise_pf $rc second_fall_pf $fc \
+                side [side_text [dict get [lindex [dict get $pininsts $c] $idx] side]] pass 1]
+            foreach {attr ref} [list capacitance [expr {($rc + $fc) / 2.0}] rise_capacitance $rc fall_capacitance $fc] {
+                if {![dict exists $pd $attr]} {
+                    dict set d $attr [dict create pass 0 problem "not written"]
+                    dict set d pass 0
+                    continue
+                }
+                set lib [expr {[dict get $pd $attr] * $cp}]
+                set gt [cap_gate $lib $ref]
+                dict set d $attr [dict merge $gt [dict create lib_pf $lib second_pf $ref]]
+                if {![dict get $gt pass]} { dict set d pass 0 }
+            }
+            dict set caps $c $p $d
+        }
+    }
+
+    # ---- Check 2 (and the direct run of check 3's max corner): run_points per arc.
+    set check2 [dict create]
+    set maxchk [dict create]
+    set items {}
+    dict for {c arcsof} $arcs {
+        dict for {key a} $arcsof {
+            if {[dict get $a sense] ne "none"} { lappend items [list $family $c $a ""] }
+        }
+    }
+    if {[llength $items]} { ::wovel::char::probe_many $items [file join $rundir direct] $workers }
+    dict for {c v} $views {
+        set od [dict get $v cell pins [dict get $v output]]
+        foreach g [dict get $v groups] {
+            set key [dict get $g key]
+            set entry [dict create pass 0 problem "" kinds {} points 0]
+            if {![dict exists $arcs $c $key]} {
+                dict set entry problem "no state to run: [dict get $g problem]"
+                dict set check2 $c $key $entry
+                continue
+            }
+            set a [dict get $arcs $c $key]
+            dict set entry arc $a
+            if {[dict get $a sense] eq "none"} {
+                dict set entry problem "the output does not follow [dict get $a pin] under [side_text [dict get $a side]]: no delay to measure"
+                dict set check2 $c $key $entry
+                continue
+            }
+            set tbl [dict get $g tables]
+            set missing {}
+            foreach k $kinds { if {![dict exists $tbl $k]} { lappend missing $k } }
+            if {[llength $missing]} {
+                dict set entry problem "tables missing: [join $missing {, }]"
+                dict set check2 $c $key $entry
+                continue
+            }
+            set t1 [dict get $tbl cell_rise]
+            set pts [points [dict get $t1 index_1] [dict get $t1 index_2] "$family $c $key"]
+            # The max corner: max_transition of the pin, max_capacitance of the output.
+            set pd [dict get $v cell pins [dict get $a pin]]
+            set maxt [expr {[dict exists $pd max_transition] ? [dict get $pd max_transition] : ""}]
+            set maxc [expr {[dict exists $od max_capacitance] ? [dict get $od max_capacitance] : ""}]
+            set runpts {}
+            set bad {}
+            foreach p $pts {
+                lassign $p x y
+                set tr [expr {$x * $t_w2r}]
+                if {$tr < $t_floor_ns} { lappend bad "input transition [format %.4g $tr] ns at index_1 [format %.4g $x]" }
+                lappend runpts [list [format %.6g $tr] [format %.6g [expr {$y * $cp}]]]
+            }
+            if {$maxt ne "" && $maxc ne ""} {
+                lappend runpts [list [format %.6g [expr {$maxt * $t_w2r}]] [format %.6g [expr {$maxc * $cp}]]]
+            }
+            if {[llength $bad]} {
+                dict set entry problem "points below the $t_floor_ns ns floor of a direct run (time_unit?): [join [lrange $bad 0 2] {; }]"
+                dict set check2 $c $key $entry
+                continue
+            }
+            set rs [::wovel::char::run_points $family $c $a $runpts -rundir [file join $rundir direct] -workers $workers]
+            set kres [dict create]
+            set pass 1
+            foreach kind $kinds {
+                set tb [dict get $tbl $kind]
+                set w ""
+                set kp 1
+                foreach p $pts r [lrange $rs 0 [expr {[llength $pts] - 1}]] {
+                    lassign $p x y how
+                    set lib [expr {[interp $tb $x $y] * $tn}]
+                    set sim [dict get $r $kind]
+                    if {[string match *transition $kind]} { set sim [expr {$sim * $tr_r2w}] }
+                    set gt [table_gate $lib $sim]
+                    if {![dict get $gt pass]} { set kp 0 }
+                    if {$w eq "" || [dict get $gt ratio] > [dict get $w ratio]} {
+                        set w [dict merge $gt [dict create lib $lib sim $sim transition [expr {$x * $tn}] load_pf [expr {$y * $cp}] how $how]]
+                    }
+                }
+                dict set kres $kind [dict create pass $kp worst $w]
+                if {!$kp} { set pass 0 }
+            }
+            dict set entry kinds $kres
+            dict set entry points [llength $pts]
+            dict set entry pass $pass
+            dict set check2 $c $key $entry
+            # Check 3, max corner.
+            set m [dict create pass 0]
+            if {$maxt eq "" || $maxc eq ""} {
+                dict set m problem "[expr {$maxt eq "" ? "max_transition on [dict get $a pin]" : "max_capacitance on [dict get $v output]"}] not written"
+            } else {
+                set r [lindex $rs end]
+                set outt [expr {max([dict get $r rise_transition], [dict get $r fall_transition]) * $tr_r2w}]
+                set mt [expr {$maxt * $tn}]
+                set gt [maxtran_gate $outt $mt]
+                # The axes the attributes stand for: largest index_1 / index_2 of the group.
+                set ax1 [tcl::mathfunc::max {*}[dict get $t1 index_1]]
+                set ax2 [tcl::mathfunc::max {*}[dict get $t1 index_2]]
+                set g1 [axis_gate $maxt $ax1]
+                set g2 [axis_gate $maxc $ax2]
+                set m [dict create pass [expr {[dict get $gt pass] && [dict get $g1 pass] && [dict get $g2 pass]}] \
+                    max_transition_ns $mt max_capacitance_pf [expr {$maxc * $cp}] output_transition_ns $outt \
+                    ratio [dict get $gt ratio] low [dict get $gt low] high [dict get $gt high] \
+                    max_transition_vs_index_1 [dict get $g1 rel] max_capacitance_vs_index_2 [dict get $g2 rel] \
+                    axis_pass [expr {[dict get $g1 pass] && [dict get $g2 pass]}] range_pass [dict get $gt pass]]
+            }
+            dict set maxchk $c $key $m
+        }
+    }
+
+    # ---- Check 4: the shipped tables.
+    set shipped [dict get $o -shipped]
+    if {$shipped eq ""} { set shipped [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]] }
+    lassign [ReadLibrary $shipped $family [dict keys $views]] su sviews
+    set c4 [check4 $views $wu $sviews $su]
+
+    # ---- Gates.
+    set gates [dict create check2 1 check3_sense 1 check3_caps 1 check3_max 1 check4 1]
+    dict for {c x} $check2 { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check2 0 } } }
+    dict for {c x} $sense { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_sense 0 } } }
+    dict for {c x} $caps { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_caps 0 } } }
+    dict for {c x} $maxchk { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_max 0 } } }
+    dict for {k e} [dict get $c4 kinds] { if {![dict get $e pass]} { dict set gates check4 0 } }
+    set pass 1
+    dict for {k v} $gates { if {!$v} { set pass 0 } }
+    lassign [DirectCpu [file join $rundir direct]] dd dc
+    set result [dict create library $libfile family $family cells [dict keys $views] units $wu \
+        grids [Grids $views] check2 $check2 \
+        check3 [dict create sense $sense caps $caps max $maxchk] check4 $c4 gates $gates pass $pass \
+        decks [expr {$decks + $dd}] cpu_s [expr {$cpu + $dc}] wall_s [expr {([clock milliseconds] - $t0) / 1e3}] \
+        rundir $rundir]
+    if {[dict get $o -report] ne ""} {
+        ::wovel::write_atomic [dict get $o -report] [report_text [list $result]]
+    }
+    return $result
+}
+
+# Middle load (pF) of a group's cell_rise table (the characterisation's capacitance point).
+proc ::wovel::libcheck::MidLoad {g cp} {
+    if {[dict exists $g tables cell_rise index_2]} {
+        set a [dict get $g tables cell_rise index_2]
+        return [format %.6g [expr {[lindex $a [expr {[llength $a] / 2}]] * $cp}]]
+    }
+    return 0.001
+}
+
+# Grids per cell: the first group's index_1 and index_2 (library units).
+proc ::wovel::libcheck::Grids {views} {
+    set out [dict create]
+    dict for {c v} $views {
+        set g [lindex [dict get $v groups] 0]
+        if {[dict exists $g tables cell_rise]} {
+            dict set out $c [dict create index_1 [dict get $g tables cell_rise index_1] index_2 [dict get $g tables cell_rise index_2]]
+        }
+    }
+    return $out
+}
+
+# Decks and CPU seconds (GNU time) of every log in a run_points folder (decks and probes).
+proc ::wovel::libcheck::DirectCpu {dir} {
+    set n 0
+    set cpu 0.0
+    foreach d [list [file join $dir decks] [file join $dir probe decks]] {
+        foreach f [glob -nocomplain -directory $d *.log] {
+            incr n
+            set cpu [expr {$cpu + [::wovel::bench::CpuSeconds [::wovel::read_file $f]]}]
+        }
+    }
+    return [list $n $cpu]
+}
+
+# --------------------------------------------------------------------------------------------
+# Report (reports/liberty.md)
+
+proc ::wovel::libcheck::Pct {x} { format %+.2f%% [expr {100.0 * $x}] }
+proc ::wovel::libcheck::Ps {x} { format %.2f [expr {1000.0 * $x}] }
+proc ::wovel::libcheck::Ok {b} { expr {$b ? "pass" : "**FAIL**"} }
+
+# Markdown report of RESULTS (a list of ::wovel::libcheck::run results, one per library).
+proc ::wovel::libcheck::report_text {results} {
+    variable kinds
+    variable limit
+    variable r_ohm
+    variable refs_ff
+    variable pin_cap_note
+    set L {}
+    lappend L "# Written Liberty libraries: checks 2-4 (issue 8)" ""
+    lappend L "Corner [dict get $::wovel::config::corner name] ([dict get $::wovel::config::corner vdd] V, [dict get $::wovel::config::corner temperature] C). Every reference value is a project ngspice run; the shipped Liberty is read only for check 4."
+    lappend L "Limits: check 2 |lib - sim| <= max([expr {100 * [dict get $limit table rel]}] %, [expr {1000 * [dict get $limit table abs]}] ps) per table type and arc;\
+        check 3 capacitances within [expr {100 * [dict get $limit cap]}] % of the second method ($pin_cap_note),\
+        largest output transition at (max_transition, max_capacitance) within [dict get $limit max_transition low]-[dict get $limit max_transition high] x max_transition;\
+        check 4 median |error| <= [expr {100 * [dict get $limit median]}] % per table type and library." ""
+    foreach r $results {
+        set fam [dict get $r family]
+        lappend L "## $fam: [file tail [dict get $r library]]" ""
+        lappend L "Verdict: [Ok [dict get $r pass]] ([join [lmap {k v} [dict get $r gates] {string cat $k " " [Ok $v]}] {, }]).\
+            [dict get $r decks] decks, [format %.0f [dict get $r cpu_s]] s ngspice CPU, [format %.0f [dict get $r wall_s]] s wall."
+        set gl {}
+        dict for {c g} [dict get $r grids] {
+            lappend gl "$c [llength [dict get $g index_1]]x[llength [dict get $g index_2]] ([format %.4g [lindex [dict get $g index_1] 0]]-[format %.4g [lindex [dict get $g index_1] end]] ns, [format %.4g [lindex [dict get $g index_2] 0]]-[format %.4g [lindex [dict get $g index_2] end]] pF)"
+        }
+        lappend L "Grids (library units): [join $gl {; }]." ""
+        lappend L "### Check 2: direct runs off the grid (worst per cell and table type)" ""
+        lappend L "| cell | arcs | points | [join $kinds { | }] |" "|---|---|---|[string repeat ---| [llength $kinds]]"
+        dict for {c groups} [dict get $r check2] {
+            set n 0
+            set npts 0
+            set worst [dict create]
+            set probs {}
+            dict for {k e} $groups {
+                incr n
+                incr npts [dict get $e points]
+                if {[dict get $e problem] ne ""} { lappend probs "$k: [dict get $e problem]"; continue }
+                foreach kind $kinds {
+                    set w [dict get $e kinds $kind worst]
+                    if {![dict exists $worst $kind] || [dict get $w ratio] > [dict get $worst $kind ratio]} {
+                        dict set worst $kind [dict merge $w [dict create group $k kpass [dict get $e kinds $kind pass]]]
+                    }
+                }
+            }
+            set cols {}
+            foreach kind $kinds {
+                if {![dict exists $worst $kind]} { lappend cols "-"; continue }
+                set w [dict get $worst $kind]
+                lappend cols "[Pct [dict get $w rel]] ([Ps [dict get $w err]] ps, [dict get $w group] at [format %.4g [dict get $w transition]] ns/[format %.4g [dict get $w load_pf]] pF) [Ok [dict get $w pass]]"
+            }
+            lappend L "| $c | $n | $npts | [join $cols { | }] |"
+            foreach p $probs { lappend L "| $c | | | **FAIL** $p |" }
+        }
+        lappend L "" "### Check 3" ""
+        set bad {}
+        set nsense 0
+        dict for {c groups} [dict get $r check3 sense] {
+            dict for {k e} $groups {
+                incr nsense
+                if {![dict get $e pass]} {
+                    if {[dict get $e problem] ne ""} {
+                        lappend bad "$c $k: [dict get $e problem]"
+                    } else {
+                        foreach s [dict get $e states] {
+                            if {[dict get $s pass]} continue
+                            lappend bad "$c $k: written [dict get $e timing_sense], simulated [dict get $s simulated] under [side_text [dict get $s side]] (output [format %.3f [dict get $s after_rise]] V after the pin rises, [format %.3f [dict get $s after_fall]] V after it falls)"
+                        }
+                    }
+                }
+            }
+        }
+        lappend L "timing_sense and when: $nsense groups, [expr {[llength $bad] ? "[llength $bad] failed" : "all agree with the simulated direction"}]."
+        foreach b $bad { lappend L "- **FAIL** $b" }
+        lappend L "" "Pin capacitance, written (charge method) against the second method (R = [format %.0f [expr {$r_ohm / 1e3}]] kohm step against [llength $refs_ff] reference capacitors):" ""
+        lappend L "| cell | pin | rise_capacitance lib / second (pF) | fall_capacitance | capacitance | verdict |" "|---|---|---|---|---|---|"
+        dict for {c pins} [dict get $r check3 caps] {
+            dict for {p d} $pins {
+                set cols {}
+                foreach a {rise_capacitance fall_capacitance capacitance} {
+                    set x [dict get $d $a]
+                    if {[dict exists $x problem]} { lappend cols [dict get $x problem]; continue }
+                    lappend cols "[format %.5f [dict get $x lib_pf]] / [format %.5f [dict get $x second_pf]] ([Pct [dict get $x rel]])"
+                }
+                lappend L "| $c | $p | [join $cols { | }] | [Ok [dict get $d pass]] |"
+            }
+        }
+        set mr {}
+        dict for {c groups} [dict get $r check3 max] {
+            dict for {k m} $groups {
+                if {[dict exists $m problem]} { lappend mr "**FAIL** $c $k: [dict get $m problem]"; continue }
+                lappend mr [list $c $k $m]
+            }
+        }
+        set lo Inf; set hi 0; set axbad {}; set wlo ""; set whi ""
+        foreach x $mr {
+            if {[llength $x] != 3} { lappend L "- $x"; continue }
+            lassign $x c k m
+            if {[dict get $m ratio] < $lo} { set lo [dict get $m ratio]; set wlo "$c $k" }
+            if {[dict get $m ratio] > $hi} { set hi [dict get $m ratio]; set whi "$c $k" }
+            if {![dict get $m axis_pass]} { lappend axbad "$c $k" }
+        }
+        if {$lo ne "Inf"} {
+            lappend L "" "max_capacitance / max_transition: largest output transition of a direct run at (max_transition, max_capacitance) = [format %.3f $lo] ($wlo) to [format %.3f $hi] ($whi) x max_transition [Ok [dict get $r gates check3_max]];\
+                attributes equal to the largest table index: [expr {[llength $axbad] ? "**FAIL** [join $axbad {, }]" : "all"}]."
+        }
+        lappend L "" "### Check 4: against the shipped tables (written grid points inside the shipped grid)" ""
+        lappend L "| table | median abs error | points | worst point | verdict |" "|---|---|---|---|---|"
+        dict for {kind e} [dict get $r check4 kinds] {
+            set w [dict get $e worst]
+            set wt [expr {[dict size $w] ? "[Pct [dict get $w rel]]: [dict get $w cell] [dict get $w group] at [format %.4g [dict get $w transition_ns]] ns/[format %.4g [dict get $w load_pf]] pF ([Ps [dict get $w written_ns]] vs [Ps [dict get $w shipped_ns]] ps)" : "-"}]
+            lappend L "| $kind | [format %.1f%% [expr {100 * [dict get $e median]}]] | [dict get $e n] | $wt | [Ok [dict get $e pass]] |"
+        }
+        lappend L "" "Per cell (median abs error): " ""
+        lappend L "| cell | [join $kinds { | }] |" "|---|[string repeat ---| [llength $kinds]]"
+        dict for {c ks} [dict get $r check4 cells] {
+            lappend L "| $c | [join [lmap k $kinds {expr {[dict exists $ks $k] ? [format %.1f%% [expr {100 * [dict get $ks $k median]}]] : "-"}}] { | }] |"
+        }
+        foreach u [dict get $r check4 unmatched] { lappend L "- not compared: $u" }
+        lappend L ""
+    }
+    set rows [unmet_rows $results]
+    if {[llength $rows]} {
+        lappend L "### UNMET rows (check 4)" "" {*}$rows ""
+    }
+    return [join $L \n]
+}
+
+# UNMET.md rows for every table type and library whose check-4 median misses its limit.
+proc ::wovel::libcheck::unmet_rows {results} {
+    set rows {}
+    foreach r $results {
+        dict for {kind e} [dict get $r check4 kinds] {
+            if {[dict get $e pass]} continue
+            set w [dict get $e worst]
+            lappend rows "| written [dict get $r family] Liberty $kind vs the shipped tables, median abs error | 8 | [format %.1f [expr {100 * [dict get $e median]}]] % over [dict get $e n] points (worst [Pct [dict get $w rel]], [dict get $w cell] [dict get $w group]) | 25 % |"
+        }
+    }
+    return $rows
+}
