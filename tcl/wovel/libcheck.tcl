@@ -18,19 +18,33 @@ namespace eval ::wovel::libcheck {
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
     # Gate limits. table: check 2, |lib - sim| <= max(rel x |sim|, abs ns) (issue 8).
     # median: check 4, median |lib/shipped - 1| per table type and library (issue 8).
-    # cap: check 3, |lib/second method - 1| for capacitance, rise_capacitance, fall_capacitance:
-    #   measured (see pin_cap_note) and set from that measurement; below 0.5, so a factor of 2
-    #   either way fails.
+    # cap: check 3, the ratio written / second method for capacitance, rise_capacitance and
+    #   fall_capacitance within [low, high]. The written values come from the charge the pin
+    #   draws over its whole edge (Miller charge of the switching output included); the second
+    #   method's 50 % delay sees the first half of the edge only, where the gate shows less
+    #   capacitance. Measured over the 36 input pins of both written libraries (9 x 9 grid):
+    #   ratio 0.948 (hd xor2_1 B rise) to 1.277 (hd clkbuf_4 A fall) in hd, see pin_cap_note;
+    #   the window is that range widened by 10 % each way. A factor of 2 either way leaves it:
+    #   2 x 0.948 = 1.90 > high, 1.277 / 2 = 0.64 < low.
     # max_transition: check 3, the largest output transition of a direct run at (max_transition
-    #   of the pin, max_capacitance of the output) within [low, high] x max_transition.
+    #   of the pin, max_capacitance of the output) within [low, high] x max_transition: at least
+    #   half (issue 8), and at most the measured largest (1.019, hd clkbuf_4 A) plus 10 %
+    #   (the characterisation sizes max_capacitance from a linear probe at a 0.1 ns input).
     # axis: max_capacitance / max_transition against the largest index of the tables they bound
     #   (relative; the writer prints 7 significant digits).
     variable limit [dict create \
         table          {rel 0.05 abs 0.002} \
         median         0.25 \
-        cap            0.25 \
-        max_transition {low 0.5 high 1.3} \
+        cap            {low 0.85 high 1.40} \
+        max_transition {low 0.5 high 1.10} \
         axis           1e-5]
+    # The issue's figures where the product's config names them.
+    if {[dict exists $::wovel::config::limit table_vs_direct]} {
+        dict set limit table [dict get $::wovel::config::limit table_vs_direct]
+    }
+    if {[dict exists $::wovel::config::limit shipped_median_plain rel]} {
+        dict set limit median [dict get $::wovel::config::limit shipped_median_plain rel]
+    }
     # Check 2 points per arc: midpoints of the grid cells in rows/columns {first, middle, last}
     # cell (log space), then `random_t` input transitions off the grid lines with `random_c`
     # loads each (log space, at least `off_line` of a cell away from any grid line), more until
@@ -58,7 +72,7 @@ namespace eval ::wovel::libcheck {
     # Smallest input transition (ns) a direct run is asked for: below it the deck's time step
     # (ramp / 40) makes runs impractically long; a library asking for less has a wrong time unit.
     variable t_floor_ns 1e-4
-    variable pin_cap_note "set from the measured agreement of the two methods (see reports/liberty.md)"
+    variable pin_cap_note "the measured range of written / second over both libraries, widened by 10 % each way"
 }
 
 # --------------------------------------------------------------------------------------------
@@ -77,12 +91,14 @@ proc ::wovel::libcheck::table_gate {lib sim} {
 }
 
 # Check 3: a written capacitance LIB against the second method's REF (same unit).
+# Returns dict rel (lib / ref - 1) ratio low high pass.
 proc ::wovel::libcheck::cap_gate {lib ref} {
     variable limit
-    set b [dict get $limit cap]
-    if {$ref <= 0} { return [dict create rel Inf limit $b pass 0] }
-    set rel [expr {$lib / $ref - 1.0}]
-    dict create rel $rel limit $b pass [expr {abs($rel) <= $b}]
+    set lo [dict get $limit cap low]
+    set hi [dict get $limit cap high]
+    if {$ref <= 0} { return [dict create rel Inf ratio Inf low $lo high $hi pass 0] }
+    set r [expr {double($lib) / $ref}]
+    dict create rel [expr {$r - 1.0}] ratio $r low $lo high $hi pass [expr {$r >= $lo && $r <= $hi}]
 }
 
 # Check 3: the largest output transition OUT simulated at (max_transition, max_capacitance)
@@ -997,7 +1013,7 @@ proc ::wovel::libcheck::report_text {results} {
     lappend L "# Written Liberty libraries: checks 2-4 (issue 8)" ""
     lappend L "Corner [dict get $::wovel::config::corner name] ([dict get $::wovel::config::corner vdd] V, [dict get $::wovel::config::corner temperature] C). Every reference value is a project ngspice run; the shipped Liberty is read only for check 4."
     lappend L "Limits: check 2 |lib - sim| <= max([expr {100 * [dict get $limit table rel]}] %, [expr {1000 * [dict get $limit table abs]}] ps) per table type and arc;\
-        check 3 capacitances within [expr {100 * [dict get $limit cap]}] % of the second method ($pin_cap_note),\
+        check 3 capacitances [dict get $limit cap low]-[dict get $limit cap high] x the second method ($pin_cap_note),\
         largest output transition at (max_transition, max_capacitance) within [dict get $limit max_transition low]-[dict get $limit max_transition high] x max_transition;\
         check 4 median |error| <= [expr {100 * [dict get $limit median]}] % per table type and library." ""
     foreach r $results {

@@ -1,0 +1,328 @@
+# Guards the checks of a written Liberty library (tcl/wovel/libcheck.tcl, issue 8 checks 2-4):
+# the bilinear table interpolation (against OpenSTA's own lookups), the units a header gives,
+# the check-2 points (inside the grid, off its lines, at least 10, fixed per arc), every gate
+# with a value just under and just over each limit on each side, the sense classification, the
+# check-4 comparison with the shipped tables (a shipped library against itself and against a
+# copy scaled just past the median limit), and the second pin-capacitance method against known
+# capacitors. It fails when an interpolation differs from sta, when a value just past a limit
+# passes or one just inside fails, or when the capacitance method misreads a linear capacitor.
+# Kit tests need $PDK_ROOT and ngspice (constraint kit, else "nokit: <reason>"); the sta test
+# needs sta on PATH. Run: tclsh tests/all.tcl libcheck (about 5 s: one sta run, one ngspice deck)
+
+package require tcltest 2
+namespace import ::tcltest::*
+set ::here [file dirname [file normalize [info script]]]
+set ::root [file dirname $::here]
+if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
+    lappend auto_path [file join $::root tcl]
+}
+package require wovel
+
+proc kit_reason {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
+    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
+    foreach fam $::wovel::config::families {
+        foreach k {liberty netlist} {
+            if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library $fam $k]} e]} { return $e }
+        }
+    }
+    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} { return $e }
+    return ""
+}
+set ::nokit [kit_reason]
+testConstraint kit [expr {$::nokit eq ""}]
+if {$::nokit ne ""} { puts "nokit: $::nokit" }
+testConstraint sta [expr {[testConstraint kit] && [auto_execok sta] ne ""}]
+if {[testConstraint kit] && ![testConstraint sta]} { puts "nokit: sta not on PATH" }
+
+set ::work [file join [pwd] libcheck_work]
+file mkdir $::work
+
+# A table dict from a function f(x, y) on the axes.
+proc table_of {a1 a2 body} {
+    set rows {}
+    foreach x $a1 {
+        set row {}
+        foreach y $a2 { lappend row [apply [list {x y} $body] $x $y] }
+        lappend rows $row
+    }
+    dict create index_1 $a1 index_2 $a2 values $rows
+}
+proc near {a b {tol 1e-12}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
+
+# ---- interpolation ------------------------------------------------------------------------
+
+test libcheck-interp.1 {bilinear interpolation reproduces a bilinear function inside and outside the grid} -body {
+    # Guards interp: OpenSTA's rule (linear in the index values, the enclosing cell, the edge
+    # cell's extrapolation outside). A bilinear function must come back exactly anywhere; fails
+    # if a cell is picked wrong or the extrapolation clamps.
+    set a1 {0.01 0.03 0.1 0.5 2.0}
+    set a2 {0.001 0.004 0.02 0.1}
+    set f {expr {0.3 + 2.0 * $x + 7.0 * $y + 11.0 * $x * $y}}
+    set t [table_of $a1 $a2 $f]
+    set bad {}
+    foreach {x y} {0.01 0.001 2.0 0.1 0.05 0.01 0.7 0.05 0.005 0.0005 3.0 0.2 0.02 0.3 1.0 0.0001} {
+        set want [apply [list {x y} $f] $x $y]
+        set got [::wovel::libcheck::interp $t $x $y]
+        if {![near $got $want 1e-12]} { lappend bad "$x $y: $got != $want" }
+    }
+    set bad
+} -result {}
+
+test libcheck-interp.2 {interpolation is piecewise: a kink between grid lines is not smoothed} -body {
+    # Guards the cell choice: values at grid points are returned exactly and a point between
+    # two grid lines uses only those two. Fails if a wider stencil is used.
+    set t [dict create index_1 {1 2 3} index_2 {1 2} values {{0 0} {10 10} {10 10}}]
+    list [::wovel::libcheck::interp $t 2 1.5] [::wovel::libcheck::interp $t 2.5 1] [::wovel::libcheck::interp $t 1.5 2]
+} -result {10.0 10.0 5.0}
+
+test libcheck-interp.3 {interpolation equals OpenSTA's table lookups on shipped hd inv_2} -constraints sta -body {
+    # Guards interp against the reference implementation: sta's report_dcalc prints the table
+    # value it looked up for an input transition and load; four points (inside, between rows,
+    # below and above the grid) on all four tables of the shipped inv_2. Fails on any
+    # difference beyond sta's 6 printed digits.
+    set lib [::wovel::config::pdk_path [dict get $::wovel::config::library hd liberty]]
+    set pts {{0.137 0.0071} {0.02 0.0008} {0.005 0.0003} {6.0 0.5}}
+    set dir [file join $::work sta]
+    file mkdir $dir
+    set v "module top ([join [lmap k {1 2 3 4} {string cat in$k , out$k}] {, }]);\n"
+    foreach k {1 2 3 4} { append v "input in$k; output out$k;\nsky130_fd_sc_hd__inv_2 u$k (.A(in$k), .Y(out$k));\n" }
+    append v "endmodule\n"
+    ::wovel::write_file [file join $dir n.v] $v
+    set s "read_liberty $lib\nread_verilog [file join $dir n.v]\nlink_design top\n"
+    set k 0
+    foreach p $pts {
+        incr k
+        append s "set_input_transition [lindex $p 0] \[get_ports in$k\]\nset_load [lindex $p 1] \[get_ports out$k\]\n"
+    }
+    set k 0
+    foreach p $pts { incr k; append s "puts \"POINT $k\"\nreport_dcalc -from u$k/A -to u$k/Y -digits 6\n" }
+    ::wovel::write_file [file join $dir s.tcl] $s
+    set out [exec sta -no_init -no_splash -exit [file join $dir s.tcl] 2>@1]
+    set cell [dict get [::wovel::liberty::read_cells $lib sky130_fd_sc_hd__inv_2] sky130_fd_sc_hd__inv_2]
+    set tables [dict get [lindex [dict get $cell pins Y timing] 0] tables]
+    set bad {}
+    set n 0
+    foreach chunk [lrange [split [string map {"POINT " \x01} $out] \x01] 1 end] {
+        set k [lindex $chunk 0]
+        lassign [lindex $pts [expr {$k - 1}]] x y
+        # Falling output first (A rises), delay then slew; then the rising output.
+        set vals [regexp -all -inline {Table value = ([-0-9.e]+)} $chunk]
+        foreach {-> val} $vals kind {cell_fall fall_transition cell_rise rise_transition} {
+            set mine [::wovel::libcheck::interp [dict get $tables $kind] $x $y]
+            incr n
+            if {abs($mine - $val) > 1.5e-6} { lappend bad "point $k $kind: sta $val, interp $mine" }
+        }
+    }
+    list $n $bad
+} -result {16 {}}
+
+# ---- units --------------------------------------------------------------------------------
+
+test libcheck-units.1 {time_unit and capacitive_load_unit scale the values; a wrong unit is an error} -body {
+    # Guards units: a header's units are what every value means (a library whose unit is written
+    # wrong by 1000 must be read as 1000 times off). Fails if a unit is ignored or misread.
+    set h {time_unit 1ns capacitive_load_unit {1 pf} slew_derate_from_library 0.75
+        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_lower_threshold_pct_fall 20
+        slew_upper_threshold_pct_fall 80 input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50}
+    set u1 [::wovel::libcheck::units $h]
+    set u2 [::wovel::libcheck::units [dict merge $h {time_unit 1ps capacitive_load_unit {1 ff}}]]
+    set u3 [::wovel::libcheck::units [dict merge $h {time_unit 10ps capacitive_load_unit {0.1 pf}}]]
+    catch {::wovel::libcheck::units [dict merge $h {time_unit 1furlong}]} e1
+    catch {::wovel::libcheck::units [dict merge $h {capacitive_load_unit {1 pff}}]} e2
+    list [dict get $u1 time_ns] [dict get $u1 cap_pf] [dict get $u1 derate] [dict get $u2 time_ns] [dict get $u2 cap_pf] \
+        [dict get $u3 time_ns] [dict get $u3 cap_pf] $e1 $e2
+} -result {1.0 1.0 0.75 0.001 0.001 0.01 0.1 {library: time_unit "1furlong" is not a number and fs|ps|ns|us|ms|s} {library: capacitive_load_unit "1 pff" is not (number, ff|pf|nf|uf)}}
+
+# ---- check 2 points -----------------------------------------------------------------------
+
+test libcheck-points.1 {check-2 points: at least 10, strictly inside the grid, off every grid line, fixed per arc} -body {
+    # Guards points: the direct runs must see points the fit never saw (a point on a grid line
+    # would check the fit against itself along one axis). Fails if a point falls on or within
+    # 10 % (log) of a grid line, outside the grid, if fewer than 10 are made, or if the same arc
+    # gets other points on a second call.
+    set out {}
+    foreach {a1 a2} {{0.01 0.0281727 0.0793701 0.223607 0.629961 1.77477 5.0} {0.0005 0.0015 0.0045 0.0135 0.04 0.12 0.36}
+                     {0.01 0.2236 5.0} {0.0005 0.01 0.2}} {
+        set p [::wovel::libcheck::points $a1 $a2 "hd inv_2 A"]
+        set again [::wovel::libcheck::points $a1 $a2 "hd inv_2 A"]
+        set other [::wovel::libcheck::points $a1 $a2 "hd inv_2 B"]
+        set bad {}
+        foreach q $p {
+            lassign $q x y how
+            foreach {v axis} [list $x $a1 $y $a2] {
+                if {$v <= [lindex $axis 0] || $v >= [lindex $axis end]} { lappend bad "$v outside" }
+                foreach g $axis {
+                    # distance in units of the local cell (log)
+                    set i [::wovel::libcheck::AxisIndex $axis $v]
+                    set cellw [expr {log([lindex $axis [expr {$i + 1}]]) - log([lindex $axis $i])}]
+                    if {abs(log($v) - log($g)) < 0.1 * $cellw} { lappend bad "$v on line $g" }
+                }
+            }
+        }
+        lappend out [expr {[llength $p] >= 10}] [llength $bad] [expr {$p eq $again}] [expr {$p ne $other}] \
+            [llength [lsearch -all -index 2 $p mid]] [expr {[llength [lsearch -all -index 2 $p off]] >= 6}]
+    }
+    set out
+} -result {1 0 1 1 9 1 1 0 1 1 4 1}
+
+# ---- gates: just inside and just past each limit, each side -------------------------------
+
+test libcheck-gate.1 {check 2: max(5 %, 2 ps), relative and absolute, above and below} -body {
+    # Guards table_gate at its limits: 5 % of the direct run above 40 ps, 2 ps below. Fails if
+    # a value just past a limit passes or one just inside fails, on either side.
+    set out {}
+    foreach {lib sim} {1.0499 1.0 1.0501 1.0 0.9501 1.0 0.9499 1.0
+                       0.0219 0.02 0.0221 0.02 0.0181 0.02 0.0179 0.02} {
+        lappend out [dict get [::wovel::libcheck::table_gate $lib $sim] pass]
+    }
+    set out
+} -result {1 0 1 0 1 0 1 0}
+
+test libcheck-gate.2 {check 3: capacitance, max_transition window and axis attributes, each side} -body {
+    # Guards cap_gate, maxtran_gate and axis_gate at their limits, and that the capacitance
+    # window still rejects a factor of 2 from either end of the range it was measured on
+    # (0.948-1.277). Fails if a value just past a limit passes or one just inside fails.
+    set clo [dict get $::wovel::libcheck::limit cap low]
+    set chi [dict get $::wovel::libcheck::limit cap high]
+    set lo [dict get $::wovel::libcheck::limit max_transition low]
+    set hi [dict get $::wovel::libcheck::limit max_transition high]
+    set ax [dict get $::wovel::libcheck::limit axis]
+    set e 1e-6
+    set out {}
+    foreach r [list [expr {$chi - $e}] [expr {$chi + $e}] [expr {$clo + $e}] [expr {$clo - $e}]] {
+        lappend out [dict get [::wovel::libcheck::cap_gate [expr {0.004 * $r}] 0.004] pass]
+    }
+    foreach r [list [expr {$hi - $e}] [expr {$hi + $e}] [expr {$lo + $e}] [expr {$lo - $e}]] {
+        lappend out [dict get [::wovel::libcheck::maxtran_gate [expr {2.0 * $r}] 2.0] pass]
+    }
+    foreach r [list [expr {1 + $ax * 0.9}] [expr {1 + $ax * 1.1}] [expr {1 - $ax * 0.9}] [expr {1 - $ax * 1.1}]] {
+        lappend out [dict get [::wovel::libcheck::axis_gate [expr {0.3 * $r}] 0.3] pass]
+    }
+    foreach r {1.896 0.6385} { lappend out [dict get [::wovel::libcheck::cap_gate $r 1.0] pass] }
+    set out
+} -result {1 0 1 0 1 0 1 0 1 0 1 0 0 0}
+
+test libcheck-gate.3 {check 4: the median limit, just under and just over} -body {
+    # Guards median_gate and median: 25 % passes, a hair over fails. Fails otherwise.
+    list [dict get [::wovel::libcheck::median_gate 0.2499] pass] [dict get [::wovel::libcheck::median_gate 0.2501] pass] \
+        [::wovel::libcheck::median {0.3 0.1 0.2}] [::wovel::libcheck::median {0.4 0.1 0.2 0.3}]
+} -result {1 0 0.2 0.25}
+
+test libcheck-gate.4 {sense from the output levels: both rails needed, either direction} -body {
+    # Guards sense_of: positive when the output ends high after the pin rises and low after it
+    # falls, negative the other way, none when it ends between or does not move. Fails if a
+    # level just inside 10 %/90 % of the supply is misread or one just outside is accepted.
+    set v 1.44
+    list [::wovel::libcheck::sense_of 1.44 0.0 $v] [::wovel::libcheck::sense_of 0.0 1.44 $v] \
+        [::wovel::libcheck::sense_of [expr {0.9 * $v + 1e-6}] [expr {0.1 * $v - 1e-6}] $v] \
+        [::wovel::libcheck::sense_of [expr {0.9 * $v - 1e-6}] 0.0 $v] \
+        [::wovel::libcheck::sense_of 0.0 [expr {0.1 * $v + 1e-3}] $v] [::wovel::libcheck::sense_of 1.44 1.44 $v]
+} -result {positive_unate negative_unate positive_unate none none none}
+
+# ---- check 4 ------------------------------------------------------------------------------
+
+proc shipped_views {family cells} {
+    set p [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]]
+    ::wovel::libcheck::ReadLibrary $p $family $cells
+}
+# Every table value of every group of VIEWS multiplied by F.
+proc scale_views {views f} {
+    dict for {c v} $views {
+        set gs {}
+        foreach g [dict get $v groups] {
+            dict for {k t} [dict get $g tables] {
+                dict set g tables $k values [lmap row [dict get $t values] {lmap x $row {expr {$x * $f}}}]
+            }
+            lappend gs $g
+        }
+        dict set views $c groups $gs
+    }
+    return $views
+}
+
+test libcheck-shipped.1 {a shipped library against itself: every median 0; hdll groups matched by when} -constraints kit -body {
+    # Guards check4's matching (related_pin, sense, the when that selects the written group's
+    # state) and its units: the same tables must compare at 0 everywhere. Fails if a group is
+    # matched to another arc's table or a point is dropped.
+    set out {}
+    foreach fam {hd hdll} {
+        lassign [shipped_views $fam {inv_2 mux2_1 o21ai_1 xor2_1}] u v
+        set c4 [::wovel::libcheck::check4 $v $u $v $u]
+        lappend out $fam [lmap k {cell_rise cell_fall rise_transition fall_transition} {
+            list [dict get $c4 kinds $k median] [dict get $c4 kinds $k pass] [expr {[dict get $c4 kinds $k n] > 100}]
+        }] [dict get $c4 unmatched]
+    }
+    set out
+} -result {hd {{0.0 1 1} {0.0 1 1} {0.0 1 1} {0.0 1 1}} {} hdll {{0.0 1 1} {0.0 1 1} {0.0 1 1} {0.0 1 1}} {}}
+
+test libcheck-shipped.2 {check 4 on a copy scaled just under and just over the median limit} -constraints kit -body {
+    # Guards the check-4 gate through the whole comparison: every value x 1.2499 passes, x 1.2501
+    # fails, and x 0.7501 / 0.7499 likewise below. Fails if the median or its gate is off.
+    lassign [shipped_views hd {inv_2 nand2_1}] u v
+    set out {}
+    foreach f {1.2499 1.2501 0.7501 0.7499} {
+        set c4 [::wovel::libcheck::check4 [scale_views $v $f] $u $v $u]
+        lappend out [lmap k {cell_rise cell_fall rise_transition fall_transition} {dict get $c4 kinds $k pass}]
+    }
+    set out
+} -result {{1 1 1 1} {0 0 0 0} {1 1 1 1} {0 0 0 0}}
+
+test libcheck-shipped.3 {check 4 compares transitions as threshold times across derates} -constraints kit -body {
+    # Guards the derate conversion: the same physical tables written with derate 0.75 (index_1
+    # and transitions divided by 0.75) compare at 0 with the derate-1.0 original. Fails if
+    # either axis or the transition values are compared in raw Liberty units.
+    lassign [shipped_views hd {inv_2}] u v
+    set u2 [dict merge $u {derate 0.75}]
+    set v2 $v
+    dict for {c x} $v2 {
+        set gs {}
+        foreach g [dict get $x groups] {
+            dict for {k t} [dict get $g tables] {
+                dict set g tables $k index_1 [lmap a [dict get $t index_1] {expr {$a / 0.75}}]
+                if {[string match *transition $k]} {
+                    dict set g tables $k values [lmap row [dict get $t values] {lmap y $row {expr {$y / 0.75}}}]
+                }
+            }
+            lappend gs $g
+        }
+        dict set v2 $c groups $gs
+    }
+    set c4 [::wovel::libcheck::check4 $v2 $u2 $v $u]
+    lmap k {cell_rise cell_fall rise_transition fall_transition} {expr {[dict get $c4 kinds $k median] < 1e-12}}
+} -result {1 1 1 1}
+
+# ---- the pin deck -------------------------------------------------------------------------
+
+test libcheck-pincap.1 {reference interpolation: exact for a linear capacitor, an error outside the references} -body {
+    # Guards CapFromDelay: a delay of R C ln 2 for a capacitor between the references gives C
+    # back; a delay outside the references is an error naming the point, never a default.
+    set r $::wovel::libcheck::r_ohm
+    set refs_t [lmap c $::wovel::libcheck::refs_ff {expr {$r * $c * 1e-15 * log(2)}}]
+    set c [::wovel::libcheck::CapFromDelay [expr {$r * 3.3e-15 * log(2)}] $refs_t "test pin"]
+    set e [catch {::wovel::libcheck::CapFromDelay [expr {$r * 100e-15 * log(2)}] $refs_t "inv_2 pin A, rise edge"} m]
+    list [format %.6g $c] $e [string match "inv_2 pin A, rise edge: 50 % delay * outside the references*" $m]
+} -result {0.0033 1 1}
+
+test libcheck-pincap.2 {pin deck on the kit's hd inv_2 and nand2_1: levels, senses, capacitances in range} -constraints kit -body {
+    # Guards the deck (decks/pin_cap.sp.tmpl) and its reading: the output moves the way the
+    # function says under each side state (inv_2 and nand2_1 A with B=1: negative; nand2_1 A with
+    # B=0: no move), and the 50 % capacitances of the input pins lie between 1 and 6 fF (the
+    # shipped values are 2.3-4.1 fF, the second method gives 1.5-3.1 fF). Fails if a level or a sense is misread or a capacitance is
+    # off by a factor.
+    set jobs [list [dict create family hd cell inv_2 insts {{pin A side {} load_pf 0.005}}] \
+        [dict create family hd cell nand2_1 insts {{pin A side {B 1} load_pf 0.005} {pin A side {B 0} load_pf 0.005}}]]
+    set r [::wovel::libcheck::run_pin_decks $jobs [file join $::work pin] 2]
+    set out {}
+    foreach res [dict get $r results] {
+        foreach x $res {
+            lappend out [::wovel::libcheck::sense_of [dict get $x after_rise] [dict get $x after_fall] 1.44] \
+                [expr {[dict get $x cap_rise] > 0.001 && [dict get $x cap_rise] < 0.006}] \
+                [expr {[dict get $x cap_fall] > 0.001 && [dict get $x cap_fall] < 0.006}]
+        }
+    }
+    set out
+} -result {negative_unate 1 1 negative_unate 1 1 none 1 1}
+
+cleanupTests

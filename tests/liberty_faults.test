@@ -1,0 +1,171 @@
+# Guards the checks of a written Liberty library (tcl/wovel/libcheck.tcl) against planted faults
+# (issue 8): a small library (hd inv_2 and nand2_1, the characterisation's default 9 x 9 grid)
+# is written by ::wovel::char::characterize and checked clean; then each fault is planted and
+# must be caught by check 2 or 3 on the arc it touches, asserted on its measured value, while
+# the arcs it does not touch still pass:
+#   (a) cell_rise and cell_fall swapped on nand2_1 A (text edit of the written library);
+#   (b) capacitive_load_unit written as 1 ff while the values are in pF;
+#   (c) timing_sense of inv_2 A written positive_unate;
+#   (d) one transistor's length doubled (inv_2 pfet X1) in the netlist copy the characterisation
+#       simulates, while the checks' direct runs read the kit's cell.
+# A fault that is not caught, or caught through a simulator error rather than a value, fails.
+# Needs $PDK_ROOT and ngspice (else "nokit: <reason>").
+# Run: tclsh tests/all.tcl liberty_faults  (about 60 s on 2 cores: 4 characterised arcs, the
+# direct runs, shared through the run folder's deck cache)
+
+package require tcltest 2
+namespace import ::tcltest::*
+set ::here [file dirname [file normalize [info script]]]
+set ::root [file dirname $::here]
+if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
+    lappend auto_path [file join $::root tcl]
+}
+package require wovel
+
+proc kit_reason {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
+    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
+    foreach k {liberty netlist} {
+        if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library hd $k]} e]} { return $e }
+    }
+    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} { return $e }
+    return ""
+}
+set ::nokit [kit_reason]
+testConstraint kit [expr {$::nokit eq ""}]
+if {$::nokit ne ""} { puts "nokit: $::nokit" }
+
+set ::work [file join [pwd] liberty_faults_work]
+file mkdir $::work
+set ::workers [expr {min(3, [::wovel::pool::default_workers])}]
+set ::cells {inv_2 nand2_1}
+# One run folder for every check: the direct runs of a faulted library that asks for the same
+# points as the clean one are found in its deck cache.
+set ::checkdir [file join $::work check]
+
+proc check {lib} { ::wovel::libcheck::run $lib hd -rundir $::checkdir -workers $::workers }
+proc write {name text} {
+    set p [file join $::work $name]
+    ::wovel::write_file $p $text
+    return $p
+}
+# The text of timing group N (0-based) of CELL in TEXT: {start end} character range.
+proc group_range {text cell pin} {
+    set c [string first "cell (\"sky130_fd_sc_hd__$cell\")" $text]
+    set r [string first "related_pin : \"$pin\";" $text $c]
+    set s [string last "timing ()" $text $r]
+    # The group ends at the next timing group or the end of the pin.
+    set e [string first "timing ()" $text [expr {$r + 1}]]
+    set e2 [string first "cell (" $text [expr {$r + 1}]]
+    if {$e < 0 || ($e2 >= 0 && $e2 < $e)} { set e $e2 }
+    if {$e < 0} { set e [string length $text] }
+    list $s [expr {$e - 1}]
+}
+# Every failing verdict of a result: {check cell group/pin kind} entries.
+proc failures {r} {
+    set out {}
+    dict for {c gs} [dict get $r check2] {
+        dict for {g e} $gs {
+            if {[dict get $e problem] ne ""} { lappend out [list check2 $c $g problem]; continue }
+            dict for {k x} [dict get $e kinds] { if {![dict get $x pass]} { lappend out [list check2 $c $g $k] } }
+        }
+    }
+    dict for {c gs} [dict get $r check3 sense] {
+        dict for {g e} $gs { if {![dict get $e pass]} { lappend out [list sense $c $g] } }
+    }
+    dict for {c ps} [dict get $r check3 caps] {
+        dict for {p e} $ps {
+            foreach a {capacitance rise_capacitance fall_capacitance} {
+                if {![dict get $e $a pass]} { lappend out [list caps $c $p $a] }
+            }
+        }
+    }
+    dict for {c gs} [dict get $r check3 max] {
+        dict for {g e} $gs { if {![dict get $e pass]} { lappend out [list max $c $g] } }
+    }
+    return $out
+}
+
+if {[testConstraint kit]} {
+    set ::t0 [clock milliseconds]
+    set ::clean [file join $::work clean.lib]
+    ::wovel::char::characterize -lib hd -cells $::cells -out $::clean -workers $::workers \
+        -rundir [file join $::work char]
+    set ::text [::wovel::read_file $::clean]
+    set ::r0 [check $::clean]
+    puts "liberty_faults: clean library written and checked in [expr {[clock milliseconds] - $::t0}] ms"
+}
+
+test liberty_faults-clean {the clean library passes checks 2 and 3 on every arc and pin} -constraints kit -body {
+    # Guards the baseline the faults are measured against: with nothing planted, no check-2 or
+    # check-3 verdict fails. Fails if the checks reject a correct library (then no fault below
+    # would prove anything).
+    list [failures $::r0] [dict get $::r0 gates check2] [dict get $::r0 gates check3_sense] \
+        [dict get $::r0 gates check3_caps] [dict get $::r0 gates check3_max]
+} -result {{} 1 1 1 1}
+
+test liberty_faults-a {cell_rise and cell_fall swapped on nand2_1 A: check 2 on that arc, both edges} -constraints kit -body {
+    # Guards check 2 per edge: the swapped tables of nand2_1's A group differ from the direct
+    # runs by far more than max(5 %, 2 ps) on both delay tables, and only there. Fails if the
+    # swap passes, or if any other arc or table fails.
+    lassign [group_range $::text nand2_1 A] s e
+    set g [string range $::text $s $e]
+    # Before the swap the two tables must differ by more than the tolerance somewhere.
+    set g2 [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $g]
+    set r [check [write fault_a.lib [string replace $::text $s $e $g2]]]
+    set w [dict get $r check2 nand2_1 A kinds cell_rise worst]
+    list [failures $r] [expr {abs([dict get $w rel]) > 0.2}] \
+        [expr {abs([dict get $r check2 nand2_1 A kinds cell_fall worst rel]) > 0.2}]
+} -result {{{check2 nand2_1 A cell_rise} {check2 nand2_1 A cell_fall}} 1 1}
+
+test liberty_faults-b {capacitive_load_unit written as 1 ff: every table arc and every pin capacitance} -constraints kit -body {
+    # Guards the units: the same numbers read in fF put every load 1000 times lower, so the
+    # direct runs see other delays, and every pin capacitance is 1000 times off the second
+    # method. Fails if any arc's delay tables or any pin capacitance passes.
+    set t [string map {{capacitive_load_unit (1, "pf");} {capacitive_load_unit (1, "ff");}} $::text]
+    if {$t eq $::text} { error "no capacitive_load_unit (1, \"pf\") in the written library" }
+    set r [check [write fault_b.lib $t]]
+    set f [failures $r]
+    set out {}
+    foreach {c g} {inv_2 A nand2_1 A nand2_1 B} {
+        lappend out [expr {[lsearch -exact $f [list check2 $c $g cell_rise]] >= 0 || [lsearch -exact $f [list check2 $c $g cell_fall]] >= 0}]
+    }
+    foreach {c p} {inv_2 A nand2_1 A nand2_1 B} {
+        set x [dict get $r check3 caps $c $p capacitance]
+        lappend out [expr {[dict get $x rel] < -0.99}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test liberty_faults-c {timing_sense of inv_2 A written positive_unate: check 3 on that group} -constraints kit -body {
+    # Guards the sense run: the pin flipped under the group's side inputs moves the output the
+    # other way; the verdict names the simulated sense and the levels. Fails if the wrong sense
+    # passes, or another verdict fails (the tables are untouched).
+    lassign [group_range $::text inv_2 A] s e
+    set g [string range $::text $s $e]
+    set g2 [string map {{timing_sense : "negative_unate";} {timing_sense : "positive_unate";}} $g]
+    if {$g2 eq $g} { error "inv_2 A has no negative_unate timing_sense" }
+    set r [check [write fault_c.lib [string replace $::text $s $e $g2]]]
+    set st [lindex [dict get $r check3 sense inv_2 A states] 0]
+    list [failures $r] [dict get $st simulated] [expr {[dict get $st after_rise] < 0.1 && [dict get $st after_fall] > 1.3}]
+} -result {{{sense inv_2 A}} negative_unate 1}
+
+test liberty_faults-d {one pfet's length doubled in the characterised netlist: check 2 on inv_2's rising edge} -constraints kit -body {
+    # Guards the independence of the direct runs: the library is characterised from a netlist
+    # copy with X1's length doubled (-subckt); the checks run the kit's cell, so cell_rise and
+    # rise_transition of inv_2 A are too slow by far more than the tolerance, measured. Fails
+    # if the fault passes or the falling edge (nfets untouched) fails.
+    set sub [::wovel::bench::cell_subckt hd inv_2]
+    set bad [regsub {(\nX1 [^\n]* l=)150000u} $sub {\1300000u} sub2]
+    if {$bad != 1} { error "no X1 with l=150000u in inv_2" }
+    set lib [file join $::work fault_d.lib]
+    ::wovel::char::characterize -lib hd -cells {inv_2} -out $lib -workers $::workers \
+        -rundir [file join $::work char] -subckt [list inv_2 $sub2]
+    set r [check $lib]
+    set f [failures $r]
+    list [lsort [lsearch -all -inline -index 1 $f inv_2]] \
+        [expr {[dict get $r check2 inv_2 A kinds cell_rise worst rel] > 0.1}] \
+        [dict get $r check2 inv_2 A kinds cell_fall pass]
+} -result {{{check2 inv_2 A cell_rise} {check2 inv_2 A rise_transition}} 1 1}
+
+cleanupTests
