@@ -598,6 +598,7 @@ proc ::wovel::libcheck::check4 {wviews wu sviews su} {
     set all [dict create]
     set worst [dict create]
     set cells [dict create]
+    set cworst [dict create]
     set unmatched {}
     dict for {c wv} $wviews {
         if {![dict exists $sviews $c]} { lappend unmatched "$c: not in the shipped library"; continue }
@@ -634,9 +635,13 @@ proc ::wovel::libcheck::check4 {wviews wu sviews su} {
                         set rel [expr {$ship != 0 ? $mine / $ship - 1.0 : Inf}]
                         dict lappend all $kind [expr {abs($rel)}]
                         dict lappend per $kind [expr {abs($rel)}]
+                        set here [dict create rel $rel cell $c group [dict get $wg key] kind $kind \
+                            transition_ns [expr {$xp / [dict get $wu derate]}] load_pf $yp written_ns $mine shipped_ns $ship]
                         if {![dict exists $worst $kind] || abs($rel) > abs([dict get $worst $kind rel])} {
-                            dict set worst $kind [dict create rel $rel cell $c group [dict get $wg key] \
-                                transition_ns [expr {$xp / [dict get $wu derate]}] load_pf $yp written_ns $mine shipped_ns $ship]
+                            dict set worst $kind $here
+                        }
+                        if {![dict exists $cworst $c] || abs($rel) > abs([dict get $cworst $c rel])} {
+                            dict set cworst $c $here
                         }
                     }
                 }
@@ -653,7 +658,7 @@ proc ::wovel::libcheck::check4 {wviews wu sviews su} {
         set m [median [dict get $all $kind]]
         dict set out $kind [dict merge [median_gate $m] [dict create n [llength [dict get $all $kind]] worst [dict get $worst $kind]]]
     }
-    dict create kinds $out cells $cells unmatched $unmatched
+    dict create kinds $out cells $cells cell_worst $cworst unmatched $unmatched
 }
 
 # --------------------------------------------------------------------------------------------
@@ -1113,9 +1118,11 @@ proc ::wovel::libcheck::report_text {results} {
             lappend L "| $kind | [format %.1f%% [expr {100 * [dict get $e median]}]] | [dict get $e n] | $wt | [Ok [dict get $e pass]] |"
         }
         lappend L "" "Per cell (median abs error): " ""
-        lappend L "| cell | [join $kinds { | }] |" "|---|[string repeat ---| [llength $kinds]]"
+        lappend L "| cell | [join $kinds { | }] | worst point |" "|---|[string repeat ---| [llength $kinds]]---|"
         dict for {c ks} [dict get $r check4 cells] {
-            lappend L "| $c | [join [lmap k $kinds {expr {[dict exists $ks $k] ? [format %.1f%% [expr {100 * [dict get $ks $k median]}]] : "-"}}] { | }] |"
+            set w [dict get $r check4 cell_worst $c]
+            lappend L "| $c | [join [lmap k $kinds {expr {[dict exists $ks $k] ? [format %.1f%% [expr {100 * [dict get $ks $k median]}]] : "-"}}] { | }] |\
+                [Pct [dict get $w rel]] [dict get $w kind] [dict get $w group] at [format %.4g [dict get $w transition_ns]] ns/[format %.4g [dict get $w load_pf]] pF |"
         }
         foreach u [dict get $r check4 unmatched] { lappend L "- not compared: $u" }
         lappend L ""
@@ -1138,4 +1145,34 @@ proc ::wovel::libcheck::unmet_rows {results} {
         }
     }
     return $rows
+}
+
+# ::wovel::libcheck::run_libraries {FAMILY LIBFILE ...} ?-rundir DIR? ?-workers N? ?-report F?
+#     ?-cells LIST?
+# Checks 2-4 of several written libraries (each in its own run folder DIR/FAMILY) and, with
+# -report, one markdown report of all (reports/liberty.md), its UNMET rows included. Returns
+# dict pass 0|1 results {FAMILY RESULT ...} unmet {ROW ...}.
+proc ::wovel::libcheck::run_libraries {libs args} {
+    set o [dict create -rundir "" -workers 3 -report "" -cells {}]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} {
+            return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown option \"$k\": expected [join [dict keys $o] {, }]"
+        }
+        dict set o $k $v
+    }
+    set rundir [dict get $o -rundir]
+    if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_libcheck_[pid]_[clock milliseconds]] }
+    set results {}
+    set out [dict create]
+    set pass 1
+    foreach {fam lib} $libs {
+        set r [run $lib $fam -cells [dict get $o -cells] -rundir [file join $rundir $fam] -workers [dict get $o -workers]]
+        lappend results $r
+        dict set out $fam $r
+        if {![dict get $r pass]} { set pass 0 }
+    }
+    if {[dict get $o -report] ne ""} {
+        ::wovel::write_atomic [dict get $o -report] [report_text $results]
+    }
+    dict create pass $pass results $out unmet [unmet_rows $results]
 }

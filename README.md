@@ -365,6 +365,54 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 - `::wovel::char::run_points FAMILY CELL ARC POINTS ?-subckt TEXT?` runs the same deck at any
   points (the direct runs of the checks).
 
+### Checks of a written library (issue 8 checks 2-4; tcl/wovel/libcheck.tcl, reports/liberty.md)
+
+    ::wovel::libcheck::run LIBFILE FAMILY ?-cells LIST? ?-rundir DIR? ?-workers N? ?-report F? ?-shipped PATH?
+    ::wovel::libcheck::run_libraries {hd LIB hdll LIB} ?-rundir DIR? ?-workers N? ?-report reports/liberty.md?
+
+Every reference value is a project ngspice run of the kit's cell (`::wovel::bench::cell_subckt`,
+read by its own path, so a netlist fault in the characterisation shows); the shipped Liberty is
+read only for check 4. Units come from the written header (`time_unit`,
+`capacitive_load_unit`, `slew_derate_from_library`; thresholds must equal the family header's).
+Groups are mapped to arcs from the written text alone: `related_pin`, the states the `when`
+selects, or for a group without `when` the first side assignment under which the written
+`function` follows the pin with the group's `timing_sense`.
+- Check 2 (tables): per arc at least 10 points the fit never saw: the midpoints (log space) of
+  the grid cells in the first, middle and last row and column (9 on a 9 x 9 grid), then 2 input
+  transitions off the grid lines with 3 loads each (seeded per arc from `seed` and the arc's
+  name; at least 15 % of a cell from any grid line), run through `::wovel::char::run_points`
+  with the simulated sense, against the library's bilinear interpolation (OpenSTA's
+  Table2 rule: linear in the index values, the edge cell extrapolated; checked against sta's
+  `report_dcalc` lookups). Limit max(5 %, 2 ps) per table type (`cell_rise`, `cell_fall`,
+  `rise_transition`, `fall_transition`) and arc; result per arc and type: worst error, where, verdict.
+- Check 3: `timing_sense` and `when` by decks/pin_cap.sp.tmpl: the pin flipped under each state
+  of the group, output levels read at the end of each edge (>= 90 % / <= 10 % of the supply);
+  the simulated direction must be the written sense in every state (a state where the output
+  does not move fails with its levels). Pin capacitance by a second method in the same deck: an
+  ideal step through 50 kohm into the pin against the same step into 9 reference capacitors
+  (0.25-64 fF; a linear RC's 50 % delay is R C ln 2), per edge; written / second must lie in
+  0.85-1.40 (measured 0.948-1.277 over both libraries: the charge method counts the whole edge
+  with the output's Miller charge, the 50 % delay only its first half; widened 10 % each way; a
+  factor of 2 from either end leaves the window). `max_capacitance` and `max_transition` must equal
+  the largest index_2 / index_1 of the tables (1e-5), and a direct run at (max_transition,
+  max_capacitance) must give a largest output transition of 0.5-1.10 x max_transition
+  (measured 0.660-1.019).
+- Check 4: at the written grid points inside the shipped grid (transitions compared as
+  threshold times, so derates may differ), interpolated in the shipped table of the matching
+  group (same related_pin and sense, the shipped `when` selecting the written state): median
+  |error| per table type, per cell and per library, and the worst point. Gate: median <= 25 %
+  per table type and library; a miss gives the UNMET rows (report).
+- Returns a dict with every verdict and the gates `check2 check3_sense check3_caps check3_max
+  check4`, `pass`, decks, ngspice CPU seconds, wall time. At most -workers ngspice processes
+  (default 3), one thread each (`.spiceinit` per worker folder); finished direct-run decks are
+  found in the run folder's cache.
+- Tests: tests/libcheck.test (interpolation against sta, units, points, every gate just inside and
+  just past each limit on each side, check 4 on shipped libraries and scaled copies, the pin
+  deck; 2 s) and tests/liberty_faults.test (hd inv_2 + nand2_1 characterised on the 9 x 9 grid and
+  checked clean, then planted faults, each caught on its arc by its value: cell_rise/cell_fall
+  swapped on nand2_1 A, capacitive_load_unit written 1 ff, inv_2 A's timing_sense flipped, one
+  pfet's length doubled in the characterised netlist; 40 s wall with 3 workers, 95 s CPU).
+
 ## Layout
 
 - `tcl/wovel/`: the command layer (net handles, reduce/report/writer, gates, benches including
