@@ -221,6 +221,15 @@ test libcheck-gate.4 {sense from the output levels: both rails needed, either di
         [::wovel::libcheck::sense_of 0.0 [expr {0.1 * $v + 1e-3}] $v] [::wovel::libcheck::sense_of 1.44 1.44 $v]
 } -result {positive_unate negative_unate positive_unate none none none}
 
+test libcheck-gate.5 {sdf_cond read as a state; output levels as logic values} -body {
+    # Guards SdfState (an sdf_cond must name the when's state; anything but a conjunction of
+    # PIN==1'bV is not read as one) and Level (10 %/90 % of the supply). Fails if a malformed
+    # sdf_cond is read as some state or a level between the rails counts as 0 or 1.
+    list [::wovel::libcheck::SdfState "B==1'b1&&A2==1'b0"] [::wovel::libcheck::SdfState "A==1'b1 && B==1'b0"] \
+        [::wovel::libcheck::SdfState "A==1'b2"] [::wovel::libcheck::SdfState "A&B"] \
+        [::wovel::libcheck::Level 1.3 1.44] [::wovel::libcheck::Level 0.14 1.44] [::wovel::libcheck::Level 0.7 1.44]
+} -result {{A2 0 B 1} {A 1 B 0} {} {} 1 0 {}}
+
 # ---- check 4 ------------------------------------------------------------------------------
 
 proc shipped_views {family cells} {

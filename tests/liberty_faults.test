@@ -71,7 +71,10 @@ proc failures {r} {
         }
     }
     dict for {c gs} [dict get $r check3 sense] {
-        dict for {g e} $gs { if {![dict get $e pass]} { lappend out [list sense $c $g] } }
+        dict for {g e} $gs {
+            if {![dict get $e pass]} { lappend out [list sense $c $g] }
+            if {[dict exists $e function_pass] && ![dict get $e function_pass]} { lappend out [list function $c $g] }
+        }
     }
     dict for {c ps} [dict get $r check3 caps] {
         dict for {p e} $ps {
@@ -101,8 +104,9 @@ test liberty_faults-clean {the clean library passes checks 2 and 3 on every arc 
     # check-3 verdict fails. Fails if the checks reject a correct library (then no fault below
     # would prove anything).
     list [failures $::r0] [dict get $::r0 gates check2] [dict get $::r0 gates check3_sense] \
+        [dict get $::r0 gates check3_function] [dict get $::r0 gates check3_pins] \
         [dict get $::r0 gates check3_caps] [dict get $::r0 gates check3_max]
-} -result {{} 1 1 1 1}
+} -result {{} 1 1 1 1 1 1}
 
 test liberty_faults-a {cell_rise and cell_fall swapped on nand2_1 A: check 2 on that arc, both edges} -constraints kit -body {
     # Guards check 2 per edge: the swapped tables of nand2_1's A group differ from the direct

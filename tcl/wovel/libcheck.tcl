@@ -785,22 +785,41 @@ proc ::wovel::libcheck::run {libfile family args} {
             }
             set sts {}
             set ok 1
+            set fok 1
             set si 0
+            set ftree [::wovel::arcs::parse_expr [dict get $v function]]
             foreach st [dict get $g states] {
                 set r [lindex $res [dict get $instof $c $key $si]]
                 set sim [sense_of [dict get $r after_rise] [dict get $r after_fall] $vdd]
                 set pass [expr {$sim eq $wsense}]
                 if {!$pass} { set ok 0 }
+                # The written function at the two simulated rows (pin 1 / pin 0 under the state).
+                set pin [dict get $g related_pin]
+                set fpass 1
+                foreach {pv lvl} [list 1 [dict get $r after_rise] 0 [dict get $r after_fall]] {
+                    set want [::wovel::arcs::eval_expr $ftree [dict merge $st [dict create $pin $pv]]]
+                    set got [Level $lvl $vdd]
+                    if {$got ne $want} { set fpass 0 }
+                }
+                if {!$fpass} { set fok 0 }
                 lappend sts [dict create side $st simulated $sim after_rise [dict get $r after_rise] \
-                    after_fall [dict get $r after_fall] pass $pass]
+                    after_fall [dict get $r after_fall] pass $pass function_pass $fpass]
                 if {$si == 0} {
                     dict set arcs $c $key [dict create pin [dict get $g related_pin] out [dict get $v output] \
                         sense $sim side $st when [expr {[dict exists $g when] ? [dict get $g when] : ""}] pin_sense $sim]
                 }
                 incr si
             }
+            # sdf_cond, where written, must name the same state as the when (SDF: A==1'b1&&B==1'b0).
+            set sdf [expr {[dict exists $g sdf_cond] ? [dict get $g sdf_cond] : ""}]
+            set sdfpass 1
+            if {$sdf ne ""} {
+                set sdfpass [expr {[SdfState $sdf] eq [lsort -stride 2 [lindex [dict get $g states] 0]] && [llength [dict get $g states]] == 1}]
+                if {!$sdfpass} { set ok 0 }
+            }
             dict set sense $c $key [dict create pass $ok timing_sense $wsense function_sense [dict get $g fsense] \
-                when [expr {[dict exists $g when] ? [dict get $g when] : ""}] states $sts problem ""]
+                when [expr {[dict exists $g when] ? [dict get $g when] : ""}] sdf_cond $sdf sdf_cond_pass $sdfpass \
+                function_pass $fok states $sts problem ""]
         }
         # Capacitances: the instance of the pin's first group (or its own instance).
         foreach p [dict get $v inputs] {
@@ -946,7 +965,13 @@ proc ::wovel::libcheck::run {libfile family args} {
     set c4 [check4 $views $wu $sviews $su]
 
     # ---- Gates.
-    set gates [dict create check2 1 check3_sense 1 check3_caps 1 check3_max 1 check4 1]
+    # Pin directions and pg_pins of the written cells against the netlist and the cell LEF.
+    set pc [::wovel::cells::pair_check -lib $family -cells [dict keys $views] -liberty [list $family $libfile]]
+    set pinprobs {}
+    foreach row [dict get $pc rows] { foreach p [dict get $row problems] { lappend pinprobs "[dict get $row cell]: $p" } }
+    set gates [dict create check2 1 check3_sense 1 check3_function 1 check3_pins [expr {![llength $pinprobs]}] \
+        check3_caps 1 check3_max 1 check4 1]
+    dict for {c x} $sense { dict for {k e} $x { if {[dict exists $e function_pass] && ![dict get $e function_pass]} { dict set gates check3_function 0 } } }
     dict for {c x} $check2 { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check2 0 } } }
     dict for {c x} $sense { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_sense 0 } } }
     dict for {c x} $caps { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_caps 0 } } }
@@ -957,13 +982,33 @@ proc ::wovel::libcheck::run {libfile family args} {
     lassign [DirectCpu [file join $rundir direct]] dd dc
     set result [dict create library $libfile family $family cells [dict keys $views] units $wu \
         grids [Grids $views] check2 $check2 \
-        check3 [dict create sense $sense caps $caps max $maxchk] check4 $c4 gates $gates pass $pass \
+        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs] check4 $c4 gates $gates pass $pass \
         decks [expr {$decks + $dd}] cpu_s [expr {$cpu + $dc}] wall_s [expr {([clock milliseconds] - $t0) / 1e3}] \
         rundir $rundir]
     if {[dict get $o -report] ne ""} {
         ::wovel::write_atomic [dict get $o -report] [report_text [list $result]]
     }
     return $result
+}
+
+# 1, 0 or "" (between) for an output level.
+proc ::wovel::libcheck::Level {v vdd} {
+    variable hi_frac
+    variable lo_frac
+    if {$v >= $hi_frac * $vdd} { return 1 }
+    if {$v <= $lo_frac * $vdd} { return 0 }
+    return ""
+}
+
+# The side state an sdf_cond names, as a dict sorted by pin; "" when it is not a conjunction of
+# PIN==1'b0|1 terms.
+proc ::wovel::libcheck::SdfState {text} {
+    set d [dict create]
+    foreach t [split [string map {&& \x01} $text] \x01] {
+        if {![regexp {^\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)\s*==\s*1'[bB]([01])\s*\)?\s*$} $t -> p v]} { return "" }
+        dict set d $p $v
+    }
+    lsort -stride 2 $d
 }
 
 # Middle load (pF) of a group's cell_rise table (the characterisation's capacitance point).
@@ -1067,6 +1112,8 @@ proc ::wovel::libcheck::report_text {results} {
                 if {![dict get $e pass]} {
                     if {[dict get $e problem] ne ""} {
                         lappend bad "$c $k: [dict get $e problem]"
+                    } elseif {![dict get $e sdf_cond_pass]} {
+                        lappend bad "$c $k: sdf_cond \"[dict get $e sdf_cond]\" does not name the when's state [side_text [dict get [lindex [dict get $e states] 0] side]]"
                     } else {
                         foreach s [dict get $e states] {
                             if {[dict get $s pass]} continue
@@ -1076,7 +1123,9 @@ proc ::wovel::libcheck::report_text {results} {
                 }
             }
         }
-        lappend L "timing_sense and when: $nsense groups, [expr {[llength $bad] ? "[llength $bad] failed" : "all agree with the simulated direction"}]."
+        lappend L "timing_sense, when and sdf_cond: $nsense groups, [expr {[llength $bad] ? "[llength $bad] failed" : "all agree with the simulated direction"}];\
+            function at the simulated rows [Ok [dict get $r gates check3_function]]; pin directions and pg_pins against the netlist and LEF [Ok [dict get $r gates check3_pins]]."
+        foreach p [dict get $r check3 pins] { lappend L "- **FAIL** $p" }
         foreach b $bad { lappend L "- **FAIL** $b" }
         lappend L "" "Pin capacitance, written (charge method) against the second method (R = [format %.0f [expr {$r_ohm / 1e3}]] kohm step against [llength $refs_ff] reference capacitors):" ""
         lappend L "| cell | pin | rise_capacitance lib / second (pF) | fall_capacitance | capacitance | verdict |" "|---|---|---|---|---|---|"
