@@ -230,6 +230,16 @@ test libcheck-gate.5 {sdf_cond read as a state; output levels as logic values} -
         [::wovel::libcheck::Level 1.3 1.44] [::wovel::libcheck::Level 0.14 1.44] [::wovel::libcheck::Level 0.7 1.44]
 } -result {{A2 0 B 1} {A 1 B 0} {} {} 1 0 {}}
 
+test libcheck-gate.6 {a pin deck's ngspice output: only a stop exactly at the .tran end is forgiven} -body {
+    # Guards PinDeckProblems: "Timestep too small" at the stop time (ngspice 45's last-step
+    # artefact, after every measurement window) is not a problem; the same message earlier in
+    # the run, or any other error, is. Fails if a real abort is forgiven.
+    set at "doAnalyses: TRAN:  Timestep too small; time = 4.0001e-08, timestep = 2.5e-24: trouble with node \"p1\"\nrun simulation(s) aborted\n"
+    set mid "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 2.5e-24: trouble with node \"p1\"\nrun simulation(s) aborted\n"
+    list [llength [::wovel::libcheck::PinDeckProblems $at 4.0001e-08]] [llength [::wovel::libcheck::PinDeckProblems $mid 4.0001e-08]] \
+        [llength [::wovel::libcheck::PinDeckProblems "Error on line 3\n$at" 4.0001e-08]] [llength [::wovel::libcheck::PinDeckProblems $at ""]]
+} -result {0 2 1 2}
+
 # ---- check 4 ------------------------------------------------------------------------------
 
 proc shipped_views {family cells} {

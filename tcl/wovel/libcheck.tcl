@@ -379,7 +379,8 @@ proc ::wovel::libcheck::points {a1 a2 name} {
 
 proc ::wovel::libcheck::Num {x} { format %.9g $x }
 
-# Deck text for one cell: INSTS a list of dicts {pin side load_pf}; returns {text measures}.
+# Deck text for one cell: INSTS a list of dicts {pin side load_pf}; returns {text measures stop}
+# (stop: the .tran stop time, s, as written).
 proc ::wovel::libcheck::pin_deck_text {family cell insts dir} {
     variable r_ohm
     variable refs_ff
@@ -450,7 +451,7 @@ proc ::wovel::libcheck::pin_deck_text {family cell insts dir} {
     if {[regexp {@[A-Z_]+@} $text left]} {
         return -code error -errorcode {WOVEL LIBCHECK TEMPLATE} "deck template placeholder $left not filled"
     }
-    return [list $text $mlist]
+    return [list $text $mlist [expr {double([Num [expr {$e3 + 10 * $tmax}]])}]]
 }
 
 # Capacitance (pF) whose reference 50 % delay equals T (s), interpolated between the reference
@@ -488,11 +489,15 @@ proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
     }
     set cmds {}
     set info {}
-    foreach job $jobs {
-        lassign [pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $ddir] text mlist
+    set jobs0 $jobs
+    set jobs {}
+    foreach job $jobs0 {
+        lassign [pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $ddir] text mlist stop
+        dict set job stop $stop
         set deck [file join $ddir pin_[dict get $job family]_[dict get $job cell].sp]
         ::wovel::write_file $deck $text
         lappend info [list $deck $mlist]
+        lappend jobs $job
         lappend cmds [list {*}[::wovel::bench::TimedCommand] ngspice -b $deck]
     }
     set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs -env [list ::wovel::bench::WorkerEnv $wdirs]]
@@ -512,7 +517,7 @@ proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
         } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
             lappend e "ngspice stopped before the end of the deck: [::wovel::bench::ErrorLines $output]"
         }
-        foreach l [PinDeckProblems $output] { lappend e "ngspice: $l" }
+        foreach l [PinDeckProblems $output [dict get $job stop]] { lappend e "ngspice: $l" }
         set val [dict create]
         foreach {-> n v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
             dict set val [string tolower $n] $v
@@ -559,12 +564,25 @@ proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
     return [dict create results $results cpu_s $cpu decks [llength $jobs]]
 }
 
-proc ::wovel::libcheck::PinDeckProblems {output} {
-    if {[info commands ::wovel::bench::output_problems] ne ""} { return [::wovel::bench::output_problems $output] }
+# Problems of a pin deck's output (the bench's list). One is not a problem: ngspice 45 may stop
+# with "Timestep too small" exactly at the .tran stop time (a last step of 1e-24 s; seen on 21 of
+# 675 hdll characterisation decks and on hd mux2_1, at whole and other stop times alike, with
+# every option tried), after the whole waveform is there; every measurement window ends before
+# the stop (STOP, seconds), so such a run is complete and is read.
+proc ::wovel::libcheck::PinDeckProblems {output {stop ""}} {
     set out {}
+    set atstop 0
+    if {$stop ne "" && [regexp {Timestep too small; time = ([-+0-9.eE]+)} $output -> t]
+            && [string is double -strict $t] && abs($t - $stop) <= 1e-15} {
+        set atstop 1
+    }
     foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
+                 {^\s*Error: .*(no such|not found|cannot open|can't open)}
                  {simulation\(s\) aborted} {Timestep too small} {^\s*warning(?! from checkvalid)}} {
-        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] { lappend out [string trim $l] }
+        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] {
+            if {$atstop && [regexp -nocase {simulation\(s\) aborted|Timestep too small} $l]} continue
+            lappend out [string trim $l]
+        }
     }
     return $out
 }
