@@ -716,7 +716,8 @@ proc ::wovel::libcheck::ReadLibrary {libfile family cells} {
 #   check2 {CELL {GROUPKEY {arc {..} points N kinds {KIND {pass worst {..}}} pass problem}}}
 #   check3 {sense {CELL {GROUPKEY {..}}} caps {CELL {PIN {..}}} max {CELL {..}}}
 #   check4 {kinds {KIND {median pass worst}} cells {..} unmatched}
-#   gates {check2 0|1 check3_sense check3_caps check3_max check4} pass 0|1
+#   gates {check2 0|1 check3_sense check3_function check3_pins check3_caps check3_max check4}
+#   pass 0|1 (every gate) hard_pass 0|1 (checks 2 and 3; a check-4 miss gives UNMET rows)
 #   decks N cpu_s S wall_s S
 # With -report F, the markdown report of this one library is written to F.
 proc ::wovel::libcheck::run {libfile family args} {
@@ -995,12 +996,16 @@ proc ::wovel::libcheck::run {libfile family args} {
     dict for {c x} $caps { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_caps 0 } } }
     dict for {c x} $maxchk { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_max 0 } } }
     dict for {k e} [dict get $c4 kinds] { if {![dict get $e pass]} { dict set gates check4 0 } }
+    # pass: every gate; hard_pass: checks 2 and 3 (a check-4 miss is a figure not met: UNMET rows).
     set pass 1
-    dict for {k v} $gates { if {!$v} { set pass 0 } }
+    set hard 1
+    dict for {k v} $gates {
+        if {!$v} { set pass 0; if {$k ne "check4"} { set hard 0 } }
+    }
     lassign [DirectCpu [file join $rundir direct]] dd dc
     set result [dict create library $libfile family $family cells [dict keys $views] units $wu \
         grids [Grids $views] check2 $check2 \
-        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs] check4 $c4 gates $gates pass $pass \
+        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs] check4 $c4 gates $gates pass $pass hard_pass $hard \
         decks [expr {$decks + $dd}] cpu_s [expr {$cpu + $dc}] wall_s [expr {([clock milliseconds] - $t0) / 1e3}] \
         rundir $rundir]
     if {[dict get $o -report] ne ""} {
@@ -1232,14 +1237,46 @@ proc ::wovel::libcheck::run_libraries {libs args} {
     set results {}
     set out [dict create]
     set pass 1
+    set hard 1
     foreach {fam lib} $libs {
         set r [run $lib $fam -cells [dict get $o -cells] -rundir [file join $rundir $fam] -workers [dict get $o -workers]]
         lappend results $r
         dict set out $fam $r
         if {![dict get $r pass]} { set pass 0 }
+        if {![dict get $r hard_pass]} { set hard 0 }
     }
     if {[dict get $o -report] ne ""} {
         ::wovel::write_atomic [dict get $o -report] [report_text $results]
     }
-    dict create pass $pass results $out unmet [unmet_rows $results]
+    dict create pass $pass hard_pass $hard results $out unmet [unmet_rows $results]
+}
+
+# Command line: ARGS = -hd LIB and/or -hdll LIB, ?-cells LIST? ?-rundir DIR? ?-workers N?
+# ?-report F.md?. Prints one line per library (its gates) and the UNMET rows; returns the exit
+# status: 1 when a check-2 or check-3 gate fails (a check-4 miss is a figure not met, 0).
+# bin/wovel can dispatch `wovel libcheck ...` here.
+proc ::wovel::libcheck::cli {args} {
+    set libs {}
+    set o {}
+    foreach {k v} $args {
+        switch -- $k {
+            -hd - -hdll { lappend libs [string range $k 1 end] $v }
+            -cells - -rundir - -workers - -report { lappend o $k $v }
+            default {
+                return -code error -errorcode {WOVEL LIBCHECK USAGE} \
+                    "unknown option \"$k\": expected -hd LIB, -hdll LIB, -cells, -rundir, -workers, -report"
+            }
+        }
+    }
+    if {![llength $libs]} {
+        return -code error -errorcode {WOVEL LIBCHECK USAGE} "libcheck needs -hd LIB and/or -hdll LIB"
+    }
+    set r [run_libraries $libs {*}$o]
+    dict for {fam x} [dict get $r results] {
+        puts [format "libcheck %s: %s (%s); %d decks, %.0f s ngspice CPU, %.0f s wall" $fam \
+            [expr {[dict get $x pass] ? "pass" : [dict get $x hard_pass] ? "checks 2-3 pass, check 4 unmet" : "FAIL"}] \
+            [join [lmap {k v} [dict get $x gates] {string cat $k = $v}] {, }] [dict get $x decks] [dict get $x cpu_s] [dict get $x wall_s]]
+    }
+    foreach row [dict get $r unmet] { puts "UNMET $row" }
+    expr {[dict get $r hard_pass] ? 0 : 1}
 }
