@@ -183,7 +183,7 @@ test libcheck-gate.1 {check 2: max(5 %, 2 ps), relative and absolute, above and 
 test libcheck-gate.2 {check 3: capacitance, max_transition window and axis attributes, each side} -body {
     # Guards cap_gate, maxtran_gate and axis_gate at their limits, and that the capacitance
     # window still rejects a factor of 2 from either end of the range it was measured on
-    # (0.948-1.277). Fails if a value just past a limit passes or one just inside fails.
+    # (0.935-1.295). Fails if a value just past a limit passes or one just inside fails.
     set clo [dict get $::wovel::libcheck::limit cap low]
     set chi [dict get $::wovel::libcheck::limit cap high]
     set lo [dict get $::wovel::libcheck::limit max_transition low]
@@ -200,7 +200,7 @@ test libcheck-gate.2 {check 3: capacitance, max_transition window and axis attri
     foreach r [list [expr {1 + $ax * 0.9}] [expr {1 + $ax * 1.1}] [expr {1 - $ax * 0.9}] [expr {1 - $ax * 1.1}]] {
         lappend out [dict get [::wovel::libcheck::axis_gate [expr {0.3 * $r}] 0.3] pass]
     }
-    foreach r {1.896 0.6385} { lappend out [dict get [::wovel::libcheck::cap_gate $r 1.0] pass] }
+    foreach r {1.87 0.6475} { lappend out [dict get [::wovel::libcheck::cap_gate $r 1.0] pass] }
     set out
 } -result {1 0 1 0 1 0 1 0 1 0 1 0 0 0}
 

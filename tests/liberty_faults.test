@@ -7,7 +7,9 @@
 #   (b) capacitive_load_unit written as 1 ff while the values are in pF;
 #   (c) timing_sense of inv_2 A written positive_unate;
 #   (d) one transistor's length doubled (inv_2 pfet X1) in the netlist copy the characterisation
-#       simulates, while the checks' direct runs read the kit's cell.
+#       simulates, while the checks' direct runs read the kit's cell;
+#   (e) max_capacitance of inv_2 written as the smallest load of its grid (min for max);
+#   (f) rise_capacitance of nand2_1 A written twice its value.
 # A fault that is not caught, or caught through a simulator error rather than a value, fails.
 # Needs $PDK_ROOT and ngspice (else "nokit: <reason>").
 # Run: tclsh tests/all.tcl liberty_faults  (about 60 s on 2 cores: 4 characterised arcs, the
@@ -171,5 +173,31 @@ test liberty_faults-d {one pfet's length doubled in the characterised netlist: c
         [expr {[dict get $r check2 inv_2 A kinds cell_rise worst rel] > 0.1}] \
         [dict get $r check2 inv_2 A kinds cell_fall pass]
 } -result {{{check2 inv_2 A cell_rise} {check2 inv_2 A rise_transition}} 1 1}
+
+test liberty_faults-e {max_capacitance of inv_2 written as the grid's smallest load (min for max): check 3} -constraints kit -body {
+    # Guards check 3's max_capacitance verdict: the attribute must be the largest index_2, and a
+    # direct run at (max_transition, max_capacitance) must reach at least half of max_transition;
+    # the smallest load fails both, measured. Fails if the swap passes or another verdict fails.
+    set c [string first {cell ("sky130_fd_sc_hd__inv_2")} $::text]
+    set s [string first "max_capacitance : " $::text $c]
+    set e [string first ";" $::text $s]
+    set lo [lindex [dict get [lindex [dict get [::wovel::liberty::read_cells $::clean sky130_fd_sc_hd__inv_2] sky130_fd_sc_hd__inv_2 pins Y timing] 0] tables cell_rise index_2] 0]
+    set r [check [write fault_e.lib [string replace $::text $s $e "max_capacitance : $lo;"]]]
+    set m [dict get $r check3 max inv_2 A]
+    list [failures $r] [expr {[dict get $m ratio] < 0.5}] [expr {[dict get $m max_capacitance_vs_index_2] < -0.99}]
+} -result {{{max inv_2 A}} 1 1}
+
+test liberty_faults-f {rise_capacitance of nand2_1 A written twice its value: check 3 on that pin} -constraints kit -body {
+    # Guards the pin-capacitance window against a factor of 2: the doubled value leaves the
+    # window against the second method, the pin's other capacitances and pin B stay in. Fails if
+    # the doubled value passes or another verdict fails.
+    set c [string first {cell ("sky130_fd_sc_hd__nand2_1")} $::text]
+    set p [string first {pin ("A")} $::text $c]
+    set s [string first "rise_capacitance : " $::text $p]
+    set e [string first ";" $::text $s]
+    set v [string trim [string range $::text [expr {$s + 19}] [expr {$e - 1}]]]
+    set r [check [write fault_f.lib [string replace $::text $s $e "rise_capacitance : [expr {2 * $v}];"]]]
+    list [failures $r] [expr {[dict get $r check3 caps nand2_1 A rise_capacitance ratio] > [dict get $::wovel::libcheck::limit cap high]}]
+} -result {{{caps nand2_1 A rise_capacitance}} 1}
 
 cleanupTests

@@ -23,20 +23,21 @@ namespace eval ::wovel::libcheck {
     #   draws over its whole edge (Miller charge of the switching output included); the second
     #   method's 50 % delay sees the first half of the edge only, where the gate shows less
     #   capacitance. Measured over the 36 input pins of both written libraries (9 x 9 grid):
-    #   ratio 0.948 (hd xor2_1 B rise) to 1.277 (hd clkbuf_4 A fall) in hd, see pin_cap_note;
-    #   the window is that range widened by 10 % each way. A factor of 2 either way leaves it:
-    #   2 x 0.948 = 1.90 > high, 1.277 / 2 = 0.64 < low.
+    #   ratio 0.935 (hdll xor2_1 B rise; hd 0.948) to 1.295 (hdll clkbuf_4 A fall; hd 1.277);
+    #   the window is that range widened by 10 % each way (0.935 / 1.1, 1.295 x 1.1). A factor
+    #   of 2 from either end leaves it: 2 x 0.935 = 1.87 > high, 1.295 / 2 = 0.65 < low.
     # max_transition: check 3, the largest output transition of a direct run at (max_transition
     #   of the pin, max_capacitance of the output) within [low, high] x max_transition: at least
-    #   half (issue 8), and at most the measured largest (1.019, hd clkbuf_4 A) plus 10 %
-    #   (the characterisation sizes max_capacitance from a linear probe at a 0.1 ns input).
+    #   half (issue 8), and at most the measured largest (1.019, hd clkbuf_4 A; hdll 1.015) plus
+    #   10 % (the characterisation sizes max_capacitance from a linear probe at a 0.1 ns input).
+    #   Measured lowest: 0.660 (hd o21ai_1 B1), 0.717 (hdll).
     # axis: max_capacitance / max_transition against the largest index of the tables they bound
     #   (relative; the writer prints 7 significant digits).
     variable limit [dict create \
         table          {rel 0.05 abs 0.002} \
         median         0.25 \
-        cap            {low 0.85 high 1.40} \
-        max_transition {low 0.5 high 1.10} \
+        cap            {low 0.85 high 1.42} \
+        max_transition {low 0.5 high 1.12} \
         axis           1e-5]
     # The issue's figures where the product's config names them.
     if {[dict exists $::wovel::config::limit table_vs_direct]} {

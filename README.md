@@ -391,12 +391,12 @@ selects, or for a group without `when` the first side assignment under which the
   does not move fails with its levels). Pin capacitance by a second method in the same deck: an
   ideal step through 50 kohm into the pin against the same step into 9 reference capacitors
   (0.25-64 fF; a linear RC's 50 % delay is R C ln 2), per edge; written / second must lie in
-  0.85-1.40 (measured 0.948-1.277 over both libraries: the charge method counts the whole edge
-  with the output's Miller charge, the 50 % delay only its first half; widened 10 % each way; a
-  factor of 2 from either end leaves the window). `max_capacitance` and `max_transition` must equal
-  the largest index_2 / index_1 of the tables (1e-5), and a direct run at (max_transition,
-  max_capacitance) must give a largest output transition of 0.5-1.10 x max_transition
-  (measured 0.660-1.019).
+  0.85-1.42 (measured 0.935-1.295 over the 36 pins of both libraries: the charge method counts
+  the whole edge with the output's Miller charge, the 50 % delay only its first half; widened 10 %
+  each way; a factor of 2 from either end leaves the window). `max_capacitance` and
+  `max_transition` must equal the largest index_2 / index_1 of the tables (1e-5), and a direct
+  run at (max_transition, max_capacitance) must give a largest output transition of 0.5-1.12 x
+  max_transition (measured 0.660-1.019; the upper end widened 10 %).
 - Check 4: at the written grid points inside the shipped grid (transitions compared as
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
