@@ -1093,8 +1093,9 @@ proc ::wovel::libcheck::report_text {results} {
     foreach r $results {
         set fam [dict get $r family]
         lappend L "## $fam: [file tail [dict get $r library]]" ""
-        lappend L "Verdict: [Ok [dict get $r pass]] ([join [lmap {k v} [dict get $r gates] {string cat $k " " [Ok $v]}] {, }]).\
-            [dict get $r decks] decks, [format %.0f [dict get $r cpu_s]] s ngspice CPU, [format %.0f [dict get $r wall_s]] s wall."
+        set verdict [expr {[dict get $r pass] ? "pass" : [dict get $r hard_pass] ? "checks 2-3 pass, check 4 **unmet** (UNMET rows below)" : "**FAIL**"}]
+        lappend L "Verdict: $verdict ([join [lmap {k v} [dict get $r gates] {string cat $k " " [Ok $v]}] {, }]).\
+            [dict get $r decks] decks, [format %.0f [dict get $r cpu_s]] s ngspice CPU (their logs), [format %.0f [dict get $r wall_s]] s wall for this run (decks already done in the run folder are read, not rerun)."
         set gl {}
         dict for {c g} [dict get $r grids] {
             lappend gl "$c [llength [dict get $g index_1]]x[llength [dict get $g index_2]] ([format %.4g [lindex [dict get $g index_1] 0]]-[format %.4g [lindex [dict get $g index_1] end]] ns, [format %.4g [lindex [dict get $g index_2] 0]]-[format %.4g [lindex [dict get $g index_2] end]] pF)"

@@ -369,6 +369,14 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 
     ::wovel::libcheck::run LIBFILE FAMILY ?-cells LIST? ?-rundir DIR? ?-workers N? ?-report F? ?-shipped PATH?
     ::wovel::libcheck::run_libraries {hd LIB hdll LIB} ?-rundir DIR? ?-workers N? ?-report reports/liberty.md?
+    ::wovel::libcheck::cli -hd out/wovel_hd.lib -hdll out/wovel_hdll.lib -report reports/liberty.md   ;# exit status
+
+reports/liberty.md was written so from `make liberty`'s two libraries: 368 decks (pin decks,
+probes, direct runs), 590 s ngspice CPU, 226 s wall with 3 workers for both on a fresh run folder.
+Found: checks 2 and 3 pass on every hd arc and pin; hdll check 2 misses on one arc and table,
+mux2_1 A1 (when A0&S) fall_transition +5.95 % (5.42 ps) at 3.39 ns / 0.70 fF, the midpoint of
+the grid's last input-transition cell; check 4 medians of cell_fall and fall_transition are 27-29 %
+in both libraries (the kit's netlists give a fast cell_fall, see the shared notes): UNMET rows.
 
 Every reference value is a project ngspice run of the kit's cell (`::wovel::bench::cell_subckt`,
 read by its own path, so a netlist fault in the characterisation shows); the shipped Liberty is
