@@ -35,10 +35,11 @@ signoff: ext
 
 # The written driver libraries (issue 8): the nine cells of each library on the full 9 x 9 grid,
 # out/wovel_hd.lib and out/wovel_hdll.lib, with JSON reports beside them; then every check of
-# issue 8 on them (reports/liberty.md). A rerun reuses finished decks (runs/char).
+# issue 8 on them (out/liberty.md; reports/liberty.md is a copy). A rerun reuses finished decks.
 liberty: ext
 	bin/wovel characterize -lib hd -workers $(WORKERS) -out out/wovel_hd.lib -report out/wovel_hd.json
 	bin/wovel characterize -lib hdll -workers $(WORKERS) -out out/wovel_hdll.lib -report out/wovel_hdll.json
+	bin/wovel libcheck -hd out/wovel_hd.lib -hdll out/wovel_hdll.lib -workers $(WORKERS) -rundir runs/libcheck -report out/liberty.md
 
 # Performance bench: large generated nets (SPEF in runs/bench), wovel reduce against OpenSTA arnoldi,
 # wall time and peak memory one process at a time; table in reports/bench.md. Options of

@@ -1,12 +1,14 @@
 # The CI sample of issue 8, sourced by the test files that check written libraries: the cells
 # inv_2 (negative unate), buf_8 (positive unate), xor2_1 (non-unate pins, both senses) and the
 # mapping cells nand2_1 and nor2_1 (Yosys/ABC needs them), characterised afresh on a REDUCED
-# 5 x 5 grid (make liberty writes the full 9 x 9 libraries). One characterisation per library
+# grid: 9 input transitions x 7 loads (make liberty writes the full 9 x 9 libraries). 9 x 7
+# passes every check of issue 8 on these cells in both libraries; 9 x 5 missed check 2 by up
+# to 7.9 % between load lines. One characterisation per library
 # serves every test file of a run: the run folder sits in the test runner's scratch root, and a
 # second file finds every deck done there (same deck text, complete log) instead of simulating.
 namespace eval ::sample {
     variable cells {inv_2 buf_8 xor2_1 nand2_1 nor2_1}
-    variable grid 5
+    variable grid 9x7
 }
 
 proc ::sample::library {family} {

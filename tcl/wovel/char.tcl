@@ -36,6 +36,11 @@ namespace eval ::wovel::char {
     variable load_min 0.0005
     # Grid points per axis.
     variable grid_n 9
+    # Input transitions are spaced evenly in log(t + trans_offset) ns, not in log t: delay and
+    # transition curve against the input transition at the top of the range, and with plain log
+    # spacing (2.3 -> 5 ns as the last interval) bilinear interpolation missed the direct runs
+    # at 3.39 ns by up to 7.9 % (check 2; cell_fall of hd inv_2, 9 x 5 grid).
+    variable trans_offset 0.1
     # Attributes of the shipped header a written library repeats: conventions, not table values.
     variable header_keys {
         delay_model time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
@@ -461,6 +466,18 @@ proc ::wovel::char::LogSpace {lo hi n} {
     return $out
 }
 
+# N values from LO to HI spaced evenly in log(x + OFFSET), 4 significant digits: log-spaced
+# well above OFFSET, closer to even spacing below it.
+proc ::wovel::char::OffsetLogSpace {lo hi n offset} {
+    set out {}
+    foreach v [LogSpace [expr {$lo + $offset}] [expr {$hi + $offset}] $n] {
+        lappend out [format %.4g [expr {max($lo, min($hi, $v - $offset))}]]
+    }
+    lset out 0 [format %.4g $lo]
+    lset out end [format %.4g $hi]
+    return $out
+}
+
 # The range of input transitions the grid spans: the shipped cell's index_1 range (ns).
 proc ::wovel::char::ShippedTransitionRange {family cell} {
     set full [::wovel::bench::cell_name $family $cell]
@@ -544,10 +561,14 @@ proc ::wovel::char::PointJob {family cell arc t loads subckt probe what} {
 proc ::wovel::char::characterize_cells {family cells args} {
     variable grid_n
     variable load_min
+    variable trans_offset
     set o [dict merge [dict create -grid $grid_n -rundir "" -workers [::wovel::pool::default_workers] -subckt {}] $args]
-    set n [dict get $o -grid]
-    if {![string is integer -strict $n] || $n < 2} {
-        return -code error -errorcode {WOVEL CHAR GRID} "-grid must be an integer of at least 2, got \"$n\""
+    # -grid N (N x N) or NxM (N input transitions, M loads).
+    set gspec [dict get $o -grid]
+    if {![regexp {^(\d+)(?:x(\d+))?$} $gspec -> n m]} { set n 0; set m 0 }
+    if {$m eq ""} { set m $n }
+    if {$n < 2 || $m < 2} {
+        return -code error -errorcode {WOVEL CHAR GRID} "-grid must be N or NxM with N, M at least 2, got \"$gspec\""
     }
     set rundir [dict get $o -rundir]
     if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_char_[pid]_[clock milliseconds]] }
@@ -585,8 +606,8 @@ proc ::wovel::char::characterize_cells {family cells args} {
         if {$cmax <= $load_min} {
             return -code error -errorcode {WOVEL CHAR GRID} "$c ($family): no load reaches a $thi ns output transition above $load_min pF"
         }
-        set trans [LogSpace $tlo $thi $n]
-        set loads [LogSpace $load_min [format %.4g $cmax] $n]
+        set trans [OffsetLogSpace $tlo $thi $n $trans_offset]
+        set loads [LogSpace $load_min [format %.4g $cmax] $m]
         dict set info $c grid [dict create transitions $trans loads $loads]
         dict set info $c probes $probes
         foreach a $arcs pr $probes {
@@ -618,15 +639,16 @@ proc ::wovel::char::characterize_cells {family cells args} {
         # Pin capacitance: the charge the pin draws over its edge at the grid's middle point,
         # under the pin's first arc, divided by the supply.
         set mid [expr {$n / 2}]
+        set midl [expr {$m / 2}]
         set tm [lindex [dict get $grid transitions] $mid]
         set caps [dict create]
         foreach a [dict get $info $c arcs] {
             set p [dict get $a pin]
             if {[dict exists $caps $p]} continue
-            set r [lindex [dict get $pts [list $c [arc_key $a] $tm]] $mid]
+            set r [lindex [dict get $pts [list $c [arc_key $a] $tm]] $midl]
             set vdd [dict get $::wovel::config::corner vdd]
             dict set caps $p [dict create rise [expr {[dict get $r q_rise] / $vdd * 1e12}] \
-                fall [expr {[dict get $r q_fall] / $vdd * 1e12}] transition $tm load [lindex [dict get $grid loads] $mid]]
+                fall [expr {[dict get $r q_fall] / $vdd * 1e12}] transition $tm load [lindex [dict get $grid loads] $midl]]
         }
         dict set info $c caps $caps
         # The largest output transition simulated (for max_capacitance / max_transition).
@@ -639,7 +661,7 @@ proc ::wovel::char::characterize_cells {family cells args} {
         dict set info $c max_output_transition $tmaxsim
     }
     return [dict create family $family cells $info decks [expr {[dict get $run decks] + [llength $items]}] \
-        cached [dict get $run cached] cpu_s [dict get $run cpu_s] wall_ms [expr {[clock milliseconds] - $t0}] grid_n $n]
+        cached [dict get $run cached] cpu_s [dict get $run cpu_s] wall_ms [expr {[clock milliseconds] - $t0}] grid_n "${n}x$m"]
 }
 
 # --------------------------------------------------------------------------------------------
@@ -699,7 +721,7 @@ proc ::wovel::char::header_lines {family note} {
 proc ::wovel::char::library_text {family data} {
     set cells [dict keys [dict get $data cells]]
     set macros [::wovel::cells::lef_macros $family $cells]
-    set L [header_lines $family "[dict get $data grid_n] x [dict get $data grid_n] grid, [dict get $data decks] decks"]
+    set L [header_lines $family "[string map {x { x }} [dict get $data grid_n]] grid (input transitions x loads), [dict get $data decks] decks"]
     dict for {c info} [dict get $data cells] {
         set g [dict get $info grid]
         lappend L "    lu_table_template ([Q wovel_$c]) \{"
@@ -826,7 +848,7 @@ proc ::wovel::char::report_json {data} {
             max_output_transition_ns [F [dict get $info max_output_transition]] \
             pins [json::write object {*}$caps]]
     }
-    json::write object family [json::write string [dict get $data family]] grid_n [dict get $data grid_n] \
+    json::write object family [json::write string [dict get $data family]] grid [json::write string [dict get $data grid_n]] \
         decks [dict get $data decks] found_done [dict get $data cached] cpu_s [F [dict get $data cpu_s]] \
         wall_s [F [expr {[dict get $data wall_ms] / 1e3}]] cells [json::write object {*}$cells]
 }

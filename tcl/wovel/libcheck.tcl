@@ -1263,7 +1263,8 @@ proc ::wovel::libcheck::cli {args} {
     foreach {k v} $args {
         switch -- $k {
             -hd - -hdll { lappend libs [string range $k 1 end] $v }
-            -cells - -rundir - -workers - -report { lappend o $k $v }
+            -cells - -rundir - -workers { lappend o $k $v }
+            -report { set report $v }
             default {
                 return -code error -errorcode {WOVEL LIBCHECK USAGE} \
                     "unknown option \"$k\": expected -hd LIB, -hdll LIB, -cells, -rundir, -workers, -report"
@@ -1274,6 +1275,22 @@ proc ::wovel::libcheck::cli {args} {
         return -code error -errorcode {WOVEL LIBCHECK USAGE} "libcheck needs -hd LIB and/or -hdll LIB"
     }
     set r [run_libraries $libs {*}$o]
+    # Checks 1 and 5 (tcl/wovel/paths.tcl): Yosys maps the project's adder onto each library,
+    # sta times it, and its three worst paths per transition are simulated in ngspice.
+    set md "\n## Checks 1 and 5: mapping, sta and whole timed paths\n\n"
+    set paths_ok 1
+    set workers [expr {[dict exists $o -workers] ? [dict get $o -workers] : 3}]
+    set rundir [expr {[dict exists $o -rundir] ? [dict get $o -rundir] : [file join [::wovel::bench::TempDir] wovel_libcheck_[pid]]}]
+    foreach {fam lib} $libs {
+        set pr [::wovel::paths::run $lib $fam -rundir [file join $rundir paths_$fam] -workers [expr {min(3, $workers)}]]
+        if {![dict get $pr pass]} { set paths_ok 0 }
+        append md "### $fam: [file tail $lib]\n\n" [::wovel::paths::report_md $pr] "\n"
+        puts [format "paths %s: %s" $fam [expr {[dict get $pr pass] ? "pass" : "FAIL"}]]
+    }
+    if {[info exists report]} {
+        ::wovel::write_atomic $report "[report_text [dict values [dict get $r results]]]$md"
+    }
+    if {!$paths_ok} { dict set r hard_pass 0 }
     dict for {fam x} [dict get $r results] {
         puts [format "libcheck %s: %s (%s); %d decks, %.0f s ngspice CPU, %.0f s wall" $fam \
             [expr {[dict get $x pass] ? "pass" : [dict get $x hard_pass] ? "checks 2-3 pass, check 4 unmet" : "FAIL"}] \

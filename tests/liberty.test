@@ -1,0 +1,91 @@
+# Issue 8 on the CI sample (tests/liberty_sample.tcl: inv_2 buf_8 xor2_1 nand2_1 nor2_1 of both
+# libraries, characterised afresh on a reduced 9 x 7 grid): every check of a written library.
+#   1. sta reads each written library with no warning (the mapping and the timed paths of check
+#      1 and 5 are tests/paths.test, on the same libraries);
+#   2-3. direct runs at points the fit never saw against the library's interpolation, every
+#      table type of every arc; sense, when, sdf_cond, function, pins, pin capacitances (second
+#      method), max_capacitance/max_transition (tcl/wovel/libcheck.tcl);
+#   4. medians against the shipped tables: a table type that misses 25 % must stand as a row of
+#      UNMET.md for its library (the bound stays);
+#   and the written library says its grid is reduced.
+# It fails if any check 2 or 3 value is past its limit, if a check-4 miss has no UNMET row, if
+# sta warns on a written library, or if the sample's grid is not what the header says. The
+# checks' own limits, each just past and just inside, are tests/libcheck.test; planted faults
+# in a written library are tests/liberty_faults.test.
+package require tcltest
+namespace import ::tcltest::*
+package require wovel
+
+set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
+    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]] && [auto_execok sta] ne ""}]
+testConstraint kit $kit
+if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll, or sta is not on PATH" }
+source [file join [file dirname [file normalize [info script]]] liberty_sample.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [makeDirectory liberty_run]
+
+if {$kit} {
+    set t0 [clock milliseconds]
+    foreach fam {hd hdll} {
+        set lib($fam) [::sample::library $fam]
+        set res($fam) [::wovel::libcheck::run $lib($fam) $fam -rundir [file join $work check_$fam] \
+            -workers [::wovel::pool::default_workers]]
+        puts [format "libcheck %s (CI sample, 9 x 7): gates %s; %d decks, %.0f s ngspice CPU" $fam \
+            [dict get $res($fam) gates] [dict get $res($fam) decks] [dict get $res($fam) cpu_s]]
+    }
+    set report [file join $root build liberty-sample.md]
+    ::wovel::write_atomic $report [::wovel::libcheck::report_text [list $res(hd) $res(hdll)]]
+    puts [format "liberty sample: %.0f s wall; report %s" [expr {([clock milliseconds] - $t0) / 1e3}] $report]
+}
+
+foreach fam {hd hdll} {
+    test liberty-1-$fam "sta reads the written $fam library with no warning" -constraints kit -body {
+        set dir [file join $work sta_$fam]
+        file mkdir $dir
+        set f [open [file join $dir read.tcl] w]
+        puts $f "read_liberty [list $lib($fam)]\nputs wovel_read_done\nexit"
+        close $f
+        set out [exec sta -no_init -no_splash -exit [file join $dir read.tcl] 2>@1]
+        list [regexp -nocase {warning|error} $out] [string match *wovel_read_done* $out]
+    } -result {0 1}
+
+    test liberty-2-$fam "checks 2 and 3 pass on every arc and pin of the $fam sample" -constraints kit -body {
+        set g [dict get $res($fam) gates]
+        set bad {}
+        dict for {k v} $g { if {$k ne "check4" && !$v} { lappend bad $k } }
+        # Check 2 saw every arc of the five cells (1 + 1 + 4 + 2 + 2) and all four table types.
+        set arcs 0
+        set kinds {}
+        dict for {c groups} [dict get $res($fam) check2] {
+            dict for {k a} $groups { incr arcs; lappend kinds {*}[dict keys [dict get $a kinds]] }
+        }
+        list [dict get $res($fam) hard_pass] $bad $arcs [lsort -unique $kinds]
+    } -result {1 {} 10 {cell_fall cell_rise fall_transition rise_transition}}
+
+    test liberty-3-$fam "check 4: every table type that misses the 25 % median stands in UNMET.md for $fam" -constraints kit -body {
+        set f [open [file join $root UNMET.md]]; set text [read $f]; close $f
+        set missing {}
+        dict for {kind e} [dict get $res($fam) check4 kinds] {
+            if {[dict get $e pass]} continue
+            if {![regexp -line "^\\| written $fam Liberty $kind vs the shipped tables, median abs error \\| 8 \\|" $text]} {
+                lappend missing $kind
+            }
+        }
+        set missing
+    } -result {}
+
+    test liberty-4-$fam "the $fam sample says its grid is reduced: 9 transitions x 7 loads in the header and in every table" -constraints kit -body {
+        set f [open $lib($fam)]; set text [read $f]; close $f
+        set shapes {}
+        dict for {name c} [::wovel::liberty::read_cells $lib($fam) [lmap x $::sample::cells {::wovel::bench::cell_name $fam $x}]] {
+            dict for {p pd} [dict get $c pins] {
+                foreach g [dict get $pd timing] {
+                    dict for {kind t} [dict get $g tables] { lappend shapes [llength [dict get $t index_1]]x[llength [dict get $t index_2]] }
+                }
+            }
+        }
+        list [regexp {9 x 7 grid \(input transitions x loads\)} $text] [lsort -unique $shapes]
+    } -result {1 9x7}
+}
+
+cleanupTests
