@@ -1284,11 +1284,22 @@ proc ::wovel::libcheck::cli {args} {
     foreach {fam lib} $libs {
         set pr [::wovel::paths::run $lib $fam -rundir [file join $rundir paths_$fam] -workers [expr {min(3, $workers)}]]
         if {![dict get $pr pass]} { set paths_ok 0 }
-        append md "### $fam: [file tail $lib]\n\n" [::wovel::paths::report_md $pr] "\n"
+        append md [::wovel::paths::report_md $pr] "\n"
         puts [format "paths %s: %s" $fam [expr {[dict get $pr pass] ? "pass" : "FAIL"}]]
     }
+    # The characterisation's own report (characterize -report), where it sits beside a library.
+    set chars ""
+    foreach {fam lib} $libs {
+        set js [file rootname $lib].json
+        if {![file readable $js]} continue
+        package require json
+        set d [json::json2dict [::wovel::read_file $js]]
+        append chars [format "- %s (%s): grid %s (input transitions x loads), %d decks, %.0f s ngspice CPU, %.0f s wall.\n" \
+            [file tail $lib] $fam [dict get $d grid] [dict get $d decks] [dict get $d cpu_s] [dict get $d wall_s]]
+    }
+    if {$chars ne ""} { set chars "\n## Characterisation (bin/wovel characterize)\n\n$chars" }
     if {[info exists report]} {
-        ::wovel::write_atomic $report "[report_text [dict values [dict get $r results]]]$md"
+        ::wovel::write_atomic $report "[report_text [dict values [dict get $r results]]]$chars$md"
     }
     if {!$paths_ok} { dict set r hard_pass 0 }
     dict for {fam x} [dict get $r results] {

@@ -351,15 +351,19 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
   assignments (xor2_1 A/B, mux2_1 all pins, o21ai_1 B1) `when` and `sdf_cond` on each; tables
   `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` (index_1 input transition ns,
   index_2 load pF, values inline).
-- Grids: N x N (default 9). Input transitions log-spaced over the range of the shipped tables'
-  index_1 (0.01-5 ns). Loads log-spaced from 0.5 fF to the cell's own largest load: a probe of
+- Grids: N x N (default 9) or N x M (`-grid NxM`). Input transitions over the range of the
+  shipped tables' index_1 (0.01-5 ns), spaced evenly in log(t + 0.1 ns): delay and transition
+  bend against the input transition at the top of the range, and with plain log spacing (last
+  interval 2.3-5 ns) bilinear interpolation missed direct runs at 3.39 ns by up to 7.9 %. Loads log-spaced from 0.5 fF to the cell's own largest load: a probe of
   every arc (two loads at 0.1 ns) gives each output edge's transition against load, and the
   largest load is where the weakest edge of any arc reaches the largest input transition.
 - Runs: decks/char_arc.sp.tmpl, one deck per arc, input transition and three neighbouring loads
   (one cell instance per load, each with its own source), the stage bench's conventions (ramp
   from the header's thresholds and derate; slews divided by the derate), settle 6 x the
   transition the probe predicts at the deck's largest load (at least 2 ns) with every edge
-  checked to end within 1 % of a rail, time-step cap as the stage bench. One thread per ngspice
+  checked to end within 1 % of a rail, time-step cap as the stage bench (a deck ngspice stops
+  with "Timestep too small", a last step of 5e-24 s that 17 of 675 hdll decks hit once, is run
+  again with a 10 % smaller cap, at most twice). One thread per ngspice
   run, one folder per worker; a point that fails or misses a measurement stops with an error
   naming the cell, arc and point; progress on stderr; finished decks are not run again.
 - `::wovel::char::run_points FAMILY CELL ARC POINTS ?-subckt TEXT?` runs the same deck at any
@@ -371,12 +375,25 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
     ::wovel::libcheck::run_libraries {hd LIB hdll LIB} ?-rundir DIR? ?-workers N? ?-report reports/liberty.md?
     ::wovel::libcheck::cli -hd out/wovel_hd.lib -hdll out/wovel_hdll.lib -report reports/liberty.md   ;# exit status
 
-reports/liberty.md was written so from `make liberty`'s two libraries: 368 decks (pin decks,
-probes, direct runs), 590 s ngspice CPU, 226 s wall with 3 workers for both on a fresh run folder.
-Found: checks 2 and 3 pass on every hd arc and pin; hdll check 2 misses on one arc and table,
-mux2_1 A1 (when A0&S) fall_transition +5.95 % (5.42 ps) at 3.39 ns / 0.70 fF, the midpoint of
-the grid's last input-transition cell; check 4 medians of cell_fall and fall_transition are 27-29 %
-in both libraries (the kit's netlists give a fast cell_fall, see the shared notes): UNMET rows.
+`bin/wovel libcheck -hd LIB -hdll LIB ?-report F?` runs checks 2-4 and then checks 1 and 5
+(tcl/wovel/paths.tcl: Yosys/ABC maps tests/cases/design/adder8.v onto the library's cells only,
+sta times it with the project's SDC with no warning, and its three worst paths per input
+transition are simulated in ngspice with the kit's cells, side inputs sensitising the arc sta
+timed and the real fanout as load: within 10 %). `make liberty` writes out/liberty.md;
+reports/liberty.md is that report for the two 9 x 9 libraries: 700 decks each (788 s and
+698 s ngspice CPU, about 2 min wall with 5 workers), the checks 368 decks (about 575 s CPU).
+Found: checks 2 and 3 pass on every arc and pin of both libraries (worst check-2 value 4.9 %;
+with plain log-spaced transitions hdll mux2_1 A1 missed by +5.95 % at 3.39 ns, which the
+log(t + 0.1 ns) spacing removed); the 18 timed paths are 3.3-5.6 % faster in ngspice than sta
+says; check 4 medians of hd cell_fall (27.1 %), hdll cell_fall (25.2 %) and hdll
+fall_transition (26.2 %) miss 25 % (the kit's netlists give a fast cell_fall, see the shared
+notes): three UNMET rows.
+
+CI (tests/liberty.test, tests/paths.test, tests/liberty_faults.test) characterises a fixed
+sample afresh: inv_2, buf_8, xor2_1, nand2_1, nor2_1 of both libraries on a REDUCED grid of 9
+input transitions x 7 loads (the header says so), one characterisation shared by the test
+files, and runs every check on it: about 12 min of CPU for both libraries (about 4.5 min wall
+with 3 workers). On a 9 x 5 grid check 2 missed by up to 7.9 % between load lines.
 
 Every reference value is a project ngspice run of the kit's cell (`::wovel::bench::cell_subckt`,
 read by its own path, so a netlist fault in the characterisation shows); the shipped Liberty is
