@@ -273,6 +273,7 @@ proc ::wovel::char::RunJobsOnce {jobs rundir workers {progress ""} {ngspice ngsp
     }
     set reuse [::wovel::bench::ModelIncludeUnchanged $ddir]
     set cached [dict create]
+    set known [dict create]
     set todo {}
     set cmds {}
     set info {}
@@ -287,6 +288,12 @@ proc ::wovel::char::RunJobsOnce {jobs rundir workers {progress ""} {ngspice ngsp
             set out [::wovel::read_file $log]
             if {![catch {ReadDeck $job $mlist $deck $out 0} r]} {
                 dict set cached $i [list $r [::wovel::bench::CpuSeconds $out]]
+                continue
+            }
+            # The same deck stopped with "Timestep too small" before: ngspice is deterministic,
+            # so it goes straight to RunJobs' retry.
+            if {[regexp -line {Timestep too small} $out]} {
+                dict set known $i [list "$deck: ngspice stopped with Timestep too small (log of an earlier run)" [::wovel::bench::CpuSeconds $out]]
                 continue
             }
         }
@@ -313,6 +320,13 @@ proc ::wovel::char::RunJobsOnce {jobs rundir workers {progress ""} {ngspice ngsp
         if {[dict exists $cached $i]} {
             lassign [dict get $cached $i] r c
             lappend results $r
+            set cpu [expr {$cpu + $c}]
+            continue
+        }
+        if {[dict exists $known $i]} {
+            lassign [dict get $known $i] msg c
+            lappend errs $i $msg 1
+            lappend results {}
             set cpu [expr {$cpu + $c}]
             continue
         }
