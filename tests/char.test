@@ -46,7 +46,7 @@ test char-2 {points: edges by sense, pin charge independent of load, a rerun sim
     lappend out [expr {$again eq $r}]
 } -result {1 1 1 1 1 1 1 1}
 
-test char-3 {the grid: transitions over the shipped range, loads from 0.5 fF to where the weakest edge reaches the largest transition} -constraints kit -body {
+test char-3 {the grid: transitions over the shipped range (even in log(t + 0.1 ns)), loads from 0.5 fF to where the weakest edge reaches the largest transition} -constraints kit -body {
     set d [::wovel::char::characterize_cells hd {inv_2} -grid 3 -rundir [file join $work grid] -workers $workers]
     set c [dict get $d cells inv_2]
     set g [dict get $c grid]
@@ -56,6 +56,6 @@ test char-3 {the grid: transitions over the shipped range, loads from 0.5 fF to 
     set slow [expr {max([lindex $tr 0 end], [lindex $tf 0 end])}]
     list [dict get $g transitions] [lindex [dict get $g loads] 0] [expr {$slow > 0.8 * 5 && $slow < 1.25 * 5}] \
         [expr {[lindex $tr 0 end] > [lindex $tf 0 end]}]
-} -result {{0.01 0.2236 5} 0.0005 1 1}
+} -result {{0.01 0.649 5} 0.0005 1 1}
 
 cleanupTests
