@@ -264,12 +264,7 @@ proc ::wovel::arcs::run {family cells args} {
             return -code error -errorcode {WOVEL ARCS OPTION} "-workers must be a positive integer, got \"$nw\""
         }
         set nw [expr {min($nw, [llength $jobs])}]
-        set wdirs {}
-        for {set k 1} {$k <= $nw} {incr k} {
-            set w [file join $dir worker$k]
-            if {![file exists [file join $w .spiceinit]]} { ::wovel::bench::write_spiceinit $w }
-            lappend wdirs $w
-        }
+        set wdirs [::wovel::bench::worker_dirs $dir $nw]
         # Fresh before any run: the folder may hold a model include from another kit.
         ::wovel::bench::write_model_include [file join $dir decks]
         set cmds [lmap j $jobs {list [dict get $opt -ngspice] -b [lindex $j 2]}]

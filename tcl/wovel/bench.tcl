@@ -742,6 +742,34 @@ proc ::wovel::bench::output_problems {output} {
     return $out
 }
 
+# A batch run's problems and printed values: {errs vals}, errs the exit status, a missing end
+# marker and every line output_problems finds; vals the `name = value` lines (names lower case).
+proc ::wovel::bench::ngspice_values {output rc} {
+    set errs {}
+    if {$rc != 0} {
+        lappend errs "ngspice exit code $rc: [ErrorLines $output]"
+    } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
+        lappend errs "ngspice stopped before the end of the deck: [ErrorLines $output]"
+    }
+    foreach l [output_problems $output] { lappend errs "ngspice: $l" }
+    set vals [dict create]
+    foreach {-> n v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
+        dict set vals [string tolower $n] $v
+    }
+    return [list $errs $vals]
+}
+
+# Worker folders DIR/PREFIX1..N, each with its .spiceinit (written once).
+proc ::wovel::bench::worker_dirs {dir n {prefix worker}} {
+    set out {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set w [file join $dir $prefix$k]
+        if {![file exists [file join $w .spiceinit]]} { write_spiceinit $w }
+        lappend out $w
+    }
+    return $out
+}
+
 # The error lines of an ngspice output, for messages.
 proc ::wovel::bench::ErrorLines {output} {
     set l [regexp -all -inline -line -nocase {^.*(error|abort|fatal).*$} $output]
@@ -807,12 +835,7 @@ proc ::wovel::bench::run_stages {jobs args} {
     file mkdir $dir
     set dir [file normalize $dir]
     set nw [expr {min([dict get $opt -workers], max(1, [llength $jobs]))}]
-    set wdirs {}
-    for {set k 1} {$k <= $nw} {incr k} {
-        set w [file join $dir worker$k]
-        if {![file exists [file join $w .spiceinit]]} { write_spiceinit $w }
-        lappend wdirs $w
-    }
+    set wdirs [worker_dirs $dir $nw]
     # A reused run folder may hold a model include of another kit or corner: a changed include
     # makes every result in the folder stale.
     set ddir [file join $dir decks]

@@ -199,17 +199,7 @@ proc ::wovel::char::ReadDeck {job mlist deck output rc} {
     set family [dict get $job family]
     set name [::wovel::bench::cell_name $family [dict get $job cell]]
     set where "$name arc [::wovel::bench::arc_text [dict get $job arc]], input transition [dict get $job transition] ns (deck $deck)"
-    set errs {}
-    if {$rc != 0} {
-        lappend errs "ngspice exit code $rc: [::wovel::bench::ErrorLines $output]"
-    } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
-        lappend errs "ngspice stopped before the end of the deck: [::wovel::bench::ErrorLines $output]"
-    }
-    foreach l [::wovel::bench::output_problems $output] { lappend errs "ngspice: $l" }
-    set val [dict create]
-    foreach {-> n v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
-        dict set val [string tolower $n] $v
-    }
+    lassign [::wovel::bench::ngspice_values $output $rc] errs val
     set vdd [dict get $::wovel::config::corner vdd]
     set derate [dict get [::wovel::bench::Header $family] slew_derate_from_library]
     set loads [dict get $job loads]
@@ -265,12 +255,7 @@ proc ::wovel::char::RunJobsOnce {jobs rundir workers {progress ""} {ngspice ngsp
     set rundir [file normalize $rundir]
     set ddir [file join $rundir decks]
     set nw [expr {max(1, min($workers, [llength $jobs]))}]
-    set wdirs {}
-    for {set k 1} {$k <= $nw} {incr k} {
-        set w [file join $rundir worker$k]
-        if {![file exists [file join $w .spiceinit]]} { ::wovel::bench::write_spiceinit $w }
-        lappend wdirs $w
-    }
+    set wdirs [::wovel::bench::worker_dirs $rundir $nw]
     set reuse [::wovel::bench::ModelIncludeUnchanged $ddir]
     set cached [dict create]
     set known [dict create]

@@ -482,12 +482,7 @@ proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
     file mkdir $ddir
     ::wovel::bench::write_model_include $ddir
     set nw [expr {max(1, min($workers, [llength $jobs]))}]
-    set wdirs {}
-    for {set k 1} {$k <= $nw} {incr k} {
-        set w [file join $rundir pinworker$k]
-        if {![file exists [file join $w .spiceinit]]} { ::wovel::bench::write_spiceinit $w }
-        lappend wdirs $w
-    }
+    set wdirs [::wovel::bench::worker_dirs $rundir $nw pinworker]
     set cmds {}
     set info {}
     set jobs0 $jobs

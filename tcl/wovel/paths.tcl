@@ -555,18 +555,8 @@ proc ::wovel::paths::SafeInst {s} {
 proc ::wovel::paths::read_deck_output {p family output rc deck} {
     variable settle_tol
     set where "path [dict get $p rank] at [dict get $p transition] ns, deck $deck"
-    set errs {}
-    if {$rc != 0} {
-        lappend errs "ngspice exit code $rc: [::wovel::bench::ErrorLines $output]"
-    } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
-        lappend errs "ngspice stopped before the end of the deck: [::wovel::bench::ErrorLines $output]"
-    }
-    foreach l [::wovel::bench::output_problems $output] { lappend errs "ngspice: $l" }
+    lassign [::wovel::bench::ngspice_values $output $rc] errs val
     if {[llength $errs]} { Err SPICE "$where: [join $errs {; }]" }
-    set val [dict create]
-    foreach {-> name v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
-        dict set val [string tolower $name] $v
-    }
     set vdd [dict get $::wovel::config::corner vdd]
     set k 0
     set ds {}
@@ -630,12 +620,7 @@ proc ::wovel::paths::simulate {paths family args} {
     set ddir [file join $dir decks]
     ::wovel::bench::write_model_include $ddir
     set nw [expr {min($nw, max(1, [llength $paths]))}]
-    set wdirs {}
-    for {set k 1} {$k <= $nw} {incr k} {
-        set w [file join $dir worker$k]
-        if {![file exists [file join $w .spiceinit]]} { ::wovel::bench::write_spiceinit $w }
-        lappend wdirs $w
-    }
+    set wdirs [::wovel::bench::worker_dirs $dir $nw]
     lassign [dict get $opt -fault] fidx fault
     set cmds {}
     set decks {}
