@@ -14,6 +14,8 @@ set files [lsort -unique $files]
 set tmproot [expr {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch [file join $tmproot wovel_tests_[pid]]
 file delete -force $scratch
+# Test files that share expensive results (the written-library sample) find the root here.
+set ::env(WOVEL_TEST_SCRATCH) $scratch
 set passed 0; set failed 0; set skipped 0; set nokit 0; set broken {}
 foreach f $files {
     set name [file tail $f]

@@ -14,7 +14,9 @@ namespace eval ::sample {
 proc ::sample::library {family} {
     variable cells
     variable grid
-    set dir [file join [file dirname [pwd]] liberty_sample]
+    # The runner's scratch root (tests/all.tcl exports it); a file run alone uses its parent folder.
+    set root [expr {[info exists ::env(WOVEL_TEST_SCRATCH)] ? $::env(WOVEL_TEST_SCRATCH) : [file dirname [pwd]]}]
+    set dir [file join $root liberty_sample]
     set out [file join $dir wovel_${family}_sample$grid.lib]
     ::wovel::char::characterize -lib $family -cells $cells -grid $grid -out $out \
         -rundir [file join $dir run_$family] -workers [::wovel::pool::default_workers]
