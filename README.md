@@ -13,6 +13,8 @@ back as a SPICE `.subckt` that drops in for the original.
     make demo     # reduce the default net tests/cases/tree.spef to out/tree_reduced.sp
     make check    # every test; ends with "N passed, N failed"
     make bench    # the performance bench (CI runs it after make check)
+    make signoff  # every test net behind every driver arc (3,900 ngspice decks; out/*.md)
+    make liberty  # the written driver libraries out/wovel_hd.lib, out/wovel_hdll.lib and checks 1-5
 
 All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev`
 when missing (as root, or through sudo) and checks that `ngspice` (45) and `sta` (OpenSTA) are on
