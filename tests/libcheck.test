@@ -230,16 +230,6 @@ test libcheck-gate.5 {sdf_cond read as a state; output levels as logic values} -
         [::wovel::libcheck::Level 1.3 1.44] [::wovel::libcheck::Level 0.14 1.44] [::wovel::libcheck::Level 0.7 1.44]
 } -result {{A2 0 B 1} {A 1 B 0} {} {} 1 0 {}}
 
-test libcheck-gate.6 {a pin deck's ngspice output: only a stop exactly at the .tran end is forgiven} -body {
-    # Guards PinDeckProblems: "Timestep too small" at the stop time (ngspice 45's last-step
-    # artefact, after every measurement window) is not a problem; the same message earlier in
-    # the run, or any other error, is. Fails if a real abort is forgiven.
-    set at "doAnalyses: TRAN:  Timestep too small; time = 4.0001e-08, timestep = 2.5e-24: trouble with node \"p1\"\nrun simulation(s) aborted\n"
-    set mid "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 2.5e-24: trouble with node \"p1\"\nrun simulation(s) aborted\n"
-    list [llength [::wovel::libcheck::PinDeckProblems $at 4.0001e-08]] [llength [::wovel::libcheck::PinDeckProblems $mid 4.0001e-08]] \
-        [llength [::wovel::libcheck::PinDeckProblems "Error on line 3\n$at" 4.0001e-08]] [llength [::wovel::libcheck::PinDeckProblems $at ""]]
-} -result {0 2 1 2}
-
 # ---- check 4 ------------------------------------------------------------------------------
 
 proc shipped_views {family cells} {
@@ -343,5 +333,39 @@ test libcheck-pincap.2 {pin deck on the kit's hd inv_2 and nand2_1: levels, sens
     }
     set out
 } -result {negative_unate 1 1 negative_unate 1 1 none 1 1}
+
+
+test libcheck-pincap.3 {a pin deck ngspice stops with "Timestep too small" is run again with a smaller cap, never forgiven} -constraints kit -body {
+    # Guards the retry of run_pin_decks (the characterisation's rule): an ngspice stand-in first on
+    # PATH stops every first-round deck with ngspice 45's message and runs the real ngspice on a
+    # rerun deck (_cap90). The capacitances must equal a clean run's within 0.5 % and both logs must
+    # be there. Fails
+    # if the message were forgiven (the stand-in prints no values: a measurement error) or the
+    # rerun never happened (the error names the deck).
+    set bin [file join $::work fakebin]
+    file mkdir $bin
+    set real [auto_execok ngspice]
+    set f [open [file join $bin ngspice] w]
+    puts $f "#!/bin/sh\ncase \"\$2\" in *_cap*) exec $real \"\$@\" ;; esac\necho 'doAnalyses: TRAN:  Timestep too small; time = 4e-08, timestep = 2.5e-24: trouble with node \"p1\"'\necho 'run simulation(s) aborted'\nexit 1"
+    close $f
+    file attributes [file join $bin ngspice] -permissions 0755
+    set jobs [list [dict create family hd cell inv_2 insts {{pin A side {} load_pf 0.005}}]]
+    set clean [::wovel::libcheck::run_pin_decks $jobs [file join $::work pin_clean] 1]
+    set path $::env(PATH)
+    set ::env(PATH) "$bin:$path"
+    try {
+        set again [::wovel::libcheck::run_pin_decks $jobs [file join $::work pin_retry] 1]
+    } finally {
+        set ::env(PATH) $path
+    }
+    # A 10 % smaller cap moves the numbers only in their last digits.
+    set same 1
+    foreach a [lindex [dict get $again results] 0] c [lindex [dict get $clean results] 0] {
+        foreach k {cap_rise cap_fall} { if {abs([dict get $a $k] / [dict get $c $k] - 1) > 0.005} { set same 0 } }
+    }
+    list $same \
+        [file exists [file join $::work pin_retry pindecks pin_hd_inv_2.log]] \
+        [file exists [file join $::work pin_retry pindecks pin_hd_inv_2_cap90.log]]
+} -result {1 1 1}
 
 cleanupTests

@@ -380,9 +380,9 @@ proc ::wovel::libcheck::points {a1 a2 name} {
 
 proc ::wovel::libcheck::Num {x} { format %.9g $x }
 
-# Deck text for one cell: INSTS a list of dicts {pin side load_pf}; returns {text measures stop}
-# (stop: the .tran stop time, s, as written).
-proc ::wovel::libcheck::pin_deck_text {family cell insts dir} {
+# Deck text for one cell: INSTS a list of dicts {pin side load_pf}; returns {text measures}.
+# SCALE multiplies the time-step cap (a rerun, see run_pin_decks).
+proc ::wovel::libcheck::pin_deck_text {family cell insts dir {scale 1.0}} {
     variable r_ohm
     variable refs_ff
     variable edge_ps
@@ -439,7 +439,7 @@ proc ::wovel::libcheck::pin_deck_text {family cell insts dir} {
             lappend mlist [list lvl_${k}_$ph lvl $k $ph]
         }
     }
-    set tmax [expr {$tmax_ps * 1e-12}]
+    set tmax [expr {$tmax_ps * 1e-12 * $scale}]
     lassign [dict get $::wovel::config::corner models] rel section
     set models [file join [file normalize $dir] models_$section.spice]
     set map [list @TITLE@ "$name ($family, [dict get $::wovel::config::corner name])" \
@@ -452,7 +452,7 @@ proc ::wovel::libcheck::pin_deck_text {family cell insts dir} {
     if {[regexp {@[A-Z_]+@} $text left]} {
         return -code error -errorcode {WOVEL LIBCHECK TEMPLATE} "deck template placeholder $left not filled"
     }
-    return [list $text $mlist [expr {double([Num [expr {$e3 + 10 * $tmax}]])}]]
+    return [list $text $mlist]
 }
 
 # Capacitance (pF) whose reference 50 % delay equals T (s), interpolated between the reference
@@ -483,41 +483,48 @@ proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
     ::wovel::bench::write_model_include $ddir
     set nw [expr {max(1, min($workers, [llength $jobs]))}]
     set wdirs [::wovel::bench::worker_dirs $rundir $nw pinworker]
-    set cmds {}
-    set info {}
-    set jobs0 $jobs
-    set jobs {}
-    foreach job $jobs0 {
-        lassign [pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $ddir] text mlist stop
-        dict set job stop $stop
-        set deck [file join $ddir pin_[dict get $job family]_[dict get $job cell].sp]
-        ::wovel::write_file $deck $text
-        lappend info [list $deck $mlist]
-        lappend jobs $job
-        lappend cmds [list {*}[::wovel::bench::TimedCommand] ngspice -b $deck]
+    # Every deck once; a deck ngspice stops with "Timestep too small" again with a cap 0.9
+    # times as large, at most ::wovel::char::retries times, as the characterisation does.
+    set cpu 0.0
+    set final [dict create]
+    set pending [lsearch -all $jobs *]
+    for {set round 0} {[llength $pending]} {incr round} {
+        set scale [expr {pow(0.9, $round)}]
+        set cmds {}
+        set info {}
+        foreach i $pending {
+            set job [lindex $jobs $i]
+            lassign [pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $ddir $scale] text mlist
+            set deck [file join $ddir pin_[dict get $job family]_[dict get $job cell][expr {$round ? "_cap[format %.0f [expr {100 * $scale}]]" : ""}].sp]
+            ::wovel::write_file $deck $text
+            lappend info [list $deck $mlist]
+            lappend cmds [list {*}[::wovel::bench::TimedCommand] ngspice -b $deck]
+        }
+        set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs -env [list ::wovel::bench::WorkerEnv $wdirs]]
+        set again {}
+        foreach i $pending run $runs inf $info {
+            set output [dict get $run output]
+            ::wovel::write_file [file rootname [lindex $inf 0]].log $output
+            set cpu [expr {$cpu + [::wovel::bench::CpuSeconds $output]}]
+            if {$round < $::wovel::char::retries && [regexp -line {Timestep too small} $output]} {
+                lappend again $i
+            } else {
+                dict set final $i [list $run $inf]
+            }
+        }
+        set pending $again
     }
-    set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs -env [list ::wovel::bench::WorkerEnv $wdirs]]
     set results {}
     set errs {}
-    set cpu 0.0
-    foreach job $jobs run $runs inf $info {
+    set i -1
+    foreach job $jobs {
+        incr i
+        lassign [dict get $final $i] run inf
         lassign $inf deck mlist
         set output [dict get $run output]
-        ::wovel::write_file [file rootname $deck].log $output
-        set cpu [expr {$cpu + [::wovel::bench::CpuSeconds $output]}]
         set name [::wovel::bench::cell_name [dict get $job family] [dict get $job cell]]
         set where "$name ([dict get $job family]) pin deck $deck"
-        set e {}
-        if {[dict get $run rc] != 0} {
-            lappend e "ngspice exit code [dict get $run rc]: [::wovel::bench::ErrorLines $output]"
-        } elseif {![regexp -line {^\s*WOVEL_END\s*$} $output]} {
-            lappend e "ngspice stopped before the end of the deck: [::wovel::bench::ErrorLines $output]"
-        }
-        foreach l [PinDeckProblems $output [dict get $job stop]] { lappend e "ngspice: $l" }
-        set val [dict create]
-        foreach {-> n v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
-            dict set val [string tolower $n] $v
-        }
+        lassign [::wovel::bench::ngspice_values $output [dict get $run rc]] e val
         set res [dict create]
         if {![llength $e]} {
             foreach m $mlist {
@@ -558,29 +565,6 @@ proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
         return -code error -errorcode {WOVEL LIBCHECK FAILED} "[llength $errs] pin deck problem(s):\n[join $errs \n]"
     }
     return [dict create results $results cpu_s $cpu decks [llength $jobs]]
-}
-
-# Problems of a pin deck's output (the bench's list). One is not a problem: ngspice 45 may stop
-# with "Timestep too small" exactly at the .tran stop time (a last step of 1e-24 s; seen on 21 of
-# 675 hdll characterisation decks and on hd mux2_1, at whole and other stop times alike, with
-# every option tried), after the whole waveform is there; every measurement window ends before
-# the stop (STOP, seconds), so such a run is complete and is read.
-proc ::wovel::libcheck::PinDeckProblems {output {stop ""}} {
-    set out {}
-    set atstop 0
-    if {$stop ne "" && [regexp {Timestep too small; time = ([-+0-9.eE]+)} $output -> t]
-            && [string is double -strict $t] && abs($t - $stop) <= 1e-15} {
-        set atstop 1
-    }
-    foreach pat {{^Error on line} {^Error: unknown subckt} {could not find a valid modelname}
-                 {^\s*Error: .*(no such|not found|cannot open|can't open)}
-                 {simulation\(s\) aborted} {Timestep too small} {^\s*warning(?! from checkvalid)}} {
-        foreach l [regexp -all -inline -line -nocase "$pat.*\$" $output] {
-            if {$atstop && [regexp -nocase {simulation\(s\) aborted|Timestep too small} $l]} continue
-            lappend out [string trim $l]
-        }
-    }
-    return $out
 }
 
 # --------------------------------------------------------------------------------------------
