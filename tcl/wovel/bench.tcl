@@ -274,6 +274,27 @@ proc ::wovel::bench::Header {family} {
     return $headers($family)
 }
 
+# Time-step cap (s) of a deck whose fastest input ramp (0-100 %) is RAMP and whose settle is
+# SETTLE (s): max(min(tmax_abs_ns, RAMP / tmax_ramp_div), min(tmax_slow_ns, SETTLE / settle_steps)).
+# The stage bench and the characterisation decks share it.
+proc ::wovel::bench::tmax_cap {ramp settle} {
+    variable tmax_abs_ns
+    variable tmax_ramp_div
+    variable tmax_slow_ns
+    variable settle_steps
+    expr {max(min($tmax_abs_ns * 1e-9, $ramp / $tmax_ramp_div), min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}
+}
+
+# The rule of tmax_cap in words, for deck comments.
+proc ::wovel::bench::tmax_rule {} {
+    variable tmax_abs_ns
+    variable tmax_ramp_div
+    variable tmax_slow_ns
+    variable settle_steps
+    return "max(min($tmax_abs_ns ns, fastest input ramp 0-100 % / $tmax_ramp_div),\
+                  min($tmax_slow_ns ns, settle / $settle_steps))"
+}
+
 # Fill job defaults and check the keys. Optional keys: driver (a cell of the family, or
 # `ideal`: the PWL source drives the net's driver pin directly), receiver (a cell, or `none`),
 # tmax (time-step cap in ns, overriding the rule).
@@ -352,10 +373,6 @@ proc ::wovel::bench::Plan {job} {
         set ramp($e) [expr {$t * $derate / $span($e)}]
     }
     variable lead_ns
-    variable tmax_abs_ns
-    variable tmax_ramp_div
-    variable tmax_slow_ns
-    variable settle_steps
     set settle [expr {[dict get $job settle] * 1e-9}]
     set e1 [expr {$lead_ns * 1e-9}]
     set e2 [expr {$e1 + $ramp(rise) + $settle}]
@@ -364,11 +381,8 @@ proc ::wovel::bench::Plan {job} {
         set tmax [expr {[dict get $job tmax] * 1e-9}]
         set rule "[dict get $job tmax] ns, set by the job"
     } else {
-        set tmax [expr {min($tmax_abs_ns * 1e-9, min($ramp(rise), $ramp(fall)) / $tmax_ramp_div)}]
-        # A long settle means slow edges (a weak cell on a large net): the cap may grow with it.
-        set tmax [expr {max($tmax, min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}]
-        set rule "max(min($tmax_abs_ns ns, fastest input ramp 0-100 % / $tmax_ramp_div),\
-                  min($tmax_slow_ns ns, settle / $settle_steps)).\
+        set tmax [tmax_cap [expr {min($ramp(rise), $ramp(fall))}] $settle]
+        set rule "[tmax_rule].\
                   At a 0.05 ns input, 2 ps vs 0.25 ps moved delay and slew <= 0.003 %,\
                   wire delay 0.02 %; with 13.8 ns edges (xor2_1 on line) 10 ps vs 2 ps moved them <= 0.033 %."
     }

@@ -20,13 +20,6 @@ namespace eval ::wovel::char {
     variable settle_factor 6.0
     variable settle_tol 0.01
     variable lead_ns 0.1
-    # Time-step cap: max(min(tmax_abs_ns, input ramp 0-100 % / tmax_ramp_div),
-    # min(tmax_slow_ns, settle / settle_steps)), the stage bench's rule (bench.tcl: 10 ps against
-    # 2 ps moved delay and slew by <= 0.033 % on slow edges).
-    variable tmax_abs_ns 0.002
-    variable tmax_ramp_div 40.0
-    variable tmax_slow_ns 0.010
-    variable settle_steps 8000.0
     # Loads per deck: the settle of a deck is set by its largest load, so a transition's loads go
     # into decks of this many neighbours (log-spaced loads: the small ones settle much sooner).
     variable loads_per_deck 3
@@ -114,10 +107,6 @@ proc ::wovel::char::Ramp {family t_ns} {
 # "" for the kit's) tag. Returns {text measures} where measures lists
 # {name k kind edge}, kind dly, slw, end (edge = input edge) or q (edge = input edge).
 proc ::wovel::char::DeckText {job dir} {
-    variable tmax_abs_ns
-    variable tmax_ramp_div
-    variable tmax_slow_ns
-    variable settle_steps
     variable lead_ns
     set family [dict get $job family]
     set cell [dict get $job cell]
@@ -131,7 +120,8 @@ proc ::wovel::char::DeckText {job dir} {
     ::wovel::arcs::check_arc $arc $ins $out $name {WOVEL CHAR ARC}
     set ramp [Ramp $family [dict get $job transition]]
     set settle [expr {[dict get $job settle] * 1e-9}]
-    set tmax [expr {max(min($tmax_abs_ns * 1e-9, $ramp / $tmax_ramp_div), min($tmax_slow_ns * 1e-9, $settle / $settle_steps))}]
+    # The stage bench's cap (bench.tcl: 10 ps against 2 ps moved delay and slew <= 0.033 %).
+    set tmax [::wovel::bench::tmax_cap $ramp $settle]
     # A retried deck (see RunJobs) runs with a smaller cap.
     if {[dict exists $job tmax_scale]} { set tmax [expr {$tmax * [dict get $job tmax_scale]}] }
     set e1 [expr {$lead_ns * 1e-9}]
@@ -180,7 +170,7 @@ proc ::wovel::char::DeckText {job dir} {
         @LIBERTY@ [dict get $::wovel::config::library $family liberty] \
         @TRANSITION_NS@ [dict get $job transition] @DERATE@ [dict get $h slew_derate_from_library] \
         @RAMP@ [Num $ramp] @E1@ [Num $e1] @E2@ [Num $e2] \
-        @TMAX_RULE@ "max(min($tmax_abs_ns ns, input ramp 0-100 % / $tmax_ramp_div), min($tmax_slow_ns ns, settle / $settle_steps)), as the stage bench[expr {[dict exists $job tmax_scale] ? ", times [dict get $job tmax_scale] (a retry)" : ""}]" \
+        @TMAX_RULE@ "[::wovel::bench::tmax_rule], as the stage bench[expr {[dict exists $job tmax_scale] ? ", times [dict get $job tmax_scale] (a retry)" : ""}]" \
         @MODEL_INCLUDE@ ".include \"$models\"" @TEMP@ [dict get $::wovel::config::corner temperature] \
         @CELL@ $sub @VDD@ $vdd @POINTS@ [join $lines \n] \
         @TMAX@ [Num $tmax] @TSTOP@ [Num $stop] @SAVE@ [join $save] @MEASURES@ [join $meas \n]]
