@@ -22,19 +22,12 @@
 # run for a good one; check_setup's findings are printed as its own Warning lines.
 
 namespace eval ::wovel_paths {}
+source [file join [file dirname [file normalize [info script]]] run_params.tcl]
 
-proc ::wovel_paths::fail {msg} {
-    puts "Error: wovel paths: $msg"
-    exit 1
-}
+proc ::wovel_paths::fail {msg} { ::wovel_run::fail paths $msg }
 
 proc ::wovel_paths::main {} {
-    set pfile [file join [pwd] params.tcl]
-    if {![file readable $pfile]} { fail "no params.tcl in [pwd]" }
-    set p [source $pfile]
-    foreach k {liberty verilog top sdc count} {
-        if {![dict exists $p $k]} { fail "params.tcl lacks $k" }
-    }
+    set p [::wovel_run::params paths {liberty verilog top sdc count}]
     read_liberty [dict get $p liberty]
     read_verilog [dict get $p verilog]
     link_design [dict get $p top]

@@ -29,19 +29,12 @@
 # good one.
 
 namespace eval ::wovel_sta {}
+source [file join [file dirname [file normalize [info script]]] run_params.tcl]
 
-proc ::wovel_sta::fail {msg} {
-    puts "Error: wovel wire_delays: $msg"
-    exit 1
-}
+proc ::wovel_sta::fail {msg} { ::wovel_run::fail wire_delays $msg }
 
 proc ::wovel_sta::main {} {
-    set pfile [file join [pwd] params.tcl]
-    if {![file readable $pfile]} { fail "no params.tcl in [pwd]" }
-    set p [source $pfile]
-    foreach k {liberty verilog top sdc spef calculator driver sinks analysis} {
-        if {![dict exists $p $k]} { fail "params.tcl lacks $k" }
-    }
+    set p [::wovel_run::params wire_delays {liberty verilog top sdc spef calculator driver sinks analysis}]
 
     # Chosen before any delay is computed: switching calculators inside one process gave 0 ps
     # wire delays with dmp_ceff_two_pole (see shared notes).
