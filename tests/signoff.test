@@ -94,7 +94,7 @@ test signoff-3 {the delay gate saw every switching sink, edge, kind, transition 
     set bad {}
     foreach e $::wovel::signoff::sample {
         lassign $e fam cell pin side net t
-        set k [list $fam $cell [::wovel::signoff::arc_id [dict create pin $pin side $side]] $net]
+        set k [list $fam $cell [::wovel::arcs::arc_id [dict create pin $pin side $side]] $net]
         set got [expr {[dict exists $by $k] ? [dict get $by $k] : 0}]
         if {$got != [dict get $sinks $net] * 8} { lappend bad "$k: $got" }
     }

@@ -447,11 +447,11 @@ test sta-2.4 {planted faults: sense swapped, side input flipped, an insensitive 
     # otherwise return wire delays labelled with the wrong driver edge. Fails if any of them runs
     # through, or the error is not {WOVEL STA ARC} naming the arc (pin, side values, sense).
     set faults [list \
-        hd   xor2_1 {pin A out X sense negative_unate side {B 0}} {*A->X (B=0 negative_unate)*rising output*} \
-        hd   xor2_1 {pin A out X sense positive_unate side {B 1}} {*A->X (B=1 positive_unate)*falling output*} \
-        hdll xor2_1 {pin A out X sense negative_unate side {B 0}} {*A->X (B=0 negative_unate)*rising output*} \
-        hd   nand2_1 {pin A out Y sense positive_unate side {B 1}} {*A->Y (B=1 positive_unate)*falling output*} \
-        hdll mux2_1 {pin S out X sense positive_unate side {A0 0 A1 0}} {*S->X (A0=0 A1=0 positive_unate)*0 timing arcs drv/S -> drv/X*}]
+        hd   xor2_1 {pin A out X sense negative_unate side {B 0}} {*A->X (B=0, negative_unate)*rising output*} \
+        hd   xor2_1 {pin A out X sense positive_unate side {B 1}} {*A->X (B=1, positive_unate)*falling output*} \
+        hdll xor2_1 {pin A out X sense negative_unate side {B 0}} {*A->X (B=0, negative_unate)*rising output*} \
+        hd   nand2_1 {pin A out Y sense positive_unate side {B 1}} {*A->Y (B=1, positive_unate)*falling output*} \
+        hdll mux2_1 {pin S out X sense positive_unate side {A0 0 A1 0}} {*S->X (A0=0 A1=0, positive_unate)*0 timing arcs drv/S -> drv/X*}]
     set out {}
     set runs {}
     foreach {fam cell arc pat} $faults {

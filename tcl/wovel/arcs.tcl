@@ -622,6 +622,16 @@ proc ::wovel::arcs::arcs {family cell args} {
     table_arcs [truth_table $family $cell {*}$args]
 }
 
+# Short id of an arc for tags, keys and reports: the pin, then each side input and its level
+# (A, A_B1C1).
+proc ::wovel::arcs::arc_id {arc} {
+    set id [dict get $arc pin]
+    if {[dict size [dict get $arc side]]} {
+        append id _ [join [lmap {p v} [dict get $arc side] {string cat $p $v}] ""]
+    }
+    return $id
+}
+
 # Check an arc dict (pin out sense side, optional when) against a cell's INPUTS and OUTPUT, as the
 # stage bench and the sta stage both take it: out is the output, pin an input, sense positive_unate
 # or negative_unate, side ties every other input to 0 or 1, and a given `when` holds for the side

@@ -395,17 +395,17 @@ proc ::wovel::char::probe_many {items rundir workers {ngspice ngspice}} {
     set keys {}
     foreach it $items {
         lassign $it family cell arc subckt
-        set key [list $family $cell [arc_key $arc] $subckt]
+        set key [list $family $cell [::wovel::arcs::arc_id $arc] $subckt]
         lappend keys $key
         if {[dict exists $probes $key]} continue
         lappend jobs [dict create family $family cell $cell arc $arc transition $probe_transition \
             loads $probe_loads settle $probe_settle subckt $subckt \
-            tag probe_${family}_${cell}_[arc_key $arc][expr {$subckt eq "" ? "" : "_netlist[string range [Hash $subckt] 0 7]"}]]
+            tag probe_${family}_${cell}_[::wovel::arcs::arc_id $arc][expr {$subckt eq "" ? "" : "_netlist[string range [Hash $subckt] 0 7]"}]]
     }
     if {[llength $jobs]} {
         set run [RunJobs $jobs [file join $rundir probe] $workers "" $ngspice]
         foreach job $jobs pts [dict get $run results] {
-            set key [list [dict get $job family] [dict get $job cell] [arc_key [dict get $job arc]] [dict get $job subckt]]
+            set key [list [dict get $job family] [dict get $job cell] [::wovel::arcs::arc_id [dict get $job arc]] [dict get $job subckt]]
             lassign $pts a b
             set d [dict create]
             foreach e {rise fall} {
@@ -430,14 +430,6 @@ proc ::wovel::char::PredictedTransition {probe load} {
         set t [expr {max($t, [dict get $p t0] + [dict get $p slope] * ($load - [dict get $p c0]))}]
     }
     return $t
-}
-
-proc ::wovel::char::arc_key {arc} {
-    set id [dict get $arc pin]
-    if {[dict size [dict get $arc side]]} {
-        append id _ [join [lmap {p v} [dict get $arc side] {string cat $p $v}] ""]
-    }
-    return $id
 }
 
 proc ::wovel::char::Hash {text} {
@@ -534,7 +526,7 @@ proc ::wovel::char::PointJob {family cell arc t loads subckt probe what} {
     variable settle_factor
     set cmax [tcl::mathfunc::max {*}$loads]
     set settle [format %.3g [expr {max($settle_min_ns, $settle_factor * [PredictedTransition $probe $cmax])}]]
-    set tag ${what}_${family}_${cell}_[arc_key $arc]_t$t
+    set tag ${what}_${family}_${cell}_[::wovel::arcs::arc_id $arc]_t$t
     if {$subckt ne ""} { append tag _netlist[string range [Hash $subckt] 0 7] }
     append tag _c[lindex $loads 0]
     return [dict create family $family cell $cell arc $arc transition $t loads $loads settle $settle \
@@ -603,7 +595,7 @@ proc ::wovel::char::characterize_cells {family cells args} {
             foreach t $trans {
                 foreach chunk [LoadChunks $loads] {
                     lappend jobs [PointJob $family $c $a $t $chunk $sub $pr grid]
-                    lappend jobkeys [list $c [arc_key $a] $t]
+                    lappend jobkeys [list $c [::wovel::arcs::arc_id $a] $t]
                 }
             }
         }
@@ -615,7 +607,7 @@ proc ::wovel::char::characterize_cells {family cells args} {
         set grid [dict get $info $c grid]
         set tables [dict create]
         foreach a [dict get $info $c arcs] {
-            set ak [arc_key $a]
+            set ak [::wovel::arcs::arc_id $a]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 set rows {}
                 foreach t [dict get $grid transitions] {
@@ -634,7 +626,7 @@ proc ::wovel::char::characterize_cells {family cells args} {
         foreach a [dict get $info $c arcs] {
             set p [dict get $a pin]
             if {[dict exists $caps $p]} continue
-            set r [lindex [dict get $pts [list $c [arc_key $a] $tm]] $midl]
+            set r [lindex [dict get $pts [list $c [::wovel::arcs::arc_id $a] $tm]] $midl]
             set vdd [dict get $::wovel::config::corner vdd]
             dict set caps $p [dict create rise [expr {[dict get $r q_rise] / $vdd * 1e12}] \
                 fall [expr {[dict get $r q_fall] / $vdd * 1e12}] transition $tm load [lindex [dict get $grid loads] $midl]]
@@ -754,7 +746,7 @@ proc ::wovel::char::library_text {family data} {
         set npin [dict create]
         foreach a [dict get $info arcs] { dict incr npin [dict get $a pin] }
         foreach a [dict get $info arcs] {
-            set tb [dict get $info tables [arc_key $a]]
+            set tb [dict get $info tables [::wovel::arcs::arc_id $a]]
             lappend L "            timing () \{"
             lappend L "                related_pin : [Q [dict get $a pin]];"
             lappend L "                timing_sense : [Q [dict get $a sense]];"

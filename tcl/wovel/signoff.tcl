@@ -183,15 +183,6 @@ proc ::wovel::signoff::grid_cells {} {
     concat $::wovel::config::drivers $::wovel::config::mapping_cells
 }
 
-# Arc id used in tags and reports: the pin, then each side input and its level (A, A_B1C1).
-proc ::wovel::signoff::arc_id {arc} {
-    set id [dict get $arc pin]
-    if {[dict size [dict get $arc side]]} {
-        append id _ [join [lmap {p v} [dict get $arc side] {string cat $p $v}] ""]
-    }
-    return $id
-}
-
 # The driver entries of GRID (inv_2, sample or all) over the nets of CASES: a list of dicts
 # {family cell arc id nets transitions}. Arcs come from the project's DC runs (cached in
 # RUNDIR/arcs); a sample entry whose arc the simulation does not find is an error.
@@ -211,7 +202,7 @@ proc ::wovel::signoff::grid_entries {grid cases rundir workers} {
     set out {}
     foreach fam $::wovel::config::families {
         foreach a [dict get $arcs $fam $::wovel::config::driver_cell] {
-            lappend out [dict create family $fam cell $::wovel::config::driver_cell arc $a id [arc_id $a] nets $nets transitions $trans]
+            lappend out [dict create family $fam cell $::wovel::config::driver_cell arc $a id [::wovel::arcs::arc_id $a] nets $nets transitions $trans]
         }
     }
     switch -- $grid {
@@ -220,7 +211,7 @@ proc ::wovel::signoff::grid_entries {grid cases rundir workers} {
                 foreach c $cells {
                     if {$c eq $::wovel::config::driver_cell} continue
                     foreach a [dict get $arcs $fam $c] {
-                        lappend out [dict create family $fam cell $c arc $a id [arc_id $a] nets $nets transitions $trans]
+                        lappend out [dict create family $fam cell $c arc $a id [::wovel::arcs::arc_id $a] nets $nets transitions $trans]
                     }
                 }
             }
@@ -237,7 +228,7 @@ proc ::wovel::signoff::grid_entries {grid cases rundir workers} {
                     return -code error -errorcode {WOVEL SIGNOFF GRID} \
                         "sample arc $fam $c $pin with $side is not an arc the simulation found"
                 }
-                lappend out [dict create family $fam cell $c arc $found id [arc_id $found] nets [list $net] transitions [list $t]]
+                lappend out [dict create family $fam cell $c arc $found id [::wovel::arcs::arc_id $found] nets [list $net] transitions [list $t]]
             }
         }
     }
@@ -807,7 +798,9 @@ proc ::wovel::signoff::drivers_text {res rundir} {
                     foreach it [dict get $r all] {
                         if {[dict get $it cell] eq $c && [dict get $it kind] eq $kind} { lappend items $it }
                     }
-                    if {[dict exists $r unmet] && [llength [lsearch -all -inline -regexp [dict get $r violations] "cell $c "]]} { set unmet 1 }
+                    if {[dict exists $r unmet]} {
+                        foreach v [dict get $r violations] { if {[dict get $v cell] eq $c} { set unmet 1 } }
+                    }
                 }
                 if {![llength $items]} { lappend row "n/a (no RC tree in this grid)"; continue }
                 set col [::wovel::gate::collect $items]

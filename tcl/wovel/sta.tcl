@@ -109,13 +109,6 @@ proc ::wovel::sta::check_arc {family name arc} {
     ::wovel::arcs::check_arc $arc [dict get $c inputs] [dict get $c output] [dict get $c name] {WOVEL STA ARC}
 }
 
-# "A->X (B=0, positive_unate)"
-proc ::wovel::sta::arc_text {arc} {
-    set side [lmap {p v} [dict get $arc side] {string cat $p = $v}]
-    set t "[dict get $arc pin]->[dict get $arc out] ("
-    if {[llength $side]} { append t "[join $side] " }
-    return "$t[dict get $arc sense])"
-}
 
 # The default stage driver: the configured inv_2, A -> Y inverting (no Liberty read needed).
 proc ::wovel::sta::inv_arc {} {
@@ -434,7 +427,7 @@ proc ::wovel::sta::parse {job out rc} {
     set res [dict create]
     set what "sta run failed for SPEF [dict get $job spef]"
     if {[dict exists $job custom] && [dict get $job custom]} {
-        append what " (driver [dict get $job cell] arc [arc_text [dict get $job arc]])"
+        append what " (driver [dict get $job cell] arc [::wovel::bench::arc_text [dict get $job arc]])"
     }
     set code {WOVEL STA FAIL}
     if {$why eq ""} {
@@ -466,7 +459,7 @@ proc ::wovel::sta::parse {job out rc} {
             if {$seen ne $want} {
                 set code {WOVEL STA ARC}
                 set what "sta did not time the asked arc of [dict get $job cell]"
-                set why "arc [arc_text $arc]: a rising input gives [Edges [lindex $seen 0]] and a falling one [Edges [lindex $seen 1]] at $drvpin (expected [lindex $want 0] and [lindex $want 1])"
+                set why "arc [::wovel::bench::arc_text $arc]: a rising input gives [Edges [lindex $seen 0]] and a falling one [Edges [lindex $seen 1]] at $drvpin (expected [lindex $want 0] and [lindex $want 1])"
             } else {
                 set last_driver [dict create pin $drvpin cell [dict get $job cell] arc $arc \
                     sense [dict get $arc sense]]
