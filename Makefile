@@ -3,9 +3,9 @@
 # Workers for ngspice/sta pools: nproc/2 unless WORKERS is given.
 WORKERS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 0 ? n / 2 : 1 )))
 export WOVEL_WORKERS := $(WORKERS)
-APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev
+APT_PACKAGES := tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev patch
 
-.PHONY: all setup ext demo check signoff bench clean cases liberty
+.PHONY: all setup ext demo check signoff bench clean cases liberty unmet
 all: ext
 
 # Debian packages the build and tests use; ngspice 45 and OpenSTA's sta come with the machine.
@@ -28,24 +28,33 @@ check: ext
 	tclsh tests/all.tcl
 
 # The whole sign-off on the test nets behind every driver arc (-grid all: 3,900 ngspice decks),
-# reports in out/spine-report.md, out/rlc.md and out/drivers.md. A rerun reuses finished decks.
+# reports in out/spine-report.md, out/rlc.md and out/drivers.md, the gates not met in
+# out/unmet/signoff.rows (reports/unmet/ holds the committed copy UNMET.md is made from). A
+# rerun reuses finished decks.
 signoff: ext
 	bin/wovel signoff -grid all -workers $(WORKERS) -rundir runs/signoff -report out/spine-report.md \
-	    -rlc_report out/rlc.md -drivers_report out/drivers.md
+	    -rlc_report out/rlc.md -drivers_report out/drivers.md -unmet out/unmet
 
 # The written driver libraries (issue 8): the nine cells of each library on the full 9 x 9 grid,
 # out/wovel_hd.lib and out/wovel_hdll.lib, with JSON reports beside them; then every check of
-# issue 8 on them (out/liberty.md; reports/liberty.md is a copy). A rerun reuses finished decks.
+# issue 8 on them (out/liberty.md; reports/liberty.md is a copy), the cells left out in
+# out/unmet/liberty.rows (reports/unmet/liberty.rows is a copy). A rerun reuses finished decks.
 liberty: ext
 	bin/wovel characterize -lib hd -workers $(WORKERS) -out out/wovel_hd.lib -report out/wovel_hd.json
 	bin/wovel characterize -lib hdll -workers $(WORKERS) -out out/wovel_hdll.lib -report out/wovel_hdll.json
-	bin/wovel libcheck -hd out/wovel_hd.lib -hdll out/wovel_hdll.lib -workers $(WORKERS) -rundir runs/libcheck -report out/liberty.md
+	bin/wovel libcheck -hd out/wovel_hd.lib -hdll out/wovel_hdll.lib -workers $(WORKERS) -rundir runs/libcheck -report out/liberty.md \
+	    -unmet out/unmet
 
 # Performance bench: large generated nets (SPEF in runs/bench), wovel reduce against OpenSTA arnoldi,
 # wall time and peak memory one process at a time; table in reports/bench.md. Options of
 # bench/run.tcl through BENCH_ARGS, e.g. make bench BENCH_ARGS="-sizes '1e4 1e5'".
 bench: ext
 	TCLLIBPATH="$(CURDIR)/tcl $(CURDIR)/ext" tclsh bench/run.tcl -workdir runs/bench -report reports/bench.md $(BENCH_ARGS)
+
+# UNMET.md from this run's rows (build/unmet: make check and make bench write them) and the
+# committed ones (reports/unmet: the full runs' and the items not built).
+unmet:
+	bin/wovel unmet
 
 cases:
 	bin/wovel gen-nets tests/cases

@@ -1,6 +1,8 @@
 # Test runner: runs every tests/*.test in its own tclsh (as tcltest's runAllTests would), adds up
 # tcltest's own counts and ends with the line CI reads: "N passed, N failed". Any failure, a file
-# that dies without its summary, or a skip that is not a missing kit ("nokit") fails the run.
+# that dies without its summary, or any skipped test fails the run. A test whose input (the kit,
+# ngspice, sta, yosys, the specification) is missing fails naming it (tests/needs.tcl); each
+# file's "needs:" lines are repeated at the end.
 # usage: tclsh tests/all.tcl ?PATTERN ...?
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -16,7 +18,16 @@ set scratch [file join $tmproot wovel_tests_[pid]]
 file delete -force $scratch
 # Test files that share expensive results (the written-library sample) find the root here.
 set ::env(WOVEL_TEST_SCRATCH) $scratch
-set passed 0; set failed 0; set skipped 0; set nokit 0; set broken {}
+# The UNMET rows this run measures (tests write SOURCE.rows; `bin/wovel unmet` makes UNMET.md
+# from them): WOVEL_UNMET_DIR when given (CI gives it), else build/unmet of the checkout. A run
+# of every file starts from an empty folder, so that no row of an earlier run is taken for this
+# run's.
+if {![info exists ::env(WOVEL_UNMET_DIR)] || $::env(WOVEL_UNMET_DIR) eq ""} {
+    set ::env(WOVEL_UNMET_DIR) [file join $root build unmet]
+}
+if {$patterns eq "*"} { foreach f [glob -nocomplain -directory $::env(WOVEL_UNMET_DIR) *.rows] { file delete $f } }
+file mkdir $::env(WOVEL_UNMET_DIR)
+set passed 0; set failed 0; set skipped 0; set broken {}; set needs {}
 foreach f $files {
     set name [file tail $f]
     puts "==== $name"
@@ -37,9 +48,8 @@ foreach f $files {
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {[regexp -line "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" $out -> t p s fl]} {
         incr passed $p; incr failed $fl; incr skipped $s
-        set nk [regexp -all -line {^nokit:} $out]
-        incr nokit $nk
-        if {$s > 0 && $nk == 0} { lappend broken "$name: $s test(s) skipped without a nokit report" }
+        lappend needs {*}[regexp -all -inline -line {^needs: .*$} $out]
+        if {$s > 0} { lappend broken "$name: $s test(s) skipped (a test runs or fails; none is skipped)" }
         puts [format "---- %s: %d passed, %d failed, %d skipped (%.1f s)" $name $p $fl $s $dt]
     } else {
         incr failed
@@ -49,7 +59,7 @@ foreach f $files {
 }
 if {!$failed && ![llength $broken]} { file delete -force $scratch } else { puts "scratch folders kept: $scratch" }
 foreach b $broken { puts "BROKEN: $b" }
-if {$nokit} { puts "nokit: $nokit file(s) reported a kit they do not know" }
+foreach n $needs { puts $n }
 set bad [expr {$failed + [llength $broken]}]
 if {$skipped} {
     puts "$passed passed, $bad failed, $skipped skipped"

@@ -58,4 +58,23 @@ test char-3 {the grid: transitions over the shipped range (even in log(t + 0.1 n
         [expr {[lindex $tr 0 end] > [lindex $tf 0 end]}]
 } -result {{0.01 0.649 5} 0.0005 1 1}
 
+test char-4 {every edge of a deck starts from its DC operating point: one ramp per source, both start levels per load} -constraints kit -body {
+    # Guards the spec's history limit (a characterised edge against the same edge from a settled
+    # DC start, 0.1 %), met by construction: a deck must give each input edge its own source and
+    # cell, so no edge follows another (hd xor2_1 B with A = 1 moved rise_transition by 8.5 %
+    # when its falling input edge followed a rising one 2 ns earlier). Fails if a source has a
+    # second ramp or a load lacks one of its two start levels.
+    set arc [lindex [::wovel::arcs::arcs hd xor2_1] end]
+    set job [dict create family hd cell xor2_1 arc $arc transition 0.5 loads {0.001 0.01 0.02} settle 5 subckt "" tag t]
+    lassign [::wovel::char::DeckText $job [file join $work deck]] text
+    set pwls [regexp -all -inline -line {^V\S+ \S+ 0 PWL\(([^)]*)\)$} $text]
+    set shapes {}
+    foreach {-> p} $pwls {
+        # 0 v0 t1 v0 t2 v1: one flat start at its DC level, one ramp to the other rail.
+        lassign $p t0 v0 t1 v0b t2 v1
+        lappend shapes [list [llength $p] [expr {$v0 == $v0b && $v0 != $v1}] $v0]
+    }
+    lsort -unique $shapes
+} -result {{6 1 0} {6 1 1.44}}
+
 cleanupTests

@@ -278,6 +278,40 @@ test libcheck-shipped.2 {check 4 on a copy scaled just under and just over the m
     set out
 } -result {{1 1 1 1} {0 0 0 0} {1 1 1 1} {0 0 0 0}}
 
+# The views with one table type of one cell scaled by F.
+proc scale_kind {views cell kind f} {
+    set v [dict get $views $cell]
+    set gs {}
+    foreach g [dict get $v groups] {
+        dict set g tables $kind values [lmap row [dict get $g tables $kind values] {lmap x $row {expr {$x * $f}}}]
+        lappend gs $g
+    }
+    dict set views $cell groups $gs
+    return $views
+}
+
+test libcheck-shipped.cells {per cell: one table type of one cell just past the median limit leaves out that cell alone} -constraints kit -body {
+    # Guards the kit-median gate per cell (::wovel::libcheck::cells_missing, which the
+    # characterisation uses to leave cells out of a written library): in a set of three shipped
+    # cells compared with themselves, one cell's one table type is scaled just past the limit
+    # (x 1.2501, x 0.7499) or just inside (x 1.2499, x 0.7501), for each table type. Fails if the
+    # cell past the limit is kept, a cell inside is left out, another cell is touched, or the
+    # miss is named on another table type.
+    lassign [shipped_views hd {inv_2 nand2_1 nor2_1}] u v
+    set out {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        foreach {f want} {1.2501 {nand2_1} 0.7499 {nand2_1} 1.2499 {} 0.7501 {}} {
+            set c4 [::wovel::libcheck::check4 [scale_kind $v nand2_1 $kind $f] $u $v $u]
+            set lo [::wovel::libcheck::cells_missing $c4 {inv_2 nand2_1 nor2_1}]
+            set got [dict keys $lo]
+            if {$got ne $want || ($want ne "" && [dict get $lo nand2_1 misses] ne $kind)} {
+                lappend out "$kind x $f: left out {$got} [expr {[llength $got] ? [dict get $lo [lindex $got 0] misses] : ""}]"
+            }
+        }
+    }
+    set out
+} -result {}
+
 test libcheck-shipped.3 {check 4 compares transitions as threshold times across derates} -constraints kit -body {
     # Guards the derate conversion: the same physical tables written with derate 0.75 (index_1
     # and transitions divided by 0.75) compare at 0 with the derate-1.0 original. Fails if
@@ -336,7 +370,7 @@ test libcheck-pincap.2 {pin deck on the kit's hd inv_2 and nand2_1: levels, sens
 
 
 test libcheck-pincap.3 {a pin deck ngspice stops with "Timestep too small" is run again with a smaller cap, never forgiven} -constraints kit -body {
-    # Guards the retry of run_pin_decks (the characterisation's rule): an ngspice stand-in first on
+    # Guards the retry of the pin decks (the runner's rule): an ngspice stand-in first on
     # PATH stops every first-round deck with ngspice 45's message and runs the real ngspice on a
     # rerun deck (_cap90). The capacitances must equal a clean run's within 0.5 % and both logs must
     # be there. Fails
@@ -364,8 +398,8 @@ test libcheck-pincap.3 {a pin deck ngspice stops with "Timestep too small" is ru
         foreach k {cap_rise cap_fall} { if {abs([dict get $a $k] / [dict get $c $k] - 1) > 0.005} { set same 0 } }
     }
     list $same \
-        [file exists [file join $::work pin_retry pindecks pin_hd_inv_2.log]] \
-        [file exists [file join $::work pin_retry pindecks pin_hd_inv_2_cap90.log]]
+        [file exists [file join $::work pin_retry pin decks pin_hd_inv_2.log]] \
+        [file exists [file join $::work pin_retry pin decks pin_hd_inv_2_cap90.log]]
 } -result {1 1 1}
 
 cleanupTests

@@ -1,17 +1,21 @@
-# Issue 8 on the CI sample (tests/liberty_sample.tcl: inv_2 buf_8 xor2_1 nand2_1 nor2_1 of both
-# libraries, characterised afresh on a reduced 9 x 7 grid): every check of a written library.
+# Issue 8 on the CI sample (tests/liberty_sample.tcl: inv_2 buf_8 clkbuf_4 xor2_1 nand2_1 nor2_1
+# of both libraries, characterised afresh on a reduced 9 x 7 grid): every check of a written
+# library.
 #   1. sta reads each written library with no warning (the mapping and the timed paths of check
 #      1 and 5 are tests/paths.test, on the same libraries);
 #   2-3. direct runs at points the fit never saw against the library's interpolation, every
 #      table type of every arc; sense, when, sdf_cond, function, pins, pin capacitances (second
 #      method), max_capacitance/max_transition (tcl/wovel/libcheck.tcl);
-#   4. medians against the shipped tables: a table type that misses 25 % must stand as a row of
-#      UNMET.md for its library (the bound stays);
+#   4. the kit median against the shipped tables, an accuracy gate: it must pass on the written
+#      library, every cell whose own tables miss it must be left out of the library, and each
+#      left-out cell stands in this run's UNMET rows (liberty-sample.rows) with the medians this
+#      run measured;
 #   and the written library says its grid is reduced.
-# It fails if any check 2 or 3 value is past its limit, if a check-4 miss has no UNMET row, if
-# sta warns on a written library, or if the sample's grid is not what the header says. The
-# checks' own limits, each just past and just inside, are tests/libcheck.test; planted faults
-# in a written library are tests/liberty_faults.test.
+# It fails if any check 2, 3 or 4 value is past its limit, if a cell that misses the kit median
+# is written or one that meets it is left out, if a left-out cell has no row with its measured
+# value, if sta warns on a written library, or if the sample's grid is not what the header
+# says. The checks' own limits, each just past and just inside, are tests/libcheck.test;
+# planted faults in a written library are tests/liberty_faults.test.
 package require tcltest
 namespace import ::tcltest::*
 package require wovel
@@ -24,10 +28,14 @@ source [file join [file dirname [file normalize [info script]]] liberty_sample.t
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [makeDirectory liberty_run]
 
+package require json
 if {$kit} {
     set t0 [clock milliseconds]
+    set rows {}
     foreach fam {hd hdll} {
         set lib($fam) [::sample::library $fam]
+        set rep($fam) [json::json2dict [::wovel::read_file [file rootname $lib($fam)].json]]
+        lappend rows {*}[::wovel::char::unmet_rows [file rootname $lib($fam)].json]
         set res($fam) [::wovel::libcheck::run $lib($fam) $fam -rundir [file join $work check_$fam] \
             -workers [::wovel::pool::default_workers]]
         puts [format "libcheck %s (CI sample, 9 x 7): gates %s; %d decks, %.0f s ngspice CPU" $fam \
@@ -35,6 +43,8 @@ if {$kit} {
     }
     set report [file join $root build liberty-sample.md]
     ::wovel::write_atomic $report [::wovel::libcheck::report_text [list $res(hd) $res(hdll)]]
+    # This run's UNMET rows of the sample: the cells its characterisation left out.
+    ::wovel::unmet::write liberty-sample $rows
     puts [format "liberty sample: %.0f s wall; report %s" [expr {([clock milliseconds] - $t0) / 1e3}] $report]
 }
 
@@ -49,30 +59,45 @@ foreach fam {hd hdll} {
         list [regexp -nocase {warning|error} $out] [string match *wovel_read_done* $out]
     } -result {0 1}
 
-    test liberty-2-$fam "checks 2 and 3 pass on every arc and pin of the $fam sample" -constraints kit -body {
+    test liberty-2-$fam "checks 2, 3 and 4 pass on every arc and pin of the written $fam sample" -constraints kit -body {
         set g [dict get $res($fam) gates]
         set bad {}
-        dict for {k v} $g { if {$k ne "check4" && !$v} { lappend bad $k } }
-        # Check 2 saw every arc of the five cells (1 + 1 + 4 + 2 + 2) and all four table types.
+        dict for {k v} $g { if {!$v} { lappend bad $k } }
+        # Check 2 saw every arc of the written cells and all four table types.
         set arcs 0
         set kinds {}
         dict for {c groups} [dict get $res($fam) check2] {
             dict for {k a} $groups { incr arcs; lappend kinds {*}[dict keys [dict get $a kinds]] }
         }
-        list [dict get $res($fam) hard_pass] $bad $arcs [lsort -unique $kinds]
-    } -result {1 {} 10 {cell_fall cell_rise fall_transition rise_transition}}
+        set want 0
+        foreach c [dict get $res($fam) cells] { incr want [dict get $rep($fam) cells $c arcs] }
+        list [dict get $res($fam) pass] $bad [expr {$arcs == $want && $arcs > 0}] [lsort -unique $kinds]
+    } -result {1 {} 1 {cell_fall cell_rise fall_transition rise_transition}}
 
-    test liberty-3-$fam "check 4: every table type that misses the 25 % median stands in UNMET.md for $fam" -constraints kit -body {
-        set f [open [file join $root UNMET.md]]; set text [read $f]; close $f
-        set missing {}
-        dict for {kind e} [dict get $res($fam) check4 kinds] {
-            if {[dict get $e pass]} continue
-            if {![regexp -line "^\\| written $fam Liberty $kind vs the shipped tables, median abs error \\| 8 \\|" $text]} {
-                lappend missing $kind
+    test liberty-3-$fam "the kit median per cell: a cell is written exactly when every table type meets 25 %, and each left-out cell is a row of this run with its medians" -constraints kit -body {
+        set limit [dict get $rep($fam) kit_median_limit]
+        set text [join [lindex [::wovel::unmet::read_rows [file join [::wovel::unmet::run_dir] liberty-sample.rows]] 1] \n]
+        set written [dict get $res($fam) cells]
+        set bad {}
+        set out {}
+        dict for {c info} [dict get $rep($fam) cells] {
+            set worst [tcl::mathfunc::max {*}[lmap {k m} [dict get $info kit_median] {dict get $m median}]]
+            set w [dict get $info written]
+            if {$w != ($worst <= $limit)} { lappend bad "$c: written $w, worst median $worst" }
+            if {$w != ($c in $written)} { lappend bad "$c: written $w in the report, in the library: [expr {$c in $written}]" }
+            if {!$w} {
+                lappend out $c
+                # The row holds this run's medians of the table types that missed.
+                set m [lindex [lsort -real -decreasing [lmap {k x} [dict get $info kit_median] {dict get $x median}]] 0]
+                if {![regexp -line "^\\| written $fam Liberty: $c left out of \\S+ \\(kit-median gate\\) \\| 8 \\| .*median [format %.1f [expr {100 * $m}]] % over" $text]} {
+                    lappend bad "$c: no row with its worst median [format %.1f [expr {100 * $m}]] %"
+                }
             }
         }
-        set missing
-    } -result {}
+        # buf_8's rise and fall transitions miss in both libraries (28-30 % here): the gate's
+        # path that leaves a cell out is exercised on every run.
+        list $bad [expr {"buf_8" in $out}]
+    } -result {{} 1}
 
     test liberty-4-$fam "the $fam sample says its grid is reduced: 9 transitions x 7 loads in the header and in every table" -constraints kit -body {
         set f [open $lib($fam)]; set text [read $f]; close $f

@@ -9,10 +9,17 @@
 #   (d) one transistor's length doubled (inv_2 pfet X1) in the netlist copy the characterisation
 #       simulates, while the checks' direct runs read the kit's cell;
 #   (e) max_capacitance of inv_2 written as the smallest load of its grid (min for max);
-#   (f) rise_capacitance of nand2_1 A written twice its value.
+#   (f) rise_capacitance of nand2_1 A written twice its value;
+#   (g) every cell_fall read 0.8 fast by the characterisation (a patch on a scratch copy of the
+#       project, tests/patches/char_cell_fall_fast.patch);
+#   (h) every transition multiplied by slew_derate_from_library instead of divided (a patch on a
+#       copy, tests/patches/char_transition_times_derate.patch): nothing in hd (derate 1), every
+#       transition of hdll inv_2 (9 x 9, characterised for this) 0.5625 of its value.
+# Faults (g) and (h) are in the characterisation's own reading of its runs: the checks catch
+# them because their direct runs share no deck, measurement or conversion with it.
 # A fault that is not caught, or caught through a simulator error rather than a value, fails.
 # Needs $PDK_ROOT and ngspice (else "nokit: <reason>").
-# Run: tclsh tests/all.tcl liberty_faults  (about 60 s on 2 cores: 4 characterised arcs, the
+# Run: tclsh tests/all.tcl liberty_faults  (about 3 min on 2 cores: 5 characterised arcs, the
 # direct runs, shared through the run folder's deck cache)
 
 package require tcltest 2
@@ -34,6 +41,7 @@ proc kit_reason {} {
     return ""
 }
 set ::nokit [kit_reason]
+source [file join $::here patched.tcl]
 testConstraint kit [expr {$::nokit eq ""}]
 if {$::nokit ne ""} { puts "nokit: $::nokit" }
 
@@ -45,7 +53,7 @@ set ::cells {inv_2 nand2_1}
 # points as the clean one are found in its deck cache.
 set ::checkdir [file join $::work check]
 
-proc check {lib} { ::wovel::libcheck::run $lib hd -rundir $::checkdir -workers $::workers }
+proc check {lib {fam hd}} { ::wovel::libcheck::run $lib $fam -rundir $::checkdir -workers $::workers }
 proc write {name text} {
     set p [file join $::work $name]
     ::wovel::write_file $p $text
@@ -98,17 +106,31 @@ if {[testConstraint kit]} {
         -rundir [file join $::work char]
     set ::text [::wovel::read_file $::clean]
     set ::r0 [check $::clean]
-    puts "liberty_faults: clean library written and checked in [expr {[clock milliseconds] - $::t0}] ms"
+    set ::clean_hdll [file join $::work clean_hdll.lib]
+    ::wovel::char::characterize -lib hdll -cells inv_2 -out $::clean_hdll -workers $::workers \
+        -rundir [file join $::work char_hdll]
+    set ::r0_hdll [check $::clean_hdll hdll]
+    puts "liberty_faults: clean libraries written and checked in [expr {[clock milliseconds] - $::t0}] ms"
 }
 
-test liberty_faults-clean {the clean library passes checks 2 and 3 on every arc and pin} -constraints kit -body {
+# Characterise CELLS of FAMILY with the code of a copy of the project that PATCH was applied to,
+# in the clean run's folder (its decks are found done; only the copy's reading of them differs,
+# unless the fault moves the grid). Returns the written library.
+proc patched_library {patch family cells rundir out} {
+    set dest [::patched::copy $patch [file join $::work copy_$patch]]
+    ::patched::run $dest [list ::wovel::char::characterize -lib $family -cells $cells -out $out \
+        -workers $::workers -rundir $rundir]\n[list puts done]
+    return $out
+}
+
+test liberty_faults-clean {the clean libraries pass checks 2 and 3 on every arc and pin} -constraints kit -body {
     # Guards the baseline the faults are measured against: with nothing planted, no check-2 or
     # check-3 verdict fails. Fails if the checks reject a correct library (then no fault below
     # would prove anything).
     list [failures $::r0] [dict get $::r0 gates check2] [dict get $::r0 gates check3_sense] \
         [dict get $::r0 gates check3_function] [dict get $::r0 gates check3_pins] \
-        [dict get $::r0 gates check3_caps] [dict get $::r0 gates check3_max]
-} -result {{} 1 1 1 1 1 1}
+        [dict get $::r0 gates check3_caps] [dict get $::r0 gates check3_max] [failures $::r0_hdll]
+} -result {{} 1 1 1 1 1 1 {}}
 
 test liberty_faults-a {cell_rise and cell_fall swapped on nand2_1 A: check 2 on that arc, both edges} -constraints kit -body {
     # Guards check 2 per edge: the swapped tables of nand2_1's A group differ from the direct
@@ -199,5 +221,36 @@ test liberty_faults-f {rise_capacitance of nand2_1 A written twice its value: ch
     set r [check [write fault_f.lib [string replace $::text $s $e "rise_capacitance : [expr {2 * $v}];"]]]
     list [failures $r] [expr {[dict get $r check3 caps nand2_1 A rise_capacitance ratio] > [dict get $::wovel::libcheck::limit cap high]}]
 } -result {{{caps nand2_1 A rise_capacitance}} 1}
+
+test liberty_faults-g {every cell_fall read 0.8 fast by the characterisation (a patch on a copy): check 2 on every cell_fall} -constraints kit -body {
+    # Guards the independence of check 2 from the code under test: the copy's characterisation
+    # reads the same runs and writes every cell_fall 20 % fast; the direct runs, which share no
+    # deck, measurement or conversion with it, must fail cell_fall on each of the three arcs by
+    # about -20 %, and nothing else. Fails if a cell_fall passes or another table fails.
+    set lib [patched_library char_cell_fall_fast hd $::cells [file join $::work char] [file join $::work fault_g.lib]]
+    set r [check $lib]
+    set rels [lmap {c g} {inv_2 A nand2_1 A nand2_1 B} {
+        set w [dict get $r check2 $c $g kinds cell_fall worst]
+        expr {[dict get $w rel] < -0.15 && [dict get $w rel] > -0.25}
+    }]
+    list [lsort [failures $r]] $rels
+} -result {{{check2 inv_2 A cell_fall} {check2 nand2_1 A cell_fall} {check2 nand2_1 B cell_fall}} {1 1 1}}
+
+test liberty_faults-h {transitions multiplied by the derate (a patch on a copy): nothing in hd, every hdll transition} -constraints kit -body {
+    # Guards check 2 against a units fault that one library shows: hd's derate is 1, so the
+    # copy writes the clean hd library byte for byte; hdll's is 0.75, so every written transition
+    # is 0.5625 of its value and check 2 must fail rise_transition and fall_transition of inv_2 A
+    # by about -44 %, its delays passing. (The copy also sizes the load axis from its own wrong
+    # transitions, so the direct run at max_capacitance overruns max_transition: check 3 too.)
+    # Fails if a transition passes, a delay fails, or the hd library changes.
+    set hd [patched_library char_transition_times_derate hd $::cells [file join $::work char] [file join $::work fault_h_hd.lib]]
+    set lib [patched_library char_transition_times_derate hdll inv_2 [file join $::work char_hdll] [file join $::work fault_h.lib]]
+    set r [check $lib hdll]
+    set rels [lmap k {rise_transition fall_transition} {
+        set w [dict get $r check2 inv_2 A kinds $k worst]
+        expr {[dict get $w rel] < -0.35 && [dict get $w rel] > -0.5}
+    }]
+    list [expr {[::wovel::read_file $hd] eq $::text}] [lsort [failures $r]] $rels
+} -result {1 {{check2 inv_2 A fall_transition} {check2 inv_2 A rise_transition} {max inv_2 A}} {1 1}}
 
 cleanupTests

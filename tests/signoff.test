@@ -2,7 +2,8 @@
 # issue-6 nets ladder, mesh, mesh_long, rlc_tree, coupled2, coupled3, each read as SPICE and as
 # SPEF), both driver families, every SDC input transition. It fails if any gate has a value past
 # its limit (except sta on the nets where the reference itself drops inductance or loop
-# resistors: those are "unmet" and must each stand as a row of UNMET.md), if a gate checked
+# resistors: those are "unmet" and must each stand as a row of this run's UNMET rows,
+# signoff-sample.rows, with the value this run measured), if a gate checked
 # nothing or was skipped where it applies, if a bus's quiet far ends or the held pins are
 # handled wrongly, if a chosen order is not the smallest that passes, or if a run failed (a
 # failed ngspice or sta run raises an error and the test fails on it; no default value stands
@@ -24,7 +25,7 @@ set new_nets {ladder mesh mesh_long rlc_tree coupled2 coupled3}
 if {$kit} {
     set t0 [clock milliseconds]
     set res [::wovel::signoff::run -grid sample -rundir [makeDirectory signoff_run] -report $report \
-        -rlc_report $rlc_report -drivers_report $drivers_report]
+        -rlc_report $rlc_report -drivers_report $drivers_report -unmet [::wovel::unmet::run_dir]]
     puts "signoff: [format %.0f [expr {([clock milliseconds] - $t0) / 1e3}]] s wall, [dict get $res times]"
 }
 
@@ -149,14 +150,16 @@ test signoff-6 {the noise the gate compares is there: the quiet line next to the
         [expr {[dict get $peak "coupled3 s3_A"] < [dict get $peak "coupled3 s2_A"]}]
 } -result {1 1 1}
 
-test signoff-7 {unmet: only sta; in the sample only on nets with inductors or loops; each a row of UNMET.md} -constraints kit -body {
+test signoff-7 {unmet: only sta; in the sample only on nets with inductors or loops; each a row this run wrote, with its worst value} -constraints kit -body {
     set unmet {}
     foreach g [dict get $res gates] {
         lassign $g gate scope r
         if {[dict exists $r unmet]} { lappend unmet [list $gate [lindex $scope 0] [dict get $r unmet]] }
     }
     set unmet [lsort -unique $unmet]
-    set f [open [file join $root UNMET.md]]; set text [read $f]; close $f
+    # The rows file this run wrote (the source of UNMET.md's sample section), and each row's
+    # value is the worst of this run's values for that net.
+    set text [join [lindex [::wovel::unmet::read_rows [file join [::wovel::unmet::run_dir] signoff-sample.rows]] 1] \n]
     set missing {}
     foreach u $unmet {
         lassign $u gate net why

@@ -108,9 +108,10 @@ test spec-receiver-written {the stage netlist uses the spec's receiver in each f
     set out
 } -result {2 2}
 
-test spec-limits {gate limits} -constraints spec -body {
+test spec-limits {gate limits: every limit the specification and the product both name} -constraints spec -body {
     set out {}
-    foreach k {reduced_vs_full sta_wire_vs_spice moments passivity_ratio table_vs_direct timed_path shipped_median_plain widening_max} {
+    set keys [lmap k [dict keys [dict get $spec limit]] {expr {[dict exists $::wovel::config::limit $k] ? $k : [continue]}}]
+    foreach k $keys {
         set want [dict get $spec limit $k]
         set have [dict get $::wovel::config::limit $k]
         if {[llength $want] == 1} {
@@ -118,6 +119,47 @@ test spec-limits {gate limits} -constraints spec -body {
         } elseif {[llength [diffs $want $have]] || [llength [diffs $have $want]]} {
             lappend out "$k: spec '$want' product '$have'"
         }
+    }
+    set out
+} -result {}
+
+# Where the project plants each fault of the specification (test file and test name).
+set built_faults {
+    spef_cap_x1000                        {faults.test fault-spef-cap-1}
+    sink_ports_swapped_in_B               {faults.test fault-swap-1}
+    order_cut_to_one_moment_on_long_mesh  {faults.test fault-mesh-cut-1}
+    rise_fall_swapped_on_driver_arc       {liberty_faults.test liberty_faults-a}
+    driver_transistor_length_doubled      {driver_fault.test driver-fault-2}
+}
+
+test spec-coverage {every limit, fault and corner of the specification is built or stands in the list of what is not built} -constraints spec -body {
+    # Guards UNMET.md's completeness: a limit is built when the product's configuration holds it
+    # (spec-limits compares the value), a fault when a test plants it (the named test exists), a
+    # corner when it is the sign-off corner; anything else must be named by a row of
+    # reports/unmet/not_built.rows, and a row there must not name what is built. Fails on a spec
+    # item that is neither, or on a stale row.
+    set nb [join [lindex [::wovel::unmet::read_rows [file join $root reports unmet not_built.rows]] 1] \n]
+    set here [file join $root tests]
+    set out {}
+    dict for {k v} [dict get $spec limit] {
+        set built [dict exists $::wovel::config::limit $k]
+        set named [regexp "\\m$k\\M" $nb]
+        if {$built && $named} { lappend out "limit $k is built and still named as not built" }
+        if {!$built && !$named} { lappend out "limit $k: neither in the configuration nor named as not built" }
+    }
+    foreach f [dict get $spec faults] {
+        set named [regexp "\\m$f\\M" $nb]
+        if {[dict exists $built_faults $f]} {
+            lassign [dict get $built_faults $f] file name
+            if {![regexp -line "^\\s*test $name " [::wovel::read_file [file join $here $file]]]} { lappend out "fault $f: no test $name in $file" }
+            if {$named} { lappend out "fault $f is planted and still named as not built" }
+        } elseif {!$named} {
+            lappend out "fault $f: planted by no test and not named as not built"
+        }
+    }
+    dict for {c v} [dict get $spec corners] {
+        if {$c eq [dict get $::wovel::config::corner name]} continue
+        if {![regexp "\\m$c\\M" $nb]} { lappend out "corner $c: not built and not named" }
     }
     set out
 } -result {}

@@ -214,14 +214,8 @@ proc ::wovel::arcs::run {family cells args} {
     variable tt_cache
     variable runs
     CheckFamily $family
-    set opt [dict create -rundir "" -workers [expr {min(2, [::wovel::pool::default_workers])}] \
-                 -ngspice ngspice]
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} {
-            return -code error "unknown option \"$k\": expected -rundir, -workers or -ngspice"
-        }
-        dict set opt $k $v
-    }
+    set opt [::wovel::options [dict create -rundir "" -workers [expr {min(2, [::wovel::pool::default_workers])}] \
+                 -ngspice ngspice] $args {WOVEL ARCS USAGE}]
     set out [dict create]
     set todo {}
     foreach c $cells {

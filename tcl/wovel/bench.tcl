@@ -835,13 +835,8 @@ proc ::wovel::bench::write_spiceinit {dir} {
 # All jobs run to the end; then any failure (non-zero exit, failed or missing measurement,
 # unsettled edge) raises one error naming each failed deck, its tag and the reason.
 proc ::wovel::bench::run_stages {jobs args} {
-    set opt [dict create -workers [::wovel::pool::default_workers] -rundir "" -ngspice ngspice -progress 0]
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} {
-            return -code error "unknown option \"$k\": expected -workers, -rundir, -ngspice or -progress"
-        }
-        dict set opt $k $v
-    }
+    set opt [::wovel::options [dict create -workers [::wovel::pool::default_workers] -rundir "" -ngspice ngspice -progress 0] \
+        $args {WOVEL BENCH USAGE}]
     set dir [dict get $opt -rundir]
     if {$dir eq ""} {
         set dir [file join [TempDir] wovel_bench_[pid]_[clock milliseconds]]

@@ -164,17 +164,7 @@ proc ::wovel::cells::LibertyRole {kind d} {
 #     then pins only other views have) problems {TEXT ...} notes {TEXT ...}
 #   pairs {TEXT ...}: "missing pair: CELL is in hd but not in hdll" (both libraries checked)
 proc ::wovel::cells::pair_check {args} {
-    set opts [dict create -lib "" -cells "" -liberty {}]
-    foreach {k v} $args {
-        if {![dict exists $opts $k]} {
-            return -code error -errorcode {WOVEL CELLS USAGE} \
-                "unknown option \"$k\": expected -lib, -cells or -liberty"
-        }
-        dict set opts $k $v
-    }
-    if {[llength $args] % 2} {
-        return -code error -errorcode {WOVEL CELLS USAGE} "option \"[lindex $args end]\" needs a value"
-    }
+    set opts [::wovel::options [dict create -lib "" -cells "" -liberty {}] $args {WOVEL CELLS USAGE}]
     set libs [expr {[dict get $opts -lib] eq "" ? $::wovel::config::families : [dict get $opts -lib]}]
     foreach lib $libs { Family $lib }
     dict for {lib path} [dict get $opts -liberty] { Family $lib }

@@ -23,8 +23,6 @@ namespace eval ::wovel::char {
     # Loads per deck: the settle of a deck is set by its largest load, so a transition's loads go
     # into decks of this many neighbours (log-spaced loads: the small ones settle much sooner).
     variable loads_per_deck 3
-    # Reruns of a deck ngspice stopped with "Timestep too small" (see RunJobs).
-    variable retries 2
     # Smallest load of the grid (pF): half a femtofarad, an unloaded output.
     variable load_min 0.0005
     # Grid points per axis.
@@ -104,8 +102,14 @@ proc ::wovel::char::Ramp {family t_ns} {
 }
 
 # A deck job: dict family cell arc transition (ns) loads (pF list) settle (ns) subckt (text or
-# "" for the kit's) tag. Returns {text measures} where measures lists
-# {name k kind edge}, kind dly, slw, end (edge = input edge) or q (edge = input edge).
+# "" for the kit's) tag; tmax_scale when the runner reruns it. Returns {text measures} where
+# measures lists {name k kind edge}: kind dly or slw (edge = the OUTPUT's edge), end or q (edge =
+# the input's edge).
+# Each load gets two instances, each edge from its own DC operating point: one whose input rises
+# from 0 V, one whose input falls from the supply. A Liberty table value is the edge of a settled
+# cell: an edge that follows another keeps charge on a cell's internal nodes (hd xor2_1 B with
+# A = 1 at 5 ns / 0.5 fF: rise_transition 0.3555 ns after a rising edge and a 2 ns settle, 0.3276
+# ns from the DC start; 0.4 % apart on cells without internal nodes).
 proc ::wovel::char::DeckText {job dir} {
     variable lead_ns
     set family [dict get $job family]
@@ -122,16 +126,16 @@ proc ::wovel::char::DeckText {job dir} {
     set settle [expr {[dict get $job settle] * 1e-9}]
     # The stage bench's cap (bench.tcl: 10 ps against 2 ps moved delay and slew <= 0.033 %).
     set tmax [::wovel::bench::tmax_cap $ramp $settle]
-    # A retried deck (see RunJobs) runs with a smaller cap.
+    # A rerun deck (the runner's "Timestep too small" rule) runs with a smaller cap.
     if {[dict exists $job tmax_scale]} { set tmax [expr {$tmax * [dict get $job tmax_scale]}] }
     set e1 [expr {$lead_ns * 1e-9}]
-    set e2 [expr {$e1 + $ramp + $settle}]
-    set e3 [expr {$e2 + $ramp + $settle}]
-    set stop [expr {$e3 + 10 * $tmax}]
+    set end [expr {$e1 + $ramp + $settle}]
+    set stop [expr {$end + 10 * $tmax}]
     set inv [expr {[dict get $arc sense] eq "negative_unate"}]
     set outedge(rise) [expr {$inv ? "fall" : "rise"}]
     set outedge(fall) [expr {$inv ? "rise" : "fall"}]
-    set pwl [list 0 0 [Num $e1] 0 [Num [expr {$e1 + $ramp}]] $vdd [Num $e2] $vdd [Num [expr {$e2 + $ramp}]] 0]
+    set level(rise) [list 0 $vdd]
+    set level(fall) [list $vdd 0]
     set lines {}
     set save {}
     set meas {}
@@ -139,14 +143,18 @@ proc ::wovel::char::DeckText {job dir} {
     set k 0
     foreach c [dict get $job loads] {
         incr k
-        lappend lines "* point $k: load [Num $c] pF"
-        lappend lines "Vin$k in$k 0 PWL([join $pwl])"
-        set map [dict create [dict get $arc pin] in$k $out o$k]
-        dict for {p v} [dict get $arc side] { dict set map $p [expr {$v ? "vpwr" : "0"}] }
-        lappend lines [::wovel::bench::CellInstanceMap X$k $family $cell $map]
-        lappend lines "Cl$k o$k 0 [Num [expr {$c * 1e-12}]]"
-        lappend save v(in$k) v(o$k) i(Vin$k)
-        foreach {inedge start end} [list rise $e1 $e2 fall $e2 $e3] {
+        foreach inedge {rise fall} {
+            set s [string index $inedge 0]
+            lassign $level($inedge) v0 v1
+            set in in$s$k
+            set o o$s$k
+            lappend lines "* point $k, input $inedge from its DC level: load [Num $c] pF"
+            lappend lines "V$s$k $in 0 PWL(0 $v0 [Num $e1] $v0 [Num [expr {$e1 + $ramp}]] $v1)"
+            set map [dict create [dict get $arc pin] $in $out $o]
+            dict for {p v} [dict get $arc side] { dict set map $p [expr {$v ? "vpwr" : "0"}] }
+            lappend lines [::wovel::bench::CellInstanceMap X$s$k $family $cell $map]
+            lappend lines "Cl$s$k $o 0 [Num [expr {$c * 1e-12}]]"
+            lappend save v($in) v($o) i(V$s$k)
             set oe $outedge($inedge)
             set IN [string toupper $inedge]
             set OE [string toupper $oe]
@@ -155,11 +163,11 @@ proc ::wovel::char::DeckText {job dir} {
             set lo [Num [expr {$vdd * [dict get $h slew_lower_threshold_pct_$oe] / 100.0}]]
             set hi [Num [expr {$vdd * [dict get $h slew_upper_threshold_pct_$oe] / 100.0}]]
             if {$oe eq "rise"} { lassign [list $lo $hi] a b } else { lassign [list $hi $lo] a b }
-            set td [Num $start]
-            lappend meas "meas tran dly_${k}_$oe TRIG v(in$k) VAL=$vin TD=$td $IN=1 TARG v(o$k) VAL=$vout TD=$td $OE=1" "print dly_${k}_$oe"
-            lappend meas "meas tran slw_${k}_$oe TRIG v(o$k) VAL=$a TD=$td $OE=1 TARG v(o$k) VAL=$b TD=$td $OE=1" "print slw_${k}_$oe"
-            lappend meas "meas tran end_${k}_$inedge FIND v(o$k) AT=[Num $end]" "print end_${k}_$inedge"
-            lappend meas "meas tran q_${k}_$inedge INTEG i(Vin$k) FROM=$td TO=[Num $end]" "print q_${k}_$inedge"
+            set td [Num $e1]
+            lappend meas "meas tran dly_${k}_$oe TRIG v($in) VAL=$vin TD=$td $IN=1 TARG v($o) VAL=$vout TD=$td $OE=1" "print dly_${k}_$oe"
+            lappend meas "meas tran slw_${k}_$oe TRIG v($o) VAL=$a TD=$td $OE=1 TARG v($o) VAL=$b TD=$td $OE=1" "print slw_${k}_$oe"
+            lappend meas "meas tran end_${k}_$inedge FIND v($o) AT=[Num $end]" "print end_${k}_$inedge"
+            lappend meas "meas tran q_${k}_$inedge INTEG i(V$s$k) FROM=$td TO=[Num $end]" "print q_${k}_$inedge"
             lappend mlist [list dly_${k}_$oe $k dly $oe] [list slw_${k}_$oe $k slw $oe] \
                 [list end_${k}_$inedge $k end $inedge] [list q_${k}_$inedge $k q $inedge]
         }
@@ -169,8 +177,8 @@ proc ::wovel::char::DeckText {job dir} {
         @ARC@ [::wovel::bench::arc_text $arc] \
         @LIBERTY@ [dict get $::wovel::config::library $family liberty] \
         @TRANSITION_NS@ [dict get $job transition] @DERATE@ [dict get $h slew_derate_from_library] \
-        @RAMP@ [Num $ramp] @E1@ [Num $e1] @E2@ [Num $e2] \
-        @TMAX_RULE@ "[::wovel::bench::tmax_rule], as the stage bench[expr {[dict exists $job tmax_scale] ? ", times [dict get $job tmax_scale] (a retry)" : ""}]" \
+        @RAMP@ [Num $ramp] @E1@ [Num $e1] @END@ [Num $end] \
+        @TMAX_RULE@ "[::wovel::bench::tmax_rule], as the stage bench[expr {[dict exists $job tmax_scale] ? ", times [dict get $job tmax_scale] (a rerun)" : ""}]" \
         @MODEL_INCLUDE@ ".include \"$models\"" @TEMP@ [dict get $::wovel::config::corner temperature] \
         @CELL@ $sub @VDD@ $vdd @POINTS@ [join $lines \n] \
         @TMAX@ [Num $tmax] @TSTOP@ [Num $stop] @SAVE@ [join $save] @MEASURES@ [join $meas \n]]
@@ -215,7 +223,7 @@ proc ::wovel::char::ReadDeck {job mlist deck output rc} {
                 }
                 end {
                     if {min(abs($v), abs($v - $vdd)) > $settle_tol * $vdd} {
-                        lappend errs "$pt: output at [Num $v] V when the input's $edge edge ends: not within\
+                        lappend errs "$pt: output at [Num $v] V at the end of the settle after the input's $edge edge: not within\
                             [format %g [expr {100 * $settle_tol}]] % of a rail (settle [dict get $job settle] ns)"
                     }
                     dict set res $k out_after_$edge $v
@@ -236,137 +244,12 @@ proc ::wovel::char::ReadDeck {job mlist deck output rc} {
     return $out
 }
 
-# Run deck jobs (see DeckText) in one pool, caching by deck text in RUNDIR/decks: a deck whose
-# text and complete log are there is not simulated again. Returns {results {per job: list of
-# point dicts} cpu_s CPU-seconds decks N cached N}. Any failure raises one error naming each
-# failed job's cell, arc and points.
-proc ::wovel::char::RunJobsOnce {jobs rundir workers {progress ""} {ngspice ngspice}} {
-    file mkdir $rundir
-    set rundir [file normalize $rundir]
-    set ddir [file join $rundir decks]
-    set nw [expr {max(1, min($workers, [llength $jobs]))}]
-    set wdirs [::wovel::bench::worker_dirs $rundir $nw]
-    set reuse [::wovel::bench::ModelIncludeUnchanged $ddir]
-    set cached [dict create]
-    set known [dict create]
-    set todo {}
-    set cmds {}
-    set info {}
-    set i -1
-    foreach job $jobs {
-        incr i
-        lassign [DeckText $job $ddir] text mlist
-        set deck [file join $ddir [::wovel::bench::SafeName [dict get $job tag]].sp]
-        set log [file rootname $deck].log
-        lappend info [list $deck $mlist]
-        if {$reuse && [file exists $deck] && [file exists $log] && [::wovel::read_file $deck] eq $text} {
-            set out [::wovel::read_file $log]
-            if {![catch {ReadDeck $job $mlist $deck $out 0} r]} {
-                dict set cached $i [list $r [::wovel::bench::CpuSeconds $out]]
-                continue
-            }
-            # The same deck stopped with "Timestep too small" before: ngspice is deterministic,
-            # so it goes straight to RunJobs' retry.
-            if {[regexp -line {Timestep too small} $out]} {
-                dict set known $i [list "$deck: ngspice stopped with Timestep too small (log of an earlier run)" [::wovel::bench::CpuSeconds $out]]
-                continue
-            }
-        }
-        file delete $log
-        ::wovel::write_file $deck $text
-        lappend todo $i
-        lappend cmds [list {*}[::wovel::bench::TimedCommand] $ngspice -b $deck]
-    }
-    variable run_state [dict create logs [lmap i $todo {string cat [file rootname [lindex $info $i 0]] .log}] \
-        total [llength $cmds] every [expr {max(1, [llength $cmds] / 10)}] t0 [clock milliseconds] progress $progress]
-    if {$progress ne "" && [llength $cmds]} {
-        puts stderr "characterize: $progress: [llength $jobs] decks, [dict size $cached] found done, [llength $cmds] to run on $nw worker(s)"
-    }
-    set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs \
-        -env [list ::wovel::bench::WorkerEnv $wdirs] -progress ::wovel::char::Progress]
-    set ran [dict create]
-    foreach i $todo r $runs { dict set ran $i $r }
-    set results {}
-    set errs {}
-    set cpu 0.0
-    set i -1
-    foreach job $jobs {
-        incr i
-        if {[dict exists $cached $i]} {
-            lassign [dict get $cached $i] r c
-            lappend results $r
-            set cpu [expr {$cpu + $c}]
-            continue
-        }
-        if {[dict exists $known $i]} {
-            lassign [dict get $known $i] msg c
-            lappend errs $i $msg 1
-            lappend results {}
-            set cpu [expr {$cpu + $c}]
-            continue
-        }
-        set run [dict get $ran $i]
-        lassign [lindex $info $i] deck mlist
-        set cpu [expr {$cpu + [::wovel::bench::CpuSeconds [dict get $run output]]}]
-        if {[catch {ReadDeck $job $mlist $deck [dict get $run output] [dict get $run rc]} r]} {
-            lappend errs $i $r [regexp -line {Timestep too small} [dict get $run output]]
-            lappend results {}
-        } else {
-            lappend results $r
-        }
-    }
-    return [dict create results $results errors $errs cpu_s $cpu decks [llength $jobs] cached [dict size $cached]]
-}
-
-# RunJobsOnce, then each deck that ngspice stopped with "Timestep too small" once more with a
-# cap 0.9 times as large, at most `retries` times (a count). Measured: 17 of 675 hdll decks and
-# 46 of 675 hd decks stopped so at a PWL corner or at the stop, with a last step of 5e-24 s;
-# reltol, gmin, rshunt, gear, chgtol, trtol and moving the stop by half a step did not help,
-# a cap 5 % smaller did. Any other failure, or one left after the retries, is an error naming
-# each failed job's cell, arc and points.
+# Run deck jobs (see DeckText) through the one ngspice runner (cache in RUNDIR/decks, reruns of
+# decks stopped by "Timestep too small"). Returns dict results (per job: list of point dicts)
+# cpu_s decks cached; any failure raises one error naming each failed job's cell, arc and points.
 proc ::wovel::char::RunJobs {jobs rundir workers {progress ""} {ngspice ngspice}} {
-    variable retries
-    set run [RunJobsOnce $jobs $rundir $workers $progress $ngspice]
-    set results [dict get $run results]
-    set cpu [dict get $run cpu_s]
-    set cached [dict get $run cached]
-    set errs [dict get $run errors]
-    for {set round 1} {$round <= $retries && [llength $errs]} {incr round} {
-        set again {}
-        set idx {}
-        set final {}
-        foreach {i msg small} $errs {
-            if {!$small} { lappend final $i $msg 0; continue }
-            set job [lindex $jobs $i]
-            dict set job tmax_scale [format %.4g [expr {pow(0.9, $round)}]]
-            dict set job tag "[dict get $job tag]_cap[format %.0f [expr {100 * pow(0.9, $round)}]]"
-            lappend again $job
-            lappend idx $i
-        }
-        if {[llength $again]} {
-            set r2 [RunJobsOnce $again $rundir $workers "" $ngspice]
-            set cpu [expr {$cpu + [dict get $r2 cpu_s]}]
-            foreach i $idx res [dict get $r2 results] { if {$res ne ""} { lset results $i $res } }
-            foreach {k msg small} [dict get $r2 errors] { lappend final [lindex $idx $k] $msg $small }
-        }
-        set errs $final
-    }
-    if {[llength $errs]} {
-        set msgs [lmap {i msg small} $errs {set msg}]
-        return -code error -errorcode {WOVEL CHAR FAILED} "[llength $msgs] characterisation deck(s) failed:\n[join $msgs \n]"
-    }
-    return [dict create results $results cpu_s $cpu decks [llength $jobs] cached $cached]
-}
-
-proc ::wovel::char::Progress {done total res} {
-    variable run_state
-    set ch [open [lindex [dict get $run_state logs] [dict get $res index]] w]
-    puts -nonewline $ch [dict get $res output]
-    close $ch
-    if {[dict get $run_state progress] eq ""} return
-    if {$done % [dict get $run_state every] && $done != $total} return
-    puts stderr [format "characterize: %s: %d/%d decks, %.0f s" [dict get $run_state progress] $done $total \
-        [expr {([clock milliseconds] - [dict get $run_state t0]) / 1e3}]]
+    ::wovel::runner::run $jobs -deck ::wovel::char::DeckText -read ::wovel::char::ReadDeck \
+        -rundir $rundir -workers $workers -label characterize -progress $progress -ngspice $ngspice
 }
 
 # --------------------------------------------------------------------------------------------
@@ -698,11 +581,16 @@ proc ::wovel::char::header_lines {family note} {
     return $L
 }
 
-# Liberty text of a characterisation result DATA (characterize_cells) for FAMILY.
-proc ::wovel::char::library_text {family data} {
+# Liberty text of a characterisation result DATA (characterize_cells) for FAMILY; LEFT_OUT
+# (kit_median_gate's) names the characterised cells the library leaves out, in its header.
+proc ::wovel::char::library_text {family data {left_out {}}} {
     set cells [dict keys [dict get $data cells]]
     set macros [::wovel::cells::lef_macros $family $cells]
-    set L [header_lines $family "[string map {x { x }} [dict get $data grid_n]] grid (input transitions x loads), [dict get $data decks] decks"]
+    set note "[string map {x { x }} [dict get $data grid_n]] grid (input transitions x loads), [dict get $data decks] decks"
+    if {[dict size $left_out]} {
+        append note ";\n       left out, their tables past the kit-median bound: [join [dict keys $left_out] {, }]"
+    }
+    set L [header_lines $family $note]
     dict for {c info} [dict get $data cells] {
         set g [dict get $info grid]
         lappend L "    lu_table_template ([Q wovel_$c]) \{"
@@ -780,14 +668,8 @@ proc ::wovel::char::library_text {family data} {
 # atomically; returns the result dict (characterize_cells) with `out` and `text`.
 proc ::wovel::char::characterize {args} {
     variable grid_n
-    set o [dict create -lib "" -cells [concat $::wovel::config::drivers $::wovel::config::mapping_cells] \
-        -out "" -workers [::wovel::pool::default_workers] -report "" -grid $grid_n -rundir "" -subckt {}]
-    foreach {k v} $args {
-        if {![dict exists $o $k]} {
-            return -code error -errorcode {WOVEL CHAR USAGE} "unknown option \"$k\": expected [join [dict keys $o] {, }]"
-        }
-        dict set o $k $v
-    }
+    set o [::wovel::options [dict create -lib "" -cells [concat $::wovel::config::drivers $::wovel::config::mapping_cells] \
+        -out "" -workers [::wovel::pool::default_workers] -report "" -grid $grid_n -rundir "" -subckt {}] $args {WOVEL CHAR USAGE}]
     set fam [dict get $o -lib]
     if {$fam ni $::wovel::config::families} {
         return -code error -errorcode {WOVEL CHAR USAGE} "unknown library \"$fam\": known libraries are [join $::wovel::config::families {, }]"
@@ -797,16 +679,65 @@ proc ::wovel::char::characterize {args} {
     if {$rundir eq ""} { set rundir [file join $::wovel::root runs char $fam] }
     set data [characterize_cells $fam [dict get $o -cells] -grid [dict get $o -grid] -rundir $rundir \
         -workers [dict get $o -workers] -subckt [dict get $o -subckt]]
-    set text [library_text $fam $data]
+    # The kit-median gate per cell: a cell whose tables miss it is left out of the library.
+    set gate [kit_median_gate $fam $data [file join $rundir gate]]
+    dict set data kit_median $gate
+    set kept [dict filter [dict get $data cells] script {c info} {expr {![dict exists $gate left_out $c]}}]
+    foreach {c d} [dict get $gate left_out] {
+        puts stderr "characterize: $fam: $c left out of the library: [left_out_text $d]"
+    }
+    if {![dict size $kept]} {
+        return -code error -errorcode {WOVEL CHAR GATE} \
+            "$fam: every cell misses the kit-median bound ([join [lmap {c d} [dict get $gate left_out] {string cat $c ": " [left_out_text $d]}] {; }]): no library written"
+    }
+    set text [library_text $fam [dict replace $data cells $kept] [dict get $gate left_out]]
     ::wovel::write_atomic [dict get $o -out] $text
     dict set data out [dict get $o -out]
     if {[dict get $o -report] ne ""} {
         ::wovel::write_atomic [dict get $o -report] [report_json $data]
     }
-    puts stderr [format "characterize: %s: %d cells, %d decks (%d found done), %.0f s ngspice CPU, %.0f s wall -> %s" \
-        $fam [llength [dict get $o -cells]] [dict get $data decks] [dict get $data cached] [dict get $data cpu_s] \
+    puts stderr [format "characterize: %s: %d cells characterised, %d written, %d decks (%d found done), %.0f s ngspice CPU, %.0f s wall -> %s" \
+        $fam [llength [dict get $o -cells]] [dict size $kept] [dict get $data decks] [dict get $data cached] [dict get $data cpu_s] \
         [expr {[dict get $data wall_ms] / 1e3}] [dict get $o -out]]
     return $data
+}
+
+# The kit-median gate of issue 8 per cell: each characterised cell's tables against the
+# shipped tables of the same cell (::wovel::libcheck::check4, the one comparison: the written
+# grid points inside the shipped grid, the shipped group of the same pin, sense and state),
+# median |error| per table type. A cell with a table type past the limit
+# (::wovel::libcheck::limit median, the spec's plain-netlist bound), or with a group the shipped
+# cell lacks, is left out. Returns dict limit L cells {CELL {KIND {median n}}} left_out {CELL
+# {medians {KIND {median n}} misses {KIND ...} unmatched {TEXT ...}}}.
+proc ::wovel::char::kit_median_gate {family data dir} {
+    set all [library_text $family $data]
+    file mkdir $dir
+    set tmp [file join $dir all_[pid].lib]
+    ::wovel::write_file $tmp $all
+    try {
+        lassign [::wovel::libcheck::ReadLibrary $tmp $family {}] wu views
+    } finally {
+        file delete $tmp
+    }
+    set shipped [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]]
+    lassign [::wovel::libcheck::ReadLibrary $shipped $family [dict keys $views]] su sviews
+    set c4 [::wovel::libcheck::check4 $views $wu $sviews $su]
+    dict create limit [dict get $::wovel::libcheck::limit median] cells [dict get $c4 cells] \
+        left_out [::wovel::libcheck::cells_missing $c4 [dict keys $views]]
+}
+
+# "cell_fall 27.1 % (limit 25 %) over 81 points, ..." for a left-out cell's entry.
+proc ::wovel::char::left_out_text {d} {
+    set parts {}
+    foreach kind [dict get $d misses] {
+        if {[dict exists $d medians $kind]} {
+            lappend parts [format "%s median %.1f %% over %d points" $kind [expr {100 * [dict get $d medians $kind median]}] [dict get $d medians $kind n]]
+        } else {
+            lappend parts "$kind: no point to compare"
+        }
+    }
+    foreach u [dict get $d unmatched] { lappend parts "not compared: $u" }
+    return "[join $parts {, }] (limit [format %g [expr {100 * [dict get $::wovel::libcheck::limit median]}]] % against the shipped tables)"
 }
 
 # JSON report of a characterisation: counts, times and per cell its grid, probe and pin caps.
@@ -827,9 +758,44 @@ proc ::wovel::char::report_json {data} {
             transitions_ns [json::write array {*}[dict get $g transitions]] \
             loads_pf [json::write array {*}[dict get $g loads]] \
             max_output_transition_ns [F [dict get $info max_output_transition]] \
-            pins [json::write object {*}$caps]]
+            pins [json::write object {*}$caps] \
+            {*}[KitMedianJson $data $c]]
     }
     json::write object family [json::write string [dict get $data family]] grid [json::write string [dict get $data grid_n]] \
         decks [dict get $data decks] found_done [dict get $data cached] cpu_s [F [dict get $data cpu_s]] \
-        wall_s [F [expr {[dict get $data wall_ms] / 1e3}]] cells [json::write object {*}$cells]
+        wall_s [F [expr {[dict get $data wall_ms] / 1e3}]] \
+        kit_median_limit [expr {[dict exists $data kit_median] ? [dict get $data kit_median limit] : "null"}] \
+        cells [json::write object {*}$cells]
+}
+
+# UNMET.md rows of a characterisation report (characterize -report JSON): one per cell left out
+# of the written library, with its measured medians.
+proc ::wovel::char::unmet_rows {jsonfile} {
+    package require json
+    set d [json::json2dict [::wovel::read_file $jsonfile]]
+    set rows {}
+    dict for {c info} [dict get $d cells] {
+        if {![dict exists $info written] || [dict get $info written]} continue
+        lappend rows [::wovel::unmet::row "written [dict get $d family] Liberty: $c left out of [file rootname [file tail $jsonfile]].lib (kit-median gate)" \
+            8 [dict get $info left_out_reason] "median <= [format %g [expr {100 * [dict get $d kit_median_limit]}]] % per table type"]
+    }
+    return $rows
+}
+
+# JSON members of cell C for the kit-median gate: medians per table type {median n}, and
+# written true|false (left out: its tables miss the gate; left_out_reason says how).
+proc ::wovel::char::KitMedianJson {data c} {
+    if {![dict exists $data kit_median]} { return {} }
+    set g [dict get $data kit_median]
+    set meds {}
+    if {[dict exists $g cells $c]} {
+        dict for {kind m} [dict get $g cells $c] {
+            lappend meds $kind [json::write object median [F [dict get $m median]] points [dict get $m n]]
+        }
+    }
+    set out [list kit_median [json::write object {*}$meds] written [expr {[dict exists $g left_out $c] ? "false" : "true"}]]
+    if {[dict exists $g left_out $c]} {
+        lappend out left_out_reason [json::write string [left_out_text [dict get $g left_out $c]]]
+    }
+    return $out
 }

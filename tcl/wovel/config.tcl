@@ -49,11 +49,18 @@ namespace eval ::wovel::config {
         shipped_median_plain {rel 0.25} \
         widening_max      2.0 \
         noise             {rel 0.05 abs_mv 10} \
-        overshoot         {rel 0.05 abs_mv 10}]
+        overshoot         {rel 0.05 abs_mv 10} \
+        history           0.001 \
+        ci_minutes        60]
     # Issue 8: a written library's tables against direct runs at points the fit never saw
     # (table_vs_direct), whole timed paths against ngspice (timed_path), the medians against the
     # kit's tables of its plain netlists (shipped_median_plain); a wider bound may be at most
     # widening_max times the limit, with a measured reason.
+    # history: a characterised edge against the same edge from a settled (DC) start; every edge
+    # of the characterisation and of the direct runs starts from its DC operating point
+    # (decks/char_arc.sp.tmpl, decks/direct_edge.sp.tmpl), so the difference is 0 by
+    # construction (tests/char.test checks the decks' stimuli). ci_minutes: .ci/run fails when it
+    # takes longer.
     # noise (peak |v - rest| at a quiet line's far end) and overshoot (past the rail at the
     # driven line's far end), full vs reduced: issue 6 sets max(5 %, 10 mV) for both. The shared
     # spec (signoff.tcl) does not name them, so tests/spec.test has nothing to compare them with.

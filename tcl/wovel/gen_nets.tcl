@@ -965,11 +965,9 @@ proc ::wovel::gen::main {argv} {
     }
     set outdir [lindex $argv 0]
     set opts [lrange $argv 1 end]
-    foreach {k v} $opts {
-        if {$k ne "-corner"} {
-            puts stderr "unknown option '$k'\n$usage"
-            return 2
-        }
+    if {[catch {::wovel::options {-corner ""} $opts} msg]} {
+        puts stderr "$msg\n$usage"
+        return 2
     }
     if {[catch {write_cases $outdir {*}$opts} files]} {
         puts stderr "generate: $files"

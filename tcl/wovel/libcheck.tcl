@@ -1,9 +1,10 @@
 # Checks of a written Liberty library (issue 8, checks 2-4), every reference number from the
 # project's own ngspice runs:
-#   2. direct transistor-level runs (::wovel::char::run_points, the characterisation's own deck)
-#      at points the fit never saw (midpoints of grid cells in log space, and points off the grid
-#      lines from a fixed seed) against the library's bilinear interpolation (OpenSTA's rule),
-#      per table type (cell_rise, cell_fall, rise_transition, fall_transition) on every arc;
+#   2. direct transistor-level runs (::wovel::direct::run: a deck and a measurement of their own,
+#      sharing nothing with the characterisation's decks, readers or unit conversions) at points
+#      the fit never saw (midpoints of grid cells in log space, and points off the grid lines from
+#      a fixed seed) against the library's bilinear interpolation (OpenSTA's rule), per table
+#      type (cell_rise, cell_fall, rise_transition, fall_transition) on every arc;
 #   3. every other entry against an independent simulation: timing_sense and `when` by a run
 #      that flips the pin under the group's side inputs (decks/pin_cap.sp.tmpl) and reads which
 #      way the output moved; rise/fall pin capacitance by a second method (the pin charged
@@ -381,7 +382,7 @@ proc ::wovel::libcheck::points {a1 a2 name} {
 proc ::wovel::libcheck::Num {x} { format %.9g $x }
 
 # Deck text for one cell: INSTS a list of dicts {pin side load_pf}; returns {text measures}.
-# SCALE multiplies the time-step cap (a rerun, see run_pin_decks).
+# SCALE multiplies the time-step cap (a rerun by the runner, see run_pin_decks).
 proc ::wovel::libcheck::pin_deck_text {family cell insts dir {scale 1.0}} {
     variable r_ohm
     variable refs_ff
@@ -473,98 +474,61 @@ proc ::wovel::libcheck::CapFromDelay {t refs_t who} {
         "$who: 50 % delay [format %.4g [expr {$t * 1e12}]] ps outside the references' [format %.4g [expr {[lindex $refs_t 0] * 1e12}]]-[format %.4g [expr {[lindex $refs_t end] * 1e12}]] ps ([lindex $refs_ff 0]-[lindex $refs_ff end] fF)"
 }
 
-# Run the pin decks JOBS (dicts family cell insts) in one pool; per job a list (per instance) of
-# dicts cap_rise cap_fall (pF) init after_rise after_fall (V). Returns {results cpu_s decks}.
+# Run the pin decks JOBS (dicts family cell insts) through the one ngspice runner (a deck
+# stopped by "Timestep too small" runs again with a smaller cap); per job a list (per instance)
+# of dicts cap_rise cap_fall (pF) t50_rise t50_fall (s) init after_rise after_fall (V).
+# Returns {results cpu_s decks}.
 proc ::wovel::libcheck::run_pin_decks {jobs rundir workers} {
+    set jobs [lmap j $jobs {dict merge $j [dict create tag pin_[dict get $j family]_[dict get $j cell]]}]
+    set run [::wovel::runner::run $jobs -deck ::wovel::libcheck::PinDeck -read ::wovel::libcheck::ReadPinDeck \
+        -rundir [file join $rundir pin] -workers $workers -label libcheck]
+    dict create results [dict get $run results] cpu_s [dict get $run cpu_s] decks [llength $jobs]
+}
+
+# The runner's -deck command for a pin deck job.
+proc ::wovel::libcheck::PinDeck {job dir} {
+    pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $dir \
+        [expr {[dict exists $job tmax_scale] ? [dict get $job tmax_scale] : 1.0}]
+}
+
+# The runner's -read command for a pin deck: the list of instance dicts, or an error naming the
+# cell, the deck and each failed measurement.
+proc ::wovel::libcheck::ReadPinDeck {job mlist deck output rc} {
     variable refs_ff
-    set rundir [file normalize $rundir]
-    set ddir [file join $rundir pindecks]
-    file mkdir $ddir
-    ::wovel::bench::write_model_include $ddir
-    set nw [expr {max(1, min($workers, [llength $jobs]))}]
-    set wdirs [::wovel::bench::worker_dirs $rundir $nw pinworker]
-    # Every deck once; a deck ngspice stops with "Timestep too small" again with a cap 0.9
-    # times as large, at most ::wovel::char::retries times, as the characterisation does.
-    set cpu 0.0
-    set final [dict create]
-    set pending [lsearch -all $jobs *]
-    for {set round 0} {[llength $pending]} {incr round} {
-        set scale [expr {pow(0.9, $round)}]
-        set cmds {}
-        set info {}
-        foreach i $pending {
-            set job [lindex $jobs $i]
-            lassign [pin_deck_text [dict get $job family] [dict get $job cell] [dict get $job insts] $ddir $scale] text mlist
-            set deck [file join $ddir pin_[dict get $job family]_[dict get $job cell][expr {$round ? "_cap[format %.0f [expr {100 * $scale}]]" : ""}].sp]
-            ::wovel::write_file $deck $text
-            lappend info [list $deck $mlist]
-            lappend cmds [list {*}[::wovel::bench::TimedCommand] ngspice -b $deck]
-        }
-        set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs -env [list ::wovel::bench::WorkerEnv $wdirs]]
-        set again {}
-        foreach i $pending run $runs inf $info {
-            set output [dict get $run output]
-            ::wovel::write_file [file rootname [lindex $inf 0]].log $output
-            set cpu [expr {$cpu + [::wovel::bench::CpuSeconds $output]}]
-            if {$round < $::wovel::char::retries && [regexp -line {Timestep too small} $output]} {
-                lappend again $i
-            } else {
-                dict set final $i [list $run $inf]
+    set name [::wovel::bench::cell_name [dict get $job family] [dict get $job cell]]
+    set where "$name ([dict get $job family]) pin deck $deck"
+    lassign [::wovel::bench::ngspice_values $output $rc] e val
+    set res [dict create]
+    if {![llength $e]} {
+        foreach m $mlist {
+            lassign $m mname what k edge
+            if {![dict exists $val $mname]} {
+                set inst [expr {$what eq "ref" ? "reference [lindex $refs_ff [expr {$k - 1}]] fF" :
+                    "pin [dict get [lindex [dict get $job insts] [expr {$k - 1}]] pin] ([side_text [dict get [lindex [dict get $job insts] [expr {$k - 1}]] side]])"}]
+                lappend e "$inst: measurement $mname ($edge) failed"
+                continue
             }
+            dict set res $what $k $edge [dict get $val $mname]
         }
-        set pending $again
     }
-    set results {}
-    set errs {}
-    set i -1
-    foreach job $jobs {
-        incr i
-        lassign [dict get $final $i] run inf
-        lassign $inf deck mlist
-        set output [dict get $run output]
-        set name [::wovel::bench::cell_name [dict get $job family] [dict get $job cell]]
-        set where "$name ([dict get $job family]) pin deck $deck"
-        lassign [::wovel::bench::ngspice_values $output [dict get $run rc]] e val
-        set res [dict create]
-        if {![llength $e]} {
-            foreach m $mlist {
-                lassign $m mname what k edge
-                if {![dict exists $val $mname]} {
-                    set inst [expr {$what eq "ref" ? "reference [lindex $refs_ff [expr {$k - 1}]] fF" :
-                        "pin [dict get [lindex [dict get $job insts] [expr {$k - 1}]] pin] ([side_text [dict get [lindex [dict get $job insts] [expr {$k - 1}]] side]])"}]
-                    lappend e "$inst: measurement $mname ($edge) failed"
-                    continue
-                }
-                dict set res $what $k $edge [dict get $val $mname]
-            }
+    if {[llength $e]} { return -code error -errorcode {WOVEL LIBCHECK FAILED} "$where: [join $e {; }]" }
+    set out {}
+    set k 0
+    foreach inst [dict get $job insts] {
+        incr k
+        set who "$name pin [dict get $inst pin] ([side_text [dict get $inst side]])"
+        set d [dict create]
+        foreach edge {rise fall} {
+            set refs_t [lmap r [lsort -integer [dict keys [dict get $res ref]]] {dict get $res ref $r $edge}]
+            dict set d cap_$edge [CapFromDelay [dict get $res pin $k $edge] $refs_t "$who, $edge edge"]
+            dict set d t50_$edge [dict get $res pin $k $edge]
         }
-        if {[llength $e]} { lappend errs "$where: [join $e {; }]"; lappend results {}; continue }
-        set out {}
-        set k 0
-        foreach inst [dict get $job insts] {
-            incr k
-            set who "$name pin [dict get $inst pin] ([side_text [dict get $inst side]])"
-            set d [dict create]
-            foreach edge {rise fall} {
-                set refs_t [lmap r [lsort -integer [dict keys [dict get $res ref]]] {dict get $res ref $r $edge}]
-                if {[catch {CapFromDelay [dict get $res pin $k $edge] $refs_t "$who, $edge edge"} c]} {
-                    lappend errs $c
-                    set c NaN
-                }
-                dict set d cap_$edge $c
-                dict set d t50_$edge [dict get $res pin $k $edge]
-            }
-            dict set d init [dict get $res lvl $k init]
-            dict set d after_rise [dict get $res lvl $k rise]
-            dict set d after_fall [dict get $res lvl $k fall]
-            lappend out $d
-        }
-        lappend results $out
+        dict set d init [dict get $res lvl $k init]
+        dict set d after_rise [dict get $res lvl $k rise]
+        dict set d after_fall [dict get $res lvl $k fall]
+        lappend out $d
     }
-    if {[llength $errs]} {
-        return -code error -errorcode {WOVEL LIBCHECK FAILED} "[llength $errs] pin deck problem(s):\n[join $errs \n]"
-    }
-    return [dict create results $results cpu_s $cpu decks [llength $jobs]]
+    return $out
 }
 
 # --------------------------------------------------------------------------------------------
@@ -659,6 +623,29 @@ proc ::wovel::libcheck::check4 {wviews wu sviews su} {
     dict create kinds $out cells $cells cell_worst $cworst unmatched $unmatched
 }
 
+# Check 4 per cell, of a check4 result C4 over CELLS: the cells that miss, each with its medians
+# {KIND {median n}}, the table types past the limit or without a point to compare (misses), and
+# the groups the shipped cell lacks (unmatched). Returns dict CELL {medians misses unmatched}.
+proc ::wovel::libcheck::cells_missing {c4 cells} {
+    variable kinds
+    set out [dict create]
+    foreach c $cells {
+        set meds [expr {[dict exists $c4 cells $c] ? [dict get $c4 cells $c] : {}}]
+        set misses {}
+        foreach kind $kinds {
+            if {![dict exists $meds $kind] || ![dict get [median_gate [dict get $meds $kind median]] pass]} {
+                lappend misses $kind
+            }
+        }
+        set um [concat [lsearch -all -inline -glob [dict get $c4 unmatched] "$c *"] \
+            [lsearch -all -inline -glob [dict get $c4 unmatched] "$c:*"]]
+        if {[llength $misses] || [llength $um]} {
+            dict set out $c [dict create medians $meds misses $misses unmatched $um]
+        }
+    }
+    return $out
+}
+
 # --------------------------------------------------------------------------------------------
 # Driver: checks 2-4 of one library
 
@@ -697,19 +684,13 @@ proc ::wovel::libcheck::ReadLibrary {libfile family cells} {
 #   check3 {sense {CELL {GROUPKEY {..}}} caps {CELL {PIN {..}}} max {CELL {..}}}
 #   check4 {kinds {KIND {median pass worst}} cells {..} unmatched}
 #   gates {check2 0|1 check3_sense check3_function check3_pins check3_caps check3_max check4}
-#   pass 0|1 (every gate) hard_pass 0|1 (checks 2 and 3; a check-4 miss gives UNMET rows)
+#   pass 0|1 (every gate, check 4 included: an accuracy gate that misses fails)
 #   decks N cpu_s S wall_s S
 # With -report F, the markdown report of this one library is written to F.
 proc ::wovel::libcheck::run {libfile family args} {
     variable kinds
     variable t_floor_ns
-    set o [dict create -cells {} -rundir "" -workers 3 -report "" -shipped ""]
-    foreach {k v} $args {
-        if {![dict exists $o $k]} {
-            return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown option \"$k\": expected [join [dict keys $o] {, }]"
-        }
-        dict set o $k $v
-    }
+    set o [::wovel::options [dict create -cells {} -rundir "" -workers 3 -report "" -shipped ""] $args {WOVEL LIBCHECK USAGE}]
     if {$family ni $::wovel::config::families} {
         return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown library \"$family\": known libraries are [join $::wovel::config::families {, }]"
     }
@@ -726,13 +707,10 @@ proc ::wovel::libcheck::run {libfile family args} {
                output_threshold_pct_rise output_threshold_pct_fall} {
         if {[dict get $wu $k] != [dict get $fu $k]} {
             return -code error -errorcode {WOVEL LIBCHECK UNITS} \
-                "$libfile: $k [dict get $wu $k] differs from the $family header's [dict get $fu $k]: the direct runs measure by the header's thresholds"
+                "$libfile: $k [dict get $wu $k] differs from the $family header's [dict get $fu $k]: a written library keeps the kit's conventions"
         }
     }
     set vdd [dict get $::wovel::config::corner vdd]
-    # Transition in the written library's units -> the run's Liberty transition (ns) and back.
-    set t_w2r [expr {[dict get $wu time_ns] * [dict get $wu derate] / [dict get $fu derate]}]
-    set tr_r2w [expr {[dict get $fu derate] / [dict get $wu derate]}]
     set tn [dict get $wu time_ns]
     set cp [dict get $wu cap_pf]
     set decks 0
@@ -851,16 +829,13 @@ proc ::wovel::libcheck::run {libfile family args} {
         }
     }
 
-    # ---- Check 2 (and the direct run of check 3's max corner): run_points per arc.
+    # ---- Check 2 (and the direct run of check 3's max corner): every point of every arc in one
+    # pool of direct runs (tcl/wovel/direct.tcl: a deck and a measurement of their own, in the
+    # written library's units and conventions).
     set check2 [dict create]
     set maxchk [dict create]
     set items {}
-    dict for {c arcsof} $arcs {
-        dict for {key a} $arcsof {
-            if {[dict get $a sense] ne "none"} { lappend items [list $family $c $a ""] }
-        }
-    }
-    if {[llength $items]} { ::wovel::char::probe_many $items [file join $rundir direct] $workers }
+    set plan [dict create]
     dict for {c v} $views {
         set od [dict get $v cell pins [dict get $v output]]
         foreach g [dict get $v groups] {
@@ -888,38 +863,44 @@ proc ::wovel::libcheck::run {libfile family args} {
             }
             set t1 [dict get $tbl cell_rise]
             set pts [points [dict get $t1 index_1] [dict get $t1 index_2] "$family $c $key"]
-            # The max corner: max_transition of the pin, max_capacitance of the output.
-            set pd [dict get $v cell pins [dict get $a pin]]
-            set maxt [expr {[dict exists $pd max_transition] ? [dict get $pd max_transition] : ""}]
-            set maxc [expr {[dict exists $od max_capacitance] ? [dict get $od max_capacitance] : ""}]
-            set runpts {}
             set bad {}
             foreach p $pts {
-                lassign $p x y
-                set tr [expr {$x * $t_w2r}]
-                if {$tr < $t_floor_ns} { lappend bad "input transition [format %.4g $tr] ns at index_1 [format %.4g $x]" }
-                lappend runpts [list [format %.6g $tr] [format %.6g [expr {$y * $cp}]]]
-            }
-            if {$maxt ne "" && $maxc ne ""} {
-                lappend runpts [list [format %.6g [expr {$maxt * $t_w2r}]] [format %.6g [expr {$maxc * $cp}]]]
+                set tr [expr {[lindex $p 0] * $tn}]
+                if {$tr < $t_floor_ns} { lappend bad "input transition [format %.4g $tr] ns at index_1 [format %.4g [lindex $p 0]]" }
             }
             if {[llength $bad]} {
                 dict set entry problem "points below the $t_floor_ns ns floor of a direct run (time_unit?): [join [lrange $bad 0 2] {; }]"
                 dict set check2 $c $key $entry
                 continue
             }
-            set rs [::wovel::char::run_points $family $c $a $runpts -rundir [file join $rundir direct] -workers $workers]
+            # The max corner: max_transition of the pin, max_capacitance of the output.
+            set pd [dict get $v cell pins [dict get $a pin]]
+            set maxt [expr {[dict exists $pd max_transition] ? [dict get $pd max_transition] : ""}]
+            set maxc [expr {[dict exists $od max_capacitance] ? [dict get $od max_capacitance] : ""}]
+            set first [llength $items]
+            foreach p $pts { lappend items [list $family $c $a [lindex $p 0] [lindex $p 1]] }
+            if {$maxt ne "" && $maxc ne ""} { lappend items [list $family $c $a $maxt $maxc] }
+            dict set plan $c $key [dict create entry $entry pts $pts first $first maxt $maxt maxc $maxc tables $tbl]
+        }
+    }
+    set rs [expr {[llength $items] ? [::wovel::direct::run $items $wu -rundir [file join $rundir direct] -workers $workers] : {}}]
+    dict for {c byg} $plan {
+        dict for {key pl} $byg {
+            set entry [dict get $pl entry]
+            set pts [dict get $pl pts]
+            set first [dict get $pl first]
+            set tbl [dict get $pl tables]
+            set mine [lrange $rs $first [expr {$first + [llength $pts] - 1}]]
             set kres [dict create]
             set pass 1
             foreach kind $kinds {
                 set tb [dict get $tbl $kind]
                 set w ""
                 set kp 1
-                foreach p $pts r [lrange $rs 0 [expr {[llength $pts] - 1}]] {
+                foreach p $pts r $mine {
                     lassign $p x y how
                     set lib [expr {[interp $tb $x $y] * $tn}]
-                    set sim [dict get $r $kind]
-                    if {[string match *transition $kind]} { set sim [expr {$sim * $tr_r2w}] }
+                    set sim [expr {[dict get $r $kind] * $tn}]
                     set gt [table_gate $lib $sim]
                     if {![dict get $gt pass]} { set kp 0 }
                     if {$w eq "" || [dict get $gt ratio] > [dict get $w ratio]} {
@@ -934,15 +915,19 @@ proc ::wovel::libcheck::run {libfile family args} {
             dict set entry pass $pass
             dict set check2 $c $key $entry
             # Check 3, max corner.
+            set maxt [dict get $pl maxt]
+            set maxc [dict get $pl maxc]
+            set a [dict get $entry arc]
             set m [dict create pass 0]
             if {$maxt eq "" || $maxc eq ""} {
-                dict set m problem "[expr {$maxt eq "" ? "max_transition on [dict get $a pin]" : "max_capacitance on [dict get $v output]"}] not written"
+                dict set m problem "[expr {$maxt eq "" ? "max_transition on [dict get $a pin]" : "max_capacitance on [dict get $views $c output]"}] not written"
             } else {
-                set r [lindex $rs end]
-                set outt [expr {max([dict get $r rise_transition], [dict get $r fall_transition]) * $tr_r2w}]
+                set r [lindex $rs [expr {$first + [llength $pts]}]]
+                set outt [expr {max([dict get $r rise_transition], [dict get $r fall_transition]) * $tn}]
                 set mt [expr {$maxt * $tn}]
                 set gt [maxtran_gate $outt $mt]
                 # The axes the attributes stand for: largest index_1 / index_2 of the group.
+                set t1 [dict get $tbl cell_rise]
                 set ax1 [tcl::mathfunc::max {*}[dict get $t1 index_1]]
                 set ax2 [tcl::mathfunc::max {*}[dict get $t1 index_2]]
                 set g1 [axis_gate $maxt $ax1]
@@ -976,16 +961,14 @@ proc ::wovel::libcheck::run {libfile family args} {
     dict for {c x} $caps { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_caps 0 } } }
     dict for {c x} $maxchk { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_max 0 } } }
     dict for {k e} [dict get $c4 kinds] { if {![dict get $e pass]} { dict set gates check4 0 } }
-    # pass: every gate; hard_pass: checks 2 and 3 (a check-4 miss is a figure not met: UNMET rows).
+    # pass: every gate. The kit median (check 4) is an accuracy gate: a miss fails, it is no
+    # figure to list; the characterisation left out the cells whose own tables miss it.
     set pass 1
-    set hard 1
-    dict for {k v} $gates {
-        if {!$v} { set pass 0; if {$k ne "check4"} { set hard 0 } }
-    }
+    dict for {k v} $gates { if {!$v} { set pass 0 } }
     lassign [DirectCpu [file join $rundir direct]] dd dc
     set result [dict create library $libfile family $family cells [dict keys $views] units $wu \
         grids [Grids $views] check2 $check2 \
-        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs] check4 $c4 gates $gates pass $pass hard_pass $hard \
+        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs] check4 $c4 gates $gates pass $pass \
         decks [expr {$decks + $dd}] cpu_s [expr {$cpu + $dc}] wall_s [expr {([clock milliseconds] - $t0) / 1e3}] \
         rundir $rundir]
     if {[dict get $o -report] ne ""} {
@@ -1072,7 +1055,7 @@ proc ::wovel::libcheck::report_text {results} {
     foreach r $results {
         set fam [dict get $r family]
         lappend L "## $fam: [file tail [dict get $r library]]" ""
-        set verdict [expr {[dict get $r pass] ? "pass" : [dict get $r hard_pass] ? "checks 2-3 pass, check 4 **unmet** (UNMET rows below)" : "**FAIL**"}]
+        set verdict [expr {[dict get $r pass] ? "pass" : "**FAIL**"}]
         lappend L "Verdict: $verdict ([join [lmap {k v} [dict get $r gates] {string cat $k " " [Ok $v]}] {, }]).\
             [dict get $r decks] decks, [format %.0f [dict get $r cpu_s]] s ngspice CPU (their logs), [format %.0f [dict get $r wall_s]] s wall for this run (decks already done in the run folder are read, not rerun)."
         set gl {}
@@ -1182,20 +1165,19 @@ proc ::wovel::libcheck::report_text {results} {
     }
     set rows [unmet_rows $results]
     if {[llength $rows]} {
-        lappend L "### UNMET rows (check 4)" "" {*}$rows ""
+        lappend L "### UNMET rows: cells the characterisation left out (their tables miss the kit median)" "" \
+            $::wovel::unmet::header "|---|---|---|---|" {*}$rows ""
     }
     return [join $L \n]
 }
 
-# UNMET.md rows for every table type and library whose check-4 median misses its limit.
+# UNMET.md rows of RESULTS: the cells the characterisation of each library left out, from the
+# characterisation's report beside it (characterize -report, LIB.json); none without one.
 proc ::wovel::libcheck::unmet_rows {results} {
     set rows {}
     foreach r $results {
-        dict for {kind e} [dict get $r check4 kinds] {
-            if {[dict get $e pass]} continue
-            set w [dict get $e worst]
-            lappend rows "| written [dict get $r family] Liberty $kind vs the shipped tables, median abs error | 8 | [format %.1f [expr {100 * [dict get $e median]}]] % over [dict get $e n] points (worst [Pct [dict get $w rel]], [dict get $w cell] [dict get $w group]) | 25 % |"
-        }
+        set js [file rootname [dict get $r library]].json
+        if {[file readable $js]} { lappend rows {*}[::wovel::char::unmet_rows $js] }
     }
     return $rows
 }
@@ -1206,50 +1188,35 @@ proc ::wovel::libcheck::unmet_rows {results} {
 # -report, one markdown report of all (reports/liberty.md), its UNMET rows included. Returns
 # dict pass 0|1 results {FAMILY RESULT ...} unmet {ROW ...}.
 proc ::wovel::libcheck::run_libraries {libs args} {
-    set o [dict create -rundir "" -workers 3 -report "" -cells {}]
-    foreach {k v} $args {
-        if {![dict exists $o $k]} {
-            return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown option \"$k\": expected [join [dict keys $o] {, }]"
-        }
-        dict set o $k $v
-    }
+    set o [::wovel::options [dict create -rundir "" -workers 3 -report "" -cells {}] $args {WOVEL LIBCHECK USAGE}]
     set rundir [dict get $o -rundir]
     if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_libcheck_[pid]_[clock milliseconds]] }
     set results {}
     set out [dict create]
     set pass 1
-    set hard 1
     foreach {fam lib} $libs {
         set r [run $lib $fam -cells [dict get $o -cells] -rundir [file join $rundir $fam] -workers [dict get $o -workers]]
         lappend results $r
         dict set out $fam $r
         if {![dict get $r pass]} { set pass 0 }
-        if {![dict get $r hard_pass]} { set hard 0 }
     }
     if {[dict get $o -report] ne ""} {
         ::wovel::write_atomic [dict get $o -report] [report_text $results]
     }
-    dict create pass $pass hard_pass $hard results $out unmet [unmet_rows $results]
+    dict create pass $pass results $out unmet [unmet_rows $results]
 }
 
 # Command line: ARGS = -hd LIB and/or -hdll LIB, ?-cells LIST? ?-rundir DIR? ?-workers N?
-# ?-report F.md?. Prints one line per library (its gates) and the UNMET rows; returns the exit
-# status: 1 when a check-2 or check-3 gate fails (a check-4 miss is a figure not met, 0).
-# bin/wovel can dispatch `wovel libcheck ...` here.
+# ?-report F.md? ?-unmet DIR?. Prints one line per library (its gates) and the UNMET rows (the
+# cells the characterisation left out), which -unmet also writes to DIR/liberty.rows; returns
+# the exit status: 1 when any gate of checks 1-5 fails.
 proc ::wovel::libcheck::cli {args} {
+    set a [::wovel::options [dict create -hd "" -hdll "" -cells {} -rundir "" -workers 3 -report "" -unmet ""] $args {WOVEL LIBCHECK USAGE}]
     set libs {}
-    set o {}
-    foreach {k v} $args {
-        switch -- $k {
-            -hd - -hdll { lappend libs [string range $k 1 end] $v }
-            -cells - -rundir - -workers { lappend o $k $v }
-            -report { set report $v }
-            default {
-                return -code error -errorcode {WOVEL LIBCHECK USAGE} \
-                    "unknown option \"$k\": expected -hd LIB, -hdll LIB, -cells, -rundir, -workers, -report"
-            }
-        }
-    }
+    foreach fam {hd hdll} { if {[dict get $a -$fam] ne ""} { lappend libs $fam [dict get $a -$fam] } }
+    set o [list -cells [dict get $a -cells] -workers [dict get $a -workers]]
+    if {[dict get $a -rundir] ne ""} { lappend o -rundir [dict get $a -rundir] }
+    if {[dict get $a -report] ne ""} { set report [dict get $a -report] }
     if {![llength $libs]} {
         return -code error -errorcode {WOVEL LIBCHECK USAGE} "libcheck needs -hd LIB and/or -hdll LIB"
     }
@@ -1280,12 +1247,13 @@ proc ::wovel::libcheck::cli {args} {
     if {[info exists report]} {
         ::wovel::write_atomic $report "[report_text [dict values [dict get $r results]]]$chars$md"
     }
-    if {!$paths_ok} { dict set r hard_pass 0 }
+    if {!$paths_ok} { dict set r pass 0 }
     dict for {fam x} [dict get $r results] {
         puts [format "libcheck %s: %s (%s); %d decks, %.0f s ngspice CPU, %.0f s wall" $fam \
-            [expr {[dict get $x pass] ? "pass" : [dict get $x hard_pass] ? "checks 2-3 pass, check 4 unmet" : "FAIL"}] \
+            [expr {[dict get $x pass] ? "pass" : "FAIL"}] \
             [join [lmap {k v} [dict get $x gates] {string cat $k = $v}] {, }] [dict get $x decks] [dict get $x cpu_s] [dict get $x wall_s]]
     }
     foreach row [dict get $r unmet] { puts "UNMET $row" }
-    expr {[dict get $r hard_pass] ? 0 : 1}
+    if {[dict get $a -unmet] ne ""} { ::wovel::unmet::write liberty [dict get $r unmet] [dict get $a -unmet] }
+    expr {[dict get $r pass] ? 0 : 1}
 }

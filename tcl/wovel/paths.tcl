@@ -198,11 +198,7 @@ proc ::wovel::paths::map {lib family dir args} {
     variable design
     variable top
     variable abc_script
-    set opt [dict create -design $design -top $top]
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} { Err OPTION "unknown option \"$k\": expected -design or -top" }
-        dict set opt $k $v
-    }
+    set opt [::wovel::options [dict create -design $design -top $top] $args {WOVEL PATHS OPTION}]
     file mkdir $dir
     set dir [file normalize $dir]
     set src [file normalize [dict get $opt -design]]
@@ -605,12 +601,8 @@ proc ::wovel::paths::gate {sta spice {lim ""}} {
 # Returns PATHS with spice, stage_spice, reason, error, verdict, deck, run_ms, cpu_s added.
 proc ::wovel::paths::simulate {paths family args} {
     variable load_pins
-    set opt [dict create -rundir "" -workers [expr {min(3, [::wovel::pool::default_workers])}] \
-                 -header "" -load_pins $load_pins -fault {}]
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} { Err OPTION "unknown option \"$k\": expected -rundir, -workers, -header, -load_pins or -fault" }
-        dict set opt $k $v
-    }
+    set opt [::wovel::options [dict create -rundir "" -workers [expr {min(3, [::wovel::pool::default_workers])}] \
+                 -header "" -load_pins $load_pins -fault {}] $args {WOVEL PATHS OPTION}]
     set nw [dict get $opt -workers]
     if {![string is integer -strict $nw] || $nw < 1 || $nw > 3} { Err OPTION "-workers must be 1, 2 or 3, got \"$nw\"" }
     set dir [dict get $opt -rundir]
@@ -682,15 +674,9 @@ proc ::wovel::paths::run {lib family args} {
     variable load_pins
     variable limit
     set t0 [clock milliseconds]
-    set opt [dict create -rundir "" -workers [expr {min(3, [::wovel::pool::default_workers])}] -paths 3 \
+    set opt [::wovel::options [dict create -rundir "" -workers [expr {min(3, [::wovel::pool::default_workers])}] -paths 3 \
                  -transitions [dict get $::wovel::config::sdc input_transitions] \
-                 -load_pins $load_pins -design $design -top $top]
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} {
-            Err OPTION "unknown option \"$k\": expected -rundir, -workers, -paths, -transitions, -load_pins, -design or -top"
-        }
-        dict set opt $k $v
-    }
+                 -load_pins $load_pins -design $design -top $top] $args {WOVEL PATHS OPTION}]
     foreach k {-paths -load_pins} {
         set v [dict get $opt $k]
         if {![string is integer -strict $v] || $v < 1} { Err OPTION "$k must be a positive integer, got \"$v\"" }

@@ -480,11 +480,7 @@ proc ::wovel::perfbench::main {argv} {
     set o [dict create -workdir [file join $root runs bench] -sizes {1e4 1e5 1e6} \
                -nets {chain tree mesh} -report [file join $root reports bench.md] -gcd 1 \
                -jobs [::wovel::pool::default_workers]]
-    if {[llength $argv] % 2} { puts stderr "options come in pairs\n[usage]"; return 2 }
-    foreach {k v} $argv {
-        if {![dict exists $o $k]} { puts stderr "unknown option '$k'\n[usage]"; return 2 }
-        dict set o $k $v
-    }
+    if {[catch {::wovel::options $o $argv} o]} { puts stderr "$o\n[usage]"; return 2 }
     set sizes {}
     foreach s [dict get $o -sizes] {
         if {![string is double -strict $s] || $s < 2 || $s != int($s)} {
@@ -606,7 +602,7 @@ proc ::wovel::perfbench::main {argv} {
     }
     # A net without a report cannot be checked: it is already a failure (FAILED run).
 
-    # 4. goals (printed, never decided here: the lead keeps UNMET.md)
+    # 4. goals: printed, and each one not met is a row of this run's UNMET rows (bench.rows)
     set byn [dict create]
     foreach row $rows {
         if {[dict get $row meta kind] eq "chain"} { dict set byn [dict get $row meta nodes] $row }
@@ -619,14 +615,15 @@ proc ::wovel::perfbench::main {argv} {
         set r [dict get $byn $big ratio]
         if {![dict exists $byn $big wovel error]} { set mb [dict get $byn $big wovel peak_mb] }
     }
-    lappend glines [goal "wall(sta arnoldi) / wall(wovel) at $bl" $r >= $goal_ratio %.2f]
-    lappend glines [goal "wovel peak memory at $bl (MB)" $mb <= $goal_mem_mb %.0f]
+    set goalrows {}
+    lappend glines [goal "wall(sta arnoldi) / wall(wovel) at $bl" $r >= $goal_ratio %.2f goalrows]
+    lappend glines [goal "wovel peak memory at $bl (MB)" $mb <= $goal_mem_mb %.0f goalrows]
     set gr ""
     if {[dict exists $byn 10000] && [dict exists $byn 1000000]
             && ![dict exists $byn 10000 wovel error] && ![dict exists $byn 1000000 wovel error]} {
         set gr [expr {[dict get $byn 1000000 wovel wall_s] / max(0.01, [dict get $byn 10000 wovel wall_s])}]
     }
-    lappend glines [goal "wovel wall growth chain_1e4 -> chain_1e6" $gr <= $goal_growth %.1f]
+    lappend glines [goal "wovel wall growth chain_1e4 -> chain_1e6" $gr <= $goal_growth %.1f goalrows]
     if {$big != 1000000} { lappend glines "(the goals are stated at 1e6 nodes; this run's largest chain has $big)" }
 
     # 4b. the routed gcd design: every net through the reduction, automatic order
@@ -674,6 +671,7 @@ proc ::wovel::perfbench::main {argv} {
     puts ""
     foreach c $clines { puts $c }
     foreach g $glines { puts "goal $g" }
+    ::wovel::unmet::write bench $goalrows
     if {[dict get $o -report] ne ""} {
         set rp [dict get $o -report]
         file mkdir [file dirname $rp]
@@ -749,10 +747,14 @@ proc ::wovel::perfbench::gcd_run {spef dir} {
     return [dict create lines $lines failures $failures]
 }
 
-proc ::wovel::perfbench::goal {what v op lim fmt} {
+# The line of a goal; a goal not met (or not measured) also adds its UNMET row to ROWSVAR.
+proc ::wovel::perfbench::goal {what v op lim fmt rowsvar} {
+    upvar 1 $rowsvar rows
     if {$v eq "" || ![string is double -strict $v]} {
+        lappend rows [::wovel::unmet::row "bench: $what" bench "no measurement (the run failed)" "$op $lim"]
         return [format "%-50s measured %-10s limit %s %s  UNMET (no measurement)" $what - $op $lim]
     }
     set ok [expr "\$v $op \$lim"]
+    if {!$ok} { lappend rows [::wovel::unmet::row "bench: $what" bench [format $fmt $v] "$op $lim"] }
     return [format "%-50s measured %-10s limit %s %s  %s" $what [format $fmt $v] $op $lim [expr {$ok ? "MET" : "UNMET"}]]
 }

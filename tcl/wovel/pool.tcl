@@ -39,13 +39,7 @@ proc ::wovel::pool::default_workers {} {
 # command could not be started (output holds the reason), -2 when a signal killed the child.
 # Commands never raise from here: the caller decides what a failure means.
 proc ::wovel::pool::run {cmds args} {
-    set opt [dict create -workers [default_workers] -dirs {} -env {} -progress {}]
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} {
-            return -code error "unknown option \"$k\": expected -workers, -dirs, -env or -progress"
-        }
-        dict set opt $k $v
-    }
+    set opt [::wovel::options [dict create -workers [default_workers] -dirs {} -env {} -progress {}] $args {WOVEL POOL USAGE}]
     set n [dict get $opt -workers]
     if {![string is integer -strict $n] || $n < 1} {
         return -code error "-workers must be a positive integer, got \"$n\""

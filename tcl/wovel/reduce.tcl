@@ -483,12 +483,7 @@ proc ::wovel::reduce_file {in args} {
 
 # Option values and output paths of reduce_file, all checked before anything is read.
 proc ::wovel::check_reduce_options {in argl} {
-    set opts [dict create -order "" -tol "" -net "" -driver "" -rdrive 0 -method "" -out "" -report ""]
-    if {[llength $argl] % 2} { usage_error "options come in pairs: '[join $argl]'" }
-    foreach {k v} $argl {
-        if {![dict exists $opts $k]} { usage_error "unknown option '$k' (known: [join [dict keys $opts] {, }])" }
-        dict set opts $k $v
-    }
+    set opts [::wovel::options [dict create -order "" -tol "" -net "" -driver "" -rdrive 0 -method "" -out "" -report ""] $argl]
     if {[dict get $opts -order] ne ""} {
         if {[dict get $opts -tol] ne ""} { usage_error "give -order (a fixed order) or -tol (the automatic order's tolerance), not both" }
         dict set opts -order [parse_order [dict get $opts -order]]

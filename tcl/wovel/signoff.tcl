@@ -279,14 +279,9 @@ proc ::wovel::signoff::settle_factors {entries rundir workers} {
 # drivers (default all: the whole grid).
 proc ::wovel::signoff::run {args} {
     variable cases
-    set opts [dict merge [dict create -workers [::wovel::pool::default_workers] \
+    set opts [::wovel::options [dict create -workers [::wovel::pool::default_workers] \
         -rundir [file join $::wovel::root runs signoff] -report "" -rlc_report "" -drivers_report "" \
-        -grid all -cases $cases] $args]
-    foreach k [dict keys $opts] {
-        if {$k ni {-workers -rundir -report -rlc_report -drivers_report -grid -cases}} {
-            return -code error -errorcode {WOVEL SIGNOFF} "unknown option \"$k\""
-        }
-    }
+        -grid all -cases $cases -unmet ""] $args {WOVEL SIGNOFF}]
     set rundir [file normalize [dict get $opts -rundir]]
     set workers [dict get $opts -workers]
     file mkdir $rundir
@@ -455,6 +450,10 @@ proc ::wovel::signoff::run {args} {
         entries $entries calib $calib]
     if {[dict get $opts -drivers_report] ne ""} {
         ::wovel::write_atomic [dict get $opts -drivers_report] [drivers_text $res $rundir]
+    }
+    if {[dict get $opts -unmet] ne ""} {
+        ::wovel::unmet::write [expr {[dict get $opts -grid] eq "all" ? "signoff" : "signoff-sample"}] \
+            [unmet_rows $gates] [dict get $opts -unmet]
     }
     puts -nonewline $text
     puts [format "signoff: %d decks (%d found done), %.0f s ngspice CPU; %d sta runs; %.0f s CPU in all, %.0f s wall, %d worker(s)" \
@@ -625,6 +624,36 @@ proc ::wovel::signoff::rlc_cell {gates name fam col} {
 
 # reports/rlc.md: the issue-6 nets (every case but tree and line): sizes, every gate's worst
 # value and limit per net and family, the SPEF copies' missing K, and the run's counts.
+# UNMET.md rows of the gates: one per net and reason whose sta gate is unmet, the worst over
+# families, drivers and transitions. A reason of the net (loops, inductors) is issue 6's; sta
+# behind a cell's shipped Liberty missing on an RC tree is issue 7's, one row per cell and family.
+proc ::wovel::signoff::unmet_rows {gates} {
+    set unmet [dict create]
+    set why [dict create]
+    foreach g $gates {
+        lassign $g gate scope res
+        if {$gate ne "sta_wire_vs_spice" || ![dict exists $res unmet]} continue
+        set key [lindex $scope 0]
+        if {[string match "sta with the kit's Liberty*" [dict get $res unmet]]} { set key $scope }
+        dict lappend unmet $key {*}[dict get $res all]
+        dict set why $key [dict get $res unmet]
+    }
+    set rows {}
+    dict for {key items} $unmet {
+        set c [::wovel::gate::collect $items]
+        set w [dict get $c worst]
+        set issue [expr {[llength $key] > 1 ? 7 : 6}]
+        set where [expr {[llength $key] > 1 ? "[lindex $key 0] behind [lindex $key 1] [lindex $key 2]" : $key}]
+        lappend rows [::wovel::unmet::row "sta wire delay vs ngspice on $where ([dict get $why $key])" $issue \
+            [format "%+.4g %%: sta %.4g ps, ngspice %.4g ps (%s %s, %s %s, %s ns); %d of %d values out" \
+                [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w value]}] \
+                [expr {1e12 * [dict get $w ref]}] [dict get $w sink] [dict get $w edge] [dict get $w family] [dict get $w cell] \
+                [dict get $w transition] [llength [dict get $c violations]] [llength $items]] \
+            "max(10 %, 2 ps)"]
+    }
+    return $rows
+}
+
 proc ::wovel::signoff::rlc_text {gates info spef_k times} {
     set names {}
     foreach n [dict keys $info] { if {$n ni {tree line}} { lappend names $n } }
@@ -678,32 +707,11 @@ proc ::wovel::signoff::rlc_text {gates info spef_k times} {
             append out "| [join $row { | }] |\n"
         }
     }
-    # One UNMET.md row per net and reason whose sta gate is unmet: the worst over families,
-    # drivers and transitions. A reason of the net (loops, inductors) is issue 6's; sta behind a
-    # cell's shipped Liberty missing on an RC tree is issue 7's, one row per cell and family.
-    set unmet [dict create]
-    set why [dict create]
-    foreach g $gates {
-        lassign $g gate scope res
-        if {$gate ne "sta_wire_vs_spice" || ![dict exists $res unmet]} continue
-        set key [lindex $scope 0]
-        if {[string match "sta with the kit's Liberty*" [dict get $res unmet]]} { set key $scope }
-        dict lappend unmet $key {*}[dict get $res all]
-        dict set why $key [dict get $res unmet]
-    }
-    if {[dict size $unmet]} {
+    set rows [unmet_rows $gates]
+    if {[llength $rows]} {
         append out "\n## Unmet (rows of UNMET.md)\n\n"
         append out "sta is no reference on these nets (or behind these cells' shipped Liberty); the bound stays and each is a row of UNMET.md:\n\n"
-        append out "| figure | issue | measured | limit |\n|---|---|---|---|\n"
-        dict for {key items} $unmet {
-            set w [dict get [::wovel::gate::collect $items] worst]
-            set issue [expr {[llength $key] > 1 ? 7 : 6}]
-            set where [expr {[llength $key] > 1 ? "[lindex $key 0] behind [lindex $key 1] [lindex $key 2]" : $key}]
-            append out [format "| sta wire delay vs ngspice on %s (%s) | %d | %+.4g %%: sta %.4g ps, ngspice %.4g ps (%s %s, %s %s, %s ns); %d of %d values out | max(10 %%, 2 ps) |\n" \
-                $where [dict get $why $key] $issue [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w value]}] \
-                [expr {1e12 * [dict get $w ref]}] [dict get $w sink] [dict get $w edge] [dict get $w family] [dict get $w cell] \
-                [dict get $w transition] [llength [dict get [::wovel::gate::collect $items] violations]] [llength $items]]
-        }
+        append out "$::wovel::unmet::header\n|---|---|---|---|\n[join $rows \n]\n"
     }
     if {[dict size $spef_k]} {
         append out "\n## The SPEF copies have no K (information, not a gate)\n\n"

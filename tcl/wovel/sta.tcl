@@ -268,15 +268,10 @@ proc ::wovel::sta::write_params {path params} {
 # Writes the run folder and returns a job dict for run_jobs.
 proc ::wovel::sta::prepare {args} {
     variable calculator
-    set o [dict create -calculator $calculator -quiet {} -unmeasured {} -allow_partial 0 -cell "" -arc ""]
-    foreach {k v} $args {
-        if {$k ni {-family -spef -net -driver -sinks -transition -rundir -calculator -quiet -unmeasured -allow_partial -cell -arc}} {
-            return -code error -errorcode {WOVEL STA} "unknown option $k"
-        }
-        dict set o $k $v
-    }
-    foreach k {-family -spef -net -driver -sinks -transition -rundir} {
-        if {![dict exists $o $k]} { return -code error -errorcode {WOVEL STA} "missing option $k" }
+    set o [::wovel::options [dict create -family "" -spef "" -net "" -driver "" -sinks {} -transition "" -rundir "" \
+        -calculator $calculator -quiet {} -unmeasured {} -allow_partial 0 -cell "" -arc ""] $args {WOVEL STA}]
+    foreach k {-family -spef -net -driver -transition -rundir} {
+        if {[dict get $o $k] eq ""} { return -code error -errorcode {WOVEL STA} "missing option $k" }
     }
     if {[llength [dict get $o -sinks]] == 0} { return -code error -errorcode {WOVEL STA} "no sinks" }
     set spef [file normalize [dict get $o -spef]]

@@ -15,16 +15,54 @@ back as a SPICE `.subckt` that drops in for the original.
     make bench    # the performance bench (CI runs it after make check)
     make signoff  # every test net behind every driver arc (3,900 ngspice decks; out/*.md)
     make liberty  # the written driver libraries out/wovel_hd.lib, out/wovel_hdll.lib and checks 1-5
+    make unmet    # UNMET.md from the rows this run measured and the committed ones (CI runs it)
 
-All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev`
+All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev patch`
 when missing (as root, or through sudo) and checks that `ngspice` (45) and `sta` (OpenSTA) are on
 PATH, as on the project's machines. `$PDK_ROOT` must hold `sky130A` and `sky130_fd_sc_hdll`;
 tests that need a kit they cannot find say `nokit: <reason>`. Runs of ngspice and sta use
 `WORKERS` processes (default `nproc`/2): `make check WORKERS=2`. CI (`.ci/run`) installs the
-same packages, runs `make check` and `make bench` with an empty HOME and prints UNMET.md.
+same packages, runs `make check` and `make bench` with an empty HOME, then every shared case
+(the folder `../shared/cases` beside the checkout, or beside a local clone's origin, or
+`$WOVEL_SHARED_CASES`; a case without a runner, or no such folder, fails), and prints UNMET.md.
 
-Packages: everything the issue names is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib
-2.0, zlib 1.3.1 for the hdll Liberty's gzip); nothing was substituted.
+Packages: what the project uses is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib 2.0,
+zlib 1.3.1 for the hdll Liberty's gzip, GNU time, patch) or comes with the machine (ngspice 45,
+OpenSTA, Yosys). CharLib, which issue 1 names as a peer characteriser (PyPI `charlib` 1.0.0,
+not a Debian package), is neither installed nor replaced: the peer comparison is not built
+(below).
+
+## What is not built
+
+These items of issue 1 and of the sign-off specification have no code, no test and no report;
+each is a row of UNMET.md (reports/unmet/not_built.rows) until it is built, and tests/spec.test
+fails when a limit, fault or corner of the specification is neither built nor on that list:
+- CharLib as a peer characteriser of the seven drivers, with the table differences (issue 1,
+  priority 2, item 8; limit `peer_vs_project`).
+- Embedded passive state-space blocks as the PRESS paper describes them, with the positive-real
+  Riccati equation solved by the Schur method (issue 1, priority 3, item 9; limits
+  `hamiltonian_imag_rel`, `riccati_residual`, `kyp_lmi`), and with them planted fault 6, a
+  non-passive block inserted without the split formulation
+  (`nonpassive_state_space_block_without_split`).
+- A whole routed design checked on its paths and in a flat run with reduced nets against full
+  nets (limits `design_path`, `design_crossing`, `design_payoff`): the bench reduces every net of
+  the routed gcd, nothing more.
+- Sparse reduction by node elimination and sta reading the project's annotation (limits
+  `eliminated_vs_full`, `sta_annotated_vs_spice`).
+- Driver tables from extracted cell netlists (`shipped_median_extracted`).
+- The corners tt_025C_1v80 and ff_100C_1v95: only their RC pairs are configured.
+
+## UNMET.md
+
+The one list of what is not met, made by `bin/wovel unmet` (`make unmet`; CI runs it after the
+tests and the bench and prints it) from rows files: each producer writes the rows of the
+figures it measured and missed, with the values it measured, to a folder (`WOVEL_UNMET_DIR`,
+default build/unmet): tests/liberty.test (the CI sample's cells the characterisation left out),
+tests/signoff.test (the sta gates the sample's nets leave unmet) and `make bench` (goals). The
+full runs, too long for CI, write theirs with `-unmet DIR` (`make liberty`, `make signoff`: out/unmet)
+and their committed copies in reports/unmet/ are read with reports/unmet/not_built.rows. A
+source without a rows file is a row itself. Accuracy gates (check 2's unseen points, check 4's
+kit median, check 5's timed paths) are never rows: a miss fails the run.
 
 ## `wovel reduce`
 
@@ -338,6 +376,13 @@ json::write for -json); nothing substituted.
 
 Writes a Liberty library of the nine cells (default) of one library from the project's own
 ngspice runs of the kit's netlists; nothing in a table comes from the shipped Liberty.
+- The kit-median gate per cell: each characterised cell's tables are compared with the shipped
+  tables of the same cell (check 4's comparison, below), median |error| per table type; a cell
+  past 25 % on any type (the specification's plain-netlist bound, not widened), or with a group
+  the shipped cell lacks, is left out of the written library: stderr and the JSON report name
+  it with its medians (`written false`, `left_out_reason`), the library's header comment lists
+  it, and it is a row of UNMET.md (from the report: `::wovel::char::unmet_rows`) until it
+  passes. A run that leaves out every cell writes nothing and is an error.
 - Corner: the lowest-voltage corner both libraries ship, found from the kit's Liberty file names
   (ss_n40C_1v44; it must be the configured corner). Models, temperature and supply from it.
 - Header: the shipped header's conventions (units, delay and slew thresholds,
@@ -359,17 +404,26 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
   interval 2.3-5 ns) bilinear interpolation missed direct runs at 3.39 ns by up to 7.9 %. Loads log-spaced from 0.5 fF to the cell's own largest load: a probe of
   every arc (two loads at 0.1 ns) gives each output edge's transition against load, and the
   largest load is where the weakest edge of any arc reaches the largest input transition.
-- Runs: decks/char_arc.sp.tmpl, one deck per arc, input transition and three neighbouring loads
-  (one cell instance per load, each with its own source), the stage bench's conventions (ramp
-  from the header's thresholds and derate; slews divided by the derate), settle 6 x the
-  transition the probe predicts at the deck's largest load (at least 2 ns) with every edge
-  checked to end within 1 % of a rail, time-step cap as the stage bench (a deck ngspice stops
-  with "Timestep too small", a last step of 5e-24 s that 17 of 675 hdll decks hit once, is run
-  again with a 10 % smaller cap, at most twice). One thread per ngspice
-  run, one folder per worker; a point that fails or misses a measurement stops with an error
-  naming the cell, arc and point; progress on stderr; finished decks are not run again.
-- `::wovel::char::run_points FAMILY CELL ARC POINTS ?-subckt TEXT?` runs the same deck at any
-  points (the direct runs of the checks).
+- Runs: decks/char_arc.sp.tmpl, one deck per arc, input transition and three neighbouring loads,
+  two cell instances per load, each edge from its own DC operating point (one input rises from
+  0 V, the other falls from the supply): an edge that follows another keeps charge on the cell's
+  internal nodes (hd xor2_1 B, A = 1, 5 ns / 0.5 fF: rise_transition 0.3555 ns after a rising
+  edge and a 2 ns settle, 0.3276 ns from the DC start). The stage bench's conventions (ramp from
+  the header's thresholds and derate; slews divided by the derate), settle 6 x the transition
+  the probe predicts at the deck's largest load (at least 2 ns) with every edge checked to end
+  within 1 % of a rail, time-step cap as the stage bench. Decks go through the one ngspice
+  runner (tcl/wovel/runner.tcl: cache by deck text and complete log, a log written as each run
+  ends, CPU seconds by GNU time, progress; a deck ngspice stops with "Timestep too small", a
+  last step of 5e-24 s that 17 of 675 hdll decks hit once, is run again with a 10 % smaller
+  cap, at most twice). One thread per ngspice run, one folder per worker; a point that fails
+  or misses a measurement stops with an error naming the cell, arc and point; progress on
+  stderr; finished decks are not run again.
+- `::wovel::char::run_points FAMILY CELL ARC POINTS ?-subckt TEXT?` runs the characterisation's
+  measurement at any points. `.ci/run` runs it on the shared case c-direct-runs (known answers
+  from a deck that is not the project's, 16 points of hd and hdll inv_2 and nand2_1;
+  tests/known_answers.tcl, limit max(5 %, 2 ps) per value; a missing, empty or unparsable case
+  file fails), and tests/known_answers.test on its copy in tests/fixtures/c-direct-runs (worst
+  value 0.17 of the limit).
 
 ### Checks of a written library (issue 8 checks 2-4; tcl/wovel/libcheck.tcl, reports/liberty.md)
 
@@ -397,18 +451,32 @@ input transitions x 7 loads (the header says so), one characterisation shared by
 files, and runs every check on it: about 12 min of CPU for both libraries (about 4.5 min wall
 with 3 workers). On a 9 x 5 grid check 2 missed by up to 7.9 % between load lines.
 
-Every reference value is a project ngspice run of the kit's cell (`::wovel::bench::cell_subckt`,
-read by its own path, so a netlist fault in the characterisation shows); the shipped Liberty is
-read only for check 4. Units come from the written header (`time_unit`,
-`capacitive_load_unit`, `slew_derate_from_library`; thresholds must equal the family header's).
+Every reference value is a project ngspice run of the kit's cell; the shipped Liberty is read
+only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
+decks/direct_edge.sp.tmpl) share no deck text, measurement or unit conversion with the
+characterisation: one point per deck, two instances each starting from its DC operating point,
+the waveforms written out and every threshold crossing found in Tcl between the computed time
+points (exactly one crossing per level, else an error); the input's threshold interval read
+back from its waveform must be the one asked for (0.1 %), the output must end within 0.5 % of
+its rail (else the window grows 4 x) and its threshold interval must hold 40 time-step caps
+(else the cap halves), at most 6 runs a point, counted. The output edge is named by the
+waveform (which way the output moved), not by the written sense. The conventions are the
+written library's own: time_unit, capacitive_load_unit and slew_derate_from_library of its
+header (its thresholds must equal the kit header's). What the two share is not a measurement:
+the kit's cell netlist (`::wovel::bench::cell_subckt`), the corner's model include, the worker
+folders and the runner; the known answers guard these (tests/direct.test: the direct runs
+against tests/fixtures/c-direct-runs, worst 0.17 of the limit). A fault planted in the
+characterisation's own reading (a patch on a scratch copy, tests/liberty_faults.test (g), (h)):
+every cell_fall 0.8 fast fails check 2 on every cell_fall by about -20 %; every transition
+multiplied by the derate fails every hdll transition by about -44 % and leaves hd unchanged.
 Groups are mapped to arcs from the written text alone: `related_pin`, the states the `when`
 selects, or for a group without `when` the first side assignment under which the written
 `function` follows the pin with the group's `timing_sense`.
 - Check 2 (tables): per arc at least 10 points the fit never saw: the midpoints (log space) of
   the grid cells in the first, middle and last row and column (9 on a 9 x 9 grid), then 2 input
   transitions off the grid lines with 3 loads each (seeded per arc from `seed` and the arc's
-  name; at least 15 % of a cell from any grid line), run through `::wovel::char::run_points`
-  with the simulated sense, against the library's bilinear interpolation (OpenSTA's
+  name; at least 15 % of a cell from any grid line), run as direct runs (all arcs in one pool),
+  against the library's bilinear interpolation (OpenSTA's
   Table2 rule: linear in the index values, the edge cell extrapolated; checked against sta's
   `report_dcalc` lookups). Limit max(5 %, 2 ps) per table type (`cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`) and arc; result per arc and type: worst error, where, verdict.
@@ -428,17 +496,23 @@ selects, or for a group without `when` the first side assignment under which the
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
   |error| per table type, per cell and per library, and the worst point. Gate: median <= 25 %
-  per table type and library; a miss gives the UNMET rows (report).
-- Returns a dict with every verdict and the gates `check2 check3_sense check3_caps check3_max
-  check4`, `pass`, decks, ngspice CPU seconds, wall time. At most -workers ngspice processes
+  per table type and library, an accuracy gate: a miss fails (`pass` 0, exit 1), it is never
+  a row of UNMET.md. The cells the characterisation left out (its report beside the library)
+  are the report's UNMET rows.
+- Returns a dict with every verdict and the gates `check2 check3_sense check3_function
+  check3_pins check3_caps check3_max check4`, `pass` (every gate), decks, ngspice CPU seconds,
+  wall time. At most -workers ngspice processes
   (default 3), one thread each (`.spiceinit` per worker folder); finished direct-run decks are
   found in the run folder's cache.
 - Tests: tests/libcheck.test (interpolation against sta, units, points, every gate just inside and
   just past each limit on each side, check 4 on shipped libraries and scaled copies, the pin
-  deck; 2 s) and tests/liberty_faults.test (hd inv_2 + nand2_1 characterised on the 9 x 9 grid and
-  checked clean, then planted faults, each caught on its arc by its value: cell_rise/cell_fall
-  swapped on nand2_1 A, capacitive_load_unit written 1 ff, inv_2 A's timing_sense flipped, one
-  pfet's length doubled in the characterised netlist; 40 s wall with 3 workers, 95 s CPU).
+  deck; 5 s), tests/direct.test (the direct runs: crossings, known answers, units and derate,
+  the growing window, failures as errors) and tests/liberty_faults.test (hd inv_2 + nand2_1 and
+  hdll inv_2 characterised on the 9 x 9 grid and checked clean, then planted faults, each caught
+  on its arc by its value: cell_rise/cell_fall swapped on nand2_1 A, capacitive_load_unit
+  written 1 ff, inv_2 A's timing_sense flipped, one pfet's length doubled in the characterised
+  netlist, max_capacitance min for max, a doubled rise_capacitance, and the two patches of the
+  characterisation's reader above; 2 min wall with 3 workers).
 
 ## Layout
 
@@ -447,7 +521,10 @@ selects, or for a group without `when` the first side assignment under which the
   values. Issue 7: `cells.tcl` (pair check), `arcs.tcl` (DC truth tables, functions, arcs, the
   Liberty expression parser and the one arc check), `liberty.tcl` (header and cells through the
   C++ reader), `techlef.tcl` (tech LEF and cell macros), `bench.tcl` (stage decks behind any arc),
-  `sta.tcl` (sta behind any arc), `signoff.tcl` (the driver grid and its reports).
+  `sta.tcl` (sta behind any arc), `signoff.tcl` (the driver grid and its reports). Issue 8:
+  `char.tcl` (characterisation and the Liberty writer), `libcheck.tcl` (checks 2-4),
+  `direct.tcl` (the checks' direct runs), `paths.tcl` (checks 1 and 5); `runner.tcl` is the one
+  ngspice deck runner of the characterisation, the direct runs and the pin decks.
 - `ext/`: the `wovelkern` C++ extension on Eigen: one reader per format (`spice_reader.cpp`,
   `spef_reader.cpp`, sharing `reader_util.cpp`; `liberty_reader.cpp` for .lib and .lib.gz), the net held in compact arrays behind a handle
   (`net.hpp`), the O(n) tree walk (`treewalk.cpp`), reduction and moments (`reduce.cpp`), MNA
@@ -456,7 +533,9 @@ selects, or for a group without `when` the first side assignment under which the
   C++ and turns every exception into a Tcl error with an id. See ext/README.md.
 - `bench/run.tcl`: `make bench`. `tests/fixtures/gcd/`: the routed gcd SPEF and its script.
 - `decks/stage.sp.tmpl`: the transistor-level stage bench; `decks/dc_truth.sp.tmpl`: the DC
-  truth-table deck of `wovel arcs`. `sta/wire_delays.tcl`: the sta script.
+  truth-table deck of `wovel arcs`; `char_arc.sp.tmpl` the characterisation's, `direct_edge.sp.tmpl`
+  the direct runs', `pin_cap.sp.tmpl` check 3's pin deck, `path.sp.tmpl` check 5's timed paths.
+  `sta/wire_delays.tcl`: the sta script.
 - `tests/`: tcltest files run by `tests/all.tcl`; `tests/cases/` nets the project writes
   (`tree`, `line`, `ladder`, `mesh`, `mesh_long`, `coupled2`, `coupled3`, `rlc_tree`, each as
   `.sp` and `.spef`, generated from the corner's tech LEF and OpenRCX rules by
@@ -464,7 +543,10 @@ selects, or for a group without `when` the first side assignment under which the
   `bad/` the malformed and awkward inputs with their expectations in `bad/cases.tcl`;
   `liberty/` hand-written Liberty fixtures: the generic syntax, a flipped pin direction, syntax
   errors, checked by tests/cells.test),
-  `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere.
+  `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere
+  (`c-direct-runs/`: a copy of the shared case of that name), `tests/patches/` deliberate test
+  bugs that tests apply to a scratch copy of the project (tests/patched.tcl),
+  `tests/known_answers.tcl` the runner of the known-answer case c-direct-runs.
 - Test-only hooks: `reduce_net -fault_max_blocks N`, `-fault_swap_ports {a b}` and
   `-fault_no_augment 1` (SCT without E·V_i and the null fix) for the planted faults; a stage job's
   `cells` key (a cell's netlist replaced, same pins: tests/driver_fault.test doubles the length
