@@ -1,5 +1,6 @@
 # make demo: set up, build, and run the main job on the default net (tests/cases/tree.spef).
-# make check: set up, build, and run every test (ends with "N passed, N failed").
+# make check: set up, build, and run every test (ends with "N passed, N failed"); a test whose
+# input (kit, ngspice, sta, yosys, the specification) is missing fails naming it.
 # Workers for ngspice/sta pools: nproc/2 unless WORKERS is given.
 WORKERS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 0 ? n / 2 : 1 )))
 export WOVEL_WORKERS := $(WORKERS)
@@ -16,7 +17,8 @@ setup:
 	  SUDO=$$( [ "$$(id -u)" = 0 ] || echo sudo ); \
 	  $$SUDO apt-get update -qq && DEBIAN_FRONTEND=noninteractive $$SUDO apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
-	@for t in ngspice sta yosys tclsh; do command -v $$t >/dev/null || { echo "missing on PATH: $$t"; exit 1; }; done
+	@command -v tclsh >/dev/null || { echo "missing on PATH: tclsh"; exit 1; }
+	@for t in ngspice sta yosys; do command -v $$t >/dev/null || echo "missing on PATH: $$t (every test and run that needs it fails naming it)"; done
 
 ext: setup
 	$(MAKE) -C ext -j2
@@ -24,8 +26,9 @@ ext: setup
 demo: ext
 	bin/wovel reduce tests/cases/tree.spef -out out/tree_reduced.sp -report out/tree_report.json
 
+# TESTS: test files to run (names without .test; default all).
 check: ext
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl $(TESTS)
 
 # The whole sign-off on the test nets behind every driver arc (-grid all: 3,900 ngspice decks),
 # reports in out/spine-report.md, out/rlc.md and out/drivers.md, the gates not met in

@@ -6,8 +6,8 @@
 # disagrees with a shipped library, when a planted fault (a flipped truth-table row, a swapped
 # arc sense, a shipped when on a state the output does not follow, a mid-rail or missing level)
 # is not reported on its cell and pin, or when a rerun simulates again.
-# Kit tests need $PDK_ROOT with the sky130 files and ngspice on PATH; without them the file
-# prints "nokit: <reason>" and skips them (constraint kit).
+# Kit tests need $PDK_ROOT with the sky130 files and ngspice on PATH; without them each fails
+# naming what is missing (constraint kit, tests/needs.tcl).
 # Run: tclsh tests/all.tcl arcs  (about 10 s: 18 DC runs, 2 at a time)
 
 package require tcltest 2
@@ -19,24 +19,8 @@ if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
 }
 package require wovel
 
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
-    foreach fam $::wovel::config::families {
-        foreach k {liberty netlist} {
-            if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library $fam $k]} e]} {
-                return $e
-            }
-        }
-    }
-    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} {
-        return $e
-    }
-    return ""
-}
-set ::nokit [kit_reason]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
 testConstraint shell [expr {[auto_execok sh] ne ""}]
 
 # all.tcl runs this file in its own scratch folder: the run folders and the test's files land in

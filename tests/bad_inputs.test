@@ -13,6 +13,8 @@ package require tcltest
 namespace import ::tcltest::*
 package require wovel
 package require json
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate ngspice {ngspice}
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -236,7 +238,8 @@ foreach cs $::cases {
             }
         }
         accept - warn {
-            test bad-$id-$tag-$kind "$kind: $title" -body {
+            # An accepted net without hand Elmore values is checked against ngspice AC.
+            test bad-$id-$tag-$kind "$kind: $title" -constraints [expr {[dict exists $spec elmore] ? "" : "ngspice"}] -body {
                 accept_case $id $file $cliargs $spec
             } -result [expected_accept $file $kind $spec]
         }

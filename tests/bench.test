@@ -7,7 +7,7 @@
 # that overshoot reproduces an analytic R-L-C response within 1 %. It fails by a wrong header value, a wrong cell netlist (e.g. CDL stress parameters
 # kept), a measurement off its analytic value, or a bad run that returns a result.
 # Kit tests need $PDK_ROOT with the sky130 files and ngspice on PATH; without them the file
-# prints "nokit: <reason>" and skips them (constraint kit).
+# fails each of them naming what is missing (constraint kit, tests/needs.tcl).
 # Run: tclsh tests/all.tcl bench  (about 30 s, 4 workers)
 
 package require tcltest 2
@@ -18,25 +18,8 @@ if {[lsearch -exact $auto_path [file join [file dirname $::here] tcl]] < 0} {
 }
 package require wovel
 
-# ---- constraints --------------------------------------------------------------------------
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
-    foreach fam $::wovel::config::families {
-        foreach k {liberty netlist} {
-            if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library $fam $k]} e]} {
-                return $e
-            }
-        }
-    }
-    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} {
-        return $e
-    }
-    return ""
-}
-set ::nokit [kit_reason]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
 testConstraint shell [expr {[auto_execok sh] ne ""}]
 
 set ::tmp [file join [::wovel::bench::TempDir] wovel_bench_test_[pid]]

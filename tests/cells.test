@@ -13,10 +13,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set libdir [file join $here cases liberty]
 set wovel [file join $root bin wovel]
-set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
-testConstraint kit $kit
-if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll}
+set kit [testConstraint kit]
 
 set nine [concat $::wovel::config::drivers $::wovel::config::mapping_cells]
 

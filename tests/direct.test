@@ -7,7 +7,7 @@
 # each an error naming the cell, the arc and the point, never a value. It fails if a reference
 # value is off by a factor, an edge or a sense is swapped, a unit is applied backwards, or a
 # failed run gives a number.
-# Kit tests need $PDK_ROOT and ngspice (else "nokit: <reason>").
+# Kit tests need $PDK_ROOT and ngspice; without them each fails naming what is missing.
 # Run: tclsh tests/all.tcl direct  (about 20 s on 2 cores)
 package require tcltest 2
 namespace import ::tcltest::*
@@ -15,19 +15,8 @@ set ::here [file dirname [file normalize [info script]]]
 package require wovel
 source [file join $::here known_answers.tcl]
 
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
-    foreach fam $::wovel::config::families {
-        foreach k {liberty netlist} {
-            if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library $fam $k]} e]} { return $e }
-        }
-    }
-    return ""
-}
-set ::nokit [kit_reason]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
 
 set ::work [file join [pwd] direct_work]
 file mkdir $::work

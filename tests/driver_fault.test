@@ -10,10 +10,9 @@ package require tcltest
 namespace import ::tcltest::*
 package require wovel
 
-set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
-testConstraint kit $kit
-if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
+set kit [testConstraint kit]
 set work [makeDirectory driver_fault_run]
 set workers [::wovel::pool::default_workers]
 

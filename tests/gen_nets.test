@@ -18,7 +18,7 @@
 #    positive definite;
 #  - the SPICE and SPEF copies of a net disagree on any element, total R or total C;
 #  - ngspice cannot run a SPICE copy, or sta prints a warning reading a SPEF copy.
-# Without PDK_ROOT or the tech LEF the kit tests print "nokit: <reason>" and are skipped.
+# A test whose input (the tech LEF and RCX rules, ngspice, sta) is missing fails naming it.
 package require tcltest
 namespace import ::tcltest::*
 configure {*}$argv
@@ -30,14 +30,11 @@ set newnets {ladder mesh mesh_long coupled2 coupled3 rlc_tree}
 set allfiles {}
 foreach n [list tree line {*}$newnets] { lappend allfiles $n.sp $n.spef }
 
-set kitreason ""
-if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::rc_pair ss_n40C_1v44 techlef]} tlef]} {
-    set kitreason $tlef
-}
-testConstraint kit [expr {$kitreason eq ""}]
-if {$kitreason ne ""} {
-    puts "nokit: $kitreason"
-}
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {rcx}
+::needs::gate ngspice {ngspice}
+::needs::gate sta {sta}
+set tlef [expr {[testConstraint kit] ? [::wovel::config::pdk_path [dict get $::wovel::config::rc_pair ss_n40C_1v44 techlef]] : ""}]
 
 # --- private readers: deliberately share no code with tcl/wovel ---------------------------------
 
@@ -451,12 +448,8 @@ test gen_nets-2.4 {tech LEF thickness of met4 and met5 is read} -constraints kit
         [expr {[lef_value met5 THICKNESS] == [dict get $L met5 thickness]}]
 } -result {0.8 1.2 1}
 
-set rcxreason ""
-if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::rc_pair ss_n40C_1v44 rcx]} rcxpath]} {
-    set rcxreason $rcxpath
-}
-testConstraint rcx [expr {$rcxreason eq ""}]
-if {$rcxreason ne ""} { puts "nokit: $rcxreason" }
+::needs::gate rcx {rcx}
+set rcxpath [expr {[testConstraint rcx] ? [::wovel::config::pdk_path [dict get $::wovel::config::rc_pair ss_n40C_1v44 rcx]] : ""}]
 
 # Guards the RCX reader's interpolation; fails if the coupling at the met5 bus spacing is not the
 # straight line between the file's two neighbouring rows.
@@ -747,7 +740,7 @@ proc ngspice_check {net} {
 
 # Guards that ngspice runs every SPICE copy; fails on an ngspice error or warning, or a sink that
 # does not settle to the supply (driven wire) or to 0 V (quiet line).
-test gen_nets-6.1 {ngspice runs each new SPICE copy: no error, sinks settle} -body {
+test gen_nets-6.1 {ngspice runs each new SPICE copy: no error, sinks settle} -constraints ngspice -body {
     set out {}
     foreach net $newnets { lappend out $net [ngspice_check $net] }
     set out
@@ -805,7 +798,7 @@ foreach net $newnets {
     set want [expr {$net in {ladder mesh mesh_long} ? {0 0 0 0} : {0 0 0 *}}]
     # Guards the SPEF copies for sta; fails on any sta warning, a net sta cannot find, or (RC nets)
     # partial annotation.
-    test gen_nets-7.1.$net "sta reads $net.spef with no warning" -constraints kit -body {
+    test gen_nets-7.1.$net "sta reads $net.spef with no warning" -constraints {kit sta} -body {
         sta_check $net
     } -match glob -result $want
 }

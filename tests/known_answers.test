@@ -7,7 +7,7 @@
 # fast; every transition multiplied by the derate instead of divided), while a value just inside
 # passes. It fails if the characterisation misses a known answer, if the runner passes a table
 # it cannot read, or if a planted fault goes unseen or shows on a value it does not touch.
-# Kit tests need $PDK_ROOT and ngspice (else "nokit: <reason>").
+# Kit tests need $PDK_ROOT and ngspice; without them each fails naming what is missing.
 # Run: tclsh tests/all.tcl known_answers  (about 30 s on 2 cores: 16 points, then cached)
 package require tcltest 2
 namespace import ::tcltest::*
@@ -17,19 +17,8 @@ package require wovel
 source [file join $::here known_answers.tcl]
 source [file join $::here patched.tcl]
 
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
-    foreach fam $::wovel::config::families {
-        foreach k {liberty netlist} {
-            if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library $fam $k]} e]} { return $e }
-        }
-    }
-    return ""
-}
-set ::nokit [kit_reason]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
 
 set ::work [file join [pwd] known_work]
 file mkdir $::work

@@ -6,7 +6,8 @@
 # copy scaled just past the median limit), and the second pin-capacitance method against known
 # capacitors. It fails when an interpolation differs from sta, when a value just past a limit
 # passes or one just inside fails, or when the capacitance method misreads a linear capacitor.
-# Kit tests need $PDK_ROOT and ngspice (constraint kit, else "nokit: <reason>"); the sta test
+# Kit tests need $PDK_ROOT and ngspice (constraint kit; without them each fails naming what is
+# missing); the sta test
 # needs sta on PATH. Run: tclsh tests/all.tcl libcheck (about 5 s: one sta run, one ngspice deck)
 
 package require tcltest 2
@@ -18,22 +19,9 @@ if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
 }
 package require wovel
 
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
-    foreach fam $::wovel::config::families {
-        foreach k {liberty netlist} {
-            if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library $fam $k]} e]} { return $e }
-        }
-    }
-    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} { return $e }
-    return ""
-}
-set ::nokit [kit_reason]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
-testConstraint sta [expr {[testConstraint kit] && [auto_execok sta] ne ""}]
-if {[testConstraint kit] && ![testConstraint sta]} { puts "nokit: sta not on PATH" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
+::needs::gate sta {hd hdll ngspice sta}
 
 set ::work [file join [pwd] libcheck_work]
 file mkdir $::work
@@ -234,7 +222,7 @@ test libcheck-gate.5 {sdf_cond read as a state; output levels as logic values} -
 
 proc shipped_views {family cells} {
     set p [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]]
-    ::wovel::libcheck::ReadLibrary $p $family $cells
+    ::wovel::libcheck::read_library $p $family $cells
 }
 # Every table value of every group of VIEWS multiplied by F.
 proc scale_views {views f} {

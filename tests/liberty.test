@@ -20,10 +20,9 @@ package require tcltest
 namespace import ::tcltest::*
 package require wovel
 
-set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]] && [auto_execok sta] ne ""}]
-testConstraint kit $kit
-if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll, or sta is not on PATH" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice sta}
+set kit [testConstraint kit]
 source [file join [file dirname [file normalize [info script]]] liberty_sample.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [makeDirectory liberty_run]
@@ -82,7 +81,7 @@ foreach fam {hd hdll} {
         set out {}
         dict for {c info} [dict get $rep($fam) cells] {
             set worst [tcl::mathfunc::max {*}[lmap {k m} [dict get $info kit_median] {dict get $m median}]]
-            set w [dict get $info written]
+            set w [string is true [dict get $info written]]
             if {$w != ($worst <= $limit)} { lappend bad "$c: written $w, worst median $worst" }
             if {$w != ($c in $written)} { lappend bad "$c: written $w in the report, in the library: [expr {$c in $written}]" }
             if {!$w} {

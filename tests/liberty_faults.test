@@ -6,8 +6,10 @@
 #   (a) cell_rise and cell_fall swapped on nand2_1 A (text edit of the written library);
 #   (b) capacitive_load_unit written as 1 ff while the values are in pF;
 #   (c) timing_sense of inv_2 A written positive_unate;
-#   (d) one transistor's length doubled (inv_2 pfet X1) in the netlist copy the characterisation
-#       simulates, while the checks' direct runs read the kit's cell;
+#   (d) one transistor's length doubled (inv_2 nfet X0, one of its two pull-downs) in the
+#       netlist copy the characterisation simulates, while the checks' direct runs read the
+#       kit's cell (the falling edge about a third slower: still inside the kit-median gate, so
+#       the cell is written, and check 2 must see it);
 #   (e) max_capacitance of inv_2 written as the smallest load of its grid (min for max);
 #   (f) rise_capacitance of nand2_1 A written twice its value;
 #   (g) every cell_fall read 0.8 fast by the characterisation (a patch on a scratch copy of the
@@ -18,7 +20,7 @@
 # Faults (g) and (h) are in the characterisation's own reading of its runs: the checks catch
 # them because their direct runs share no deck, measurement or conversion with it.
 # A fault that is not caught, or caught through a simulator error rather than a value, fails.
-# Needs $PDK_ROOT and ngspice (else "nokit: <reason>").
+# Needs $PDK_ROOT and ngspice; without them each test fails naming what is missing.
 # Run: tclsh tests/all.tcl liberty_faults  (about 3 min on 2 cores: 5 characterised arcs, the
 # direct runs, shared through the run folder's deck cache)
 
@@ -31,19 +33,9 @@ if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
 }
 package require wovel
 
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    if {[auto_execok ngspice] eq ""} { return "ngspice not on PATH" }
-    foreach k {liberty netlist} {
-        if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library hd $k]} e]} { return $e }
-    }
-    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} { return $e }
-    return ""
-}
-set ::nokit [kit_reason]
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice}
 source [file join $::here patched.tcl]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
 
 set ::work [file join [pwd] liberty_faults_work]
 file mkdir $::work
@@ -115,12 +107,20 @@ if {[testConstraint kit]} {
 
 # Characterise CELLS of FAMILY with the code of a copy of the project that PATCH was applied to,
 # in the clean run's folder (its decks are found done; only the copy's reading of them differs,
-# unless the fault moves the grid). Returns the written library.
-proc patched_library {patch family cells rundir out} {
-    set dest [::patched::copy $patch [file join $::work copy_$patch]]
-    ::patched::run $dest [list ::wovel::char::characterize -lib $family -cells $cells -out $out \
-        -workers $::workers -rundir $rundir]\n[list puts done]
-    return $out
+# unless the fault moves the grid). Returns {rc message}: what the copy's `characterize` says
+# (0 and "" when it wrote OUT; 1 and its error when it refused, e.g. the kit-median gate left
+# every cell out). Then, whatever `characterize` did, the copy writes every table it measured to
+# TABLES (the text a characterisation without the kit-median gate would write), so that the
+# checks can be run on the fault's own numbers.
+proc patched_library {patch family cells rundir out tables} {
+    set dest [file join $::work copy_$patch]
+    if {![file isdirectory $dest]} { ::patched::copy $patch $dest }
+    ::patched::run $dest [string cat \
+        "set opts [list [list -lib $family -cells $cells -out $out -workers $::workers -rundir $rundir]]\n" \
+        "set rc \[catch {::wovel::char::characterize {*}\$opts} msg\]\n" \
+        "set data \[::wovel::char::characterize_cells [list $family] [list $cells] -rundir [list $rundir] -workers $::workers\]\n" \
+        "::wovel::write_atomic [list $tables] \[::wovel::char::library_text [list $family] \$data\]\n" \
+        {puts [list $rc [expr {$rc ? $msg : ""}]]}]
 }
 
 test liberty_faults-clean {the clean libraries pass checks 2 and 3 on every arc and pin} -constraints kit -body {
@@ -178,23 +178,25 @@ test liberty_faults-c {timing_sense of inv_2 A written positive_unate: check 3 o
     list [failures $r] [dict get $st simulated] [expr {[dict get $st after_rise] < 0.1 && [dict get $st after_fall] > 1.3}]
 } -result {{{sense inv_2 A}} negative_unate 1}
 
-test liberty_faults-d {one pfet's length doubled in the characterised netlist: check 2 on inv_2's rising edge} -constraints kit -body {
+test liberty_faults-d {both pull-down nfets' length doubled in the characterised netlist: check 2 on inv_2's falling edge} -constraints kit -body {
     # Guards the independence of the direct runs: the library is characterised from a netlist
-    # copy with X1's length doubled (-subckt); the checks run the kit's cell, so cell_rise and
-    # rise_transition of inv_2 A are too slow by far more than the tolerance, measured. Fails
-    # if the fault passes or the falling edge (nfets untouched) fails.
+    # copy with X0's and X2's length doubled (-subckt); the checks run the kit's cell, so
+    # cell_fall and fall_transition of inv_2 A are slower than the direct runs by more than the
+    # tolerance (fall_transition by 11-15 %), measured; the fault stays inside the kit-median
+    # gate (the plain netlists' falling edge is fast against the shipped tables), so the cell is
+    # written. Fails if the fault passes, or rise_transition (pfets untouched) fails.
     set sub [::wovel::bench::cell_subckt hd inv_2]
-    set bad [regsub {(\nX1 [^\n]* l=)150000u} $sub {\1300000u} sub2]
-    if {$bad != 1} { error "no X1 with l=150000u in inv_2" }
+    set bad [regsub -all {(\n(X0|X2) [^\n]* l=)150000u} $sub {\1300000u} sub2]
+    if {$bad != 2} { error "no X0 and X2 with l=150000u in inv_2" }
     set lib [file join $::work fault_d.lib]
     ::wovel::char::characterize -lib hd -cells {inv_2} -out $lib -workers $::workers \
         -rundir [file join $::work char] -subckt [list inv_2 $sub2]
     set r [check $lib]
     set f [failures $r]
-    list [lsort [lsearch -all -inline -index 1 $f inv_2]] \
-        [expr {[dict get $r check2 inv_2 A kinds cell_rise worst rel] > 0.1}] \
-        [dict get $r check2 inv_2 A kinds cell_fall pass]
-} -result {{{check2 inv_2 A cell_rise} {check2 inv_2 A rise_transition}} 1 1}
+    list [expr {{check2 inv_2 A cell_fall} in $f}] [expr {{check2 inv_2 A fall_transition} in $f}] \
+        [expr {[dict get $r check2 inv_2 A kinds fall_transition worst rel] > 0.08}] \
+        [dict get $r check2 inv_2 A kinds rise_transition pass] [lsearch -all -inline -not -index 1 $f inv_2]
+} -result {1 1 1 1 {}}
 
 test liberty_faults-e {max_capacitance of inv_2 written as the grid's smallest load (min for max): check 3} -constraints kit -body {
     # Guards check 3's max_capacitance verdict: the attribute must be the largest index_2, and a
@@ -222,35 +224,47 @@ test liberty_faults-f {rise_capacitance of nand2_1 A written twice its value: ch
     list [failures $r] [expr {[dict get $r check3 caps nand2_1 A rise_capacitance ratio] > [dict get $::wovel::libcheck::limit cap high]}]
 } -result {{{caps nand2_1 A rise_capacitance}} 1}
 
-test liberty_faults-g {every cell_fall read 0.8 fast by the characterisation (a patch on a copy): check 2 on every cell_fall} -constraints kit -body {
-    # Guards the independence of check 2 from the code under test: the copy's characterisation
-    # reads the same runs and writes every cell_fall 20 % fast; the direct runs, which share no
-    # deck, measurement or conversion with it, must fail cell_fall on each of the three arcs by
-    # about -20 %, and nothing else. Fails if a cell_fall passes or another table fails.
-    set lib [patched_library char_cell_fall_fast hd $::cells [file join $::work char] [file join $::work fault_g.lib]]
-    set r [check $lib]
+test liberty_faults-g {every cell_fall read 0.8 fast by the characterisation (a patch on a copy): the kit-median gate writes nothing, check 2 fails every cell_fall} -constraints kit -body {
+    # Guards two independent catches of a fault in the code under test: the copy's
+    # characterisation reads the same runs and makes every cell_fall 20 % fast. Its own
+    # kit-median gate must leave both cells out (cell_fall medians past 25 % against the shipped
+    # tables) and write no library; and the tables it measured, written anyway, must fail check 2
+    # on cell_fall of each of the three arcs by about -20 %, and nothing else, because the direct
+    # runs share no deck, measurement or conversion with it. Fails if the gate writes a library,
+    # a cell_fall passes check 2 or another table fails.
+    set tables [file join $::work fault_g_tables.lib]
+    lassign [patched_library char_cell_fall_fast hd $::cells [file join $::work char] [file join $::work fault_g.lib] $tables] rc msg
+    set r [check $tables]
     set rels [lmap {c g} {inv_2 A nand2_1 A nand2_1 B} {
         set w [dict get $r check2 $c $g kinds cell_fall worst]
         expr {[dict get $w rel] < -0.15 && [dict get $w rel] > -0.25}
     }]
-    list [lsort [failures $r]] $rels
-} -result {{{check2 inv_2 A cell_fall} {check2 nand2_1 A cell_fall} {check2 nand2_1 B cell_fall}} {1 1 1}}
+    list $rc [regexp {every cell misses the kit-median bound \(inv_2: cell_fall median [0-9.]+ % .*nand2_1: cell_fall median [0-9.]+ %} $msg] \
+        [file exists [file join $::work fault_g.lib]] [lsort [failures $r]] $rels
+} -result {1 1 0 {{check2 inv_2 A cell_fall} {check2 nand2_1 A cell_fall} {check2 nand2_1 B cell_fall}} {1 1 1}}
 
-test liberty_faults-h {transitions multiplied by the derate (a patch on a copy): nothing in hd, every hdll transition} -constraints kit -body {
-    # Guards check 2 against a units fault that one library shows: hd's derate is 1, so the
-    # copy writes the clean hd library byte for byte; hdll's is 0.75, so every written transition
-    # is 0.5625 of its value and check 2 must fail rise_transition and fall_transition of inv_2 A
+test liberty_faults-h {transitions multiplied by the derate (a patch on a copy): nothing in hd; in hdll the gate writes nothing and check 2 fails every transition} -constraints kit -body {
+    # Guards the checks against a units fault that one library shows: hd's derate is 1, so the
+    # copy writes the clean hd library byte for byte; hdll's is 0.75, so every transition the
+    # copy measures is 0.5625 of its value: its kit-median gate must leave inv_2 out, and the
+    # tables written anyway must fail check 2 on rise_transition and fall_transition of inv_2 A
     # by about -44 %, its delays passing. (The copy also sizes the load axis from its own wrong
     # transitions, so the direct run at max_capacitance overruns max_transition: check 3 too.)
-    # Fails if a transition passes, a delay fails, or the hd library changes.
-    set hd [patched_library char_transition_times_derate hd $::cells [file join $::work char] [file join $::work fault_h_hd.lib]]
-    set lib [patched_library char_transition_times_derate hdll inv_2 [file join $::work char_hdll] [file join $::work fault_h.lib]]
-    set r [check $lib hdll]
+    # Fails if a transition passes, a delay fails, the gate writes the hdll library, or the hd
+    # library changes.
+    set hd [file join $::work fault_h_hd.lib]
+    lassign [patched_library char_transition_times_derate hd $::cells [file join $::work char] $hd \
+        [file join $::work fault_h_hd_tables.lib]] rchd
+    set tables [file join $::work fault_h_tables.lib]
+    lassign [patched_library char_transition_times_derate hdll inv_2 [file join $::work char_hdll] \
+        [file join $::work fault_h.lib] $tables] rc msg
+    set r [check $tables hdll]
     set rels [lmap k {rise_transition fall_transition} {
         set w [dict get $r check2 inv_2 A kinds $k worst]
         expr {[dict get $w rel] < -0.35 && [dict get $w rel] > -0.5}
     }]
-    list [expr {[::wovel::read_file $hd] eq $::text}] [lsort [failures $r]] $rels
-} -result {1 {{check2 inv_2 A fall_transition} {check2 inv_2 A rise_transition} {max inv_2 A}} {1 1}}
+    list $rchd [expr {[::wovel::read_file $hd] eq $::text}] $rc [string match "*inv_2: *transition median*" $msg] \
+        [lsort [failures $r]] $rels
+} -result {0 1 1 1 {{check2 inv_2 A fall_transition} {check2 inv_2 A rise_transition} {max inv_2 A}} {1 1}}
 
 cleanupTests

@@ -74,7 +74,9 @@ proc ::needs::gate {constraint what} {
 # Replace the imported `test` by one that turns a test marked with a gated constraint into a
 # failure naming what is missing (its own body, setup and expected codes dropped).
 proc ::needs::Wrap {} {
-    if {[info procs ::test] ne ""} return
+    variable wrapped
+    if {[info exists wrapped]} return
+    set wrapped 1
     catch {rename ::test {}}
     proc ::test {name desc args} {
         if {[llength $args] % 2 == 0 && [string match -* [lindex $args 0]] && [dict exists $args -constraints]} {

@@ -10,6 +10,8 @@ package require tcltest
 namespace import ::tcltest::*
 package require wovel
 package require wovelkern
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate ngspice {ngspice}
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
@@ -46,7 +48,7 @@ test step-closed-2 {a factor of 2 in C doubles both figures (no saturation or cl
 # The automatic order's figures (tol 1e-3) against a transient of the whole SPICE net: within
 # 2e-3 (twice the tolerance; measured worst 8.4e-4, the line's slew).
 foreach {sp rd} {tree.sp 0 tree.sp 200 line.sp 0} {
-    test step-ngspice-$sp-$rd "reported delay and slew of $sp (rdrive $rd) against ngspice on the full net" -body {
+    test step-ngspice-$sp-$rd "reported delay and slew of $sp (rdrive $rd) against ngspice on the full net" -constraints ngspice -body {
         set net [::wovel::read_net [file join $cases $sp]]
         set red [::wovel::reduce_net $net -rdrive $rd]
         set ref [::wovel::ngspice_step_metrics [file join $cases $sp] [dict get $net name] [dict get $net pins] \

@@ -12,10 +12,9 @@ package require tcltest
 namespace import ::tcltest::*
 package require wovel
 
-set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
-testConstraint kit $kit
-if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll ngspice sta}
+set kit [testConstraint kit]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set report [file join $root build spine-report.md]
 set rlc_report [file join $root build rlc-report.md]

@@ -8,22 +8,12 @@ package require wovel
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 # The spec sits beside the repository (CI lays shared/ there); a scratch clone of a work tree
-# finds it beside the repository it was cloned from.
-set specfile [file join [file dirname $root] shared spec signoff.tcl]
-if {![file readable $specfile] && ![catch {exec git -C $root config --get remote.origin.url} origin]
-        && [file isdirectory $origin]} {
-    set specfile [file join [file dirname [file normalize $origin]] shared spec signoff.tcl]
-}
-testConstraint spec [file readable $specfile]
-# The spec is not a kit: without it the comparison cannot be made, and that is a failure.
-test spec-file {the sign-off spec is beside the repository} -body {
-    file readable $specfile
-} -result 1
-set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
-testConstraint kit $kit
-if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
-if {[testConstraint spec]} { source $specfile }
+# finds it beside the repository it was cloned from. Without it no comparison can be made: every
+# test here fails naming it (tests/needs.tcl).
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate spec {spec}
+::needs::gate kit {spec hd hdll}
+if {[testConstraint spec]} { source [::needs::spec_file] }
 
 # Liberty values compare as numbers where both are numbers, else as words without case or spacing.
 proc same {a b} {
@@ -59,12 +49,12 @@ test spec-libraries {Liberty paths and the netlists the benches simulate} -const
 } -result {{} {hd hdll}}
 
 foreach fam {hd hdll} {
-    test spec-header-$fam "header of the $fam Liberty as the product reads it" -constraints {spec kit} -body {
+    test spec-header-$fam "header of the $fam Liberty as the product reads it" -constraints kit -body {
         diffs [dict get $spec header $fam] [::wovel::liberty::family_header $fam]
     } -result {}
 }
 
-test spec-header-negative {the header comparison sees a changed derate} -constraints {spec kit} -body {
+test spec-header-negative {the header comparison sees a changed derate} -constraints kit -body {
     set h [::wovel::liberty::family_header hdll]
     dict set h slew_derate_from_library 1.0
     diffs [dict get $spec header hdll] $h
@@ -179,14 +169,14 @@ test spec-rc-pairs {corner to interconnect-corner pairs} -constraints spec -body
 # (written by the same code as every library, read back by the project's Liberty reader) against
 # the spec: units, thresholds, derate, nominal corner. A misread header, a wrong corner or a
 # writer that drops or changes an attribute fails here.
-test spec-char-corner {the lowest-voltage corner both libraries ship is the spec's} -constraints {spec kit} -body {
+test spec-char-corner {the lowest-voltage corner both libraries ship is the spec's} -constraints kit -body {
     set c [::wovel::char::find_corner]
     list [dict get $c name] [expr {[dict get $c name] eq [dict get $spec corner name]}] \
         [same [dict get $c vdd] [dict get $spec corner vdd]] [same [dict get $c temperature] [dict get $spec corner temperature]]
 } -result {ss_n40C_1v44 1 1 1}
 
 foreach fam {hd hdll} {
-    test spec-written-header-$fam "the header of a written $fam library" -constraints {spec kit} -body {
+    test spec-written-header-$fam "the header of a written $fam library" -constraints kit -body {
         set dir [makeDirectory written_header]
         set f [file join $dir $fam.lib]
         ::wovel::write_atomic $f "[join [::wovel::char::header_lines $fam {header only}] \n]\n\}\n"

@@ -20,7 +20,7 @@
 #    cell reach sta.
 # Sample nets are written here (3-sink tree, 100-segment line) so the check does not depend on the
 # project's generator; the generator's own tests/cases/{tree,line}.spef are run too when present.
-# Without PDK_ROOT or a family's Liberty the kit tests print "nokit: <reason>" and are skipped.
+# Without PDK_ROOT, a family's Liberty or sta, each kit test fails naming what is missing.
 package require tcltest
 namespace import ::tcltest::*
 configure {*}$argv
@@ -29,12 +29,8 @@ package require wovel
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 
-set kitreason ""
-foreach fam $::wovel::config::families {
-    if {[catch {::wovel::sta::liberty $fam} msg]} { set kitreason $msg; break }
-}
-testConstraint kit [expr {$kitreason eq ""}]
-if {$kitreason ne ""} { puts "nokit: $kitreason" }
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate kit {hd hdll sta}
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wovel-sta-test-[pid]]
 file delete -force $work

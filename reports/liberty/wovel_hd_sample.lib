@@ -1,7 +1,7 @@
 library ("wovel_sky130_fd_sc_hd__ss_n40C_1v44") {
     /* Written by Wovel (bin/wovel characterize): sky130_fd_sc_hd__* cells at
        ss_n40C_1v44 from the project's own ngspice runs of the kit's netlists
-       (9 x 9 grid (input transitions x loads), 140 decks). Header conventions (units,
+       (9 x 9 grid (input transitions x loads), 84 decks). Header conventions (units,
        thresholds, derate, operating conditions) as the kit's header of this corner. */
     technology ("cmos");
     delay_model : "table_lookup";
@@ -44,11 +44,11 @@ library ("wovel_sky130_fd_sc_hd__ss_n40C_1v44") {
         index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
         index_2 ("0.0005, 0.001126, 0.002534, 0.005706, 0.01285, 0.02892, 0.06512, 0.1466, 0.3301");
     }
-    lu_table_template ("wovel_xor2_1") {
+    lu_table_template ("wovel_nand2_1") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-        index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
+        index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
     }
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
@@ -70,9 +70,9 @@ library ("wovel_sky130_fd_sc_hd__ss_n40C_1v44") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003608102;
-            rise_capacitance : 0.003608604;
-            fall_capacitance : 0.003607601;
+            capacitance : 0.003608361;
+            rise_capacitance : 0.003608444;
+            fall_capacitance : 0.003608277;
             max_transition : 5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -90,60 +90,60 @@ library ("wovel_sky130_fd_sc_hd__ss_n40C_1v44") {
                 cell_rise ("wovel_inv_2") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
                     index_2 ("0.0005, 0.001126, 0.002534, 0.005706, 0.01285, 0.02892, 0.06512, 0.1466, 0.3301");
-                    values ("0.03798171, 0.04640601, 0.06375058, 0.1007427, 0.181534, 0.3613096, 0.7647832, 1.67316, 3.718632", \
-                        "0.07990765, 0.08750467, 0.1041031, 0.1407523, 0.2221169, 0.4031061, 0.8080078, 1.71706, 3.762881", \
-                        "0.1503665, 0.1584835, 0.1747292, 0.2109192, 0.2917555, 0.4725609, 0.8779285, 1.787611, 3.833875", \
-                        "0.2530598, 0.2660306, 0.2885305, 0.3259838, 0.4063617, 0.5866967, 0.9919176, 1.901967, 3.948708", \
-                        "0.40345, 0.4229854, 0.4564889, 0.5092665, 0.592586, 0.7723918, 1.177177, 2.087187, 4.1343", \
-                        "0.6268417, 0.6559231, 0.7051509, 0.7814019, 0.8923763, 1.073566, 1.477727, 2.38733, 4.434529", \
-                        "0.9604654, 1.003834, 1.076151, 1.186061, 1.343011, 1.560847, 1.963941, 2.872822, 4.919701", \
-                        "1.46077, 1.52614, 1.633323, 1.79277, 2.01561, 2.31894, 2.751509, 3.659067, 5.705154", \
-                        "2.209455, 2.309477, 2.470581, 2.704644, 3.023791, 3.448956, 4.017253, 4.930577, 6.975072");
+                    values ("0.03798184, 0.04640594, 0.0637505, 0.1007394, 0.1815325, 0.3613091, 0.7647816, 1.673159, 3.718631", \
+                        "0.07990765, 0.08750467, 0.1041031, 0.1407429, 0.2221108, 0.4031041, 0.8079968, 1.71705, 3.762871", \
+                        "0.1503665, 0.1584837, 0.1747291, 0.2109154, 0.2917512, 0.4725593, 0.8779275, 1.78761, 3.833875", \
+                        "0.2530598, 0.2660306, 0.2885305, 0.3259753, 0.4063528, 0.5866901, 0.9919164, 1.901966, 3.948708", \
+                        "0.403448, 0.4229802, 0.4564835, 0.5092591, 0.592579, 0.7723856, 1.177174, 2.087184, 4.134297", \
+                        "0.6268381, 0.6559198, 0.7051473, 0.7813893, 0.8923697, 1.07356, 1.477722, 2.387324, 4.434523", \
+                        "0.9604725, 1.003838, 1.076152, 1.186054, 1.343008, 1.560845, 1.963932, 2.872813, 4.919692", \
+                        "1.460776, 1.526143, 1.633323, 1.792766, 2.015608, 2.318938, 2.751504, 3.65906, 5.705148", \
+                        "2.209458, 2.309479, 2.470582, 2.704642, 3.02379, 3.448956, 4.01725, 4.930573, 6.975068");
                 }
                 cell_fall ("wovel_inv_2") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
                     index_2 ("0.0005, 0.001126, 0.002534, 0.005706, 0.01285, 0.02892, 0.06512, 0.1466, 0.3301");
-                    values ("0.01310757, 0.01497858, 0.01867927, 0.02663396, 0.0442664, 0.08376855, 0.1724846, 0.3725537, 0.8231123", \
-                        "0.04010458, 0.04386182, 0.05040936, 0.06099343, 0.07899106, 0.1185416, 0.2074605, 0.4075433, 0.8581088", \
-                        "0.06946412, 0.07598184, 0.0872746, 0.1053348, 0.1327782, 0.1749826, 0.2637903, 0.4638235, 0.9143671", \
-                        "0.1062552, 0.1165084, 0.1340032, 0.1615294, 0.2026011, 0.2624976, 0.3551716, 0.554943, 1.005371", \
-                        "0.1533857, 0.1690947, 0.1954431, 0.2360037, 0.2952091, 0.37983, 0.5011406, 0.7024364, 1.152469", \
-                        "0.2131833, 0.237145, 0.2766821, 0.3361182, 0.420645, 0.538724, 0.7047679, 0.9417129, 1.390592", \
-                        "0.2863841, 0.3230211, 0.3826251, 0.4702313, 0.5913771, 0.7561343, 0.9828189, 1.300434, 1.776006", \
-                        "0.3703912, 0.4266427, 0.5171709, 0.6476628, 0.8232839, 1.0552, 1.366239, 1.793424, 2.394905", \
-                        "0.4547889, 0.541324, 0.6795719, 0.8759148, 1.13396, 1.464799, 1.895877, 2.474203, 3.274059");
+                    values ("0.0131076, 0.01497859, 0.01867927, 0.02663808, 0.04426793, 0.08376895, 0.172487, 0.3725547, 0.8231125", \
+                        "0.04010458, 0.04386182, 0.05040936, 0.06099342, 0.07899105, 0.1185416, 0.2074559, 0.4075397, 0.8581041", \
+                        "0.06946412, 0.07598184, 0.0872746, 0.1053348, 0.1327782, 0.1749825, 0.2637905, 0.4638241, 0.9143672", \
+                        "0.1062552, 0.1165083, 0.1340028, 0.1615292, 0.2026008, 0.2624972, 0.355171, 0.5549432, 1.005371", \
+                        "0.1533842, 0.1690923, 0.1954399, 0.2359984, 0.2952065, 0.3798286, 0.5011389, 0.7024361, 1.152469", \
+                        "0.2131813, 0.2371423, 0.2766793, 0.3361207, 0.4206461, 0.5387251, 0.7047623, 0.9417098, 1.390589", \
+                        "0.2863813, 0.3230187, 0.3826233, 0.4702345, 0.5913766, 0.7561336, 0.982812, 1.30043, 1.776003", \
+                        "0.3704002, 0.4266478, 0.5171751, 0.6476702, 0.8232891, 1.055203, 1.366234, 1.793421, 2.394903", \
+                        "0.4548253, 0.5413471, 0.679585, 0.8759242, 1.133966, 1.464802, 1.895875, 2.474202, 3.274059");
                 }
                 rise_transition ("wovel_inv_2") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
                     index_2 ("0.0005, 0.001126, 0.002534, 0.005706, 0.01285, 0.02892, 0.06512, 0.1466, 0.3301");
-                    values ("0.02429039, 0.03375378, 0.05501757, 0.1029151, 0.2107956, 0.4534621, 1.000105, 2.230498, 5.001449", \
-                        "0.02432683, 0.03376426, 0.05502432, 0.1029229, 0.210802, 0.4534644, 1.000104, 2.230497, 5.001449", \
-                        "0.03056525, 0.03765963, 0.056108, 0.1029167, 0.210802, 0.4534645, 1.000105, 2.230498, 5.001449", \
-                        "0.04935726, 0.05693608, 0.07067289, 0.1083105, 0.2108017, 0.4534637, 1.000105, 2.230498, 5.00145", \
-                        "0.07652356, 0.08697137, 0.1051726, 0.1353454, 0.2197829, 0.4534636, 1.000105, 2.230498, 5.001449", \
-                        "0.1176986, 0.1317483, 0.1559814, 0.1944176, 0.2604991, 0.461534, 1.000104, 2.230498, 5.001449", \
-                        "0.1820841, 0.2003968, 0.2319036, 0.2818473, 0.3573078, 0.513914, 1.002107, 2.230498, 5.001449", \
-                        "0.2853955, 0.3086181, 0.3485238, 0.4121158, 0.5088944, 0.6542448, 1.056024, 2.230497, 5.001449", \
-                        "0.4542002, 0.4828262, 0.5318186, 0.6106183, 0.7326062, 0.9167434, 1.236468, 2.260781, 5.001449");
+                    values ("0.02429052, 0.03375371, 0.05501756, 0.1029175, 0.2107954, 0.4534621, 1.000106, 2.230498, 5.001449", \
+                        "0.02432683, 0.03376426, 0.05502432, 0.102925, 0.2108007, 0.4534644, 1.000106, 2.230498, 5.001449", \
+                        "0.03056662, 0.03765979, 0.05610791, 0.1029185, 0.2108007, 0.4534645, 1.000106, 2.230498, 5.001449", \
+                        "0.04935726, 0.05693608, 0.07067289, 0.1083171, 0.2108004, 0.4534637, 1.000106, 2.230497, 5.00145", \
+                        "0.07653149, 0.08697482, 0.105176, 0.1353546, 0.2197847, 0.4534636, 1.000107, 2.230497, 5.001449", \
+                        "0.1177229, 0.1317545, 0.155985, 0.1944286, 0.2605056, 0.4615356, 1.000106, 2.230498, 5.001449", \
+                        "0.1820749, 0.2003913, 0.2319023, 0.281856, 0.3573116, 0.5139156, 1.00211, 2.230498, 5.001449", \
+                        "0.2853875, 0.3086134, 0.3485227, 0.4121209, 0.5088968, 0.6542463, 1.05603, 2.230497, 5.001449", \
+                        "0.4541942, 0.4828224, 0.5318173, 0.6106207, 0.7326075, 0.9167442, 1.236475, 2.260782, 5.001449");
                 }
                 fall_transition ("wovel_inv_2") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
                     index_2 ("0.0005, 0.001126, 0.002534, 0.005706, 0.01285, 0.02892, 0.06512, 0.1466, 0.3301");
-                    values ("0.005234807, 0.007235141, 0.01174527, 0.02190995, 0.04480661, 0.09631323, 0.2123521, 0.4735038, 1.061648", \
-                        "0.01251138, 0.01472164, 0.01881741, 0.02619243, 0.04575728, 0.09631745, 0.2123472, 0.4735026, 1.061647", \
-                        "0.02352379, 0.02704529, 0.03342382, 0.0440836, 0.06105737, 0.1012717, 0.2123525, 0.4735038, 1.061648", \
-                        "0.03973115, 0.04480325, 0.05379548, 0.06856203, 0.09171814, 0.1277663, 0.2202177, 0.4735037, 1.061648", \
-                        "0.06479792, 0.0717441, 0.08386448, 0.1034567, 0.1338786, 0.1805673, 0.2582766, 0.4799549, 1.061648", \
-                        "0.1043694, 0.1137831, 0.1297948, 0.1551761, 0.1942337, 0.2540819, 0.3459646, 0.527436, 1.062697", \
-                        "0.1671948, 0.1800692, 0.2012455, 0.2337727, 0.2831074, 0.3586947, 0.4751369, 0.6546831, 1.109434", \
-                        "0.2669598, 0.2849869, 0.3135126, 0.3554883, 0.4173616, 0.5116715, 0.6578421, 0.8835171, 1.271429", \
-                        "0.4244177, 0.4503274, 0.4899069, 0.545347, 0.6234172, 0.7401707, 0.9218245, 1.204633, 1.641589");
+                    values ("0.005234806, 0.007235141, 0.01174527, 0.02191167, 0.04480681, 0.09631323, 0.2123517, 0.4735033, 1.061648", \
+                        "0.01251009, 0.0147213, 0.01881741, 0.02619244, 0.04575728, 0.09631745, 0.2123458, 0.4735034, 1.061648", \
+                        "0.02352379, 0.02704529, 0.03342382, 0.0440836, 0.06105738, 0.1012717, 0.2123522, 0.473504, 1.061648", \
+                        "0.03973116, 0.0448034, 0.05379586, 0.0685622, 0.09171845, 0.1277667, 0.220217, 0.4735039, 1.061648", \
+                        "0.06479975, 0.07174696, 0.08386839, 0.1034629, 0.1338808, 0.1805681, 0.2582771, 0.4799551, 1.061648", \
+                        "0.1043721, 0.1137868, 0.1297986, 0.1551769, 0.19423, 0.2540794, 0.3459695, 0.5274387, 1.062697", \
+                        "0.1671992, 0.1800729, 0.2012484, 0.2337829, 0.2831059, 0.3586941, 0.4751445, 0.6546864, 1.109436", \
+                        "0.2669451, 0.2849784, 0.3135055, 0.3554851, 0.417357, 0.5116673, 0.657849, 0.8835196, 1.27143", \
+                        "0.4244157, 0.4503157, 0.4898881, 0.5453405, 0.6234096, 0.7401645, 0.921828, 1.204633, 1.641588");
                 }
             }
         }
     }
-    cell ("sky130_fd_sc_hd__xor2_1") {
-        area : 8.7584;
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        area : 3.7536;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -162,262 +162,140 @@ library ("wovel_sky130_fd_sc_hd__ss_n40C_1v44") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00332364;
-            rise_capacitance : 0.003336132;
-            fall_capacitance : 0.003311147;
+            capacitance : 0.00180417;
+            rise_capacitance : 0.001804222;
+            fall_capacitance : 0.001804119;
             max_transition : 5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.002923993;
-            rise_capacitance : 0.002905639;
-            fall_capacitance : 0.002942348;
+            capacitance : 0.001739967;
+            rise_capacitance : 0.001749799;
+            fall_capacitance : 0.001730135;
             max_transition : 5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
-        pin ("X") {
+        pin ("Y") {
             direction : "output";
-            function : "(A&!B) | (!A&B)";
-            max_capacitance : 0.07305;
+            function : "(!A) | (!B)";
+            max_capacitance : 0.164;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
                 related_pin : "A";
-                timing_sense : "positive_unate";
-                timing_type : "combinational";
-                when : "!B";
-                sdf_cond : "B==1'b0";
-                cell_rise ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.1417921, 0.1665465, 0.2115447, 0.2933289, 0.4425945, 0.7175193, 1.227229, 2.177085, 3.946933", \
-                        "0.1746348, 0.1989451, 0.2433683, 0.3248347, 0.474511, 0.7505849, 1.261661, 2.212121, 3.982096", \
-                        "0.2221757, 0.2462807, 0.2904323, 0.3715974, 0.5210932, 0.7974078, 1.309298, 2.260766, 4.031467", \
-                        "0.2852882, 0.3092234, 0.3530686, 0.4339505, 0.5831585, 0.8593246, 1.371425, 2.323503, 4.094953", \
-                        "0.3708177, 0.3946679, 0.4384004, 0.5189251, 0.6677489, 0.9436348, 1.455649, 2.40799, 4.180007", \
-                        "0.4880182, 0.511829, 0.5554944, 0.6359269, 0.784534, 1.059981, 1.571724, 2.524065, 4.296427", \
-                        "0.6492982, 0.6730271, 0.7165843, 0.7968545, 0.945307, 1.220553, 1.73183, 2.683947, 4.456402", \
-                        "0.8705584, 0.8941032, 0.9373855, 1.017403, 1.165582, 1.440576, 1.951687, 2.903309, 4.675591", \
-                        "1.169751, 1.193415, 1.236274, 1.315641, 1.463247, 1.737768, 2.24836, 3.19963, 4.971384");
-                }
-                cell_fall ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.2689691, 0.2755407, 0.2855336, 0.301473, 0.3234617, 0.3573036, 0.4129845, 0.5056817, 0.6727953", \
-                        "0.3052415, 0.3117576, 0.3217047, 0.3375304, 0.3595416, 0.3934182, 0.4494262, 0.5421366, 0.7092547", \
-                        "0.3745041, 0.380985, 0.3908889, 0.4067816, 0.4287849, 0.4626595, 0.5188459, 0.6115324, 0.7786291", \
-                        "0.4843807, 0.490835, 0.5007085, 0.5167055, 0.5387365, 0.572652, 0.6291704, 0.7218484, 0.8889274", \
-                        "0.6593438, 0.6657781, 0.6756404, 0.6916801, 0.7137903, 0.7478012, 0.8044645, 0.8971673, 1.064244", \
-                        "0.9390095, 0.9455816, 0.9556046, 0.9717682, 0.9940585, 1.028252, 1.085147, 1.177921, 1.345016", \
-                        "1.366364, 1.373696, 1.384818, 1.402517, 1.42655, 1.462724, 1.521943, 1.615881, 1.783131", \
-                        "2.016551, 2.024972, 2.037642, 2.057431, 2.083933, 2.123091, 2.186066, 2.282697, 2.451559", \
-                        "3.002154, 3.012334, 3.027489, 3.050601, 3.081047, 3.124868, 3.193755, 3.294763, 3.465593");
-                }
-                rise_transition ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.09374534, 0.1228729, 0.1770581, 0.2779991, 0.4660592, 0.8165141, 1.46953, 2.687661, 4.958272", \
-                        "0.0937855, 0.1229007, 0.1770746, 0.2780127, 0.4660649, 0.8165138, 1.469544, 2.687665, 4.958277", \
-                        "0.09369523, 0.1228527, 0.1770574, 0.2780123, 0.4660643, 0.8165131, 1.469544, 2.687667, 4.958277", \
-                        "0.09372467, 0.1228129, 0.1769888, 0.2779674, 0.4660804, 0.8165233, 1.469549, 2.687669, 4.958278", \
-                        "0.09432968, 0.1233668, 0.1773454, 0.2780955, 0.4660495, 0.8165322, 1.469567, 2.687678, 4.958282", \
-                        "0.09501512, 0.1240845, 0.178112, 0.2786531, 0.4663757, 0.8165792, 1.469562, 2.687699, 4.958293", \
-                        "0.09620854, 0.1251063, 0.1790499, 0.2795853, 0.4671865, 0.8170403, 1.469676, 2.687695, 4.958315", \
-                        "0.09931487, 0.127374, 0.1806341, 0.2809239, 0.4683675, 0.8180745, 1.470232, 2.687843, 4.958318", \
-                        "0.1089486, 0.1344022, 0.1848708, 0.2833133, 0.4701265, 0.8195737, 1.471453, 2.688467, 4.958468");
-                }
-                fall_transition ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.03443846, 0.03784434, 0.04380012, 0.05426256, 0.07251894, 0.1043428, 0.1618368, 0.2712391, 0.4828078", \
-                        "0.03446613, 0.03786688, 0.04384508, 0.05430674, 0.0725499, 0.1043637, 0.161863, 0.2712705, 0.4828188", \
-                        "0.0344649, 0.03787032, 0.04385066, 0.05429565, 0.07251643, 0.104326, 0.1618399, 0.2712632, 0.4828202", \
-                        "0.03449219, 0.03792435, 0.04390754, 0.05433064, 0.07252282, 0.1042969, 0.1618064, 0.271247, 0.4828186", \
-                        "0.03460709, 0.03805471, 0.044049, 0.05444548, 0.07254664, 0.1042612, 0.1617523, 0.2712145, 0.4828131", \
-                        "0.03615469, 0.03945418, 0.04522661, 0.05527295, 0.07309081, 0.1045658, 0.1618847, 0.27126, 0.4828256", \
-                        "0.04200487, 0.04550081, 0.05147769, 0.06164984, 0.0794436, 0.110622, 0.1668063, 0.274174, 0.4837993", \
-                        "0.05098631, 0.05461008, 0.06079079, 0.0711303, 0.0891405, 0.1204546, 0.1760082, 0.2815436, 0.4884254", \
-                        "0.06624705, 0.07004804, 0.07650765, 0.08708738, 0.1053457, 0.1368374, 0.1914166, 0.2934815, 0.4951268");
-                }
-            }
-            timing () {
-                related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                when : "B";
-                sdf_cond : "B==1'b1";
-                cell_rise ("wovel_xor2_1") {
+                cell_rise ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.1946542, 0.2181783, 0.2614828, 0.3431608, 0.4910048, 0.7653645, 1.277571, 2.227881, 3.99832", \
-                        "0.2323092, 0.2560787, 0.2998658, 0.3823018, 0.5312275, 0.8067193, 1.320349, 2.271368, 4.04224", \
-                        "0.3015968, 0.3252368, 0.3688303, 0.4511483, 0.6000432, 0.875859, 1.390285, 2.341965, 4.113352", \
-                        "0.4120145, 0.4355775, 0.4790434, 0.561338, 0.7099722, 0.9856001, 1.500586, 2.452704, 4.224616", \
-                        "0.587539, 0.6110466, 0.6544393, 0.7366134, 0.8850693, 1.160444, 1.675465, 2.627665, 4.399963", \
-                        "0.8629931, 0.8895974, 0.9358879, 1.018217, 1.166697, 1.442, 1.95686, 2.908905, 4.681328", \
-                        "1.280704, 1.313629, 1.370048, 1.466042, 1.620257, 1.89595, 2.410843, 3.362835, 5.135209", \
-                        "1.9166, 1.959685, 2.031949, 2.150956, 2.336436, 2.628849, 3.144594, 4.097099, 5.86962", \
-                        "2.879988, 2.939652, 3.037886, 3.194017, 3.428355, 3.782019, 4.32773, 5.282332, 7.055871");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.05258282, 0.06589802, 0.09188885, 0.1435332, 0.2483289, 0.463354, 0.906076, 1.81933, 3.703168", \
+                        "0.09229752, 0.1050258, 0.1308946, 0.183322, 0.2895396, 0.5059309, 0.9498149, 1.863609, 3.747733", \
+                        "0.1629168, 0.1752578, 0.2005347, 0.2522774, 0.3582373, 0.5751225, 1.019829, 1.934267, 3.818791", \
+                        "0.2727448, 0.2890179, 0.315463, 0.3666207, 0.4719154, 0.6884886, 1.133548, 2.048608, 3.933637", \
+                        "0.4329346, 0.4571005, 0.4955716, 0.5528811, 0.6574833, 0.8733768, 1.318202, 2.233613, 4.119179", \
+                        "0.6705993, 0.705976, 0.7616461, 0.8432488, 0.9588648, 1.173897, 1.618019, 2.533283, 4.419232", \
+                        "1.025547, 1.077332, 1.157723, 1.273784, 1.433921, 1.660524, 2.103572, 3.01813, 4.904043", \
+                        "1.558567, 1.635047, 1.751944, 1.917797, 2.142811, 2.442174, 2.8905, 3.803742, 5.688971", \
+                        "2.358617, 2.47315, 2.645229, 2.884566, 3.203018, 3.619509, 4.163896, 5.074681, 6.958335");
                 }
-                cell_fall ("wovel_xor2_1") {
+                cell_fall ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.03434473, 0.03875484, 0.04663886, 0.06078184, 0.08641097, 0.1333886, 0.2201272, 0.3814969, 0.6818013", \
-                        "0.06688521, 0.07124358, 0.07907032, 0.09319396, 0.1188318, 0.1658269, 0.2526671, 0.4140437, 0.7143481", \
-                        "0.1115016, 0.1172309, 0.126856, 0.1427894, 0.1691282, 0.2162147, 0.3031411, 0.4645765, 0.7649146", \
-                        "0.1712526, 0.1792006, 0.1922646, 0.2130304, 0.2455489, 0.297071, 0.384453, 0.5461062, 0.8465721", \
-                        "0.2521334, 0.2633397, 0.2816222, 0.3101401, 0.3529724, 0.4167146, 0.514455, 0.6773385, 0.9782042", \
-                        "0.3626155, 0.3785242, 0.4043335, 0.4441747, 0.5028186, 0.5865365, 0.7065969, 0.887681, 1.190287", \
-                        "0.5132236, 0.5360455, 0.5728642, 0.6291703, 0.7108025, 0.824649, 0.9808957, 1.200723, 1.530809", \
-                        "0.7167012, 0.7499483, 0.803288, 0.884052, 0.9994294, 1.157269, 1.36821, 1.651017, 2.04637", \
-                        "0.9856597, 1.034878, 1.11341, 1.231181, 1.396996, 1.619644, 1.91052, 2.289083, 2.790707");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.02487385, 0.02983136, 0.03975888, 0.059938, 0.1013146, 0.1865636, 0.3622305, 0.7248428, 1.472893", \
+                        "0.05505694, 0.06120999, 0.07164867, 0.09209821, 0.1336895, 0.2190671, 0.3949629, 0.7576062, 1.505672", \
+                        "0.09151304, 0.1016166, 0.1182851, 0.1443089, 0.186553, 0.2719315, 0.4478539, 0.8105124, 1.558587", \
+                        "0.136633, 0.1517301, 0.1763469, 0.214179, 0.2703375, 0.3578352, 0.5335597, 0.8961353, 1.644173", \
+                        "0.1946117, 0.216571, 0.2518687, 0.3052142, 0.3829485, 0.4948652, 0.6724688, 1.034634, 1.782478", \
+                        "0.2694871, 0.3013246, 0.3517003, 0.4263966, 0.5331274, 0.683764, 0.8976464, 1.259083, 2.00628", \
+                        "0.3645845, 0.411018, 0.4833219, 0.5883764, 0.7352357, 0.9383263, 1.220835, 1.622984, 2.368292", \
+                        "0.4813638, 0.5498065, 0.6547765, 0.8041657, 1.0082, 1.284047, 1.659974, 2.181082, 2.955752", \
+                        "0.6153567, 0.717352, 0.8716842, 1.087042, 1.374296, 1.753242, 2.258238, 2.944195, 3.898703");
                 }
-                rise_transition ("wovel_xor2_1") {
+                rise_transition ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.1235091, 0.153114, 0.2079972, 0.3097872, 0.4987615, 0.8501712, 1.504219, 2.723204, 4.994668", \
-                        "0.1235134, 0.153155, 0.2080239, 0.3098034, 0.4987567, 0.8501356, 1.504151, 2.723187, 4.994673", \
-                        "0.1235067, 0.1531504, 0.2080228, 0.3098008, 0.4987552, 0.8501349, 1.504152, 2.723187, 4.994671", \
-                        "0.1235188, 0.1531618, 0.2080258, 0.3097964, 0.4987559, 0.8501343, 1.504156, 2.723187, 4.994671", \
-                        "0.1274132, 0.1555869, 0.2086299, 0.3098166, 0.4987549, 0.8501344, 1.504162, 2.723188, 4.994671", \
-                        "0.1496433, 0.17592, 0.224649, 0.3179694, 0.4997177, 0.8501343, 1.504161, 2.723187, 4.994671", \
-                        "0.1890264, 0.2188336, 0.2699821, 0.3563867, 0.5231425, 0.8546185, 1.504162, 2.723188, 4.994671", \
-                        "0.2538732, 0.2882708, 0.3458692, 0.4400186, 0.5983505, 0.899278, 1.511856, 2.723187, 4.994671", \
-                        "0.3596809, 0.4018008, 0.4695324, 0.5750302, 0.746525, 1.030522, 1.584018, 2.731976, 4.994671");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.04007446, 0.0561148, 0.08924681, 0.1575589, 0.2984491, 0.5891355, 1.188934, 2.425971, 4.977963", \
+                        "0.04009664, 0.05611909, 0.0892495, 0.1575672, 0.2984536, 0.5891378, 1.188935, 2.425971, 4.977963", \
+                        "0.04298104, 0.05714113, 0.08925223, 0.1575674, 0.2984543, 0.5891377, 1.188934, 2.42597, 4.977963", \
+                        "0.06169168, 0.07163198, 0.09679079, 0.158346, 0.2984535, 0.5891376, 1.188934, 2.42597, 4.977963", \
+                        "0.09363734, 0.1064679, 0.1272052, 0.1752141, 0.300228, 0.589138, 1.188934, 2.42597, 4.977963", \
+                        "0.1408294, 0.1578868, 0.1853641, 0.227144, 0.3266471, 0.590212, 1.188933, 2.42597, 4.977963", \
+                        "0.2126243, 0.234689, 0.2703088, 0.3243662, 0.4064531, 0.6239356, 1.188932, 2.425969, 4.977963", \
+                        "0.324872, 0.3526101, 0.397742, 0.4668272, 0.5686125, 0.7377572, 1.221425, 2.425968, 4.977963", \
+                        "0.5042195, 0.537864, 0.5933181, 0.6796914, 0.8088561, 0.9969619, 1.371434, 2.444134, 4.977963");
                 }
-                fall_transition ("wovel_xor2_1") {
+                fall_transition ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.02130676, 0.02627516, 0.03545994, 0.05251807, 0.08434214, 0.1438664, 0.2551321, 0.4629695, 0.8505861", \
-                        "0.02185683, 0.02659718, 0.0354734, 0.05236929, 0.08430408, 0.1438668, 0.255132, 0.4629746, 0.8505841", \
-                        "0.02903103, 0.03384416, 0.04239688, 0.05744834, 0.08669891, 0.1441451, 0.2551325, 0.4629766, 0.8505853", \
-                        "0.0409332, 0.04677494, 0.05667602, 0.07331064, 0.101536, 0.153189, 0.257487, 0.4629784, 0.8505836", \
-                        "0.05887532, 0.06654147, 0.0790506, 0.09885247, 0.1302083, 0.1819862, 0.2757404, 0.4682445, 0.850589", \
-                        "0.08554129, 0.09589935, 0.1124625, 0.1376686, 0.1750743, 0.2321033, 0.3258269, 0.4988473, 0.8584957", \
-                        "0.125847, 0.1400271, 0.1623451, 0.1954232, 0.2425417, 0.3096558, 0.4113098, 0.5809596, 0.905032", \
-                        "0.1882686, 0.2078974, 0.2383485, 0.2824309, 0.3433261, 0.4262881, 0.5435481, 0.7245564, 1.03351", \
-                        "0.2865327, 0.3140435, 0.3561698, 0.4156119, 0.4954068, 0.600483, 0.7424335, 0.9469307, 1.271539");
-                }
-            }
-            timing () {
-                related_pin : "B";
-                timing_sense : "positive_unate";
-                timing_type : "combinational";
-                when : "!A";
-                sdf_cond : "A==1'b0";
-                cell_rise ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.1863177, 0.2084985, 0.2491702, 0.3243572, 0.465056, 0.7309621, 1.232999, 2.177319, 3.943794", \
-                        "0.2089939, 0.2321867, 0.2748811, 0.3536685, 0.4992642, 0.7699311, 1.274795, 2.21904, 3.983866", \
-                        "0.2469767, 0.2705433, 0.3139184, 0.3938557, 0.5412415, 0.8142514, 1.321779, 2.268238, 4.033961", \
-                        "0.3006997, 0.3249138, 0.3685646, 0.4490258, 0.5972774, 0.8715437, 1.380615, 2.328787, 4.095974", \
-                        "0.3764573, 0.4003518, 0.4442949, 0.5252549, 0.6745555, 0.949653, 1.459808, 2.409227, 4.177725", \
-                        "0.4834824, 0.5073269, 0.5511733, 0.6319835, 0.7812605, 1.057673, 1.568597, 2.519015, 4.288597", \
-                        "0.6326033, 0.6563654, 0.700079, 0.7806202, 0.9296036, 1.20567, 1.718166, 2.669322, 4.439824", \
-                        "0.8379353, 0.8615299, 0.9049669, 0.9851955, 1.133782, 1.409391, 1.921452, 2.874113, 4.645339", \
-                        "1.114978, 1.138717, 1.181698, 1.261129, 1.408969, 1.683869, 2.194933, 3.147186, 4.919727");
-                }
-                cell_fall ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.2498458, 0.2565256, 0.2665893, 0.2813645, 0.3032321, 0.3369553, 0.3909359, 0.4835661, 0.6506077", \
-                        "0.2780654, 0.2846446, 0.294649, 0.3094544, 0.3314372, 0.3652896, 0.4196632, 0.5123396, 0.6794049", \
-                        "0.3426236, 0.3490891, 0.3589562, 0.3736428, 0.395587, 0.4294156, 0.4837699, 0.5763918, 0.7434095", \
-                        "0.450127, 0.4565288, 0.4663318, 0.4809781, 0.5029629, 0.5368431, 0.5911976, 0.6837857, 0.8507554", \
-                        "0.6251239, 0.6315044, 0.6413043, 0.6560147, 0.6780952, 0.7120914, 0.7665409, 0.8591482, 1.026087", \
-                        "0.9069382, 0.9136746, 0.9239133, 0.9390564, 0.9614905, 0.9958001, 1.050509, 1.143237, 1.310188", \
-                        "1.327215, 1.335342, 1.347559, 1.365188, 1.390065, 1.426402, 1.483074, 1.577663, 1.744973", \
-                        "1.948673, 1.95874, 1.97376, 1.995199, 2.0248, 2.065548, 2.125066, 2.221046, 2.389938", \
-                        "2.871899, 2.884722, 2.90367, 2.930386, 2.966853, 3.01593, 3.082644, 3.182376, 3.351647");
-                }
-                rise_transition ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.1235224, 0.1531191, 0.2080017, 0.3097887, 0.4987644, 0.8501736, 1.504162, 2.723183, 4.994672", \
-                        "0.1235475, 0.1531654, 0.2080247, 0.3098077, 0.4987553, 0.8501333, 1.504156, 2.723186, 4.994671", \
-                        "0.1234826, 0.1531462, 0.2080211, 0.3098068, 0.4987557, 0.8501336, 1.504157, 2.723186, 4.99467", \
-                        "0.1140242, 0.1448115, 0.2018362, 0.3078109, 0.4987526, 0.8501336, 1.504157, 2.723186, 4.99467", \
-                        "0.1054975, 0.1354971, 0.1913769, 0.296056, 0.489232, 0.8492607, 1.504156, 2.723186, 4.99467", \
-                        "0.1032412, 0.1326193, 0.1872592, 0.2891433, 0.4806224, 0.8362341, 1.499734, 2.723186, 4.99467", \
-                        "0.1031253, 0.1322662, 0.1864963, 0.2875691, 0.4761961, 0.829388, 1.487736, 2.717395, 4.99467", \
-                        "0.1052228, 0.1336298, 0.1871739, 0.2877065, 0.4755712, 0.8263707, 1.481878, 2.705417, 4.989044", \
-                        "0.1148602, 0.1406251, 0.191156, 0.2894998, 0.476397, 0.8262644, 1.479384, 2.700052, 4.976399");
-                }
-                fall_transition ("wovel_xor2_1") {
-                    index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.03446042, 0.03789429, 0.04394845, 0.05459211, 0.07300885, 0.1048523, 0.1622375, 0.2714646, 0.4828825", \
-                        "0.03448542, 0.03793345, 0.04398659, 0.05460722, 0.07298908, 0.1048257, 0.162221, 0.2714607, 0.4828829", \
-                        "0.03449455, 0.03793629, 0.04399007, 0.05453906, 0.07285921, 0.1046906, 0.1621418, 0.2714254, 0.4828767", \
-                        "0.03458777, 0.03806689, 0.04412536, 0.05460939, 0.07281133, 0.1045729, 0.1620316, 0.2713827, 0.482869", \
-                        "0.03485386, 0.0383555, 0.04438219, 0.05479159, 0.07285409, 0.1045083, 0.1619448, 0.2713299, 0.4828527", \
-                        "0.03838243, 0.04166024, 0.04725317, 0.05703269, 0.07438589, 0.1054082, 0.1624136, 0.2715171, 0.4829035", \
-                        "0.04985902, 0.05332559, 0.05911676, 0.06849925, 0.08442732, 0.1136761, 0.1693257, 0.2762667, 0.4850377", \
-                        "0.06669852, 0.07051405, 0.07688356, 0.08699819, 0.1027139, 0.1291861, 0.180191, 0.283679, 0.4911429", \
-                        "0.09176967, 0.09596852, 0.1030374, 0.1143256, 0.1316266, 0.1579446, 0.2035952, 0.2978199, 0.4969864");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.01613173, 0.02222766, 0.03481024, 0.06072553, 0.1141214, 0.2242635, 0.4515157, 0.9201842, 1.887038", \
+                        "0.02123719, 0.02572355, 0.03635011, 0.06077932, 0.1141278, 0.224265, 0.4515214, 0.9201835, 1.887039", \
+                        "0.03524668, 0.04167718, 0.05278301, 0.07188242, 0.1172189, 0.2242661, 0.451522, 0.9201848, 1.887039", \
+                        "0.05535767, 0.0640386, 0.07862459, 0.1021555, 0.1406443, 0.2317217, 0.4515162, 0.920184, 1.887038", \
+                        "0.08484743, 0.09638127, 0.1154363, 0.1454266, 0.1919982, 0.2694625, 0.4614792, 0.9201849, 1.887038", \
+                        "0.1294959, 0.1445654, 0.1691375, 0.2072993, 0.2654353, 0.3548065, 0.5154293, 0.9282628, 1.887038", \
+                        "0.1983479, 0.2179777, 0.2494167, 0.2976071, 0.3703024, 0.4802172, 0.6499067, 0.9973722, 1.889062", \
+                        "0.3058948, 0.3316493, 0.3719468, 0.4325805, 0.5231676, 0.6592031, 0.8654659, 1.190693, 1.964351", \
+                        "0.474054, 0.5086107, 0.5610245, 0.6376521, 0.7502571, 0.9184225, 1.17183, 1.558411, 2.2235");
                 }
             }
             timing () {
                 related_pin : "B";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                when : "A";
-                sdf_cond : "A==1'b1";
-                cell_rise ("wovel_xor2_1") {
+                cell_rise ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.1436222, 0.1684039, 0.2129332, 0.2953267, 0.443415, 0.717516, 1.229596, 2.179253, 3.948968", \
-                        "0.1780604, 0.202083, 0.2463937, 0.3297156, 0.4800806, 0.7569438, 1.271467, 2.222787, 3.993543", \
-                        "0.2472123, 0.2707149, 0.3141756, 0.3964445, 0.5458974, 0.8228983, 1.338823, 2.291666, 4.063656", \
-                        "0.3576936, 0.3809787, 0.42406, 0.5058671, 0.6543536, 0.9303725, 1.44654, 2.400186, 4.173371", \
-                        "0.5313772, 0.5561343, 0.5992746, 0.6807948, 0.828759, 1.103923, 1.619415, 2.572861, 4.34676", \
-                        "0.7933672, 0.8242167, 0.8758926, 0.9620332, 1.109972, 1.384769, 1.899532, 2.852179, 4.626004", \
-                        "1.190348, 1.230448, 1.295612, 1.400814, 1.562962, 1.838253, 2.35274, 3.304762, 5.077954", \
-                        "1.791743, 1.847254, 1.934625, 2.069039, 2.267943, 2.570567, 3.085961, 4.038183, 5.810933", \
-                        "2.699461, 2.779469, 2.902824, 3.085206, 3.341949, 3.712421, 4.268522, 5.222859, 6.996267");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.07401486, 0.08648382, 0.1117563, 0.1630891, 0.2679349, 0.4832673, 0.9262411, 1.839934, 3.724205", \
+                        "0.1145894, 0.1271936, 0.1527824, 0.2046609, 0.3102104, 0.5261646, 0.9699695, 1.883917, 3.768319", \
+                        "0.1849459, 0.1974372, 0.2228607, 0.2745957, 0.3802034, 0.5964773, 1.040699, 1.954952, 3.839539", \
+                        "0.3001392, 0.3125684, 0.3377883, 0.3892789, 0.4946538, 0.7108825, 1.155328, 2.069886, 3.954711", \
+                        "0.4744053, 0.4922769, 0.5232833, 0.5756009, 0.68059, 0.896518, 1.340899, 2.255651, 4.140731", \
+                        "0.7321316, 0.7578056, 0.8020875, 0.8726809, 0.9820741, 1.197465, 1.641493, 2.556189, 4.441454", \
+                        "1.116497, 1.153303, 1.216355, 1.315977, 1.462772, 1.684265, 2.12756, 3.041843, 4.927067", \
+                        "1.693896, 1.746987, 1.837231, 1.978294, 2.183625, 2.468982, 2.914755, 3.82806, 5.712812", \
+                        "2.562494, 2.639941, 2.770413, 2.971849, 3.260962, 3.657065, 4.18821, 5.099359, 6.982864");
                 }
-                cell_fall ("wovel_xor2_1") {
+                cell_fall ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.03004443, 0.03447583, 0.04238274, 0.05654633, 0.08218983, 0.1291766, 0.2158394, 0.3772105, 0.6775112", \
-                        "0.06261132, 0.0669054, 0.07461791, 0.08869626, 0.1143275, 0.1613329, 0.2481701, 0.4095533, 0.7098618", \
-                        "0.106076, 0.1128881, 0.1239327, 0.1411475, 0.1674358, 0.2142598, 0.3010479, 0.4624071, 0.7627017", \
-                        "0.1599612, 0.1698805, 0.1859131, 0.2106783, 0.2474416, 0.3005699, 0.3869772, 0.5481473, 0.8483403", \
-                        "0.2298073, 0.2438757, 0.2665279, 0.3012609, 0.3522475, 0.4247575, 0.5263615, 0.6871044, 0.9869175", \
-                        "0.3216756, 0.3415408, 0.3733499, 0.4217407, 0.4919543, 0.5904265, 0.7260968, 0.9127726, 1.211532", \
-                        "0.4419649, 0.4701936, 0.5150942, 0.5827242, 0.6796284, 0.8135942, 0.9953132, 1.24102, 1.575795", \
-                        "0.5969529, 0.6375452, 0.7016695, 0.7972564, 0.9322595, 1.115954, 1.361078, 1.687074, 2.122979", \
-                        "0.7897097, 0.8488255, 0.9416231, 1.078546, 1.269158, 1.52409, 1.858184, 2.294804, 2.868835");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.02936633, 0.03421959, 0.04406521, 0.06418973, 0.1055378, 0.1907712, 0.3665167, 0.7291217, 1.477168", \
+                        "0.06077912, 0.06621968, 0.07636205, 0.09671521, 0.1382363, 0.2235718, 0.3994591, 0.7620918, 1.510153", \
+                        "0.1011706, 0.1088717, 0.1225013, 0.1461312, 0.1884759, 0.2740302, 0.4500374, 0.8127379, 1.560832", \
+                        "0.1543887, 0.1656993, 0.1850021, 0.2163305, 0.2671864, 0.3551568, 0.531519, 0.8944071, 1.642596", \
+                        "0.2256716, 0.2422582, 0.2700206, 0.3135347, 0.3795475, 0.4829988, 0.6626187, 1.026029, 1.774482", \
+                        "0.3217834, 0.3461819, 0.3863276, 0.4477578, 0.5374784, 0.6682826, 0.8721819, 1.238119, 1.987287", \
+                        "0.4503103, 0.4865384, 0.5451688, 0.6328851, 0.757432, 0.9313731, 1.182003, 1.578869, 2.329984", \
+                        "0.6190768, 0.673643, 0.7605204, 0.8876413, 1.06342, 1.301338, 1.627076, 2.101553, 2.882143", \
+                        "0.8328207, 0.9160811, 1.046766, 1.234056, 1.486405, 1.818161, 2.256927, 2.85755, 3.756924");
                 }
-                rise_transition ("wovel_xor2_1") {
+                rise_transition ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.09347469, 0.1225593, 0.1767203, 0.2776449, 0.4657142, 0.8161832, 1.469201, 2.687358, 4.958001", \
-                        "0.0934983, 0.1226069, 0.1767453, 0.2776389, 0.4656784, 0.8161613, 1.469197, 2.687359, 4.958001", \
-                        "0.09351113, 0.1226148, 0.1767528, 0.2776416, 0.4656782, 0.8161607, 1.469198, 2.687359, 4.958001", \
-                        "0.09407039, 0.1228103, 0.1767861, 0.277642, 0.4656784, 0.8161609, 1.469198, 2.687358, 4.958001", \
-                        "0.1053262, 0.1312468, 0.1811651, 0.2780336, 0.4656791, 0.8161607, 1.469198, 2.687358, 4.958001", \
-                        "0.1315685, 0.1588734, 0.2051408, 0.2928943, 0.4691862, 0.8161615, 1.469198, 2.687359, 4.958001", \
-                        "0.173606, 0.2042461, 0.2556872, 0.3408082, 0.4995366, 0.8239588, 1.469199, 2.687358, 4.958001", \
-                        "0.2432125, 0.2791242, 0.3370122, 0.4293893, 0.5853175, 0.8757885, 1.480022, 2.687359, 4.958001", \
-                        "0.3554327, 0.400367, 0.4692539, 0.5723949, 0.7394016, 1.0184, 1.559153, 2.698588, 4.958001");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.05274588, 0.06902655, 0.1024839, 0.1712082, 0.312555, 0.6037262, 1.20402, 2.441507, 4.993933", \
+                        "0.05276818, 0.06903961, 0.1024862, 0.1712052, 0.3125513, 0.6037248, 1.204007, 2.441506, 4.993932", \
+                        "0.05274091, 0.06903608, 0.102493, 0.1712036, 0.3125509, 0.6037253, 1.204006, 2.441506, 4.993932", \
+                        "0.06179748, 0.07526177, 0.1049739, 0.1712067, 0.3125513, 0.6037247, 1.204005, 2.441506, 4.993933", \
+                        "0.09021034, 0.1031118, 0.1264533, 0.18184, 0.3129882, 0.6037246, 1.204006, 2.441506, 4.993933", \
+                        "0.1331585, 0.1508346, 0.1795673, 0.2247937, 0.3336776, 0.6040321, 1.204008, 2.441506, 4.993933", \
+                        "0.19691, 0.2209533, 0.2595481, 0.3170525, 0.4051801, 0.6327195, 1.204007, 2.441506, 4.993934", \
+                        "0.2941206, 0.3266617, 0.3782099, 0.4539793, 0.5611046, 0.7392098, 1.232542, 2.441509, 4.993934", \
+                        "0.4457901, 0.4896881, 0.5581141, 0.6572153, 0.7960488, 0.9903385, 1.376321, 2.457633, 4.993934");
                 }
-                fall_transition ("wovel_xor2_1") {
+                fall_transition ("wovel_nand2_1") {
                     index_1 ("0.01, 0.0777, 0.187, 0.3637, 0.649, 1.11, 1.854, 3.057, 5");
-                    index_2 ("0.0005, 0.0009323, 0.001738, 0.003241, 0.006044, 0.01127, 0.02101, 0.03918, 0.07305");
-                    values ("0.02145712, 0.02638758, 0.03552986, 0.05255391, 0.08435656, 0.1438711, 0.2551353, 0.4629747, 0.8505846", \
-                        "0.02269756, 0.0270825, 0.03558982, 0.052181, 0.08425755, 0.1438613, 0.2551372, 0.4629782, 0.850583", \
-                        "0.03443778, 0.03973388, 0.04827625, 0.06180177, 0.08858289, 0.1441975, 0.2551235, 0.4629759, 0.850585", \
-                        "0.05079893, 0.05817184, 0.06982335, 0.08761648, 0.1141589, 0.159726, 0.2586055, 0.4629729, 0.8505839", \
-                        "0.07410827, 0.08438057, 0.1003104, 0.1239206, 0.1579405, 0.2069574, 0.2889484, 0.4706401, 0.8505859", \
-                        "0.108386, 0.1226558, 0.1443968, 0.1758478, 0.2199426, 0.2814766, 0.3691047, 0.5205386, 0.8615832", \
-                        "0.1600754, 0.1799701, 0.2097083, 0.2517097, 0.3090892, 0.3871992, 0.4953809, 0.6502293, 0.9366154", \
-                        "0.2396992, 0.2677296, 0.3087693, 0.365192, 0.4401824, 0.5398098, 0.6750265, 0.8639028, 1.137658", \
-                        "0.3636166, 0.4036999, 0.4611788, 0.5379231, 0.6366336, 0.764135, 0.9338817, 1.167354, 1.497201");
+                    index_2 ("0.0005, 0.001031, 0.002128, 0.00439, 0.009055, 0.01868, 0.03854, 0.0795, 0.164");
+                    values ("0.01613416, 0.02223048, 0.03481009, 0.06072359, 0.1141177, 0.2242642, 0.4515161, 0.920184, 1.887037", \
+                        "0.01822226, 0.02369575, 0.03546063, 0.06075417, 0.1141293, 0.2242674, 0.4515165, 0.9201852, 1.887038", \
+                        "0.0270437, 0.03304536, 0.04451404, 0.0666955, 0.1159085, 0.2242657, 0.4515209, 0.9201846, 1.887038", \
+                        "0.04116685, 0.04852499, 0.06166059, 0.08517321, 0.1295595, 0.2288927, 0.4515158, 0.9201847, 1.887039", \
+                        "0.06252095, 0.07204415, 0.08831574, 0.1152564, 0.1620344, 0.2517214, 0.4581361, 0.9201854, 1.887038", \
+                        "0.0950493, 0.1074784, 0.1282641, 0.1611382, 0.2137311, 0.3059746, 0.4912961, 0.9262759, 1.887039", \
+                        "0.145576, 0.1617947, 0.188487, 0.2296804, 0.2923703, 0.3934124, 0.5768135, 0.9692251, 1.889587", \
+                        "0.2256986, 0.2468335, 0.2811375, 0.3330656, 0.4100526, 0.5273882, 0.7230867, 1.092314, 1.937958", \
+                        "0.3536057, 0.3813704, 0.4257589, 0.491414, 0.5867542, 0.7280039, 0.9489787, 1.334033, 2.10141");
                 }
             }
         }

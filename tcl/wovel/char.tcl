@@ -715,12 +715,12 @@ proc ::wovel::char::kit_median_gate {family data dir} {
     set tmp [file join $dir all_[pid].lib]
     ::wovel::write_file $tmp $all
     try {
-        lassign [::wovel::libcheck::ReadLibrary $tmp $family {}] wu views
+        lassign [::wovel::libcheck::read_library $tmp $family {}] wu views
     } finally {
         file delete $tmp
     }
     set shipped [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]]
-    lassign [::wovel::libcheck::ReadLibrary $shipped $family [dict keys $views]] su sviews
+    lassign [::wovel::libcheck::read_library $shipped $family [dict keys $views]] su sviews
     set c4 [::wovel::libcheck::check4 $views $wu $sviews $su]
     dict create limit [dict get $::wovel::libcheck::limit median] cells [dict get $c4 cells] \
         left_out [::wovel::libcheck::cells_missing $c4 [dict keys $views]]

@@ -651,7 +651,7 @@ proc ::wovel::libcheck::cells_missing {c4 cells} {
 
 # Reads LIBFILE's cells as views; short names (inv_2) or full names; default: every cell of the
 # file. Returns {units views fulls}.
-proc ::wovel::libcheck::ReadLibrary {libfile family cells} {
+proc ::wovel::libcheck::read_library {libfile family cells} {
     set hdr [::wovel::liberty::read_header $libfile]
     set u [units $hdr $libfile]
     set prefix [dict get $::wovel::config::library $family prefix]
@@ -700,7 +700,7 @@ proc ::wovel::libcheck::run {libfile family args} {
     file mkdir $rundir
     set rundir [file normalize $rundir]
     set t0 [clock milliseconds]
-    lassign [ReadLibrary $libfile $family [dict get $o -cells]] wu views
+    lassign [read_library $libfile $family [dict get $o -cells]] wu views
     set fu [units [::wovel::bench::Header $family] "$family header"]
     foreach k {slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall
                slew_upper_threshold_pct_fall input_threshold_pct_rise input_threshold_pct_fall
@@ -945,7 +945,7 @@ proc ::wovel::libcheck::run {libfile family args} {
     # ---- Check 4: the shipped tables.
     set shipped [dict get $o -shipped]
     if {$shipped eq ""} { set shipped [::wovel::config::pdk_path [dict get $::wovel::config::library $family liberty]] }
-    lassign [ReadLibrary $shipped $family [dict keys $views]] su sviews
+    lassign [read_library $shipped $family [dict keys $views]] su sviews
     set c4 [check4 $views $wu $sviews $su]
 
     # ---- Gates.

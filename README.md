@@ -18,13 +18,22 @@ back as a SPICE `.subckt` that drops in for the original.
     make unmet    # UNMET.md from the rows this run measured and the committed ones (CI runs it)
 
 All run `make setup` first: it `apt-get install`s `tcl tcl-dev libeigen3-dev tcllib g++ make time zlib1g-dev patch`
-when missing (as root, or through sudo) and checks that `ngspice` (45) and `sta` (OpenSTA) are on
-PATH, as on the project's machines. `$PDK_ROOT` must hold `sky130A` and `sky130_fd_sc_hdll`;
-tests that need a kit they cannot find say `nokit: <reason>`. Runs of ngspice and sta use
-`WORKERS` processes (default `nproc`/2): `make check WORKERS=2`. CI (`.ci/run`) installs the
-same packages, runs `make check` and `make bench` with an empty HOME, then every shared case
+when missing (as root, or through sudo) and says which of `ngspice` (45), `sta` (OpenSTA) and
+`yosys` is not on PATH, as they are on the project's machines. `$PDK_ROOT` must hold `sky130A`
+and `sky130_fd_sc_hdll`. A test whose input is missing (a library of the kit, the corner's RCX
+rules, ngspice, sta, yosys, the sign-off specification beside the checkout) fails with
+`needs <input>: <reason>`, and its file prints `needs: FILE: ...` (tests/needs.tcl); no test is
+ever skipped, and any skip fails the run. The made-up kit name `nokit` (`-lib nokit`) tests the
+unknown-library error. `make check TESTS="arcs char"` runs some files. Runs of ngspice and sta
+use `WORKERS` processes (default `nproc`/2): `make check WORKERS=2`. CI (`.ci/run`) installs
+the same packages, runs `make check` and `make bench` with an empty HOME, then every shared case
 (the folder `../shared/cases` beside the checkout, or beside a local clone's origin, or
-`$WOVEL_SHARED_CASES`; a case without a runner, or no such folder, fails), and prints UNMET.md.
+`$WOVEL_SHARED_CASES`; a case without a runner, or no such folder, fails: c-direct-runs by
+tests/known_answers.tcl, c-missing-kit by tests/missing_inputs.tcl, which runs `make check`
+with an empty kit folder, with sky130A alone, and for each of ngspice, sta and yosys with that
+tool off PATH (the files that declare it), and requires a non-zero exit, no skipped test and a
+failure naming the input in every file that needs it), makes UNMET.md from what it measured and
+prints it.
 
 Packages: what the project uses is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib 2.0,
 zlib 1.3.1 for the hdll Liberty's gzip, GNU time, patch) or comes with the machine (ngspice 45,
@@ -435,21 +444,37 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 (tcl/wovel/paths.tcl: Yosys/ABC maps tests/cases/design/adder8.v onto the library's cells only,
 sta times it with the project's SDC with no warning, and its three worst paths per input
 transition are simulated in ngspice with the kit's cells, side inputs sensitising the arc sta
-timed and the real fanout as load: within 10 %). `make liberty` writes out/liberty.md;
-reports/liberty.md is that report for the two 9 x 9 libraries: 700 decks each (788 s and
-698 s ngspice CPU, about 2 min wall with 5 workers), the checks 368 decks (about 575 s CPU).
-Found: checks 2 and 3 pass on every arc and pin of both libraries (worst check-2 value 4.9 %;
-with plain log-spaced transitions hdll mux2_1 A1 missed by +5.95 % at 3.39 ns, which the
-log(t + 0.1 ns) spacing removed); the 18 timed paths are 3.3-5.6 % faster in ngspice than sta
-says; check 4 medians of hd cell_fall (27.1 %), hdll cell_fall (25.2 %) and hdll
-fall_transition (26.2 %) miss 25 % (the kit's netlists give a fast cell_fall, see the shared
-notes): three UNMET rows.
+timed and the real fanout as load: within 10 %). `make liberty` writes out/liberty.md and
+out/unmet/liberty.rows; reports/liberty.md and reports/unmet/liberty.rows are those for the two
+9 x 9 libraries (every edge from its DC start; the direct runs of their own deck): 700 decks
+each (942 s and 925 s ngspice CPU, about 4.5 min wall each with 4 workers), the checks 321
+decks (198 s CPU), 10.5 min wall in all. Found:
+- the kit-median gate leaves out 5 of the 9 hd cells and 4 of the 9 hdll cells (UNMET rows with
+  their medians): hd buf_8 (cell_rise 26.2 %, rise_transition 28.7 %, fall_transition 30.0 %),
+  nand3_1 (cell_fall 26.4 %), o21ai_1 (cell_fall 28.7 %), xor2_1 (fall_transition 25.1 %),
+  mux2_1 (cell_fall 39.8 %, fall_transition 38.6 %); hdll buf_8 (rise_transition 25.9 %,
+  fall_transition 29.9 %), nand3_1 (cell_fall 26.5 %), xor2_1 (fall_transition 26.8 %), mux2_1
+  (cell_fall 40.4 %, fall_transition 42.7 %). The kit's plain netlists give a fast falling edge
+  against the shipped tables (on inv_2, which passes, cell_fall is off by a 22 % median); the
+  bound stays 25 %. Written: hd inv_2, clkbuf_4, nand2_1, nor2_1; hdll inv_2, o21ai_1,
+  clkbuf_4, nand2_1, nor2_1.
+- on the written libraries every check passes: check 4's library medians hd 8.5 / 22.4 / 10.9 /
+  16.4 % and hdll 7.4 / 22.5 / 13.0 / 18.4 % (cell_rise, cell_fall, rise_transition,
+  fall_transition); check 2's worst relative errors are at points under 40 ps where the 2 ps
+  floor rules (inv_2 fall_transition +15 %, 1.1 ps), elsewhere within 3.5 %; the 18 timed paths
+  are 2.2-6.3 % faster in ngspice than sta says (hd maps adder8 onto inv_2, nand2_1 and nor2_1).
+- reports/liberty/wovel_hd_sample.lib and wovel_hdll_sample.lib: inv_2 and nand2_1 of each
+  library on the same grid, as written.
 
 CI (tests/liberty.test, tests/paths.test, tests/liberty_faults.test) characterises a fixed
-sample afresh: inv_2, buf_8, xor2_1, nand2_1, nor2_1 of both libraries on a REDUCED grid of 9
-input transitions x 7 loads (the header says so), one characterisation shared by the test
-files, and runs every check on it: about 12 min of CPU for both libraries (about 4.5 min wall
-with 3 workers). On a 9 x 5 grid check 2 missed by up to 7.9 % between load lines.
+sample afresh: inv_2, buf_8, clkbuf_4, xor2_1, nand2_1, nor2_1 of both libraries on a REDUCED
+grid of 9 input transitions x 7 loads (the header says so), one characterisation shared by the
+test files, and runs every check on it: about 14 min of CPU for both libraries (about 4.5 min
+wall with 4 workers). The sample exercises the kit-median gate: buf_8 is left out of both
+sample libraries and xor2_1 of hdll's (a row each in this run's UNMET rows, with the medians
+measured); tests/liberty.test fails if a cell is written that misses, or left out that meets,
+the bound, or if a left-out cell has no row with its values. On a 9 x 5 grid check 2 missed by
+up to 7.9 % between load lines.
 
 Every reference value is a project ngspice run of the kit's cell; the shipped Liberty is read
 only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
@@ -466,9 +491,12 @@ header (its thresholds must equal the kit header's). What the two share is not a
 the kit's cell netlist (`::wovel::bench::cell_subckt`), the corner's model include, the worker
 folders and the runner; the known answers guard these (tests/direct.test: the direct runs
 against tests/fixtures/c-direct-runs, worst 0.17 of the limit). A fault planted in the
-characterisation's own reading (a patch on a scratch copy, tests/liberty_faults.test (g), (h)):
-every cell_fall 0.8 fast fails check 2 on every cell_fall by about -20 %; every transition
-multiplied by the derate fails every hdll transition by about -44 % and leaves hd unchanged.
+characterisation's own reading (a patch on a scratch copy, tests/liberty_faults.test (g), (h))
+is caught twice: the characterisation's kit-median gate writes no library (every cell_fall 0.8
+fast: hd inv_2 and nand2_1 cell_fall medians 36 % and 39 %; every transition multiplied by the
+derate: hdll inv_2 left out), and the tables it measured, written anyway by the test, fail
+check 2 on every cell_fall by about -20 %, or on every hdll transition by about -44 % (hd,
+derate 1, is unchanged).
 Groups are mapped to arcs from the written text alone: `related_pin`, the states the `when`
 selects, or for a group without `when` the first side assignment under which the written
 `function` follows the pin with the group's `timing_sense`.
@@ -486,12 +514,14 @@ selects, or for a group without `when` the first side assignment under which the
   does not move fails with its levels). Pin capacitance by a second method in the same deck: an
   ideal step through 50 kohm into the pin against the same step into 9 reference capacitors
   (0.25-64 fF; a linear RC's 50 % delay is R C ln 2), per edge; written / second must lie in
-  0.85-1.42 (measured 0.935-1.295 over the 36 pins of both libraries: the charge method counts
-  the whole edge with the output's Miller charge, the 50 % delay only its first half; widened 10 %
-  each way; a factor of 2 from either end leaves the window). `max_capacitance` and
+  0.85-1.42 (set from 0.935-1.295, measured over the 36 pins of the nine cells of both
+  libraries before the edges started from DC, widened 10 % each way: the charge method counts
+  the whole edge with the output's Miller charge, the 50 % delay only its first half; a factor of
+  2 from either end leaves the window; the written libraries here measure 1.059-1.295 over their
+  capacitances). `max_capacitance` and
   `max_transition` must equal the largest index_2 / index_1 of the tables (1e-5), and a direct
   run at (max_transition, max_capacitance) must give a largest output transition of 0.5-1.12 x
-  max_transition (measured 0.660-1.019; the upper end widened 10 %).
+  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019).
 - Check 4: at the written grid points inside the shipped grid (transitions compared as
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
@@ -510,7 +540,7 @@ selects, or for a group without `when` the first side assignment under which the
   the growing window, failures as errors) and tests/liberty_faults.test (hd inv_2 + nand2_1 and
   hdll inv_2 characterised on the 9 x 9 grid and checked clean, then planted faults, each caught
   on its arc by its value: cell_rise/cell_fall swapped on nand2_1 A, capacitive_load_unit
-  written 1 ff, inv_2 A's timing_sense flipped, one pfet's length doubled in the characterised
+  written 1 ff, inv_2 A's timing_sense flipped, one nfet's length doubled in the characterised
   netlist, max_capacitance min for max, a doubled rise_capacitance, and the two patches of the
   characterisation's reader above; 2 min wall with 3 workers).
 
