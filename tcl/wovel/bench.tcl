@@ -386,6 +386,11 @@ proc ::wovel::bench::Plan {job} {
                   At a 0.05 ns input, 2 ps vs 0.25 ps moved delay and slew <= 0.003 %,\
                   wire delay 0.02 %; with 13.8 ns edges (xor2_1 on line) 10 ps vs 2 ps moved them <= 0.033 %."
     }
+    # A rerun by the runner after "Timestep too small" runs with a smaller cap.
+    if {[dict exists $job tmax_scale]} {
+        set tmax [expr {$tmax * [dict get $job tmax_scale]}]
+        append rule " Times [dict get $job tmax_scale]: a rerun after ngspice stopped with \"Timestep too small\"."
+    }
     # The last settle sample must lie inside the simulated interval: ngspice rejects AT=tstop.
     set stop [expr {$e3 + 10 * $tmax}]
 
@@ -646,18 +651,7 @@ proc ::wovel::bench::read_results {job deck output {rc 0}} {
     set job [dict get $plan job]
     set tag [dict get $job tag]
     set where "deck $deck (tag $tag)"
-    set errs {}
-    if {$rc != 0} {
-        lappend errs "ngspice exit code $rc: [ErrorLines $output]"
-    } elseif {[regexp -line {^\s*WOVEL_END\s*$} $output] == 0} {
-        lappend errs "ngspice stopped before the end of the deck: [ErrorLines $output]"
-    }
-    foreach l [output_problems $output] { lappend errs "ngspice: $l" }
-    set val [dict create]
-    foreach {-> name v} [regexp -all -inline -line \
-                            {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
-        dict set val [string tolower $name] $v
-    }
+    lassign [ngspice_values $output $rc] errs val
     set pins [dict get $job pins]
     set pinof [dict create [dict get $plan drvnode] [lindex $pins 0] {*}[dict get $plan sinks]]
     set rest [dict get $plan rest]
@@ -841,81 +835,40 @@ proc ::wovel::bench::run_stages {jobs args} {
     if {$dir eq ""} {
         set dir [file join [TempDir] wovel_bench_[pid]_[clock milliseconds]]
     }
-    file mkdir $dir
-    set dir [file normalize $dir]
-    set nw [expr {min([dict get $opt -workers], max(1, [llength $jobs]))}]
-    set wdirs [worker_dirs $dir $nw]
-    # A reused run folder may hold a model include of another kit or corner: a changed include
-    # makes every result in the folder stale.
-    set ddir [file join $dir decks]
-    set reuse [ModelIncludeUnchanged $ddir]
-    set decks {}
-    set cmds {}
-    set todo {}
-    set cached [dict create]
+    # Decks are named by their tag (made unique within the call), so that a rerun finds its deck
+    # whatever the job order.
     set names [dict create]
+    set rjobs {}
     set i 0
     foreach job $jobs {
         incr i
         set tag [expr {[dict exists $job tag] ? [dict get $job tag] : "job$i"}]
-        # Decks are named by their tag, so that a rerun finds its deck whatever the job order.
         set name [SafeName $tag]
         if {[dict exists $names $name]} { set name [format %s_%d $name $i] }
         dict set names $name 1
-        lassign [stage_deck_text $job $ddir $name] deck text
-        lappend decks $deck
-        set log [file rootname $deck].log
-        # Same deck text and a complete log: the result is already in the run folder.
-        if {$reuse && [file exists $deck] && [file exists $log] && [ReadFile $deck] eq $text} {
-            set out [ReadFile $log]
-            if {![catch {read_results $job $deck $out 0} r]} {
-                dict set r run_ms 0
-                dict set r cpu_s [CpuSeconds $out]
-                dict set r cached 1
-                dict set cached [expr {$i - 1}] $r
-                continue
-            }
-        }
-        file delete $log
-        set ch [open $deck w]
-        puts -nonewline $ch $text
-        close $ch
-        lappend todo [expr {$i - 1}]
-        lappend cmds [list {*}[TimedCommand] [dict get $opt -ngspice] -b $deck]
+        lappend rjobs [dict create job $job tag $name]
     }
-    variable progress_state [dict create t0 [clock milliseconds] total [llength $jobs] cached [dict size $cached] \
-        every [expr {max(1, [llength $cmds] / 20)}] print [dict get $opt -progress] \
-        logs [lmap k $todo {string cat [file rootname [lindex $decks $k]] .log}]]
-    if {[dict get $opt -progress]} {
-        puts "bench: [llength $jobs] decks, [dict size $cached] found done in $dir, [llength $cmds] to run on $nw worker(s)"
-        flush stdout
-    }
-    # Each log is written as its run ends: a run stopped half-way keeps what it finished.
-    set runs [::wovel::pool::run $cmds -workers $nw -dirs $wdirs \
-                  -env [list ::wovel::bench::WorkerEnv $wdirs] -progress ::wovel::bench::Progress]
-    set ran [dict create]
-    foreach k $todo run $runs { dict set ran $k $run }
-    set results {}
-    set errs {}
-    set k -1
-    foreach job $jobs deck $decks {
-        incr k
-        if {[dict exists $cached $k]} { lappend results [dict get $cached $k]; continue }
-        set run [dict get $ran $k]
-        if {[catch {read_results $job $deck [dict get $run output] [dict get $run rc]} r]} {
-            lappend errs $r
-        } else {
-            dict set r run_ms [dict get $run ms]
-            dict set r cpu_s [CpuSeconds [dict get $run output]]
-            dict set r cached 0
-            lappend results $r
-        }
-    }
-    if {[llength $errs]} {
-        return -code error -errorcode {WOVEL BENCH FAILED} \
-            "[llength $errs] of [llength $jobs] bench run(s) failed (run folder $dir):\n[join $errs \n]"
-    }
-    return $results
+    set run [::wovel::runner::run $rjobs -deck ::wovel::bench::StageDeck -read ::wovel::bench::StageRead \
+        -rundir $dir -workers [dict get $opt -workers] -ngspice [dict get $opt -ngspice] -label bench \
+        -progress [expr {[dict get $opt -progress] ? "stage decks" : ""}] -what "bench run(s)"]
+    lmap r [dict get $run results] m [dict get $run meta] { dict merge $r $m }
+}
+
+# The runner's commands for a stage job wrapped as {job JOB tag NAME} (tmax_scale added by a
+# rerun): the deck text with its path as the info, and read_results.
+proc ::wovel::bench::StageDeck {rjob dir} {
+    lassign [stage_deck_text [StageJob $rjob] $dir [dict get $rjob tag]] deck text
+    return [list $text $deck]
+}
+
+proc ::wovel::bench::StageRead {rjob deck path output rc} {
+    read_results [StageJob $rjob] $deck $output $rc
+}
+
+proc ::wovel::bench::StageJob {rjob} {
+    set job [dict get $rjob job]
+    if {[dict exists $rjob tmax_scale]} { dict set job tmax_scale [dict get $rjob tmax_scale] }
+    return $job
 }
 
 proc ::wovel::bench::ReadFile {path} { ::wovel::read_file $path }
@@ -942,22 +895,6 @@ proc ::wovel::bench::TimedCommand {} {
 proc ::wovel::bench::CpuSeconds {output} {
     if {[regexp -line {^WOVEL_CPU\s+([0-9.]+)\s+([0-9.]+)\s*$} $output -> u s]} { return [expr {$u + $s}] }
     return 0.0
-}
-
-# After each run: its log written beside its deck; with -progress, one line about every 5 % of
-# the runs: decks done, elapsed wall time, CPU so far.
-proc ::wovel::bench::Progress {done total res} {
-    variable progress_state
-    set ch [open [lindex [dict get $progress_state logs] [dict get $res index]] w]
-    puts -nonewline $ch [dict get $res output]
-    close $ch
-    dict incr progress_state cpu_ms [expr {int(1000 * [CpuSeconds [dict get $res output]])}]
-    if {![dict get $progress_state print]} return
-    if {$done % [dict get $progress_state every] && $done != $total} return
-    set el [expr {([clock milliseconds] - [dict get $progress_state t0]) / 1000.0}]
-    puts [format "bench: %d/%d runs done (%d decks found done), %.0f s wall, %.0f s CPU" $done $total \
-        [dict get $progress_state cached] $el [expr {[dict get $progress_state cpu_ms] / 1000.0}]]
-    flush stdout
 }
 
 # HOME of worker K is its own folder: nothing is read from the user's ~.

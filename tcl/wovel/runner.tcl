@@ -28,7 +28,7 @@ proc ::wovel::runner::run {jobs args} {
     variable retries
     variable retry_scale
     set o [::wovel::options [dict create -deck "" -read "" -rundir "" -workers [::wovel::pool::default_workers] \
-        -label ngspice -progress "" -ngspice ngspice] $args {WOVEL RUNNER USAGE}]
+        -label ngspice -progress "" -ngspice ngspice -what "ngspice deck(s)"] $args {WOVEL RUNNER USAGE}]
     if {[dict get $o -deck] eq "" || [dict get $o -read] eq ""} {
         return -code error -errorcode {WOVEL RUNNER USAGE} "-deck and -read are required"
     }
@@ -36,6 +36,7 @@ proc ::wovel::runner::run {jobs args} {
     if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_run_[pid]_[clock milliseconds]] }
     set run [RunOnce $jobs $rundir $o [dict get $o -progress]]
     set results [dict get $run results]
+    set meta [dict get $run meta]
     set cpu [dict get $run cpu_s]
     set errs [dict get $run errors]
     for {set round 1} {$round <= $retries && [llength $errs]} {incr round} {
@@ -54,20 +55,24 @@ proc ::wovel::runner::run {jobs args} {
         if {[llength $again]} {
             set r2 [RunOnce $again $rundir $o ""]
             set cpu [expr {$cpu + [dict get $r2 cpu_s]}]
-            foreach i $idx res [dict get $r2 results] { if {$res ne ""} { lset results $i $res } }
+            foreach i $idx res [dict get $r2 results] m [dict get $r2 meta] {
+                if {$res ne ""} { lset results $i $res }
+                lset meta $i [dict merge $m [dict create cpu_s [expr {[dict get [lindex $meta $i] cpu_s] + [dict get $m cpu_s]}]]]
+            }
             foreach {k msg small} [dict get $r2 errors] { lappend final [lindex $idx $k] $msg $small }
         }
         set errs $final
     }
     if {[llength $errs]} {
         set msgs [lmap {i msg small} $errs {set msg}]
-        return -code error -errorcode {WOVEL RUNNER FAILED} "[llength $msgs] ngspice deck(s) failed (run folder $rundir):\n[join $msgs \n]"
+        return -code error -errorcode {WOVEL RUNNER FAILED} \
+            "[llength $msgs] of [llength $jobs] [dict get $o -what] failed (run folder [file normalize $rundir]):\n[join $msgs \n]"
     }
-    return [dict create results $results cpu_s $cpu decks [llength $jobs] cached [dict get $run cached]]
+    return [dict create results $results meta $meta cpu_s $cpu decks [llength $jobs] cached [dict get $run cached]]
 }
 
-# One pass over JOBS: returns dict results (a result or "" per job) errors {INDEX MESSAGE
-# TIMESTEP_TOO_SMALL ...} cpu_s cached.
+# One pass over JOBS: returns dict results (a result or "" per job) meta (per job: cached 0|1
+# cpu_s run_ms) errors {INDEX MESSAGE TIMESTEP_TOO_SMALL ...} cpu_s cached.
 proc ::wovel::runner::RunOnce {jobs rundir o progress} {
     file mkdir $rundir
     set rundir [file normalize $rundir]
@@ -116,6 +121,7 @@ proc ::wovel::runner::RunOnce {jobs rundir o progress} {
     set ran [dict create]
     foreach i $todo r $runs { dict set ran $i $r }
     set results {}
+    set meta {}
     set errs {}
     set cpu 0.0
     set i -1
@@ -124,6 +130,7 @@ proc ::wovel::runner::RunOnce {jobs rundir o progress} {
         if {[dict exists $cached $i]} {
             lassign [dict get $cached $i] r c
             lappend results $r
+            lappend meta [dict create cached 1 cpu_s $c run_ms 0]
             set cpu [expr {$cpu + $c}]
             continue
         }
@@ -131,12 +138,15 @@ proc ::wovel::runner::RunOnce {jobs rundir o progress} {
             lassign [dict get $known $i] msg c
             lappend errs $i $msg 1
             lappend results {}
+            lappend meta [dict create cached 1 cpu_s $c run_ms 0]
             set cpu [expr {$cpu + $c}]
             continue
         }
         set r [dict get $ran $i]
         lassign [lindex $info $i] deck jinfo
-        set cpu [expr {$cpu + [::wovel::bench::CpuSeconds [dict get $r output]]}]
+        set c [::wovel::bench::CpuSeconds [dict get $r output]]
+        lappend meta [dict create cached 0 cpu_s $c run_ms [expr {[dict exists $r ms] ? [dict get $r ms] : 0}]]
+        set cpu [expr {$cpu + $c}]
         if {[catch {{*}[dict get $o -read] $job $jinfo $deck [dict get $r output] [dict get $r rc]} res]} {
             lappend errs $i $res [regexp -line {Timestep too small} [dict get $r output]]
             lappend results {}
@@ -144,7 +154,7 @@ proc ::wovel::runner::RunOnce {jobs rundir o progress} {
             lappend results $res
         }
     }
-    return [dict create results $results errors $errs cpu_s $cpu cached [dict size $cached]]
+    return [dict create results $results meta $meta errors $errs cpu_s $cpu cached [dict size $cached]]
 }
 
 # After each run: its log written beside its deck (a pass stopped half-way keeps what it

@@ -241,7 +241,9 @@ model file is the `ss` section of the kit's combined library, written into the r
 Each ngspice run has one thread (`.spiceinit`), its own worker folder, and a time-step cap of
 max(min(2 ps, input ramp / 40), min(10 ps, settle / 8000)): weak cells on large nets need
 settles of 100-400 ns, and with 13.8 ns edges 10 ps moved delay and slew by at most 0.033 %
-against 2 ps (20 ps: 0.12 %). A run that fails or misses a measurement is an error.
+against 2 ps (20 ps: 0.12 %). A deck ngspice stops with "Timestep too small" runs again with a
+cap 0.9 times as large, at most twice (the one runner's rule); any other failed run or missed
+measurement is an error.
 
 ### Behind every driver (issue 7; reports/drivers.md)
 
@@ -261,7 +263,7 @@ reduced decks; on the buses also the SPEF copy's full net): 3,900 ngspice decks 
 runs. `-grid sample` (CI: tests/signoff.test) runs inv_2 on every net, transition and family
 and a fixed sample (signoff.tcl `sample`) of 20 arcs: every other cell in both libraries, both
 senses, both senses of the non-unate pins (xor2_1 A/B, mux2_1 S), every net family, every
-transition. Progress lines come every 5 % of the decks; each log is written as its run ends,
+transition. Progress lines (stderr) come every 10 % of the decks; each log is written as its run ends,
 and a rerun into the same `-rundir` does not simulate a deck whose text and complete log are
 already there. The run ends with decks run, ngspice CPU seconds (GNU time per run) and wall time.
 Measured here: the whole grid took 10,223 s of ngspice CPU, 2,140 s wall with 5 workers (the
@@ -553,8 +555,9 @@ selects, or for a group without `when` the first side assignment under which the
   C++ reader), `techlef.tcl` (tech LEF and cell macros), `bench.tcl` (stage decks behind any arc),
   `sta.tcl` (sta behind any arc), `signoff.tcl` (the driver grid and its reports). Issue 8:
   `char.tcl` (characterisation and the Liberty writer), `libcheck.tcl` (checks 2-4),
-  `direct.tcl` (the checks' direct runs), `paths.tcl` (checks 1 and 5); `runner.tcl` is the one
-  ngspice deck runner of the characterisation, the direct runs and the pin decks.
+  `direct.tcl` (the checks' direct runs), `paths.tcl` (checks 1 and 5); `runner.tcl` is the
+  ngspice deck runner of the stage bench, the characterisation, the direct runs and the pin
+  decks (deck text and reading stay each caller's own).
 - `ext/`: the `wovelkern` C++ extension on Eigen: one reader per format (`spice_reader.cpp`,
   `spef_reader.cpp`, sharing `reader_util.cpp`; `liberty_reader.cpp` for .lib and .lib.gz), the net held in compact arrays behind a handle
   (`net.hpp`), the O(n) tree walk (`treewalk.cpp`), reduction and moments (`reduce.cpp`), MNA
