@@ -339,8 +339,7 @@ Tcl_Obj* stepsObj(const std::vector<wovel::OrderStep>& steps) {
 // An RLC net through reduceRlc: the same keys as an RC result (G and C are the realization's
 // symmetric stamp matrices), plus the inductors {node henries}, VCCS {i j siemens} (current
 // g v_j leaving node i), the held ports and the claimed moment count.
-Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, const std::string& method, bool noAugment) {
-    if (ro.swapPorts) throw KernelError("BADARG", "-swap_ports is an RC fault hook");
+Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, const std::string& method) {
     wovel::RlcOptions opt;
     opt.method = method;
     opt.q = ro.q;
@@ -348,8 +347,6 @@ Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, co
     opt.maxQ = ro.maxQ;
     opt.driver = ro.driver;
     opt.rdrive = ro.rdrive;
-    opt.maxBlocks = ro.maxBlocks;
-    opt.noAugment = noAugment;
     const wovel::RlcModel r = wovel::reduceRlc(net, opt);
     Tcl_Obj* d = Tcl_NewDictObj();
     put(d, "G", matrixObj(r.R));
@@ -397,8 +394,8 @@ Tcl_Obj* rlcResult(const wovel::Network& net, const wovel::ReduceOptions& ro, co
 // reduce NET ?options? | reduce nnodes Rlist Clist ports q ?options?
 int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     static const char* usage =
-        "::wovelkern::reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? "
-        "?-swap_ports {a b}? ?-method sct|prima? ?-no_augment 0|1? | ::wovelkern::reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?";
+        "::wovelkern::reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-method sct|prima? "
+        "| ::wovelkern::reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?";
     return guarded(interp, "reduce", [&]() {
         wovel::Network owned;
         const wovel::Network* net = nullptr;
@@ -406,7 +403,6 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
         const int used = netArgs(interp, objc, objv, 1, owned, net, &handle);
         wovel::ReduceOptions opt;
         std::string method;
-        bool noAugment = false;
         int first = 1 + used;
         if (handle) {
             opt.driver = handle->driver;
@@ -427,28 +423,16 @@ int ReduceCmd(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
                 opt.rdrive = toDouble(interp, value, "-rdrive");
             } else if (name == "-driver" && !handle) {
                 opt.driver = toInt(interp, value, "-driver");
-            } else if (name == "-max_blocks") {
-                opt.maxBlocks = toInt(interp, value, "-max_blocks");
-                if (opt.maxBlocks < 1) throw KernelError("BADARG", "-max_blocks must be >= 1");
             } else if (name == "-method") {
                 method = Tcl_GetString(value);
                 if (method != "sct" && method != "prima")
                     throw KernelError("BADARG", "-method must be sct or prima, got \"" + method + "\"");
-            } else if (name == "-no_augment") {
-                noAugment = toInt(interp, value, "-no_augment") != 0;
-            } else if (name == "-swap_ports") {
-                const auto pair = listElements(interp, value, "-swap_ports");
-                if (pair.size() != 2) throw KernelError("BADARG", "-swap_ports needs two port indices");
-                opt.swapPorts = true;
-                opt.swapA = toInt(interp, pair[0], "-swap_ports");
-                opt.swapB = toInt(interp, pair[1], "-swap_ports");
             } else {
                 return false;
             }
             return true;
         });
-        if (net->hasRlc()) return rlcResult(*net, opt, method.empty() ? "sct" : method, noAugment);
-        if (noAugment) throw KernelError("BADARG", "-no_augment applies to SCT on a net with inductors");
+        if (net->hasRlc()) return rlcResult(*net, opt, method.empty() ? "sct" : method);
         const wovel::ReducedModel r = wovel::reducePrima(*net, opt);
         Tcl_Obj* d = Tcl_NewDictObj();
         // On an RC net the split has no current block: SCT is this same congruence.

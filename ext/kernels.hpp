@@ -57,9 +57,6 @@ struct ReduceOptions {
     int maxQ = 40;         // automatic order: give up (error ORDER) past this q
     int driver = 0;        // port index of the driver
     double rdrive = 0.0;   // ohms behind the ideal step (0 = ideal source at the driver)
-    int maxBlocks = -1;    // planted-fault hook: -1 means no cap
-    bool swapPorts = false;  // planted-fault hook
-    int swapA = 0, swapB = 0;
 };
 
 // Step response of a model at each port (ideal step at the driver behind rdrive): the 50 %

@@ -348,12 +348,12 @@ public:
         couplingCap_ = Eigen::Map<VectorXd>(coupling.data(), coupled_);
     }
 
-    // One more block; false when the space is exhausted or the fault hook caps the blocks.
+    // One more block; false when the space is exhausted.
     // span[X, U] is the Krylov space itself (X spans the harmonic first block, each U column
     // is a Krylov vector less its part in the earlier span), so the next block is taken from
     // the columns the last block added: no second, 2-norm orthonormal copy of the space.
     bool addBlock() {
-        if (exhausted_ || (opt_.maxBlocks > 0 && blocks_ >= opt_.maxBlocks)) return false;
+        if (exhausted_) return false;
         std::vector<VectorXd> added;
         if (blocks_ == 0) {
             std::vector<VectorXd> block;
@@ -644,29 +644,18 @@ StepMetrics stepMetrics(const MatrixXd& G, const MatrixXd& C, int ports, int dri
     return out;
 }
 
-ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
+ReducedModel reducePrima(const Network& net, const ReduceOptions& options) {
     if (options.q < 0) throw KernelError("ORDER", concat("q must be >= 1 (or 0 for automatic), got ", options.q));
-    if (options.maxBlocks != -1 && options.maxBlocks < 1)
-        throw KernelError("BADARG", concat("-max_blocks must be >= 1, got ", options.maxBlocks));
     if (!(options.tol > 0.0) || !std::isfinite(options.tol))
         throw KernelError("BADARG", concat("-tol must be > 0, got ", options.tol));
     if (options.maxQ < 1) throw KernelError("BADARG", concat("-max_q must be >= 1, got ", options.maxQ));
     if (!(options.rdrive >= 0.0) || !std::isfinite(options.rdrive))
         throw KernelError("BADARG", concat("rdrive must be finite and >= 0, got ", options.rdrive));
-    rejectRlc(netIn);
-    validateNetwork(netIn, true);
-    const int m = static_cast<int>(netIn.ports.size());
+    rejectRlc(net);
+    validateNetwork(net, true);
+    const int m = static_cast<int>(net.ports.size());
     if (options.driver < 0 || options.driver >= m)
         throw KernelError("BADARG", concat("driver port ", options.driver, " out of range 0..", m - 1));
-    Network swapped;
-    if (options.swapPorts) {
-        if (options.swapA < 0 || options.swapA >= m || options.swapB < 0 || options.swapB >= m)
-            throw KernelError("BADARG", concat("-swap_ports indices must be in 0..", m - 1));
-        // Planted fault: column swap of B, so reduced pin a is the node of port b.
-        swapped = netIn;
-        std::swap(swapped.ports[static_cast<size_t>(options.swapA)], swapped.ports[static_cast<size_t>(options.swapB)]);
-    }
-    const Network& net = options.swapPorts ? swapped : netIn;
     checkResistivePaths(net, net.ports[static_cast<size_t>(options.driver)]);
     Reducer reducer(net, options);
 
@@ -706,9 +695,8 @@ ReducedModel reducePrima(const Network& netIn, const ReduceOptions& options) {
     out.orthError = reducer.orthError();
     const int order = 2 * out.q - 1;  // the moments the report compares
     if (order > 200) throw KernelError("ORDER", concat("moment order ", order, " above 200"));
-    // The input's moments at its own ports (with the swap fault the reduction's B is wrong,
-    // the input is not).
-    out.originalMoments = momentsAtPorts(reducer.system(), netIn.ports, order);
+    // The input's moments at its own ports: the reference the report holds the model to.
+    out.originalMoments = momentsAtPorts(reducer.system(), net.ports, order);
     return out;
 }
 

@@ -132,13 +132,13 @@ private:
 // that volts and amps weigh alike); columns are returned in MNA units.
 class Krylov {
 public:
-    Krylov(const Mna& mna, const DrivenMna& sys, const std::vector<int>& portNodes, double rho, int maxBlocks)
-        : mna_(mna), sys_(sys), ports_(portNodes), maxBlocks_(maxBlocks) {
+    Krylov(const Mna& mna, const DrivenMna& sys, const std::vector<int>& portNodes, double rho)
+        : mna_(mna), sys_(sys), ports_(portNodes) {
         scale_ = VectorXd::Ones(mna.size());
         scale_.tail(mna.currents).setConstant(rho);
     }
     bool addBlock() {
-        if (exhausted_ || (maxBlocks_ > 0 && blocks_ >= maxBlocks_)) return false;
+        if (exhausted_) return false;
         std::vector<VectorXd> raw;
         if (blocks_ == 0) {
             for (int p : ports_) {
@@ -190,7 +190,6 @@ private:
     const Mna& mna_;
     const DrivenMna& sys_;
     std::vector<int> ports_;
-    int maxBlocks_;
     VectorXd scale_;
     std::vector<VectorXd> basis_, last_;
     std::vector<int> colsAfter_;
@@ -233,7 +232,7 @@ public:
             std::nth_element(r.begin(), r.begin() + static_cast<long>(r.size() / 2), r.end());
             rho = std::max(r[r.size() / 2] * static_cast<double>(r.size()), 1e-3);
         }
-        krylov_ = std::make_unique<Krylov>(mna_, *sys_, portNodes_, rho, opt.maxBlocks);
+        krylov_ = std::make_unique<Krylov>(mna_, *sys_, portNodes_, rho);
     }
     Krylov& krylov() { return *krylov_; }
 
@@ -268,9 +267,9 @@ private:
         const MatrixXd k = krylov_->columns(q, false);
         MatrixXd vi = nl > 0 ? orthColumns(k.bottomRows(nl), 1e-10) : MatrixXd(0, 0);
         auto interior = [&](const MatrixXd& vi_) {
-            MatrixXd w(n, k.cols() + (opt_.noAugment ? 0 : vi_.cols()));
+            MatrixXd w(n, k.cols() + vi_.cols());
             w.leftCols(k.cols()) = k.topRows(n);
-            if (!opt_.noAugment && vi_.cols() > 0) w.rightCols(vi_.cols()) = blocks_.E * vi_;
+            if (vi_.cols() > 0) w.rightCols(vi_.cols()) = blocks_.E * vi_;
             for (int p : net_.ports) w.row(p).setZero();
             return orthColumns(w, 1e-10);
         };
@@ -283,7 +282,7 @@ private:
             return vv;
         };
         MatrixXd vv = nodeBasis(u);
-        if (!opt_.noAugment && nl > 0) {
+        if (nl > 0) {
             std::vector<char> heldState(static_cast<size_t>(m), 0);
             for (int h : opt_.held) heldState[static_cast<size_t>(h)] = 1;
             if (opt_.rdrive <= 0.0) heldState[static_cast<size_t>(opt_.driver)] = 1;

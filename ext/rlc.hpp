@@ -32,8 +32,6 @@ struct RlcOptions {
     int driver = 0;              // port index
     double rdrive = 0.0;
     std::vector<int> held;       // port indices held at 0 V (quietPorts of the input)
-    int maxBlocks = -1;          // planted-fault hook: cap the Arnoldi loop
-    bool noAugment = false;      // planted-fault hook: SCT without E V_i, port incidence, null fix
 };
 
 struct RlcModel {

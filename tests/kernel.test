@@ -5,10 +5,11 @@
 # (reduction-math.md), PRIMA reduction (G-orthonormal interior, 2q matched
 # moments at every port for two driver models, structural passivity, zero row
 # sums at the pins of a floating net, the PACT block form, a 20000-cell line
-# kept exact), the planted-fault hooks (they must visibly break the model),
-# the Re(Y)/even-pencil passivity check against the closed-form oracle, and
-# the error contract (Tcl errors with -errorcode {WOVELKERN <ID>}, never an
-# abort of tclsh).  A failure means a kernel gives wrong numbers or its error
+# kept exact), that reduce takes no fault switch (the planted faults are
+# patches on a scratch copy, tests/faults.test), the Re(Y)/even-pencil
+# passivity check against the closed-form oracle, and the error contract
+# (Tcl errors with -errorcode {WOVELKERN <ID>}, never an abort of tclsh).
+# A failure means a kernel gives wrong numbers or its error
 # path changed; it shows as a tcltest FAILED line naming the invariant, with
 # the offending values in the result.
 #
@@ -20,6 +21,8 @@ package require wovelkern
 
 # ---------------------------------------------------------------------------
 # Helpers
+
+source [file join [file dirname [file normalize [info script]]] kernel_nets.tcl]
 
 # Relative closeness; "ok" or a description of the miss.
 proc close {got want tol} {
@@ -46,35 +49,6 @@ proc momentsMatch {orig red nmom tol} {
     return $bad
 }
 
-# Reduced dense (G, C) back to an element list by stamp inversion: between
-# i < j an element of value -M_ij, to ground the row sum (reduction-math.md).
-proc reducedNetwork {red} {
-    set G [dict get $red G]
-    set C [dict get $red C]
-    set r [dict get $red size]
-    set rl {}
-    set cl {}
-    for {set i 0} {$i < $r} {incr i} {
-        set gsum 0.0
-        set csum 0.0
-        for {set j 0} {$j < $r} {incr j} {
-            set g [lindex $G $i $j]
-            set c [lindex $C $i $j]
-            set gsum [expr {$gsum + $g}]
-            set csum [expr {$csum + $c}]
-            if {$j > $i} {
-                if {$g != 0.0} {lappend rl [list $i $j [expr {-1.0 / $g}]]}
-                if {$c != 0.0} {lappend cl [list $i $j [expr {-$c}]]}
-            }
-        }
-        if {$gsum != 0.0} {lappend rl [list $i -1 [expr {1.0 / $gsum}]]}
-        if {$csum != 0.0} {lappend cl [list $i -1 $csum]}
-    }
-    set ports {}
-    for {set k 0} {$k < [dict get $red ports]} {incr k} {lappend ports $k}
-    return [list $r $rl $cl $ports]
-}
-
 proc minEig {matrix} {
     # Smallest eigenvalue of a symmetric dense matrix through mna_check: the
     # matrix is realised as a network whose C equals it.
@@ -98,26 +72,6 @@ proc maxAbsEntry {matrix} {
     set m 0.0
     foreach row $matrix {foreach v $row {set m [expr {max($m, abs($v))}]}}
     return $m
-}
-
-# Asymmetric tree of reduction-math.md: root(0) -100- n1(1, 10 fF);
-# n1 -400- a(2, 20 fF); n1 -100- b(3, 5 fF).  Ports {root a b}.
-set treeR {{0 1 100} {1 2 400} {1 3 100}}
-set treeC {{1 -1 10e-15} {2 -1 20e-15} {3 -1 5e-15}}
-set treePorts {0 2 3}
-
-# N-cell L-ladder: node 0 is the input, series R/N to node k, shunt C/N at k;
-# optional end load CL and optional resistor to ground at the far end.
-proc ladder {N R C {CL 0.0} {Rgnd {}}} {
-    set rl {}
-    set cl {}
-    for {set k 1} {$k <= $N} {incr k} {
-        lappend rl [list [expr {$k - 1}] $k [expr {double($R) / $N}]]
-        lappend cl [list $k -1 [expr {double($C) / $N}]]
-    }
-    if {$CL != 0.0} {lappend cl [list $N -1 $CL]}
-    if {$Rgnd ne ""} {lappend rl [list $N -1 $Rgnd]}
-    return [list [expr {$N + 1}] $rl $cl [list 0 $N]]
 }
 
 # Three-sink net with a loop and an in-net coupling capacitor: trunk 0..30,
@@ -302,26 +256,19 @@ test reduce-3.2 {deflation: q beyond the net size stops with a full, exact basis
         [expr {[dict get $red blocks] < 5}] [dict get $red q]
 } -result {4 1 1 5}
 
-# Planted-fault hooks: they exist for negative tests and must bite.
-
-test fault-1.1 {-max_blocks 1 with q=3 on the ladder moves far-end m2 by > 5 %} -body {
-    lassign $ladder200 n rl cl ports
-    set orig [lindex [::wovelkern::moments $n $rl $cl $ports 0 0 2] 1 2]
-    set red [::wovelkern::reduce $n $rl $cl $ports 3 -max_blocks 1]
-    lassign [reducedNetwork $red] rn rrl rcl rports
-    set cut [lindex [::wovelkern::moments $rn $rrl $rcl $rports 0 0 2] 1 2]
-    list [dict get $red blocks] [dict get $red q] [expr {abs($cut - $orig) / abs($orig) > 0.05}]
-} -result {1 3 1}
-
-test fault-1.2 {-swap_ports exchanges the per-sink moments of the reduced pins} -body {
-    set orig [::wovelkern::moments 4 $treeR $treeC $treePorts 0 0 3]
-    set red [::wovelkern::reduce 4 $treeR $treeC $treePorts 2 -swap_ports {1 2}]
-    lassign [reducedNetwork $red] rn rl cl ports
-    set got [::wovelkern::moments $rn $rl $cl $ports 0 0 3]
-    set pin1 [lindex $got 1 1]
-    list [expr {abs($pin1 - [lindex $orig 1 1]) / abs([lindex $orig 1 1]) > 0.2}] \
-        [close $pin1 [lindex $orig 2 1] 1e-9]
-} -result {1 ok}
+test nofault-1.1 {reduce has no fault switch: -max_blocks, -swap_ports and -no_augment are unknown options} -body {
+    # Guards the rule that a planted fault is a patch on a copy (tests/patches/), never an
+    # option of the shipped kernel. Fails if reduce accepts any of the three, or if the usage
+    # text its error quotes still names one.
+    set out {}
+    foreach o {{-max_blocks 1} {-swap_ports {1 2}} {-no_augment 1}} {
+        set rc [catch {::wovelkern::reduce 4 $treeR $treeC $treePorts 2 {*}$o} msg opts]
+        set usage ""
+        regexp {should be "([^"]*)"} $msg -> usage
+        lappend out $rc [dict get $opts -errorcode] [expr {$usage ne ""}] [regexp {max_blocks|swap_ports|no_augment} $usage]
+    }
+    set out
+} -result [lrepeat 3 1 {WOVELKERN BADARG} 1 0]
 
 # ---------------------------------------------------------------------------
 # Passivity

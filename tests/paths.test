@@ -8,7 +8,9 @@
 # that does not exist), when the gate passes a value just past 10 % on either side, when a path
 # of a library written by `characterize` (hd, -grid 5) misses 10 %, or when a planted fault (a
 # side input at its non-sensitising value; the output port load 10x in the deck only) does not
-# fail the gate on that path.
+# fail the gate on that path. Each planted fault is a patch (tests/patches/
+# paths_side_not_sensitising.patch, paths_load_x10.patch) applied to a scratch copy of the
+# project (tests/patched.tcl), whose paths::simulate runs in a child tclsh on the same path.
 # Against the kit's shipped Liberty the flow runs end to end and the numbers are printed (its
 # tables are not made from these netlists: they are not gated).
 # Kit tests need $PDK_ROOT, ngspice, sta and yosys on PATH; without them the file prints
@@ -24,6 +26,7 @@ if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
     lappend auto_path [file join $::root tcl]
 }
 package require wovel
+source [file join $::here patched.tcl]
 
 proc kit_reason {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
@@ -187,25 +190,46 @@ foreach fam {hd hdll} {
     } -result {1 9 {} {}}
 }
 
-test paths-fault.1 {planted: a side input at its non-sensitising value fails that path} -constraints kit -body {
-    # Guards the sensitisation: with the first side input of the first path flipped, the path's
-    # edge stops at that cell. Fails if the path still passes or the reason does not name a stage.
-    if {[info exists ::written_err]} { error $::written_err }
-    set p [lindex [dict get $::written paths] 0]
-    set s [lindex [::wovel::paths::simulate [list $p] hd -rundir [file join $::work fault_side] \
-                       -workers 1 -fault {0 {side 1}}] 0]
-    list [dict get $s verdict] [dict get $s spice] [string match {stage * made no * edge*} [dict get $s reason]]
-} -result {fail {} 1}
+# The path P simulated (hd) by the copy of the project with tests/patches/PATCH.patch applied:
+# its simulate result (verdict, spice, reason, error, deck), handed back through a file.
+proc patched_path {patch p name} {
+    set dest [::patched::copy $patch [file join $::work copy_$patch]]
+    set rundir [file join $::work $name]
+    ::patched::run $dest [string cat "set p [list $p]; set rundir [list $rundir]\n" {
+        set s [lindex [::wovel::paths::simulate [list $p] hd -rundir $rundir -workers 1] 0]
+        ::wovel::write_file [file join $rundir result.dict] \
+            [dict filter $s key verdict spice reason error deck]
+        puts [list done]
+    }]
+    return [::wovel::read_file [file join $rundir result.dict]]
+}
 
-test paths-fault.2 {planted: the output load 10x in the deck only fails that path} -constraints kit -body {
-    # Guards the load in the decks: 40 receiver cells where the SDC says 4. Fails if the path's
-    # ngspice delay stays within 10 % of sta's.
+test paths-fault.1 {planted (a patch on a copy): a side input at its non-sensitising value fails that path} -constraints kit -body {
+    # Guards the sensitisation: with the first side input of the first path's first stage that
+    # has one flipped (paths_side_not_sensitising.patch), the path's edge stops at that cell,
+    # while the unpatched product passed the same path. Fails if the path still passes, the
+    # reason does not name a stage, the copy's deck lacks the flipped input, or the product's
+    # own run of the path did not pass.
     if {[info exists ::written_err]} { error $::written_err }
     set p [lindex [dict get $::written paths] 0]
-    set s [lindex [::wovel::paths::simulate [list $p] hd -rundir [file join $::work fault_load] \
-                       -workers 1 -fault {0 {load 10}}] 0]
-    list [dict get $s verdict] [expr {[dict get $s error] > 0.10}] \
-        [regexp -all {PLANTED FAULT} [::wovel::read_file [dict get $s deck]]]
-} -result {fail 1 1}
+    set s [patched_path paths_side_not_sensitising $p fault_side]
+    list [dict get $p verdict] [dict get $s verdict] [dict get $s spice] \
+        [string match {stage * made no * edge*} [dict get $s reason]] \
+        [regexp -all {PLANTED FAULT: side input} [::wovel::read_file [dict get $s deck]]] \
+        [regexp -all {PLANTED FAULT} [::wovel::read_file [dict get $p deck]]]
+} -result {pass fail {} 1 1 0}
+
+test paths-fault.2 {planted (a patch on a copy): the output load 10x in the deck only fails that path} -constraints kit -body {
+    # Guards the load in the decks: 40 receiver cells where the SDC says 4 (paths_load_x10.patch),
+    # while the unpatched product passed the same path. Fails if the path's ngspice delay stays
+    # within 10 % of sta's, the copy's deck does not carry the load on exactly one port, or the
+    # product's own run of the path did not pass.
+    if {[info exists ::written_err]} { error $::written_err }
+    set p [lindex [dict get $::written paths] 0]
+    set s [patched_path paths_load_x10 $p fault_load]
+    list [dict get $p verdict] [dict get $s verdict] [expr {[dict get $s error] > 0.10}] \
+        [regexp -all {PLANTED FAULT} [::wovel::read_file [dict get $s deck]]] \
+        [regexp -all {PLANTED FAULT} [::wovel::read_file [dict get $p deck]]]
+} -result {pass fail 1 1 0}
 
 cleanupTests

@@ -13,8 +13,10 @@
 #      un-negated KVL form moves only lambda_min(C);
 #   6. ngspice reads every written RLC deck without a warning and finds its DC operating point
 #      at the original's DC values; the written decks are smaller than the inputs;
-#   7. the planted fault "split without the augmentation" is stopped as a singular G, nothing
-#      written; and -method through the command line.
+#   7. the planted fault "split without the augmentation" (tests/patches/sct_no_augmentation.patch,
+#      applied to a scratch copy of the project) is stopped as a singular G, nothing written,
+#      while the unpatched product writes the same reductions; and -method through the command
+#      line.
 # A wrong stamp or sign in the MNA, a lost mutual inductance, a reduction that stops matching
 # its claimed moments, a broken block structure, a deck ngspice refuses or a fault that gets
 # through fails here, naming the net, the order and the number past its limit.
@@ -26,6 +28,7 @@ package require wovel
 package require wovelkern
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here patched.tcl]
 set cases [file join $here cases]
 set wovel [file join [file dirname $here] bin wovel]
 set work [makeDirectory rlc_run]
@@ -557,26 +560,67 @@ foreach n $rlcnets {
 }
 
 # --- 7. planted fault: the split without the augmentation at s0 = 0 ---------------------------
-# Measured: on coupled2 and coupled3, q = 1..3, rdrive 0 and 2k, the reduced G of the driven
-# model is singular (rcond 1e-20 .. 1e-68) and the reduction stops with WOVELKERN SINGULAR before
-# anything is written; the moment gate is never reached. Unfaulted, the same call writes a deck.
+# tests/patches/sct_no_augmentation.patch, built in a scratch copy: SCT builds V_v without the
+# columns E V_i and gives no direction the null fix. Measured on coupled2 and coupled3, q = 1..3,
+# rdrive 0, 200, 2k and 20k ohm: the driven reduced G of every such model is singular (rcond at
+# most 1.5e-20; the step metrics stop at 1e-14), with or without a driver resistance, so
+# the model has no DC solution and no moments at s0 = 0. No value-based gate can be shown for
+# this fault: the moments, passivity and ngspice checks all need a model that has a DC solution,
+# and none is made. What catches it is the product's own singularity check, with WOVELKERN
+# SINGULAR before anything is written; the tests assert that error and its rcond (its value),
+# and that the unpatched product writes the same reductions.
+set rds {0 200 2000 20000}
+# sct_fault: {n,q,rd {rc errorcode rcond written hidden}} of each faulty reduction in the copy;
+# the child also names the wovelkern it loaded, which must be the copy's (else the product was
+# checked). A copy that does not build or run fails every rlc-7 test with its message.
+if {[catch {
+set copy_sct [::patched::copy sct_no_augmentation [file join $work copy_sct]]
+file mkdir [file join $work sct_fault]
+lassign [lindex [::patched::run $copy_sct [string cat \
+    "set cases [list $cases]; set dir [list [file join $work sct_fault]]; set rds [list $rds]\n" {
+    set res {}
+    foreach n {coupled2 coupled3} {
+        set net [::wovel::read_net [file join $cases $n.sp]]
+        set m [llength [dict get $net pins]]
+        foreach q {1 2 3} {
+            foreach rd $rds {
+                set path [file join $dir fault_${n}_${q}_$rd.sp]
+                set rc [catch {::wovel::reduce_and_write $net -order [expr {$q * $m}] -rdrive $rd -out $path} msg opts]
+                set rcond ""
+                regexp {singular \(rcond ([^)]+)\)} $msg -> rcond
+                dict set res $n,$q,$rd [list $rc [dict get $opts -errorcode] $rcond [file exists $path] \
+                    [llength [glob -nocomplain -directory $dir -types hidden .fault_*]]]
+            }
+        }
+        ::wovel::free_net $net
+    }
+    puts [list [list $res [lindex [lsearch -inline -index 1 [info loaded] Wovelkern] 0]]]
+}]] 0] sct_fault sct_lib
+if {![string match [file join $copy_sct ext]/* $sct_lib]} { error "the copy's run loaded $sct_lib, not its own wovelkern" }
+} sct_err]} { set sct_fault {} } else { unset sct_err }
+
 foreach n {coupled2 coupled3} {
     foreach q {1 2 3} {
-        test rlc-7.$n.q$q "-fault_no_augment on $n q = $q: a singular G error, no model written; unfaulted it writes one" -body {
+        test rlc-7.$n.q$q "sct_no_augmentation.patch on $n q = $q: a singular G error at every rdrive, no model written; unpatched it writes one" -body {
+            # Guards the catch of the planted fault: the copy's reduction stops as WOVELKERN
+            # SINGULAR with an rcond four decades under the 1e-14 limit and writes nothing (no
+            # deck, no temporary file), at rdrive 0 to 20k; the unpatched product reduces the same
+            # call to a deck. Fails if the fault gets a model out, stops for another reason, or if
+            # the clean reduction fails.
+            if {[info exists ::sct_err]} { error $::sct_err }
             set m [llength [dict get $net($n) pins]]
             set out {}
-            foreach rd {0 2000} {
-                set path [file join $work fault_${n}_${q}_$rd.sp]
-                set rc [catch {::wovel::reduce_and_write $net($n) -order [expr {$q * $m}] -rdrive $rd -fault_no_augment 1 -out $path} msg opts]
-                lappend out $rc [dict get $opts -errorcode] [regexp {singular} $msg] [file exists $path] \
-                    [llength [glob -nocomplain -directory $work -types hidden .fault_*]]
+            foreach rd $rds {
+                lassign [dict get $sct_fault $n,$q,$rd] rc code rcond written hidden
+                lappend out $rc $code [expr {[string is double -strict $rcond] && $rcond < 1e-18}] $written $hidden
+                set path [file join $work clean_${n}_${q}_$rd.sp]
                 set ok [::wovel::reduce_and_write $net($n) -order [expr {$q * $m}] -rdrive $rd -out $path]
                 lappend out [file exists $path] [dict get $ok report status]
                 ::wovel::free_net [dict get $ok back]
                 file delete $path
             }
             set out
-        } -result [lrepeat 2 1 {WOVELKERN SINGULAR} 1 0 0 1 reduced]
+        } -result [lrepeat [llength $rds] 1 {WOVELKERN SINGULAR} 1 0 0 1 reduced]
     }
 }
 

@@ -411,10 +411,8 @@ proc ::wovel::paths::stages {path family} {
 
 # Deck text of one path. P: a path dict with stages (see run), FAMILY, HDR the library header,
 # TRANSITION (ns), LOADPINS (receiver cells per output port), DIR (run folder holding the model
-# include). FAULT (planted faults, for tests): a dict with optional keys side (1: the first side
-# input of the first stage that has one takes its other value) and load (factor on the number
-# of port load cells, deck only). Returns {text nodes stop}.
-proc ::wovel::paths::deck_text {p family hdr transition loadpins dir {fault {}}} {
+# include). Returns {text nodes stop}.
+proc ::wovel::paths::deck_text {p family hdr transition loadpins dir} {
     variable settle_tol
     set vdd [dict get $::wovel::config::corner vdd]
     set stages [dict get $p stages]
@@ -427,12 +425,6 @@ proc ::wovel::paths::deck_text {p family hdr transition loadpins dir {fault {}}}
     variable settle_factor
     variable settle_ns
     variable tmax_ns
-    # A deck whose port load is planted larger gets the longer run that load needs: the delay
-    # of each stage driving a port taken as growing with its load.
-    set lf [expr {[dict exists $fault load] ? max(1.0, [dict get $fault load]) : 1.0}]
-    foreach s $stages {
-        if {[llength [dict get $s ports]]} { set stadelay [expr {$stadelay + ($lf - 1) * [dict get $s incr] * 1e-9}] }
-    }
     set stop [expr {$e1 + $ramp + $settle_factor * $stadelay + $settle_ns * 1e-9}]
     set tmax [expr {min($tmax_ns * 1e-9, $ramp / $::wovel::bench::tmax_ramp_div)}]
     set rule "min($tmax_ns ns, input ramp 0-100 % / $::wovel::bench::tmax_ramp_div); 5 ps moved stage delay and\
@@ -440,14 +432,12 @@ proc ::wovel::paths::deck_text {p family hdr transition loadpins dir {fault {}}}
     lassign [expr {$inedge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
     set pwl [list 0 $v0 [Num $e1] $v0 [Num [expr {$e1 + $ramp}]] $v1]
     set rcv [dict get $::wovel::config::sdc receiver]
-    set lp [expr {[dict exists $fault load] ? int(round($loadpins * [dict get $fault load])) : $loadpins}]
     set used [dict create [::wovel::bench::cell_name $family $rcv] 1]
     set pathlines {}
     set loadlines {}
     set portlines {}
     set nodes [list in]
     set nodemap [list "in=[lindex [lindex [dict get $p points] 0] 0]"]
-    set flipped [expr {![dict exists $fault side] || ![dict get $fault side]}]
     set k 0
     foreach s $stages {
         incr k
@@ -458,12 +448,6 @@ proc ::wovel::paths::deck_text {p family hdr transition loadpins dir {fault {}}}
         lappend nodemap "$node=[dict get $s inst]/[dict get $s out]"
         set map [dict create [dict get $s pin] [lindex $nodes end-1] [dict get $s out] $node]
         set side [dict get $s side]
-        if {!$flipped && [dict size $side]} {
-            set sp [lindex [dict keys $side] 0]
-            dict set side $sp [expr {1 - [dict get $side $sp]}]
-            set flipped 1
-            lappend pathlines "* PLANTED FAULT: side input $sp at its non-sensitising value"
-        }
         dict for {sp v} $side { dict set map $sp [expr {$v ? "vpwr" : "0"}] }
         lappend pathlines "* [dict get $s inst] [dict get $s pin]->[dict get $s out]\
             [dict get $s in_edge]->[dict get $s out_edge], sta [dict get $s sta_sense][expr {[dict get $s when] ne "" ? " when [dict get $s when]" : ""}],\
@@ -493,13 +477,12 @@ proc ::wovel::paths::deck_text {p family hdr transition loadpins dir {fault {}}}
             lappend loadlines [::wovel::bench::CellInstanceMap XL${k}_$j $family $lcell $lmap]
         }
         foreach port [dict get $s ports] {
-            lappend portlines "* output port $port on $node: $lp x [::wovel::bench::cell_name $family $rcv][expr {$lp != $loadpins ? " (PLANTED FAULT: the SDC says $loadpins)" : ""}]"
-            for {set m 1} {$m <= $lp} {incr m} {
+            lappend portlines "* output port $port on $node: $loadpins x [::wovel::bench::cell_name $family $rcv]"
+            for {set m 1} {$m <= $loadpins} {incr m} {
                 lappend portlines [::wovel::bench::CellInstance XP${k}_$m $family $rcv $node po${k}_$m]
             }
         }
     }
-    if {!$flipped} { Err FAULT "path [dict get $p rank]: no stage has a side input to flip" }
     if {![llength $portlines]} { lappend portlines "* (none)" }
     if {![llength $loadlines]} { lappend loadlines "* (none)" }
     set meas {}
@@ -596,13 +579,12 @@ proc ::wovel::paths::gate {sta spice {lim ""}} {
 
 # Simulates PATHS (path dicts with stages, transition, library: as run returns them) of FAMILY
 # with ngspice and gates each. Options: -rundir DIR, -workers N (at most 3), -header H (the
-# library header; default read from each path's library), -load_pins N, -fault {INDEX FAULT}
-# (planted fault on path INDEX (0-based) of PATHS; FAULT as deck_text takes it).
+# library header; default read from each path's library), -load_pins N.
 # Returns PATHS with spice, stage_spice, reason, error, verdict, deck, run_ms, cpu_s added.
 proc ::wovel::paths::simulate {paths family args} {
     variable load_pins
     set opt [::wovel::options [dict create -rundir "" -workers [expr {min(3, [::wovel::pool::default_workers])}] \
-                 -header "" -load_pins $load_pins -fault {}] $args {WOVEL PATHS OPTION}]
+                 -header "" -load_pins $load_pins] $args {WOVEL PATHS OPTION}]
     set nw [dict get $opt -workers]
     if {![string is integer -strict $nw] || $nw < 1 || $nw > 3} { Err OPTION "-workers must be 1, 2 or 3, got \"$nw\"" }
     set dir [dict get $opt -rundir]
@@ -613,17 +595,13 @@ proc ::wovel::paths::simulate {paths family args} {
     ::wovel::bench::write_model_include $ddir
     set nw [expr {min($nw, max(1, [llength $paths]))}]
     set wdirs [::wovel::bench::worker_dirs $dir $nw]
-    lassign [dict get $opt -fault] fidx fault
     set cmds {}
     set decks {}
-    set i -1
     foreach p $paths {
-        incr i
         set hdr [dict get $opt -header]
         if {$hdr eq ""} { set hdr [::wovel::liberty::read_header [dict get $p library]] }
-        set f [expr {$fidx ne "" && $fidx == $i ? $fault : {}}]
-        lassign [deck_text $p $family $hdr [dict get $p transition] [dict get $opt -load_pins] $ddir $f] text
-        set name [format "path%d_t%s%s" [dict get $p rank] [dict get $p transition] [expr {[llength $f] ? "_fault" : ""}]]
+        lassign [deck_text $p $family $hdr [dict get $p transition] [dict get $opt -load_pins] $ddir] text
+        set name [format "path%d_t%s" [dict get $p rank] [dict get $p transition]]
         set deck [file join $ddir [regsub -all {[^A-Za-z0-9_.-]} $name _].sp]
         ::wovel::write_file $deck $text
         lappend decks $deck

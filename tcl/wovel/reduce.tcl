@@ -80,16 +80,13 @@ proc ::wovel::same_file {a b} {
     return 0
 }
 
-# reduce_net NET ?-order N? ?-tol T? ?-rdrive OHMS? ?-fault_max_blocks N? ?-fault_swap_ports {a b}?
+# reduce_net NET ?-order N? ?-tol T? ?-rdrive OHMS? ?-method sct|prima?
 # Without -order, q grows until the reduced model's step response (its own poles and residues,
-# behind -rdrive) moves by less than -tol at every sink between q and q + 1. The -fault_*
-# options exist only so that the planted-fault tests can break one step of the method on
-# purpose (cut the Arnoldi loop, swap two ports in B); the command line has none.
+# behind -rdrive) moves by less than -tol at every sink between q and q + 1.
 proc ::wovel::reduce_net {net args} {
     variable default_tol
     variable max_q
-    set opts [dict merge [dict create -order "" -tol $default_tol -rdrive 0.0 -method "" -fault_max_blocks 0 \
-        -fault_swap_ports {} -fault_no_augment 0] $args]
+    set opts [::wovel::options [dict create -order "" -tol $default_tol -rdrive 0.0 -method ""] $args]
     set m [llength [dict get $net pins]]
     set kopts [list -rdrive [dict get $opts -rdrive] -max_q $max_q -tol [dict get $opts -tol]]
     if {[dict get $opts -order] ne ""} {
@@ -103,9 +100,6 @@ proc ::wovel::reduce_net {net args} {
         }
         lappend kopts -q $q
     }
-    if {[dict get $opts -fault_max_blocks] > 0} { lappend kopts -max_blocks [dict get $opts -fault_max_blocks] }
-    if {[llength [dict get $opts -fault_swap_ports]]} { lappend kopts -swap_ports [dict get $opts -fault_swap_ports] }
-    if {[dict get $opts -fault_no_augment]} { lappend kopts -no_augment 1 }
     # Default method: the split congruence on a net with inductors, PRIMA otherwise (on an RC
     # net the two are the same congruence).
     set method [dict get $opts -method]
@@ -500,20 +494,17 @@ proc ::wovel::input_elements {net} {
     return [expr {[dict get $net nres] + [dict get $net ncap] + [dict get $net nind] + [dict get $net nmut] + [dict get $net nvccs]}]
 }
 
-# reduce_and_write NET -out OUT.sp ?-order N? ?-tol T? ?-rdrive OHMS? ?-report OUT.json?
+# reduce_and_write NET -out OUT.sp ?-order N? ?-tol T? ?-rdrive OHMS? ?-method sct|prima? ?-report OUT.json?
 # Returns {report REP back NET red RED}: the report, the written deck as read back (a handle the
-# caller frees) and the reduction. -fault_max_blocks and -fault_swap_ports reach reduce_net
-# for the planted-fault tests only (the command line refuses them). OUT and the report are written through temporary files and renamed only once
-# everything has been computed and the deck reads back with the input's name and pins.
+# caller frees) and the reduction. OUT and the report are written through temporary files and
+# renamed only once everything has been computed and the deck reads back with the input's name
+# and pins.
 proc ::wovel::reduce_and_write {net args} {
-    set opts [dict merge {-order "" -out "" -rdrive 0 -report "" -method "" -fault_max_blocks 0 -fault_swap_ports {}
-        -fault_no_augment 0} $args]
+    set opts [::wovel::options [dict create -order "" -tol "" -out "" -rdrive 0 -report "" -method ""] $args]
     if {[dict get $opts -out] eq ""} { usage_error "-out is required" }
     set rd [expr {double([dict get $opts -rdrive])}]
-    set ropts [list -order [dict get $opts -order] -rdrive $rd -method [dict get $opts -method] \
-        -fault_max_blocks [dict get $opts -fault_max_blocks] \
-        -fault_swap_ports [dict get $opts -fault_swap_ports] -fault_no_augment [dict get $opts -fault_no_augment]]
-    if {[dict exists $opts -tol]} { lappend ropts -tol [dict get $opts -tol] }
+    set ropts [list -order [dict get $opts -order] -rdrive $rd -method [dict get $opts -method]]
+    if {[dict get $opts -tol] ne ""} { lappend ropts -tol [dict get $opts -tol] }
     set red [reduce_net $net {*}$ropts]
     lassign [reduced_spice_text $net $red] text elements
     set sizes [dict create input_nodes [dict get $net nnodes] \
