@@ -547,10 +547,29 @@ selects, or for a group without `when` the first side assignment under which the
   (`c-direct-runs/`: a copy of the shared case of that name), `tests/patches/` deliberate test
   bugs that tests apply to a scratch copy of the project (tests/patched.tcl),
   `tests/known_answers.tcl` the runner of the known-answer case c-direct-runs.
-- Test-only hooks: `reduce_net -fault_max_blocks N`, `-fault_swap_ports {a b}` and
-  `-fault_no_augment 1` (SCT without E·V_i and the null fix) for the planted faults; a stage job's
-  `cells` key (a cell's netlist replaced, same pins: tests/driver_fault.test doubles the length
-  of nand3_1's A pull-down in hd); the command line has none of them.
+- Planted faults: the product has no fault switch. A fault in the project's code is a patch in
+  `tests/patches/` whose first lines say it is a deliberate test bug and what it breaks; a test
+  applies it to a scratch copy of the project, builds the copy (only the patched object is
+  compiled again) and runs it in a child tclsh (tests/patched.tcl), then checks what the copy
+  wrote with the product's own gates, and the unpatched product's result clean:
+  `reduce_one_block.patch` (PRIMA stops Arnoldi after one block while q and its claim stay:
+  tests/faults.test fault-cut-*, fault-mesh-cut-*, fault-kernel-1),
+  `reduce_ports_swapped_in_B.patch` (ports 1 and 2 exchange their columns of B: tests/faults.test
+  fault-swap-*, fault-kernel-2), `sct_no_augmentation.patch` (SCT without E·V_i and the null
+  fix: tests/rlc.test rlc-7.*), `paths_side_not_sensitising.patch` and `paths_load_x10.patch`
+  (a timed-path deck with the first side input flipped, or ten times the SDC's port load:
+  tests/paths.test paths-fault.1 and .2), `char_cell_fall_fast.patch` and
+  `char_transition_times_derate.patch` (tests/liberty_faults.test (g), (h) and
+  tests/known_answers.test). Every one is caught on its value on the sink or arc it touches
+  except the SCT fault, which no value can show: without the augmentation the driven reduced G
+  is singular on every case measured (coupled2 and coupled3, q = 1..3, rdrive 0, 200, 2k and
+  20k ohm; rcond at most 1.5e-20), so the model has no DC solution and no moments at s0 = 0
+  to compare, and the reduction stops with WOVELKERN SINGULAR before it writes anything;
+  rlc-7.* assert that error and its rcond. Input faults stay edits of input copies: a SPEF's
+  *C_UNIT (tests/faults.test), a written Liberty file given as input (tests/liberty_faults.test
+  (a)-(f)), a netlist's transistor length through a stage job's `cells` key
+  (tests/driver_fault.test doubles the length of nand3_1's A pull-down in hd) or through
+  `characterize -subckt` (tests/liberty_faults.test (d)).
 
 ## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
 

@@ -107,7 +107,7 @@ Every error is `FILE:LINE: message` (id INPUT unless said) and the net is not ma
 | `net_delete NET` | frees the handle. |
 | `tree_moments NET K rdrive` | per pin `{m0 … mK}` by the tree walk; error TREE (with FILE:LINE) on a loop or a floating capacitor. |
 | `moments NET rdrive K ?-hold PORTS?` / `moments nnodes Rlist Clist ports driver rdrive K` | per port `{m0 … mK}` (s^k) of the step transfer from the driver (the net's, or node `driver`) through `rdrive` ohms (0 = ideal source), the ports listed in `-hold` (indices) held at 0 V. Elmore = −m1. A net with L/K/G, or with `-hold`, goes through the MNA of rlc.cpp. |
-| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-max_blocks N? ?-swap_ports {a b}?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. Also `method`, `claimed` (moments the method claims: 2q, or q for PRIMA on RLC), `held`, `inductors` (`{node henries}`: an L from that reduced node to ground) and `vccs` (`{i j siemens}`: current g·v_j leaving node i). `-method sct\|prima` (a net with L: default sct) and `-no_augment 1` (fault hook) apply to RLC nets, which also return `peak`, `null_fixes`, `ghat chat node_states` (and no `orth_error` or `max_row_sum`, which describe the RC basis) (the reduced descriptor before realization: ports first, node states then current states). |
+| `reduce NET ?-q N? ?-tol T? ?-max_q N? ?-rdrive OHMS? ?-method sct\|prima?` / `reduce nnodes Rlist Clist ports q ?-driver PORT? ?options?` | dict `G C` (reduced r×r, first m nodes the ports in order), `size ports q blocks deflated orth_error laplacian basis max_row_sum automatic steps last_change delay slew moments`. `-q 0` (the handle form's default) chooses q automatically (`steps`: per q `{q size delay_change slew_change}`, the change to q+1); `delay`/`slew` per port of the returned model; `moments` of the input net (K = 2q−1). `laplacian` 1: the pins' rows of G sum to zero (no resistor to ground at a pin). `orth_error` = max \|UᵀGU − I\|. Also `method`, `claimed` (moments the method claims: 2q, or q for PRIMA on RLC), `held`, `inductors` (`{node henries}`: an L from that reduced node to ground) and `vccs` (`{i j siemens}`: current g·v_j leaving node i). `-method sct\|prima` (a net with L: default sct) applies to RLC nets, which also return `peak`, `null_fixes`, `ghat chat node_states` (and no `orth_error` or `max_row_sum`, which describe the RC basis) (the reduced descriptor before realization: ports first, node states then current states). |
 | `step_metrics G C ports driver rdrive` | dict `delay slew` per port of a dense model (50 % delay, 20-80 % slew of the step response). |
 | `mna_check NET` / `mna_check nnodes Rlist Clist ports` | dict `g_sym_min_eig g_sym_max_eig c_min_eig c_max_eig g_asym c_asym`. Dense, ≤ 3000 nodes. |
 | `passivity NET ?-points_per_decade N?` (or the list form) | dict `re_y_ratio re_y_omega re_y_lambda_min re_y_lambda_max re_y_omega_max crossings crossing_omegas band_ratio g_sym_min_eig c_min_eig candidates grid_points`. Dense, ≤ 2000 nodes (meant for reduced models). |
@@ -117,9 +117,10 @@ Every error is `FILE:LINE: message` (id INPUT unless said) and the net is not ma
 | `parse_number spice\|spef TEXT` | the readers' number rules (error NUMBER). |
 | `selftest eigen_size\|std_exception` | test hook only: always raises (EIGEN / INTERNAL). |
 
-Planted-fault hooks, used only by negative tests: `-max_blocks N` stops Arnoldi after N block
-iterations while `q` stays as claimed; `-swap_ports {a b}` swaps columns a and b of B, so
-reduced pin a is physically the node of port b (the input's moments stay at its own ports).
+`reduce` has no fault switch: the planted faults of the reduction (one Arnoldi block while q
+stays as claimed, two ports swapped in B, SCT without its augmentation) are patches of
+reduce.cpp and rlc.cpp in tests/patches/, applied to a scratch copy by tests/faults.test and
+tests/rlc.test (see README.md, "Layout").
 
 ## Error codes
 `INPUT`, `FLOATING`, `DRIVER`, `UNIT`, `TREE` (readers, tree walk: message `FILE:LINE: ...`),
