@@ -168,7 +168,7 @@ void putInt(Tcl_Obj* dict, const char* key, int value) { put(dict, key, Tcl_NewI
 // --- command plumbing ----------------------------------------------------------
 
 // Every command body runs inside this wrapper: an escaping C++ exception ended
-// tclsh with exit 134 (tcl-extension.md).
+// tclsh with exit 134.
 template <typename Body>
 int guarded(Tcl_Interp* interp, const char* command, Body&& body) {
     std::string id, message;

@@ -118,7 +118,7 @@ MnaCheck mnaCheck(const Network& net) {
 
 // ---------------------------------------------------------------------------
 // Passivity: Re sweep of a Hermitian part plus even-pencil crossings
-// (reduction-math.md, "Passivity checks").
+// (README, "RLC nets": the report's re_y_ratio and crossings).
 
 namespace {
 
@@ -222,7 +222,7 @@ PassivityReport analysePassivity(const PencilForm& form, const std::vector<Compl
 
     // The physical band: poles up to 1e10 times the slowest. A reduced RLC deck's nearly
     // capacitance-free directions put spurious poles at 1e22..1e25 rad/s, where G + jwC is
-    // singular to rounding and a direct Re(Y) loses every digit (reduction-math.md); its
+    // singular to rounding and a direct Re(Y) loses every digit; its
     // passivity there is the structural numbers' (G + G^T, C), which the report gives too.
     double poleMin = std::numeric_limits<double>::infinity(), poleMax = 0.0;
     for (const Complex& p : poles)

@@ -60,7 +60,7 @@ bool parseSpiceNumber(std::string_view text, double& value, std::string& why);
 bool parseSpefNumber(std::string_view text, double& value, std::string& why);
 
 // Moments m0..mK at every pin by the O(n) path walk on a resistor tree with grounded
-// capacitors (reduction-math.md, "Trees in O(n)"). Shares no code with the MNA kernels.
+// capacitors (the Elmore recursion carried to higher moments). Shares no code with the MNA kernels.
 std::vector<std::vector<double>> treeMoments(const Net& net, int order, double rdrive);
 
 }  // namespace wovel

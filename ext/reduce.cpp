@@ -115,7 +115,7 @@ struct ForestOrAmdOrdering {
 
 // One sparse factorisation. LDL^T (ordering above) when every resistor is positive (G is then
 // a symmetric M-matrix); LU otherwise (reduced decks carry negative resistors). info() is
-// checked because solving after a failed factorisation aborted (tcl-extension.md).
+// checked because solving after a failed factorisation aborted the process.
 class SparseFactor {
 public:
     SparseFactor(const SpMat& a, bool spd, const std::string& what) : spd_(spd), what_(what) {
@@ -311,7 +311,7 @@ std::vector<std::vector<double>> momentsAtPorts(const DrivenSystem& sys, const s
 }
 
 // Block Arnoldi (PRIMA) on the driven system, one block at a time, projected onto a
-// port-preserving basis in PACT form (reduction-math.md, "PACT"):
+// port-preserving basis in PACT form (pole analysis via congruence transformations):
 //   V = [X, U]: X holds the port columns, 1 at their own port, 0 at the others and harmonic
 //   (G X = 0) at the interior nodes; U holds interior columns (0 at every port) that are
 //   G-orthonormal. Then X^T G U = 0 and U^T G U = I, so the reduced G is block diagonal: the

@@ -1,4 +1,4 @@
-// RLC nets (reduction-math.md, "MNA in PRIMA form", "Split congruence (SCT)").
+// RLC nets: MNA in PRIMA form and the split congruence (SCT; Kerns, "Accurate and stable reduction of RLC networks using split congruence transformations").
 //
 // The Krylov space is built on the driven system, as for RC nets (reduce.cpp): the driver held
 // (or behind R_d) and every quiet DC component held at its first port. The space of
@@ -382,8 +382,8 @@ MatrixXd diagonalizeTail(const MatrixXd& nsym, const MatrixXd& q, int m, int f) 
     return t;
 }
 
-// Realization of an SCT model with R, C and grounded L only (reduction-math.md, "SCT on coupled
-// RLC lines", reconstructed): Ĥ diagonalised; a pin-preserving change of node coordinates T
+// Realization of an SCT model with R, C and grounded L only (the thesis record gives no
+// realization; this one is the project's, README "RLC nets"): Ĥ diagonalised; a pin-preserving change of node coordinates T
 // makes Ê = [0; I; 0], so reduced current j is an inductor from node w_j to ground; the
 // remaining interior node block is diagonalised in Q and N (second congruence, as PACT).
 void realizeSplit(const Projected& p, int m, RlcModel& out) {

@@ -1,5 +1,5 @@
 // RLC nets: MNA in PRIMA form with inductor currents, moments with quiet lines held, and the
-// two reductions of an RLC net (reduction-math.md): PRIMA on the whole state (q moments) and the
+// two reductions of an RLC net: PRIMA on the whole state (q moments) and the
 // split congruence SCT (2q moments, RLC block structure kept). No tcl.h here.
 #pragma once
 

@@ -1,4 +1,4 @@
-// Moments of an RC tree by the O(n) path walk (reduction-math.md, "Trees in O(n)"):
+// Moments of an RC tree by the O(n) path walk:
 //   m_j(v) = m_j(parent) - R(parent,v) * sum_{k in subtree(v)} C_k m_{j-1}(k), m_0 = 1,
 // with the driver behind rdrive as the root's parent. It shares no code with the MNA kernels
 // (no matrix, no solver), so it can catch an assembly or solver fault there. Only grounded

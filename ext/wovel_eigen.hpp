@@ -1,7 +1,7 @@
 // Common prelude for every wovelkern translation unit.  It must be included
 // before any other Eigen header: Eigen reads eigen_assert at its first
 // inclusion.  A failed Eigen assertion aborted tclsh (and with -DNDEBUG a size
-// mismatch silently gave a wrong value, tcl-extension.md), so an assertion
+// mismatch silently gave a wrong value), so an assertion
 // becomes a KernelError that the glue turns into a Tcl error.
 #pragma once
 

@@ -34,10 +34,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here patched.tcl]
 source [file join $here kernel_nets.tcl]
 set cases [file join $here cases]
-set kit [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130_fd_sc_hdll]]}]
-testConstraint kit $kit
-if {!$kit} { puts "nokit: PDK_ROOT does not hold sky130A and sky130_fd_sc_hdll" }
+source [file join $here needs.tcl]
+::needs::gate kit {hd hdll ngspice}
+::needs::gate ngspice {ngspice}
+set kit [testConstraint kit]
 set work [makeDirectory faults_run]
 set workers [::wovel::pool::default_workers]
 
@@ -50,10 +50,12 @@ set f [open [file join $cases tree.spef]]; set text [read $f]; close $f
 set bad_spef [file join $work tree_cx1000.spef]
 set f [open $bad_spef w]; puts -nonewline $f [string map {"*C_UNIT 1 FF" "*C_UNIT 1 PF"} $text]; close $f
 set tree_sp [::wovel::read_net [file join $cases tree.sp]]
-set acref [::wovel::ngspice_ac_elmore [file join $cases tree.sp] tree [dict get $tree_sp pins] drv_Y 0.0 \
-    [file join $work ac] [::wovel::rc_bound $tree_sp]]
+if {[testConstraint ngspice]} {
+    set acref [::wovel::ngspice_ac_elmore [file join $cases tree.sp] tree [dict get $tree_sp pins] drv_Y 0.0 \
+        [file join $work ac] [::wovel::rc_bound $tree_sp]]
+}
 
-test fault-spef-cap-1 {C x1000 is caught at every sink by the independent ngspice AC Elmore} -body {
+test fault-spef-cap-1 {C x1000 is caught at every sink by the independent ngspice AC Elmore} -constraints ngspice -body {
     # Guards the independent reference: the Elmore of the PF-read tree against ngspice AC on the
     # SPICE copy. Fails if a sink passes or the ratio is not the unit's 1000.
     set rep [::wovel::reduce_file $bad_spef -order 8 -out [file join $work cx.sp]]
@@ -70,7 +72,7 @@ test fault-spef-cap-2 {the same fault is invisible to original-vs-reduced moment
     kinds [::wovel::gate::moments $rep]
 } -result {}
 
-test fault-spef-cap-3 {the unfaulted SPEF passes the same check} -body {
+test fault-spef-cap-3 {the unfaulted SPEF passes the same check} -constraints ngspice -body {
     # Guards the clean baseline of fault-spef-cap-1. Fails if the correct SPEF fails the check.
     set rep [::wovel::reduce_file [file join $cases tree.spef] -order 8 -out [file join $work ok.sp]]
     set ac [dict create]
@@ -203,7 +205,7 @@ test fault-swap-4 {swapped ports: transistor-level delay fails at s1 and s2 only
 } -result {{s1_A s2_A} 1 0 {s1_A s2_A} 1 0}
 
 test fault-kernel-2 {swapped ports at the kernel: reduced pin 1 carries the input's port-2 moments; clean: its own} -body {
-    # Guards the patch at the kernel's level (tree of reduction-math.md, q = 2): the copy's
+    # Guards the patch at the kernel's level (the asymmetric hand-computed tree, q = 2): the copy's
     # reduced G and C, their moments taken by the product's kernel. Fails if pin 1's m1 stays
     # within 20 % of the input's pin 1 or misses the input's pin 2 by more than 1e-9, or if the
     # unpatched kernel does not give pin 1 its own m1.

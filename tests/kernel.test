@@ -2,7 +2,7 @@
 #
 # Guards the numerical core every flow relies on: MNA assembly (symmetry and
 # semidefiniteness), moments against closed-form tree and ladder values
-# (reduction-math.md), PRIMA reduction (G-orthonormal interior, 2q matched
+# (worked by hand), PRIMA reduction (G-orthonormal interior, 2q matched
 # moments at every port for two driver models, structural passivity, zero row
 # sums at the pins of a floating net, the PACT block form, a 20000-cell line
 # kept exact), that reduce takes no fault switch (the planted faults are
@@ -305,10 +305,10 @@ test passivity-1.4 {negative resistor behind a cap: Re(Y) crosses zero once at |
         [expr {[dict get $p re_y_ratio] < -1e-9}] [close [dict get $p band_ratio] [expr {-9.0 / 11}] 1e-9]
 } -result {1 ok 1 ok}
 
-# Closed-form oracle (reduction-math.md): A = [[0,1],[-2,-2]], B = [0;1],
+# Closed-form oracle: A = [[0,1],[-2,-2]], B = [0;1],
 # Cout = [-1,2]; G = -A, C = I, L = Cout^T.  Re H(jw) = D + (5w^2-2)/(w^4+4).
 # Its maximum is at w^2 = (2 + sqrt(104))/5: D + 1.0247548784 (2.5247548784 for
-# D = 1.5).  reduction-math.md quotes 2.524732, which is 9e-6 below the closed
+# D = 1.5).  A figure of 2.524732 once quoted for it is 9e-6 below the closed
 # form (checked with a 3e5-point numpy sweep: 2.524754878398), so the test
 # uses the closed form.
 set oracleG {{0 -1} {2 2}}

@@ -3,7 +3,7 @@
 # product's own moments).
 
 # Reduced dense (G, C) back to an element list by stamp inversion: between
-# i < j an element of value -M_ij, to ground the row sum (reduction-math.md).
+# i < j an element of value -M_ij, to ground the row sum (README, "Order, kept nets, the model").
 proc reducedNetwork {red} {
     set G [dict get $red G]
     set C [dict get $red C]
@@ -31,7 +31,7 @@ proc reducedNetwork {red} {
     return [list $r $rl $cl $ports]
 }
 
-# Asymmetric tree of reduction-math.md: root(0) -100- n1(1, 10 fF);
+# Asymmetric tree with hand-computed moments: root(0) -100- n1(1, 10 fF);
 # n1 -400- a(2, 20 fF); n1 -100- b(3, 5 fF).  Ports {root a b}.
 set treeR {{0 1 100} {1 2 400} {1 3 100}}
 set treeC {{1 -1 10e-15} {2 -1 20e-15} {3 -1 5e-15}}

@@ -8,13 +8,13 @@
 #   empty     PDK_ROOT an empty folder                        (hd, hdll and rcx missing)
 #   no_hdll   PDK_ROOT holding only sky130A (a link to the real one)          (hdll missing)
 #   no_TOOL   the real kit, PATH without TOOL (ngspice, sta, yosys)           (TOOL missing)
-# With the kit missing the whole suite runs (a test that needs the kit fails at once, the rest
-# take about two minutes). With a tool missing only the files that declare it run (`make check
-# TESTS=...`): the rest do not use it, and the whole suite takes most of CI's budget. For each
-# scenario: the command must exit non-zero; its closing line must count no skipped test; every
-# file that declares a missing input (`::needs::gate C {... INPUT ...}`) must print its
-# `needs: FILE: C: INPUT: ...` line and count at least one failure. CASEDIR/README.md must exist
-# (the case's statement). Prints one line per scenario; exit status 0 only when every one holds.
+# Each scenario runs the files that declare a missing input (`make check TESTS=...`): a file
+# that declares none of them uses none, so it runs exactly as in the main `make check`, and the
+# whole suite five times over would take most of CI's budget. For each scenario: the command
+# must exit non-zero; its closing line must count no skipped test; every file that declares a
+# missing input (`::needs::gate C {... INPUT ...}`) must print its `needs: FILE: C: INPUT: ...`
+# line and count at least one failure. CASEDIR/README.md must exist (the case's statement).
+# Prints one line per scenario; exit status 0 only when every one holds.
 namespace eval ::missing {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
@@ -54,15 +54,19 @@ proc ::missing::path_without {hide dir} {
 # {rc output}.
 proc ::missing::run_check {envset tests} {
     variable root
-    set saved [array get ::env]
+    set saved [dict create]
     try {
-        dict for {k v} $envset { set ::env($k) $v }
+        dict for {k v} $envset {
+            if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+            set ::env($k) $v
+        }
         set cmd [list make -s -C $root check]
         if {[llength $tests]} { lappend cmd "TESTS=[join $tests]" }
         set rc [catch {exec {*}$cmd 2>@1} out]
     } finally {
-        array unset ::env
-        array set ::env $saved
+        dict for {k v} $envset {
+            if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset -nocomplain ::env($k) }
+        }
     }
     return [list $rc $out]
 }
@@ -111,8 +115,11 @@ proc ::missing::main {argv} {
     file delete -force $tmp
     file mkdir [file join $tmp empty] [file join $tmp half]
     file link -symbolic [file join $tmp half sky130A] [file join $::env(PDK_ROOT) sky130A]
-    # The scenarios' rows and scratch folders stay apart from this run's.
-    set base [dict create WOVEL_UNMET_DIR [file join $tmp unmet] TMPDIR $tmp]
+    # The scenarios' rows and scratch folders stay apart from this run's; the patched builds of
+    # the extension (tests/patched.tcl) are the main run's.
+    set cache [expr {[info exists ::env(WOVEL_PATCHED_CACHE)] && $::env(WOVEL_PATCHED_CACHE) ne "" ?
+        $::env(WOVEL_PATCHED_CACHE) : [file join [::wovel::bench::TempDir] wovel_patched_cache]}]
+    set base [dict create WOVEL_UNMET_DIR [file join $tmp unmet] TMPDIR $tmp WOVEL_PATCHED_CACHE $cache]
     set scen [list \
         empty   [dict merge $base [dict create PDK_ROOT [file join $tmp empty]]] {hd hdll rcx} \
         no_hdll [dict merge $base [dict create PDK_ROOT [file join $tmp half]]] {hdll}]
@@ -123,8 +130,8 @@ proc ::missing::main {argv} {
     foreach {name envset miss} $scen {
         if {$only ne "" && $name ne $only} continue
         set files {}
-        if {[string match no_* $name] && $name ne "no_hdll"} {
-            dict for {f ins} [declared] { if {[lindex $miss 0] in $ins} { lappend files $f } }
+        dict for {f ins} [declared] {
+            if {[llength [lmap i $miss {expr {$i in $ins ? $i : [continue]}}]]} { lappend files $f }
         }
         set t0 [clock milliseconds]
         lassign [run_check $envset $files] rc out

@@ -41,7 +41,7 @@ foreach file [lsort $files] {
     }
 }
 
-test mna-hand-values {the hand tree's known moments (reduction-math.md)} -body {
+test mna-hand-values {the hand tree's known moments (worked by hand)} -body {
     set m [::wovel::net_moments [::wovel::read_net [file join $cases asym_tree.sp]] 2 0]
     list [format %.6g [expr {-[lindex [dict get $m a] 1] * 1e12}]] [format %.6g [expr {-[lindex [dict get $m b] 1] * 1e12}]] \
          [format %.6g [expr {[lindex [dict get $m a] 2] * 1e24}]] [format %.6g [expr {[lindex [dict get $m b] 2] * 1e24}]]

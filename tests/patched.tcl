@@ -19,6 +19,10 @@ proc ::patched::header {name} {
 
 # Copy the project to DEST (made fresh), apply tests/patches/NAME.patch to it (exactly: no fuzz),
 # rebuild the extension when the patch touches ext/. Returns DEST; an error names what failed.
+# A patched build of the extension is kept in a cache folder (WOVEL_PATCHED_CACHE, else the
+# system's temporary folder) under a key of the patch text and every product file's path, size
+# and time: another test run on the same checkout (the missing-input runs of CI) copies it
+# instead of compiling again; a changed source or patch makes a new key.
 proc ::patched::copy {name dest} {
     variable here
     variable root
@@ -37,9 +41,45 @@ proc ::patched::copy {name dest} {
         error "$patch does not apply to the project: $out"
     }
     if {[regexp -line {^\+\+\+ b/ext/} [::wovel::read_file $patch]]} {
-        if {[catch {exec make -C [file join $dest ext] 2>@1} out]} { error "the patched extension does not build: $out" }
+        set cached [file join [CacheDir] [CacheKey $patch]]
+        if {[file isdirectory $cached]} {
+            file delete -force [file join $dest ext]
+            exec cp -pR $cached [file join $dest ext]
+        } else {
+            if {[catch {exec make -C [file join $dest ext] 2>@1} out]} { error "the patched extension does not build: $out" }
+            # Into the cache through a temporary name: a run stopped half-way leaves no entry.
+            set tmp $cached.tmp[pid]
+            file delete -force $tmp
+            exec cp -pR [file join $dest ext] $tmp
+            catch {file rename $tmp $cached}
+            file delete -force $tmp
+        }
     }
     return $dest
+}
+
+proc ::patched::CacheDir {} {
+    if {[info exists ::env(WOVEL_PATCHED_CACHE)] && $::env(WOVEL_PATCHED_CACHE) ne ""} {
+        set d $::env(WOVEL_PATCHED_CACHE)
+    } else {
+        set d [file join [::wovel::bench::TempDir] wovel_patched_cache]
+    }
+    file mkdir $d
+    return $d
+}
+
+# The cache key of PATCH on this checkout's product files.
+proc ::patched::CacheKey {patch} {
+    variable root
+    package require md5
+    set parts [list [::wovel::read_file $patch]]
+    foreach d {bin tcl decks sta ext} {
+        foreach f [lsort [exec find [file join $root $d] -type f]] {
+            file stat $f st
+            lappend parts $f $st(size) $st(mtime)
+        }
+    }
+    return "[file rootname [file tail $patch]]_[string tolower [md5::md5 -hex [join $parts \n]]]"
 }
 
 # Run SCRIPT (Tcl text) in a child tclsh on the copy DEST's package; returns what the last line

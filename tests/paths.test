@@ -13,8 +13,8 @@
 # project (tests/patched.tcl), whose paths::simulate runs in a child tclsh on the same path.
 # Against the kit's shipped Liberty the flow runs end to end and the numbers are printed (its
 # tables are not made from these netlists: they are not gated).
-# Kit tests need $PDK_ROOT, ngspice, sta and yosys on PATH; without them the file prints
-# "nokit: <reason>" and skips them (constraint kit).
+# Kit tests need $PDK_ROOT, ngspice, sta and yosys on PATH; without them the file
+# fails each of them naming what is missing (constraint kit, tests/needs.tcl).
 # Run: tclsh tests/all.tcl paths  (about 2 min on 3 workers: the hd characterisation at -grid 5
 # is 275 decks, about 240 s of ngspice CPU; the path runs about 20 s CPU)
 
@@ -28,22 +28,8 @@ if {[lsearch -exact $auto_path [file join $::root tcl]] < 0} {
 package require wovel
 source [file join $::here patched.tcl]
 
-proc kit_reason {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "PDK_ROOT is not set" }
-    foreach t {ngspice sta yosys} {
-        if {[auto_execok $t] eq ""} { return "$t not on PATH" }
-    }
-    foreach k {liberty netlist} {
-        if {[catch {::wovel::config::pdk_path [dict get $::wovel::config::library hd $k]} e]} { return $e }
-    }
-    if {[catch {::wovel::config::pdk_path [lindex [dict get $::wovel::config::corner models] 0]} e]} {
-        return $e
-    }
-    return ""
-}
-set ::nokit [kit_reason]
-testConstraint kit [expr {$::nokit eq ""}]
-if {$::nokit ne ""} { puts "nokit: $::nokit" }
+source [file join $::here needs.tcl]
+::needs::gate kit {hd hdll ngspice sta yosys}
 
 set ::work [file join [pwd] paths_work]
 file mkdir $::work
@@ -97,9 +83,9 @@ test paths-lib.1 {the nine-cell subset of the shipped hd Liberty holds exactly t
     set groups [regexp -all -line {^\s*cell\s*\(} [::wovel::read_file $dst]]
     set pins [lmap c $::nine_full {llength [dict keys [dict get $cells $c pins]]}]
     list $groups [lsort [dict keys $cells]] $pins \
-        [catch {::wovel::paths::subset_liberty $src [file join $::work x.lib] {sky130_fd_sc_hd__nosuch_1}} m] $m
-} -result [list 9 [lsort $::nine_full] {2 2 4 4 3 4 2 3 3} 1 \
-    "[::wovel::config::pdk_path [dict get $::wovel::config::library hd liberty]] lacks cell(s): sky130_fd_sc_hd__nosuch_1"]
+        [catch {::wovel::paths::subset_liberty $src [file join $::work x.lib] {sky130_fd_sc_hd__nosuch_1}} m] \
+        [expr {$m eq "$src lacks cell(s): sky130_fd_sc_hd__nosuch_1"}]
+} -result [list 9 [lsort $::nine_full] {2 2 4 4 3 4 2 3 3} 1 1]
 
 test paths-map.1 {constants: folded into outputs and listed, never left on a cell input} -constraints kit -body {
     # Guards map on tests/cases/design/constdemo.v: z = 0 and w = a[0] | 1 become constant

@@ -1,5 +1,5 @@
-# rlc.test -- the MNA and reduction claims of issue 6 on RLC nets (reduction-math.md, "MNA in
-# PRIMA form", "Split congruence (SCT)", "Writing a reduced model as SPICE"):
+# rlc.test -- the MNA and reduction claims of issue 6 on RLC nets (README, "RLC nets": MNA in
+# PRIMA form, the split congruence SCT, writing a reduced model as SPICE):
 #   1. the MNA of every RLC case has G + G^T >= 0 and C >= 0, and its port admittance equals
 #      ngspice AC of the same SPICE file at 0.1, 1 and 10 GHz to 1e-9 (ngspice parses the file
 #      itself; it shares nothing with Wovel's reader or kernel);
@@ -26,6 +26,8 @@ package require tcltest
 namespace import ::tcltest::*
 package require wovel
 package require wovelkern
+source [file join [file dirname [file normalize [info script]]] needs.tcl]
+::needs::gate ngspice {ngspice}
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here patched.tcl]
@@ -274,9 +276,11 @@ foreach {label file} $ycases {
     lappend ydecks [write_text [file join $ydir y.sp] [y_deck $file [dict get $h name] $npins($label) $freqs [file join $ydir y]]]
     set handle($label) $h
 }
-run_decks $ydecks yrun
-foreach {label file} $ycases {
-    set ngy($label) [y_read [file join $work y_$label y] [llength $freqs] $npins($label)]
+if {[testConstraint ngspice]} {
+    run_decks $ydecks yrun
+    foreach {label file} $ycases {
+        set ngy($label) [y_read [file join $work y_$label y] [llength $freqs] $npins($label)]
+    }
 }
 
 foreach {label file} [lrange $ycases 0 end-2] {
@@ -287,7 +291,7 @@ foreach {label file} [lrange $ycases 0 end-2] {
             [expr {[dict get $handle($label) nind] > 0}]
     } -result {1 1 0.0 1}
 
-    test rlc-1.ac.$label "MNA port admittance of $label against ngspice AC at $freqs Hz, 1e-9 relative" -body {
+    test rlc-1.ac.$label "MNA port admittance of $label against ngspice AC at $freqs Hz, 1e-9 relative" -constraints ngspice -body {
         set bad {}
         foreach r $ngy($label) {
             lassign $r f re im
@@ -298,7 +302,7 @@ foreach {label file} [lrange $ycases 0 end-2] {
     } -result {}
 }
 
-test rlc-1.ac.mutual {the comparison sees the mutual inductance: coupled2 without its K lines differs by > 1e-3} -body {
+test rlc-1.ac.mutual {the comparison sees the mutual inductance: coupled2 without its K lines differs by > 1e-3} -constraints ngspice -body {
     set out {}
     foreach r $ngy(coupled2_noK) {
         lassign $r f re im
@@ -419,7 +423,7 @@ foreach n $rlcnets {
 }
 
 # Reciprocity of the written deck (report: max |Y - Y^T| / max |Y| at three frequencies): SCT
-# below 1e-12; PRIMA's is measured and printed (reduction-math.md: plain PRIMA is not reciprocal).
+# below 1e-12; PRIMA's is measured and printed (plain PRIMA on an RLC net is not reciprocal).
 foreach n $rlcnets {
     foreach rd {0 2000} {
         test rlc-4.recip.$n.rd$rd "written SCT deck of $n (order 8, rdrive $rd) is reciprocal to 1e-12; PRIMA's measured" -body {
@@ -522,7 +526,7 @@ foreach n $rlcnets {
         lappend opdecks [write_text [file join $work op_${n}_$method.sp] $d]
     }
 }
-set opout [run_decks $opdecks oprun]
+set opout [expr {[testConstraint ngspice] ? [run_decks $opdecks oprun] : {}}]
 
 set k 0
 foreach n $rlcnets {
@@ -533,7 +537,7 @@ foreach n $rlcnets {
         }
         set out [lindex $opout $k]
         incr k
-        test rlc-6.$n.$method "written $method deck of $n: SPICE elements as claimed, ngspice .op without warnings at the original's DC, read back by Wovel" -body {
+        test rlc-6.$n.$method "written $method deck of $n: SPICE elements as claimed, ngspice .op without warnings at the original's DC, read back by Wovel" -constraints ngspice -body {
             set text [read_text [file join $work w_${n}_$method.sp]]
             set nL [regexp -all -line {^L\d+ \S+ 0 \S+$} $text]
             set nG [regexp -all -line {^G\d+ } $text]

@@ -667,7 +667,7 @@ proc ::wovel::gen::BusModel {name spec layers tables rcxpath} {
     set pitch [dict get $layers $layer pitch]
     # Lines on neighbouring routing tracks: edge spacing PITCH - WIDTH.
     set spacing [expr {$pitch - $w}]
-    # OpenRCX numbers the routing layers of the tech LEF from 1 (shared notes kit-rc.md).
+    # OpenRCX numbers the routing layers of the tech LEF from 1 ("Metal 6" is met5).
     set rcxindex [expr {[lsearch -exact [dict keys $layers] $layer] + 1}]
     set ccpu [expr {[::wovel::rcx::coupling_per_um $tables $rcxindex $w $spacing $rcxpath] * 1000.0}]
     set cl [expr {double($length) / $sections}]

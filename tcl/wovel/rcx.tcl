@@ -1,6 +1,6 @@
 # OpenRCX rules reader (the kit's rules.openrcx.sky130A.{min,nom,max}.calibre): capacitance tables
 # per layer and situation, read at run time so that no coupling value is typed into the product.
-# Format (shared notes kit-rc.md): a table starts "Metal N KIND ARGS" ("Metal 6 OVER 0"), then
+# Format (as the kit's files are written): a table starts "Metal N KIND ARGS" ("Metal 6 OVER 0"), then
 # "DIST count C width W", C rows "spacing coupling ground res" and "END DIST". "Metal 1" is the
 # first routing layer of the tech LEF (li1 in sky130), "Metal 2" the second, and so on.
 namespace eval ::wovel::rcx {}

@@ -108,7 +108,7 @@ proc ::wovel::reduce_net {net args} {
     set red [::wovelkern::reduce [dict get $net handle] {*}$kopts]
     dict set red order [expr {[dict get $red automatic] ? [dict get $red q] * $m : [dict get $opts -order]}]
     dict set red tol [dict get $opts -tol]
-    # What the method claims at s0 = 0 (reduction-math.md): 2q moments for PRIMA on RC and for
+    # What the method claims at s0 = 0 (README, "RLC nets"): 2q moments for PRIMA on RC and for
     # SCT, q for PRIMA on an RLC net.
     dict set red claimed_moments [dict get $red claimed]
     return $red

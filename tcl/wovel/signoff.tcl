@@ -80,8 +80,8 @@ proc ::wovel::signoff::case_dir {} {
 
 # Why a gate may miss on a net without the sign-off failing: a structural reason of the
 # reference, not of Wovel. Gate 4 (sta vs ngspice): sta drops *INDUC (the lines are cut after
-# their first resistor) and walks a tree (every loop-closing resistor dropped; shared notes,
-# opensta.md). Returns "" when the net has neither property: a miss is then a failure.
+# their first resistor) and walks a tree (every loop-closing resistor dropped; measured with
+# report_parasitic_annotation, README "Test nets"). Returns "" when the net has neither property: a miss is then a failure.
 proc ::wovel::signoff::sta_unmet_reason {net} {
     if {[dict get $net nind] > 0} { return "sta drops inductance" }
     if {[dict get $net nres] >= [dict get $net nnodes]} { return "sta drops loop resistors" }

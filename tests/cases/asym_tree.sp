@@ -1,4 +1,4 @@
-* The asymmetric tree of reduction-math.md (hand values: T_a = 11.5 ps, T_b = 4.0 ps,
+* An asymmetric RC tree with hand-computed moments (hand values: T_a = 11.5 ps, T_b = 4.0 ps,
 * m2_a = 120.5 ps^2, m2_b = 30.5 ps^2 from an ideal step at root).
 .subckt asym_tree root a b
 R0 root n1 100

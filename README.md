@@ -279,7 +279,8 @@ these cells' max_capacitance (0.2-1.1 pF against 0.04-0.08 pF for the one-stage 
 their edges are slow; that is what the grid asks for.
 
 Gate 4 behind a cell other than inv_2: sta times the kit's Liberty, which was not made from
-these netlists (shared notes: cell_fall -24 % on inv_2), so a miss there is a figure not met,
+these netlists (the kit-median comparison of the written libraries: cell_fall off by a 22 % median
+on inv_2), so a miss there is a figure not met,
 reported `unmet` and listed in UNMET.md with its measured value; behind inv_2 on an RC tree a
 miss fails the sign-off as before.
 
@@ -602,7 +603,10 @@ selects, or for a group without `when` the first side assignment under which the
   *C_UNIT (tests/faults.test), a written Liberty file given as input (tests/liberty_faults.test
   (a)-(f)), a netlist's transistor length through a stage job's `cells` key
   (tests/driver_fault.test doubles the length of nand3_1's A pull-down in hd) or through
-  `characterize -subckt` (tests/liberty_faults.test (d)).
+  `characterize -subckt` (tests/liberty_faults.test (d)). A patched build of the extension is
+  kept in a cache folder (`WOVEL_PATCHED_CACHE`, else the system's temporary folder) under a key
+  of the patch and every product file's path, size and time, so that the missing-input runs of
+  CI copy it instead of compiling it again.
 
 ## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
 
