@@ -8,7 +8,7 @@ namespace eval ::wovel::unmet {
     # this run's measurements; committed: reports/unmet/, written by a full run or by hand), and
     # what measures it.
     variable sources {
-        not_built      {committed {Items of the specification and of issue 1 that are not built (README, "Not built")}}
+        not_built      {committed {Items of the specification and of issue 1 that are not built (README, "What is not built")}}
         liberty-sample {run       {Written libraries, CI sample (tests/liberty.test: characterised afresh)}}
         signoff-sample {run       {Sign-off gates, CI sample grid (tests/signoff.test)}}
         bench          {run       {Performance goals (make bench)}}
