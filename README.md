@@ -60,6 +60,8 @@ fails when a limit, fault or corner of the specification is neither built nor on
   `eliminated_vs_full`, `sta_annotated_vs_spice`).
 - Driver tables from extracted cell netlists (`shipped_median_extracted`).
 - The corners tt_025C_1v80 and ff_100C_1v95: only their RC pairs are configured.
+- Check 3's pin-capacitance and max_transition windows as bounds fixed before measuring: both
+  are still the spread they judge, widened 10 % (the specification asks them replaced).
 
 ## UNMET.md
 
