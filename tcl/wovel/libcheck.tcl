@@ -1018,15 +1018,13 @@ proc ::wovel::libcheck::Grids {views} {
     return $out
 }
 
-# Decks and CPU seconds (GNU time) of every log in a run_points folder (decks and probes).
+# Decks and CPU seconds (GNU time) of every log in the direct runs' folder.
 proc ::wovel::libcheck::DirectCpu {dir} {
     set n 0
     set cpu 0.0
-    foreach d [list [file join $dir decks] [file join $dir probe decks]] {
-        foreach f [glob -nocomplain -directory $d *.log] {
-            incr n
-            set cpu [expr {$cpu + [::wovel::bench::CpuSeconds [::wovel::read_file $f]]}]
-        }
+    foreach f [glob -nocomplain -directory [file join $dir decks] *.log] {
+        incr n
+        set cpu [expr {$cpu + [::wovel::bench::CpuSeconds [::wovel::read_file $f]]}]
     }
     return [list $n $cpu]
 }
