@@ -8,6 +8,7 @@
 #   empty     PDK_ROOT an empty folder                        (hd, hdll and rcx missing)
 #   no_hdll   PDK_ROOT holding only sky130A (a link to the real one)          (hdll missing)
 #   no_TOOL   the real kit, PATH without TOOL (ngspice, sta, yosys)           (TOOL missing)
+#   no_spec   the sign-off specification named as a file that does not exist  (spec missing)
 # Each scenario runs the files that declare a missing input (`make check TESTS=...`): a file
 # that declares none of them uses none, so it runs exactly as in the main `make check`, and the
 # whole suite five times over would take most of CI's budget. For each scenario: the command
@@ -126,6 +127,7 @@ proc ::missing::main {argv} {
     foreach t $tools {
         lappend scen no_$t [dict merge $base [dict create PATH [path_without $t [file join $tmp bin_$t]]]] [list $t]
     }
+    lappend scen no_spec [dict merge $base [dict create WOVEL_SPEC_FILE [file join $tmp no_such_signoff.tcl]]] {spec}
     set fails 0
     foreach {name envset miss} $scen {
         if {$only ne "" && $name ne $only} continue

@@ -37,7 +37,7 @@ proc ::needs::missing {what} {
                 if {[auto_execok $w] eq ""} { lappend out "$w: not on PATH" }
             }
             spec {
-                if {[spec_file] eq ""} { lappend out "spec: no shared/spec/signoff.tcl beside the checkout or its origin" }
+                if {[spec_file] eq ""} { lappend out "spec: no shared/spec/signoff.tcl beside the checkout or its origin (or WOVEL_SPEC_FILE)" }
             }
             default { error "unknown input \"$w\" (hd hdll rcx ngspice sta yosys spec)" }
         }
@@ -46,8 +46,11 @@ proc ::needs::missing {what} {
 }
 
 # The sign-off specification beside the checkout (or beside the repository a scratch clone was
-# cloned from); "" when there is none.
+# cloned from; or WOVEL_SPEC_FILE when set); "" when there is none.
 proc ::needs::spec_file {} {
+    if {[info exists ::env(WOVEL_SPEC_FILE)] && $::env(WOVEL_SPEC_FILE) ne ""} {
+        return [expr {[file readable $::env(WOVEL_SPEC_FILE)] ? $::env(WOVEL_SPEC_FILE) : ""}]
+    }
     set root $::wovel::root
     set f [file join [file dirname $root] shared spec signoff.tcl]
     if {[file readable $f]} { return $f }

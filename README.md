@@ -30,8 +30,9 @@ the same packages, runs `make check` and `make bench` with an empty HOME, then e
 (the folder `../shared/cases` beside the checkout, or beside a local clone's origin, or
 `$WOVEL_SHARED_CASES`; a case without a runner, or no such folder, fails: c-direct-runs by
 tests/known_answers.tcl, c-missing-kit by tests/missing_inputs.tcl, which runs `make check`
-with an empty kit folder, with sky130A alone, and for each of ngspice, sta and yosys with that
-tool off PATH (the files that declare it), and requires a non-zero exit, no skipped test and a
+with an empty kit folder, with sky130A alone, for each of ngspice, sta and yosys with that tool
+off PATH, and with the specification missing (`WOVEL_SPEC_FILE` naming no file), each time the
+files that declare the missing input, and requires a non-zero exit, no skipped test and a
 failure naming the input in every file that needs it), makes UNMET.md from what it measured and
 prints it.
 
