@@ -6,7 +6,7 @@ CI) from their committed reports, and the items not built. One row per figure no
 measured value and limit; a source that wrote no rows file is a row too. No release is cut while
 a row stands.
 
-## Items of the specification and of issue 1 that are not built (README, "Not built")
+## Items of the specification and of issue 1 that are not built (README, "What is not built")
 
 Rows written 2026-12-17 (by hand; tests/spec.test checks that every limit, fault and corner of the specification is either built or named here).
 
@@ -23,7 +23,7 @@ Rows written 2026-12-17 (by hand; tests/spec.test checks that every limit, fault
 
 ## Written libraries, CI sample (tests/liberty.test: characterised afresh)
 
-Rows written 2026-12-17 09:30:27 UTC.
+Rows written 2026-12-17 11:41:42 UTC.
 
 | figure | issue | measured | limit |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Rows written 2026-12-17 09:30:27 UTC.
 
 ## Sign-off gates, CI sample grid (tests/signoff.test)
 
-Rows written 2026-12-17 09:38:25 UTC.
+Rows written 2026-12-17 11:56:04 UTC.
 
 | figure | issue | measured | limit |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Rows written 2026-12-17 09:38:25 UTC.
 
 ## Performance goals (make bench)
 
-Nothing unmet (rows written 2026-12-17 09:40:29 UTC).
+Nothing unmet (rows written 2026-12-17 11:56:52 UTC).
 
 ## Written libraries, all nine cells (make liberty; reports/liberty.md)
 
