@@ -565,16 +565,19 @@ foreach n $rlcnets {
 
 # --- 7. planted fault: the split without the augmentation at s0 = 0 ---------------------------
 # tests/patches/sct_no_augmentation.patch, built in a scratch copy: SCT builds V_v without the
-# columns E V_i and gives no direction the null fix. Measured on coupled2 and coupled3, q = 1..3,
-# rdrive 0, 200, 2k and 20k ohm: the driven reduced G of every such model is singular (rcond at
-# most 1.5e-20; the step metrics stop at 1e-14), with or without a driver resistance, so
-# the model has no DC solution and no moments at s0 = 0. No value-based gate can be shown for
-# this fault: the moments, passivity and ngspice checks all need a model that has a DC solution,
-# and none is made. What catches it is the product's own singularity check, with WOVELKERN
-# SINGULAR before anything is written; the tests assert that error and its rcond (its value),
-# and that the unpatched product writes the same reductions.
+# columns E V_i and gives no direction the null fix. On coupled2 and coupled3, q = 1..3, rdrive
+# 0, 200, 2k and 20k ohm, the driven reduced G of every such model is singular, with or without a
+# driver resistance, so the model has no DC solution and no moments at s0 = 0. No value-based
+# gate can be shown for this fault: the moments, passivity and ngspice checks all need a model
+# that has a DC solution, and none is made. What catches it is the product's own singularity
+# check (the step metrics refuse an LU whose reciprocal condition estimate is not above 1e-14),
+# with WOVELKERN SINGULAR before anything is written. The estimate of an exactly singular matrix
+# is rounding noise: its digits differ between machines and floating-point libraries (1e-20 on
+# one, 1e-64 or nan on another), so the tests assert the product's verdict (the error, which
+# matrix it names, nothing written), never those digits; they print them as information. The
+# unpatched product must write the same reductions.
 set rds {0 200 2000 20000}
-# sct_fault: {n,q,rd {rc errorcode rcond written hidden}} of each faulty reduction in the copy;
+# sct_fault: {n,q,rd {rc errorcode message written hidden}} of each faulty reduction in the copy;
 # the child also names the wovelkern it loaded, which must be the copy's (else the product was
 # checked). A copy that does not build or run fails every rlc-7 test with its message.
 if {[catch {
@@ -590,9 +593,7 @@ lassign [lindex [::patched::run $copy_sct [string cat \
             foreach rd $rds {
                 set path [file join $dir fault_${n}_${q}_$rd.sp]
                 set rc [catch {::wovel::reduce_and_write $net -order [expr {$q * $m}] -rdrive $rd -out $path} msg opts]
-                set rcond ""
-                regexp {singular \(rcond ([^)]+)\)} $msg -> rcond
-                dict set res $n,$q,$rd [list $rc [dict get $opts -errorcode] $rcond [file exists $path] \
+                dict set res $n,$q,$rd [list $rc [dict get $opts -errorcode] $msg [file exists $path] \
                     [llength [glob -nocomplain -directory $dir -types hidden .fault_*]]]
             }
         }
@@ -607,16 +608,18 @@ foreach n {coupled2 coupled3} {
     foreach q {1 2 3} {
         test rlc-7.$n.q$q "sct_no_augmentation.patch on $n q = $q: a singular G error at every rdrive, no model written; unpatched it writes one" -body {
             # Guards the catch of the planted fault: the copy's reduction stops as WOVELKERN
-            # SINGULAR with an rcond four decades under the 1e-14 limit and writes nothing (no
-            # deck, no temporary file), at rdrive 0 to 20k; the unpatched product reduces the same
-            # call to a deck. Fails if the fault gets a model out, stops for another reason, or if
-            # the clean reduction fails.
+            # SINGULAR on the driven reduced G and writes nothing (no deck, no temporary file), at
+            # rdrive 0 to 20k; the unpatched product reduces the same call to a deck. Fails if the
+            # fault gets a model out, stops for another reason (another matrix, another error),
+            # or if the clean reduction fails.
             if {[info exists ::sct_err]} { error $::sct_err }
             set m [llength [dict get $net($n) pins]]
             set out {}
             foreach rd $rds {
-                lassign [dict get $sct_fault $n,$q,$rd] rc code rcond written hidden
-                lappend out $rc $code [expr {[string is double -strict $rcond] && $rcond < 1e-18}] $written $hidden
+                lassign [dict get $sct_fault $n,$q,$rd] rc code msg written hidden
+                set why [regexp {the driven reduced G is singular \(rcond [^)]+\)} $msg]
+                if {[regexp {rcond ([^)]+)\)} $msg -> rcond]} { puts "    sct_no_augmentation $n q $q rdrive $rd: rcond $rcond (rounding noise, not judged)" }
+                lappend out $rc $code $why $written $hidden
                 set path [file join $work clean_${n}_${q}_$rd.sp]
                 set ok [::wovel::reduce_and_write $net($n) -order [expr {$q * $m}] -rdrive $rd -out $path]
                 lappend out [file exists $path] [dict get $ok report status]

@@ -600,9 +600,11 @@ selects, or for a group without `when` the first side assignment under which the
   tests/known_answers.test). Every one is caught on its value on the sink or arc it touches
   except the SCT fault, which no value can show: without the augmentation the driven reduced G
   is singular on every case measured (coupled2 and coupled3, q = 1..3, rdrive 0, 200, 2k and
-  20k ohm; rcond at most 1.5e-20), so the model has no DC solution and no moments at s0 = 0
-  to compare, and the reduction stops with WOVELKERN SINGULAR before it writes anything;
-  rlc-7.* assert that error and its rcond. Input faults stay edits of input copies: a SPEF's
+  20k ohm), so the model has no DC solution and no moments at s0 = 0 to compare, and the
+  reduction stops with WOVELKERN SINGULAR (the driven reduced G's reciprocal condition estimate
+  not above 1e-14) before it writes anything; rlc-7.* assert that error, the matrix it names and
+  that nothing is written. The estimate itself is rounding noise whose digits differ between
+  machines (1e-20 on one, 1e-64 or nan on another): the tests print it and judge none of it. Input faults stay edits of input copies: a SPEF's
   *C_UNIT (tests/faults.test), a written Liberty file given as input (tests/liberty_faults.test
   (a)-(f)), a netlist's transistor length through a stage job's `cells` key
   (tests/driver_fault.test doubles the length of nand3_1's A pull-down in hd) or through
