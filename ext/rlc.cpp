@@ -700,10 +700,10 @@ RlcModel reduceRlc(const Network& net, const RlcOptions& options) {
     auto metricsOf = [&](const Projected& p) {
         return descriptorStepMetrics(p.Ghat, p.Chat, m, opt.driver, opt.rdrive, opt.held);
     };
-    // A quiet port's peak noise is reported but does not steer the order: under an ideal step it
-    // is set by the first picoseconds of an edge no driver makes (coupled2: peak |v| moved
-    // between 0.015 and 0.034 of the step for q = 1..20, ngspice on each written deck agreeing,
-    // while delay and slew settled to 1e-3 at q = 1). The sign-off measures noise behind real
+    // A quiet port's peak noise is reported but does not steer the order: it is set by the first
+    // picoseconds of the step, an edge no driver makes (coupled2, q = 1..20: peak |v| moved
+    // between 0.65 and 0.93 of the step under an ideal step, 0.015 and 0.034 behind 2 kohm,
+    // where delay and slew settled to 1e-3 at q = 1). The sign-off measures noise behind real
     // drivers.
     using Evaluated = std::pair<Projected, StepMetrics>;
     auto evaluate = [&](int q) {

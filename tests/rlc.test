@@ -563,6 +563,77 @@ foreach n $rlcnets {
     }
 }
 
+# --- 6b. a quiet line's reported peak noise against ngspice on the written deck ------------------
+# Guards the report's `peak` (README, "Order, kept nets, the model"): coupled2's quiet far end
+# s2_A under an ideal step and behind 2 kohm, q = 1..4 (decks smaller than the net), against
+# the max |v| ngspice finds on the written deck itself (its own deck: a 0.01 ps step, the quiet
+# line's driver held at 0 V, sinks open, time step 0.01 ps over 1 ns; the extremes come within
+# 0.1 ns). Within 2 %: measured within 1e-3; a factor of 2, the signed maximum for the largest
+# |v| (q = 1: 0.51 against 0.65 of the step; q = 3: 0.63 against 0.69) or a peak taken from
+# another sink fails. Then the range the README states for q = 1..20, from the report alone.
+proc quiet_peak_deck {deck subckt pins driver held sink rdrive path} {
+    set d "* max |v| at a quiet sink of a step (independent of the report)\n.include [file normalize $deck]\n"
+    set src [expr {$rdrive > 0 ? "src" : $driver}]
+    append d "Vsrc $src 0 PWL(0 0 1e-14 1)\n"
+    if {$rdrive > 0} { append d "Rdrv src $driver $rdrive\n" }
+    set i 0
+    foreach h $held { append d "Vheld[incr i] $h 0 0\n" }
+    append d "Xnet [join $pins] $subckt\n.tran 1e-14 1e-9 0 1e-14\n"
+    append d ".control\nset numdgt=12\nrun\nmeas tran vmax MAX v($sink)\nmeas tran vmin MIN v($sink)\nprint vmax vmin\n.endc\n.end\n"
+    write_text $path $d
+    return $path
+}
+proc quiet_peak_of {out deck} {
+    if {![regexp -line {^vmax\s*=\s*(\S+)} $out -> hi] || ![regexp -line {^vmin\s*=\s*(\S+)} $out -> lo]} {
+        error "$deck: no vmax/vmin in ngspice output"
+    }
+    return [expr {max(abs($hi), abs($lo))}]
+}
+
+foreach rd {0 2000} {
+    test rlc-peak-ngspice-$rd "coupled2 s2_A peak noise, rdrive $rd, q = 1..4: the report against ngspice on the written deck" -constraints ngspice -body {
+        set c2 [::wovel::read_net [file join $cases coupled2.sp]]
+        set bad {}
+        set decks {}
+        set peaks {}
+        foreach q {1 2 3 4} {
+            set deck [file join $work peak_${q}_$rd.sp]
+            set wr [::wovel::reduce_and_write $c2 -order [expr {4 * $q}] -rdrive $rd -out $deck]
+            set rep [dict get $wr report]
+            ::wovel::free_net [dict get $wr back]
+            if {[dict get $rep status] ne "reduced"} { lappend bad "q $q [dict get $rep status]"; continue }
+            foreach sk [dict get $rep sinks] { if {[dict get $sk pin] eq "s2_A"} { dict set peaks $q [dict get $sk step peak] } }
+            lappend decks [quiet_peak_deck $deck [dict get $c2 name] [dict get $c2 pins] drv_Y [dict get $rep held] \
+                s2_A $rd [file join $work peak_${q}_${rd}_ngspice.sp]]
+        }
+        foreach q [dict keys $peaks] deck $decks out [run_decks $decks peak$rd] {
+            set ref [quiet_peak_of $out $deck]
+            set peak [dict get $peaks $q]
+            if {abs($peak - $ref) > 0.02 * $ref} { lappend bad [format "q %d: report %.4f ngspice %.4f" $q $peak $ref] }
+        }
+        ::wovel::free_net $c2
+        set bad
+    } -result {}
+}
+
+test rlc-peak-range {coupled2 s2_A peak for q = 1..20: 0.6-0.95 of the step under an ideal step, 0.015-0.035 behind 2 kohm (README)} -body {
+    set c2 [::wovel::read_net [file join $cases coupled2.sp]]
+    set out {}
+    foreach rd {0 2000} lo {0.6 0.015} hi {0.95 0.035} {
+        set peaks {}
+        for {set q 1} {$q <= 20} {incr q} {
+            set r [::wovel::reduce_net $c2 -order [expr {4 * $q}] -rdrive $rd]
+            lappend peaks [lindex [dict get $r peak] [lsearch -exact [dict get $c2 pins] s2_A]]
+        }
+        set mn [tcl::mathfunc::min {*}$peaks]
+        set mx [tcl::mathfunc::max {*}$peaks]
+        lappend out $rd [expr {$mn >= $lo && $mx <= $hi}]
+        puts [format "    coupled2 s2_A peak, rdrive %s, q = 1..20: %.4f - %.4f of the step" $rd $mn $mx]
+    }
+    ::wovel::free_net $c2
+    set out
+} -result {0 1 2000 1}
+
 # --- 7. planted fault: the split without the augmentation at s0 = 0 ---------------------------
 # tests/patches/sct_no_augmentation.patch, built in a scratch copy: SCT builds V_v without the
 # columns E V_i and gives no direction the null fix. On coupled2 and coupled3, q = 1..3, rdrive

@@ -409,8 +409,9 @@ proc ::wovel::signoff::run {args} {
             [dict get $full wire] $sta]
         set why [sta_unmet_reason [dict get $info $name net spef]]
         # inv_2 is the reference driver of the spine: on an RC tree its misses fail. Behind the
-        # other cells sta times the kit's Liberty, which was not made from these netlists (shared
-        # notes: cell_fall -24 % on inv_2): a miss there is a figure not met, a row of UNMET.md.
+        # other cells sta times the kit's Liberty, which was not made from these netlists (README,
+        # "Sign-off", gate 4 behind a cell other than inv_2): a miss there is a figure not met, a
+        # row of UNMET.md.
         set scope "$name $fam"
         if {$cell ne $::wovel::config::driver_cell} {
             set scope "$name $fam $cell"

@@ -135,11 +135,15 @@ kit median, check 5's timed paths) are never rows: a miss fails the run.
   with an error naming the last change (give -order or a larger -tol). With -order N,
   q = floor(N / ports) (q = 0 is an error); -order and -tol together are an error. On RLC nets
   the step response comes from the reduced descriptor's complex poles and residues (modes faster
-  than 1e-9 of the slowest count as instantaneous). A quiet line's peak noise is reported but
-  does not steer the order: under an ideal step it is set by the first picoseconds of an edge
-  no driver makes (on coupled2 it moved between 0.015 and 0.034 of the step for q = 1..20,
-  ngspice on each written deck agreeing, while delay and slew settled to 1e-3 at q = 1); the
-  sign-off measures noise behind real drivers. Behind an ideal step (-rdrive 0) an RLC line
+  than 1e-9 of the slowest count as instantaneous). A quiet line's peak noise (max |v| per volt of
+  step) is reported but does not steer the order: it is set by the first picoseconds of the
+  step, an edge no driver makes. On coupled2 (s2_A, q = 1..20) it moved between 0.65 and 0.93
+  of the step under an ideal step (-rdrive 0), and between 0.015 and 0.034 behind -rdrive 2000,
+  where delay and slew settled to 1e-3 at q = 1 (under the ideal step the automatic order goes
+  on to q = 16, a kept deck). ngspice on the written decks of q = 1..4 agreed within 1e-3 under
+  both conditions (from q = 5 the deck is the input net, `kept`, and the peak reported is still
+  the reduced model's; tests/rlc.test rlc-peak-*). The sign-off measures noise behind real
+  drivers. Behind an ideal step (-rdrive 0) an RLC line
   rings and the order may not settle: give the driver's resistance (-rdrive) or -order.
 - When the reduced model would not have fewer nodes and fewer elements than the input, OUT.sp
   holds the input net unchanged (same name and pins, internal nodes renamed) and the report
@@ -282,8 +286,8 @@ these cells' max_capacitance (0.2-1.1 pF against 0.04-0.08 pF for the one-stage 
 their edges are slow; that is what the grid asks for.
 
 Gate 4 behind a cell other than inv_2: sta times the kit's Liberty, which was not made from
-these netlists (the kit-median comparison of the written libraries: cell_fall off by a 22 % median
-on inv_2), so a miss there is a figure not met,
+these netlists (the kit-median comparison of the written libraries: inv_2's cell_fall off by a
+20.4 % median in hd and 20.2 % in hdll), so a miss there is a figure not met,
 reported `unmet` and listed in UNMET.md with its measured value; behind inv_2 on an RC tree a
 miss fails the sign-off as before.
 
@@ -461,9 +465,9 @@ decks (198 s CPU), 10.5 min wall in all. Found:
   mux2_1 (cell_fall 39.8 %, fall_transition 38.6 %); hdll buf_8 (rise_transition 25.9 %,
   fall_transition 29.9 %), nand3_1 (cell_fall 26.5 %), xor2_1 (fall_transition 26.8 %), mux2_1
   (cell_fall 40.4 %, fall_transition 42.7 %). The kit's plain netlists give a fast falling edge
-  against the shipped tables (on inv_2, which passes, cell_fall is off by a 22 % median); the
-  bound stays 25 %. Written: hd inv_2, clkbuf_4, nand2_1, nor2_1; hdll inv_2, o21ai_1,
-  clkbuf_4, nand2_1, nor2_1.
+  against the shipped tables (on inv_2, which passes, cell_fall is off by a 20.4 % median in hd
+  and 20.2 % in hdll; 22.4 % and 22.5 % over the written libraries); the bound stays 25 %.
+  Written: hd inv_2, clkbuf_4, nand2_1, nor2_1; hdll inv_2, o21ai_1, clkbuf_4, nand2_1, nor2_1.
 - on the written libraries every check passes: check 4's library medians hd 8.5 / 22.4 / 10.9 /
   16.4 % and hdll 7.4 / 22.5 / 13.0 / 18.4 % (cell_rise, cell_fall, rise_transition,
   fall_transition); check 2's worst relative errors are at points under 40 ps where the 2 ps
