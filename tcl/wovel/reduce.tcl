@@ -48,36 +48,14 @@ proc ::wovel::parse_rdrive {text} {
     return [expr {double($v)}]
 }
 
-# Output places: not a folder, not the input or each other, and a folder that exists (or can be
-# made) and takes files. Checked before anything is read, so that nothing is left behind.
+# The input, then the output places (::wovel::check_out_files): checked before anything is read,
+# so that nothing is left behind.
 proc ::wovel::check_paths {in out report} {
     if {$in eq "" || ![file exists $in]} { usage_error "input '$in' does not exist" }
     if {[file isdirectory $in]} { usage_error "input '$in' is a folder, not a file" }
     if {![file readable $in]} { usage_error "input '$in' is not readable" }
     if {$out eq ""} { usage_error "-out is required" }
-    set places [list -out $out]
-    if {$report ne ""} { lappend places -report $report }
-    foreach {opt p} $places {
-        if {[file isdirectory $p] || [string match */ $p]} { usage_error "$opt '$p' is a folder: give a file name" }
-        if {[same_file $p $in]} { usage_error "$opt '$p' is the input file: it would be overwritten" }
-        # The nearest existing folder above p must be a folder that takes files.
-        set dir [file dirname [file normalize $p]]
-        while {![file exists $dir]} { set dir [file dirname $dir] }
-        if {![file isdirectory $dir]} { usage_error "$opt '$p': '$dir' is a file, not a folder" }
-        if {![file writable $dir]} { usage_error "$opt '$p': folder '$dir' is not writable" }
-        if {[file exists $p] && ![file writable $p]} { usage_error "$opt '$p' is not writable" }
-    }
-    if {$report ne "" && [same_file $out $report]} { usage_error "-out and -report name the same file '$out'" }
-}
-
-proc ::wovel::same_file {a b} {
-    if {[file normalize $a] eq [file normalize $b]} { return 1 }
-    if {[file exists $a] && [file exists $b]} {
-        file stat $a sa
-        file stat $b sb
-        return [expr {$sa(dev) == $sb(dev) && $sa(ino) == $sb(ino)}]
-    }
-    return 0
+    check_out_files [list -out $out -report $report] [list "input file" $in]
 }
 
 # reduce_net NET ?-order N? ?-tol T? ?-rdrive OHMS? ?-method sct|prima?
