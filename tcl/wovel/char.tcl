@@ -675,6 +675,7 @@ proc ::wovel::char::characterize {args} {
         return -code error -errorcode {WOVEL CHAR USAGE} "unknown library \"$fam\": known libraries are [join $::wovel::config::families {, }]"
     }
     if {[dict get $o -out] eq ""} { return -code error -errorcode {WOVEL CHAR USAGE} "-out FILE.lib is required" }
+    ::wovel::check_out_files [list -out [dict get $o -out] -report [dict get $o -report]] {} {WOVEL CHAR USAGE}
     set rundir [dict get $o -rundir]
     if {$rundir eq ""} { set rundir [file join $::wovel::root runs char $fam] }
     set data [characterize_cells $fam [dict get $o -cells] -grid [dict get $o -grid] -rundir $rundir \

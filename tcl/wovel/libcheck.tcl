@@ -694,6 +694,7 @@ proc ::wovel::libcheck::run {libfile family args} {
     if {$family ni $::wovel::config::families} {
         return -code error -errorcode {WOVEL LIBCHECK USAGE} "unknown library \"$family\": known libraries are [join $::wovel::config::families {, }]"
     }
+    ::wovel::check_out_files [list -report [dict get $o -report]] [LibraryInputs [list $family $libfile]] {WOVEL LIBCHECK USAGE}
     set workers [dict get $o -workers]
     set rundir [dict get $o -rundir]
     if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_libcheck_[pid]_[clock milliseconds]] }
@@ -1187,6 +1188,7 @@ proc ::wovel::libcheck::unmet_rows {results} {
 # dict pass 0|1 results {FAMILY RESULT ...} unmet {ROW ...}.
 proc ::wovel::libcheck::run_libraries {libs args} {
     set o [::wovel::options [dict create -rundir "" -workers 3 -report "" -cells {}] $args {WOVEL LIBCHECK USAGE}]
+    ::wovel::check_out_files [list -report [dict get $o -report]] [LibraryInputs $libs] {WOVEL LIBCHECK USAGE}
     set rundir [dict get $o -rundir]
     if {$rundir eq ""} { set rundir [file join [::wovel::bench::TempDir] wovel_libcheck_[pid]_[clock milliseconds]] }
     set results {}
@@ -1204,6 +1206,11 @@ proc ::wovel::libcheck::run_libraries {libs args} {
     dict create pass $pass results $out unmet [unmet_rows $results]
 }
 
+# The libraries {FAMILY LIB ...} as the inputs a report must not overwrite (check_out_files).
+proc ::wovel::libcheck::LibraryInputs {libs} {
+    concat {*}[lmap {fam lib} $libs {list "-$fam library" $lib}]
+}
+
 # Command line: ARGS = -hd LIB and/or -hdll LIB, ?-cells LIST? ?-rundir DIR? ?-workers N?
 # ?-report F.md? ?-unmet DIR?. Prints one line per library (its gates) and the UNMET rows (the
 # cells the characterisation left out), which -unmet also writes to DIR/liberty.rows; returns
@@ -1218,6 +1225,9 @@ proc ::wovel::libcheck::cli {args} {
     if {![llength $libs]} {
         return -code error -errorcode {WOVEL LIBCHECK USAGE} "libcheck needs -hd LIB and/or -hdll LIB"
     }
+    set unmet [dict get $a -unmet]
+    ::wovel::check_out_files [list -report [dict get $a -report] -unmet [expr {$unmet eq "" ? "" : [file join $unmet liberty.rows]}]] \
+        [LibraryInputs $libs] {WOVEL LIBCHECK USAGE}
     set r [run_libraries $libs {*}$o]
     # Checks 1 and 5 (tcl/wovel/paths.tcl): Yosys maps the project's adder onto each library,
     # sta times it, and its three worst paths per transition are simulated in ngspice.

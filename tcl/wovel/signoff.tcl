@@ -273,6 +273,11 @@ proc ::wovel::signoff::settle_factors {entries rundir workers} {
     return [dict create factors $factors slews $slews]
 }
 
+# The UNMET source a sign-off of GRID writes its rows as: the whole grid's, or the sample's.
+proc ::wovel::signoff::UnmetSource {grid} {
+    expr {$grid eq "all" ? "signoff" : "signoff-sample"}
+}
+
 # run ?-workers N? ?-rundir DIR? ?-report FILE? ?-rlc_report FILE? ?-drivers_report FILE?
 #     ?-grid inv_2|sample|all? ?-cases DICT?
 # -cases replaces the case table (tests and order studies); the default is `cases`. -grid: which
@@ -282,6 +287,10 @@ proc ::wovel::signoff::run {args} {
     set opts [::wovel::options [dict create -workers [::wovel::pool::default_workers] \
         -rundir [file join $::wovel::root runs signoff] -report "" -rlc_report "" -drivers_report "" \
         -grid all -cases $cases -unmet ""] $args {WOVEL SIGNOFF}]
+    set unmet [dict get $opts -unmet]
+    ::wovel::check_out_files [list -report [dict get $opts -report] -rlc_report [dict get $opts -rlc_report] \
+        -drivers_report [dict get $opts -drivers_report] \
+        -unmet [expr {$unmet eq "" ? "" : [file join $unmet [UnmetSource [dict get $opts -grid]].rows]}]] {} {WOVEL SIGNOFF}
     set rundir [file normalize [dict get $opts -rundir]]
     set workers [dict get $opts -workers]
     file mkdir $rundir
@@ -452,8 +461,7 @@ proc ::wovel::signoff::run {args} {
         ::wovel::write_atomic [dict get $opts -drivers_report] [drivers_text $res $rundir]
     }
     if {[dict get $opts -unmet] ne ""} {
-        ::wovel::unmet::write [expr {[dict get $opts -grid] eq "all" ? "signoff" : "signoff-sample"}] \
-            [unmet_rows $gates] [dict get $opts -unmet]
+        ::wovel::unmet::write [UnmetSource [dict get $opts -grid]] [unmet_rows $gates] [dict get $opts -unmet]
     }
     puts -nonewline $text
     puts [format "signoff: %d decks (%d found done), %.0f s ngspice CPU; %d sta runs; %.0f s CPU in all, %.0f s wall, %d worker(s)" \

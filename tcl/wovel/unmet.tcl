@@ -104,6 +104,7 @@ proc ::wovel::unmet::assemble {{rundir ""} {committed ""}} {
 # Writes the list and prints it; returns 0.
 proc ::wovel::unmet::cli {args} {
     set o [::wovel::options [dict create -measured "" -committed "" -out [file join $::wovel::root UNMET.md]] $args {WOVEL UNMET USAGE}]
+    ::wovel::check_out_files [list -out [dict get $o -out]] {} {WOVEL UNMET USAGE}
     set r [assemble [dict get $o -measured] [dict get $o -committed]]
     ::wovel::write_atomic [dict get $o -out] [dict get $r text]
     puts [dict get $r text]
