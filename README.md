@@ -29,12 +29,27 @@ use `WORKERS` processes (default `nproc`/2): `make check WORKERS=2`. CI (`.ci/ru
 the same packages, runs `make check` and `make bench` with an empty HOME, then every shared case
 (the folder `../shared/cases` beside the checkout, or beside a local clone's origin, or
 `$WOVEL_SHARED_CASES`; a case without a runner, or no such folder, fails: c-direct-runs by
-tests/known_answers.tcl, c-missing-kit by tests/missing_inputs.tcl, which runs `make check`
+tests/known_answers.tcl, c-output-folder by tests/output_folders.tcl (every option below that
+names a file, given an existing folder, the same with a trailing `/` and a new name ending in
+`/`: a non-zero exit naming the option and the path, nothing left behind; 44 runs, 3 s, each
+refused before any work),
+c-missing-kit by tests/missing_inputs.tcl, which runs `make check`
 with an empty kit folder, with sky130A alone, for each of ngspice, sta and yosys with that tool
 off PATH, and with the specification missing (`WOVEL_SPEC_FILE` naming no file), each time the
 files that declare the missing input, and requires a non-zero exit, no skipped test and a
 failure naming the input in every file that needs it), makes UNMET.md from what it measured and
 prints it.
+
+Files the commands write: every option that names a file a command writes (`reduce -out` and
+`-report`, `characterize -out` and `-report`, `cells -json`, `arcs -json`, `libcheck -report`,
+`signoff -report`, `-rlc_report` and `-drivers_report`, `unmet -out`, and the rows file in the
+`-unmet` folder of libcheck and signoff) goes through one check before any work starts
+(`::wovel::check_out_files`): a folder (or a name ending in `/`) given as a file is an error, and
+so are a path under a file, a folder that is not writable, an input of the run (reduce's IN,
+libcheck's libraries) and two options naming one file. The error names the option and the path,
+the exit status is 1, and nothing is made. Each file is written through a temporary file beside
+it that is renamed only when it is complete; a rename that would land in a folder fails, naming
+the path, and removes the temporary file.
 
 Packages: what the project uses is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib 2.0,
 zlib 1.3.1 for the hdll Liberty's gzip, GNU time, patch) or comes with the machine (ngspice 45,
@@ -123,9 +138,10 @@ kit median, check 5's timed paths) are never rows: a miss fails the run.
   name, a *RES, *CAP or *INDUC id used twice, a *RES or *INDUC to a pin missing from *CONN.
 - Errors: `FILE:LINE: message` of the user's file (the physical line of a continued value),
   exit status 1. Every option value and output path is checked before anything is read or
-  written: OUT must differ from IN and from -report, a folder (or a name ending in `/`) given as
-  a file is an error, and OUT and the report are written through temporary files that are
-  renamed only when everything succeeded; a failed run leaves no file and no folder behind.
+  written (the output files' check, above): OUT must differ from IN and from -report, a folder
+  (or a name ending in `/`) given as a file is an error, and OUT and the report are written
+  through temporary files that are renamed only when everything succeeded; a failed run leaves
+  no file and no folder behind.
 
 ### Order, kept nets, the model
 - Without -order, q grows one block at a time until every sink's 50 % delay and 20-80 % slew of
@@ -583,7 +599,8 @@ selects, or for a group without `when` the first side assignment under which the
   `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere
   (`c-direct-runs/`: a copy of the shared case of that name), `tests/patches/` deliberate test
   bugs that tests apply to a scratch copy of the project (tests/patched.tcl),
-  `tests/known_answers.tcl` the runner of the known-answer case c-direct-runs.
+  `tests/known_answers.tcl` the runner of the known-answer case c-direct-runs,
+  `tests/output_folders.tcl` the runner of c-output-folder (tests/output_folders.test runs it).
 - Planted faults: the product has no fault switch. A fault in the project's code is a patch in
   `tests/patches/` whose first lines say it is a deliberate test bug and what it breaks; a test
   applies it to a scratch copy of the project, builds the copy (only the patched object is
@@ -602,14 +619,17 @@ selects, or for a group without `when` the first side assignment under which the
   is singular on every case measured (coupled2 and coupled3, q = 1..3, rdrive 0, 200, 2k and
   20k ohm; rcond at most 1.5e-20), so the model has no DC solution and no moments at s0 = 0
   to compare, and the reduction stops with WOVELKERN SINGULAR before it writes anything;
-  rlc-7.* assert that error and its rcond. Input faults stay edits of input copies: a SPEF's
-  *C_UNIT (tests/faults.test), a written Liberty file given as input (tests/liberty_faults.test
-  (a)-(f)), a netlist's transistor length through a stage job's `cells` key
-  (tests/driver_fault.test doubles the length of nand3_1's A pull-down in hd) or through
-  `characterize -subckt` (tests/liberty_faults.test (d)). A patched build of the extension is
-  kept in a cache folder (`WOVEL_PATCHED_CACHE`, else the system's temporary folder) under a key
-  of the patch and every product file's path, size and time, so that the missing-input runs of
-  CI copy it instead of compiling it again.
+  rlc-7.* assert that error and its rcond. `files_write_into_folder.patch` (no output-path
+  check, and the rename onto a folder) is caught by what the commands do: under it `reduce -out`
+  and `unmet -out` exit 0 and leave the file inside the folder, or a file named after `NEW/`,
+  and the c-output-folder runner fails every run (tests/output_folders.test outfolders-fault.1).
+  Input faults stay edits of input copies: a SPEF's *C_UNIT (tests/faults.test), a written Liberty
+  file given as input (tests/liberty_faults.test (a)-(f)), a netlist's transistor length through a
+  stage job's `cells` key (tests/driver_fault.test doubles the length of nand3_1's A pull-down in
+  hd) or through `characterize -subckt` (tests/liberty_faults.test (d)). A patched build of the
+  extension is kept in a cache folder (`WOVEL_PATCHED_CACHE`, else the system's temporary folder)
+  under a key of the patch and every product file's path, size and time, so that the missing-input
+  runs of CI copy it instead of compiling it again.
 
 ## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
 
