@@ -2,7 +2,7 @@
 # inv_2 (negative unate), buf_8 and clkbuf_4 (positive unate), xor2_1 (non-unate pins, both
 # senses) and the mapping cells nand2_1 and nor2_1 (Yosys/ABC needs them), characterised afresh
 # on a REDUCED grid: 9 input transitions x 7 loads (make liberty writes the full 9 x 9
-# libraries); 9 x 5 missed check 2 by up to 7.9 % between load lines. The characterisation
+# libraries); 9 x 5 missed check 2 by up to 6.9 % between load lines (hd inv_2 cell_fall). The characterisation
 # leaves out of the written library every cell whose tables miss the kit-median bound (buf_8 in
 # both libraries does: its rise and fall transitions), so the sample also exercises that gate.
 # One characterisation per library serves every test file of a run: the run folder sits in the

@@ -81,7 +81,8 @@ proc ::wovel::bench::cell_name {family cell} {
 # `M<n> d g s b <model> m= w= l= ...` -> `XM<n> d g s b sky130_fd_pr__<model> w= l= m=`.
 # The CDL's sa/sb/sd (one placeholder value on every device), topography, area, perim and
 # mult=1 are dropped: the library's SPICE for hd carries none of them, and keeping the CDL
-# sa/sb/sd placeholders moves delays by 10-20 % (stress parameters of an unknown layout).
+# sa/sb/sd placeholders (stress parameters of an unknown layout) moves hdll inv_2's cell_rise by
+# -14 to -21 % and its rise_transition by -26 to -29 % (README, "Sign-off", conventions).
 proc ::wovel::bench::cell_subckt {family cell} {
     variable cell_cache
     set name [cell_name $family $cell]

@@ -30,7 +30,8 @@ namespace eval ::wovel::char {
     # Input transitions are spaced evenly in log(t + trans_offset) ns, not in log t: delay and
     # transition curve against the input transition at the top of the range, and with plain log
     # spacing (2.3 -> 5 ns as the last interval) bilinear interpolation missed the direct runs
-    # at 3.39 ns by up to 7.9 % (check 2; cell_fall of hd inv_2, 9 x 5 grid).
+    # at 3.39 ns by up to 7.9 % (check 2; cell_fall of hd inv_2, 9 x 5 grid; 6.9 % at 3.91 ns with
+    # this spacing).
     variable trans_offset 0.1
     # Attributes of the shipped header a written library repeats: conventions, not table values.
     variable header_keys {

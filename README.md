@@ -76,8 +76,10 @@ fails when a limit, fault or corner of the specification is neither built nor on
   `eliminated_vs_full`, `sta_annotated_vs_spice`).
 - Driver tables from extracted cell netlists (`shipped_median_extracted`).
 - The corners tt_025C_1v80 and ff_100C_1v95: only their RC pairs are configured.
-- Check 3's pin-capacitance and max_transition windows as bounds fixed before measuring: both
-  are still the spread they judge, widened 10 % (the specification asks them replaced).
+- Check 3's pin-capacitance and max_transition windows as bounds fixed before measuring: the
+  capacitance window (0.85-1.42) is the spread it judges widened 10 % each way, and the
+  max_transition window's upper end (1.12) the largest measured ratio widened 10 % (its lower
+  end, 0.5, is issue 8's "at least half"); the specification asks them replaced.
 
 ## UNMET.md
 
@@ -259,7 +261,9 @@ Conventions: edges are named by the sink's transition (`rise` = sink rising). Th
 and measured slews follow each library's header, read at run time: ramp 0-100 % =
 t·slew_derate_from_library / (upper - lower threshold), slew = measured 20-80 time / derate.
 The hdll cells come from the kit's CDL (M lines -> sky130_fd_pr X devices with w, l, m; the CDL's
-placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2 delays by up to 28 %). The
+placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2's cell_rise by -14 to -21 %,
+its rise_transition by -26 to -29 % and its falling edge by up to +9 %, at the four hdll inv_2
+points of c-direct-runs). The
 model file is the `ss` section of the kit's combined library, written into the run folder.
 Each ngspice run has one thread (`.spiceinit`), its own worker folder, and a time-step cap of
 max(min(2 ps, input ramp / 40), min(10 ps, settle / 8000)): weak cells on large nets need
@@ -291,15 +295,15 @@ and a rerun into the same `-rundir` does not simulate a deck whose text and comp
 already there. The run ends with decks run, ngspice CPU seconds (GNU time per run) and wall time.
 Measured here: the whole grid took 10,223 s of ngspice CPU, 2,140 s wall with 5 workers (the
 150 full mesh_long decks the first 12 minutes), then 1,200 sta runs in under 2 min with 6; a
-rerun that found every deck done took 107 s. Every gate passed; the only misses are sta's, all
+rerun that found every deck done took 100 s (536 s CPU, 6 workers). Every gate passed; the only misses are sta's, all
 rows of UNMET.md. The CI sample is 220 decks and 68 sta runs: 170 s with 3 workers.
 
 Settle: each deck allows the case's settle (sized on inv_2) times the arc's factor, measured by
 the run itself: every arc drives `tree` at 0.2 ns with a 150 ns settle, and the factor is
 max(1, 1.25 x its slowest 20-80 slew / the slowest of inv_2 of either library) (hd o21ai_1,
-xor2_1, nor2_1 rise in 14.8 ns on tree against hdll inv_2's 5.2 ns). The nets are far beyond
-these cells' max_capacitance (0.2-1.1 pF against 0.04-0.08 pF for the one-stage cells), so
-their edges are slow; that is what the grid asks for.
+xor2_1, nor2_1 rise in 14.8 ns on tree against hdll inv_2's 5.2 ns). The nets (0.21-1.14 pF) are far
+beyond the max_capacitance the kit's Liberty gives these one-stage cells (o21ai_1, xor2_1,
+nor2_1: 0.054-0.085 pF), so their edges are slow; that is what the grid asks for.
 
 Gate 4 behind a cell other than inv_2: sta times the kit's Liberty, which was not made from
 these netlists (the kit-median comparison of the written libraries: inv_2's cell_fall off by a
@@ -436,7 +440,9 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 - Grids: N x N (default 9) or N x M (`-grid NxM`). Input transitions over the range of the
   shipped tables' index_1 (0.01-5 ns), spaced evenly in log(t + 0.1 ns): delay and transition
   bend against the input transition at the top of the range, and with plain log spacing (last
-  interval 2.3-5 ns) bilinear interpolation missed direct runs at 3.39 ns by up to 7.9 %. Loads log-spaced from 0.5 fF to the cell's own largest load: a probe of
+  interval 2.3-5 ns) bilinear interpolation missed direct runs at 3.39 ns by up to 7.9 % (hd
+  inv_2 cell_fall on a 9 x 5 grid; 6.9 % with this spacing). Loads log-spaced from 0.5 fF to the
+  cell's own largest load: a probe of
   every arc (two loads at 0.1 ns) gives each output edge's transition against load, and the
   largest load is where the weakest edge of any arc reaches the largest input transition.
 - Runs: decks/char_arc.sp.tmpl, one deck per arc, input transition and three neighbouring loads,
@@ -487,7 +493,8 @@ decks (198 s CPU), 10.5 min wall in all. Found:
 - on the written libraries every check passes: check 4's library medians hd 8.5 / 22.4 / 10.9 /
   16.4 % and hdll 7.4 / 22.5 / 13.0 / 18.4 % (cell_rise, cell_fall, rise_transition,
   fall_transition); check 2's worst relative errors are at points under 40 ps where the 2 ps
-  floor rules (inv_2 fall_transition +15 %, 1.1 ps), elsewhere within 3.5 %; the 18 timed paths
+  floor rules (hd nor2_1 B fall_transition +16.1 %, 1.6 ps; hd inv_2 +15.3 %, 1.1 ps), and the
+  largest of the per-cell worst values at a point of 40 ps or more is +2.9 %; the 18 timed paths
   are 2.2-6.3 % faster in ngspice than sta says (hd maps adder8 onto inv_2, nand2_1 and nor2_1).
 - reports/liberty/wovel_hd_sample.lib and wovel_hdll_sample.lib: inv_2 and nand2_1 of each
   library on the same grid, as written.
@@ -500,7 +507,7 @@ wall with 4 workers). The sample exercises the kit-median gate: buf_8 is left ou
 sample libraries and xor2_1 of hdll's (a row each in this run's UNMET rows, with the medians
 measured); tests/liberty.test fails if a cell is written that misses, or left out that meets,
 the bound, or if a left-out cell has no row with its values. On a 9 x 5 grid check 2 missed by
-up to 7.9 % between load lines.
+up to 6.9 % between load lines (hd inv_2 cell_fall at 3.91 ns / 5.7 fF).
 
 Every reference value is a project ngspice run of the kit's cell; the shipped Liberty is read
 only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
@@ -547,7 +554,8 @@ selects, or for a group without `when` the first side assignment under which the
   capacitances). `max_capacitance` and
   `max_transition` must equal the largest index_2 / index_1 of the tables (1e-5), and a direct
   run at (max_transition, max_capacitance) must give a largest output transition of 0.5-1.12 x
-  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019).
+  max_transition (the lower end issue 8's "at least half"; the upper end the measured 1.019
+  widened 10 %; measured 0.660-1.019, here 0.717-1.019).
 - Check 4: at the written grid points inside the shipped grid (transitions compared as
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
