@@ -643,8 +643,8 @@ test rlc-peak-range {coupled2 s2_A peak for q = 1..20: 0.6-0.95 of the step unde
 # that has a DC solution, and none is made. What catches it is the product's own singularity
 # check (the step metrics refuse an LU whose reciprocal condition estimate is not above 1e-14),
 # with WOVELKERN SINGULAR before anything is written. The estimate of an exactly singular matrix
-# is rounding noise: its digits differ between machines and floating-point libraries (1e-20 on
-# one, 1e-64 or nan on another), so the tests assert the product's verdict (the error, which
+# is rounding noise: its digits differ between machines and floating-point libraries (5e-68 to
+# 2e-20 on one, nan on another), so the tests assert the product's verdict (the error, which
 # matrix it names, nothing written), never those digits; they print them as information. The
 # unpatched product must write the same reductions.
 set rds {0 200 2000 20000}

@@ -633,7 +633,7 @@ selects, or for a group without `when` the first side assignment under which the
   reduction stops with WOVELKERN SINGULAR (the driven reduced G's reciprocal condition estimate
   not above 1e-14) before it writes anything; rlc-7.* assert that error, the matrix it names and
   that nothing is written. The estimate itself is rounding noise whose digits differ between
-  machines (1e-20 on one, 1e-64 or nan on another): the tests print it and judge none of it.
+  machines (5e-68 to 2e-20 on one, nan on another): the tests print it and judge none of it.
   `files_write_into_folder.patch` (no output-path check, and the rename onto a folder) is caught
   by what the commands do: under it `reduce -out` and `unmet -out` exit 0 and leave the file
   inside the folder, or a file named after `NEW/`, and the c-output-folder runner fails every run
