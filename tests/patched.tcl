@@ -31,12 +31,7 @@ proc ::patched::copy {name dest} {
     if {![string match -nocase "*deliberate test bug*" [header $name]]} {
         error "$patch does not open with a line saying it is a deliberate test bug"
     }
-    file delete -force $dest
-    file mkdir $dest
-    foreach d {bin tcl decks sta ext} {
-        # cp -p keeps the times: make sees the copied objects as newer than their sources.
-        exec cp -pR [file join $root $d] $dest
-    }
+    project $dest
     if {[catch {exec patch -p1 --fuzz=0 --no-backup-if-mismatch -d $dest -i $patch} out]} {
         error "$patch does not apply to the project: $out"
     }
@@ -54,6 +49,19 @@ proc ::patched::copy {name dest} {
             catch {file rename $tmp $cached}
             file delete -force $tmp
         }
+    }
+    return $dest
+}
+
+# A fresh unpatched copy of what the product runs at DEST (made fresh); returns DEST. A test
+# that plants input files in the copy's tests/cases runs the product's own code on them.
+proc ::patched::project {dest} {
+    variable root
+    file delete -force $dest
+    file mkdir $dest
+    foreach d {bin tcl decks sta ext} {
+        # cp -p keeps the times: make sees the copied objects as newer than their sources.
+        exec cp -pR [file join $root $d] $dest
     }
     return $dest
 }
