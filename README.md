@@ -235,6 +235,20 @@ each read as SPICE and as SPEF, both driver families, input transitions 0.05/0.2
 reports/spine.md lists every gate with its measured worst value and limit; reports/rlc.md the
 issue-6 nets per family with every net's nodes and elements (`make signoff` writes both to out/).
 
+What guards the wiring (which run and which reference each gate compares): tests/wiring.test
+runs the sign-off itself (inv_2, both families, all three transitions) on planted copies of
+`tree` and `coupled2` in a scratch copy of the project, each with one format edited and the
+other not. Each must fail exactly the gates, sinks, edges and sides its edit touches, and the
+unedited nets must pass. Measured at the worst family and transition: gate 3, a sink 41 ps late
+and another 44 ps early (26 and 34 ps allowed); Elmore against ngspice AC, +1.2 % and -1.2 %;
+overshoot 12.9 mV and noise 13.6 mV, each side (10 mV allowed). Two patches fail it: the reduced
+deck's run replaced by the full net's run, and the AC reference replaced by the report's own
+Elmore; so does, measured once, the written deck's AC replaced by the input's.
+Moments, the tree walk and reduced_elmore_vs_ngspice_ac compare two values of one net or one
+written deck. No input can set those apart, so they have no failing case here; the test checks
+only that they pass on the edited nets. 108 ngspice decks and 36 sta runs; 140-170 s wall with
+2 workers, the two patched runs (decks reused) included.
+
 Conventions: edges are named by the sink's transition (`rise` = sink rising). The input ramp
 and measured slews follow each library's header, read at run time: ramp 0-100 % =
 t·slew_derate_from_library / (upper - lower threshold), slew = measured 20-80 time / derate.
@@ -597,13 +611,16 @@ selects, or for a group without `when` the first side assignment under which the
   (a timed-path deck with the first side input flipped, or ten times the SDC's port load:
   tests/paths.test paths-fault.1 and .2), `char_cell_fall_fast.patch` and
   `char_transition_times_derate.patch` (tests/liberty_faults.test (g), (h) and
-  tests/known_answers.test). Every one is caught on its value on the sink or arc it touches
+  tests/known_answers.test), `signoff_reduced_run_is_reference.patch` and
+  `signoff_ac_reference_is_own_elmore.patch` (the sign-off's wiring: tests/wiring.test wiring-6
+  and -7). Every one is caught on its value on the sink or arc it touches
   except the SCT fault, which no value can show: without the augmentation the driven reduced G
   is singular on every case measured (coupled2 and coupled3, q = 1..3, rdrive 0, 200, 2k and
   20k ohm; rcond at most 1.5e-20), so the model has no DC solution and no moments at s0 = 0
   to compare, and the reduction stops with WOVELKERN SINGULAR before it writes anything;
   rlc-7.* assert that error and its rcond. Input faults stay edits of input copies: a SPEF's
-  *C_UNIT (tests/faults.test), a written Liberty file given as input (tests/liberty_faults.test
+  *C_UNIT (tests/faults.test), edited copies of `tree` and `coupled2` in a scratch copy's
+  tests/cases (tests/wiring.test), a written Liberty file given as input (tests/liberty_faults.test
   (a)-(f)), a netlist's transistor length through a stage job's `cells` key
   (tests/driver_fault.test doubles the length of nand3_1's A pull-down in hd) or through
   `characterize -subckt` (tests/liberty_faults.test (d)). A patched build of the extension is
