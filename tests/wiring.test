@@ -115,7 +115,7 @@ proc violated {gates case} {
     return [lsort -unique $out]
 }
 
-# The largest used/allowed of CASE's values in GATE per sink and kind: {sink kind margin ...}.
+# The largest used/allowed of CASE's values in GATE per sink and kind: {{sink kind} margin ...}.
 proc worst {gates case gate} {
     set w [dict create]
     foreach g $gates {
