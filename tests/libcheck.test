@@ -3,9 +3,11 @@
 # the check-2 points (inside the grid, off its lines, at least 10, fixed per arc), every gate
 # with a value just under and just over each limit on each side, the sense classification, the
 # check-4 comparison with the shipped tables (a shipped library against itself and against a
-# copy scaled just past the median limit), and the second pin-capacitance method against known
-# capacitors. It fails when an interpolation differs from sta, when a value just past a limit
-# passes or one just inside fails, or when the capacitance method misreads a linear capacitor.
+# copy scaled just past the median limit), the area check's own reading of the cell LEF's SIZE
+# (against the writer's reader on every macro of both kits), and the second pin-capacitance
+# method against known capacitors. It fails when an interpolation differs from sta, when a value
+# just past a limit passes or one just inside fails, when the two LEF readings differ, or when
+# the capacitance method misreads a linear capacitor.
 # Kit tests need $PDK_ROOT and ngspice (constraint kit; without them each fails naming what is
 # missing); the sta test
 # needs sta on PATH. Run: tclsh tests/all.tcl libcheck (about 5 s: one sta run, one ngspice deck)
@@ -217,6 +219,91 @@ test libcheck-gate.5 {sdf_cond read as a state; output levels as logic values} -
         [::wovel::libcheck::SdfState "A==1'b2"] [::wovel::libcheck::SdfState "A&B"] \
         [::wovel::libcheck::Level 1.3 1.44] [::wovel::libcheck::Level 0.14 1.44] [::wovel::libcheck::Level 0.7 1.44]
 } -result {{A2 0 B 1} {A 1 B 0} {} {} 1 0 {}}
+
+test libcheck-gate.6 {check 3: area against the LEF's W x H, just inside and just past each side; twice, half, one site more or less} -body {
+    # Guards area_gate: the limit is what the LEF's last printed place (0.0005 um on W and H)
+    # leaves open, 0.0005 (W + H) + 0.0005^2 um2 (inv_2 1.380 x 2.720: 0.00205025). Fails if an
+    # area just past it passes or one just inside fails, on either side, or if twice, half, or
+    # the area of a cell one 0.46 um site wider or narrower passes.
+    set w 1.380
+    set h 2.720
+    set ref [expr {$w * $h}]
+    set lim [dict get [::wovel::libcheck::area_gate $ref $w $h] limit]
+    set out [list [format %.8f $lim]]
+    foreach f {0.99 1.01 -0.99 -1.01} {
+        lappend out [dict get [::wovel::libcheck::area_gate [expr {$ref + $f * $lim}] $w $h] pass]
+    }
+    foreach a [list [expr {2 * $ref}] [expr {$ref / 2}] [expr {($w + 0.46) * $h}] [expr {($w - 0.46) * $h}]] {
+        lappend out [dict get [::wovel::libcheck::area_gate $a $w $h] pass]
+    }
+    set out
+} -result {0.00205025 1 0 1 0 0 0 0 0}
+
+# ---- check 3: the cell LEF's SIZE -----------------------------------------------------------
+
+test libcheck-area.1 {the cell LEF's SIZE read by the check equals the writer's reader on every MACRO of both kits} -constraints kit -body {
+    # Guards LefSizes, the area check's own reading of the cell LEF (the writer's area comes
+    # through ::wovel::techlef::read_macros): the two must agree on W and H of all 437 hd and
+    # 332 hdll macros, and hd inv_2 reads as its LEF prints it (SIZE 1.380 BY 2.720). Fails if
+    # a macro is missed, misread or taken from another macro's block.
+    set out {}
+    foreach fam {hd hdll} {
+        set lef [::wovel::config::pdk_path [dict get $::wovel::config::library $fam lef]]
+        set names [regexp -all -inline -line {^MACRO\s+(\S+)} [::wovel::read_file $lef]]
+        set names [lmap {- n} $names {set n}]
+        set mine [::wovel::libcheck::LefSizes $lef $names]
+        set theirs [::wovel::techlef::read_macros $lef $names]
+        set bad {}
+        foreach n $names {
+            if {![dict exists $mine $n]} { lappend bad "$n: no SIZE"; continue }
+            lassign [dict get $theirs $n size] w h
+            if {[dict get $mine $n w] != $w || [dict get $mine $n h] != $h} { lappend bad "$n: [dict get $mine $n] vs $w $h" }
+        }
+        lappend out [llength $names] [dict size $mine] $bad
+    }
+    set hd [::wovel::libcheck::LefSizes [::wovel::config::pdk_path [dict get $::wovel::config::library hd lef]] sky130_fd_sc_hd__inv_2]
+    lappend out [dict get $hd sky130_fd_sc_hd__inv_2 w] [dict get $hd sky130_fd_sc_hd__inv_2 h]
+} -result {437 437 {} 332 332 {} 1.380 2.720}
+
+test libcheck-area.2 {the check's LEF reading: SITE and PIN blocks, a macro without SIZE, a malformed SIZE at FILE:LINE; the area check fails what it cannot compare} -body {
+    # Guards LefSizes and check_area on a made-up LEF: a SITE's SIZE is no macro's, a PIN's END
+    # does not close the macro, a macro not asked for is skipped, a SIZE not of the form W BY H
+    # is an error naming the file and line, and a cell with no written area or no SIZE fails
+    # (a check that cannot compare must not pass). Fails otherwise.
+    set lef [file join $::work nokit.lef]
+    ::wovel::write_file $lef [join {
+        "VERSION 5.7 ;"
+        "SITE unithd"
+        "  SIZE 0.46 BY 2.72 ;"
+        "END unithd"
+        "MACRO nokit__a_1"
+        "  CLASS CORE ;"
+        "  PIN A"
+        "    DIRECTION INPUT ;"
+        "  END A"
+        "  SIZE 1.380 BY 2.720 ; # the cell"
+        "END nokit__a_1"
+        "MACRO nokit__b_1"
+        "  SIZE 2.760 BY 2.720 ;"
+        "END nokit__b_1"
+        "MACRO nokit__c_1"
+        "  SIZE 1.380 BY two ;"
+        "END nokit__c_1"
+        "MACRO nokit__d_1"
+        "END nokit__d_1"
+        "END LIBRARY"
+    } \n]
+    set got [::wovel::libcheck::LefSizes $lef {nokit__a_1 nokit__d_1 nokit__zz}]
+    set rc [catch {::wovel::libcheck::LefSizes $lef {nokit__b_1 nokit__c_1}} err]
+    set views [dict create \
+        a [dict create full nokit__a_1 cell {area 3.7536}] \
+        b [dict create full nokit__b_1 cell {area 3.7536}] \
+        n [dict create full nokit__a_1 cell {area {}}] \
+        d [dict create full nokit__d_1 cell {area 1.0}]]
+    set v [::wovel::libcheck::check_area $views hd $lef]
+    list $got $rc [string map [list $lef LEF] $err] [lmap c {a b n d} {dict get $v $c pass}] \
+        [dict get $v n problem] [string map [list $lef LEF] [dict get $v d problem]]
+} -result {{nokit__a_1 {w 1.380 h 2.720 line 10}} 1 {LEF:16: MACRO nokit__c_1: SIZE must read 'SIZE W BY H ;' with numbers: SIZE 1.380 BY two ;} {1 0 0 0} {no area written} {no SIZE of MACRO nokit__d_1 in LEF}}
 
 # ---- check 4 ------------------------------------------------------------------------------
 

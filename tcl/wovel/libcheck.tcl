@@ -10,7 +10,7 @@
 #      way the output moved; rise/fall pin capacitance by a second method (the pin charged
 #      through a fixed resistor against the same resistor into known capacitors); max_capacitance
 #      and max_transition against the table axes they stand for and against a direct run at that
-#      corner;
+#      corner; each cell's area against W x H of its MACRO's SIZE in the cell LEF;
 #   4. the written tables against the shipped tables of the same library (read only to compare)
 #      at the written grid points inside the shipped grid: median |error| per table type.
 # Units come from each library's header (time_unit, capacitive_load_unit,
@@ -34,12 +34,18 @@ namespace eval ::wovel::libcheck {
     #   Measured lowest: 0.660 (hd o21ai_1 B1), 0.717 (hdll).
     # axis: max_capacitance / max_transition against the largest index of the tables they bound
     #   (relative; the writer prints 7 significant digits).
+    # area: check 3, d = half a unit in the last place the cell LEF prints SIZE W BY H with (um;
+    #   every MACRO of both kits' LEFs has 3 decimals): W and H stand for anything within d, so
+    #   the written area may differ from W x H by up to d (W + H) + d^2 um2 (inv_2 1.380 x 2.720:
+    #   0.0021 of 3.7536). The writer's 7 significant digits lie far inside; a factor of 2, or
+    #   another cell's area (cells differ by whole sites, 0.46 x 2.72 um), far outside.
     variable limit [dict create \
         table          {rel 0.05 abs 0.002} \
         median         0.25 \
         cap            {low 0.85 high 1.42} \
         max_transition {low 0.5 high 1.12} \
-        axis           1e-5]
+        axis           1e-5 \
+        area           0.0005]
     # The issue's figures where the product's config names them.
     if {[dict exists $::wovel::config::limit table_vs_direct]} {
         dict set limit table [dict get $::wovel::config::limit table_vs_direct]
@@ -118,6 +124,18 @@ proc ::wovel::libcheck::axis_gate {value axismax} {
     variable limit
     set r [expr {$axismax > 0 ? $value / $axismax - 1.0 : Inf}]
     dict create rel $r limit [dict get $limit axis] pass [expr {abs($r) <= [dict get $limit axis]}]
+}
+
+# Check 3: a written AREA (um2) against the cell LEF's SIZE W BY H (um).
+# Returns dict lef_area err (area - W x H) limit ratio (area / W x H) pass.
+proc ::wovel::libcheck::area_gate {area w h} {
+    variable limit
+    set d [dict get $limit area]
+    set ref [expr {double($w) * $h}]
+    set lim [expr {$d * ($w + $h) + $d * $d}]
+    set err [expr {$area - $ref}]
+    dict create lef_area $ref err $err limit $lim ratio [expr {$ref > 0 ? $area / $ref : Inf}] \
+        pass [expr {abs($err) <= $lim}]
 }
 
 # Check 4: the median |relative error| of a table type in a library.
@@ -532,6 +550,60 @@ proc ::wovel::libcheck::ReadPinDeck {job mlist deck output rc} {
 }
 
 # --------------------------------------------------------------------------------------------
+# Check 3: area against the cell LEF
+
+# SIZE of the MACROs CELLS (full names) of the cell LEF PATH, read line by line here and not
+# through ::wovel::techlef::read_macros: the writer takes its area from that reader, and a
+# reference read by the same code would share its faults. Returns dict name -> {w W h H line N};
+# a macro the file lacks, or one without SIZE, is not in the result. A SIZE line of a macro
+# asked for that is not `SIZE W BY H ;` with numbers is an error at PATH:LINE.
+proc ::wovel::libcheck::LefSizes {path cells} {
+    set out [dict create]
+    set macro ""
+    set n 0
+    foreach line [split [::wovel::read_file $path] \n] {
+        incr n
+        set line [regsub {#.*} $line ""]
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
+            set macro [expr {$name in $cells ? $name : ""}]
+        } elseif {$macro ne "" && [regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $macro} {
+            set macro ""
+        } elseif {$macro ne "" && [regexp {^\s*SIZE\M} $line]} {
+            if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+([^\s;]+)\s*;\s*$} $line -> w h]
+                    || ![string is double -strict $w] || ![string is double -strict $h]} {
+                return -code error -errorcode {WOVEL LIBCHECK LEF} \
+                    "$path:$n: MACRO $macro: SIZE must read 'SIZE W BY H ;' with numbers: [string trim $line]"
+            }
+            if {![dict exists $out $macro]} { dict set out $macro [dict create w $w h $h line $n] }
+        }
+    }
+    return $out
+}
+
+# Check 3, area: each written cell's `area` (VIEWS, read_library's) against W x H of its MACRO's
+# SIZE in the FAMILY's cell LEF (or LEF). Returns dict CELL {area w h lef_area err limit ratio
+# pass ?problem?}; a cell without a written area or without a SIZE in the LEF fails.
+proc ::wovel::libcheck::check_area {views family {lef ""}} {
+    if {$lef eq ""} { set lef [::wovel::config::pdk_path [dict get $::wovel::config::library $family lef]] }
+    set sizes [LefSizes $lef [lmap {c v} $views {dict get $v full}]]
+    set out [dict create]
+    dict for {c v} $views {
+        set full [dict get $v full]
+        set a [dict get $v cell area]
+        if {$a eq ""} {
+            dict set out $c [dict create pass 0 problem "no area written"]
+        } elseif {![dict exists $sizes $full]} {
+            dict set out $c [dict create pass 0 area $a problem "no SIZE of MACRO $full in $lef"]
+        } else {
+            set s [dict get $sizes $full]
+            dict set out $c [dict merge [dict create area $a w [dict get $s w] h [dict get $s h]] \
+                [area_gate $a [dict get $s w] [dict get $s h]]]
+        }
+    }
+    return $out
+}
+
+# --------------------------------------------------------------------------------------------
 # Check 4: the shipped tables
 
 # The shipped group of the same cell that times the written group WG (cell view groups):
@@ -681,9 +753,10 @@ proc ::wovel::libcheck::read_library {libfile family cells} {
 # cells (and, check 4, the family's shipped Liberty, or -shipped PATH). Returns a dict:
 #   library family cells units
 #   check2 {CELL {GROUPKEY {arc {..} points N kinds {KIND {pass worst {..}}} pass problem}}}
-#   check3 {sense {CELL {GROUPKEY {..}}} caps {CELL {PIN {..}}} max {CELL {..}}}
+#   check3 {sense {CELL {GROUPKEY {..}}} caps {CELL {PIN {..}}} max {CELL {..}} area {CELL {..}}}
 #   check4 {kinds {KIND {median pass worst}} cells {..} unmatched}
-#   gates {check2 0|1 check3_sense check3_function check3_pins check3_caps check3_max check4}
+#   gates {check2 0|1 check3_sense check3_function check3_pins check3_caps check3_max
+#          check3_area check4}
 #   pass 0|1 (every gate, check 4 included: an accuracy gate that misses fails)
 #   decks N cpu_s S wall_s S
 # With -report F, the markdown report of this one library is written to F.
@@ -951,10 +1024,12 @@ proc ::wovel::libcheck::run {libfile family args} {
     # ---- Gates.
     # Pin directions and pg_pins of the written cells against the netlist and the cell LEF.
     set pc [::wovel::cells::pair_check -lib $family -cells [dict keys $views] -liberty [list $family $libfile]]
+    set area [check_area $views $family]
     set pinprobs {}
     foreach row [dict get $pc rows] { foreach p [dict get $row problems] { lappend pinprobs "[dict get $row cell]: $p" } }
     set gates [dict create check2 1 check3_sense 1 check3_function 1 check3_pins [expr {![llength $pinprobs]}] \
-        check3_caps 1 check3_max 1 check4 1]
+        check3_caps 1 check3_max 1 check3_area 1 check4 1]
+    dict for {c e} $area { if {![dict get $e pass]} { dict set gates check3_area 0 } }
     dict for {c x} $sense { dict for {k e} $x { if {[dict exists $e function_pass] && ![dict get $e function_pass]} { dict set gates check3_function 0 } } }
     dict for {c x} $check2 { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check2 0 } } }
     dict for {c x} $sense { dict for {k e} $x { if {![dict get $e pass]} { dict set gates check3_sense 0 } } }
@@ -968,7 +1043,7 @@ proc ::wovel::libcheck::run {libfile family args} {
     lassign [DirectCpu [file join $rundir direct]] dd dc
     set result [dict create library $libfile family $family cells [dict keys $views] units $wu \
         grids [Grids $views] check2 $check2 \
-        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs] check4 $c4 gates $gates pass $pass \
+        check3 [dict create sense $sense caps $caps max $maxchk pins $pinprobs area $area] check4 $c4 gates $gates pass $pass \
         decks [expr {$decks + $dd}] cpu_s [expr {$cpu + $dc}] wall_s [expr {([clock milliseconds] - $t0) / 1e3}] \
         rundir $rundir]
     if {[dict get $o -report] ne ""} {
@@ -1045,10 +1120,11 @@ proc ::wovel::libcheck::report_text {results} {
     variable pin_cap_note
     set L {}
     lappend L "# Written Liberty libraries: checks 2-4 (issue 8)" ""
-    lappend L "Corner [dict get $::wovel::config::corner name] ([dict get $::wovel::config::corner vdd] V, [dict get $::wovel::config::corner temperature] C). Every reference value is a project ngspice run; the shipped Liberty is read only for check 4."
+    lappend L "Corner [dict get $::wovel::config::corner name] ([dict get $::wovel::config::corner vdd] V, [dict get $::wovel::config::corner temperature] C). Every reference value is a project ngspice run (the area's: the kit's cell LEF); the shipped Liberty is read only for check 4."
     lappend L "Limits: check 2 |lib - sim| <= max([expr {100 * [dict get $limit table rel]}] %, [expr {1000 * [dict get $limit table abs]}] ps) per table type and arc;\
         check 3 capacitances [dict get $limit cap low]-[dict get $limit cap high] x the second method ($pin_cap_note),\
-        largest output transition at (max_transition, max_capacitance) within [dict get $limit max_transition low]-[dict get $limit max_transition high] x max_transition;\
+        largest output transition at (max_transition, max_capacitance) within [dict get $limit max_transition low]-[dict get $limit max_transition high] x max_transition,\
+        area within [dict get $limit area] (W + H) + [dict get $limit area]^2 um2 of the cell LEF's SIZE W x H;\
         check 4 median |error| <= [expr {100 * [dict get $limit median]}] % per table type and library." ""
     foreach r $results {
         set fam [dict get $r family]
@@ -1144,6 +1220,20 @@ proc ::wovel::libcheck::report_text {results} {
             lappend L "" "max_capacitance / max_transition: largest output transition of a direct run at (max_transition, max_capacitance) = [format %.3f $lo] ($wlo) to [format %.3f $hi] ($whi) x max_transition [Ok [dict get $r gates check3_max]];\
                 attributes equal to the largest table index: [expr {[llength $axbad] ? "**FAIL** [join $axbad {, }]" : "all"}]."
         }
+        set abad {}
+        set aworst ""
+        dict for {c e} [dict get $r check3 area] {
+            if {[dict exists $e problem]} { lappend abad "$c: [dict get $e problem]"; continue }
+            if {![dict get $e pass]} {
+                lappend abad "$c: area [dict get $e area] um2, LEF SIZE [dict get $e w] x [dict get $e h] = [format %.6g [dict get $e lef_area]] um2"
+            }
+            if {$aworst eq "" || abs([dict get $e err]) / [dict get $e limit] > [lindex $aworst 1]} {
+                set aworst [list $c [expr {abs([dict get $e err]) / [dict get $e limit]}]]
+            }
+        }
+        lappend L "" "area against the cell LEF's SIZE W x H: [dict size [dict get $r check3 area]] cells,\
+            [expr {$aworst eq "" ? "none compared" : "worst |error| [format %.3g [lindex $aworst 1]] of the limit ([lindex $aworst 0])"}] [Ok [dict get $r gates check3_area]]."
+        foreach b $abad { lappend L "- **FAIL** $b" }
         lappend L "" "### Check 4: against the shipped tables (written grid points inside the shipped grid)" ""
         lappend L "| table | median abs error | points | worst point | verdict |" "|---|---|---|---|---|"
         dict for {kind e} [dict get $r check4 kinds] {
