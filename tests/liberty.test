@@ -10,8 +10,11 @@
 #      library, every cell whose own tables miss it must be left out of the library, and each
 #      left-out cell stands in this run's UNMET rows (liberty-sample.rows) with the medians this
 #      run measured;
-#   and the written library says its grid is reduced.
-# It fails if any check 2, 3 or 4 value is past its limit, if a cell that misses the kit median
+#   and the written library says its grid is reduced;
+#   5. check 3's area on text edits of the written library (one cell twice, one half, two cells
+#      of different areas swapped, one just past the limit each side and just inside).
+# It fails if any check 2, 3 or 4 value is past its limit, if an edited area passes or an
+# unedited cell fails, if a cell that misses the kit median
 # is written or one that meets it is left out, if a left-out cell has no row with its measured
 # value, if sta warns on a written library, or if the sample's grid is not what the header
 # says. The checks' own limits, each just past and just inside, are tests/libcheck.test;
@@ -45,6 +48,23 @@ if {$kit} {
     # This run's UNMET rows of the sample: the cells its characterisation left out.
     ::wovel::unmet::write liberty-sample $rows
     puts [format "liberty sample: %.0f s wall; report %s" [expr {([clock milliseconds] - $t0) / 1e3}] $report]
+}
+
+# TEXT (a written library) with CELL's area written as VALUE.
+proc set_area {text family cell value} {
+    set c [string first "cell (\"[::wovel::bench::cell_name $family $cell]\")" $text]
+    if {$c < 0} { error "no cell $cell in the written $family library" }
+    if {![regexp -start $c -indices {area : [^;]*;} $text at]} { error "no area after cell $cell" }
+    string replace $text {*}$at "area : [format %.10g $value];"
+}
+# The cells whose area check 3 fails on TEXT (written to NAME in the run folder and read back).
+proc area_fails {family text name} {
+    set p [file join $::work $name.lib]
+    ::wovel::write_file $p $text
+    lassign [::wovel::libcheck::read_library $p $family {}] u views
+    set out {}
+    dict for {c e} [::wovel::libcheck::check_area $views $family] { if {![dict get $e pass]} { lappend out $c } }
+    lsort $out
 }
 
 foreach fam {hd hdll} {
@@ -110,6 +130,29 @@ foreach fam {hd hdll} {
         }
         list [regexp {9 x 7 grid \(input transitions x loads\)} $text] [lsort -unique $shapes]
     } -result {1 9x7}
+
+    test liberty-5-$fam "check 3's area on the written $fam sample: clean; one cell twice or half, inv_2 and clkbuf_4 swapped, just past the limit each side: caught on those cells only" -constraints kit -body {
+        # Guards the area check (check_area, whose verdicts make the gate check3_area) against
+        # what a faulty writer would leave: the written text edited and read back. inv_2's W x H
+        # is the kit LEF's (hd 1.380 x 2.720, hdll 1.840 x 2.720); clkbuf_4 is two sites wider.
+        # Fails if the unedited library fails, an edited area passes, an unedited cell fails,
+        # or an area just inside the limit fails.
+        set text [::wovel::read_file $lib($fam)]
+        set ref [dict get $res($fam) check3 area]
+        set a [dict get $ref inv_2 area]
+        set lim [dict get $ref inv_2 limit]
+        set wh [dict get $ref inv_2 lef_area]
+        set swapped [set_area [set_area $text $fam inv_2 [dict get $ref clkbuf_4 area]] $fam clkbuf_4 $a]
+        set out [list [dict get $res($fam) gates check3_area] [dict get $ref inv_2 w] [dict get $ref inv_2 h] \
+            [area_fails $fam $text area_clean] \
+            [area_fails $fam [set_area $text $fam inv_2 [expr {2 * $a}]] area_twice] \
+            [area_fails $fam [set_area $text $fam nand2_1 [expr {[dict get $ref nand2_1 area] / 2}]] area_half] \
+            [area_fails $fam $swapped area_swapped]]
+        foreach f {1.01 0.99 -1.01 -0.99} {
+            lappend out [area_fails $fam [set_area $text $fam inv_2 [expr {$wh + $f * $lim}]] area_$f]
+        }
+        set out
+    } -result [list 1 {*}[dict get {hd {1.380 2.720} hdll {1.840 2.720}} $fam] {} inv_2 nand2_1 {clkbuf_4 inv_2} inv_2 {} inv_2 {}]
 }
 
 cleanupTests

@@ -1,8 +1,8 @@
 # Guards the checks of a written Liberty library (tcl/wovel/libcheck.tcl) against planted faults
 # (issue 8): a small library (hd inv_2 and nand2_1, the characterisation's default 9 x 9 grid)
 # is written by ::wovel::char::characterize and checked clean; then each fault is planted and
-# must be caught by check 2 or 3 on the arc it touches, asserted on its measured value, while
-# the arcs it does not touch still pass:
+# must be caught by check 2 or 3 on the arc (for an area, the cell) it touches, asserted on its
+# measured value, while the arcs it does not touch still pass:
 #   (a) cell_rise and cell_fall swapped on nand2_1 A (text edit of the written library);
 #   (b) capacitive_load_unit written as 1 ff while the values are in pF;
 #   (c) timing_sense of inv_2 A written positive_unate;
@@ -16,9 +16,12 @@
 #       project, tests/patches/char_cell_fall_fast.patch);
 #   (h) every transition multiplied by slew_derate_from_library instead of divided (a patch on a
 #       copy, tests/patches/char_transition_times_derate.patch): nothing in hd (derate 1), every
-#       transition of hdll inv_2 (9 x 9, characterised for this) 0.5625 of its value.
+#       transition of hdll inv_2 (9 x 9, characterised for this) 0.5625 of its value;
+#   (i) every cell's area written twice its cell LEF's W x H (a patch on a copy,
+#       tests/patches/char_area_twice.patch): the area check of check 3 on both cells.
 # Faults (g) and (h) are in the characterisation's own reading of its runs: the checks catch
-# them because their direct runs share no deck, measurement or conversion with it.
+# them because their direct runs share no deck, measurement or conversion with it; (i) is in
+# the writer, whose LEF reading the area check does not share.
 # A fault that is not caught, or caught through a simulator error rather than a value, fails.
 # Needs $PDK_ROOT and ngspice; without them each test fails naming what is missing.
 # Run: tclsh tests/all.tcl liberty_faults  (about 3 min on 2 cores: 5 characterised arcs, the
@@ -88,6 +91,9 @@ proc failures {r} {
     dict for {c gs} [dict get $r check3 max] {
         dict for {g e} $gs { if {![dict get $e pass]} { lappend out [list max $c $g] } }
     }
+    dict for {c e} [dict get $r check3 area] {
+        if {![dict get $e pass]} { lappend out [list area $c] }
+    }
     return $out
 }
 
@@ -123,14 +129,15 @@ proc patched_library {patch family cells rundir out tables} {
         {puts [list $rc [expr {$rc ? $msg : ""}]]}]
 }
 
-test liberty_faults-clean {the clean libraries pass checks 2 and 3 on every arc and pin} -constraints kit -body {
+test liberty_faults-clean {the clean libraries pass checks 2 and 3 on every arc, pin and cell area} -constraints kit -body {
     # Guards the baseline the faults are measured against: with nothing planted, no check-2 or
     # check-3 verdict fails. Fails if the checks reject a correct library (then no fault below
     # would prove anything).
     list [failures $::r0] [dict get $::r0 gates check2] [dict get $::r0 gates check3_sense] \
         [dict get $::r0 gates check3_function] [dict get $::r0 gates check3_pins] \
-        [dict get $::r0 gates check3_caps] [dict get $::r0 gates check3_max] [failures $::r0_hdll]
-} -result {{} 1 1 1 1 1 1 {}}
+        [dict get $::r0 gates check3_caps] [dict get $::r0 gates check3_max] \
+        [dict get $::r0 gates check3_area] [failures $::r0_hdll]
+} -result {{} 1 1 1 1 1 1 1 {}}
 
 test liberty_faults-a {cell_rise and cell_fall swapped on nand2_1 A: check 2 on that arc, both edges} -constraints kit -body {
     # Guards check 2 per edge: the swapped tables of nand2_1's A group differ from the direct
@@ -266,5 +273,20 @@ test liberty_faults-h {transitions multiplied by the derate (a patch on a copy):
     list $rchd [expr {[::wovel::read_file $hd] eq $::text}] $rc [string match "*inv_2: *transition median*" $msg] \
         [lsort [failures $r]] $rels
 } -result {0 1 1 1 {{check2 inv_2 A fall_transition} {check2 inv_2 A rise_transition} {max inv_2 A}} {1 1}}
+
+test liberty_faults-i {every area written twice the LEF's W x H (a patch on a copy): the area check fails on each cell and nothing else} -constraints kit -body {
+    # Guards check 3's area against a fault in the writer: the copy characterises inv_2 and
+    # nand2_1 from the clean run's decks (found done, so every table is the clean one) and writes
+    # each area as twice the product of its cell LEF's SIZE. The kit-median gate does not look at
+    # area, so the library is written; libcheck, reading the LEF by its own code, must fail the
+    # area of both cells at a ratio of 2 and pass every other verdict (the unpatched library is
+    # the clean test above). Fails if an area passes, or anything else fails.
+    set out [file join $::work fault_i.lib]
+    lassign [patched_library char_area_twice hd $::cells [file join $::work char] $out \
+        [file join $::work fault_i_tables.lib]] rc msg
+    set r [check $out]
+    list $rc [lsort [failures $r]] [lmap c $::cells {format %.6f [dict get $r check3 area $c ratio]}] \
+        [dict get $r gates check3_area] [dict get $r pass]
+} -result {0 {{area inv_2} {area nand2_1}} {2.000000 2.000000} 0 0}
 
 cleanupTests
