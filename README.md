@@ -403,8 +403,8 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 - Header: the shipped header's conventions (units, delay and slew thresholds,
   slew_derate_from_library, nominal process/voltage/temperature, default_max_transition,
   voltage_map, operating_conditions), read at run time.
-- Cells: area from the cell LEF's SIZE; pg_pins VPWR/VGND (primary power/ground), VPB/VNB
-  (nwell/pwell); pins with direction; `function` from the DC truth table (`wovel arcs`); input
+- Cells: area from the cell LEF's SIZE (W x H; check 3 compares it, below); pg_pins VPWR/VGND
+  (primary power/ground), VPB/VNB (nwell/pwell); pins with direction; `function` from the DC truth table (`wovel arcs`); input
   `capacitance` (mean of rise and fall), `rise_capacitance`, `fall_capacitance`: the charge the
   pin's source delivers over its whole rising / falling edge (ramp and settling) divided by the
   supply, under the pin's first arc at the grid's middle point; `max_transition` (inputs) and
@@ -482,9 +482,9 @@ measured); tests/liberty.test fails if a cell is written that misses, or left ou
 the bound, or if a left-out cell has no row with its values. On a 9 x 5 grid check 2 missed by
 up to 7.9 % between load lines.
 
-Every reference value is a project ngspice run of the kit's cell; the shipped Liberty is read
-only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
-decks/direct_edge.sp.tmpl) share no deck text, measurement or unit conversion with the
+Every reference value is a project ngspice run of the kit's cell (the area's: the kit's cell
+LEF); the shipped Liberty is read only for check 4. The direct runs of checks 2 and 3
+(tcl/wovel/direct.tcl, decks/direct_edge.sp.tmpl) share no deck text, measurement or unit conversion with the
 characterisation: one point per deck, two instances each starting from its DC operating point,
 the waveforms written out and every threshold crossing found in Tcl between the computed time
 points (exactly one crossing per level, else an error); the input's threshold interval read
@@ -527,7 +527,14 @@ selects, or for a group without `when` the first side assignment under which the
   capacitances). `max_capacitance` and
   `max_transition` must equal the largest index_2 / index_1 of the tables (1e-5), and a direct
   run at (max_transition, max_capacitance) must give a largest output transition of 0.5-1.12 x
-  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019).
+  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019). Each
+  cell's `area` against W x H of its MACRO's SIZE in the cell LEF, read by the check's own line
+  reading (not the writer's LEF reader; the two agree on all 437 hd and 332 hdll macros): within
+  0.0005 (W + H) + 0.0005^2 um2, what the LEF's 3-decimal W and H leave open (inv_2 1.380 x
+  2.720: 0.0021 of 3.7536 um2), so twice or half an area, or another cell's (cells differ by
+  whole 0.46 um sites), fails; two cells of the same SIZE swapped cannot be told apart. The
+  shipped Liberty's `area` is no reference: it differs from the LEF's W x H on 1 hd and 25 hdll
+  cells (hdll nand2_6: 3.7536 against 6.44 x 2.72 = 17.5168).
 - Check 4: at the written grid points inside the shipped grid (transitions compared as
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
@@ -536,8 +543,8 @@ selects, or for a group without `when` the first side assignment under which the
   a row of UNMET.md. The cells the characterisation left out (its report beside the library)
   are the report's UNMET rows.
 - Returns a dict with every verdict and the gates `check2 check3_sense check3_function
-  check3_pins check3_caps check3_max check4`, `pass` (every gate), decks, ngspice CPU seconds,
-  wall time. At most -workers ngspice processes
+  check3_pins check3_caps check3_max check3_area check4`, `pass` (every gate), decks, ngspice
+  CPU seconds, wall time. At most -workers ngspice processes
   (default 3), one thread each (`.spiceinit` per worker folder); finished direct-run decks are
   found in the run folder's cache.
 - Tests: tests/libcheck.test (interpolation against sta, units, points, every gate just inside and
@@ -547,8 +554,10 @@ selects, or for a group without `when` the first side assignment under which the
   hdll inv_2 characterised on the 9 x 9 grid and checked clean, then planted faults, each caught
   on its arc by its value: cell_rise/cell_fall swapped on nand2_1 A, capacitive_load_unit
   written 1 ff, inv_2 A's timing_sense flipped, one nfet's length doubled in the characterised
-  netlist, max_capacitance min for max, a doubled rise_capacitance, and the two patches of the
-  characterisation's reader above; 2 min wall with 3 workers).
+  netlist, max_capacitance min for max, a doubled rise_capacitance, the two patches of the
+  characterisation's reader above, and a patch of the writer that writes every area twice W x H,
+  caught on each cell; 2 min wall with 3 workers); tests/liberty.test edits the CI sample's
+  areas (one cell twice, one half, inv_2 and clkbuf_4 swapped, just past the limit each side).
 
 ## Layout
 
