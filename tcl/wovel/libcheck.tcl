@@ -1232,7 +1232,7 @@ proc ::wovel::libcheck::report_text {results} {
             }
         }
         lappend L "" "area against the cell LEF's SIZE W x H: [dict size [dict get $r check3 area]] cells,\
-            [expr {$aworst eq "" ? "none compared" : "worst |error| [format %.3g [lindex $aworst 1]] of the limit ([lindex $aworst 0])"}] [Ok [dict get $r gates check3_area]]."
+            [expr {$aworst eq "" ? "none compared" : "worst |error| [format %.2f [lindex $aworst 1]] of the limit ([lindex $aworst 0])"}] [Ok [dict get $r gates check3_area]]."
         foreach b $abad { lappend L "- **FAIL** $b" }
         lappend L "" "### Check 4: against the shipped tables (written grid points inside the shipped grid)" ""
         lappend L "| table | median abs error | points | worst point | verdict |" "|---|---|---|---|---|"
