@@ -514,6 +514,13 @@ selects, or for a group without `when` the first side assignment under which the
   Table2 rule: linear in the index values, the edge cell extrapolated; checked against sta's
   `report_dcalc` lookups). Limit max(5 %, 2 ps) per table type (`cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`) and arc; result per arc and type: worst error, where, verdict.
+- Check 3, area: each cell's `area` against W x H of its MACRO's SIZE in the cell LEF, read by
+  the check's own line reading (not the writer's LEF reader; the two agree on all 437 hd and 332
+  hdll macros): within 0.0005 (W + H) + 0.0005^2 um2, what the LEF's 3-decimal W and H leave
+  open (inv_2 1.380 x 2.720: 0.0021 of 3.7536 um2), so twice or half an area, or another cell's
+  (cells differ by whole 0.46 um sites), fails; two cells of the same SIZE swapped cannot be
+  told apart. The shipped Liberty's `area` is no reference: it differs from the LEF's W x H on
+  1 hd and 25 hdll cells (hdll nand2_6: 3.7536 against 6.44 x 2.72 = 17.5168).
 - Check 3: `timing_sense` and `when` by decks/pin_cap.sp.tmpl: the pin flipped under each state
   of the group, output levels read at the end of each edge (>= 90 % / <= 10 % of the supply);
   the simulated direction must be the written sense in every state (a state where the output
@@ -527,14 +534,7 @@ selects, or for a group without `when` the first side assignment under which the
   capacitances). `max_capacitance` and
   `max_transition` must equal the largest index_2 / index_1 of the tables (1e-5), and a direct
   run at (max_transition, max_capacitance) must give a largest output transition of 0.5-1.12 x
-  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019). Each
-  cell's `area` against W x H of its MACRO's SIZE in the cell LEF, read by the check's own line
-  reading (not the writer's LEF reader; the two agree on all 437 hd and 332 hdll macros): within
-  0.0005 (W + H) + 0.0005^2 um2, what the LEF's 3-decimal W and H leave open (inv_2 1.380 x
-  2.720: 0.0021 of 3.7536 um2), so twice or half an area, or another cell's (cells differ by
-  whole 0.46 um sites), fails; two cells of the same SIZE swapped cannot be told apart. The
-  shipped Liberty's `area` is no reference: it differs from the LEF's W x H on 1 hd and 25 hdll
-  cells (hdll nand2_6: 3.7536 against 6.44 x 2.72 = 17.5168).
+  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019).
 - Check 4: at the written grid points inside the shipped grid (transitions compared as
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
