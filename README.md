@@ -403,8 +403,8 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 - Header: the shipped header's conventions (units, delay and slew thresholds,
   slew_derate_from_library, nominal process/voltage/temperature, default_max_transition,
   voltage_map, operating_conditions), read at run time.
-- Cells: area from the cell LEF's SIZE (W x H; check 3 compares it, below); pg_pins VPWR/VGND
-  (primary power/ground), VPB/VNB (nwell/pwell); pins with direction; `function` from the DC truth table (`wovel arcs`); input
+- Cells: area from the cell LEF's SIZE; pg_pins VPWR/VGND (primary power/ground), VPB/VNB
+  (nwell/pwell); pins with direction; `function` from the DC truth table (`wovel arcs`); input
   `capacitance` (mean of rise and fall), `rise_capacitance`, `fall_capacitance`: the charge the
   pin's source delivers over its whole rising / falling edge (ramp and settling) divided by the
   supply, under the pin's first arc at the grid's middle point; `max_transition` (inputs) and
@@ -482,9 +482,9 @@ measured); tests/liberty.test fails if a cell is written that misses, or left ou
 the bound, or if a left-out cell has no row with its values. On a 9 x 5 grid check 2 missed by
 up to 7.9 % between load lines.
 
-Every reference value is a project ngspice run of the kit's cell (the area's: the kit's cell
-LEF); the shipped Liberty is read only for check 4. The direct runs of checks 2 and 3
-(tcl/wovel/direct.tcl, decks/direct_edge.sp.tmpl) share no deck text, measurement or unit conversion with the
+Every reference value is a project ngspice run of the kit's cell (an area: its LEF); the shipped
+Liberty is read only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
+decks/direct_edge.sp.tmpl) share no deck text, measurement or unit conversion with the
 characterisation: one point per deck, two instances each starting from its DC operating point,
 the waveforms written out and every threshold crossing found in Tcl between the computed time
 points (exactly one crossing per level, else an error); the input's threshold interval read
