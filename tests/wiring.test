@@ -11,8 +11,14 @@
 # planted fault is missed or found at another sink, or if an unedited net fails. The two code
 # faults of that kind (tests/patches/signoff_*.patch) are applied to the same copy: each must
 # make the planted cases that show it fail their check, as the unpatched product passes it.
-# Moments and the tree walk compare two values of the same net, which no input edit can set
-# apart; they are checked here to pass on the edited nets (the walk on the net that was reduced).
+# Moments, the tree walk and the written deck's Elmore against AC on that deck compare two values
+# of one net or one written deck, which no input edit can set apart: on the edited nets they must
+# pass (the walk on the net that was reduced), and three code faults in the reduction report
+# (tests/patches/report_*.patch: one value +1.2 % at one sink and -1.2 % at another, the deck
+# unchanged) are run on `tree` alone, each of which must fail exactly its gates at its sinks and
+# sides, just past the limit. These fail if one of the three gates compares a value with itself
+# or another sink's (the moments gate given the reduced moments on both sides, the walk or an AC
+# reference replaced by the report's own Elmore, the written deck's Elmore by the original's).
 package require tcltest
 namespace import ::tcltest::*
 package require wovel
@@ -85,13 +91,15 @@ proc plant {dest} {
     }
 }
 
-# The sign-off of the planted cases in the copy DEST: {root gates times} as the child saw them.
-# Every copy is made at the same path and runs in the same folder, so that a patched copy finds
-# the decks the unpatched one simulated (the runner reuses a deck of the same text).
-proc signoff_in {dest} {
+# The sign-off of the planted cases in the copy DEST (of those named in ONLY when given): {root
+# gates times} as the child saw them. Every copy is made at the same path and runs in the same
+# folder, so that a patched copy finds the decks the unpatched one simulated (the runner reuses a
+# deck of the same text).
+proc signoff_in {dest {only {}}} {
     plant $dest
+    set run [expr {[llength $only] ? [dict filter $::planted script {name c} {expr {$name in $only}}] : $::planted}]
     set opts [list -grid inv_2 -workers [::wovel::pool::default_workers] -rundir $::rundir \
-        -cases [dict map {name c} $::planted {dict get $c opts}]]
+        -cases [dict map {name c} $run {dict get $c opts}]]
     return [::patched::run $dest [string cat "set opts [list $opts]\n" {
         set res [::wovel::signoff::run {*}$opts]
         puts [list $::wovel::root [dict get $res gates] [dict get $res times]]
@@ -181,16 +189,20 @@ set just_past {
 # "" when CASE's violations in GATES are the expected ones and the sized gates are just past;
 # else what differs.
 proc check {gates case} {
+    differs $gates $case [dict get $::expect $case] [expr {[dict exists $::just_past $case] ? [dict get $::just_past $case] : {}}]
+}
+
+# "" when CASE's violations in GATES are WANT and every violated sink and kind of the gates SIZED
+# is just past the limit; else what differs.
+proc differs {gates case want sized} {
     set got [violated $gates $case]
-    set want [lsort [dict get $::expect $case]]
+    set want [lsort $want]
     set out {}
     if {$got ne $want} { lappend out "violations [list $got], expected [list $want]" }
-    if {[dict exists $::just_past $case]} {
-        foreach gate [dict get $::just_past $case] {
-            foreach {k m} [worst $gates $case $gate] {
-                if {[list $gate {*}$k] in [lmap v $got {list [lindex $v 0] [lindex $v 2] [lindex $v 4]}] && !($m > 1.0 && $m <= 2.0)} {
-                    lappend out "$gate $k: worst $m of the allowed, not just past"
-                }
+    foreach gate $sized {
+        foreach {k m} [worst $gates $case $gate] {
+            if {[list $gate {*}$k] in [lmap v $got {list [lindex $v 0] [lindex $v 2] [lindex $v 4]}] && !($m > 1.0 && $m <= 2.0)} {
+                lappend out "$gate $k: worst $m of the allowed, not just past"
             }
         }
     }
@@ -217,6 +229,43 @@ proc caught_by {patch} {
     puts "wiring: $patch [format %.0f [expr {([clock milliseconds] - $t0) / 1e3}]] s wall, $times"
     list [expr {$root eq [file normalize $::dest]}] \
         [lmap case [dict keys $::planted] {expr {[llength [check $gates $case]] ? $case : [continue]}}]
+}
+
+# Planted code faults in the values gate 1 compares (tests/patches/report_*.patch): each scales
+# one value of the reduction report by 1.012 at one sink and by 0.988 at another, the deck
+# unchanged. Run on the unedited `tree` alone; what it must fail there, {gate format sink edge
+# kind side}, each just past the 1 % limit. Side: the reduced value (moments) or the report's
+# Elmore (the Elmore gates) against its reference; m1 and m2 of an RC net are negative and
+# positive.
+set code_faults {
+    report_original_m2_off {
+        {moments spice s1_A - m2 under} {moments spice s3_A - m2 over}
+        {moments spef s1:A - m2 under} {moments spef s3:A - m2 over}
+    }
+    report_original_elmore_off {
+        {moments spice s2_A - m1 over} {moments spice s1_A - m1 under}
+        {moments spef s2:A - m1 over} {moments spef s1:A - m1 under}
+        {elmore_vs_tree_walk spice s2_A - elmore over} {elmore_vs_tree_walk spice s1_A - elmore under}
+        {elmore_vs_tree_walk spef s2:A - elmore over} {elmore_vs_tree_walk spef s1:A - elmore under}
+        {elmore_vs_ngspice_ac spice s2_A - elmore over} {elmore_vs_ngspice_ac spice s1_A - elmore under}
+        {elmore_vs_ngspice_ac spef s2:A - elmore over} {elmore_vs_ngspice_ac spef s1:A - elmore under}
+    }
+    report_written_elmore_off {
+        {moments spice s3_A - m1 under} {moments spice s2_A - m1 over}
+        {moments spef s3:A - m1 under} {moments spef s2:A - m1 over}
+        {reduced_elmore_vs_ngspice_ac spice s3_A - elmore over} {reduced_elmore_vs_ngspice_ac spice s2_A - elmore under}
+        {reduced_elmore_vs_ngspice_ac spef s3:A - elmore over} {reduced_elmore_vs_ngspice_ac spef s2:A - elmore under}
+    }
+}
+
+# What differs from code_faults on `tree` in the copy patched with PATCH: {root-is-copy differences}.
+proc tree_under {patch} {
+    set t0 [clock milliseconds]
+    lassign [signoff_in [::patched::copy $patch $::dest] tree] root gates times
+    puts "wiring: $patch [format %.0f [expr {([clock milliseconds] - $t0) / 1e3}]] s wall, $times"
+    set sized {moments elmore_vs_tree_walk elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac}
+    foreach gate $sized { puts "wiring: $patch tree $gate worst/allowed [worst $gates tree $gate]" }
+    list [expr {$root eq [file normalize $::dest]}] [differs $gates tree [dict get $::code_faults $patch] $sized]
 }
 
 test wiring-1 {the child ran the copy's code on every planted case} -constraints kit -body {
@@ -263,5 +312,26 @@ test wiring-7 {gate 1's AC reference replaced by the report's own Elmore (a patc
     # a planted case that shows it still passes its check in the patched copy.
     caught_by signoff_ac_reference_is_own_elmore
 } -result {1 {tree_delay tree_elmore bus_a bus_b}}
+
+test wiring-8 {the original's m2 1.2 % off at s1 and s3 (a patched copy): the moments gate fails there, each side, just past; nothing else} -constraints kit -body {
+    # Guards that the moments gate compares the original's moments with the written deck's, per
+    # sink and order. Fails if it compares a deck's moments with themselves or with another
+    # sink's, or the planted m2 is missed, found elsewhere or not just past the limit.
+    tree_under report_original_m2_off
+} -result {1 {}}
+
+test wiring-9 {the original's Elmore 1.2 % off at s2 and s1 (a patched copy): the tree walk, the AC Elmore and m1 fail there, each side, just past; nothing else} -constraints kit -body {
+    # Guards that the tree walk and the AC run on the SPICE copy are the references of the
+    # original's Elmore. Fails if either gate is given the report's own Elmore, the written
+    # deck's, or another sink's, or the planted fault is missed, found elsewhere or not just past.
+    tree_under report_original_elmore_off
+} -result {1 {}}
+
+test wiring-10 {the written deck's Elmore 1.2 % off at s3 and s2 (a patched copy): its AC gate and m1 fail there, each side, just past; nothing else} -constraints kit -body {
+    # Guards that the written deck's Elmore, as reported, is compared with ngspice AC on that
+    # deck. Fails if the gate is given the deck's own reported Elmore, the original's, or another
+    # sink's, or the planted fault is missed, found elsewhere or not just past.
+    tree_under report_written_elmore_off
+} -result {1 {}}
 
 cleanupTests
