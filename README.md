@@ -267,9 +267,18 @@ overshoot 12.9 mV and noise 13.6 mV, each side (10 mV allowed). Two patches fail
 deck's run replaced by the full net's run, and the AC reference replaced by the report's own
 Elmore; so does, measured once, the written deck's AC replaced by the input's.
 Moments, the tree walk and reduced_elmore_vs_ngspice_ac compare two values of one net or one
-written deck. No input can set those apart, so they have no failing case here; the test checks
-only that they pass on the edited nets. 108 ngspice decks and 36 sta runs; 140-170 s wall with
-2 workers, the two patched runs (decks reused) included.
+written deck, which no input edit can set apart: they must pass on the edited nets, and three
+patches of the reduction report each scale one value by 1.012 at one sink of `tree` and by
+0.988 at another (the deck unchanged). The sign-off of `tree` alone must then fail exactly there,
+each side, and nowhere else: the original's m2 (moments, 1.19 and 1.21 times the allowed); the
+original's m1 (moments, the tree walk and AC on the SPICE copy, 1.19 to 1.21); the written deck's
+m1 as read back (moments and AC on that deck, 1.20). Each of these wiring faults, measured once,
+made the cases of the gates it touches fail: the moments gate given the reduced moments on both
+sides, the tree walk replaced by the report's own Elmore, gate 1's AC reference replaced by it
+(the patch above), the written deck's AC replaced by the deck's own reported Elmore, or that AC
+compared with the original's Elmore. 108 ngspice decks and 36 sta runs; 140-190 s wall with 2
+workers, the five patched runs (decks reused; 15 s each on all cases, 3 s on `tree` alone)
+included.
 
 Conventions: edges are named by the sink's transition (`rise` = sink rising). The input ramp
 and measured slews follow each library's header, read at run time: ramp 0-100 % =
@@ -642,14 +651,17 @@ selects, or for a group without `when` the first side assignment under which the
   `char_transition_times_derate.patch` (tests/liberty_faults.test (g), (h) and
   tests/known_answers.test), `signoff_reduced_run_is_reference.patch` and
   `signoff_ac_reference_is_own_elmore.patch` (the sign-off's wiring: tests/wiring.test wiring-6
-  and -7). Every one is caught on its value on the sink or arc it touches
-  except the SCT fault, which no value can show: without the augmentation the driven reduced G
-  is singular on every case measured (coupled2 and coupled3, q = 1..3, rdrive 0, 200, 2k and
-  20k ohm), so the model has no DC solution and no moments at s0 = 0 to compare, and the
-  reduction stops with WOVELKERN SINGULAR (the driven reduced G's reciprocal condition estimate
-  not above 1e-14) before it writes anything; rlc-7.* assert that error, the matrix it names and
-  that nothing is written. The estimate itself is rounding noise whose digits differ between
-  machines (5e-68 to 2e-20 on one, nan on another): the tests print it and judge none of it.
+  and -7), `report_original_m2_off.patch`, `report_original_elmore_off.patch` and
+  `report_written_elmore_off.patch` (the reduction report's m2 of the original, its m1, or the
+  written deck's m1 1.2 % off at two sinks of `tree`: wiring-8 to -10). Every one is caught on its
+  value on the sink or arc it touches except the SCT fault, which no value can show: without the
+  augmentation the driven reduced G is singular on every case measured (coupled2 and coupled3,
+  q = 1..3, rdrive 0, 200, 2k and 20k ohm), so the model has no DC solution and no moments at s0 = 0
+  to compare, and the reduction stops with WOVELKERN SINGULAR (the driven reduced G's reciprocal
+  condition estimate not above 1e-14) before it writes anything; rlc-7.* assert that error, the
+  matrix it names and that nothing is written. The estimate itself is rounding noise whose digits
+  differ between machines (5e-68 to 2e-20 on one, nan on another): the tests print it and judge
+  none of it.
   `files_write_into_folder.patch` (no output-path check, and the rename onto a folder) is caught
   by what the commands do: under it `reduce -out` and `unmet -out` exit 0 and leave the file
   inside the folder, or a file named after `NEW/`, and the c-output-folder runner fails every run
