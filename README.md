@@ -240,7 +240,8 @@ each read as SPICE and as SPEF, both driver families, input transitions 0.05/0.2
    order, for moments that are 0 by the net's structure); the original's
    Elmore within 1 % of an O(n) tree walk (RC trees only: on meshes and nets with inductors the
    gate is reported n/a with the walk's reason) and of ngspice AC on the SPICE copy (quiet
-   lines held at 0 V there too);
+   lines held at 0 V there too); the written deck's Elmore, as reported, within 1 % of ngspice
+   AC on that deck;
 2. passivity of the written deck: ratio >= -1e-9 and no crossing;
 3. delay and slew per switching sink and edge, full vs reduced, ngspice 45 at transistor level
    behind every driver arc (below) with inv_2 receivers (ss, -40 C, 1.44 V), within max(5 %, 2 ps);
