@@ -149,6 +149,38 @@ test signoff-6 {the noise the gate compares is there: the quiet line next to the
         [expr {[dict get $peak "coupled3 s3_A"] < [dict get $peak "coupled3 s2_A"]}]
 } -result {1 1 1}
 
+# Each UNMET row's value is the worst of this run's values for its net (issue 6: over families,
+# drivers and transitions) or its net, family and cell (issue 7), found here from `res gates`
+# without the sign-off's own collect: the largest used/allowed. The row must print one of the
+# items at that largest margin (items equal to it within 1e-9 relative, so that a tie decided by
+# rounding is not judged) in the row's own format; a row giving a lesser value (the least, the
+# first transition's) fails, as does a wrong count of values out.
+proc unmet_values {res} {
+    set by [dict create]
+    foreach g [dict get $res gates] {
+        lassign $g gate scope r
+        if {$gate ne "sta_wire_vs_spice" || ![dict exists $r unmet]} continue
+        set issue7 [string match "sta with*" [dict get $r unmet]]
+        set key [expr {$issue7 ? [list 7 {*}$scope] : [list 6 [lindex $scope 0]]}]
+        dict lappend by $key {*}[dict get $r all]
+    }
+    set out [dict create]
+    dict for {key items} $by {
+        set top [tcl::mathfunc::max {*}[lmap it $items {dict get $it margin}]]
+        set nout [llength [lmap it $items { expr {[dict get $it pass] ? [continue] : 1} }]]
+        set texts {}
+        foreach it $items {
+            if {[dict get $it margin] < $top * (1 - 1e-9)} continue
+            lappend texts [format "%+.4g %%: sta %.4g ps, ngspice %.4g ps (%s %s, %s %s, %s ns); %d of %d values out" \
+                [expr {100 * [dict get $it rel_err]}] [expr {1e12 * [dict get $it value]}] [expr {1e12 * [dict get $it ref]}] \
+                [dict get $it sink] [dict get $it edge] [dict get $it family] [dict get $it cell] [dict get $it transition] \
+                $nout [llength $items]]
+        }
+        dict set out $key [lsort -unique $texts]
+    }
+    return $out
+}
+
 test signoff-7 {unmet: only sta; in the sample only on nets with inductors or loops; each a row this run wrote, with its worst value} -constraints kit -body {
     set unmet {}
     foreach g [dict get $res gates] {
@@ -156,24 +188,27 @@ test signoff-7 {unmet: only sta; in the sample only on nets with inductors or lo
         if {[dict exists $r unmet]} { lappend unmet [list $gate [lindex $scope 0] [dict get $r unmet]] }
     }
     set unmet [lsort -unique $unmet]
-    # The rows file this run wrote (the source of UNMET.md's sample section), and each row's
-    # value is the worst of this run's values for that net.
+    # The rows file this run wrote (the source of UNMET.md's sample section).
     set text [join [lindex [::wovel::unmet::read_rows [file join [::wovel::unmet::run_dir] signoff-sample.rows]] 1] \n]
+    set worst [unmet_values $res]
     set missing {}
+    set wrong {}
     foreach u $unmet {
         lassign $u gate net why
         if {[string match "sta with*" $why]} continue
-        if {![regexp -line "^\\| sta wire delay vs ngspice on $net \\(\[^|\]*\\) \\| 6 \\|" $text]} { lappend missing $net }
+        if {![regexp -line "^\\| sta wire delay vs ngspice on $net \\(\[^|\]*\\) \\| 6 \\| (\[^|\]*) \\|" $text -> got]} { lappend missing $net; continue }
+        if {$got ni [dict get $worst [list 6 $net]]} { lappend wrong "$net: row '$got', worst [join [dict get $worst [list 6 $net]] { or }]" }
     }
     # Behind the other cells (issue 7) every unmet scope names its cell and family in its row.
     foreach g [dict get $res gates] {
         lassign $g gate scope r
         if {![dict exists $r unmet] || [llength $scope] < 3 || ![string match "sta with*" [dict get $r unmet]]} continue
         lassign $scope net fam cell
-        if {![regexp -line "^\\| sta wire delay vs ngspice on $net behind $fam $cell \\(\[^|\]*\\) \\| 7 \\|" $text]} { lappend missing "$net $fam $cell" }
+        if {![regexp -line "^\\| sta wire delay vs ngspice on $net behind $fam $cell \\(\[^|\]*\\) \\| 7 \\| (\[^|\]*) \\|" $text -> got]} { lappend missing "$net $fam $cell"; continue }
+        if {$got ni [dict get $worst [list 7 {*}$scope]]} { lappend wrong "$scope: row '$got', worst [join [dict get $worst [list 7 {*}$scope]] { or }]" }
     }
-    list $unmet $missing
-} -result {{{sta_wire_vs_spice coupled2 {sta drops inductance}} {sta_wire_vs_spice coupled3 {sta drops inductance}} {sta_wire_vs_spice mesh {sta drops loop resistors}} {sta_wire_vs_spice mesh_long {sta drops loop resistors}} {sta_wire_vs_spice rlc_tree {sta drops inductance}}} {}}
+    list $unmet $missing [lsort -unique $wrong]
+} -result {{{sta_wire_vs_spice coupled2 {sta drops inductance}} {sta_wire_vs_spice coupled3 {sta drops inductance}} {sta_wire_vs_spice mesh {sta drops loop resistors}} {sta_wire_vs_spice mesh_long {sta drops loop resistors}} {sta_wire_vs_spice rlc_tree {sta drops inductance}}} {} {}}
 
 # The orders in ::wovel::signoff::cases are the smallest that pass: every issue-6 net but the
 # ladder is at q = 1 (nothing smaller exists); the ladder's q = 1 deck must fail gate 3. The full
@@ -248,7 +283,9 @@ test signoff-10 {the sample touches every cell in both libraries, every sense, e
 
 # The drivers report carries the pair check, each cell's function and arcs as found (and that
 # they agree with both shipped libraries), a row per cell and family of the grid's worst values,
-# the histograms per family and the run's counts. A missing section or cell fails.
+# the histograms per family, the run's counts and the settle table, whose ranges run from the
+# run's least to its largest slew and factor. A missing section or cell, or a range with its
+# ends exchanged or not this run's ends, fails.
 test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid row per cell and family, histograms, counts} -constraints kit -body {
     set f [open $drivers_report]; set text [read $f]; close $f
     set out {}
@@ -266,6 +303,24 @@ test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid 
         }
     }
     if {![regexp {Run: \d+ arcs, \d+ ngspice decks \(\d+ found done in the run folder\), \d+ s ngspice CPU} $text]} { lappend out counts }
+    # The settle table: per family and cell, the slowest slews and the factors run from the least
+    # to the largest of this run's (res calib), not the other way round or an inner value.
+    set sl [dict create]
+    set fs [dict create]
+    dict for {key f} [dict get $res calib factors] {
+        lassign $key fam c
+        dict lappend sl [list $fam $c] [format %.3f [expr {1e9 * [dict get $res calib slews $key]}]]
+        dict lappend fs [list $fam $c] [format %.2f $f]
+    }
+    dict for {k v} $sl {
+        set cols [list {*}$k [llength $v]]
+        foreach x [list $v [dict get $fs $k]] {
+            set lo [lindex [lsort -real $x] 0]
+            set hi [lindex [lsort -real $x] end]
+            lappend cols [expr {$lo eq $hi ? $lo : "$lo - $hi"}]
+        }
+        if {[string first "| [join $cols { | }] |" $text] < 0} { lappend out "settle row [join $cols { | }]" }
+    }
     set out
 } -result {}
 

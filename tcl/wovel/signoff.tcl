@@ -240,7 +240,6 @@ proc ::wovel::signoff::grid_entries {grid cases rundir workers} {
 proc ::wovel::signoff::settle_factors {entries rundir workers} {
     variable calib_transition
     variable calib_settle
-    variable calib_margin
     set net [::wovel::read_net [file join [case_dir] tree.sp]]
     set name [dict get $net name]
     set pins [dict get $net pins]
@@ -255,7 +254,14 @@ proc ::wovel::signoff::settle_factors {entries rundir workers} {
             subckt $name pins $pins transition $calib_transition settle $calib_settle \
             tag calib_[join $key _] driver [dict get $e cell] arc [dict get $e arc]]
     }
-    set res [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $rundir calib]]
+    calib_factors $keys [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $rundir calib]]
+}
+
+# The settle factors from the calibration runs RES (stage bench results, one per KEYS): per key
+# its slowest 20-80 slew over every sink and both edges, and max(1, calib_margin x that / the
+# slowest of the driver cell's keys). Returns {factors {KEY factor} slews {KEY slowest-slew-s}}.
+proc ::wovel::signoff::calib_factors {keys res} {
+    variable calib_margin
     set slews [dict create]
     foreach key $keys r $res {
         set slow 0.0
@@ -585,7 +591,7 @@ proc ::wovel::signoff::report_text {gates info} {
 }
 
 # One cell of rlc.md's table: the worst value of gate COL on net NAME (gates 1-2: both formats;
-# 3-4: family FAM), its verdict when not a pass, "n/a" with the reason's gist, "-" when the gate
+# 3-4: family FAM; the passivity ratio: the smallest), its verdict when not a pass, "n/a" with the reason's gist, "-" when the gate
 # does not apply to the net.
 proc ::wovel::signoff::rlc_cell {gates name fam col} {
     set want [expr {$col eq "elmore_ac" ? {elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac} : [list $col]}]
@@ -609,7 +615,12 @@ proc ::wovel::signoff::rlc_cell {gates name fam col} {
     set c [::wovel::gate::collect $items]
     set w [dict get $c worst]
     switch -- $col {
-        passivity { set v [format %.2g [dict get [lindex [lsearch -all -inline -regexp $items {kind re_y_ratio}] 0] value]] }
+        passivity {
+            # The smallest ratio of the decks is the nearest its limit, also where every ratio is
+            # at or above 0 and so none has a margin over the other.
+            set v [format %.2g [tcl::mathfunc::min {*}[lmap it $items {
+                expr {[dict get $it kind] eq "re_y_ratio" ? [dict get $it value] : [continue]}}]]]
+        }
         overshoot - noise { set v [format "%+.3g of %.3g mV" [expr {1e3 * [dict get $w abs_err]}] [expr {1e3 * [dict get $w ref]}]] }
         reduced_vs_full - sta_wire_vs_spice {
             set v [format "%+.3g %% (%+.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
