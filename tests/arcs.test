@@ -216,6 +216,23 @@ test arcs-levels.1 {DC levels sit at their rails} -constraints kit -body {
     expr {$worst < 1e-3}
 } -result 1
 
+test arcs-levels.2 {the worst level is the one farthest from its rail, whichever row and rail it is} -constraints kit -body {
+    # Guards the margin read_table returns (the "worst level" of the arcs report, judged by
+    # arcs-levels.1): hd nand2_1's four DC rows with one level 10 mV off its rail among levels
+    # 0.1-2 mV off, that row moved to another place, and a low level 20 mV off among high ones.
+    # Fails if the margin is the nearest level's, the first or the last row's.
+    set out {}
+    foreach levels {
+        {00 1.4395 01 1.43 10 1.4399 11 0.002}
+        {00 1.43 01 1.4395 10 1.4399 11 0.002}
+        {00 1.4395 01 1.4399 10 1.4390 11 0.02}
+    } {
+        set text [join [lmap {bits v} $levels {string cat "v(o_$bits) = " $v}] \n]\nWOVEL_END\n
+        lappend out [format %.4g [dict get [::wovel::arcs::read_table hd nand2_1 $text 0 levels.sp] margin]]
+    }
+    set out
+} -result {0.01 0.01 0.02}
+
 # ---- planted faults -----------------------------------------------------------------------
 
 test arcs-fault.1 {a flipped truth-table row changes the function and fails on that cell, both libraries} -constraints kit -body {

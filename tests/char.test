@@ -76,4 +76,18 @@ test char-4 {every edge of a deck starts from its DC operating point: one ramp p
     lsort -unique $shapes
 } -result {{6 1 0} {6 1 1.44}}
 
+test char-5 {the grid's largest load is the weakest edge's over every arc, and the largest output transition the largest point, in any order} -body {
+    # Guards GridLoadMax (the last load of the grid, written as max_capacitance) and
+    # LargestTransition (the characterisation report's max_output_transition_ns): two arcs whose
+    # edges reach 2 ns at 0.10, 0.20 (first arc) and 0.15, 0.08 pF (second), in both orders;
+    # transition tables whose largest point sits in another table and arc, in both orders. Fails
+    # if a stronger edge's load or a smaller transition is taken.
+    set p1 {rise {c0 0.0 t0 0.0 slope 20.0} fall {c0 0.0 t0 0.0 slope 10.0}}
+    set p2 {rise {c0 0.05 t0 1.0 slope 10.0} fall {c0 0.0 t0 0.4 slope 20.0}}
+    set t1 {rise_transition {{0.1 0.5} {0.2 0.9}} fall_transition {{0.3 1.2} {0.1 0.4}}}
+    set t2 {rise_transition {{0.1 2.5} {0.2 0.9}} fall_transition {{0.3 1.1} {0.05 0.4}}}
+    list [format %.3f [::wovel::char::GridLoadMax [list $p1 $p2] 2.0]] [format %.3f [::wovel::char::GridLoadMax [list $p2 $p1] 2.0]] \
+        [::wovel::char::LargestTransition [dict create A $t1 B $t2]] [::wovel::char::LargestTransition [dict create B $t2 A $t1]]
+} -result {0.080 0.080 2.5 2.5}
+
 cleanupTests

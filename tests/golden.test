@@ -73,6 +73,23 @@ test golden-matcher-2 {the worst moment's index counts once an error is above ro
     list [numeric_match "s 1.0 3.9e-14 (m3)" "s 1.0 9.1e-16 (m2)"] [numeric_match "s 1.0 3.9e-3 (m3)" "s 1.0 3.9e-3 (m2)"]
 } -result {1 0}
 
+test report-worst-moment {the report's worst m_k of a sink is its largest moment error, wherever it sits} -body {
+    # Guards the "worst m_k err" column of `wovel reduce`'s report (::wovel::report_text), whose
+    # golden values all sit below the matcher's 1e-9 floor: per sink the largest relative error
+    # of m1..mK and its index, the errors given with the largest first, in the middle and last.
+    # Fails if a smaller error or another index is printed.
+    set sinks {}
+    foreach {pin errs} {s1 {3e-3 1e-4 2e-5} s2 {1e-6 4e-3 5e-5} s3 {1e-7 2e-6 6e-4}} {
+        lappend sinks [dict create pin $pin elmore {original 1e-10 reduced 1e-10 rel_err 0.0} \
+            moments [dict create rel_err $errs] step {delay 1e-10 slew 1e-10}]
+    }
+    set rep [dict create net n driver d ports {d s1 s2 s3} method prima order 6 q 2 reduced_size 6 \
+        claimed_moments 4 rdrive 0 held {} status reduced \
+        sizes {input_nodes 10 input_elements 20 output_nodes 6 output_elements 12} \
+        order_choice {mode given} basis krylov sinks $sinks passivity {by_construction 1} warnings {}]
+    lmap l [lsearch -all -inline -regexp [split [::wovel::report_text $rep] \n] {^s\d }] { list [lindex $l 0] [lindex $l 4] [lindex $l 5] }
+} -result {{s1 3.00e-03 (m1)} {s2 4.00e-03 (m2)} {s3 6.00e-04 (m3)}}
+
 test json-1 {JSON report: keys, SI units, K = 2q-1 moments per sink, sizes, order choice} -body {
     exec $wovel reduce [file join $cases tree.spef] -order 8 -out [file join $out j.sp] -report [file join $out j.json]
     set f [open [file join $out j.json]]

@@ -192,6 +192,19 @@ test libcheck-gate.2 {check 3: capacitance, max_transition window and axis attri
     set out
 } -result {1 0 1 0 1 0 1 0 1 0 1 0 0 0}
 
+test libcheck-gate.2b {check 3's max corner judges the larger of the two edges' output transitions, in either order} -body {
+    # Guards maxtran_gate on the rise and fall transitions of the direct run at (max_transition,
+    # max_capacitance): one edge past the window above (2.3 of 2.0) fails whichever edge it is,
+    # both edges under the window's low end (0.475 of it) fail, one edge at the limit with the
+    # other far under passes. Fails if the smaller edge is judged.
+    set out {}
+    foreach outs {{1.0 2.3} {2.3 1.0} {0.9 0.95} {0.95 0.9} {0.9 2.0} {2.0 0.9}} {
+        set g [::wovel::libcheck::maxtran_gate $outs 2.0]
+        lappend out [dict get $g out] [dict get $g pass]
+    }
+    set out
+} -result {2.3 0 2.3 0 0.95 0 0.95 0 2.0 1 2.0 1}
+
 test libcheck-gate.3 {check 4: the median limit, just under and just over} -body {
     # Guards median_gate and median: 25 % passes, a hair over fails. Fails otherwise.
     list [dict get [::wovel::libcheck::median_gate 0.2499] pass] [dict get [::wovel::libcheck::median_gate 0.2501] pass] \
@@ -300,6 +313,45 @@ test libcheck-shipped.cells {per cell: one table type of one cell just past the 
     set out
 } -result {}
 
+# The views with the value at row I, column J of table KIND in CELL's first group times F.
+proc scale_point {views cell kind i j f} {
+    set g [lindex [dict get $views $cell groups] 0]
+    set vals [dict get $g tables $kind values]
+    lset vals $i $j [expr {[lindex $vals $i $j] * $f}]
+    dict set g tables $kind values $vals
+    dict set views $cell groups [lreplace [dict get $views $cell groups] 0 0 $g]
+    return $views
+}
+
+test libcheck-shipped.worst {check 4's worst point per table type and per cell is the largest |error|, in either order} -constraints kit -body {
+    # Guards the worst points that reports/liberty.md prints under check 4 (per table type and
+    # per cell): shipped hd cells compared with themselves, one point of cell_rise in each cell
+    # scaled (one +30 %, the other -15 %) and one inv_2 fall_transition point by +5 % or -5 %,
+    # then the sizes exchanged between the cells; the cells read in both orders. Fails if the
+    # worst is the smaller error, the first or the last point compared.
+    set out {}
+    foreach cells {{inv_2 nand2_1} {nand2_1 inv_2}} {
+        lassign [shipped_views hd $cells] u v
+        foreach {fi fn ft} {0.85 1.30 1.05  1.30 0.85 0.95} {
+            set w [scale_point $v inv_2 cell_rise 1 1 $fi]
+            set w [scale_point $w nand2_1 cell_rise 2 3 $fn]
+            set w [scale_point $w inv_2 fall_transition 3 2 $ft]
+            set c4 [::wovel::libcheck::check4 $w $u $v $u]
+            set r [list]
+            foreach k {cell_rise fall_transition} {
+                set x [dict get $c4 kinds $k worst]
+                lappend r [list $k [dict get $x cell] [format %+.3f [dict get $x rel]]]
+            }
+            foreach c {inv_2 nand2_1} {
+                set x [dict get $c4 cell_worst $c]
+                lappend r [list $c [dict get $x kind] [format %+.3f [dict get $x rel]]]
+            }
+            lappend out $r
+        }
+    }
+    list [expr {[lrange $out 0 1] eq [lrange $out 2 3]}] {*}[lrange $out 0 1]
+} -result {1 {{cell_rise nand2_1 +0.300} {fall_transition inv_2 +0.050} {inv_2 cell_rise -0.150} {nand2_1 cell_rise +0.300}} {{cell_rise inv_2 +0.300} {fall_transition inv_2 -0.050} {inv_2 cell_rise +0.300} {nand2_1 cell_rise -0.150}}}
+
 test libcheck-shipped.3 {check 4 compares transitions as threshold times across derates} -constraints kit -body {
     # Guards the derate conversion: the same physical tables written with derate 0.75 (index_1
     # and transitions divided by 0.75) compare at 0 with the derate-1.0 original. Fails if
@@ -323,6 +375,45 @@ test libcheck-shipped.3 {check 4 compares transitions as threshold times across 
     set c4 [::wovel::libcheck::check4 $v2 $u2 $v $u]
     lmap k {cell_rise cell_fall rise_transition fall_transition} {expr {[dict get $c4 kinds $k median] < 1e-12}}
 } -result {1 1 1 1}
+
+# ---- the report ---------------------------------------------------------------------------
+
+# A check-2 worst point: relative error REL, used/allowed RATIO, at input transition T (ns).
+proc c2worst {rel ratio t} {
+    dict create rel $rel err [expr {$rel * 0.1}] ratio $ratio pass [expr {$ratio <= 1}] transition $t load_pf 0.01
+}
+# A check-2 arc entry: A the worst of cell_rise and fall_transition, B of the other two.
+proc c2group {a b} {
+    dict create problem "" points 10 kinds [dict create cell_rise [dict create pass 1 worst $a] \
+        cell_fall [dict create pass 1 worst $b] rise_transition [dict create pass 1 worst $b] \
+        fall_transition [dict create pass 1 worst $a]]
+}
+
+test libcheck-report.worst {liberty.md: check 2's worst arc per cell and table type, check 3's least and largest ratio, in either order} -body {
+    # Guards the report's own choices (::wovel::libcheck::report_text): per cell and table type
+    # the arc with the largest used/allowed (g2's -4.5 % at 0.9 of the limit for cell_rise and
+    # fall_transition, g1's for the other two, over a +2 % at 0.4), and the range of check 3's
+    # output transition at the max corner (0.800 on g1 to 1.050 on g2 of max_transition, g3 at
+    # 0.900 between). The arcs are given in both orders. Fails if a column shows the smaller
+    # error or the range its ends exchanged or inner values.
+    set out {}
+    foreach rev {0 1} {
+        set groups [list g1 [c2group [c2worst 0.02 0.4 0.1] [c2worst -0.045 0.9 0.2]] \
+                         g2 [c2group [c2worst -0.045 0.9 0.3] [c2worst 0.02 0.4 0.4]]]
+        set max {g1 {ratio 0.8 axis_pass 1} g3 {ratio 0.9 axis_pass 1} g2 {ratio 1.05 axis_pass 1}}
+        if {$rev} {
+            set groups [concat [lrange $groups 2 3] [lrange $groups 0 1]]
+            set max [concat [lrange $max 4 5] [lrange $max 2 3] [lrange $max 0 1]]
+        }
+        set r [dict create family hd library [file join $::work none.lib] pass 1 \
+            gates {check2 1 check3_function 1 check3_pins 1 check3_max 1} decks 0 cpu_s 0 wall_s 0 grids {} \
+            check2 [dict create inv_2 $groups] check3 [dict create sense {} caps {} pins {} max [dict create inv_2 $max]] \
+            check4 {kinds {} cells {} cell_worst {} unmatched {}}]
+        set text [::wovel::libcheck::report_text [list $r]]
+        lappend out [regexp -inline -line {^\| inv_2 \|.*$} $text] [regexp -inline {= \S+ \([^)]*\) to \S+ \([^)]*\)} $text]
+    }
+    list [expr {[lrange $out 0 1] eq [lrange $out 2 3]}] {*}[lrange $out 0 1]
+} -result {1 {{| inv_2 | 2 | 20 | -4.50% (-4.50 ps, g2 at 0.3 ns/0.01 pF) pass | -4.50% (-4.50 ps, g1 at 0.2 ns/0.01 pF) pass | -4.50% (-4.50 ps, g1 at 0.2 ns/0.01 pF) pass | -4.50% (-4.50 ps, g2 at 0.3 ns/0.01 pF) pass |}} {{= 0.800 (inv_2 g1) to 1.050 (inv_2 g2)}}}
 
 # ---- the pin deck -------------------------------------------------------------------------
 

@@ -139,6 +139,24 @@ test paths-sta.1 {an sta warning fails the timing, naming it} -constraints kit -
     list [dict get $opts -errorcode] [string match {*Warning*nosuch*} $msg]
 } -result {{WOVEL PATHS STA} 1}
 
+test paths-sta.2 {the paths simulated are the three latest arrivals of the design's endpoints, latest first} -constraints kit -body {
+    # Guards the choice of check 5's paths (sta/paths.tcl: report_checks -path_delay max): asked
+    # for as many paths as the design has endpoints, sta gives each endpoint's latest path; the
+    # three check 5 takes must be the three latest of those, in falling order. Fails if the
+    # paths are the earliest (min for max) or not ranked latest first.
+    if {[info exists ::shipped_err]} { error $::shipped_err }
+    set m [dict get $::shipped mapping]
+    set sdc [::wovel::paths::sdc_text 0.2 0.01]
+    set three [lmap p [dict get [::wovel::paths::sta_paths $::shipped_lib [dict get $m netlist] adder8 $sdc \
+        [file join $::work sta_three] 3] paths] {dict get $p arrival}]
+    set all [lmap p [dict get [::wovel::paths::sta_paths $::shipped_lib [dict get $m netlist] adder8 $sdc \
+        [file join $::work sta_all] 100] paths] {dict get $p arrival}]
+    set latest [lrange [lsort -real -decreasing $all] 0 2]
+    list [llength $all] [expr {$three eq [lsort -real -decreasing $three]}] \
+        [expr {[lmap a $three {format %.6f $a}] eq [lmap a $latest {format %.6f $a}]}] \
+        [expr {[lindex $latest 0] > [lindex [lsort -real $all] 0]}]
+} -result {9 1 1 1}
+
 # ---------------------------------------------------------------------------------------------
 # A library written by characterize (hd, -grid 5): gated at 10 %
 

@@ -7,7 +7,8 @@
 #      re-read deck, q = 1, 2, 3;
 #   3. on RC nets -method sct and -method prima write the same deck;
 #   4. SCT keeps the block structure (C = blockdiag(Q, H), G = [[N, E], [-E^T, 0]]), both
-#      structural eigenvalues >= 0 and a reciprocal deck; PRIMA's reciprocity is measured;
+#      structural eigenvalues >= 0 and a reciprocal deck; PRIMA's reciprocity is measured (the
+#      largest of three frequencies);
 #   5. each passivity number moves with the fault it is meant for: a one-sided change of E moves
 #      the Re(Z) sweep (coupled buses) or only lambda_min(G + G^T) (rlc_tree); the symmetric,
 #      un-negated KVL form moves only lambda_min(C);
@@ -424,17 +425,51 @@ foreach n $rlcnets {
 
 # Reciprocity of the written deck (report: max |Y - Y^T| / max |Y| at three frequencies): SCT
 # below 1e-12; PRIMA's is measured and printed (plain PRIMA on an RLC net is not reciprocal).
-foreach n $rlcnets {
-    foreach rd {0 2000} {
-        test rlc-4.recip.$n.rd$rd "written SCT deck of $n (order 8, rdrive $rd) is reciprocal to 1e-12; PRIMA's measured" -body {
-            set s [dict get [::wovel::reduce_and_write $net($n) -order 8 -rdrive $rd -method sct -out [file join $work r_${n}_sct.sp]] report]
-            set p [dict get [::wovel::reduce_and_write $net($n) -order 8 -rdrive $rd -method prima -out [file join $work r_${n}_prima.sp]] report]
-            puts [format "    reciprocity %-8s rdrive %4d: sct %.2e  prima %.2e" $n $rd \
-                [dict get $s passivity reciprocity] [dict get $p passivity reciprocity]]
-            list [expr {[dict get $s passivity reciprocity] < 1e-12}] [string is double -strict [dict get $p passivity reciprocity]]
-        } -result {1 1}
+# The reported figure is the largest of the three frequencies' (0.1, 1 and 10 over the largest
+# Elmore delay), found here from the written deck's admittance: a report of a smaller one fails.
+proc transpose_y {y} {
+    lmap m $y {
+        set n [llength $m]
+        set t {}
+        for {set j 0} {$j < $n} {incr j} { lappend t [lmap row $m {lindex $row $j}] }
+        set t
     }
 }
+foreach n $rlcnets {
+    foreach rd {0 2000} {
+        test rlc-4.recip.$n.rd$rd "written SCT deck of $n (order 8, rdrive $rd) is reciprocal to 1e-12; PRIMA's measured, the largest of three frequencies" -body {
+            set s [dict get [::wovel::reduce_and_write $net($n) -order 8 -rdrive $rd -method sct -out [file join $work r_${n}_sct.sp]] report]
+            set dp [::wovel::reduce_and_write $net($n) -order 8 -rdrive $rd -method prima -out [file join $work r_${n}_prima.sp]]
+            set p [dict get $dp report]
+            set tmax [tcl::mathfunc::max {*}[lmap sk [dict get $p sinks] {expr {abs([dict get $sk elmore original])}}]]
+            set each [lmap f {0.1 1.0 10.0} {
+                set y [::wovelkern::port_admittance [dict get $dp back handle] [expr {$f / $tmax}]]
+                y_rel_diff $y [transpose_y $y]
+            }]
+            ::wovel::free_net [dict get $dp back]
+            set top [tcl::mathfunc::max {*}$each]
+            puts [format "    reciprocity %-8s rdrive %4d: sct %.2e  prima %.2e (at the three frequencies %s)" $n $rd \
+                [dict get $s passivity reciprocity] [dict get $p passivity reciprocity] [lmap e $each {format %.2e $e}]]
+            list [expr {[dict get $s passivity reciprocity] < 1e-12}] [string is double -strict [dict get $p passivity reciprocity]] \
+                [expr {abs([dict get $p passivity reciprocity] - $top) <= 1e-9 * $top}]
+        } -result {1 1 1}
+    }
+}
+
+test rlc-4.recip-residual {the reciprocity residual: the largest asymmetry over the largest entry, in any port order} -body {
+    # Guards ::wovel::reciprocity_residual on a 3-port admittance with unequal asymmetries (0.5
+    # between ports 1 and 2, 0.1 between 2 and 3, 0 between 1 and 3) and entries (the largest
+    # |Y| 5.001), the ports in two orders: 0.5 / 5.001. Fails if a smaller asymmetry or entry is
+    # taken (the diagonal's 0 asymmetry, the smallest entry).
+    set out {}
+    foreach perm {{0 1 2} {2 0 1}} {
+        set re {{2.0 1.0 0.5} {1.3 5.0 0.2} {0.5 0.1 3.0}}
+        set im {{0.0 0.4 0.0} {0.0 -0.1 0.0} {0.0 0.0 0.2}}
+        set y [lmap m [list $re $im] { lmap i $perm { set row [lindex $m $i]; lmap j $perm {lindex $row $j} } }]
+        lappend out [format %.6f [::wovel::reciprocity_residual $y]]
+    }
+    set out
+} -result {0.099980 0.099980}
 
 # --- 5. each number moves --------------------------------------------------------------------
 # (Ghat, Chat) of SCT with B = L = [I_m; 0] (ports terminated, see dpass). Faults:

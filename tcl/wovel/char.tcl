@@ -315,6 +315,32 @@ proc ::wovel::char::PredictedTransition {probe load} {
     return $t
 }
 
+# The grid's largest load (pF): where the weakest edge of any arc, as the arcs' PROBES predict
+# it (each {rise {c0 t0 slope} fall {..}}), has an output transition of THI ns (the grid's
+# largest input transition): the smallest such load over every arc and edge.
+proc ::wovel::char::GridLoadMax {probes thi} {
+    set cmax Inf
+    foreach pr $probes {
+        foreach e {rise fall} {
+            set p [dict get $pr $e]
+            set cmax [expr {min($cmax, [dict get $p c0] + ($thi - [dict get $p t0]) / [dict get $p slope])}]
+        }
+    }
+    return $cmax
+}
+
+# The largest output transition (ns) of a cell's TABLES ({ARC {KIND rows}}), over every arc,
+# both transition tables and every point.
+proc ::wovel::char::LargestTransition {tables} {
+    set t 0.0
+    dict for {ak tb} $tables {
+        foreach kind {rise_transition fall_transition} {
+            foreach row [dict get $tb $kind] { foreach v $row { set t [expr {max($t, $v)}] } }
+        }
+    }
+    return $t
+}
+
 proc ::wovel::char::Hash {text} {
     package require md5
     return [string tolower [md5::md5 -hex $text]]
@@ -460,13 +486,7 @@ proc ::wovel::char::characterize_cells {family cells args} {
         set probes [lrange $prs $pi [expr {$pi + [llength $arcs] - 1}]]
         incr pi [llength $arcs]
         # The weakest edge of any arc reaches the largest input transition at the largest load.
-        set cmax Inf
-        foreach pr $probes {
-            foreach e {rise fall} {
-                set p [dict get $pr $e]
-                set cmax [expr {min($cmax, [dict get $p c0] + ($thi - [dict get $p t0]) / [dict get $p slope])}]
-            }
-        }
+        set cmax [GridLoadMax $probes $thi]
         if {$cmax <= $load_min} {
             return -code error -errorcode {WOVEL CHAR GRID} "$c ($family): no load reaches a $thi ns output transition above $load_min pF"
         }
@@ -516,13 +536,7 @@ proc ::wovel::char::characterize_cells {family cells args} {
         }
         dict set info $c caps $caps
         # The largest output transition simulated (for max_capacitance / max_transition).
-        set tmaxsim 0.0
-        dict for {ak tb} $tables {
-            foreach kind {rise_transition fall_transition} {
-                foreach row [dict get $tb $kind] { foreach v $row { set tmaxsim [expr {max($tmaxsim, $v)}] } }
-            }
-        }
-        dict set info $c max_output_transition $tmaxsim
+        dict set info $c max_output_transition [LargestTransition $tables]
     }
     return [dict create family $family cells $info decks [expr {[dict get $run decks] + [llength $items]}] \
         cached [dict get $run cached] cpu_s [dict get $run cpu_s] wall_ms [expr {[clock milliseconds] - $t0}] grid_n "${n}x$m"]

@@ -103,14 +103,16 @@ proc ::wovel::libcheck::cap_gate {lib ref} {
     dict create rel [expr {$r - 1.0}] ratio $r low $lo high $hi pass [expr {$r >= $lo && $r <= $hi}]
 }
 
-# Check 3: the largest output transition OUT simulated at (max_transition, max_capacitance)
-# against the max_transition MAXT it must not overrun (ns).
-proc ::wovel::libcheck::maxtran_gate {out maxt} {
+# Check 3: the largest of the output transitions OUTS (each edge's) simulated at
+# (max_transition, max_capacitance) against the max_transition MAXT it must not overrun (ns).
+# Returns dict out (that largest) ratio low high pass.
+proc ::wovel::libcheck::maxtran_gate {outs maxt} {
     variable limit
     set lo [dict get $limit max_transition low]
     set hi [dict get $limit max_transition high]
+    set out [tcl::mathfunc::max {*}$outs]
     set r [expr {$maxt > 0 ? $out / $maxt : Inf}]
-    dict create ratio $r low $lo high $hi pass [expr {$r >= $lo && $r <= $hi}]
+    dict create out $out ratio $r low $lo high $hi pass [expr {$r >= $lo && $r <= $hi}]
 }
 
 # Check 3: an attribute VALUE that stands for the largest table index AXISMAX.
@@ -923,9 +925,10 @@ proc ::wovel::libcheck::run {libfile family args} {
                 dict set m problem "[expr {$maxt eq "" ? "max_transition on [dict get $a pin]" : "max_capacitance on [dict get $views $c output]"}] not written"
             } else {
                 set r [lindex $rs [expr {$first + [llength $pts]}]]
-                set outt [expr {max([dict get $r rise_transition], [dict get $r fall_transition]) * $tn}]
                 set mt [expr {$maxt * $tn}]
-                set gt [maxtran_gate $outt $mt]
+                set gt [maxtran_gate [list [expr {[dict get $r rise_transition] * $tn}] \
+                    [expr {[dict get $r fall_transition] * $tn}]] $mt]
+                set outt [dict get $gt out]
                 # The axes the attributes stand for: largest index_1 / index_2 of the group.
                 set t1 [dict get $tbl cell_rise]
                 set ax1 [tcl::mathfunc::max {*}[dict get $t1 index_1]]

@@ -463,10 +463,6 @@ proc ::wovel::perfbench::usage {} {
 
 # main ARGV -> exit code (0: every run and check passed; goals are only printed).
 proc ::wovel::perfbench::main {argv} {
-    variable elmore_tol
-    variable goal_ratio
-    variable goal_mem_mb
-    variable goal_growth
     variable tree_trunk
     variable tree_branch
     variable tree_sinks
@@ -561,70 +557,12 @@ proc ::wovel::perfbench::main {argv} {
     }
 
     # 3. checks
-    # One line per net and comparison: the worst sink's relative error.
-    set clines {}
-    foreach row $rows {
-        set l [dict get $row label]
-        if {![dict exists $row wovel report]} continue
-        set rep [dict get $row wovel report]
-        set got [lmap sk [dict get $rep sinks] {dict get $sk pin}]
-        if {[lsort $got] ne [lsort [dict get $row meta sinks]]} {
-            lappend clines "check $l: report sinks {$got} are not the net's {[dict get $row meta sinks]}  FAIL"
-            lappend failures "check failed: $l report sinks {$got}"
-            continue
-        }
-        set worst [dict create]
-        foreach sk [dict get $rep sinks] {
-            set eo [dict get $sk elmore original]
-            set er [dict get $sk elmore reduced]
-            if {[dict get $row meta kind] eq "chain"} {
-                set ew [dict get $row meta walk_elmore]
-                set ref "O(n) walk, [format %.6g [expr {$ew * 1e9}]] ns"
-                set cmp [list "original vs $ref" $eo $ew "reduced vs $ref" $er $ew]
-            } else {
-                set cmp [list "reduced vs original" $er $eo]
-            }
-            foreach {what v ref} $cmp {
-                set e [expr {$v eq "null" || $ref eq "null" || $ref == 0 ? Inf : abs($v - $ref) / abs($ref)}]
-                if {![dict exists $worst $what] || $e > [lindex [dict get $worst $what] 0]} {
-                    dict set worst $what [list $e [dict get $sk pin]]
-                }
-            }
-        }
-        set ns [llength $got]
-        dict for {what ep} $worst {
-            lassign $ep e pin
-            set ok [expr {$e <= $elmore_tol}]
-            set desc "$l Elmore $what ([expr {$ns > 1 ? "worst of $ns sinks: $pin" : $pin}])"
-            lappend clines [format "check %-72s rel err %.2e <= %.0e  %s" $desc $e $elmore_tol [expr {$ok ? "PASS" : "FAIL"}]]
-            if {!$ok} { lappend failures "check failed: $desc: rel err [format %.2e $e] > $elmore_tol" }
-        }
-    }
+    lassign [checks $rows] clines cfailures
+    lappend failures {*}$cfailures
     # A net without a report cannot be checked: it is already a failure (FAILED run).
 
     # 4. goals: printed, and each one not met is a row of this run's UNMET rows (bench.rows)
-    set byn [dict create]
-    foreach row $rows {
-        if {[dict get $row meta kind] eq "chain"} { dict set byn [dict get $row meta nodes] $row }
-    }
-    set glines {}
-    set big [expr {[dict size $byn] ? [tcl::mathfunc::max {*}[dict keys $byn]] : 0}]
-    set bl [expr {$big ? "chain_[size_label $big]" : "chain"}]
-    set r ""; set mb ""
-    if {$big} {
-        set r [dict get $byn $big ratio]
-        if {![dict exists $byn $big wovel error]} { set mb [dict get $byn $big wovel peak_mb] }
-    }
-    set goalrows {}
-    lappend glines [goal "wall(sta arnoldi) / wall(wovel) at $bl" $r >= $goal_ratio %.2f goalrows]
-    lappend glines [goal "wovel peak memory at $bl (MB)" $mb <= $goal_mem_mb %.0f goalrows]
-    set gr ""
-    if {[dict exists $byn 10000] && [dict exists $byn 1000000]
-            && ![dict exists $byn 10000 wovel error] && ![dict exists $byn 1000000 wovel error]} {
-        set gr [expr {[dict get $byn 1000000 wovel wall_s] / max(0.01, [dict get $byn 10000 wovel wall_s])}]
-    }
-    lappend glines [goal "wovel wall growth chain_1e4 -> chain_1e6" $gr <= $goal_growth %.1f goalrows]
-    if {$big != 1000000} { lappend glines "(the goals are stated at 1e6 nodes; this run's largest chain has $big)" }
+    lassign [goals $rows] glines goalrows
 
     # 4b. the routed gcd design: every net through the reduction, automatic order
     set gcdlines {}
@@ -686,6 +624,85 @@ proc ::wovel::perfbench::main {argv} {
     }
     puts "perfbench: every run and check passed"
     return 0
+}
+
+# The bench's checks of ROWS (one per net, as main builds them): one line per net and
+# comparison with its worst sink's relative Elmore error, the largest over the net's sinks,
+# judged against elmore_tol. Returns {LINES FAILURES}.
+proc ::wovel::perfbench::checks {rows} {
+    variable elmore_tol
+    set clines {}
+    set failures {}
+    foreach row $rows {
+        set l [dict get $row label]
+        if {![dict exists $row wovel report]} continue
+        set rep [dict get $row wovel report]
+        set got [lmap sk [dict get $rep sinks] {dict get $sk pin}]
+        if {[lsort $got] ne [lsort [dict get $row meta sinks]]} {
+            lappend clines "check $l: report sinks {$got} are not the net's {[dict get $row meta sinks]}  FAIL"
+            lappend failures "check failed: $l report sinks {$got}"
+            continue
+        }
+        set worst [dict create]
+        foreach sk [dict get $rep sinks] {
+            set eo [dict get $sk elmore original]
+            set er [dict get $sk elmore reduced]
+            if {[dict get $row meta kind] eq "chain"} {
+                set ew [dict get $row meta walk_elmore]
+                set ref "O(n) walk, [format %.6g [expr {$ew * 1e9}]] ns"
+                set cmp [list "original vs $ref" $eo $ew "reduced vs $ref" $er $ew]
+            } else {
+                set cmp [list "reduced vs original" $er $eo]
+            }
+            foreach {what v ref} $cmp {
+                set e [expr {$v eq "null" || $ref eq "null" || $ref == 0 ? Inf : abs($v - $ref) / abs($ref)}]
+                if {![dict exists $worst $what] || $e > [lindex [dict get $worst $what] 0]} {
+                    dict set worst $what [list $e [dict get $sk pin]]
+                }
+            }
+        }
+        set ns [llength $got]
+        dict for {what ep} $worst {
+            lassign $ep e pin
+            set ok [expr {$e <= $elmore_tol}]
+            set desc "$l Elmore $what ([expr {$ns > 1 ? "worst of $ns sinks: $pin" : $pin}])"
+            lappend clines [format "check %-72s rel err %.2e <= %.0e  %s" $desc $e $elmore_tol [expr {$ok ? "PASS" : "FAIL"}]]
+            if {!$ok} { lappend failures "check failed: $desc: rel err [format %.2e $e] > $elmore_tol" }
+        }
+    }
+    return [list $clines $failures]
+}
+
+# The goals of ROWS: the ratio and the peak memory at the largest chain, the growth of wovel's
+# wall time from chain_1e4 to chain_1e6. Returns {LINES UNMET-ROWS}: the printed lines and a
+# row (::wovel::unmet::row) for each goal not met.
+proc ::wovel::perfbench::goals {rows} {
+    variable goal_ratio
+    variable goal_mem_mb
+    variable goal_growth
+    set byn [dict create]
+    foreach row $rows {
+        if {[dict get $row meta kind] eq "chain"} { dict set byn [dict get $row meta nodes] $row }
+    }
+    set glines {}
+    set big [expr {[dict size $byn] ? [tcl::mathfunc::max {*}[dict keys $byn]] : 0}]
+    set bl [expr {$big ? "chain_[size_label $big]" : "chain"}]
+    set r ""; set mb ""
+    if {$big} {
+        set r [dict get $byn $big ratio]
+        if {![dict exists $byn $big wovel error]} { set mb [dict get $byn $big wovel peak_mb] }
+    }
+    set goalrows {}
+    lappend glines [goal "wall(sta arnoldi) / wall(wovel) at $bl" $r >= $goal_ratio %.2f goalrows]
+    lappend glines [goal "wovel peak memory at $bl (MB)" $mb <= $goal_mem_mb %.0f goalrows]
+    set gr ""
+    if {[dict exists $byn 10000] && [dict exists $byn 1000000]
+            && ![dict exists $byn 10000 wovel error] && ![dict exists $byn 1000000 wovel error]} {
+        set gr [expr {[dict get $byn 1000000 wovel wall_s] / max(0.01, [dict get $byn 10000 wovel wall_s])}]
+    }
+    lappend glines [goal "wovel wall growth chain_1e4 -> chain_1e6" $gr <= $goal_growth %.1f goalrows]
+    if {$big != 1000000} { lappend glines "(the goals are stated at 1e6 nodes; this run's largest chain has $big)" }
+    return [list $glines $goalrows]
 }
 
 # Every *D_NET of the routed gcd SPEF through read_net + reduce_and_write (automatic order), in
