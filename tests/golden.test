@@ -74,10 +74,10 @@ test golden-matcher-2 {the worst moment's index counts once an error is above ro
 } -result {1 0}
 
 test report-worst-moment {the report's worst m_k of a sink is its largest moment error, wherever it sits} -body {
-    # Guards the "worst m_k err" column of `wovel reduce`'s report (::wovel::report_text), whose
-    # golden values all sit below the matcher's 1e-9 floor: per sink the largest relative error
-    # of m1..mK and its index, the errors given with the largest first, in the middle and last.
-    # Fails if a smaller error or another index is printed.
+    # Guards the "worst m_k err" column of `wovel reduce`'s report (::wovel::report_text) by its
+    # value as well as its index (the golden reports' errors are under the matcher's 1e-9): per
+    # sink the largest relative error of m1..mK and its index, the errors given with the largest
+    # first, in the middle and last. Fails if a smaller error or another index is printed.
     set sinks {}
     foreach {pin errs} {s1 {3e-3 1e-4 2e-5} s2 {1e-6 4e-3 5e-5} s3 {1e-7 2e-6 6e-4}} {
         lappend sinks [dict create pin $pin elmore {original 1e-10 reduced 1e-10 rel_err 0.0} \
