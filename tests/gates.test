@@ -384,4 +384,12 @@ test calib-factors-slowest {the settle factor of an arc is from its slowest slew
     list [expr {[lindex $out 0] eq [lindex $out 1]}] {*}[lindex $out 0]
 } -result {1 {{hd buf_8 A} 300 2.500} {{hd inv_2 A} 120 1.000} {{hdll inv_2 A} 150 1.250}}
 
+# drivers.md's settle table gives each cell's slowest slews and factors as a range (range_text):
+# from the least to the largest, whatever order the arcs come in; one value where both ends
+# print the same. Fails if the ends are exchanged or an inner value is an end.
+test range-text {a range runs from the least to the largest value, in any order} -body {
+    list [::wovel::signoff::range_text {2.5 0.75 1.25} %.2f] [::wovel::signoff::range_text {0.75 1.25 2.5} %.2f] \
+        [::wovel::signoff::range_text {1.25 2.5 0.75} %.3f] [::wovel::signoff::range_text {1.0 1.0001} %.2f]
+} -result {{0.75 - 2.50} {0.75 - 2.50} {0.750 - 2.500} 1.00}
+
 cleanupTests

@@ -283,9 +283,8 @@ test signoff-10 {the sample touches every cell in both libraries, every sense, e
 
 # The drivers report carries the pair check, each cell's function and arcs as found (and that
 # they agree with both shipped libraries), a row per cell and family of the grid's worst values,
-# the histograms per family, the run's counts and the settle table, whose ranges run from the
-# run's least to its largest slew and factor. A missing section or cell, or a range with its
-# ends exchanged or not this run's ends, fails.
+# the histograms per family, the run's counts and the settle table with this run's slews and
+# factors. A missing section or cell, or a settle row that is not this run's, fails.
 test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid row per cell and family, histograms, counts} -constraints kit -body {
     set f [open $drivers_report]; set text [read $f]; close $f
     set out {}
@@ -303,8 +302,8 @@ test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid 
         }
     }
     if {![regexp {Run: \d+ arcs, \d+ ngspice decks \(\d+ found done in the run folder\), \d+ s ngspice CPU} $text]} { lappend out counts }
-    # The settle table: per family and cell, the slowest slews and the factors run from the least
-    # to the largest of this run's (res calib), not the other way round or an inner value.
+    # The settle table: per family and cell, this run's slowest slews and factors (res calib),
+    # as a range from the least to the largest where the cell has several arcs.
     set sl [dict create]
     set fs [dict create]
     dict for {key f} [dict get $res calib factors] {
@@ -317,7 +316,7 @@ test signoff-11 {drivers.md: functions and arcs of the nine cells agree, a grid 
         foreach x [list $v [dict get $fs $k]] {
             set lo [lindex [lsort -real $x] 0]
             set hi [lindex [lsort -real $x] end]
-            lappend cols [expr {$lo eq $hi ? $lo : "$lo - $hi"}]
+            if {$lo eq $hi} { lappend cols $lo } else { lappend cols "$lo - $hi" }
         }
         if {[string first "| [join $cols { | }] |" $text] < 0} { lappend out "settle row [join $cols { | }]" }
     }

@@ -868,21 +868,25 @@ proc ::wovel::signoff::drivers_text {res rundir} {
         dict lappend byc [list $fam $c] [list [dict get $res calib slews $key] $f]
     }
     dict for {k vs} $byc {
-        set sl [lsort -real [lmap v $vs {lindex $v 0}]]
-        set fs [lsort -real [lmap v $vs {lindex $v 1}]]
-        set rng [list [format %.3f [expr {1e9 * [lindex $sl 0]}]] [format %.3f [expr {1e9 * [lindex $sl end]}]]]
-        set frng [list [format %.2f [lindex $fs 0]] [format %.2f [lindex $fs end]]]
-        set span [list apply {{r} {
-            if {[lindex $r 0] eq [lindex $r 1]} { return [lindex $r 0] }
-            return "[lindex $r 0] - [lindex $r 1]"
-        }}]
-        append out "| [lindex $k 0] | [lindex $k 1] | [llength $vs] | [{*}$span $rng] | [{*}$span $frng] |\n"
+        set sl [range_text [lmap v $vs {expr {1e9 * [lindex $v 0]}}] %.3f]
+        set fs [range_text [lmap v $vs {lindex $v 1}] %.2f]
+        append out "| [lindex $k 0] | [lindex $k 1] | [llength $vs] | $sl | $fs |\n"
     }
     append out [format "\nRun: %d arcs, %d ngspice decks (%d found done in the run folder), %.0f s ngspice CPU over all decks (each log's GNU time), %d sta runs;\
         this run %.0f s CPU and %.0f s wall in all with %d worker(s).\n" \
         [dict get $times arcs] [dict get $times bench_runs] [dict get $times bench_cached] [dict get $times bench_cpu_s] \
         [dict get $times sta_runs] [dict get $times cpu_s] [expr {[dict get $times wall_ms] / 1e3}] [dict get $times workers]]
     return $out
+}
+
+# The range of VALUES as FMT gives them: "least - largest", or the one value where they print
+# the same.
+proc ::wovel::signoff::range_text {values fmt} {
+    set s [lsort -real $values]
+    set lo [format $fmt [lindex $s 0]]
+    set hi [format $fmt [lindex $s end]]
+    if {$lo eq $hi} { return $lo }
+    return "$lo - $hi"
 }
 
 # The pair check's section of drivers.md: each grid cell in the three views of both libraries,

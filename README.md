@@ -234,6 +234,10 @@ each read as SPICE and as SPEF, both driver families, input transitions 0.05/0.2
    does not fail the sign-off, and each such net is a row of UNMET.md (the bound stays).
 reports/spine.md lists every gate with its measured worst value and limit; reports/rlc.md the
 issue-6 nets per family with every net's nodes and elements (`make signoff` writes both to out/).
+A gate's worst value is the one nearest its limit (largest used/allowed; rlc.md's passivity
+ratio is the smaller of the two decks'). Which value the reports and the UNMET.md rows give is
+tested on unequal values given in both orders (tests/gates.test), and each UNMET row of the CI
+sample against the worst of that run's own values (tests/signoff.test, signoff-7).
 
 Conventions: edges are named by the sink's transition (`rise` = sink rising). The input ramp
 and measured slews follow each library's header, read at run time: ramp 0-100 % =
