@@ -598,18 +598,92 @@ foreach n $rlcnets {
     }
 }
 
+# --- 6b. a quiet line's reported peak noise against ngspice on the written deck ------------------
+# Guards the report's `peak` (README, "Order, kept nets, the model"): coupled2's quiet far end
+# s2_A under an ideal step and behind 2 kohm, q = 1..4 (decks smaller than the net), against
+# the max |v| ngspice finds on the written deck itself (its own deck: a 0.01 ps step, the quiet
+# line's driver held at 0 V, sinks open, time step 0.01 ps over 1 ns; the extremes come within
+# 0.1 ns). Within 2 %: measured within 1e-3; a factor of 2, the signed maximum for the largest
+# |v| (q = 1: 0.51 against 0.65 of the step; q = 3: 0.63 against 0.69) or a peak taken from
+# another sink fails. Then the range the README states for q = 1..20, from the report alone.
+proc quiet_peak_deck {deck subckt pins driver held sink rdrive path} {
+    set d "* max |v| at a quiet sink of a step (independent of the report)\n.include [file normalize $deck]\n"
+    set src [expr {$rdrive > 0 ? "src" : $driver}]
+    append d "Vsrc $src 0 PWL(0 0 1e-14 1)\n"
+    if {$rdrive > 0} { append d "Rdrv src $driver $rdrive\n" }
+    set i 0
+    foreach h $held { append d "Vheld[incr i] $h 0 0\n" }
+    append d "Xnet [join $pins] $subckt\n.tran 1e-14 1e-9 0 1e-14\n"
+    append d ".control\nset numdgt=12\nrun\nmeas tran vmax MAX v($sink)\nmeas tran vmin MIN v($sink)\nprint vmax vmin\n.endc\n.end\n"
+    write_text $path $d
+    return $path
+}
+proc quiet_peak_of {out deck} {
+    if {![regexp -line {^vmax\s*=\s*(\S+)} $out -> hi] || ![regexp -line {^vmin\s*=\s*(\S+)} $out -> lo]} {
+        error "$deck: no vmax/vmin in ngspice output"
+    }
+    return [expr {max(abs($hi), abs($lo))}]
+}
+
+foreach rd {0 2000} {
+    test rlc-peak-ngspice-$rd "coupled2 s2_A peak noise, rdrive $rd, q = 1..4: the report against ngspice on the written deck" -constraints ngspice -body {
+        set c2 [::wovel::read_net [file join $cases coupled2.sp]]
+        set bad {}
+        set decks {}
+        set peaks {}
+        foreach q {1 2 3 4} {
+            set deck [file join $work peak_${q}_$rd.sp]
+            set wr [::wovel::reduce_and_write $c2 -order [expr {4 * $q}] -rdrive $rd -out $deck]
+            set rep [dict get $wr report]
+            ::wovel::free_net [dict get $wr back]
+            if {[dict get $rep status] ne "reduced"} { lappend bad "q $q [dict get $rep status]"; continue }
+            foreach sk [dict get $rep sinks] { if {[dict get $sk pin] eq "s2_A"} { dict set peaks $q [dict get $sk step peak] } }
+            lappend decks [quiet_peak_deck $deck [dict get $c2 name] [dict get $c2 pins] drv_Y [dict get $rep held] \
+                s2_A $rd [file join $work peak_${q}_${rd}_ngspice.sp]]
+        }
+        foreach q [dict keys $peaks] deck $decks out [run_decks $decks peak$rd] {
+            set ref [quiet_peak_of $out $deck]
+            set peak [dict get $peaks $q]
+            if {abs($peak - $ref) > 0.02 * $ref} { lappend bad [format "q %d: report %.4f ngspice %.4f" $q $peak $ref] }
+        }
+        ::wovel::free_net $c2
+        set bad
+    } -result {}
+}
+
+test rlc-peak-range {coupled2 s2_A peak for q = 1..20: 0.6-0.95 of the step under an ideal step, 0.015-0.035 behind 2 kohm (README)} -body {
+    set c2 [::wovel::read_net [file join $cases coupled2.sp]]
+    set out {}
+    foreach rd {0 2000} lo {0.6 0.015} hi {0.95 0.035} {
+        set peaks {}
+        for {set q 1} {$q <= 20} {incr q} {
+            set r [::wovel::reduce_net $c2 -order [expr {4 * $q}] -rdrive $rd]
+            lappend peaks [lindex [dict get $r peak] [lsearch -exact [dict get $c2 pins] s2_A]]
+        }
+        set mn [tcl::mathfunc::min {*}$peaks]
+        set mx [tcl::mathfunc::max {*}$peaks]
+        lappend out $rd [expr {$mn >= $lo && $mx <= $hi}]
+        puts [format "    coupled2 s2_A peak, rdrive %s, q = 1..20: %.4f - %.4f of the step" $rd $mn $mx]
+    }
+    ::wovel::free_net $c2
+    set out
+} -result {0 1 2000 1}
+
 # --- 7. planted fault: the split without the augmentation at s0 = 0 ---------------------------
 # tests/patches/sct_no_augmentation.patch, built in a scratch copy: SCT builds V_v without the
-# columns E V_i and gives no direction the null fix. Measured on coupled2 and coupled3, q = 1..3,
-# rdrive 0, 200, 2k and 20k ohm: the driven reduced G of every such model is singular (rcond at
-# most 1.5e-20; the step metrics stop at 1e-14), with or without a driver resistance, so
-# the model has no DC solution and no moments at s0 = 0. No value-based gate can be shown for
-# this fault: the moments, passivity and ngspice checks all need a model that has a DC solution,
-# and none is made. What catches it is the product's own singularity check, with WOVELKERN
-# SINGULAR before anything is written; the tests assert that error and its rcond (its value),
-# and that the unpatched product writes the same reductions.
+# columns E V_i and gives no direction the null fix. On coupled2 and coupled3, q = 1..3, rdrive
+# 0, 200, 2k and 20k ohm, the driven reduced G of every such model is singular, with or without a
+# driver resistance, so the model has no DC solution and no moments at s0 = 0. No value-based
+# gate can be shown for this fault: the moments, passivity and ngspice checks all need a model
+# that has a DC solution, and none is made. What catches it is the product's own singularity
+# check (the step metrics refuse an LU whose reciprocal condition estimate is not above 1e-14),
+# with WOVELKERN SINGULAR before anything is written. The estimate of an exactly singular matrix
+# is rounding noise: its digits differ between machines and floating-point libraries (5e-68 to
+# 2e-20 on one, nan on another), so the tests assert the product's verdict (the error, which
+# matrix it names, nothing written), never those digits; they print them as information. The
+# unpatched product must write the same reductions.
 set rds {0 200 2000 20000}
-# sct_fault: {n,q,rd {rc errorcode rcond written hidden}} of each faulty reduction in the copy;
+# sct_fault: {n,q,rd {rc errorcode message written hidden}} of each faulty reduction in the copy;
 # the child also names the wovelkern it loaded, which must be the copy's (else the product was
 # checked). A copy that does not build or run fails every rlc-7 test with its message.
 if {[catch {
@@ -625,9 +699,7 @@ lassign [lindex [::patched::run $copy_sct [string cat \
             foreach rd $rds {
                 set path [file join $dir fault_${n}_${q}_$rd.sp]
                 set rc [catch {::wovel::reduce_and_write $net -order [expr {$q * $m}] -rdrive $rd -out $path} msg opts]
-                set rcond ""
-                regexp {singular \(rcond ([^)]+)\)} $msg -> rcond
-                dict set res $n,$q,$rd [list $rc [dict get $opts -errorcode] $rcond [file exists $path] \
+                dict set res $n,$q,$rd [list $rc [dict get $opts -errorcode] $msg [file exists $path] \
                     [llength [glob -nocomplain -directory $dir -types hidden .fault_*]]]
             }
         }
@@ -642,16 +714,18 @@ foreach n {coupled2 coupled3} {
     foreach q {1 2 3} {
         test rlc-7.$n.q$q "sct_no_augmentation.patch on $n q = $q: a singular G error at every rdrive, no model written; unpatched it writes one" -body {
             # Guards the catch of the planted fault: the copy's reduction stops as WOVELKERN
-            # SINGULAR with an rcond four decades under the 1e-14 limit and writes nothing (no
-            # deck, no temporary file), at rdrive 0 to 20k; the unpatched product reduces the same
-            # call to a deck. Fails if the fault gets a model out, stops for another reason, or if
-            # the clean reduction fails.
+            # SINGULAR on the driven reduced G and writes nothing (no deck, no temporary file), at
+            # rdrive 0 to 20k; the unpatched product reduces the same call to a deck. Fails if the
+            # fault gets a model out, stops for another reason (another matrix, another error),
+            # or if the clean reduction fails.
             if {[info exists ::sct_err]} { error $::sct_err }
             set m [llength [dict get $net($n) pins]]
             set out {}
             foreach rd $rds {
-                lassign [dict get $sct_fault $n,$q,$rd] rc code rcond written hidden
-                lappend out $rc $code [expr {[string is double -strict $rcond] && $rcond < 1e-18}] $written $hidden
+                lassign [dict get $sct_fault $n,$q,$rd] rc code msg written hidden
+                set why [regexp {the driven reduced G is singular \(rcond [^)]+\)} $msg]
+                if {[regexp {rcond ([^)]+)\)} $msg -> rcond]} { puts "    sct_no_augmentation $n q $q rdrive $rd: rcond $rcond (rounding noise, not judged)" }
+                lappend out $rc $code $why $written $hidden
                 set path [file join $work clean_${n}_${q}_$rd.sp]
                 set ok [::wovel::reduce_and_write $net($n) -order [expr {$q * $m}] -rdrive $rd -out $path]
                 lappend out [file exists $path] [dict get $ok report status]

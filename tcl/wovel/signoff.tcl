@@ -279,6 +279,11 @@ proc ::wovel::signoff::calib_factors {keys res} {
     return [dict create factors $factors slews $slews]
 }
 
+# The UNMET source a sign-off of GRID writes its rows as: the whole grid's, or the sample's.
+proc ::wovel::signoff::UnmetSource {grid} {
+    expr {$grid eq "all" ? "signoff" : "signoff-sample"}
+}
+
 # run ?-workers N? ?-rundir DIR? ?-report FILE? ?-rlc_report FILE? ?-drivers_report FILE?
 #     ?-grid inv_2|sample|all? ?-cases DICT?
 # -cases replaces the case table (tests and order studies); the default is `cases`. -grid: which
@@ -288,6 +293,10 @@ proc ::wovel::signoff::run {args} {
     set opts [::wovel::options [dict create -workers [::wovel::pool::default_workers] \
         -rundir [file join $::wovel::root runs signoff] -report "" -rlc_report "" -drivers_report "" \
         -grid all -cases $cases -unmet ""] $args {WOVEL SIGNOFF}]
+    set unmet [dict get $opts -unmet]
+    ::wovel::check_out_files [list -report [dict get $opts -report] -rlc_report [dict get $opts -rlc_report] \
+        -drivers_report [dict get $opts -drivers_report] \
+        -unmet [expr {$unmet eq "" ? "" : [file join $unmet [UnmetSource [dict get $opts -grid]].rows]}]] {} {WOVEL SIGNOFF}
     set rundir [file normalize [dict get $opts -rundir]]
     set workers [dict get $opts -workers]
     file mkdir $rundir
@@ -415,8 +424,9 @@ proc ::wovel::signoff::run {args} {
             [dict get $full wire] $sta]
         set why [sta_unmet_reason [dict get $info $name net spef]]
         # inv_2 is the reference driver of the spine: on an RC tree its misses fail. Behind the
-        # other cells sta times the kit's Liberty, which was not made from these netlists (shared
-        # notes: cell_fall -24 % on inv_2): a miss there is a figure not met, a row of UNMET.md.
+        # other cells sta times the kit's Liberty, which was not made from these netlists (README,
+        # "Sign-off", gate 4 behind a cell other than inv_2): a miss there is a figure not met, a
+        # row of UNMET.md.
         set scope "$name $fam"
         if {$cell ne $::wovel::config::driver_cell} {
             set scope "$name $fam $cell"
@@ -458,8 +468,7 @@ proc ::wovel::signoff::run {args} {
         ::wovel::write_atomic [dict get $opts -drivers_report] [drivers_text $res $rundir]
     }
     if {[dict get $opts -unmet] ne ""} {
-        ::wovel::unmet::write [expr {[dict get $opts -grid] eq "all" ? "signoff" : "signoff-sample"}] \
-            [unmet_rows $gates] [dict get $opts -unmet]
+        ::wovel::unmet::write [UnmetSource [dict get $opts -grid]] [unmet_rows $gates] [dict get $opts -unmet]
     }
     puts -nonewline $text
     puts [format "signoff: %d decks (%d found done), %.0f s ngspice CPU; %d sta runs; %.0f s CPU in all, %.0f s wall, %d worker(s)" \

@@ -29,12 +29,27 @@ use `WORKERS` processes (default `nproc`/2): `make check WORKERS=2`. CI (`.ci/ru
 the same packages, runs `make check` and `make bench` with an empty HOME, then every shared case
 (the folder `../shared/cases` beside the checkout, or beside a local clone's origin, or
 `$WOVEL_SHARED_CASES`; a case without a runner, or no such folder, fails: c-direct-runs by
-tests/known_answers.tcl, c-missing-kit by tests/missing_inputs.tcl, which runs `make check`
+tests/known_answers.tcl, c-output-folder by tests/output_folders.tcl (every option below that
+names a file, given an existing folder, the same with a trailing `/` and a new name ending in
+`/`: a non-zero exit naming the option and the path, nothing left behind; 44 runs, 3 s, each
+refused before any work),
+c-missing-kit by tests/missing_inputs.tcl, which runs `make check`
 with an empty kit folder, with sky130A alone, for each of ngspice, sta and yosys with that tool
 off PATH, and with the specification missing (`WOVEL_SPEC_FILE` naming no file), each time the
 files that declare the missing input, and requires a non-zero exit, no skipped test and a
 failure naming the input in every file that needs it), makes UNMET.md from what it measured and
 prints it.
+
+Files the commands write: every option that names a file a command writes (`reduce -out` and
+`-report`, `characterize -out` and `-report`, `cells -json`, `arcs -json`, `libcheck -report`,
+`signoff -report`, `-rlc_report` and `-drivers_report`, `unmet -out`, and the rows file in the
+`-unmet` folder of libcheck and signoff) goes through one check before any work starts
+(`::wovel::check_out_files`): a folder (or a name ending in `/`) given as a file is an error, and
+so are a path under a file, a folder that is not writable, an input of the run (reduce's IN,
+libcheck's libraries) and two options naming one file. The error names the option and the path,
+the exit status is 1, and nothing is made. Each file is written through a temporary file beside
+it that is renamed only when it is complete; a rename that would land in a folder fails, naming
+the path, and removes the temporary file.
 
 Packages: what the project uses is served by Debian 13 (Tcl 8.6.16, Eigen 3.4.0, tcllib 2.0,
 zlib 1.3.1 for the hdll Liberty's gzip, GNU time, patch) or comes with the machine (ngspice 45,
@@ -61,8 +76,10 @@ fails when a limit, fault or corner of the specification is neither built nor on
   `eliminated_vs_full`, `sta_annotated_vs_spice`).
 - Driver tables from extracted cell netlists (`shipped_median_extracted`).
 - The corners tt_025C_1v80 and ff_100C_1v95: only their RC pairs are configured.
-- Check 3's pin-capacitance and max_transition windows as bounds fixed before measuring: both
-  are still the spread they judge, widened 10 % (the specification asks them replaced).
+- Check 3's pin-capacitance and max_transition windows as bounds fixed before measuring: the
+  capacitance window (0.85-1.42) is the spread it judges widened 10 % each way, and the
+  max_transition window's upper end (1.12) the largest measured ratio widened 10 % (its lower
+  end, 0.5, is issue 8's "at least half"); the specification asks them replaced.
 
 ## UNMET.md
 
@@ -123,9 +140,10 @@ kit median, check 5's timed paths) are never rows: a miss fails the run.
   name, a *RES, *CAP or *INDUC id used twice, a *RES or *INDUC to a pin missing from *CONN.
 - Errors: `FILE:LINE: message` of the user's file (the physical line of a continued value),
   exit status 1. Every option value and output path is checked before anything is read or
-  written: OUT must differ from IN and from -report, a folder (or a name ending in `/`) given as
-  a file is an error, and OUT and the report are written through temporary files that are
-  renamed only when everything succeeded; a failed run leaves no file and no folder behind.
+  written (the output files' check, above): OUT must differ from IN and from -report, a folder
+  (or a name ending in `/`) given as a file is an error, and OUT and the report are written
+  through temporary files that are renamed only when everything succeeded; a failed run leaves
+  no file and no folder behind.
 
 ### Order, kept nets, the model
 - Without -order, q grows one block at a time until every sink's 50 % delay and 20-80 % slew of
@@ -135,11 +153,15 @@ kit median, check 5's timed paths) are never rows: a miss fails the run.
   with an error naming the last change (give -order or a larger -tol). With -order N,
   q = floor(N / ports) (q = 0 is an error); -order and -tol together are an error. On RLC nets
   the step response comes from the reduced descriptor's complex poles and residues (modes faster
-  than 1e-9 of the slowest count as instantaneous). A quiet line's peak noise is reported but
-  does not steer the order: under an ideal step it is set by the first picoseconds of an edge
-  no driver makes (on coupled2 it moved between 0.015 and 0.034 of the step for q = 1..20,
-  ngspice on each written deck agreeing, while delay and slew settled to 1e-3 at q = 1); the
-  sign-off measures noise behind real drivers. Behind an ideal step (-rdrive 0) an RLC line
+  than 1e-9 of the slowest count as instantaneous). A quiet line's peak noise (max |v| per volt of
+  step) is reported but does not steer the order: it is set by the first picoseconds of the
+  step, an edge no driver makes. On coupled2 (s2_A, q = 1..20) it moved between 0.65 and 0.93
+  of the step under an ideal step (-rdrive 0), and between 0.015 and 0.034 behind -rdrive 2000,
+  where delay and slew settled to 1e-3 at q = 1 (under the ideal step the automatic order goes
+  on to q = 16, a kept deck). ngspice on the written decks of q = 1..4 agreed within 1e-3 under
+  both conditions (from q = 5 the deck is the input net, `kept`, and the peak reported is still
+  the reduced model's; tests/rlc.test rlc-peak-*). The sign-off measures noise behind real
+  drivers. Behind an ideal step (-rdrive 0) an RLC line
   rings and the order may not settle: give the driver's resistance (-rdrive) or -order.
 - When the reduced model would not have fewer nodes and fewer elements than the input, OUT.sp
   holds the input net unchanged (same name and pins, internal nodes renamed) and the report
@@ -239,11 +261,27 @@ ratio is the smaller of the two decks'). Which value the reports and the UNMET.m
 tested on unequal values given in both orders (tests/gates.test), and each UNMET row of the CI
 sample against the worst of that run's own values (tests/signoff.test, signoff-7).
 
+What guards the wiring (which run and which reference each gate compares): tests/wiring.test
+runs the sign-off itself (inv_2, both families, all three transitions) on planted copies of
+`tree` and `coupled2` in a scratch copy of the project, each with one format edited and the
+other not. Each must fail exactly the gates, sinks, edges and sides its edit touches, and the
+unedited nets must pass. Measured at the worst family and transition: gate 3, a sink 41 ps late
+and another 44 ps early (26 and 34 ps allowed); Elmore against ngspice AC, +1.2 % and -1.2 %;
+overshoot 12.9 mV and noise 13.6 mV, each side (10 mV allowed). Two patches fail it: the reduced
+deck's run replaced by the full net's run, and the AC reference replaced by the report's own
+Elmore; so does, measured once, the written deck's AC replaced by the input's.
+Moments, the tree walk and reduced_elmore_vs_ngspice_ac compare two values of one net or one
+written deck. No input can set those apart, so they have no failing case here; the test checks
+only that they pass on the edited nets. 108 ngspice decks and 36 sta runs; 140-170 s wall with
+2 workers, the two patched runs (decks reused) included.
+
 Conventions: edges are named by the sink's transition (`rise` = sink rising). The input ramp
 and measured slews follow each library's header, read at run time: ramp 0-100 % =
 t·slew_derate_from_library / (upper - lower threshold), slew = measured 20-80 time / derate.
 The hdll cells come from the kit's CDL (M lines -> sky130_fd_pr X devices with w, l, m; the CDL's
-placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2 delays by up to 28 %). The
+placeholder sa/sb/sd are dropped: keeping them moved hdll inv_2's cell_rise by -14 to -21 %,
+its rise_transition by -26 to -29 % and its falling edge by up to +9 %, at the four hdll inv_2
+points of c-direct-runs). The
 model file is the `ss` section of the kit's combined library, written into the run folder.
 Each ngspice run has one thread (`.spiceinit`), its own worker folder, and a time-step cap of
 max(min(2 ps, input ramp / 40), min(10 ps, settle / 8000)): weak cells on large nets need
@@ -275,19 +313,19 @@ and a rerun into the same `-rundir` does not simulate a deck whose text and comp
 already there. The run ends with decks run, ngspice CPU seconds (GNU time per run) and wall time.
 Measured here: the whole grid took 10,223 s of ngspice CPU, 2,140 s wall with 5 workers (the
 150 full mesh_long decks the first 12 minutes), then 1,200 sta runs in under 2 min with 6; a
-rerun that found every deck done took 107 s. Every gate passed; the only misses are sta's, all
+rerun that found every deck done took 100 s (536 s CPU, 6 workers). Every gate passed; the only misses are sta's, all
 rows of UNMET.md. The CI sample is 220 decks and 68 sta runs: 170 s with 3 workers.
 
 Settle: each deck allows the case's settle (sized on inv_2) times the arc's factor, measured by
 the run itself: every arc drives `tree` at 0.2 ns with a 150 ns settle, and the factor is
 max(1, 1.25 x its slowest 20-80 slew / the slowest of inv_2 of either library) (hd o21ai_1,
-xor2_1, nor2_1 rise in 14.8 ns on tree against hdll inv_2's 5.2 ns). The nets are far beyond
-these cells' max_capacitance (0.2-1.1 pF against 0.04-0.08 pF for the one-stage cells), so
-their edges are slow; that is what the grid asks for.
+xor2_1, nor2_1 rise in 14.8 ns on tree against hdll inv_2's 5.2 ns). The nets (0.21-1.14 pF) are far
+beyond the max_capacitance the kit's Liberty gives these one-stage cells (o21ai_1, xor2_1,
+nor2_1: 0.054-0.085 pF), so their edges are slow; that is what the grid asks for.
 
 Gate 4 behind a cell other than inv_2: sta times the kit's Liberty, which was not made from
-these netlists (the kit-median comparison of the written libraries: cell_fall off by a 22 % median
-on inv_2), so a miss there is a figure not met,
+these netlists (the kit-median comparison of the written libraries: inv_2's cell_fall off by a
+20.4 % median in hd and 20.2 % in hdll), so a miss there is a figure not met,
 reported `unmet` and listed in UNMET.md with its measured value; behind inv_2 on an RC tree a
 miss fails the sign-off as before.
 
@@ -420,7 +458,9 @@ ngspice runs of the kit's netlists; nothing in a table comes from the shipped Li
 - Grids: N x N (default 9) or N x M (`-grid NxM`). Input transitions over the range of the
   shipped tables' index_1 (0.01-5 ns), spaced evenly in log(t + 0.1 ns): delay and transition
   bend against the input transition at the top of the range, and with plain log spacing (last
-  interval 2.3-5 ns) bilinear interpolation missed direct runs at 3.39 ns by up to 7.9 %. Loads log-spaced from 0.5 fF to the cell's own largest load: a probe of
+  interval 2.3-5 ns) bilinear interpolation missed direct runs at 3.39 ns by up to 7.9 % (hd
+  inv_2 cell_fall on a 9 x 5 grid; 6.9 % with this spacing). Loads log-spaced from 0.5 fF to the
+  cell's own largest load: a probe of
   every arc (two loads at 0.1 ns) gives each output edge's transition against load, and the
   largest load is where the weakest edge of any arc reaches the largest input transition.
 - Runs: decks/char_arc.sp.tmpl, one deck per arc, input transition and three neighbouring loads,
@@ -465,13 +505,14 @@ decks (198 s CPU), 10.5 min wall in all. Found:
   mux2_1 (cell_fall 39.8 %, fall_transition 38.6 %); hdll buf_8 (rise_transition 25.9 %,
   fall_transition 29.9 %), nand3_1 (cell_fall 26.5 %), xor2_1 (fall_transition 26.8 %), mux2_1
   (cell_fall 40.4 %, fall_transition 42.7 %). The kit's plain netlists give a fast falling edge
-  against the shipped tables (on inv_2, which passes, cell_fall is off by a 22 % median); the
-  bound stays 25 %. Written: hd inv_2, clkbuf_4, nand2_1, nor2_1; hdll inv_2, o21ai_1,
-  clkbuf_4, nand2_1, nor2_1.
+  against the shipped tables (on inv_2, which passes, cell_fall is off by a 20.4 % median in hd
+  and 20.2 % in hdll; 22.4 % and 22.5 % over the written libraries); the bound stays 25 %.
+  Written: hd inv_2, clkbuf_4, nand2_1, nor2_1; hdll inv_2, o21ai_1, clkbuf_4, nand2_1, nor2_1.
 - on the written libraries every check passes: check 4's library medians hd 8.5 / 22.4 / 10.9 /
   16.4 % and hdll 7.4 / 22.5 / 13.0 / 18.4 % (cell_rise, cell_fall, rise_transition,
   fall_transition); check 2's worst relative errors are at points under 40 ps where the 2 ps
-  floor rules (inv_2 fall_transition +15 %, 1.1 ps), elsewhere within 3.5 %; the 18 timed paths
+  floor rules (hd nor2_1 B fall_transition +16.1 %, 1.6 ps; hd inv_2 +15.3 %, 1.1 ps), and the
+  largest of the per-cell worst values at a point of 40 ps or more is +2.9 %; the 18 timed paths
   are 2.2-6.3 % faster in ngspice than sta says (hd maps adder8 onto inv_2, nand2_1 and nor2_1).
 - reports/liberty/wovel_hd_sample.lib and wovel_hdll_sample.lib: inv_2 and nand2_1 of each
   library on the same grid, as written.
@@ -484,10 +525,10 @@ wall with 4 workers). The sample exercises the kit-median gate: buf_8 is left ou
 sample libraries and xor2_1 of hdll's (a row each in this run's UNMET rows, with the medians
 measured); tests/liberty.test fails if a cell is written that misses, or left out that meets,
 the bound, or if a left-out cell has no row with its values. On a 9 x 5 grid check 2 missed by
-up to 7.9 % between load lines.
+up to 6.9 % between load lines (hd inv_2 cell_fall at 3.91 ns / 5.7 fF).
 
-Every reference value is a project ngspice run of the kit's cell; the shipped Liberty is read
-only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
+Every reference value is a project ngspice run of the kit's cell (an area: its LEF); the shipped
+Liberty is read only for check 4. The direct runs of checks 2 and 3 (tcl/wovel/direct.tcl,
 decks/direct_edge.sp.tmpl) share no deck text, measurement or unit conversion with the
 characterisation: one point per deck, two instances each starting from its DC operating point,
 the waveforms written out and every threshold crossing found in Tcl between the computed time
@@ -518,6 +559,13 @@ selects, or for a group without `when` the first side assignment under which the
   Table2 rule: linear in the index values, the edge cell extrapolated; checked against sta's
   `report_dcalc` lookups). Limit max(5 %, 2 ps) per table type (`cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`) and arc; result per arc and type: worst error, where, verdict.
+- Check 3, area: each cell's `area` against W x H of its MACRO's SIZE in the cell LEF, read by
+  the check's own line reading (not the writer's LEF reader; the two agree on all 437 hd and 332
+  hdll macros): within 0.0005 (W + H) + 0.0005^2 um2, what the LEF's 3-decimal W and H leave
+  open (inv_2 1.380 x 2.720: 0.0021 of 3.7536 um2), so twice or half an area, or another cell's
+  (cells differ by whole 0.46 um sites), fails; two cells of the same SIZE swapped cannot be
+  told apart. The shipped Liberty's `area` is no reference: it differs from the LEF's W x H on
+  1 hd and 25 hdll cells (hdll nand2_6: 3.7536 against 6.44 x 2.72 = 17.5168).
 - Check 3: `timing_sense` and `when` by decks/pin_cap.sp.tmpl: the pin flipped under each state
   of the group, output levels read at the end of each edge (>= 90 % / <= 10 % of the supply);
   the simulated direction must be the written sense in every state (a state where the output
@@ -531,7 +579,8 @@ selects, or for a group without `when` the first side assignment under which the
   capacitances). `max_capacitance` and
   `max_transition` must equal the largest index_2 / index_1 of the tables (1e-5), and a direct
   run at (max_transition, max_capacitance) must give a largest output transition of 0.5-1.12 x
-  max_transition (set from 0.660-1.019, the upper end widened 10 %; here 0.717-1.019).
+  max_transition (the lower end issue 8's "at least half"; the upper end the measured 1.019
+  widened 10 %; measured 0.660-1.019, here 0.717-1.019).
 - Check 4: at the written grid points inside the shipped grid (transitions compared as
   threshold times, so derates may differ), interpolated in the shipped table of the matching
   group (same related_pin and sense, the shipped `when` selecting the written state): median
@@ -540,8 +589,8 @@ selects, or for a group without `when` the first side assignment under which the
   a row of UNMET.md. The cells the characterisation left out (its report beside the library)
   are the report's UNMET rows.
 - Returns a dict with every verdict and the gates `check2 check3_sense check3_function
-  check3_pins check3_caps check3_max check4`, `pass` (every gate), decks, ngspice CPU seconds,
-  wall time. At most -workers ngspice processes
+  check3_pins check3_caps check3_max check3_area check4`, `pass` (every gate), decks, ngspice
+  CPU seconds, wall time. At most -workers ngspice processes
   (default 3), one thread each (`.spiceinit` per worker folder); finished direct-run decks are
   found in the run folder's cache.
 - Tests: tests/libcheck.test (interpolation against sta, units, points, every gate just inside and
@@ -551,8 +600,10 @@ selects, or for a group without `when` the first side assignment under which the
   hdll inv_2 characterised on the 9 x 9 grid and checked clean, then planted faults, each caught
   on its arc by its value: cell_rise/cell_fall swapped on nand2_1 A, capacitive_load_unit
   written 1 ff, inv_2 A's timing_sense flipped, one nfet's length doubled in the characterised
-  netlist, max_capacitance min for max, a doubled rise_capacitance, and the two patches of the
-  characterisation's reader above; 2 min wall with 3 workers).
+  netlist, max_capacitance min for max, a doubled rise_capacitance, the two patches of the
+  characterisation's reader above, and a patch of the writer that writes every area twice W x H,
+  caught on each cell; 2 min wall with 3 workers); tests/liberty.test edits the CI sample's
+  areas (one cell twice, one half, inv_2 and clkbuf_4 swapped, just past the limit each side).
 
 ## Layout
 
@@ -587,7 +638,8 @@ selects, or for a group without `when` the first side assignment under which the
   `tests/golden/` reports of `wovel reduce`, `tests/fixtures/` files taken from elsewhere
   (`c-direct-runs/`: a copy of the shared case of that name), `tests/patches/` deliberate test
   bugs that tests apply to a scratch copy of the project (tests/patched.tcl),
-  `tests/known_answers.tcl` the runner of the known-answer case c-direct-runs.
+  `tests/known_answers.tcl` the runner of the known-answer case c-direct-runs,
+  `tests/output_folders.tcl` the runner of c-output-folder (tests/output_folders.test runs it).
 - Planted faults: the product has no fault switch. A fault in the project's code is a patch in
   `tests/patches/` whose first lines say it is a deliberate test bug and what it breaks; a test
   applies it to a scratch copy of the project, builds the copy (only the patched object is
@@ -601,19 +653,28 @@ selects, or for a group without `when` the first side assignment under which the
   (a timed-path deck with the first side input flipped, or ten times the SDC's port load:
   tests/paths.test paths-fault.1 and .2), `char_cell_fall_fast.patch` and
   `char_transition_times_derate.patch` (tests/liberty_faults.test (g), (h) and
-  tests/known_answers.test). Every one is caught on its value on the sink or arc it touches
+  tests/known_answers.test), `signoff_reduced_run_is_reference.patch` and
+  `signoff_ac_reference_is_own_elmore.patch` (the sign-off's wiring: tests/wiring.test wiring-6
+  and -7). Every one is caught on its value on the sink or arc it touches
   except the SCT fault, which no value can show: without the augmentation the driven reduced G
   is singular on every case measured (coupled2 and coupled3, q = 1..3, rdrive 0, 200, 2k and
-  20k ohm; rcond at most 1.5e-20), so the model has no DC solution and no moments at s0 = 0
-  to compare, and the reduction stops with WOVELKERN SINGULAR before it writes anything;
-  rlc-7.* assert that error and its rcond. Input faults stay edits of input copies: a SPEF's
-  *C_UNIT (tests/faults.test), a written Liberty file given as input (tests/liberty_faults.test
-  (a)-(f)), a netlist's transistor length through a stage job's `cells` key
-  (tests/driver_fault.test doubles the length of nand3_1's A pull-down in hd) or through
-  `characterize -subckt` (tests/liberty_faults.test (d)). A patched build of the extension is
-  kept in a cache folder (`WOVEL_PATCHED_CACHE`, else the system's temporary folder) under a key
-  of the patch and every product file's path, size and time, so that the missing-input runs of
-  CI copy it instead of compiling it again.
+  20k ohm), so the model has no DC solution and no moments at s0 = 0 to compare, and the
+  reduction stops with WOVELKERN SINGULAR (the driven reduced G's reciprocal condition estimate
+  not above 1e-14) before it writes anything; rlc-7.* assert that error, the matrix it names and
+  that nothing is written. The estimate itself is rounding noise whose digits differ between
+  machines (5e-68 to 2e-20 on one, nan on another): the tests print it and judge none of it.
+  `files_write_into_folder.patch` (no output-path check, and the rename onto a folder) is caught
+  by what the commands do: under it `reduce -out` and `unmet -out` exit 0 and leave the file
+  inside the folder, or a file named after `NEW/`, and the c-output-folder runner fails every run
+  (tests/output_folders.test outfolders-fault.1).
+  Input faults stay edits of input copies: a SPEF's *C_UNIT (tests/faults.test), edited copies of
+  `tree` and `coupled2` in a scratch copy's tests/cases (tests/wiring.test), a written Liberty
+  file given as input (tests/liberty_faults.test (a)-(f)), a netlist's transistor length through a
+  stage job's `cells` key (tests/driver_fault.test doubles the length of nand3_1's A pull-down in
+  hd) or through `characterize -subckt` (tests/liberty_faults.test (d)). A patched build of the
+  extension is kept in a cache folder (`WOVEL_PATCHED_CACHE`, else the system's temporary folder)
+  under a key of the patch and every product file's path, size and time, so that the missing-input
+  runs of CI copy it instead of compiling it again.
 
 ## Test nets (tests/cases, written by tcl/wovel/gen_nets.tcl)
 
