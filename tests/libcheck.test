@@ -476,31 +476,42 @@ proc c2group {a b} {
         fall_transition [dict create pass 1 worst $a]]
 }
 
-test libcheck-report.worst {liberty.md: check 2's worst arc per cell and table type, check 3's least and largest ratio, in either order} -body {
+test libcheck-report.worst {liberty.md: check 2's worst arc per cell and table type, check 3's least and largest ratio and worst area, in either order} -body {
     # Guards the report's own choices (::wovel::libcheck::report_text): per cell and table type
     # the arc with the largest used/allowed (g2's -4.5 % at 0.9 of the limit for cell_rise and
-    # fall_transition, g1's for the other two, over a +2 % at 0.4), and the range of check 3's
+    # fall_transition, g1's for the other two, over a +2 % at 0.4), the range of check 3's
     # output transition at the max corner (0.800 on g1 to 1.050 on g2 of max_transition, g3 at
-    # 0.900 between). The arcs are given in both orders. Fails if a column shows the smaller
-    # error or the range its ends exchanged or inner values.
+    # 0.900 between), and the cell whose area is farthest from the LEF's (nand2_1, 0.9 of the
+    # limit, over 0.5 and 0.7). Arcs and cells are given in both orders. Fails if a column or
+    # the area shows a smaller error, or the range its ends exchanged or inner values.
     set out {}
     foreach rev {0 1} {
         set groups [list g1 [c2group [c2worst 0.02 0.4 0.1] [c2worst -0.045 0.9 0.2]] \
                          g2 [c2group [c2worst -0.045 0.9 0.3] [c2worst 0.02 0.4 0.4]]]
         set max {g1 {ratio 0.8 axis_pass 1} g3 {ratio 0.9 axis_pass 1} g2 {ratio 1.05 axis_pass 1}}
+        # Areas off the LEF's W x H by 0.5, -0.9 and 0.7 of the limit.
+        set area {}
+        foreach {c f} {inv_2 0.5 nand2_1 -0.9 nor2_1 0.7} {
+            set lim [dict get [::wovel::libcheck::area_gate 0 1.38 2.72] limit]
+            set a [expr {1.38 * 2.72 + $f * $lim}]
+            lappend area $c [dict merge [dict create area $a w 1.38 h 2.72] [::wovel::libcheck::area_gate $a 1.38 2.72]]
+        }
         if {$rev} {
             set groups [concat [lrange $groups 2 3] [lrange $groups 0 1]]
             set max [concat [lrange $max 4 5] [lrange $max 2 3] [lrange $max 0 1]]
+            set area [concat [lrange $area 4 5] [lrange $area 2 3] [lrange $area 0 1]]
         }
         set r [dict create family hd library [file join $::work none.lib] pass 1 \
-            gates {check2 1 check3_function 1 check3_pins 1 check3_max 1} decks 0 cpu_s 0 wall_s 0 grids {} \
-            check2 [dict create inv_2 $groups] check3 [dict create sense {} caps {} pins {} max [dict create inv_2 $max]] \
+            gates {check2 1 check3_function 1 check3_pins 1 check3_max 1 check3_area 1} decks 0 cpu_s 0 wall_s 0 grids {} \
+            check2 [dict create inv_2 $groups] \
+            check3 [dict create sense {} caps {} pins {} max [dict create inv_2 $max] area $area] \
             check4 {kinds {} cells {} cell_worst {} unmatched {}}]
         set text [::wovel::libcheck::report_text [list $r]]
-        lappend out [regexp -inline -line {^\| inv_2 \|.*$} $text] [regexp -inline {= \S+ \([^)]*\) to \S+ \([^)]*\)} $text]
+        lappend out [regexp -inline -line {^\| inv_2 \|.*$} $text] [regexp -inline {= \S+ \([^)]*\) to \S+ \([^)]*\)} $text] \
+            [regexp -inline {worst \|error\| \S+ of the limit \([^)]*\)} $text]
     }
-    list [expr {[lrange $out 0 1] eq [lrange $out 2 3]}] {*}[lrange $out 0 1]
-} -result {1 {{| inv_2 | 2 | 20 | -4.50% (-4.50 ps, g2 at 0.3 ns/0.01 pF) pass | -4.50% (-4.50 ps, g1 at 0.2 ns/0.01 pF) pass | -4.50% (-4.50 ps, g1 at 0.2 ns/0.01 pF) pass | -4.50% (-4.50 ps, g2 at 0.3 ns/0.01 pF) pass |}} {{= 0.800 (inv_2 g1) to 1.050 (inv_2 g2)}}}
+    list [expr {[lrange $out 0 2] eq [lrange $out 3 5]}] {*}[lrange $out 0 2]
+} -result {1 {{| inv_2 | 2 | 20 | -4.50% (-4.50 ps, g2 at 0.3 ns/0.01 pF) pass | -4.50% (-4.50 ps, g1 at 0.2 ns/0.01 pF) pass | -4.50% (-4.50 ps, g1 at 0.2 ns/0.01 pF) pass | -4.50% (-4.50 ps, g2 at 0.3 ns/0.01 pF) pass |}} {{= 0.800 (inv_2 g1) to 1.050 (inv_2 g2)}} {{worst |error| 0.90 of the limit (nand2_1)}}}
 
 # ---- the pin deck -------------------------------------------------------------------------
 
