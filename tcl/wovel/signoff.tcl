@@ -240,7 +240,6 @@ proc ::wovel::signoff::grid_entries {grid cases rundir workers} {
 proc ::wovel::signoff::settle_factors {entries rundir workers} {
     variable calib_transition
     variable calib_settle
-    variable calib_margin
     set net [::wovel::read_net [file join [case_dir] tree.sp]]
     set name [dict get $net name]
     set pins [dict get $net pins]
@@ -255,7 +254,14 @@ proc ::wovel::signoff::settle_factors {entries rundir workers} {
             subckt $name pins $pins transition $calib_transition settle $calib_settle \
             tag calib_[join $key _] driver [dict get $e cell] arc [dict get $e arc]]
     }
-    set res [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $rundir calib]]
+    calib_factors $keys [::wovel::bench::run_stages $jobs -workers $workers -rundir [file join $rundir calib]]
+}
+
+# The settle factors from the calibration runs RES (stage bench results, one per KEYS): per key
+# its slowest 20-80 slew over every sink and both edges, and max(1, calib_margin x that / the
+# slowest of the driver cell's keys). Returns {factors {KEY factor} slews {KEY slowest-slew-s}}.
+proc ::wovel::signoff::calib_factors {keys res} {
+    variable calib_margin
     set slews [dict create]
     foreach key $keys r $res {
         set slow 0.0
@@ -594,7 +600,7 @@ proc ::wovel::signoff::report_text {gates info} {
 }
 
 # One cell of rlc.md's table: the worst value of gate COL on net NAME (gates 1-2: both formats;
-# 3-4: family FAM), its verdict when not a pass, "n/a" with the reason's gist, "-" when the gate
+# 3-4: family FAM; the passivity ratio: the smallest), its verdict when not a pass, "n/a" with the reason's gist, "-" when the gate
 # does not apply to the net.
 proc ::wovel::signoff::rlc_cell {gates name fam col} {
     set want [expr {$col eq "elmore_ac" ? {elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac} : [list $col]}]
@@ -618,7 +624,12 @@ proc ::wovel::signoff::rlc_cell {gates name fam col} {
     set c [::wovel::gate::collect $items]
     set w [dict get $c worst]
     switch -- $col {
-        passivity { set v [format %.2g [dict get [lindex [lsearch -all -inline -regexp $items {kind re_y_ratio}] 0] value]] }
+        passivity {
+            # The smallest ratio of the decks is the nearest its limit, also where every ratio is
+            # at or above 0 and so none has a margin over the other.
+            set v [format %.2g [tcl::mathfunc::min {*}[lmap it $items {
+                expr {[dict get $it kind] eq "re_y_ratio" ? [dict get $it value] : [continue]}}]]]
+        }
         overshoot - noise { set v [format "%+.3g of %.3g mV" [expr {1e3 * [dict get $w abs_err]}] [expr {1e3 * [dict get $w ref]}]] }
         reduced_vs_full - sta_wire_vs_spice {
             set v [format "%+.3g %% (%+.3g ps)" [expr {100 * [dict get $w rel_err]}] [expr {1e12 * [dict get $w abs_err]}]]
@@ -866,21 +877,25 @@ proc ::wovel::signoff::drivers_text {res rundir} {
         dict lappend byc [list $fam $c] [list [dict get $res calib slews $key] $f]
     }
     dict for {k vs} $byc {
-        set sl [lsort -real [lmap v $vs {lindex $v 0}]]
-        set fs [lsort -real [lmap v $vs {lindex $v 1}]]
-        set rng [list [format %.3f [expr {1e9 * [lindex $sl 0]}]] [format %.3f [expr {1e9 * [lindex $sl end]}]]]
-        set frng [list [format %.2f [lindex $fs 0]] [format %.2f [lindex $fs end]]]
-        set span [list apply {{r} {
-            if {[lindex $r 0] eq [lindex $r 1]} { return [lindex $r 0] }
-            return "[lindex $r 0] - [lindex $r 1]"
-        }}]
-        append out "| [lindex $k 0] | [lindex $k 1] | [llength $vs] | [{*}$span $rng] | [{*}$span $frng] |\n"
+        set sl [range_text [lmap v $vs {expr {1e9 * [lindex $v 0]}}] %.3f]
+        set fs [range_text [lmap v $vs {lindex $v 1}] %.2f]
+        append out "| [lindex $k 0] | [lindex $k 1] | [llength $vs] | $sl | $fs |\n"
     }
     append out [format "\nRun: %d arcs, %d ngspice decks (%d found done in the run folder), %.0f s ngspice CPU over all decks (each log's GNU time), %d sta runs;\
         this run %.0f s CPU and %.0f s wall in all with %d worker(s).\n" \
         [dict get $times arcs] [dict get $times bench_runs] [dict get $times bench_cached] [dict get $times bench_cpu_s] \
         [dict get $times sta_runs] [dict get $times cpu_s] [expr {[dict get $times wall_ms] / 1e3}] [dict get $times workers]]
     return $out
+}
+
+# The range of VALUES as FMT gives them: "least - largest", or the one value where they print
+# the same.
+proc ::wovel::signoff::range_text {values fmt} {
+    set s [lsort -real $values]
+    set lo [format $fmt [lindex $s 0]]
+    set hi [format $fmt [lindex $s end]]
+    if {$lo eq $hi} { return $lo }
+    return "$lo - $hi"
 }
 
 # The pair check's section of drivers.md: each grid cell in the three views of both libraries,
