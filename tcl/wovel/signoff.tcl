@@ -600,8 +600,8 @@ proc ::wovel::signoff::report_text {gates info} {
 }
 
 # One cell of rlc.md's table: the worst value of gate COL on net NAME (gates 1-2: both formats;
-# 3-4: family FAM; the passivity ratio: the smallest), its verdict when not a pass, "n/a" with the reason's gist, "-" when the gate
-# does not apply to the net.
+# 3-4: family FAM; the passivity ratio: the smallest), its verdict when not a pass, "n/a" with
+# the reason's gist, "-" when the gate does not apply to the net.
 proc ::wovel::signoff::rlc_cell {gates name fam col} {
     set want [expr {$col eq "elmore_ac" ? {elmore_vs_ngspice_ac reduced_elmore_vs_ngspice_ac} : [list $col]}]
     set scopes [expr {$col in {reduced_vs_full overshoot noise sta_wire_vs_spice} ? [list "$name $fam"] :
