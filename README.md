@@ -507,8 +507,8 @@ transition are simulated in ngspice with the kit's cells, side inputs sensitisin
 timed and the real fanout as load: within 10 %). `make liberty` writes out/liberty.md and
 out/unmet/liberty.rows; reports/liberty.md and reports/unmet/liberty.rows are those for the two
 9 x 9 libraries (every edge from its DC start; the direct runs of their own deck): 700 decks
-each (942 s and 925 s ngspice CPU, about 4.5 min wall each with 4 workers), the checks 321
-decks (198 s CPU), 10.5 min wall in all. Found:
+each (1,077 s and 931 s ngspice CPU, 148 s and 129 s wall with 8 workers), the checks 321
+decks (179 s CPU), 5.9 min wall in all. Found:
 - the kit-median gate leaves out 5 of the 9 hd cells and 4 of the 9 hdll cells (UNMET rows with
   their medians): hd buf_8 (cell_rise 26.2 %, rise_transition 28.7 %, fall_transition 30.0 %),
   nand3_1 (cell_fall 26.4 %), o21ai_1 (cell_fall 28.7 %), xor2_1 (fall_transition 25.1 %),

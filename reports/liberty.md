@@ -1,11 +1,11 @@
 # Written Liberty libraries: checks 2-4 (issue 8)
 
-Corner ss_n40C_1v44 (1.44 V, -40 C). Every reference value is a project ngspice run; the shipped Liberty is read only for check 4.
-Limits: check 2 |lib - sim| <= max(5.0 %, 2.0 ps) per table type and arc; check 3 capacitances 0.85-1.42 x the second method (the measured range of written / second over both libraries, widened by 10 % each way), largest output transition at (max_transition, max_capacitance) within 0.5-1.12 x max_transition; check 4 median |error| <= 25.0 % per table type and library.
+Corner ss_n40C_1v44 (1.44 V, -40 C). Every reference value is a project ngspice run (the area's: the kit's cell LEF); the shipped Liberty is read only for check 4.
+Limits: check 2 |lib - sim| <= max(5.0 %, 2.0 ps) per table type and arc; check 3 capacitances 0.85-1.42 x the second method (the measured range of written / second over both libraries, widened by 10 % each way), largest output transition at (max_transition, max_capacitance) within 0.5-1.12 x max_transition, area within 0.0005 (W + H) + 0.0005^2 um2 of the cell LEF's SIZE W x H; check 4 median |error| <= 25.0 % per table type and library.
 
 ## hd: wovel_hd.lib
 
-Verdict: pass (check2 pass, check3_sense pass, check3_function pass, check3_pins pass, check3_caps pass, check3_max pass, check4 pass). 117 decks, 83 s ngspice CPU (their logs), 30 s wall for this run (decks already done in the run folder are read, not rerun).
+Verdict: pass (check2 pass, check3_sense pass, check3_function pass, check3_pins pass, check3_caps pass, check3_max pass, check3_area pass, check4 pass). 117 decks, 74 s ngspice CPU (their logs), 19 s wall for this run (decks already done in the run folder are read, not rerun).
 Grids (library units): inv_2 9x9 (0.01-5 ns, 0.0005-0.3301 pF); clkbuf_4 9x9 (0.01-5 ns, 0.0005-0.6715 pF); nand2_1 9x9 (0.01-5 ns, 0.0005-0.164 pF); nor2_1 9x9 (0.01-5 ns, 0.0005-0.0737 pF).
 
 ### Check 2: direct runs off the grid (worst per cell and table type)
@@ -34,6 +34,8 @@ Pin capacitance, written (charge method) against the second method (R = 50 kohm 
 
 max_capacitance / max_transition: largest output transition of a direct run at (max_transition, max_capacitance) = 0.996 (nand2_1 A) to 1.019 (clkbuf_4 A) x max_transition pass; attributes equal to the largest table index: all.
 
+area against the cell LEF's SIZE W x H: 4 cells, worst |error| 0.00 of the limit (inv_2) pass.
+
 ### Check 4: against the shipped tables (written grid points inside the shipped grid)
 
 | table | median abs error | points | worst point | verdict |
@@ -54,7 +56,7 @@ Per cell (median abs error):
 
 ## hdll: wovel_hdll.lib
 
-Verdict: pass (check2 pass, check3_sense pass, check3_function pass, check3_pins pass, check3_caps pass, check3_max pass, check4 pass). 204 decks, 115 s ngspice CPU (their logs), 44 s wall for this run (decks already done in the run folder are read, not rerun).
+Verdict: pass (check2 pass, check3_sense pass, check3_function pass, check3_pins pass, check3_caps pass, check3_max pass, check3_area pass, check4 pass). 204 decks, 105 s ngspice CPU (their logs), 34 s wall for this run (decks already done in the run folder are read, not rerun).
 Grids (library units): inv_2 9x9 (0.01-5 ns, 0.0005-0.2158 pF); o21ai_1 9x9 (0.01-5 ns, 0.0005-0.04706 pF); clkbuf_4 9x9 (0.01-5 ns, 0.0005-0.4371 pF); nand2_1 9x9 (0.01-5 ns, 0.0005-0.1069 pF); nor2_1 9x9 (0.01-5 ns, 0.0005-0.04768 pF).
 
 ### Check 2: direct runs off the grid (worst per cell and table type)
@@ -86,6 +88,8 @@ Pin capacitance, written (charge method) against the second method (R = 50 kohm 
 | nor2_1 | B | 0.00193 / 0.00172 (+12.03%) | 0.00193 / 0.00155 (+23.95%) | 0.00193 / 0.00164 (+17.69%) | pass |
 
 max_capacitance / max_transition: largest output transition of a direct run at (max_transition, max_capacitance) = 0.717 (o21ai_1 B1 when !A1&A2) to 1.015 (clkbuf_4 A) x max_transition pass; attributes equal to the largest table index: all.
+
+area against the cell LEF's SIZE W x H: 5 cells, worst |error| 0.00 of the limit (clkbuf_4) pass.
 
 ### Check 4: against the shipped tables (written grid points inside the shipped grid)
 
@@ -122,8 +126,8 @@ Per cell (median abs error):
 
 ## Characterisation (bin/wovel characterize)
 
-- wovel_hd.lib (hd): grid 9x9 (input transitions x loads), 700 decks, 942 s ngspice CPU, 278 s wall.
-- wovel_hdll.lib (hdll): grid 9x9 (input transitions x loads), 700 decks, 925 s ngspice CPU, 248 s wall.
+- wovel_hd.lib (hd): grid 9x9 (input transitions x loads), 700 decks, 1077 s ngspice CPU, 148 s wall.
+- wovel_hdll.lib (hdll): grid 9x9 (input transitions x loads), 700 decks, 931 s ngspice CPU, 129 s wall.
 
 ## Checks 1 and 5: mapping, sta and whole timed paths
 
@@ -143,7 +147,7 @@ Yosys/ABC mapped adder8 onto 108 cells (area 405.388800): 24 inv_2, 35 nand2_1, 
 | 0.8 | a[0] -> s[6] | fall -> rise | 17 | 4.1315 | 3.9161 | -5.2% | pass |
 | 0.8 | a[0] -> cout | fall -> rise | 19 | 3.4760 | 3.2561 | -6.3% | pass |
 
-Times: Yosys 0.2 s, sta 0.3 s, DC arcs 0.7 s, ngspice 8.2 s wall (23.5 s CPU), total 9.5 s.
+Times: Yosys 0.3 s, sta 0.3 s, DC arcs 0.7 s, ngspice 8.9 s wall (23.3 s CPU), total 10.2 s.
 
 ### Timed paths: adder8.v on wovel_hdll.lib (hdll)
 
@@ -161,5 +165,5 @@ Yosys/ABC mapped adder8 onto 81 cells (area 412.896000): 21 inv_2, 21 nand2_1, 3
 | 0.8 | a[0] -> s[6] | fall -> rise | 13 | 4.7468 | 4.638 | -2.3% | pass |
 | 0.8 | a[0] -> s[7] | rise -> rise | 14 | 4.6044 | 4.4886 | -2.5% | pass |
 
-Times: Yosys 0.2 s, sta 0.3 s, DC arcs 0.8 s, ngspice 11.7 s wall (30.9 s CPU), total 13.1 s.
+Times: Yosys 0.2 s, sta 0.2 s, DC arcs 0.8 s, ngspice 12.6 s wall (34.5 s CPU), total 13.9 s.
 
