@@ -19,11 +19,11 @@ Rows written 2026-12-17 (by hand; tests/spec.test checks that every limit, fault
 | not built: sparse reduction of many-pin RC nets by node elimination and sta reading the project's annotation (limits eliminated_vs_full, sta_annotated_vs_spice) | spec | not built: no elimination, no reduced SPEF or pi-model annotation | max(0.5 %, 2 ps); max(10 %, 2 ps) |
 | not built: driver tables from extracted cell netlists against the shipped tables (limit shipped_median_extracted) | spec | not built: the characterisation simulates the kit's plain netlists only | median <= 10 % |
 | not built: the corners tt_025C_1v80 and ff_100C_1v95 (characterisation, sign-off and their RC pairs) | spec | not built: every run is at ss_n40C_1v44; the RC pairs of the other corners are configured only | - |
-| not built: check 3's pin-capacitance window (0.85-1.42) and max_transition window (0.5-1.12) fixed before measuring (the specification, beside its widening limit: windows set from the spread they judge are to be replaced) | spec | both windows are the measured spread widened 10 % | a bound fixed before measuring |
+| not built: check 3's pin-capacitance window (0.85-1.42) and max_transition window (0.5-1.12) fixed before measuring (the specification, beside its widening limit: windows set from the spread they judge are to be replaced) | spec | the capacitance window is the measured spread widened 10 % each way; the max_transition window's upper end the measured largest widened 10 % | a bound fixed before measuring |
 
 ## Written libraries, CI sample (tests/liberty.test: characterised afresh)
 
-Rows written 2026-12-17 11:41:42 UTC.
+Rows written 2026-12-17 17:06:19 UTC.
 
 | figure | issue | measured | limit |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Rows written 2026-12-17 11:41:42 UTC.
 
 ## Sign-off gates, CI sample grid (tests/signoff.test)
 
-Rows written 2026-12-17 11:56:04 UTC.
+Rows written 2026-12-17 17:14:07 UTC.
 
 | figure | issue | measured | limit |
 |---|---|---|---|
@@ -45,11 +45,11 @@ Rows written 2026-12-17 11:56:04 UTC.
 
 ## Performance goals (make bench)
 
-Nothing unmet (rows written 2026-12-17 11:56:52 UTC).
+Nothing unmet (rows written 2026-12-17 17:15:36 UTC).
 
 ## Written libraries, all nine cells (make liberty; reports/liberty.md)
 
-Rows written 2026-12-17 09:20:15 UTC.
+Rows written 2026-12-17 16:55:58 UTC.
 
 | figure | issue | measured | limit |
 |---|---|---|---|
